@@ -1,0 +1,151 @@
+"""One cell from source: CDL + recipe -> placement -> routing -> Magic Tcl -> .mag, GDS, LEF.
+
+    python -m prawl.layout.cell INV_1 [outdir]
+"""
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from .. import BUILD, ROOT, template
+from ..cdl import parse
+from ..env import pdk_root, tool
+from .place import Rect, RecipeError, place
+from .route import route
+
+CELLS = ROOT / "cells"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def recipe(name: str) -> dict:
+    path = CELLS / name / "cell.toml"
+    if not path.exists():
+        raise RecipeError(f"{path}: recipe missing")
+    try:
+        with open(path, "rb") as f:
+            r = tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise RecipeError(f"{path}: not valid TOML: {e}")
+    if "layout" not in r:
+        raise RecipeError(f"{path}: no [layout] section")
+    return r
+
+
+def all_cells() -> list[str]:
+    return sorted(p.parent.name for p in CELLS.glob("*/cell.toml"))
+
+
+def wires(P, usage):
+    """Routed nodes/edges -> Metal1, Via1, Metal2 rectangles."""
+    t = template.get()
+    pitch, pm = t.row.site_width, t.row.m1_pitch
+    w1 = t.rules.m1_width / 2
+    w2 = t.rules.m2_width / 2
+    p1 = t.route.via_pad_m1 / 2
+    p2x, p2y = (v / 2 for v in t.route.via_pad_m2)
+    v = t.route.via_cut_drawn / 2
+    rects = []
+    for net, (nodes, edges) in usage.items():
+        for a, b in edges:
+            (la, ca, ta), (lb, cb, tb) = a, b
+            xa, ya, xb, yb = ca * pitch, ta * pm, cb * pitch, tb * pm
+            if la != lb:
+                rects += [Rect("via1", xa - v, ya - v, xa + v, ya + v),
+                          Rect("m1", xa - p1, ya - p1, xa + p1, ya + p1),
+                          Rect("m2", xa - p2x, ya - p2y, xa + p2x, ya + p2y)]
+            elif la == "m1":
+                rects.append(Rect("m1", min(xa, xb) - w1, min(ya, yb) - w1,
+                                  max(xa, xb) + w1, max(ya, yb) + w1))
+            else:
+                rects.append(Rect("m2", xa - w2, min(ya, yb) - p2y, xa + w2, max(ya, yb) + p2y))
+    return rects
+
+
+def label_points(P, usage, ports):
+    """One label per port on a Metal1 node of its net (a pin node where possible)."""
+    t = template.get()
+    pitch, pm = t.row.site_width, t.row.m1_pitch
+    out = {}
+    for port in ports:
+        if port in ("VDD", "VSS"):
+            y = 0.0 if port == "VSS" else t.row.height
+            out[port] = (P.width / 2, y)
+            continue
+        cands = sorted(n for n in usage.get(port, (set(), set()))[0] if n[0] == "m1")
+        pads = [n for n in cands if P.pads.get(n) == port]
+        if not (pads or cands):
+            raise BuildError(f"{P.name}: port {port} has no Metal1 shape")
+        n = (pads or cands)[0]
+        x = P.col_x.get(n[1], n[1] * pitch) if P.pads.get(n) == port and n[2] not in (
+            t.nmos.gate_track, t.pmos.gate_track) else n[1] * pitch
+        out[port] = (x, n[2] * pm)
+    return out
+
+
+def magic_tcl(name, P, rects, labels, pininfo) -> str:
+    t = template.get()
+    order = ["hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "m1", "m2", "nwell",
+             "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc", "via1"]
+    lines = ["drc off", "snap internal", f"cellname rename (UNNAMED) {name}"]
+    for layer in order:
+        for r in rects:
+            if r.layer == layer:
+                r = r.norm()
+                lines.append(f"box {r.x1}um {r.y1}um {r.x2}um {r.y2}um; paint {layer}")
+    for i, (port, (x, y)) in enumerate(sorted(labels.items(), key=lambda kv: kv[0]), start=1):
+        io = pininfo.get(port, "B")
+        cls = {"I": "input", "O": "output", "B": "inout"}[io]
+        use = {"VDD": "power", "VSS": "ground"}.get(port, "signal")
+        lines += [f"box {x:.4f}um {y:.4f}um {x:.4f}um {y:.4f}um",
+                  f"label {port} c metal1", f"port make {i}",
+                  f"port class {cls}", f"port use {use}"]
+    lines += [f"property FIXED_BBOX \"0 0 {P.width:.3f} {t.row.height:.3f}\"",
+              "property LEFclass CORE",
+              f"property LEFsite {t.row.site_name}",
+              "property LEFsymmetry \"X Y\"",
+              f"save {name}.mag",
+              f"gds write {name}.gds",
+              f"lef write {name}.lef",
+              "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def run_magic(script: Path, cwd: Path, log: Path):
+    rc = pdk_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
+    p = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                       cwd=cwd, capture_output=True, text=True, timeout=600,
+                       env={**__import__("os").environ, "PDK": "ihp-sg13g2"}, stdin=subprocess.DEVNULL)
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BuildError(f"magic failed on {script} (see {log})")
+    return p.stdout + p.stderr
+
+
+def build(name: str, outdir: Path | None = None) -> dict:
+    outdir = Path(outdir or BUILD / "cells" / name)
+    outdir.mkdir(parents=True, exist_ok=True)
+    for stale in ("gds", "lef", "mag"):
+        (outdir / f"{name}.{stale}").unlink(missing_ok=True)
+    sub = parse(CELLS / name / f"{name}.cdl")
+    r = recipe(name)
+    where = str(CELLS / name / "cell.toml")
+    P = place(name, sub, r["layout"], where)
+    usage = route(P)
+    rects = P.rects + wires(P, usage)
+    labels = label_points(P, usage, sub.pins)
+    script = outdir / f"{name}.tcl"
+    script.write_text(magic_tcl(name, P, rects, labels, sub.pininfo))
+    run_magic(script, outdir, outdir / f"{name}.magic.log")
+    for ext in ("gds", "lef", "mag"):
+        if not (outdir / f"{name}.{ext}").exists():
+            raise BuildError(f"{name}: Magic wrote no {ext} (see {outdir / (name + '.magic.log')})")
+    return {"name": name, "width": P.width, "sites": P.ncols, "devices": len(sub.devices),
+            "area": round(P.width * template.get().row.height, 4), "dir": outdir}
+
+
+if __name__ == "__main__":
+    info = build(sys.argv[1], Path(sys.argv[2]) if len(sys.argv) > 2 else None)
+    print(info)

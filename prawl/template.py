@@ -1,0 +1,94 @@
+"""Read the row template (template/prawl.toml) and check it against the kit rules it quotes.
+
+A malformed or inconsistent table stops the build with the file and the problem named.
+"""
+import tomllib
+from functools import lru_cache
+from pathlib import Path
+from types import SimpleNamespace
+
+from . import ROOT
+
+PATH = ROOT / "template" / "prawl.toml"
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def _ns(d):
+    return SimpleNamespace(**{k: _ns(v) if isinstance(v, dict) else v for k, v in d.items()})
+
+
+REQUIRED = {
+    "rules": ["act_space", "gat_space_act", "gat_endcap", "lmin_nmos", "lmin_pmos", "cnt_size",
+              "cnt_act_enc", "cnt_gat_enc", "cnt_gat_act", "cnt_act_gat", "m1_width", "m1_space",
+              "m1_area", "m2_width", "m2_space", "m2_area", "psd_gate_hv", "psd_ptap_enc",
+              "nw_hv", "lu_tie_reach"],
+    "row": ["tracks", "m1_pitch", "height", "site_width", "site_name", "rail_width"],
+    "ring": ["width", "edge_shift", "finger_top_track", "finger_bottom_track", "p_inner",
+             "n_inner", "nwell_y", "nwell_overhang"],
+    "nmos": ["active_top", "active_bottom_min", "gate_track", "w_min", "w_max"],
+    "pmos": ["active_bottom", "active_top_max", "gate_track", "w_min", "w_max"],
+    "route": ["cont_pad", "via_pad_m1", "via_pad_m2", "via_cut_drawn", "first_track",
+              "last_track", "cost_m1", "cost_m2", "cost_via"],
+    "tap": ["tapless", "tap_cell", "max_tap_distance", "compartment_max"],
+}
+
+
+def load(path: Path = PATH) -> SimpleNamespace:
+    try:
+        with open(path, "rb") as f:
+            raw = tomllib.load(f)
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: row template not found")
+    except tomllib.TOMLDecodeError as e:
+        raise TemplateError(f"{path}: not valid TOML: {e}")
+    for sect, keys in REQUIRED.items():
+        if sect not in raw:
+            raise TemplateError(f"{path}: section [{sect}] is missing")
+        for k in keys:
+            if k not in raw[sect]:
+                raise TemplateError(f"{path}: [{sect}] {k} is missing")
+    t = _ns(raw)
+    _check(t, path)
+    return t
+
+
+def _check(t, path):
+    """Recompute the stack from the rules; any mismatch is an error in the table."""
+    r, row, ring, n, p = t.rules, t.row, t.ring, t.nmos, t.pmos
+    eps = 1e-6
+    errs = []
+
+    def need(cond, msg):
+        if not cond:
+            errs.append(msg)
+
+    need(abs(row.tracks * row.m1_pitch - row.height) < eps, "row.height != tracks x m1_pitch")
+    half = ring.width / 2
+    need(ring.width >= r.cnt_size + 2 * r.cnt_act_enc - eps, "ring.width cannot hold a tie Cont")
+    need(half + r.act_space + r.cnt_act_enc + r.cnt_size / 2 <= row.site_width + ring.edge_shift + eps,
+         "ring.edge_shift too small for Act.b next to a ring side")
+    gy_n = n.gate_track * row.m1_pitch
+    gy_p = p.gate_track * row.m1_pitch
+    need(abs(n.active_top - (gy_n - r.cnt_size / 2 - r.cnt_gat_act)) < eps, "nmos.active_top vs Cnt.e")
+    need(n.active_bottom_min >= half + r.psd_gate_hv + r.psd_ptap_enc - eps, "nmos.active_bottom_min vs pSD.j1")
+    need(ring.p_inner[0] >= gy_n + r.cnt_size / 2 + r.cnt_gat_enc + r.gat_space_act - eps, "ring.p_inner vs Gat.d")
+    need(ring.nwell_y >= ring.p_inner[1] + r.nw_hv - eps, "ring.nwell_y vs NW.f1")
+    need(ring.nwell_y <= ring.n_inner[0] - r.nw_hv + eps, "ring.nwell_y vs NW.e1")
+    need(ring.n_inner[1] <= gy_p - r.cnt_size / 2 - r.cnt_gat_enc - r.gat_space_act + eps, "ring.n_inner vs Gat.d")
+    need(abs(p.active_bottom - (gy_p + r.cnt_size / 2 + r.cnt_gat_act)) < eps, "pmos.active_bottom vs Cnt.e")
+    need(p.active_top_max <= row.height - half - r.psd_gate_hv - 0.03 + eps, "pmos.active_top_max vs pSD.i1/pSD.d1")
+    need(abs(n.w_max - (n.active_top - n.active_bottom_min)) < eps, "nmos.w_max")
+    need(abs(p.w_max - (p.active_top_max - p.active_bottom)) < eps, "pmos.w_max")
+    need(ring.p_inner[1] - ring.p_inner[0] >= ring.width - eps, "p_inner narrower than ring.width")
+    need(ring.n_inner[1] - ring.n_inner[0] >= ring.width - eps, "n_inner narrower than ring.width")
+    need(row.rail_width <= 2 * (row.m1_pitch - r.m1_width / 2 - r.m1_space) + eps, "rail blocks track 1")
+    if errs:
+        raise TemplateError(f"{path}: inconsistent with the kit rules it quotes: " + "; ".join(errs))
+
+
+@lru_cache(maxsize=1)
+def get() -> SimpleNamespace:
+    return load()
