@@ -486,7 +486,9 @@ def main(argv=None):
         R.append(f"| {k:.1f} | {nd['tt'][i]:.1f} | {nd['ss'][i]:.1f} | {nr['tt'][i]:.1f} | {nr['ss'][i]:.1f} |")
     R += ["", f"Equal worst edge to the inverter: NMOS stack k = {kn_f['tt']:.2f} (tt) / "
           f"{kn_f['ss']:.2f} (ss), PMOS stack k = {kp_f['tt']:.2f} (tt) / {kp_f['ss']:.2f} (ss). "
-          f"Velocity saturation of the short channels makes a 2-stack lose less than 2x. "
+          "Ideal series resistance would give k = 2; velocity saturation makes a short device in a "
+          "stack lose less than half its current, while the stack's inner node and the parallel "
+          "devices' drains add output capacitance; the measured k is the net of both. "
           f"Chosen (worse corner, rounded up to 0.05): **kn = {kn:.2f}, kp = {kp:.2f}**.", ""]
 
     # 4. unit size -----------------------------------------------------------------------
@@ -505,7 +507,7 @@ def main(argv=None):
 
     # 5. buffers, clock buffer, MUX2 / XOR2 inner stages --------------------------------
     s1s = [0.5, 0.75, 1.0, 1.5]
-    cbetas = sorted({round(x, 2) for x in (beta_bal - 0.25, beta_bal, beta_bal + 0.25, beta)})
+    cbetas = sorted({round(x, 2) for x in (beta_bal - 0.5, beta_bal - 0.25, beta_bal, beta_bal + 0.25)})
     inner = [0.5, 0.75, 1.0]
     dk = []
     for c in CORNERS:
@@ -539,17 +541,19 @@ def main(argv=None):
     s1_buf = min(s for s in s1s if bw[s] <= 1.03 * bmin)
     R += ["", f"Chosen: first stage **{s1_buf} x INV_1** (smallest within 3 % of the fastest).", "",
           "### CLKBUF_4 (output stage 4 x unit Wn, load 16 x INV_1; both stages at the clock ratio)", "",
-          "| Wp/Wn | first stage | tt tpLH | tt tpHL | tt |tpLH-tpHL| | tt slew r/f | ss tpLH | ss tpHL |",
+          "Pin-referenced tpLH / tpHL (the skew a clock tree sees), and source-referenced worst "
+          "delay through an INV_1 (pays for the input cap).", "",
+          "| Wp/Wn | first stage | tt tpLH / tpHL | ss tpLH / tpHL | max skew ps | tt slew r/f | tt via INV_1 | Cin fF |",
           "|---|---|---|---|---|---|---|---|"]
     ck = {}
     for cb in cbetas:
         for s1 in (1.0, 1.5, 2.0):
             st, ss_ = (sm(c_buf("CKS", Wn, Wp, s1, 4, beta=cb), f"ck_{c}_{cb}_{s1}", c) for c in CORNERS)
-            skew = max(abs(st["tslh"] - st["tshl"]), abs(ss_["tslh"] - ss_["tshl"]))
+            skew = max(abs(st["tplh"] - st["tphl"]), abs(ss_["tplh"] - ss_["tphl"]))
             ck[(cb, s1)] = (skew, max(st["tslh"], st["tshl"]))
-            R.append(f"| {cb:.2f} | {s1} | {st['tslh']:.1f} | {st['tshl']:.1f} | "
-                     f"{abs(st['tslh']-st['tshl']):.1f} | {st['slew_r']:.0f}/{st['slew_f']:.0f} | "
-                     f"{ss_['tslh']:.1f} | {ss_['tshl']:.1f} |")
+            R.append(f"| {cb:.2f} | {s1} | {st['tplh']:.1f} / {st['tphl']:.1f} | "
+                     f"{ss_['tplh']:.1f} / {ss_['tphl']:.1f} | {skew:.1f} | "
+                     f"{st['slew_r']:.0f} / {st['slew_f']:.0f} | {ck[(cb, s1)][1]:.1f} | {st['cin']['A']:.2f} |")
     fastest = min(v[1] for v in ck.values())
     cand = {k: v for k, v in ck.items() if v[1] <= 1.05 * fastest}
     cb_ck, s1_ck = min(cand, key=lambda k: (cand[k][0], cand[k][1]))

@@ -23,7 +23,7 @@ def _ns(d):
 REQUIRED = {
     "rules": ["act_space", "gat_space_act", "gat_endcap", "lmin_nmos", "lmin_pmos", "cnt_size",
               "cnt_act_enc", "cnt_gat_enc", "cnt_gat_act", "cnt_act_gat", "m1_width", "m1_space",
-              "m1_area", "m2_width", "m2_space", "m2_area", "psd_gate_hv", "psd_ptap_enc",
+              "m1_area", "m2_width", "m2_space", "m2_area", "psd_gate_hv", "psd_ptap_enc", "tgo_width", "tgo_act",
               "nw_hv", "lu_tie_reach"],
     "row": ["tracks", "m1_pitch", "height", "site_width", "site_name", "rail_width"],
     "ring": ["width", "edge_shift", "finger_top_track", "finger_bottom_track", "p_inner",
@@ -68,6 +68,8 @@ def _check(t, path):
     need(abs(row.tracks * row.m1_pitch - row.height) < eps, "row.height != tracks x m1_pitch")
     half = ring.width / 2
     need(ring.width >= r.cnt_size + 2 * r.cnt_act_enc - eps, "ring.width cannot hold a tie Cont")
+    need(ring.width + 2 * r.tgo_act >= r.tgo_width - eps, "ring.width: ThickGateOx over a ring side below TGO.f")
+    need(ring.nwell_overhang >= half + r.nw_hv - eps, "ring.nwell_overhang vs NW.e1")
     need(half + r.act_space + r.cnt_act_enc + r.cnt_size / 2 <= row.site_width + ring.edge_shift + eps,
          "ring.edge_shift too small for Act.b next to a ring side")
     gy_n = n.gate_track * row.m1_pitch

@@ -49,6 +49,12 @@ def wires(P, usage):
     v = t.route.via_cut_drawn / 2
     rects = []
     for net, (nodes, edges) in usage.items():
+        # Metal1 width at each node: via pads and gate Cont pads are wider than a wire; a wire
+        # joining two wide pads on adjacent tracks takes the narrower pad width (no M1.b notch)
+        padw = {n: w for n, w in P.padw.items() if n in nodes}
+        for a, b in edges:
+            if a[0] != b[0]:
+                padw[("m1",) + a[1:]] = t.route.via_pad_m1
         for a, b in edges:
             (la, ca, ta), (lb, cb, tb) = a, b
             xa, ya, xb, yb = ca * pitch, ta * pm, cb * pitch, tb * pm
@@ -57,8 +63,11 @@ def wires(P, usage):
                           Rect("m1", xa - p1, ya - p1, xa + p1, ya + p1),
                           Rect("m2", xa - p2x, ya - p2y, xa + p2x, ya + p2y)]
             elif la == "m1":
-                rects.append(Rect("m1", min(xa, xb) - w1, min(ya, yb) - w1,
-                                  max(xa, xb) + w1, max(ya, yb) + w1))
+                w = w1
+                if xa == xb:
+                    w = max(w1, min(padw.get(a, 0), padw.get(b, 0)) / 2)
+                rects.append(Rect("m1", min(xa, xb) - w, min(ya, yb) - w1,
+                                  max(xa, xb) + w, max(ya, yb) + w1))
             else:
                 rects.append(Rect("m2", xa - w2, min(ya, yb) - p2y, xa + w2, max(ya, yb) + p2y))
     return rects

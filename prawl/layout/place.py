@@ -42,6 +42,7 @@ class Placement:
     pins: dict[str, list[set]] = field(default_factory=dict)   # net -> list of node sets
     fixed: dict = field(default_factory=dict)  # node -> net (pin and obstacle nodes)
     pads: dict = field(default_factory=dict)   # M1 node -> net, nodes carrying a Cont pad
+    padw: dict = field(default_factory=dict)   # M1 node -> Metal1 width of its Cont pad
     blocked: set = field(default_factory=set)  # nodes nobody may use
     col_x: dict = field(default_factory=dict)  # column -> x of its diffusion Cont
 
@@ -158,6 +159,7 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
                 node = ("m1", c, geo.gate_track)
                 _own(P, node, d.g, where)
                 P.pads[node] = d.g
+                P.padw[node] = t.route.cont_pad
                 P.pins.setdefault(d.g, []).append({node})
                 i += k + 1
                 continue
@@ -237,8 +239,8 @@ def _rings(P: Placement, t):
         x = c * row.site_width
         P.rects += [Rect("hvpsd", x - half, -half, x + half, ring.p_inner[1]),
                     Rect("hvnsd", x - half, ring.n_inner[0], x + half, H + half)]
-    P.rects.append(Rect("nwell", -half - ring.nwell_overhang + half, ring.nwell_y,
-                        W + ring.nwell_overhang, H + half + ring.nwell_overhang))
+    P.rects.append(Rect("nwell", -ring.nwell_overhang, ring.nwell_y,
+                        W + ring.nwell_overhang, H + ring.nwell_overhang))
     # rails with tie Cont every other column
     rw = row.rail_width / 2
     P.rects += [Rect("m1", 0, -rw, W, rw), Rect("m1", 0, H - rw, W, H + rw)]
