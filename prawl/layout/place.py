@@ -215,7 +215,7 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
     missing = set(devs) - seen
     if missing:
         raise RecipeError(f"{where}: CDL devices not placed: {', '.join(sorted(missing))}")
-    _rings(P, t)
+    _rings(P, t, ties=layout.get("ties", True), solid=layout.get("solid", False))
     return P
 
 
@@ -225,8 +225,10 @@ def _own(P, node, net, where):
     P.fixed[node] = net
 
 
-def _rings(P: Placement, t):
-    """Guard rings, rails, edge fingers, NWell; rails are pins; ring columns are obstacles."""
+def _rings(P: Placement, t, ties: bool = True, solid: bool = False):
+    """Guard rings, rails, edge fingers, NWell; rails are pins; ring columns are obstacles.
+    ties=False leaves out every tie Cont (tapless filler); solid=True fills the whole cell with
+    tie Activ (a one-site cell is too narrow for a ring hole, Act.b)."""
     R, row, ring = t.rules, t.row, t.ring
     H, W, half, pm = row.height, P.width, ring.width / 2, row.m1_pitch
     cnt = R.cnt_size / 2
@@ -239,18 +241,21 @@ def _rings(P: Placement, t):
         x = c * row.site_width
         P.rects += [Rect("hvpsd", x - half, -half, x + half, ring.p_inner[1]),
                     Rect("hvnsd", x - half, ring.n_inner[0], x + half, H + half)]
+    if solid:
+        P.rects += [Rect("hvpsd", -half, -half, W + half, ring.p_inner[1]),
+                    Rect("hvnsd", -half, ring.n_inner[0], W + half, H + half)]
     P.rects.append(Rect("nwell", -ring.nwell_overhang, ring.nwell_y,
                         W + ring.nwell_overhang, H + ring.nwell_overhang))
     # rails with tie Cont every other column
     rw = row.rail_width / 2
     P.rects += [Rect("m1", 0, -rw, W, rw), Rect("m1", 0, H - rw, W, H + rw)]
-    for c in range(0, P.ncols + 1):
+    for c in range(0, P.ncols + 1) if ties else ():
         x = c * row.site_width
         P.rects += [Rect("hvpsc", x - cnt, -cnt, x + cnt, cnt),
                     Rect("hvnsc", x - cnt, H - cnt, x + cnt, H + cnt)]
     # fingers: tie Cont up the ring sides, Metal1 to the rail
     pad = t.route.cont_pad / 2
-    for c in P.rings:
+    for c in P.rings if ties else ():
         x = c * row.site_width
         for tr in range(1, ring.finger_top_track + 1):
             P.rects.append(Rect("hvpsc", x - cnt, tr * pm - cnt, x + cnt, tr * pm + cnt))

@@ -1,5 +1,6 @@
 """Sign-off DRC: the kit's KLayout deck, run_drc.py --no_density (the maximal deck, with the
 thick-oxide rules; never --disable_extra_rules)."""
+import re
 import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -12,17 +13,37 @@ class DrcError(RuntimeError):
     pass
 
 
-def count(lyrdb: Path) -> Counter:
-    """Violations per rule in a KLayout report database."""
+def items(lyrdb: Path) -> list[tuple[str, float, float]]:
+    """(rule, x, y) of every violation in a KLayout report database (first point of its marker)."""
     root = ET.parse(lyrdb).getroot()
-    c = Counter()
+    out = []
     for item in root.iter("item"):
         cat = item.findtext("category", "").strip("'\"")
-        c[cat] += 1
-    return c
+        val = " ".join(v.text or "" for v in item.iter("value"))
+        m = _XY.search(val)
+        x, y = (float(m.group(1)), float(m.group(2))) if m else (float("nan"), float("nan"))
+        out.append((cat, x, y))
+    return out
+
+
+def count(lyrdb: Path) -> Counter:
+    """Violations per rule in a KLayout report database."""
+    return Counter(rule for rule, _, _ in items(lyrdb))
+
+
+_XY = re.compile(r"\(([-0-9.]+),([-0-9.]+)[;)]")
+
+
+def run_items(gds: Path, top: str, run_dir: Path) -> list[tuple[str, float, float]]:
+    """Run the deck; every violation as (rule, x, y)."""
+    return [i for db in _run(gds, top, run_dir) for i in items(db)]
 
 
 def run(gds: Path, top: str, run_dir: Path) -> Counter:
+    return Counter(rule for db in _run(gds, top, run_dir) for rule in count(db).elements())
+
+
+def _run(gds: Path, top: str, run_dir: Path) -> list[Path]:
     gds, run_dir = Path(gds), Path(run_dir)
     if run_dir.exists():
         for old in run_dir.glob("*.lyrdb"):
@@ -36,7 +57,4 @@ def run(gds: Path, top: str, run_dir: Path) -> Counter:
     dbs = list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise DrcError(f"DRC of {gds} wrote no report (see {run_dir / 'run_drc.log'})")
-    total = Counter()
-    for db in dbs:
-        total += count(db)
-    return total
+    return dbs

@@ -34,3 +34,16 @@ def netgen(layout_spice: Path, cdl: Path, top: str, run_dir: Path) -> bool:
     (run_dir / "netgen.log").write_text(p.stdout + p.stderr)
     report = out.read_text() if out.exists() else ""
     return "Circuits match uniquely." in report and "Cell pin lists are equivalent" in report
+
+
+def no_devices(layout_spice: Path, top: str) -> bool:
+    """A cell without transistors (TAP, FILL): Magic must extract no device and keep VDD and VSS
+    as two separate pins (a short would merge them)."""
+    pins, devices = None, 0
+    for line in Path(layout_spice).read_text().splitlines():
+        tok = line.split()
+        if tok[:2] == [".subckt", top]:
+            pins = tok[2:]
+        elif pins is not None and tok and tok[0][0] in "XMxm":
+            devices += 1
+    return pins is not None and sorted(pins) == ["VDD", "VSS"] and devices == 0

@@ -1,0 +1,211 @@
+"""Build every cell from source and verify it: layout, kit DRC, kit LVS, Magic + netgen LVS,
+the abutment array, the library LEF and reports/cells.md.
+
+    python -m prawl.build [CELL ...] [--jobs N] [--no-array]
+
+Exit status is non-zero when any cell fails to build, has a DRC error or an LVS mismatch.
+"""
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import BUILD, ROOT, template
+from .layout import array, cell, lef
+from .cdl import parse
+from .layout.extract import extract
+from .verify import drc, lvs
+
+
+def _dir(name):
+    return BUILD / "cells" / name
+
+
+def gds(name):
+    return _dir(name) / f"{name}.gds"
+
+
+def layout_job(name):
+    try:
+        return cell.build(name, _dir(name)) | {"ok": True}
+    except Exception as e:           # reported per cell; the run goes on and fails at the end
+        return {"name": name, "ok": False, "error": f"{type(e).__name__}: {e}"}
+
+
+GAP = 20.0   # µm between cells in the DRC gallery: beyond every rule's reach (LU.a 20)
+
+
+def gallery(names, with_array: bool):
+    """One GDS for one DRC run: each cell alone (a tapless cell between two TAP cells, as the tap
+    policy says), 20 µm apart, and below them the abutment array.  Returns the GDS and the
+    region of each item, so every violation is charged to the cell or the array it lies in."""
+    t = template.get()
+    H = t.row.height
+    placements, regions, x = [], {}, 0.0
+    for n in names:
+        group = [t.tap.tap_cell, n, t.tap.tap_cell] if n in t.tap.tapless else [n]
+        start = x
+        for name, px, py, o in array.rows_at([(group, "R0")], gds, x0=x):
+            placements.append((name, px, py, o))
+            x = px + array.cell_width(gds(name), name)
+        regions[n] = (start - GAP / 2, -GAP / 2, x + GAP / 2, H + GAP / 2)
+        x += GAP
+    if with_array:
+        seq = array.pair_sequence(names)
+        rows = [(seq, "R0"), (seq, "MX"), (seq, "MY"), (seq, "R180")]
+        y0 = -(4 * H + GAP)
+        placements += array.rows_at(rows, gds, y0=y0)
+        regions["PRAWL_ARRAY"] = (-GAP / 2, y0 - GAP / 2, 1e9, y0 + 4 * H + GAP / 2)
+    path = array.place(placements, gds, "PRAWL_GALLERY", BUILD / "drc" / "PRAWL_GALLERY.gds")
+    return path, regions, (len(seq) * 4 if with_array else 0)
+
+
+def drc_job(names, with_array):
+    path, regions, narray = gallery(names, with_array)
+    found = drc.run_items(path, "PRAWL_GALLERY", BUILD / "drc")
+    per = {n: {} for n in regions}
+    for rule, x, y in found:
+        hit = [n for n, (x1, y1, x2, y2) in regions.items() if x1 <= x <= x2 and y1 <= y <= y2]
+        key = hit[0] if hit else "outside every cell"
+        per.setdefault(key, {})
+        per[key][rule] = per[key].get(rule, 0) + 1
+    return {"drc": per, "array_cells": narray}
+
+
+def verify_job(name):
+    """LVS of one cell: kit KLayout deck (sign-off) and Magic extraction + netgen."""
+    d = _dir(name)
+    cdl = cell.CELLS / name / f"{name}.cdl"
+    try:
+        if not parse(cdl).devices:      # TAP, FILL: nothing to compare; check the rails instead
+            ok = lvs.no_devices(extract(name, d, "lvs"), name)
+            return {"name": name, "lvs_klayout": None, "lvs_netgen": ok}
+        kl = lvs.klayout(gds(name), cdl, name, d / "lvs")
+        ng = lvs.netgen(extract(name, d, "lvs"), cdl, name, d / "netgen")
+        return {"name": name, "lvs_klayout": kl, "lvs_netgen": ng}
+    except Exception as e:
+        return {"name": name, "error": f"{type(e).__name__}: {e}"}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cells to build (default: all under cells/)")
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count())
+    ap.add_argument("--no-array", action="store_true", help="skip the abutment array")
+    a = ap.parse_args(argv)
+    template.get()                                  # a malformed table stops everything here
+    names = a.cells or cell.all_cells()
+    unknown = [n for n in names if not (cell.CELLS / n / "cell.toml").exists()]
+    if unknown:
+        sys.exit(f"unknown cell(s): {', '.join(unknown)} (no cells/<NAME>/cell.toml)")
+    t0 = time.time()
+    print(f"building {len(names)} cells with {a.jobs} jobs", flush=True)
+    with ProcessPoolExecutor(a.jobs) as pool:
+        built = {r["name"]: r for r in pool.map(layout_job, names)}
+    for n, r in built.items():
+        print(f"  layout {n:12s} {'ok' if r['ok'] else 'FAILED: ' + r['error']}", flush=True)
+    good = [n for n in names if built[n]["ok"]]
+    t_layout = time.time() - t0
+    results = {}
+    with_array = not a.no_array and not a.cells and len(good) == len(names)
+    with ProcessPoolExecutor(a.jobs) as pool:
+        drc_f = pool.submit(drc_job, good, with_array)
+        futs = [pool.submit(verify_job, n) for n in good]
+        for f in as_completed(futs):
+            r = f.result()
+            results[r["name"]] = r
+            print(f"  LVS {r['name']:12s} " + (r.get("error") or
+                  f"klayout {_word(r['lvs_klayout'])}, netgen {_word(r['lvs_netgen'])}"), flush=True)
+        d = drc_f.result()
+    for n, rules in d["drc"].items():
+        print(f"  DRC {n:12s} {sum(rules.values())} {rules or ''}", flush=True)
+        results.setdefault(n, {"name": n})
+        results[n]["drc"] = sum(rules.values())
+        results[n]["drc_rules"] = rules
+    arr = results.get("PRAWL_ARRAY")
+    if arr:
+        arr["cells"] = d["array_cells"]
+    wall = time.time() - t0
+    rows = []
+    ok = True
+    for n in names:
+        b, r = built[n], results.get(n, {})
+        row = {"name": n, **{k: b.get(k) for k in ("sites", "width", "area", "devices")},
+               **{k: r.get(k) for k in ("drc", "drc_rules", "lvs_klayout", "lvs_netgen")},
+               "error": b.get("error") or r.get("error")}
+        rows.append(row)
+        ok &= bool(b["ok"] and r.get("drc") == 0 and r.get("lvs_klayout") is not False
+                   and r.get("lvs_netgen"))
+    if "outside every cell" in results:
+        ok = False
+    if arr:
+        ok &= arr.get("drc") == 0
+    elif not a.no_array and not a.cells:
+        ok = False
+    if not a.cells:
+        BUILD.mkdir(exist_ok=True)
+        lef.write_library([_dir(n) / f"{n}.lef" for n in good], BUILD / "prawl.lef")
+    summary = table(rows, arr)
+    print(summary)
+    print(f"wall time: layout {t_layout:.1f} s, total {wall:.1f} s on {a.jobs} jobs")
+    (BUILD / "results.json").write_text(json.dumps({"cells": rows, "array": arr, "wall": wall},
+                                                   indent=1, default=str))
+    if not a.cells and ok:
+        write_report(summary)
+    if not ok:
+        print("FAILED: see the table above", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _word(v):
+    return "match" if v else ("n/a (no devices)" if v is None else "MISMATCH")
+
+
+def table(rows, arr) -> str:
+    t = template.get()
+    lines = ["| cell | width (sites) | width µm | area µm² | transistors | DRC errors | LVS KLayout | LVS netgen |",
+             "|---|---:|---:|---:|---:|---:|---|---|"]
+    for r in rows:
+        if r["error"]:
+            lines.append(f"| {r['name']} | | | | | | ERROR: {r['error']} | |")
+            continue
+        drcs = f"{r['drc']}" + (f" {r['drc_rules']}" if r["drc"] else "")
+        lines.append(f"| {r['name']} | {r['sites']} | {r['width']:.2f} | {r['area']:.2f} | "
+                     f"{r['devices']} | {drcs} | {_word(r['lvs_klayout'])} | {_word(r['lvs_netgen'])} |")
+    if arr:
+        lines.append(f"| abutment array ({arr['cells']} placements, R0/MX/MY/R180) | | | | | "
+                     f"{arr['drc']}{' ' + str(arr['drc_rules']) if arr['drc'] else ''} | | |")
+    return "\n".join(lines)
+
+
+def write_report(summary: str):
+    t = template.get()
+    text = f"""# PRAWL cells
+
+Generated by `make` (`python -m prawl.build`); do not edit.
+
+Row: {t.row.tracks} Metal1 tracks = {t.row.height} µm, site {t.row.site_width} µm. DRC: kit
+`run_drc.py --no_density` (maximal deck); tapless cells ({', '.join(t.tap.tapless)}) are checked
+between two {t.tap.tap_cell} cells. LVS: kit `run_lvs.py --run_mode=deep` against the hand CDL,
+and Magic extraction + netgen as a second opinion.
+
+Width: one site per column of the cell grid; a contacted gate takes two columns (0.96 µm:
+Cnt.a 0.16 + 2 x Cnt.f 0.11 + Gat.a3 0.45 = 0.83, rounded up to the 0.48 µm Metal2 pitch so
+every gate and diffusion Cont sits on a Metal2 track), the shared ring side one more (Act.b from
+the ring to the first diffusion); series stacks keep the same pitch.
+
+{summary}
+"""
+    (ROOT / "reports" / "cells.md").write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (template.TemplateError,) as e:
+        sys.exit(f"error: {e}")
