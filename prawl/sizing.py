@@ -244,13 +244,14 @@ def arcs_of(cell):
     return arcs
 
 
-def arc_deck(cell, ref, corner, load_m=None, worst_only=False):
+def arc_deck(cell, ref, corner, load_m=None, worst_only=False, shaper=None):
     """Every arc of `cell`: ideal pulse -> shaper `ref` inverter -> pin; output loaded by
     load_m x `ref`.  Measures pin->out delays (dr*, df*), source->out delay including the shaper
     (tr*, tf*: pays for input cap), output slews 10-90 (sr*, sf*), and input cap per pin (cin_*)."""
     vdd = _vdd(corner)
     load_m = load_m or 4 * cell.drive
-    subs = {cell.name: sub_text(cell), ref.name: sub_text(ref)}
+    shaper = shaper or ref
+    subs = {c.name: sub_text(c) for c in (cell, ref, shaper)}
     L = [corner_header(corner)] + list(subs.values())
     L += [f"VDD VDD 0 {vdd}", f"VSRC src 0 PULSE({vdd} 0 1n 100p 100p 3n 8n)"]
     meas = []
@@ -260,7 +261,7 @@ def arc_deck(cell, ref, corner, load_m=None, worst_only=False):
             nets[p] = "VDD" if b else "0"
         for oo in cell.outs:
             nets[oo] = f"o{i}_{oo}"
-        L.append(_inst(ref, f"SH{i}", {"Y": f"in{i}", "A": "src", "VDD": "VDD", "VSS": "0"}))
+        L.append(_inst(shaper, f"SH{i}", {"Y": f"in{i}", "A": "src", "VDD": "VDD", "VSS": "0"}))
         L.append(_inst(cell, f"D{i}", nets))
         L.append(f"XL{i} lo{i} o{i}_{o} VDD 0 {ref.name} m={load_m}")
         out = f"v(o{i}_{o})"
@@ -290,7 +291,7 @@ def arc_deck(cell, ref, corner, load_m=None, worst_only=False):
             L.append(_inst(cell, f"C{i}", nets))
             L.append(f"XCL{i} clo{i} co{i}_{o} VDD 0 {ref.name} m={load_m}")
             meas.append(f".meas tran q_{pin} integ i(VC{i}) from=0.9n to=3.5n")
-    L += [".tran 2p 8n"] + meas + [".end"]
+    L += [".tran 10p 8n"] + meas + [".end"]
     return "\n".join(L) + "\n"
 
 
@@ -327,7 +328,7 @@ def fo4_chain_deck(beta, corner, ln=LN, lp=LP, wn=1.0):
         prev = f"n{k}"
     h = vdd / 2
     # n2 falls on the first input rise (stage n1 rises); n3 rises then
-    L += [".tran 2p 8n",
+    L += [".tran 10p 8n",
           f".meas tran tplh trig v(n2) val={h} fall=1 targ v(n3) val={h} rise=1",
           f".meas tran tphl trig v(n2) val={h} rise=1 targ v(n3) val={h} fall=1", ".end"]
     return "\n".join(L) + "\n"
@@ -359,7 +360,7 @@ def tie_tran_deck(cell, corner, ramp, iload):
     isrc = f"IL o 0 {iload}" if o == "L_HI" else f"IL VDD o {iload}"
     L = [corner_header(corner), sub_text(cell), f"VDD VDD 0 PWL(0 0 {ramp} {vdd})",
          _inst(cell, "D", {o: "o", "VDD": "VDD", "VSS": "0"}), isrc,
-         f".tran {ramp/200} {ramp*3}", f".meas tran vo find v(o) at={ramp*3}", ".end"]
+         f".tran {ramp/200} {ramp*3}", f".meas tran vo find v(o) at={ramp*2.9}", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -507,7 +508,7 @@ def main(argv=None):
 
     # 5. buffers, clock buffer, MUX2 / XOR2 inner stages --------------------------------
     s1s = [0.5, 0.75, 1.0, 1.5]
-    cbetas = sorted({round(x, 2) for x in (beta_bal - 0.5, beta_bal - 0.25, beta_bal, beta_bal + 0.25)})
+    cbetas = sorted({round(beta_bal + x, 2) for x in (-0.75, -0.5, -0.25, 0, 0.25)})
     inner = [0.5, 0.75, 1.0]
     dk = []
     for c in CORNERS:
@@ -516,7 +517,8 @@ def main(argv=None):
         for cb in cbetas:
             for s1 in (1.0, 1.5, 2.0):
                 dk.append((f"ck_{c}_{cb}_{s1}",
-                           arc_deck(c_buf("CKS", Wn, Wp, s1, 4, beta=cb), inv1, c, 16)))
+                           arc_deck(c_buf("CKS", Wn, Wp, s1, 4, beta=cb), inv1, c, 16,
+                                    shaper=c_inv("CKSH", Wn, r2(beta_bal * Wn)))))
         for s in inner:
             dk.append((f"mux_{c}_{s}", arc_deck(c_mux2("MUXS", Wn, Wp, kn, kp, s), inv1, c, 4)))
             dk.append((f"xor_{c}_{s}", arc_deck(c_xor2("XORS", Wn, Wp, kn, kp, s), inv1, c, 4)))
@@ -541,24 +543,27 @@ def main(argv=None):
     s1_buf = min(s for s in s1s if bw[s] <= 1.03 * bmin)
     R += ["", f"Chosen: first stage **{s1_buf} x INV_1** (smallest within 3 % of the fastest).", "",
           "### CLKBUF_4 (output stage 4 x unit Wn, load 16 x INV_1; both stages at the clock ratio)", "",
-          "Pin-referenced tpLH / tpHL (the skew a clock tree sees), and source-referenced worst "
-          "delay through an INV_1 (pays for the input cap).", "",
-          "| Wp/Wn | first stage | tt tpLH / tpHL | ss tpLH / tpHL | max skew ps | tt slew r/f | tt via INV_1 | Cin fF |",
-          "|---|---|---|---|---|---|---|---|"]
+          "Input edges from a balanced inverter (unit Wn at the equal-delay ratio, as a clock "
+          "tree would drive it). Pin-referenced tpLH / tpHL (the skew a clock tree sees), and "
+          "source-referenced worst delay through the driver (pays for the input cap).", "",
+          "| Wp/Wn | first stage | tt tpLH / tpHL | ss tpLH / tpHL | max skew ps | tt slew r/f | max slew mismatch | tt via driver | Cin fF |",
+          "|---|---|---|---|---|---|---|---|---|"]
     ck = {}
     for cb in cbetas:
         for s1 in (1.0, 1.5, 2.0):
             st, ss_ = (sm(c_buf("CKS", Wn, Wp, s1, 4, beta=cb), f"ck_{c}_{cb}_{s1}", c) for c in CORNERS)
             skew = max(abs(st["tplh"] - st["tphl"]), abs(ss_["tplh"] - ss_["tphl"]))
-            ck[(cb, s1)] = (skew, max(st["tslh"], st["tshl"]))
+            smis = max(abs(st["slew_r"] - st["slew_f"]), abs(ss_["slew_r"] - ss_["slew_f"]))
+            ck[(cb, s1)] = (max(skew, smis), max(st["tslh"], st["tshl"]))
             R.append(f"| {cb:.2f} | {s1} | {st['tplh']:.1f} / {st['tphl']:.1f} | "
                      f"{ss_['tplh']:.1f} / {ss_['tphl']:.1f} | {skew:.1f} | "
-                     f"{st['slew_r']:.0f} / {st['slew_f']:.0f} | {ck[(cb, s1)][1]:.1f} | {st['cin']['A']:.2f} |")
+                     f"{st['slew_r']:.0f} / {st['slew_f']:.0f} | {smis:.1f} | {ck[(cb, s1)][1]:.1f} | {st['cin']['A']:.2f} |")
     fastest = min(v[1] for v in ck.values())
     cand = {k: v for k, v in ck.items() if v[1] <= 1.05 * fastest}
     cb_ck, s1_ck = min(cand, key=lambda k: (cand[k][0], cand[k][1]))
     R += ["", f"Chosen: **Wp/Wn = {cb_ck:.2f}, first stage {s1_ck} x unit Wn** (least rise/fall "
-          "mismatch over tt and ss among the configurations within 5 % of the fastest).", ""]
+          "mismatch, max of delay skew and 10-90 slew difference over tt and ss, among the "
+          "configurations within 5 % of the fastest).", ""]
     pick = {}
     for nm, mk in (("mux", lambda s: c_mux2("MUXS", Wn, Wp, kn, kp, s)),
                    ("xor", lambda s: c_xor2("XORS", Wn, Wp, kn, kp, s))):
@@ -649,7 +654,7 @@ def main(argv=None):
           "Logic: every input vector, output within 10 % of the rail.", "",
           "| cell | devices (W um, N / P) | cols | width um | tt tpLH / tpHL ps | ss tpLH / tpHL ps "
           "| tt slew r/f ps | Cin fF (tt) | leak tt / ss pA | logic tt, ss |",
-          "|---|---|---|---|---|---|---|---|---|---|"]
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, fc in sims:
         f = fc.fingers()
         dev = ", ".join(f"{d.name} {d.w:.2f}" for d in f) or "none"

@@ -54,8 +54,10 @@ _DECL = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.I | re.M)
 _MEAS = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
-def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600) -> dict[str, float]:
-    """Run one deck; return {measure_name: value}. Raises SimError on any failed measure."""
+def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600,
+        allow_failed: bool = False) -> dict[str, float | None]:
+    """Run one deck; return {measure_name: value}. Raises SimError on any failed measure,
+    unless allow_failed: then a failed measure (e.g. a crossing that never happens) is None."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / ".spiceinit"
@@ -74,30 +76,32 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600) -> dic
         raise SimError(f"{workdir/name}.sp: ngspice failed (rc {p.returncode}):\n{tail}")
     failed = re.findall(r"^\s*(\S+)\s*=?\s*failed", log, re.M | re.I)
     failed += re.findall(r"measure\s+'?(\S+?)'?\s+failed", log, re.I)
-    if failed:
-        raise SimError(f"{workdir/name}.sp: measurement failed: {', '.join(sorted(set(failed)))}")
+    failed = {f.lower() for f in failed}
+    if failed and not allow_failed:
+        raise SimError(f"{workdir/name}.sp: measurement failed: {', '.join(sorted(failed))}")
     wanted = {n.lower() for n in _DECL.findall(deck)}
     res = {}
     for line in log.splitlines():
         m = _MEAS.match(line)
         if m and m.group(1).lower() in wanted:
             res[m.group(1).lower()] = float(m.group(2))
+    res.update({f: None for f in failed & wanted if f not in res})
     missing = wanted - set(res)
     if missing:
         raise SimError(f"{workdir/name}.sp: no result for measurement {', '.join(sorted(missing))}")
     for k, v in res.items():
-        if math.isnan(v):
+        if v is not None and math.isnan(v):
             raise SimError(f"{workdir/name}.sp: measurement {k} is NaN")
     return res
 
 
 def _job(args):
-    deck, workdir, name = args
-    return run(deck, workdir, name)
+    deck, workdir, name, *opts = args  # optional 4th item: keyword arguments for run()
+    return run(deck, workdir, name, **(opts[0] if opts else {}))
 
 
 def run_many(jobs: list[tuple[str, Path, str]], processes: int | None = None) -> list[dict]:
-    """Run (deck, workdir, name) jobs in a pool sized to the cores; results in job order."""
+    """Run (deck, workdir, name[, run_kwargs]) jobs in a pool sized to the cores; results in job order."""
     n = processes or int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count() or 2
     if len(jobs) == 1 or n == 1:
         return [_job(j) for j in jobs]

@@ -120,7 +120,8 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
                 while i - k - 1 >= 0 and toks[i - k - 1] == "+" and i + k + 1 < n and toks[i + k + 1] == "+":
                     k += 1
                 lc, rc = c - k - 1, c + k + 1         # diffusion columns on both sides
-                if lc < 1 or rc > n or toks[lc - 1] in (".", "|", "+") or toks[rc - 1] in (".", "|", "+"):
+                if lc < 1 or rc > n or any(toks[x - 1] in (".", "|", "+") or toks[x - 1] in devs
+                                           for x in (lc, rc)):
                     raise RecipeError(f"{where}: device {tok} needs a diffusion column on both sides")
                 lx, rx = P.col_x[lc], P.col_x[rc]
                 space = (rx - lx - 2 * cnt - d.l) / 2
