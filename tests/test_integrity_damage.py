@@ -1,0 +1,126 @@
+"""CI check 7 (issue 7): planted faults in COPIES of built cells (build/damage/) must be caught by
+the normal checks: kit DRC, kit LVS, the LEF pin check.  Each damage on two cells; every catch
+is printed as "CAUGHT: <damage> -> <check>" (pytest -rP shows it in the CI log)."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from prawl import BUILD, ROOT, damage
+from prawl.verify import drc, lvs, pins
+
+pytestmark = pytest.mark.slow           # kit DRC and LVS runs on built cells
+CELLS = BUILD / "cells"
+
+
+def gds(name):
+    path = CELLS / name / f"{name}.gds"
+    if not path.exists():
+        pytest.fail(f"{path.relative_to(ROOT)} missing: run `make` first")
+    return path
+
+
+def caught(what, check, detail=""):
+    print(f"CAUGHT: {what} -> {check}{' (' + detail + ')' if detail else ''}")
+
+
+# --- spacing cut below the rule -> kit DRC, all damaged copies in one run ------------------
+
+LAYER = {damage.METAL1: "Metal1", damage.ACTIV: "Activ"}
+SPACING = [("INV_1", damage.METAL1, "M1.b"), ("NAND2_1", damage.METAL1, "M1.b"),
+           ("INV_1", damage.ACTIV, "Act.b"), ("NAND2_1", damage.ACTIV, "Act.b")]
+
+
+def test_spacing_cut_caught_by_kit_drc():
+    items, bumps = {}, {}
+    for name, layer, rule in SPACING:
+        items.setdefault(name, damage.load(gds(name)))           # the original, as control
+        bad = damage.load(gds(name))
+        bumps[(name, rule)] = damage.spacing(bad, layer)
+        items[f"{name}_{rule.replace('.', '')}"] = bad
+    run = damage.DAMAGE / "spacing"
+    path = damage.gallery(items, run / "DAMAGE_GALLERY.gds")
+    total = drc.run(path, "DAMAGE_GALLERY", run)
+    per = damage.charge(run)
+    print(f"kit DRC of {len(items)} cells in one gallery: {dict(total)}")
+    missed = []
+    for name, layer, rule in SPACING:
+        n_bad = per.get(f"{name}_{rule.replace('.', '')}", {}).get(rule, 0)
+        n_ok = per.get(name, {}).get(rule, 0)
+        what = f"{name} {LAYER[layer]} grown to 0.10 µm of a neighbour at {bumps[(name, rule)]} (dbu)"
+        if n_bad > 0 and n_ok == 0:
+            caught(what, "kit DRC run_drc.py", f"{rule} x{n_bad}; original 0")
+        else:
+            missed.append(f"{what}: {rule} damaged {n_bad}, original {n_ok}")
+    assert not missed, "DAMAGE NOT CAUGHT: " + "; ".join(missed)
+
+
+# --- LVS damages: only contact removed, inputs swapped, inner node cut -> kit LVS ----------
+
+def _contact(layout, cell):
+    return f"all {damage.drop_contact(layout)} Cont of the first contacted gate poly of {cell} removed"
+
+
+def _swap(a, b):
+    def f(layout, cell):
+        damage.swap_labels(layout, a, b)
+        return f"{cell} pin labels {a} and {b} swapped"
+    return f
+
+
+def _cut(layout, cell):
+    return f"inner Metal1 wire of {cell} cut at {damage.cut_inner(layout)} (dbu)"
+
+
+LVS = [("contact", "INV_1", _contact), ("contact", "NAND2_1", _contact),
+       ("swap", "AOI21_1", _swap("A1", "B1")), ("swap", "OAI21_1", _swap("A1", "B1")),
+       ("cut", "BUF_2", _cut), ("cut", "AOI21_1", _cut)]
+
+
+@pytest.mark.parametrize("kind, cell, fault", LVS, ids=[f"{k}-{c}" for k, c, _ in LVS])
+def test_lvs_damage_caught(kind, cell, fault):
+    layout = damage.load(gds(cell))
+    what = fault(layout, cell)
+    run = damage.DAMAGE / f"{kind}_{cell}"
+    bad = damage.save(layout, run / f"{cell}.gds")
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    with ThreadPoolExecutor(2) as pool:                           # control and damage together
+        ok_f = pool.submit(lvs.klayout, gds(cell), cdl, cell, run / "lvs_original")
+        bad_f = pool.submit(lvs.klayout, bad, cdl, cell, run / "lvs")
+        ok, matched = ok_f.result(), bad_f.result()
+    assert ok, f"control: original {cell} does not pass kit LVS (see {run / 'lvs_original'})"
+    assert not matched, f"DAMAGE NOT CAUGHT: {what} passes kit LVS"
+    caught(what, "kit LVS run_lvs.py", "netlists do not match")
+
+
+# --- LEF pin moved off its shape -> pin check ----------------------------------------------
+
+@pytest.mark.parametrize("cell, pin", [("INV_1", "A"), ("AOI21_1", "B1")])
+def test_lef_pin_shift_caught(cell, pin):
+    lef = CELLS / cell / f"{cell}.lef"
+    assert not pins.check(gds(cell), lef, cell), f"control: original {cell} LEF fails the pin check"
+    text, moved = damage.shift_lef_pin(lef.read_text(), pin, "Metal1", 1.0)
+    bad = damage.DAMAGE / f"lef_{cell}" / f"{cell}.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text)
+    problems = pins.check(gds(cell), bad, cell)
+    what = f"{cell} LEF PIN {pin} Metal1 rect moved by 1 µm to {moved}"
+    assert any(p.pin == pin for p in problems), f"DAMAGE NOT CAUGHT: {what} passes the pin check"
+    caught(what, "prawl.verify.pins", str(problems[0]))
+
+
+# --- the Liberty hook (caught by the characterisation's arc re-simulation) -----------------
+
+LIB = """library (t) { cell ("INV_1") { pin (Y) { direction : output;
+  timing () { related_pin : "A"; cell_rise (tbl) { index_1 ("0.1, 0.2"); values ("0.08, 0.10", "0.12, 0.14"); }
+    cell_fall (tbl) { values ("2.0e-2, 4.0e-2", "6.0e-2, 8.0e-2"); }
+    rise_transition (tbl) { values ("0.3, 0.4", "0.5, 0.6"); } } } } }
+"""
+
+
+def test_damage_liberty_halves_one_arc():
+    out = damage.damage_liberty(LIB, "INV_1", "A->Y")
+    assert 'values ("0.04, 0.05", "0.06, 0.07")' in out
+    assert 'values ("0.01, 0.02", "0.03, 0.04")' in out
+    assert 'index_1 ("0.1, 0.2")' in out and 'values ("0.3, 0.4", "0.5, 0.6")' in out
+    with pytest.raises(ValueError):
+        damage.damage_liberty(LIB, "INV_1", "B->Y")

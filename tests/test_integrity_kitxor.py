@@ -1,0 +1,25 @@
+"""CI check 6 (issue 7): a KLayout XOR of Activ, GatPoly and Metal1 finds no PRAWL cell equal to
+a kit sg13g2_stdcell cell (origins aligned; the kit GDS is read in place)."""
+import pytest
+
+from prawl import BUILD
+from prawl.verify import kitxor
+
+pytestmark = pytest.mark.slow           # needs the cells built by `make`
+
+
+def test_no_cell_equals_a_kit_cell():
+    ours = kitxor.built_cells(BUILD)
+    assert ours, "no built cells under build/cells: run `make` first"
+    rows = kitxor.compare(ours)
+    o, k, a = rows[0]
+    print(f"closest pair {o} vs {k}: XOR {sum(a.values()):.3f} µm² {a}")
+    assert not kitxor.equal(rows), f"PRAWL cell equal to a kit cell: {kitxor.equal(rows)}"
+
+
+def test_xor_catches_a_kit_cell():
+    """The check must be able to fail: a kit cell (read in place) offered as ours is flagged."""
+    kit = kitxor.kit_regions()
+    rows = kitxor.compare({"AS_OURS": kit["sg13g2_nand2_1"]})
+    assert ("AS_OURS", "sg13g2_nand2_1") in kitxor.equal(rows)
+    print("CAUGHT: kit cell sg13g2_nand2_1 offered as a PRAWL cell -> kit XOR (area 0)")
