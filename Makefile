@@ -26,7 +26,7 @@ cells: setup
 	$(PY) -m prawl.build --jobs $(JOBS)
 
 test: cells
-	$(PY) -m pytest -q -n $(JOBS) tests
+	$(PY) -m pytest -q -rP -n $(JOBS) tests
 
 test-fast: setup
 	$(PY) -m pytest -q -n $(JOBS) tests -m "not slow"

@@ -68,9 +68,12 @@ def drc_job(names, with_array):
     path, regions, narray = gallery(names, with_array)
     found = drc.run_items(path, "PRAWL_GALLERY", BUILD / "drc")
     per = {n: {} for n in regions}
-    for rule, x, y in found:
-        hit = [n for n, (x1, y1, x2, y2) in regions.items() if x1 <= x <= x2 and y1 <= y <= y2]
-        key = hit[0] if hit else "outside every cell"
+    for rule, where, x, y in found:
+        if where != "PRAWL_GALLERY":            # found inside a cell: charge the cell itself
+            key = where if where in per else f"inside {where}"
+        else:                                   # found between instances: charge by position
+            hit = [n for n, (x1, y1, x2, y2) in regions.items() if x1 <= x <= x2 and y1 <= y <= y2]
+            key = hit[0] if hit else "outside every cell"
         per.setdefault(key, {})
         per[key][rule] = per[key].get(rule, 0) + 1
     return {"drc": per, "array_cells": narray}
@@ -140,8 +143,8 @@ def main(argv=None):
         rows.append(row)
         ok &= bool(b["ok"] and r.get("drc") == 0 and r.get("lvs_klayout") is not False
                    and r.get("lvs_netgen"))
-    if "outside every cell" in results:
-        ok = False
+    if any(k not in names and k != "PRAWL_ARRAY" for k in results):
+        ok = False                              # a violation that no cell or the array owns
     if arr:
         ok &= arr.get("drc") == 0
     elif not a.no_array and not a.cells:

@@ -13,29 +13,31 @@ class DrcError(RuntimeError):
     pass
 
 
-def items(lyrdb: Path) -> list[tuple[str, float, float]]:
-    """(rule, x, y) of every violation in a KLayout report database (first point of its marker)."""
+def items(lyrdb: Path) -> list[tuple[str, str, float, float]]:
+    """(rule, cell, x, y) of every violation in a KLayout report database.  In deep mode a
+    marker sits in the cell where it was found, in that cell's coordinates (first point)."""
     root = ET.parse(lyrdb).getroot()
     out = []
     for item in root.iter("item"):
         cat = item.findtext("category", "").strip("'\"")
+        cell = item.findtext("cell", "").strip("'\"")
         val = " ".join(v.text or "" for v in item.iter("value"))
         m = _XY.search(val)
         x, y = (float(m.group(1)), float(m.group(2))) if m else (float("nan"), float("nan"))
-        out.append((cat, x, y))
+        out.append((cat, cell, x, y))
     return out
 
 
 def count(lyrdb: Path) -> Counter:
     """Violations per rule in a KLayout report database."""
-    return Counter(rule for rule, _, _ in items(lyrdb))
+    return Counter(i[0] for i in items(lyrdb))
 
 
 _XY = re.compile(r"\(([-0-9.]+),([-0-9.]+)[;)]")
 
 
-def run_items(gds: Path, top: str, run_dir: Path) -> list[tuple[str, float, float]]:
-    """Run the deck; every violation as (rule, x, y)."""
+def run_items(gds: Path, top: str, run_dir: Path) -> list[tuple[str, str, float, float]]:
+    """Run the deck; every violation as (rule, cell, x, y)."""
     return [i for db in _run(gds, top, run_dir) for i in items(db)]
 
 
