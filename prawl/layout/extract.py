@@ -51,6 +51,47 @@ def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
     return out
 
 
+RMIN = 1.0   # ohm: shorter resistors (Magic writes many of a few milliohm at contacts and
+             # vias) are shorted; they change no delay but make ngspice's matrix stiff
+
+
+def _short_small_r(lines: list[str]) -> list[str]:
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0][:1] in "Rr" and len(tok) >= 4 and float(tok[3]) < RMIN:
+            a, b = find(tok[1]), find(tok[2])
+            if a != b:                       # keep a pin name as the representative
+                if "." in a:
+                    parent[a] = b
+                else:
+                    parent[b] = a
+    out = []
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0][:1] in "Rr" and len(tok) >= 4 and float(tok[3]) < RMIN:
+            continue
+        if tok and tok[0][:1] in "RrCc" and len(tok) >= 4:
+            a, b = find(tok[1]), find(tok[2])
+            if a == b:
+                continue
+            line = " ".join([tok[0], a, b] + tok[3:])
+        elif tok and tok[0][:1] in "Xx":
+            if any("=" in t for t in tok):       # device: name d g s b model params
+                tok = [tok[0]] + [find(t) for t in tok[1:5]] + tok[5:]
+            else:                                # subcircuit instance: name nodes... subckt
+                tok = [tok[0]] + [find(t) for t in tok[1:-1]] + [tok[-1]]
+            line = " ".join(tok)
+        out.append(line)
+    return out
+
+
 def _wrap(name: str, path: Path):
     """Rename Magic's subckt (pins in its own order) and wrap it in the CDL pin order."""
     pins = parse(CELLS / name / f"{name}.cdl").pins
@@ -66,5 +107,6 @@ def _wrap(name: str, path: Path):
         raise BuildError(f"{path}: no .subckt {name}")
     if set(mpins) != set(pins):
         raise BuildError(f"{path}: extracted pins {mpins} differ from the CDL pins {pins}")
+    lines = _short_small_r(lines)
     lines += [f".subckt {name} {' '.join(pins)}", f"X0 {' '.join(mpins)} {name}_ext", ".ends"]
     path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,159 @@
+"""SPICE benches for characterisation: one deck = one fixture + many unrolled points.
+
+Each point alters the stimulus and the load, runs a transient (or an operating point) and
+echoes one line `RES <tag> <values...>`; a point whose measurement fails leaves its line
+incomplete and the whole deck is rejected with the cell, corner and arc named.
+"""
+import tomllib
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .. import BUILD, ROOT, spice
+from ..cdl import parse
+from ..layout.cell import CELLS
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@lru_cache(maxsize=1)
+def settings():
+    with open(ROOT / "template" / "char.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+def netlist(cell: str) -> Path:
+    """The Magic-extracted netlist with R and C (built on demand)."""
+    p = BUILD / "cells" / cell / f"{cell}_pex.spice"
+    if not p.exists():
+        from ..layout.extract import extract
+        if not (BUILD / "cells" / cell / f"{cell}.mag").exists():
+            raise CharError(f"{cell}: not built (run make first)")
+        extract(cell, BUILD / "cells" / cell, "pex")
+    return p
+
+
+def ramp(slew: float) -> float:
+    s = settings()
+    return slew / (s["slew_high"] - s["slew_low"])
+
+
+@dataclass
+class Deck:
+    """Fixture for one cell at one corner: supplies, one source per input, loads on outputs."""
+    cell: str
+    corner: str
+    sources: dict            # pin -> initial level (0/1) or "pwl"
+    loads: dict              # output pin -> capacitance in pF
+    netlist: Path | None = None
+    body: list = field(default_factory=list)
+    tags: list = field(default_factory=list)
+    cards: list = field(default_factory=list)      # extra netlist cards (e.g. .nodeset)
+
+    @property
+    def vdd(self) -> float:
+        return spice.corners()[self.corner]["vdd"]
+
+    def text(self) -> str:
+        s = settings()
+        sub = parse(CELLS / self.cell / f"{self.cell}.cdl")
+        lines = [f"* {self.cell} at {self.corner}", spice.corner_header(self.corner),
+                 f".include {self.netlist or netlist(self.cell)}",
+                 f".options {s['options']}",
+                 "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+        for pin, lvl in self.sources.items():
+            wave = f"dc {lvl * self.vdd:.6g}" if lvl in (0, 1) else "pwl(0 0 1e-9 0)"
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {wave}")
+        for pin, c in self.loads.items():
+            lines.append(f"cl{pin.lower()} {pin.lower()} 0 {c}p")
+        lines.append(f"x0 {' '.join(p.lower() for p in sub.pins)} {self.cell}")
+        lines += self.cards
+        lines += [".control", "set noaskquit"] + self.body + [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    # --- building blocks for points -------------------------------------------------------
+    def pwl(self, pin: str, points: list[tuple[float, int]]):
+        """Drive pin with a piecewise-linear wave: [(time ns, level 0/1), ...]."""
+        vals = " ".join(f"{t:.6g}e-9 {lvl * self.vdd:.6g}" for t, lvl in points)
+        self.body.append(f"alter @v{pin.lower()}[pwl] = [ {vals} ]")
+
+    def dc(self, pin: str, level: int):
+        self.body.append(f"alter v{pin.lower()} dc = {level * self.vdd:.6g}")
+
+    def load(self, pin: str, c: float):
+        self.body.append(f"alter cl{pin.lower()} {c:.6g}e-12")
+
+    def tran(self, tstop: float):
+        s = settings()
+        self.body.append(f"tran {s['tstep']}n {tstop:.6g}n")
+
+    def measure(self, tag: str, meas: list[str]):
+        """meas lines are 'name <ngspice meas arguments>'; echoes RES tag v1 v2 ..."""
+        names = []
+        for m in meas:
+            name, _, args = m.partition(" ")
+            self.body.append(f"meas tran {name} {args}")
+            names.append(name)
+        self.body.append(f'echo "RES {tag} ' + " ".join(f"$&{n}" for n in names) + '"')
+        self.body.append("destroy all")
+        self.tags.append((tag, len(names)))
+
+    def op_point(self, tag: str, exprs: list[str]):
+        self.body.append("op")
+        names = []
+        for i, e in enumerate(exprs):
+            self.body.append(f"let r{i} = {e}")
+            names.append(f"r{i}")
+        self.body.append(f'echo "RES {tag} ' + " ".join(f"$&{n}" for n in names) + '"')
+        self.body.append("destroy all")
+        self.tags.append((tag, len(names)))
+
+    # --- thresholds -------------------------------------------------------------------------
+    def v(self, frac: float) -> str:
+        return f"{frac * self.vdd:.6g}"
+
+    def delay(self, name, src, sdir, dst, ddir, n=1, td=0.0):
+        th = self.v(settings()["delay_threshold"])
+        return (f"{name} trig v({src.lower()}) val={th} {sdir}={n} td={td:.6g}e-9 "
+                f"targ v({dst.lower()}) val={th} {ddir}=1 td={td:.6g}e-9")
+
+    def slew(self, name, node, ddir, td=0.0):
+        s = settings()
+        lo, hi = self.v(s["slew_low"]), self.v(s["slew_high"])
+        a, b = (lo, hi) if ddir == "rise" else (hi, lo)
+        return (f"{name} trig v({node.lower()}) val={a} {ddir}=1 td={td:.6g}e-9 "
+                f"targ v({node.lower()}) val={b} {ddir}=1 td={td:.6g}e-9")
+
+    def energy(self, name, t1, t2):
+        """Charge through the VDD source between t1 and t2 (ns), in C; x -VDD gives energy."""
+        return f"{name} integ i(vvdd) from={t1:.6g}e-9 to={t2:.6g}e-9"
+
+    def charge(self, name, pin, t1, t2):
+        return f"{name} integ i(v{pin.lower()}) from={t1:.6g}e-9 to={t2:.6g}e-9"
+
+    def run(self, workdir: Path, name: str) -> dict[str, list[float]]:
+        """Run the deck; {tag: [values]} with every point complete, or CharError."""
+        try:
+            spice.run(self.text(), workdir, name, timeout=1800)
+        except spice.SimError as e:
+            raise CharError(f"{self.cell} {self.corner} {name}: {e}")
+        log = (Path(workdir) / f"{name}.log").read_text()
+        got = {}
+        for line in log.splitlines():
+            if line.startswith("RES "):
+                tok = line.split()
+                got[tok[1]] = tok[2:]
+        out = {}
+        for tag, n in self.tags:
+            vals = got.get(tag, [])
+            try:
+                nums = [float(v) for v in vals]
+            except ValueError:
+                nums = []
+            if len(nums) != n:
+                raise CharError(f"{self.cell} {self.corner} {name}: measurement failed at point {tag} "
+                                f"(got {vals}); see {workdir}/{name}.log")
+            out[tag] = nums
+        return out
