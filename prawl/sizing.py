@@ -127,36 +127,36 @@ def c_inv(name, wn, wp, ln=LN, lp=LP, drive=1):
                 inv_devs(1, "A", "Y", wn, wp, ln, lp), "inverter", drive)
 
 
-def c_nand2(name, wn, wp, kn):
+def c_nand2(name, wn, wp, kn, kqp=1.0):
     devs = [Dev("MN1", "Y", "A", "n1", "n", r2(kn * wn)), Dev("MN2", "n1", "B", "VSS", "n", r2(kn * wn)),
-            Dev("MP1", "Y", "A", "VDD", "p", wp), Dev("MP2", "Y", "B", "VDD", "p", wp)]
+            Dev("MP1", "Y", "A", "VDD", "p", r2(kqp * wp)), Dev("MP2", "Y", "B", "VDD", "p", r2(kqp * wp))]
     return Cell(name, ["Y"], ["A", "B"], lambda v: {"Y": 1 - (v["A"] & v["B"])}, devs, "2-input NAND")
 
 
-def c_nor2(name, wn, wp, kp):
-    devs = [Dev("MN1", "Y", "A", "VSS", "n", wn), Dev("MN2", "Y", "B", "VSS", "n", wn),
+def c_nor2(name, wn, wp, kp, kqn=1.0):
+    devs = [Dev("MN1", "Y", "A", "VSS", "n", r2(kqn * wn)), Dev("MN2", "Y", "B", "VSS", "n", r2(kqn * wn)),
             Dev("MP1", "Y", "A", "p1", "p", r2(kp * wp)), Dev("MP2", "p1", "B", "VDD", "p", r2(kp * wp))]
     return Cell(name, ["Y"], ["A", "B"], lambda v: {"Y": 1 - (v["A"] | v["B"])}, devs, "2-input NOR")
 
 
-def aoi21_devs(y, a1, a2, b1, wn, wp, kn, kp, sfx=""):
+def aoi21_devs(y, a1, a2, b1, wn, wp, kn, kp, kqn=1.0, sfx=""):
     return [Dev(f"MN1{sfx}", y, a1, f"n1{sfx}", "n", r2(kn * wn)),
             Dev(f"MN2{sfx}", f"n1{sfx}", a2, "VSS", "n", r2(kn * wn)),
-            Dev(f"MN3{sfx}", y, b1, "VSS", "n", wn),
+            Dev(f"MN3{sfx}", y, b1, "VSS", "n", r2(kqn * wn)),
             Dev(f"MP1{sfx}", f"p1{sfx}", a1, "VDD", "p", r2(kp * wp)),
             Dev(f"MP2{sfx}", f"p1{sfx}", a2, "VDD", "p", r2(kp * wp)),
             Dev(f"MP3{sfx}", y, b1, f"p1{sfx}", "p", r2(kp * wp))]
 
 
-def c_aoi21(name, wn, wp, kn, kp):
+def c_aoi21(name, wn, wp, kn, kp, kqn=1.0):
     return Cell(name, ["Y"], ["A1", "A2", "B1"],
                 lambda v: {"Y": 1 - ((v["A1"] & v["A2"]) | v["B1"])},
-                aoi21_devs("Y", "A1", "A2", "B1", wn, wp, kn, kp), "AND-OR-invert, Y = !(A1&A2 | B1)")
+                aoi21_devs("Y", "A1", "A2", "B1", wn, wp, kn, kp, kqn), "AND-OR-invert, Y = !(A1&A2 | B1)")
 
 
-def c_oai21(name, wn, wp, kn, kp):
+def c_oai21(name, wn, wp, kn, kp, kqp=1.0):
     devs = [Dev("MP1", "Y", "A1", "p1", "p", r2(kp * wp)), Dev("MP2", "p1", "A2", "VDD", "p", r2(kp * wp)),
-            Dev("MP3", "Y", "B1", "VDD", "p", wp),
+            Dev("MP3", "Y", "B1", "VDD", "p", r2(kqp * wp)),
             Dev("MN1", "Y", "A1", "n1", "n", r2(kn * wn)), Dev("MN2", "Y", "A2", "n1", "n", r2(kn * wn)),
             Dev("MN3", "n1", "B1", "VSS", "n", r2(kn * wn))]
     return Cell(name, ["Y"], ["A1", "A2", "B1"],
@@ -187,12 +187,12 @@ def c_mux2(name, wn, wp, kn, kp, s):
                 "2:1 multiplexer, X = S ? A1 : A0 (AOI22 + output inverter)")
 
 
-def c_xor2(name, wn, wp, kn, kp, s):
+def c_xor2(name, wn, wp, kn, kp, s, kqn=1.0):
     """NOR2 (scale s) into the B1 input of a unit AOI21: X = !(A&B | !(A|B)) = A ^ B."""
     nwn, nwp = r2(max(WMIN, s * wn)), r2(max(WMIN, s * kp * wp))
     devs = [Dev("MN4", "NR", "A", "VSS", "n", nwn), Dev("MN5", "NR", "B", "VSS", "n", nwn),
             Dev("MP4", "NR", "A", "p2", "p", nwp), Dev("MP5", "p2", "B", "VDD", "p", nwp)]
-    devs += aoi21_devs("X", "A", "B", "NR", wn, wp, kn, kp)
+    devs += aoi21_devs("X", "A", "B", "NR", wn, wp, kn, kp, kqn)
     return Cell(name, ["X"], ["A", "B"], lambda v: {"X": v["A"] ^ v["B"]}, devs,
                 "exclusive OR (NOR2 into AOI21)")
 
@@ -457,40 +457,61 @@ def main(argv=None):
           "thick-oxide devices already leak only pA at ss 125 C, so **minimum L (0.45 / 0.40 um) "
           "is used everywhere**.", ""]
 
-    # 3. stack factors -------------------------------------------------------------------
+    # 3. stack and parallel factors -----------------------------------------------------
+    # Drive = output resistance: delay difference between two loads (4 and 12 x the reference
+    # inverter) per added load, so input slew and the cell's own capacitance drop out.
     ref = c_inv("REF", 1.0, beta)
-    ks = [1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2]
-    dk = [(f"ref_{c}", arc_deck(ref, ref, c, 4, True)) for c in CORNERS]
-    for c in CORNERS:
-        for k in ks:
-            dk.append((f"nand_{c}_{k}", arc_deck(c_nand2("NANDK", 1.0, beta, k), ref, c, 4, True)))
-            dk.append((f"nor_{c}_{k}", arc_deck(c_nor2("NORK", 1.0, beta, k), ref, c, 4, True)))
+    ks = [1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4]
+    kqs = [0.8, 0.9, 1.0, 1.1, 1.2]
+    LOADS = (4, 12)
+    variants = {"nstack": lambda k: c_nand2("NANDK", 1.0, beta, k),
+                "pstack": lambda k: c_nor2("NORK", 1.0, beta, k),
+                "ppar": lambda k: c_nand2("NANDQ", 1.0, beta, 2.0, k),
+                "npar": lambda k: c_nor2("NORQ", 1.0, beta, 2.5, k)}
+    edge = {"nstack": "tphl", "pstack": "tplh", "ppar": "tplh", "npar": "tphl"}
+    grid = {"nstack": ks, "pstack": ks, "ppar": kqs, "npar": kqs}
+    dk = [(f"ref_{c}_{m}", arc_deck(ref, ref, c, m, True)) for c in CORNERS for m in LOADS]
+    for v, mk in variants.items():
+        dk += [(f"{v}_{c}_{k}_{m}", arc_deck(mk(k), ref, c, m, True))
+               for c in CORNERS for k in grid[v] for m in LOADS]
     res = jobs_run(dk)
-    refs = {c: summarize_arcs(ref, res[f"ref_{c}"], c) for c in CORNERS}
-    nd = {c: [summarize_arcs(c_nand2("NANDK", 1.0, beta, k), res[f"nand_{c}_{k}"], c)["tphl"]
-              for k in ks] for c in CORNERS}
-    nr = {c: [summarize_arcs(c_nor2("NORK", 1.0, beta, k), res[f"nor_{c}_{k}"], c)["tplh"]
-              for k in ks] for c in CORNERS}
-    kn_f = {c: interp_cross(ks, nd[c], refs[c]["tphl"]) for c in CORNERS}
-    kp_f = {c: interp_cross(ks, nr[c], refs[c]["tplh"]) for c in CORNERS}
-    if None in kn_f.values() or None in kp_f.values():
-        raise SystemExit(f"stack factor outside the sweep: kn {kn_f} kp {kp_f}")
-    kn = math.ceil(max(kn_f.values()) * 20) / 20
-    kp = math.ceil(max(kp_f.values()) * 20) / 20
-    R += ["## 3. Series stacks (worst input, FO4 load of the reference inverter, input slew from "
-          "a reference inverter)", "",
-          f"Reference inverter Wn 1.0 / Wp {beta:.2f}: tpHL {refs['tt']['tphl']:.1f} ps, tpLH "
-          f"{refs['tt']['tplh']:.1f} ps at tt; {refs['ss']['tphl']:.1f} / {refs['ss']['tplh']:.1f} ps at ss.", "",
-          "| k = W(stack device)/W(inverter) | NAND2 tt tpHL | NAND2 ss tpHL | NOR2 tt tpLH | NOR2 ss tpLH |",
-          "|---|---|---|---|---|"]
+
+    def rdrive(cell, tag, c, e):
+        a, b = (summarize_arcs(cell, res[f"{tag}_{m}"], c)[e] for m in LOADS)
+        return (b - a) / (LOADS[1] - LOADS[0])       # ps per reference-inverter load
+
+    rref = {c: {e: rdrive(ref, f"ref_{c}", c, e) for e in ("tphl", "tplh")} for c in CORNERS}
+    rv = {v: {c: [rdrive(variants[v](k), f"{v}_{c}_{k}", c, edge[v]) for k in grid[v]]
+              for c in CORNERS} for v in variants}
+    kf = {v: {c: interp_cross(grid[v], rv[v][c], rref[c][edge[v]]) for c in CORNERS} for v in variants}
+    for v in variants:
+        if None in kf[v].values():
+            raise SystemExit(f"{v}: factor outside the sweep {kf[v]}")
+    kk = {v: round(max(kf[v].values()) * 20) / 20 for v in variants}
+    kn, kp, kqp, kqn = kk["nstack"], kk["pstack"], kk["ppar"], kk["npar"]
+    R += ["## 3. Series stacks and parallel devices: equal drive to the inverter", "",
+          "Drive is measured as output resistance: the worst-arc delay difference between a load "
+          f"of {LOADS[1]} and {LOADS[0]} reference inverters, per added inverter (ps/load), so "
+          "input slew and the gate's own output capacitance cancel. Reference inverter Wn 1.0 / "
+          f"Wp {beta:.2f}: fall {rref['tt']['tphl']:.2f}, rise {rref['tt']['tplh']:.2f} ps/load at tt; "
+          f"{rref['ss']['tphl']:.2f} / {rref['ss']['tplh']:.2f} at ss.", "",
+          "| k = W(device)/W(inverter device) | NAND2 stack fall tt / ss | NOR2 stack rise tt / ss |",
+          "|---|---|---|"]
     for i, k in enumerate(ks):
-        R.append(f"| {k:.1f} | {nd['tt'][i]:.1f} | {nd['ss'][i]:.1f} | {nr['tt'][i]:.1f} | {nr['ss'][i]:.1f} |")
-    R += ["", f"Equal worst edge to the inverter: NMOS stack k = {kn_f['tt']:.2f} (tt) / "
-          f"{kn_f['ss']:.2f} (ss), PMOS stack k = {kp_f['tt']:.2f} (tt) / {kp_f['ss']:.2f} (ss). "
-          "Ideal series resistance would give k = 2; velocity saturation makes a short device in a "
-          "stack lose less than half its current, while the stack's inner node and the parallel "
-          "devices' drains add output capacitance; the measured k is the net of both. "
-          f"Chosen (worse corner, rounded up to 0.05): **kn = {kn:.2f}, kp = {kp:.2f}**.", ""]
+        R.append(f"| {k:.1f} | {rv['nstack']['tt'][i]:.2f} / {rv['nstack']['ss'][i]:.2f} | "
+                 f"{rv['pstack']['tt'][i]:.2f} / {rv['pstack']['ss'][i]:.2f} |")
+    R += ["", "| k | NAND2 parallel PMOS rise tt / ss | NOR2 parallel NMOS fall tt / ss |", "|---|---|---|"]
+    for i, k in enumerate(kqs):
+        R.append(f"| {k:.1f} | {rv['ppar']['tt'][i]:.2f} / {rv['ppar']['ss'][i]:.2f} | "
+                 f"{rv['npar']['tt'][i]:.2f} / {rv['npar']['ss'][i]:.2f} |")
+    R += ["", "Equal resistance to the inverter at: "
+          + "; ".join(f"{v} k = {kf[v]['tt']:.2f} (tt) / {kf[v]['ss']:.2f} (ss)" for v in variants)
+          + ". Ideal series resistance would give 2 for a stack and 1 for a single device; velocity "
+          "saturation makes a short device in a stack lose less than half its current, and the "
+          "stack's inner node and the extra drains load the output. "
+          f"Chosen (worse corner, rounded to the nearest 0.05): **NMOS stack kn = {kn:.2f}, PMOS "
+          f"stack kp = {kp:.2f}, lone PMOS beside a stack kqp = {kqp:.2f}, lone NMOS kqn = {kqn:.2f}** "
+          "(NAND2/OAI21 PMOS, NOR2/AOI21 NMOS; in AOI21/OAI21 the 2-high stacks use kn/kp).", ""]
 
     # 4. unit size -----------------------------------------------------------------------
     wn_fit = min(NMAX / kn, PMAX / (kp * beta))
@@ -504,7 +525,7 @@ def main(argv=None):
           f"**INV_1 Wn = {Wn:.2f} um, Wp = {Wp:.2f} um**; stacked NMOS {r2(kn*Wn):.2f} um, stacked "
           f"PMOS {r2(kp*Wp):.2f} um.", ""]
     inv1 = c_inv("INV_1", Wn, Wp)
-    print(f"beta {beta} kn {kn} kp {kp} INV_1 {Wn}/{Wp}", flush=True)
+    print(f"beta {beta} kn {kn} kp {kp} kqp {kqp} kqn {kqn} INV_1 {Wn}/{Wp}", flush=True)
 
     # 5. buffers, clock buffer, MUX2 / XOR2 inner stages --------------------------------
     s1s = [0.5, 0.75, 1.0, 1.5]
@@ -521,7 +542,7 @@ def main(argv=None):
                                     shaper=c_inv("CKSH", Wn, r2(beta_bal * Wn)))))
         for s in inner:
             dk.append((f"mux_{c}_{s}", arc_deck(c_mux2("MUXS", Wn, Wp, kn, kp, s), inv1, c, 4)))
-            dk.append((f"xor_{c}_{s}", arc_deck(c_xor2("XORS", Wn, Wp, kn, kp, s), inv1, c, 4)))
+            dk.append((f"xor_{c}_{s}", arc_deck(c_xor2("XORS", Wn, Wp, kn, kp, s, kqn), inv1, c, 4)))
     res = jobs_run(dk)
 
     def sm(cell, tag, c):
@@ -566,7 +587,7 @@ def main(argv=None):
           "configurations within 5 % of the fastest).", ""]
     pick = {}
     for nm, mk in (("mux", lambda s: c_mux2("MUXS", Wn, Wp, kn, kp, s)),
-                   ("xor", lambda s: c_xor2("XORS", Wn, Wp, kn, kp, s))):
+                   ("xor", lambda s: c_xor2("XORS", Wn, Wp, kn, kp, s, kqn))):
         R += [f"### {'MUX2_1 S-inverter and AOI22' if nm == 'mux' else 'XOR2_1 inner NOR2'} scale "
               "(load 4 x INV_1)", "",
               "| scale | tt worst ps | ss worst ps | max Cin fF (tt) | gate columns |", "|---|---|---|---|---|"]
@@ -587,9 +608,10 @@ def main(argv=None):
         c_buf("BUF_2", Wn, Wp, s1_buf, 2, drive=2, doc="buffer, X = A"),
         c_buf("CLKBUF_4", Wn, Wp, s1_ck, 4, beta=cb_ck, drive=4,
               doc="clock buffer with balanced rise/fall, X = A"),
-        c_nand2("NAND2_1", Wn, Wp, kn), c_nor2("NOR2_1", Wn, Wp, kp),
-        c_aoi21("AOI21_1", Wn, Wp, kn, kp), c_oai21("OAI21_1", Wn, Wp, kn, kp),
-        c_mux2("MUX2_1", Wn, Wp, kn, kp, pick["mux"]), c_xor2("XOR2_1", Wn, Wp, kn, kp, pick["xor"]),
+        c_nand2("NAND2_1", Wn, Wp, kn, kqp), c_nor2("NOR2_1", Wn, Wp, kp, kqn),
+        c_aoi21("AOI21_1", Wn, Wp, kn, kp, kqn), c_oai21("OAI21_1", Wn, Wp, kn, kp, kqp),
+        c_mux2("MUX2_1", Wn, Wp, kn, kp, pick["mux"]),
+        c_xor2("XOR2_1", Wn, Wp, kn, kp, pick["xor"], kqn),
         c_tiehi(Wn, Wp), c_tielo(Wn, Wp),
         c_empty("TAP", "well and substrate tap, no devices"),
         c_empty("FILL_1", "filler, one site, no devices"),
@@ -654,7 +676,7 @@ def main(argv=None):
           "Logic: every input vector, output within 10 % of the rail.", "",
           "| cell | devices (W um, N / P) | cols | width um | tt tpLH / tpHL ps | ss tpLH / tpHL ps "
           "| tt slew r/f ps | Cin fF (tt) | leak tt / ss pA | logic tt, ss |",
-          "|---|---|---|---|---|---|---|---|---|---|---|"]
+          "|---|---|---|---|---|---|---|---|---|---|"]
     for c, fc in sims:
         f = fc.fingers()
         dev = ", ".join(f"{d.name} {d.w:.2f}" for d in f) or "none"
@@ -719,7 +741,8 @@ def main(argv=None):
             f"- INV_1: Wn {Wn:.2f} um, Wp {Wp:.2f} um. INV_2 / INV_4: 2x / 4x (fingers of at most "
             f"{NMAX} / {PMAX} um).",
             f"- 2-high stacks: NMOS {kn:.2f} x, PMOS {kp:.2f} x the inverter width "
-            f"({r2(kn*Wn):.2f} / {r2(kp*Wp):.2f} um).",
+            f"({r2(kn*Wn):.2f} / {r2(kp*Wp):.2f} um); lone device beside a stack: PMOS {kqp:.2f} x, "
+            f"NMOS {kqn:.2f} x ({r2(kqp*Wp):.2f} / {r2(kqn*Wn):.2f} um).",
             f"- BUF_2 first stage {s1_buf} x INV_1; CLKBUF_4 first stage {s1_ck} x unit at the clock ratio; "
             f"MUX2_1 inner scale {pick['mux']}; XOR2_1 inner NOR2 scale {pick['xor']}.",
             "- TIEHI/TIELO: diode-connected device + feedback device + output device (no gate on a "

@@ -1,0 +1,7 @@
+* PRAWL INV_1: Inverter
+* Sizes chosen by simulation: python -m prawl.sizing (reports/sizing.md).
+.SUBCKT INV_1 Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_hv_nmos W=0.75u L=0.45u ng=1 m=1
+MP1 Y A VDD VDD sg13_hv_pmos W=0.94u L=0.40u ng=1 m=1
+.ENDS
