@@ -139,7 +139,7 @@ def _stimulus(S, test, x, rd, rc, w):
     raise CharError(f"unknown constraint test {test}")
 
 
-def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None):
+def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None, floor=False):
     """Smallest passing x (ns): each sweep brackets the first failure of the previous one."""
     s = settings()
     n = s["sweep_points"]
@@ -165,7 +165,7 @@ def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None):
         if not ok[0]:
             raise CharError(f"{S.cell.name} {corner} {test}: fails even at {xs[0]:.3f} ns")
         if all(ok):
-            if stage == 0:
+            if stage == 0 and not floor:
                 raise CharError(f"{S.cell.name} {corner} {test}: passes even at {xs[-1]:.3f} ns")
             return xs[-1]
         f = ok.index(False)
@@ -241,7 +241,8 @@ def min_pulse(S, corner, ref, workdir):
     """Minimum pulse widths (ns) by the same search on the pulse width."""
     tests = ["clock_high"] + (["clock_low"] if S.kind == "ff" else []) + (["clear_low"] if S.clr else [])
     lo = ramp(DSLEW) + 0.01                     # a pulse must be wider than its own edges
-    return {t: search(S, corner, t, DSLEW, DSLEW, ref, workdir, f"pulse_{t}", span=(lo, 4.0))
+    # a pulse narrower than its edges cannot be applied: if even that passes, report it (floor)
+    return {t: search(S, corner, t, DSLEW, DSLEW, ref, workdir, f"pulse_{t}", span=(lo, 4.0), floor=True)
             for t in tests}
 
 

@@ -1,0 +1,168 @@
+"""Released views in the kit's layout: <out>/{cdl,lef,lib,verilog}.
+
+    python -m prawl.views [--out libs.ref/prawl]
+
+Liberty (one per corner) and Verilog come from jinja2 templates fed with the cell definitions
+(cells/*/cell.toml) and the characterisation results (build/char/<corner>/<cell>.json); the LEF
+is the library LEF of the last build.  Output is deterministic: two runs give the same bytes.
+"""
+import argparse
+import json
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import BUILD, ROOT, func, spice, template
+from .char.bench import settings
+from .layout.cell import CELLS, all_cells
+
+LIB = "prawl"
+OUT = ROOT / "libs.ref" / LIB
+ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "prawl" / "templates"),
+                         keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+# reference point for Verilog specify delays and the comparison report: 0.1 ns, 10 fF
+REF_SLEW, REF_LOAD = 1, 2
+
+
+def num(v: float) -> str:
+    return f"{v:.5g}"
+
+
+def rows(table) -> str:
+    return ", \\\n            ".join('"' + ", ".join(num(v) for v in r) + '"' for r in table)
+
+
+ENV.globals.update(num=num, rows=rows)
+
+
+def char_data(corner: str, name: str) -> dict:
+    p = BUILD / "char" / corner / f"{name}.json"
+    if not p.exists():
+        raise SystemExit(f"error: no characterisation of {name} at {corner} ({p}); run make char")
+    return json.loads(p.read_text())
+
+
+def cell_context(name: str, corner: str) -> dict:
+    cell = func.load(name)
+    d = char_data(corner, name)
+    t = template.get()
+    width = json.loads((BUILD / "cells" / name / "info.json").read_text())["width"] \
+        if (BUILD / "cells" / name / "info.json").exists() else None
+    area = (width or _lef_width(name)) * t.row.height
+    kind = "fill" if name.startswith("FILL") else "tap" if name == t.tap.tap_cell else "logic"
+    leak = d["leakage"]
+    seq = cell.seq
+    pins = d.get("pins", {})
+    inputs = []
+    for p in cell.inputs:
+        c = pins.get(p, {"rise_cap": 0.0, "fall_cap": 0.0})
+        entry = {"name": p, "rise_cap": c["rise_cap"], "fall_cap": c["fall_cap"],
+                 "cap": (c["rise_cap"] + c["fall_cap"]) / 2, "clock": bool(seq and p == seq["clock"]),
+                 "pulses": {}, "power": None, "checks": []}
+        if seq:
+            mp = d["min_pulse"]
+            if p == seq["clock"]:
+                entry["pulses"]["min_pulse_width_high"] = mp["clock_high"]
+                if "clock_low" in mp:
+                    entry["pulses"]["min_pulse_width_low"] = mp["clock_low"]
+                entry["power"] = d["clock_power"]
+            if p == seq.get("clear"):
+                entry["pulses"]["min_pulse_width_low"] = mp["clear_low"]
+            k = d["constraints"]
+            edge = "rising" if seq["kind"] == "ff" else "falling"
+            if p == seq["data"]:
+                entry["checks"] += [
+                    {"related": seq["clock"], "type": f"setup_{edge}",
+                     "rise": k["setup_rise"], "fall": k["setup_fall"]},
+                    {"related": seq["clock"], "type": f"hold_{edge}",
+                     "rise": k["hold_rise"], "fall": k["hold_fall"]}]
+            if p == seq.get("clear"):
+                entry["checks"] += [
+                    {"related": seq["clock"], "type": "recovery_rising", "rise": k["recovery"], "fall": None},
+                    {"related": seq["clock"], "type": "removal_rising", "rise": k["removal"], "fall": None}]
+        inputs.append(entry)
+    outputs = []
+    for o in cell.outputs:
+        fn = "IQ" if seq and o == seq["output"] else cell.functions.get(o, "")
+        arcs = []
+        for a in d["arcs"]:
+            if a["out"] != o:
+                continue
+            arcs.append({"pin": a["pin"], "sense": a.get("sense") if a.get("type") != "rising_edge" else None,
+                         "type": a.get("type", "combinational"),
+                         "rise": a.get("rise"), "fall": a.get("fall")})
+        outputs.append({"name": o, "function": fn, "arcs": arcs})
+    return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use,
+            "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),
+            "seq": seq, "inputs": inputs, "outputs": outputs}
+
+
+def _lef_width(name: str) -> float:
+    lef = (BUILD / "cells" / name / f"{name}.lef").read_text()
+    return float(re.search(r"SIZE\s+([0-9.]+)\s+BY", lef).group(1))
+
+
+def liberty(corner: str, names: list[str]) -> str:
+    c = spice.corners()[corner]
+    ctx = {"corner": {"key": corner, "name": c["name"], "vdd": c["vdd"], "temp": c["temp"]},
+           "s": settings(), "cells": [cell_context(n, corner) for n in names]}
+    return ENV.get_template("liberty.lib.j2").render(**ctx)
+
+
+def verilog(names: list[str]) -> str:
+    cells = []
+    for n in names:
+        cell = func.load(n)
+        ctx = cell_context(n, "tt")
+        vfun = {o: _vexpr(e) for o, e in cell.functions.items()}
+        paths = []
+        for o in ctx["outputs"]:
+            for a in o["arcs"]:
+                r = a["rise"]["delay"][REF_SLEW][REF_LOAD] if a["rise"] else None
+                f = a["fall"]["delay"][REF_SLEW][REF_LOAD] if a["fall"] else None
+                paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"],
+                              "rise": max(r if r is not None else f, 0.0), "fall": max(f if f is not None else r, 0.0)})
+        checks = {}
+        for p in ctx["inputs"]:
+            for k in p["checks"]:
+                v = max(max(max(row) for row in k[e]) for e in ("rise", "fall") if k[e])
+                checks[k["type"]] = v
+            checks.update({f"{p['name']}_{k}": v for k, v in p["pulses"].items()})
+        cells.append({"name": n, "desc": cell.description, "inputs": cell.inputs,
+                      "outputs": cell.outputs, "fun": vfun, "seq": cell.seq, "paths": paths,
+                      "checks": checks})
+    return ENV.get_template("cells.v.j2").render(cells=cells, lib=LIB)
+
+
+def _vexpr(e: str) -> str:
+    return {"0": "1'b0", "1": "1'b1"}.get(e, e.replace("!", "~"))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--corners", default="tt,ss,ff")
+    a = ap.parse_args(argv)
+    out = Path(a.out)
+    names = all_cells()
+    texts = {}
+    for corner in a.corners.split(","):
+        texts[f"lib/{spice.corners()[corner]['name']}.lib"] = liberty(corner, names)
+    texts[f"verilog/{LIB}.v"] = verilog(names)
+    texts[f"cdl/{LIB}.cdl"] = "".join((CELLS / n / f"{n}.cdl").read_text() + "\n" for n in names)
+    lef = BUILD / "prawl.lef"
+    if not lef.exists():
+        sys.exit("error: build/prawl.lef missing; run make first")
+    texts[f"lef/{LIB}.lef"] = lef.read_text()
+    for rel, text in texts.items():       # all rendered before anything is written
+        p = out / rel
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        print(f"wrote {p}")
+
+
+if __name__ == "__main__":
+    main()
