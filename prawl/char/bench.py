@@ -25,13 +25,12 @@ def settings():
 
 
 def netlist(cell: str) -> Path:
-    """The Magic-extracted netlist with R and C (built on demand)."""
-    p = BUILD / "cells" / cell / f"{cell}_pex.spice"
-    if not p.exists():
-        from ..layout.extract import extract
-        if not (BUILD / "cells" / cell / f"{cell}.mag").exists():
-            raise CharError(f"{cell}: not built (run make first)")
-        extract(cell, BUILD / "cells" / cell, "pex")
+    """The Magic-extracted netlist with R and C, written by the build; never older than the
+    layout it was extracted from."""
+    d = BUILD / "cells" / cell
+    p, gds = d / f"{cell}_pex.spice", d / f"{cell}.gds"
+    if not p.exists() or not gds.exists() or p.stat().st_mtime < gds.stat().st_mtime:
+        raise CharError(f"{cell}: no extracted netlist newer than its layout in {d}; run make first")
     return p
 
 
