@@ -47,6 +47,7 @@ class Cell:
     functions: dict[str, str] = field(default_factory=dict)   # output -> expression
     seq: dict | None = None
     dont_use: bool = False
+    kit: str = ""                # nearest sg13g2_stdcell cell, for comparison only
 
     def eval(self, out: str, vec: dict[str, int]) -> int:
         expr = self.functions[out]
@@ -77,7 +78,7 @@ def load(name: str) -> Cell:
     ins = [p for p in sub.pins if info.get(p) == "I"]
     outs = [p for p in sub.pins if info.get(p) == "O"]
     c = Cell(name, raw.get("description", name), ins, outs, dict(raw.get("function", {})),
-             raw.get("sequential"), raw.get("dont_use", False))
+             raw.get("sequential"), raw.get("dont_use", False), raw.get("kit", ""))
     for out, expr in c.functions.items():
         if out not in outs:
             raise FuncError(f"{path}: function for {out}, which is not an output pin of {name}.cdl")
