@@ -34,6 +34,10 @@ def netlist(cell: str) -> Path:
     return p
 
 
+def _window(t1, t2) -> str:
+    return (f" from={t1:.6g}e-9" if t1 is not None else "") + (f" to={t2:.6g}e-9" if t2 is not None else "")
+
+
 def ramp(slew: float) -> float:
     s = settings()
     return slew / (s["slew_high"] - s["slew_low"])
@@ -50,6 +54,7 @@ class Deck:
     body: list = field(default_factory=list)
     tags: list = field(default_factory=list)
     cards: list = field(default_factory=list)      # extra netlist cards (e.g. .nodeset)
+    coarse: bool = False                           # pass/fail sweeps: constraint step/options
 
     @property
     def vdd(self) -> float:
@@ -60,7 +65,7 @@ class Deck:
         sub = parse(CELLS / self.cell / f"{self.cell}.cdl")
         lines = [f"* {self.cell} at {self.corner}", spice.corner_header(self.corner),
                  f".include {self.netlist or netlist(self.cell)}",
-                 f".options {s['options']}",
+                 f".options {s['constraint_options' if self.coarse else 'options']}",
                  "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
         for pin, lvl in self.sources.items():
             wave = f"dc {lvl * self.vdd:.6g}" if lvl in (0, 1) else "pwl(0 0 1e-9 0)"
@@ -86,15 +91,27 @@ class Deck:
 
     def tran(self, tstop: float):
         s = settings()
-        self.body.append(f"tran {s['tstep']}n {tstop:.6g}n")
+        step = s["constraint_tstep" if self.coarse else "tstep"]
+        self.body += ["delete all", f"tran {step}n {tstop:.6g}n"]
+
+    def tran_until(self, node: str, level: int, after: float = 0.0, tmax: float | None = None):
+        """Transient that stops once node has settled to within 2 % of level (0/1) after time
+        `after` (ns), so a point costs its own delay and transition only; tmax bounds it (then a
+        measure fails and the deck is rejected)."""
+        s = settings()
+        tmax = tmax or s["tmax"]
+        v = (0.98 if level else 0.02) * self.vdd
+        self.body += ["delete all", f"stop when time > {after:.6g}e-9 when v({node.lower()}) "
+                      f"{'>' if level else '<'} {v:.6g}", f"tran {s['tstep']}n {tmax:.6g}n"]
 
     def measure(self, tag: str, meas: list[str]):
-        """meas lines are 'name <ngspice meas arguments>'; echoes RES tag v1 v2 ..."""
+        """meas lines are 'name <ngspice meas arguments>'; echoes RES tag v1 v2 ...  Names get
+        an m_ prefix: a failed measure must never echo a node voltage of the same name."""
         names = []
         for m in meas:
             name, _, args = m.partition(" ")
-            self.body.append(f"meas tran {name} {args}")
-            names.append(name)
+            self.body.append(f"meas tran m_{name} {args}")
+            names.append(f"m_{name}")
         self.body.append(f'echo "RES {tag} ' + " ".join(f"$&{n}" for n in names) + '"')
         self.body.append("destroy all")
         self.tags.append((tag, len(names)))
@@ -103,8 +120,8 @@ class Deck:
         self.body.append("op")
         names = []
         for i, e in enumerate(exprs):
-            self.body.append(f"let r{i} = {e}")
-            names.append(f"r{i}")
+            self.body.append(f"let m_r{i} = {e}")
+            names.append(f"m_r{i}")
         self.body.append(f'echo "RES {tag} ' + " ".join(f"$&{n}" for n in names) + '"')
         self.body.append("destroy all")
         self.tags.append((tag, len(names)))
@@ -125,12 +142,13 @@ class Deck:
         return (f"{name} trig v({node.lower()}) val={a} {ddir}=1 td={td:.6g}e-9 "
                 f"targ v({node.lower()}) val={b} {ddir}=1 td={td:.6g}e-9")
 
-    def energy(self, name, t1, t2):
-        """Charge through the VDD source between t1 and t2 (ns), in C; x -VDD gives energy."""
-        return f"{name} integ i(vvdd) from={t1:.6g}e-9 to={t2:.6g}e-9"
+    def energy(self, name, t1=None, t2=None):
+        """Charge through the VDD source between t1 and t2 (ns; default: the whole run), in C;
+        times -VDD it is the energy drawn."""
+        return f"{name} integ i(vvdd)" + _window(t1, t2)
 
-    def charge(self, name, pin, t1, t2):
-        return f"{name} integ i(v{pin.lower()}) from={t1:.6g}e-9 to={t2:.6g}e-9"
+    def charge(self, name, pin, t1=None, t2=None):
+        return f"{name} integ i(v{pin.lower()})" + _window(t1, t2)
 
     def run(self, workdir: Path, name: str) -> dict[str, list[float]]:
         """Run the deck; {tag: [values]} with every point complete, or CharError."""

@@ -24,8 +24,12 @@ def sensitizing(cell, pin, out):
 
 
 def settle(slew, load):
-    """Generous settling window (ns) after an edge for the slowest cell and corner."""
+    """Generous settling window (ns) after an edge, for stimuli that need a fixed wait."""
     return 1.0 + 1.5 * ramp(slew) + 40 * load
+
+
+T0 = 0.05   # ns: edges start here; every point is two transients, one per input edge, each
+            # stopping once the output has settled (Deck.tran_until)
 
 
 def arc_deck(cell, corner, pin, out, side, sense):
@@ -35,18 +39,13 @@ def arc_deck(cell, corner, pin, out, side, sense):
     ddir2 = "fall" if ddir1 == "rise" else "rise"
     for i, sl in enumerate(s["slews"]):
         for j, c in enumerate(s["loads"]):
-            r, w = ramp(sl), settle(sl, c)
-            t1 = 0.1
-            t2 = t1 + r + w
-            tstop = t2 + r + w
-            d.pwl(pin, [(0, 0), (t1, 0), (t1 + r, 1), (t2, 1), (t2 + r, 0)])
+            r = ramp(sl)
             d.load(out, c)
-            d.tran(tstop)
-            d.measure(f"{i}_{j}", [
-                d.delay("d1", pin, "rise", out, ddir1), d.slew("s1", out, ddir1),
-                d.delay("d2", pin, "fall", out, ddir2, td=t2), d.slew("s2", out, ddir2, td=t2),
-                d.energy("e1", 0.0, t2), d.energy("e2", t2, tstop),
-                d.charge("q1", pin, 0.0, t2), d.charge("q2", pin, t2, tstop)])
+            for tag, a, b, ddir, edge in (("r", 0, 1, ddir1, "rise"), ("f", 1, 0, ddir2, "fall")):
+                d.pwl(pin, [(0, a), (T0, a), (T0 + r, b)])
+                d.tran_until(out, 1 if ddir == "rise" else 0)
+                d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, edge, out, ddir), d.slew("s", out, ddir),
+                                            d.energy("e"), d.charge("q", pin)])
     return d, ddir1, ddir2
 
 
@@ -78,13 +77,12 @@ def characterise(cell, corner, workdir):
                 d, dir1, dir2 = arc_deck(cell, corner, pin, out, side, sense)
                 vdd = d.vdd
                 res = d.run(workdir, f"{pin}_{out}_{k}")
-                tab = {dir1: _tables(res, 0, 1, 4, vdd, s, dir1),
-                       dir2: _tables(res, 2, 3, 5, vdd, s, dir2)}
+                tab = {dir1: _tables(res, "r", vdd, s, dir1), dir2: _tables(res, "f", vdd, s, dir2)}
                 rise = _worst(rise, tab["rise"])
                 fall = _worst(fall, tab["fall"])
                 # input capacitance from the mid-slew, lightest-load point: C = Q / VDD
-                q = res[f"{len(s['slews']) // 2}_0"]
-                cap.append((abs(q[6]) / vdd * 1e12, abs(q[7]) / vdd * 1e12))
+                mid = len(s["slews"]) // 2
+                cap.append((abs(res[f"{mid}_0r"][3]) / vdd * 1e12, abs(res[f"{mid}_0f"][3]) / vdd * 1e12))
             senses = {c[1] for c in cases}
             arcs.append({"pin": pin, "out": out,
                          "sense": senses.pop() + "_unate" if len(senses) == 1 else "non_unate",
@@ -101,16 +99,18 @@ def characterise(cell, corner, workdir):
     return {"arcs": arcs, "pins": pins, "leakage": states}
 
 
-def _tables(res, di, si, ei, vdd, s, ddir):
-    """delay, transition and internal energy tables (slews x loads) for one output edge."""
+def _tables(res, tag, vdd, s, ddir):
+    """delay, transition and internal energy tables (slews x loads) of the points res[i_j<tag>]
+    = [delay, transition, VDD charge, ...] for one output edge."""
     n, m = len(s["slews"]), len(s["loads"])
-    delay = [[res[f"{i}_{j}"][di] * 1e9 for j in range(m)] for i in range(n)]
-    trans = [[res[f"{i}_{j}"][si] * 1e9 for j in range(m)] for i in range(n)]
+    pt = lambda i, j: res[f"{i}_{j}{tag}"]
+    delay = [[pt(i, j)[0] * 1e9 for j in range(m)] for i in range(n)]
+    trans = [[pt(i, j)[1] * 1e9 for j in range(m)] for i in range(n)]
     energy = []
     for i in range(n):
         row = []
         for j, c in enumerate(s["loads"]):
-            e = -res[f"{i}_{j}"][ei] * vdd * 1e12            # pJ from VDD
+            e = -pt(i, j)[2] * vdd * 1e12                   # pJ from VDD
             if ddir == "rise":
                 e -= c * vdd * vdd                          # the load's C V^2 is switching power
             row.append(e)

@@ -1,15 +1,19 @@
 """Sequential cells (flip-flop with clear, latch): clock-to-Q and clear-to-Q NLDM tables,
 clock pin power, setup/hold, recovery/removal and minimum pulse widths, leakage per state.
 
-Constraint search (stated in the Liberty header): the data edge is swept towards the clock
-edge; a point passes when Q has crossed 50 % by t_clock + (1 + pushout) x the reference
-clock-to-Q (data settled long before) and still holds the right value at the end.  Each sweep
-brackets the first failure of the previous one; the constraint is the last passing offset.
+Every point is one short transient: the stored state at t = 0 comes from the inputs (a clear
+or an open latch forces it) or from a .nodeset on Q, and measured edges stop the run once Q
+has settled.  Constraint search (stated in the Liberty header): the data (or clear) edge is
+swept towards the clock edge; a point passes when Q has crossed 50 % by
+t_clock + (1 + pushout) x the reference clock-to-Q and still holds the right value at the end.
+Each sweep brackets the first failure of the previous one; the constraint is the last passing
+offset.
 """
 from .bench import CharError, Deck, ramp, settings
-from .comb import _tables, _worst, settle
+from .comb import _tables, _when, settle
 
 DSLEW = 0.1          # ns, slew of the signals that are not being swept
+T0 = 0.3             # ns, first measured edge starts here
 
 
 class Seq:
@@ -18,60 +22,79 @@ class Seq:
         q = cell.seq
         self.kind, self.clk, self.d, self.q = q["kind"], q["clock"], q["data"], q["output"]
         self.clr = q.get("clear")
-        self.others = [p for p in cell.inputs if p not in (self.clk, self.d, self.clr)]
+        self.latch = self.kind == "latch"
 
-    def deck(self, corner, load):
-        src = {self.clk: "pwl", self.d: "pwl"}
-        if self.clr:
-            src[self.clr] = "pwl"
-        for p in self.others:         # extra inputs held inactive (0)
-            src[p] = 0
-        return Deck(self.cell.name, corner, src, {self.q: load})
+    def deck(self, corner, load, q0=None):
+        """Fixture; q0 presets Q by .nodeset (used only where the inputs do not force it)."""
+        src = {p: "pwl" for p in self.cell.inputs}
+        d = Deck(self.cell.name, corner, src, {self.q: load})
+        if q0 is not None:
+            d.cards.append(f".nodeset v({self.q.lower()})={q0 * d.vdd:.6g}")
+        return d
 
-    def drive(self, d, clk, data, clr=None):
-        d.pwl(self.clk, clk)
-        d.pwl(self.d, data)
-        if self.clr:
-            d.pwl(self.clr, clr or [(0, 1)])
+    def drive(self, d, waves: dict):
+        """waves: pin -> [(t, level)], or a constant level; clear defaults to inactive (1)."""
+        for p in self.cell.inputs:
+            w = waves.get(p, 1 if p == self.clr else 0)
+            d.pwl(p, w if isinstance(w, list) else [(0, w)])
 
     @staticmethod
     def edge(t, r, frm, to):
-        """(start, level), (end, level) of one edge whose 50 % point is at t."""
+        """Points of one edge whose 50 % crossing is at t."""
         return [(t - r / 2, frm), (t + r / 2, to)]
 
 
-def clock_to_q(S, corner, workdir):
-    """CLK->Q (ff: rising edge; latch: GATE rising with D already set) rise and fall tables,
-    plus the clock pin's own energy per edge when Q does not change."""
+def prep(S, q, load):
+    """Waves that put Q at q from the inputs alone, and the time (ns) they are done.
+    ff: the clear forces 0; for 1 a clock pulse then loads D = 1.  latch: open with D = q at
+    t = 0 (the operating point already holds Q = q), then closed."""
+    rf = ramp(DSLEW)
+    if S.latch:
+        return {S.clk: [(0, 1)] + S.edge(0.1, rf, 1, 0), S.d: [(0, q)]}, 0.3
+    w = {S.clr: [(0, 0)] + S.edge(0.1, rf, 0, 1), S.clk: [(0, 0)], S.d: [(0, 1)]}
+    if not q:
+        return w, 0.3
+    hold = settle(DSLEW, load)
+    w[S.clk] = [(0, 0)] + S.edge(0.3, rf, 0, 1) + S.edge(0.3 + hold, rf, 1, 0)
+    return w, 0.5 + hold
+
+
+def then(w: dict, pin: str, points: list) -> dict:
+    """Append points to one pin's wave (a copy)."""
+    w = {k: list(v) for k, v in w.items()}
+    w[pin] = w.get(pin, [(0, 0)]) + points
+    return w
+
+
+def clock_to_q(S, corner):
+    """Clock -> Q rise and fall tables (clock slew x load) and the clock pin's own energy per
+    edge while Q stays at 1 (lightest load)."""
     s = settings()
     d = S.deck(corner, s["loads"][0])
-    rd = ramp(DSLEW)
+    rf = ramp(DSLEW)
     for i, sl in enumerate(s["slews"]):
+        r = ramp(sl)
         for j, c in enumerate(s["loads"]):
-            r, w = ramp(sl), settle(sl, c)
-            t0 = 1.0                                     # clear released (or D set) here
-            tA = t0 + 1.0 + r                            # edge 1: Q rises
-            tF = tA + r + w                              # clock falls
-            tDfall = tF + r + w / 2                      # D -> 0 while clock low
-            tB = tF + r + w                              # edge 2: Q falls
-            tF2 = tB + r + w                             # edge 3 (fall), 4 (rise): Q stays 0
-            tB2 = tF2 + r + w
-            tend = tB2 + r + w
-            clk = [(0, 0)] + S.edge(tA, r, 0, 1) + S.edge(tF, r, 1, 0) + S.edge(tB, r, 0, 1) \
-                + S.edge(tF2, r, 1, 0) + S.edge(tB2, r, 0, 1)
-            data = [(0, 1)] + S.edge(tDfall, rd, 1, 0)
-            clr = [(0, 0)] + S.edge(t0, rd, 0, 1)
-            if S.kind == "latch":
-                # Q follows D while transparent: set D low at start, high before edge 1
-                data = [(0, 0)] + S.edge(t0, rd, 0, 1) + S.edge(tDfall, rd, 1, 0)
-            S.drive(d, clk, data, clr)
             d.load(S.q, c)
-            d.tran(tend)
-            d.measure(f"{i}_{j}", [
-                d.delay("d1", S.clk, "rise", S.q, "rise", td=tA - r), d.slew("s1", S.q, "rise", td=tA - r),
-                d.delay("d2", S.clk, "rise", S.q, "fall", td=tB - r), d.slew("s2", S.q, "fall", td=tB - r),
-                d.energy("e1", tA - r, tF - r), d.energy("e2", tB - r, tF2 - r),
-                d.energy("e3", tF2 - r, tB2 - r), d.energy("e4", tB2 - r, tend)])
+            for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
+                w, t = prep(S, q0, c)
+                w = then(w, S.d, S.edge(t + 0.1, rf, q0, 1 - q0))        # new data
+                tc = t + 0.3 + r / 2                                     # measured clock edge
+                w = then(w, S.clk, S.edge(tc, r, 0, 1))
+                S.drive(d, w)
+                d.tran_until(S.q, 1 - q0, after=tc - r / 2)
+                d.measure(f"{i}_{j}{tag}", [d.delay("d", S.clk, "rise", S.q, edge, td=tc - r / 2),
+                                            d.slew("s", S.q, edge, td=tc - r / 2),
+                                            d.energy("e", tc - r / 2, None)])
+        # clock rise then fall with D = Q = 1: the clock pin's own energy
+        d.load(S.q, s["loads"][0])
+        w, t = prep(S, 1, s["loads"][0])
+        tc = t + 0.3 + r / 2
+        tf = tc + r + 1.5
+        tend = tf + r + 1.5
+        S.drive(d, then(w, S.clk, S.edge(tc, r, 0, 1) + S.edge(tf, r, 1, 0)))
+        d.tran(tend)
+        d.measure(f"{i}c", [d.energy("er", tc - r / 2, tf - r / 2), d.energy("ef", tf - r / 2, tend - 0.01)])
     return d
 
 
@@ -79,63 +102,77 @@ def clear_to_q(S, corner):
     """Clear (active low) -> Q fall table, clear slew x load."""
     s = settings()
     d = S.deck(corner, s["loads"][0])
-    rd = ramp(DSLEW)
     for i, sl in enumerate(s["slews"]):
+        r = ramp(sl)
         for j, c in enumerate(s["loads"]):
-            r, w = ramp(sl), settle(sl, c)
-            tA = 1.0
-            tF = tA + rd + w
-            tR = tF + rd + w                              # clear falls: Q falls
-            tend = tR + r + w
-            S.drive(d, [(0, 0)] + S.edge(tA, rd, 0, 1) + S.edge(tF, rd, 1, 0), [(0, 1)],
-                    [(0, 1)] + S.edge(tR, r, 1, 0))
             d.load(S.q, c)
-            d.tran(tend)
-            d.measure(f"{i}_{j}", [d.delay("d", S.clr, "fall", S.q, "fall", td=tR - r),
-                                   d.slew("s", S.q, "fall", td=tR - r),
-                                   d.energy("e", tR - r, tend)])
+            w, t = prep(S, 1, c)
+            tc = t + 0.2 + r / 2
+            S.drive(d, then(w, S.clr, S.edge(tc, r, 1, 0)))
+            d.tran_until(S.q, 0, after=tc - r / 2)
+            d.measure(f"{i}_{j}", [d.delay("d", S.clr, "fall", S.q, "fall", td=tc - r / 2),
+                                   d.slew("s", S.q, "fall", td=tc - r / 2),
+                                   d.energy("e", tc - r / 2, None)])
+    return d
+
+
+def latch_d_to_q(S, corner):
+    """Transparent latch D -> Q tables (D slew x load) with the gate open."""
+    s = settings()
+    d = S.deck(corner, s["loads"][0])
+    for i, sl in enumerate(s["slews"]):
+        r = ramp(sl)
+        for j, c in enumerate(s["loads"]):
+            d.load(S.q, c)
+            for tag, a, b, edge in (("r", 0, 1, "rise"), ("f", 1, 0, "fall")):
+                S.drive(d, {S.clk: 1, S.d: [(0, a), (T0, a), (T0 + r, b)]})
+                d.tran_until(S.q, b, after=T0)
+                d.measure(f"{i}_{j}{tag}", [d.delay("d", S.d, edge, S.q, edge),
+                                            d.slew("s", S.q, edge), d.energy("e")])
     return d
 
 
 # --- constraints ---------------------------------------------------------------------------
-def _stimulus(S, test, x, rd, rc, w):
-    """Waveforms for one constraint test at offset x (ns): clk, data, clear, the clock event
-    time tE (50 %) and Q's right final level.  ff: capture on the rising clock edge at tE;
-    latch: close on the falling gate edge at tE."""
-    t0 = 1.0
-    tE = t0 + 2 * w + abs(x) + rd + rc
-    clr = [(0, 0)] + S.edge(t0, rd, 0, 1)                   # start from Q = 0
-    tp = t0 + w / 2                                         # early pulse / gate opening
-    if S.kind == "latch":
-        clk = [(0, 0)] + S.edge(tp, rc, 0, 1) + S.edge(tE, rc, 1, 0)
-        pre = clk
-    else:
-        clk = [(0, 0)] + S.edge(tE, rc, 0, 1)
-        pre = [(0, 0)] + S.edge(tp, rc, 0, 1) + S.edge(tp + w / 4, rc, 1, 0) + S.edge(tE, rc, 0, 1)
-    if test == "setup_rise":                                # D rises x before the event
-        return clk, [(0, 0)] + S.edge(tE - x, rd, 0, 1), clr, tE, 1
-    if test == "setup_fall":                                # Q preset to 1, D falls x before
-        return pre, [(0, 1)] + S.edge(tE - x, rd, 1, 0), clr, tE, 0
-    if test == "hold_rise":                                 # D=1 captured, drops x after
-        return clk, [(0, 1)] + S.edge(tE + x, rd, 1, 0), clr, tE, 1
-    if test == "hold_fall":                                 # D=0 captured, rises x after
-        return pre, [(0, 1)] + S.edge(t0 + w, rd, 1, 0) + S.edge(tE + x, rd, 0, 1), clr, tE, 0
-    if test == "recovery":                                  # clear released x before the edge
-        return clk, [(0, 1)], [(0, 0)] + S.edge(tE - x, rd, 0, 1), tE, 1
-    if test == "removal":                                   # clear released x after the edge
-        return clk, [(0, 1)], [(0, 0)] + S.edge(tE + x, rd, 0, 1), tE, 0
-    t1 = tE
-    if test == "clock_high":                                # high pulse x loads D = 1
-        if S.kind == "latch":
-            return ([(0, 1)] + S.edge(t0, rd, 1, 0) + S.edge(t1, rc, 0, 1) + S.edge(t1 + x, rc, 1, 0),
-                    [(0, 0)] + S.edge(t0 + w / 2, rd, 0, 1), None, t1 + x, 1)
-        return [(0, 0)] + S.edge(t1, rc, 0, 1) + S.edge(t1 + x, rc, 1, 0), [(0, 1)], clr, t1 + x, 1
-    if test == "clock_low":                                 # ff: low pulse x reloads the master
-        return ([(0, 1)] + S.edge(t1, rc, 1, 0) + S.edge(t1 + x, rc, 0, 1),
-                [(0, 0)] + S.edge(t1 - w / 2, rd, 0, 1), clr, t1 + x, 1)
-    if test == "clear_low":                                 # Q=1, clear pulse x resets it
-        return ([(0, 0)] + S.edge(tp, rc, 0, 1) + S.edge(tp + w / 4, rc, 1, 0), [(0, 1)],
-                [(0, 1)] + S.edge(t1, rd, 1, 0) + S.edge(t1 + x, rd, 0, 1), t1 + x, 0)
+# test -> (Q before the test, Q's right final level)
+TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (0, 1), "hold_fall": (1, 0),
+         "recovery": (0, 1), "removal": (0, 0),
+         "clock_high": (0, 1), "clock_low": (0, 1), "clear_low": (1, 0)}
+
+
+def stimulus(S, test, x, rd, rc, ref, load):
+    """Waves for one test point at offset x (ns), the clock event time tE (50 %) and the end.
+    ff: the rising clock edge at tE captures; latch: the falling gate edge at tE closes."""
+    q0, _ = TESTS[test]
+    if S.latch:                                         # open from t = 0: Q = D forced
+        w, t = {S.clk: [(0, 1)], S.d: [(0, q0)]}, T0
+    else:                                               # clear, and a capture of D = 1 if q0
+        w, t = prep(S, q0, load)
+    tE = t + max(x, 0) + rd + rc
+    tend = tE + max(x, 0) + rd + rc + 3 * ref + 0.5
+    close = S.edge(tE, rc, 1, 0) if S.latch else S.edge(tE, rc, 0, 1)
+    d0 = w[S.d][0][1]                                   # D level the preparation left
+    data = {"setup_rise": [(0, 0)] + S.edge(tE - x, rd, 0, 1),
+            "setup_fall": [(0, 1)] + S.edge(tE - x, rd, 1, 0),
+            "hold_rise": [(0, 1)] + S.edge(tE + x, rd, 1, 0),
+            "hold_fall": [(0, d0)] + (S.edge(t, rd, 1, 0) if d0 else []) + S.edge(tE + x, rd, 0, 1)}
+    if test in data:
+        w[S.d] = data[test]
+        return then(w, S.clk, close), tE, tend
+    if test in ("recovery", "removal"):                 # clear released x before / after the edge
+        sign = -1 if test == "recovery" else 1
+        w = {S.clk: [(0, 0)], S.d: [(0, 1)], S.clr: [(0, 0)] + S.edge(tE + sign * x, rd, 0, 1)}
+        return then(w, S.clk, close), tE, tend
+    t1 = t + rc
+    tend = t1 + x + rc + 3 * ref + 0.5
+    if test == "clock_high":                            # a high pulse of width x loads D = 1
+        if S.latch:                                     # close with Q = 0, then D = 1
+            w = {S.clk: [(0, 1)] + S.edge(0.1, ramp(DSLEW), 1, 0), S.d: [(0, 0)] + S.edge(0.2, rd, 0, 1)}
+        return then(w, S.clk, S.edge(t1, rc, 0, 1) + S.edge(t1 + x, rc, 1, 0)), t1 + x, tend
+    if test == "clock_low":                             # ff: clock high, a low pulse reloads the master
+        w[S.clk] = [(0, 1)]
+        return then(w, S.clk, S.edge(t1, rc, 1, 0) + S.edge(t1 + x, rc, 0, 1)), t1 + x, tend
+    if test == "clear_low":                             # a clear pulse of width x resets Q = 1
+        return then(w, S.clr, S.edge(t1, rd, 1, 0) + S.edge(t1 + x, rd, 0, 1)), t1 + x, tend
     raise CharError(f"unknown constraint test {test}")
 
 
@@ -145,23 +182,21 @@ def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None, floor=Fa
     n = s["sweep_points"]
     lo, hi = span or s["sweep_span"]
     rd, rc = ramp(dslew), ramp(cslew)
-    w = settle(max(dslew, cslew), s["loads"][0])
+    want = TESTS[test][1]
     for stage in range(s["sweep_stages"]):
         xs = [hi - (hi - lo) * k / (n - 1) for k in range(n)]       # from easy to hard
         d = S.deck(corner, s["loads"][0])
-        wants = []
+        d.coarse = True
         for k, x in enumerate(xs):
-            clk, data, clr, tE, want = _stimulus(S, test, x, rd, rc, w)
-            tend = tE + 2 * w + abs(x) + rd
-            S.drive(d, clk, data, clr)
+            waves, tE, tend = stimulus(S, test, x, rd, rc, ref, s["loads"][0])
+            S.drive(d, waves)
             d.tran(tend)
             tchk = tE + (1 + s["pushout"]) * ref
             d.measure(f"x{k}", [f"qa find v({S.q.lower()}) at={tchk:.6g}e-9",
                                 f"qe find v({S.q.lower()}) at={tend - 0.05:.6g}e-9"])
-            wants.append(want)
         res = d.run(workdir, f"{tag}_{stage}")
         th = s["delay_threshold"] * d.vdd
-        ok = [all((v > th) == bool(want) for v in res[f"x{k}"]) for k, want in enumerate(wants)]
+        ok = [all((v > th) == bool(want) for v in res[f"x{k}"]) for k in range(n)]
         if not ok[0]:
             raise CharError(f"{S.cell.name} {corner} {test}: fails even at {xs[0]:.3f} ns")
         if all(ok):
@@ -173,75 +208,11 @@ def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None, floor=Fa
     return hi
 
 
-def characterise(cell, corner, workdir):
-    s = settings()
-    S = Seq(cell)
-    d = clock_to_q(S, corner, workdir)
-    res = d.run(workdir, "clk_q")
-    vdd = d.vdd
-    n, m = len(s["slews"]), len(s["loads"])
-    rise = _tables(res, 0, 1, 4, vdd, s, "rise")
-    fall = _tables(res, 2, 3, 5, vdd, s, "fall")
-    arcs = [{"pin": S.clk, "out": S.q, "type": "rising_edge", "sense": "non_unate",
-             "rise": rise, "fall": fall}]
-    clkpow = {"rise": [-res[f"{i}_0"][7] * vdd * 1e12 for i in range(n)],
-              "fall": [-res[f"{i}_0"][6] * vdd * 1e12 for i in range(n)]}
-    if S.kind == "latch":
-        arcs.append(_latch_d_to_q(S, corner, workdir))
-    if S.clr:
-        dc = clear_to_q(S, corner)
-        rc = dc.run(workdir, "clear_q")
-        arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
-                     "fall": {"delay": [[rc[f"{i}_{j}"][0] * 1e9 for j in range(m)] for i in range(n)],
-                              "transition": [[rc[f"{i}_{j}"][1] * 1e9 for j in range(m)] for i in range(n)],
-                              "energy": [[-rc[f"{i}_{j}"][2] * vdd * 1e12 for j in range(m)] for i in range(n)]}})
-    # constraints on the data (and clear) pin, reference clock-to-Q at the lightest load
-    cs = s["constraint_slews"]
-    mid = n // 2
-    ref = max(rise["delay"][mid][0], fall["delay"][mid][0])
-    cons = {}
-    tests = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
-    if S.clr:
-        tests += ["recovery", "removal"]
-    for test in tests:
-        cons[test] = [[search(S, corner, test, ds, ck, ref, workdir, f"{test}_{a}_{b}")
-                       for b, ck in enumerate(cs)] for a, ds in enumerate(cs)]
-    hold = {S.clr: 1} if S.clr else {}
-    return {"arcs": arcs, "clock_power": clkpow, "constraints": cons,
-            "min_pulse": min_pulse(S, corner, ref, workdir),
-            "leakage": leakage(S, corner, workdir), "pins": pin_caps(cell, corner, workdir, hold)}
-
-
-def _latch_d_to_q(S, corner, workdir):
-    """Transparent latch D->Q tables (D slew x load) with the gate held open."""
-    s = settings()
-    d = S.deck(corner, s["loads"][0])
-    for i, sl in enumerate(s["slews"]):
-        for j, c in enumerate(s["loads"]):
-            r, w = ramp(sl), settle(sl, c)
-            t1 = 1.0 + w
-            t2 = t1 + r + w
-            tend = t2 + r + w
-            S.drive(d, [(0, 0)] + S.edge(0.5, ramp(DSLEW), 0, 1),
-                    [(0, 0)] + S.edge(t1, r, 0, 1) + S.edge(t2, r, 1, 0))
-            d.load(S.q, c)
-            d.tran(tend)
-            d.measure(f"{i}_{j}", [
-                d.delay("d1", S.d, "rise", S.q, "rise", td=t1 - r), d.slew("s1", S.q, "rise", td=t1 - r),
-                d.delay("d2", S.d, "fall", S.q, "fall", td=t2 - r), d.slew("s2", S.q, "fall", td=t2 - r),
-                d.energy("e1", t1 - r, t2 - r), d.energy("e2", t2 - r, tend)])
-    res = d.run(workdir, "d_q")
-    vdd = d.vdd
-    return {"pin": S.d, "out": S.q, "type": "combinational", "sense": "positive_unate",
-            "rise": _tables(res, 0, 1, 4, vdd, s, "rise"),
-            "fall": _tables(res, 2, 3, 5, vdd, s, "fall")}
-
-
 def min_pulse(S, corner, ref, workdir):
-    """Minimum pulse widths (ns) by the same search on the pulse width."""
-    tests = ["clock_high"] + (["clock_low"] if S.kind == "ff" else []) + (["clear_low"] if S.clr else [])
-    lo = ramp(DSLEW) + 0.01                     # a pulse must be wider than its own edges
-    # a pulse narrower than its edges cannot be applied: if even that passes, report it (floor)
+    """Minimum pulse widths (ns) by the same search on the width; a pulse narrower than its own
+    edges cannot be applied, so if even that passes it is reported (floor)."""
+    tests = ["clock_high"] + ([] if S.latch else ["clock_low"]) + (["clear_low"] if S.clr else [])
+    lo = ramp(DSLEW) + 0.01
     return {t: search(S, corner, t, DSLEW, DSLEW, ref, workdir, f"pulse_{t}", span=(lo, 4.0), floor=True)
             for t in tests}
 
@@ -249,12 +220,11 @@ def min_pulse(S, corner, ref, workdir):
 def leakage(S, corner, workdir):
     """Leakage per state (pW): every input vector with Q preset to 0 and to 1 by .nodeset;
     a state the inputs do not allow (Q flips) is dropped."""
-    from .comb import _when
     states = []
     for k, vec in enumerate(S.cell.vectors()):
         for qv in (0, 1):
-            d = Deck(S.cell.name, corner, dict(vec), {})
-            d.cards.append(f".nodeset v({S.q.lower()})={qv * d.vdd:.6g}")
+            d = S.deck(corner, 0.002, q0=qv)
+            S.drive(d, {p: [(0, v)] for p, v in vec.items()})
             d.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])
             p, q = d.run(workdir, f"leak_{k}_{qv}")["op"]
             if (q > d.vdd / 2) == bool(qv):
@@ -262,18 +232,54 @@ def leakage(S, corner, workdir):
     return states
 
 
-def pin_caps(cell, corner, workdir, hold=None):
-    """Input capacitance (pF) per pin: charge into the pin over a 0.4 ns edge / VDD, with the
-    other inputs at `hold` (default 0; an active-low clear held at 1)."""
-    hold = hold or {}
+def pin_caps(S, corner, workdir):
+    """Input capacitance (pF) per pin: charge into the pin over a 0.4 ns edge / VDD, the other
+    inputs inactive (clear high, clock low)."""
     caps = {}
-    for pin in cell.inputs:
-        others = {p: hold.get(p, 0) for p in cell.inputs if p != pin}
-        d = Deck(cell.name, corner, {pin: "pwl", **others}, {o: 0.002 for o in cell.outputs})
-        r = ramp(0.4)
-        d.pwl(pin, [(0, 0), (1, 0), (1 + r, 1), (6, 1), (6 + r, 0)])
-        d.tran(11)
-        d.measure("c", [d.charge("q1", pin, 0.5, 6), d.charge("q2", pin, 5.5, 11)])
-        q1, q2 = d.run(workdir, f"cap_{pin}")["c"]
-        caps[pin] = {"rise_cap": abs(q1) / d.vdd * 1e12, "fall_cap": abs(q2) / d.vdd * 1e12}
+    r = ramp(0.4)
+    for pin in S.cell.inputs:
+        d = S.deck(corner, 0.002, q0=0)
+        for tag, a, b in (("r", 0, 1), ("f", 1, 0)):
+            S.drive(d, {pin: [(0, a), (T0, a), (T0 + r, b)]})
+            d.tran(T0 + r + 2.0)
+            d.measure(tag, [d.charge("q", pin)])
+        res = d.run(workdir, f"cap_{pin}")
+        caps[pin] = {"rise_cap": abs(res["r"][0]) / d.vdd * 1e12,
+                     "fall_cap": abs(res["f"][0]) / d.vdd * 1e12}
     return caps
+
+
+def characterise(cell, corner, workdir):
+    s = settings()
+    S = Seq(cell)
+    d = clock_to_q(S, corner)
+    res = d.run(workdir, "clk_q")
+    vdd = d.vdd
+    n, m = len(s["slews"]), len(s["loads"])
+    rise = _tables(res, "r", vdd, s, "rise")
+    fall = _tables(res, "f", vdd, s, "fall")
+    arcs = [{"pin": S.clk, "out": S.q, "type": "rising_edge", "sense": "non_unate",
+             "rise": rise, "fall": fall}]
+    clkpow = {"rise": [-res[f"{i}c"][0] * vdd * 1e12 for i in range(n)],
+              "fall": [-res[f"{i}c"][1] * vdd * 1e12 for i in range(n)]}
+    if S.latch:
+        r2 = latch_d_to_q(S, corner).run(workdir, "d_q")
+        arcs.append({"pin": S.d, "out": S.q, "type": "combinational", "sense": "positive_unate",
+                     "rise": _tables(r2, "r", vdd, s, "rise"), "fall": _tables(r2, "f", vdd, s, "fall")})
+    if S.clr:
+        rc = clear_to_q(S, corner).run(workdir, "clear_q")
+        arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
+                     "fall": _tables(rc, "", vdd, s, "fall")})
+    # constraints on the data (and clear) pin; reference clock-to-Q at the lightest load
+    cs = s["constraint_slews"]
+    idx = {sl: min(range(n), key=lambda i: abs(s["slews"][i] - sl)) for sl in cs}
+    ref = {sl: max(rise["delay"][idx[sl]][0], fall["delay"][idx[sl]][0]) for sl in cs}
+    tests = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
+    if S.clr:
+        tests += ["recovery", "removal"]
+    cons = {t: [[search(S, corner, t, ds, ck, ref[ck], workdir, f"{t}_{a}_{b}")
+                 for b, ck in enumerate(cs)] for a, ds in enumerate(cs)] for t in tests}
+    mid_ref = ref[min(cs, key=lambda v: abs(v - DSLEW))]
+    return {"arcs": arcs, "clock_power": clkpow, "constraints": cons,
+            "min_pulse": min_pulse(S, corner, mid_ref, workdir),
+            "leakage": leakage(S, corner, workdir), "pins": pin_caps(S, corner, workdir)}
