@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 export PRAWL_JOBS := $(JOBS)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup cells test test-fast clean
+.PHONY: all setup cells char views compare funcsim test test-fast clean
 
 all: cells
 
@@ -25,7 +25,23 @@ setup: .venv/.done
 cells: setup
 	$(PY) -m prawl.build --jobs $(JOBS)
 
-test: cells
+# Full characterisation: every cell at tt, ss and ff on the extracted netlists -> build/char
+char: cells
+	$(PY) -m prawl.char --jobs $(JOBS)
+
+# Released views libs.ref/prawl/{cdl,lef,lib,verilog} from build/ (commit them)
+views:
+	$(PY) -m prawl.views
+
+# reports/compare_kit.md (PRAWL beside sg13g2_stdcell)
+compare:
+	$(PY) -m prawl.compare
+
+# Functional proof on the extracted netlists at tt and ss against the Verilog models
+funcsim:
+	$(PY) -m prawl.verify.funcsim --corners tt,ss
+
+test: char
 	$(PY) -m pytest -q -rP -n $(JOBS) tests
 
 test-fast: setup

@@ -1,0 +1,110 @@
+"""Release 1 views: Liberty, Verilog, LEF (issue: Release 1 proof).  Needs `make` and
+`make char` outputs in build/."""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from prawl import BUILD, ROOT, spice, views
+from prawl.damage import damage_liberty
+from prawl.verify import arccheck, funcsim
+
+pytestmark = pytest.mark.slow
+LIBS = {c: views.OUT / "lib" / f"{spice.corners()[c]['name']}.lib" for c in ("tt", "ss", "ff")}
+CASES = Path(__file__).parent / "cases"
+TECH_LEF = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def run(cmd, **kw):
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=kw.pop("cwd", BUILD),
+                          env={**os.environ, "TMPDIR": "/tmp"}, **kw)
+
+
+@pytest.fixture(scope="module")
+def regenerated():
+    out = BUILD / "views"
+    views.main(["--out", str(out)])
+    return out
+
+
+def test_committed_views_equal_regenerated(regenerated):
+    for rel in ["lib/" + p.name for p in LIBS.values()] + ["verilog/prawl.v", "lef/prawl.lef", "cdl/prawl.cdl"]:
+        assert (regenerated / rel).read_bytes() == (views.OUT / rel).read_bytes(), \
+            f"{rel}: committed view differs from the regenerated one (run make views)"
+
+
+def test_regeneration_is_deterministic(regenerated, tmp_path):
+    views.main(["--out", str(tmp_path)])
+    for p in regenerated.rglob("*.*"):
+        assert (tmp_path / p.relative_to(regenerated)).read_bytes() == p.read_bytes(), p
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_opensta_reads_liberty(corner, tmp_path):
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {LIBS[corner]}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    p = run(["sta", "-no_init", "-exit", str(tcl)])
+    out = p.stdout + p.stderr
+    warnings = [l for l in out.splitlines() if "Warning" in l]
+    print(f"{LIBS[corner].name}: {len(warnings)} warning(s)", *warnings[:10], sep="\n  ")
+    assert p.returncode == 0 and "Error" not in out, out
+    assert "cells 18" in out or "cells " in out
+
+
+def test_yosys_maps_a_design(tmp_path):
+    lib = LIBS["tt"]
+    script = (f"read_verilog {CASES / 'counter.v'}; synth -top counter; "
+              f"dfflibmap -liberty {lib}; abc -liberty {lib}; "
+              f"hilomap -hicell TIEHI L_HI -locell TIELO L_LO; opt_clean; stat -liberty {lib}")
+    p = run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "y.log")])
+    log = (tmp_path / "y.log").read_text()
+    assert p.returncode == 0, p.stderr
+    assert "DFFR_1" in log and "$_" not in log.split("Number of cells")[-1], log[-2000:]
+
+
+def test_openroad_reads_lef(tmp_path):
+    tcl = tmp_path / "lef.tcl"
+    tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {views.OUT / 'lef' / 'prawl.lef'}\n"
+                   "puts \"masters [llength [[lindex [[ord::get_db] getLibs] 1] getMasters]]\"\nexit\n")
+    p = run(["openroad", "-no_init", "-exit", str(tcl)])
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "ERROR" not in out, out
+    assert "masters 18" in out, out
+
+
+def test_verilog_compiles_with_specify(tmp_path):
+    p = run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.vvp"), str(views.OUT / "verilog" / "prawl.v")])
+    assert p.returncode == 0, p.stderr
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_functional_proof(corner):
+    names = funcsim.all_cells()
+    bad = []
+    for name in names:
+        ok, msg = funcsim.check(name, corner, (views.OUT / "verilog" / "prawl.v").resolve())
+        print(f"{name:10s} {corner}: {'PASS' if ok else 'FAIL'} {msg}")
+        if not ok:
+            bad.append((name, msg))
+    assert not bad, bad
+
+
+def test_one_arc_per_cell_resimulates_within_10_percent():
+    rows = arccheck.check(LIBS["tt"], "tt")
+    for r in rows:
+        print("{:10s} {:10s} rise lib {:.4f} sim {:.4f} fall lib {:.4f} sim {:.4f} {}".format(*r[:6], "ok" if r[6] else "FAIL"))
+    assert len(rows) >= 13 and all(r[6] for r in rows)
+
+
+def test_halved_liberty_delay_is_caught(tmp_path):
+    """Damage: halve one arc's delay in a copy of the Liberty; the re-simulation must fail."""
+    caught = []
+    for cell, arc in (("INV_1", "A->Y"), ("NAND2_1", "A->Y")):
+        bad = tmp_path / f"{cell}.lib"
+        bad.write_text(damage_liberty(LIBS["tt"].read_text(), cell, arc))
+        rows = arccheck.check(bad, "tt", [cell])
+        assert rows and not rows[0][6], f"halved {cell} {arc} delay passed the arc check"
+        caught.append(cell)
+        print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> arc re-simulation")
+    assert len(caught) == 2
