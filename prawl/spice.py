@@ -61,8 +61,9 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600,
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / ".spiceinit"
-    if not init.exists():
-        shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", init)
+    # the kit's init, plus one model-evaluation thread: ngspice's default of 2 OpenMP threads
+    # spin against each other when several decks run in parallel (7x slower)
+    init.write_text((pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n")
     (workdir / f"{name}.sp").write_text(deck)
     try:
         p = subprocess.run([tool("ngspice"), "-b", f"{name}.sp"], cwd=workdir, env=sim_env(),
@@ -76,6 +77,7 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600,
         raise SimError(f"{workdir/name}.sp: ngspice failed (rc {p.returncode}):\n{tail}")
     failed = re.findall(r"^\s*(\S+)\s*=?\s*failed", log, re.M | re.I)
     failed += re.findall(r"measure\s+'?(\S+?)'?\s+failed", log, re.I)
+    failed += re.findall(r"^\s*\.meas\w*\s+\w+\s+(\S+)\s.*failed!?\s*$", log, re.M | re.I)
     failed = {f.lower() for f in failed}
     if failed and not allow_failed:
         raise SimError(f"{workdir/name}.sp: measurement failed: {', '.join(sorted(failed))}")
