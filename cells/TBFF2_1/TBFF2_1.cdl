@@ -1,14 +1,14 @@
 * PRAWL TBFF2_1: TIMBER flip-flop, discrete borrowing, checking period c = 2 intervals (TB, TB).
 * Masters M0 (clock CLK) and M1 (delayed clock DCK = DCK1 or DCK2 chosen by S1), one slave fed by
-* P0 (M0, while CLK & !DCK) and P1 (M1, while DCK). EN=0 holds DCK low: plain master-slave
-* flip-flop. RESET_B clears Q, M0 and M1.
+* P0 (M0, while CLK & !DCK) and P1 (M1, while DCK). The group's DCKGEN holds the taps low when its EN
+* is 0: then this is a plain master-slave flip-flop. RESET_B clears Q, M0 and M1.
 * Error path: transition detector MTD* (M0 data vs M1 delayed data, window CLK & DCK) sets the
 * set-dominant error latch MEL* (reset while CLK & !DCK), read out on the falling CLK edge.
 * Select levels (thermometer S1 S2): 00 borrow interval 1, 10 borrow interval 2, 11 interval 2
 * after two borrowing stages (relay overflow). Outputs hold for one cycle from the falling edge:
 * SO1 = error, SO2 = error & S1 (relay); ERR = error & S2 (first error beyond k = 2 stages).
-.SUBCKT TBFF2_1 Q SO1 SO2 ERR CLK D DCK1 DCK2 S1 S2 EN RESET_B VDD VSS
-*.PININFO CLK:I D:I DCK1:I DCK2:I S1:I S2:I EN:I RESET_B:I Q:O SO1:O SO2:O ERR:O VDD:B VSS:B
+.SUBCKT TBFF2_1 Q SO1 SO2 ERR CLK D DCK1 DCK2 S1 S2 RESET_B VDD VSS
+*.PININFO CLK:I D:I DCK1:I DCK2:I S1:I S2:I RESET_B:I Q:O SO1:O SO2:O ERR:O VDD:B VSS:B
 * clock buffers
 MN1 CLKB CLK VSS VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
 MP1 CLKB CLK VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
@@ -21,22 +21,22 @@ MN7 XM S1 DCK2 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP7 XM S1B DCK2 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MN8 XM S1B DCK1 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP8 XM S1 DCK1 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
-* DCKB = NAND(XM, EN), DCK = !DCKB
-MN9 DCKB XM N9 VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
-MN10 N9 EN VSS VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
-MP9 DCKB XM VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
-MP10 DCKB EN VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
-MN11 DCK DCKB VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP11 DCK DCKB VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
-* P0 gate drive: PG = NAND(CLK, DCKB) (low while CLK & !DCK), NG = NOR(CLKB, DCK) = !PG
+* DCKB = !XM, DCK = XM buffered
+MN9 DCKB XM VSS VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
+MP9 DCKB XM VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
+MN11 DCK DCKB VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MP11 DCK DCKB VDD VDD sg13_hv_pmos W=1.20u L=0.40u ng=1 m=1
+* P0 gate drive: PG = NAND(CLK, DCKB) (low while CLK & !DCK), NG = NOR(CLKB, XM) = !PG; NG and
+* P1's n-gate are taken from XM directly, so P1 takes over while M1 is still closing (short
+* transparent window: late data near the interval end reaches Q without waiting for DCK)
 MN12 PG CLK N12 VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
 MN13 N12 DCKB VSS VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
 MP12 PG CLK VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
 MP13 PG DCKB VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MP14 NG CLKB P14 VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
-MP15 P14 DCK VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
+MP15 P14 XM VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MN14 NG CLKB VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MN15 NG DCK VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
+MN15 NG XM VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 * M0: transparent while CLK low; A0 = D, B0 = NAND(A0, RESET_B)
 MN16 A0 CLKB D VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP16 A0 CK D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
@@ -49,21 +49,21 @@ MN20 N19 B0 VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP19 A0 CLKB P19 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MP20 P19 B0 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 * M1: transparent while DCK low; A1 = D, B1 = NAND(A1, RESET_B)
-MN21 A1 DCKB D VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP21 A1 DCK D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MN21 A1 DCKB D VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
+MP21 A1 DCK D VDD sg13_hv_pmos W=0.70u L=0.40u ng=1 m=1
 MN22 B1 A1 N22 VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
 MN23 N22 RESET_B VSS VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
-MP22 B1 A1 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
-MP23 B1 RESET_B VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MP22 B1 A1 VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
+MP23 B1 RESET_B VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
 MN24 A1 DCK N24 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN25 N24 B1 VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP24 A1 DCKB P24 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MP25 P24 B1 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
-* slave: P0 (B0 -> SS while CLK & !DCK), P1 (B1 -> SS while DCK)
+* slave: P0 (B0 -> SS while CLK & !DCK), P1 (B1 -> SS while DCK; n-gate on XM)
 MN26 SS NG B0 VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
 MP26 SS PG B0 VDD sg13_hv_pmos W=0.70u L=0.40u ng=1 m=1
-MN27 SS DCK B1 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP27 SS DCKB B1 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MN27 SS XM B1 VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
+MP27 SS DCKB B1 VDD sg13_hv_pmos W=0.90u L=0.40u ng=1 m=1
 MN28 ST SS VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP28 ST SS VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 * slave feedback SS = NAND(ST, RESET_B), on while CLK low
@@ -73,8 +73,8 @@ MP31 P29 RESET_B VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MN29 SS CLKB N29 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN30 N29 ST N30 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN31 N30 RESET_B VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MN32 Q SS VSS VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
-MP32 Q SS VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
+MN32 Q SS VSS VSS sg13_hv_nmos W=0.80u L=0.45u ng=1 m=1
+MP32 Q SS VDD VDD sg13_hv_pmos W=1.40u L=0.40u ng=1 m=1
 * transition detector: pulls ESET low while CLK & DCK & (M0 != M1)
 MTD1 ESET B0 TDA VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD2 TDA A1 TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1

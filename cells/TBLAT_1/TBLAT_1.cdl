@@ -34,12 +34,12 @@ MN12 N11 DK3B VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP11 PG CLK VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MP12 PG DK3B VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 * LA: transparent while LACK low; AA = D, BA = NAND(AA, RESET_B)
-MN13 AA LAB D VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP13 AA LACK D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MN13 AA LAB D VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
+MP13 AA LACK D VDD sg13_hv_pmos W=0.70u L=0.40u ng=1 m=1
 MN14 BA AA N14 VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
 MN15 N14 RESET_B VSS VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
-MP14 BA AA VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
-MP15 BA RESET_B VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MP14 BA AA VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
+MP15 BA RESET_B VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
 MN16 AA LACK N16 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN17 N16 BA VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP16 AA LAB P16 VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
@@ -55,8 +55,8 @@ MP22 P20 RESET_B VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MN20 SS CLKB N20 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN21 N20 ST N21 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN22 N21 RESET_B VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MN23 Q SS VSS VSS sg13_hv_nmos W=0.60u L=0.45u ng=1 m=1
-MP23 Q SS VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
+MN23 Q SS VSS VSS sg13_hv_nmos W=0.80u L=0.45u ng=1 m=1
+MP23 Q SS VDD VDD sg13_hv_pmos W=1.40u L=0.40u ng=1 m=1
 * LC (master): transparent while DCK1 low; AC = D, BC = NAND(AC, RESET_B)
 MN24 AC DK1B D VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP24 AC DCK1 D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1

@@ -30,8 +30,9 @@ class Deck:
                                              self.mutation.get(cell))
         return netlists.pins(self.cells[cell], cell)
 
-    def x(self, inst: str, cell: str, vdd: str = "vdd", **conn):
-        """Instance of `cell`; conn maps pin name -> net (VDD/VSS default to vdd/0)."""
+    def x(self, inst: str, cell: str, vdd: str = "vdd", m: int = 1, **conn):
+        """Instance of `cell`; conn maps pin name -> net (VDD/VSS default to vdd/0);
+        m > 1 stands for m identical copies with identical inputs."""
         order = self.use(cell)
         conn = {k.upper(): v for k, v in conn.items()}
         conn.setdefault("VDD", vdd)
@@ -40,7 +41,8 @@ class Deck:
         if missing:
             raise ValueError(f"{inst} ({cell}): unconnected pins {missing}")
         self.supply(conn["VDD"])
-        self.body.append(f"X{inst} " + " ".join(conn[p.upper()] for p in order) + f" {cell}")
+        mult = f" m={m}" if m != 1 else ""
+        self.body.append(f"X{inst} " + " ".join(conn[p.upper()] for p in order) + f" {cell}{mult}")
 
     def supply(self, node: str):
         if node not in self.supplies and node != "0":
@@ -92,4 +94,7 @@ class Deck:
         cells = "\n".join(self.cells.values())
         return (f"* {self.title}\n{corner_header(self.corner)}{cells}\n"
                 + "\n".join(self.body) + "\n"
+                # gear: trap rang on the slow generator edges; reltol 1e-4: timing within ~2 ps of a
+                # 10 ps-step run; rshunt 1e12: the -40 C operating point needs it (1e14 failed)
+                + ".options reltol=1e-4 method=gear rshunt=1e12\n"
                 + f".tran {ns(tstep)} {ns(tstop)}\n" + "\n".join(self.meas) + "\n.end\n")

@@ -1,0 +1,58 @@
+"""python -m prawl.timber [--ci | --full] [--reports] [--calibrate] [-j N]
+
+--ci         the CI subset (three rules, one temperature each); exit status 1 on a failure
+--full       every variant, corner, select level, glitch, relay and power bench; with
+             --reports also the margin/hold searches, and reports/timber_*.md are rewritten
+--calibrate  measure the interval windows and rewrite the b_ns tables in timber/params.toml
+--mutate F   apply planted fault F (set_open | tdet_swap) to every TIMBER cell (CI subset)
+--netlist CELL=FILE  use FILE (same subcircuit and pins) for CELL, e.g. an extracted netlist
+"""
+import argparse
+import sys
+import time
+
+from . import WORK, report, sweep
+from .params import variants
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m prawl.timber", description=__doc__.split("\n")[0])
+    g = ap.add_mutually_exclusive_group()
+    g.add_argument("--ci", action="store_true")
+    g.add_argument("--full", action="store_true")
+    ap.add_argument("--reports", action="store_true")
+    ap.add_argument("--calibrate", action="store_true")
+    ap.add_argument("--mutate", choices=("set_open", "tdet_swap"))
+    ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE")
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    override = dict(x.split("=", 1) for x in a.netlist)
+    t0 = time.time()
+    if a.calibrate:
+        from .calibrate import calibrate
+        calibrate(a.jobs)
+    if not (a.ci or a.full):
+        return 0
+    if a.ci:
+        mut = {v.element: a.mutate for v in variants().values()} if a.mutate else {}
+        jobs = sweep.ci_jobs(mut)
+    else:
+        jobs = sweep.full_jobs()
+    for j in jobs:
+        j.override = override
+    result = sweep.run(jobs, a.jobs)
+    if a.full and a.reports:
+        from .windows import windows
+        result["windows"] = windows(result["ref"], jobs=a.jobs)
+    result["wall_s"] = time.time() - t0
+    path = sweep.save(result, WORK / ("results_ci.json" if a.ci else "results_full.json"))
+    fails = report.summary(result)
+    print(f"results: {path}  wall {result['wall_s']:.0f} s")
+    if a.full and a.reports:
+        for p in report.write(result, " ".join(["python -m prawl.timber"] + (argv or sys.argv[1:]))):
+            print("wrote", p)
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

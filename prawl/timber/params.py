@@ -1,0 +1,54 @@
+"""timber/params.toml: clock, group size and the variants (element + generator, k, c per corner)."""
+import tomllib
+from dataclasses import dataclass
+
+from . import PARAMS
+
+CORNERS = ("ff", "tt", "ss")   # -40, 27, 125 C
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    element: str
+    generator: str
+    k: int
+    tb: int
+    b_ns: dict      # corner -> interval ends (flip-flop: k values; latch: end of TB, c)
+
+    @property
+    def latch(self) -> bool:
+        return self.element.startswith("TBLAT")
+
+    def c(self, corner: str) -> float:
+        return self.b_ns[corner][-1]
+
+    def bounds(self, corner: str) -> list[float]:
+        """Declared ends of the intervals 1..k (ns after the edge); the latch: [end of TB, c]."""
+        return list(self.b_ns[corner])
+
+    def ideal(self, corner: str) -> list[float]:
+        """Ideal interval ends j*c/k (latch: tb*c/k and c)."""
+        c = self.c(corner)
+        if self.latch:
+            return [self.tb * c / self.k, c]
+        return [j * c / self.k for j in range(1, self.k + 1)]
+
+    @property
+    def levels(self) -> list[int]:
+        """Select levels of a flip-flop (thermometer S1 S2 = level); the latch has one."""
+        if self.latch:
+            return [0]
+        return [0, 1, 2]
+
+
+def load() -> dict:
+    with open(PARAMS, "rb") as f:
+        return tomllib.load(f)
+
+
+def variants() -> dict[str, Variant]:
+    p = load()
+    return {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
+                       {c: list(b) for c, b in v["b_ns"].items()})
+            for n, v in p["variant"].items()}

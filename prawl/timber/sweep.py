@@ -1,0 +1,172 @@
+"""Job lists (CI subset and full sweep), parallel run, evaluation into one results file."""
+import json
+import time
+from dataclasses import asdict, dataclass, field
+
+from ..spice import run_many
+from . import WORK
+from . import scenarios as sc
+from . import search
+from .params import CORNERS, load, variants
+from .rules import judge, judge_relay, observe
+
+GUARD = load()["rules"]["guard_frac"]
+
+
+@dataclass
+class Job:
+    name: str
+    kind: str                 # sweep | glitch | relay | power
+    variant: str | None
+    corner: str
+    args: dict = field(default_factory=dict)
+    mutation: dict = field(default_factory=dict)    # cell -> planted fault
+    override: dict = field(default_factory=dict)    # cell -> netlist file
+
+    def build(self):
+        v = variants()[self.variant] if self.variant else None
+        opts = {"mutation": self.mutation, "netlist_override": self.override}
+        make = {"sweep": sc.sweep, "glitch": sc.glitch, "relay": sc.relay, "power": sc.power}
+        return make[self.kind](v, self.corner, **self.args, **opts)
+
+
+def fractions(step: float, top: float = 1.1) -> list[float]:
+    return [round(i * step, 4) for i in range(int(round(top / step)) + 1)]
+
+
+def _chunks(xs, n):
+    return [xs[i:i + n] for i in range(0, len(xs), n)]
+
+
+def full_jobs(chunk: int = 12) -> list[Job]:
+    jobs = []
+    for vn, v in variants().items():
+        for corner in CORNERS:
+            c = v.c(corner)
+            lat = [f * c for f in fractions(1 / 40)]
+            for level in v.levels:
+                for i, part in enumerate(_chunks(lat, chunk)):
+                    jobs.append(Job(f"{vn}_{corner}_L{level}_{i}", "sweep", vn, corner,
+                                    {"level": level, "lateness": part}))
+            jobs.append(Job(f"{vn}_{corner}_en0", "sweep", vn, corner,
+                            {"level": 0, "en": 0, "lateness": [f * c for f in (0.1, 0.3, 0.6, 1.0)]}))
+            if v.latch:
+                gl = [(p * c, w * c) for w in (0.05, 0.1, 0.2, 0.3)
+                      for p in fractions(0.05, 1.0) if p + w <= 1.0 + 1e-9]
+                for i, part in enumerate(_chunks(gl, chunk)):
+                    jobs.append(Job(f"{vn}_{corner}_glitch_{i}", "glitch", vn, corner,
+                                    {"glitches": part}))
+            else:
+                jobs += relay_jobs(vn, corner)
+            jobs.append(Job(f"{vn}_{corner}_power", "power", vn, corner))
+    for corner in CORNERS:
+        jobs.append(Job(f"DFFR_1_{corner}_power", "power", None, corner))
+    return jobs
+
+
+def relay_jobs(vn: str, corner: str) -> list[Job]:
+    """Two elements in series: single-stage masking, relayed two-stage borrow (and the same with
+    the relay cut), and for k = 2 the flag on the first error beyond k stages."""
+    v = variants()[vn]
+    c, b = v.c(corner), v.bounds(corner)
+    late = [0.5 * b[0]]
+    out = [Job(f"{vn}_{corner}_relay_single", "relay", vn, corner,
+               {"lateness": late, "a_level": 0, "delta": -b[0] - 0.1 * c}),
+           Job(f"{vn}_{corner}_relay_two", "relay", vn, corner,
+               {"lateness": late, "a_level": 0, "delta": 0.1 * c}),
+           Job(f"{vn}_{corner}_relay_cut", "relay", vn, corner,
+               {"lateness": late, "a_level": 0, "delta": 0.1 * c, "connected": False})]
+    if v.k == 2:
+        out.append(Job(f"{vn}_{corner}_relay_beyond", "relay", vn, corner,
+                       {"lateness": [0.5 * (b[0] + b[1])], "a_level": 1, "delta": -0.3 * c}))
+    return out
+
+
+def ci_jobs(mutation: dict | None = None) -> list[Job]:
+    """CI subset: rule 1 at 27 C, rule 2 at 125 C (also where the planted faults must show),
+    rule 3 at -40 C; the short checking period, lateness steps of c/20 inside the interval."""
+    v3, vl = variants()["TBFF3-C2"], variants()["TBLAT-C2"]
+    m = mutation or {}
+    c_tt, c_ss, c_ff = v3.c("tt"), v3.c("ss"), vl.c("ff")
+    r1 = [f * c_tt for f in (0.0, 0.1, 0.2, 0.3, 0.5)]
+    r2 = [f * c_ss for f in (0.1, 0.35, 0.45, 0.55, 0.65, 0.9)]
+    gl = [(p * c_ff, w * c_ff) for p, w in ((0.0, 0.2), (0.1, 0.15), (0.4, 0.2), (0.6, 0.3),
+                                            (0.2, 0.3), (0.75, 0.2))]
+    return [Job("ci_rule1_TBFF3-C2_tt", "sweep", "TBFF3-C2", "tt",
+                {"level": 0, "lateness": r1}, mutation=m),
+            Job("ci_rule2_TBFF3-C2_ss", "sweep", "TBFF3-C2", "ss",
+                {"level": 1, "lateness": r2}, mutation=m),
+            Job("ci_rule3_TBLAT-C2_ff", "glitch", "TBLAT-C2", "ff", {"glitches": gl}, mutation=m)]
+
+
+def reference(corners_needed) -> dict:
+    """DFFR_1 per corner: clock-to-Q (mean of rise and fall), setup (10 % clock-to-Q push-out)
+    and d2q = setup + 1.1 * clock-to-Q, the time the next stage allows from data to Q."""
+    corners_needed = sorted(set(corners_needed))
+    base = run_many([(sc.reference(c, [0.0])[0], WORK / "ref", f"ref_{c}") for c in corners_needed],
+                    min(4, len(corners_needed)))
+    tq = {c: 0.5 * (r["tq1"] + r["tq2"]) * 1e9 for c, r in zip(corners_needed, base)}
+    ss = [search.Search(f"setup_{c}", lambda p, c=c: sc.reference(c, p),
+                        lambda s, cy, a, c=c: s.q == cy.value and s.tq is not None
+                        and s.tq <= 1.1 * tq[c], -0.3, 0.1) for c in corners_needed]
+    br = search.run(ss, rounds=2, points=6, workdir=WORK / "ref")
+    out = {}
+    for c in corners_needed:
+        setup = -br[f"setup_{c}"][0]
+        out[c] = {"tq": tq[c], "setup": setup, "d2q": setup + 1.1 * tq[c]}
+    return out
+
+
+def run(jobs: list[Job], processes: int = 4, ref: dict | None = None) -> dict:
+    """Run the jobs; return {'ref': ..., 'jobs': {name: {...verdicts/measures...}}, 'wall_s'}."""
+    t0 = time.time()
+    ref = ref or reference([j.corner for j in jobs])
+    built = [j.build() for j in jobs]
+    res = run_many([(deck, WORK / "runs", j.name, {"allow_failed": True})
+                    for j, (deck, _) in zip(jobs, built)], processes)
+    out = {}
+    for j, (_, plan), r in zip(jobs, built, res):
+        out[j.name] = evaluate(j, plan, r, ref)
+    return {"ref": ref, "jobs": out, "wall_s": time.time() - t0}
+
+
+def evaluate(job: Job, plan, res: dict, ref: dict) -> dict:
+    d = {"kind": job.kind, "variant": job.variant, "corner": job.corner,
+         "mutation": job.mutation, "args": {k: v for k, v in job.args.items()}}
+    if job.kind == "power":
+        d["power_uW"] = power_per_element(job, res)
+        seen = observe(res, plan)
+        d["tq"] = [s.tq for s in seen[2:4]]
+        return d
+    v = variants()[job.variant]
+    d2q = ref[job.corner]["d2q"]
+    if job.kind == "relay":
+        sa, sb = observe(res, plan, "a"), observe(res, plan, "b")
+        d["verdicts"] = [asdict(x) for x in judge_relay(v, plan, sa, sb, d2q, GUARD)]
+        d["relay"] = plan.extra
+    else:
+        seen = observe(res, plan)
+        d["verdicts"] = [asdict(x) for x in judge(v, plan, seen, d2q, GUARD)]
+        d["tq"] = [s.tq for s in seen[1:3]]
+        d["taps"] = {k: val * 1e9 for k, val in res.items() if k.startswith("tap") and val}
+    return d
+
+
+def power_per_element(job: Job, res: dict) -> dict:
+    """uW per element: element supply, generator/N, CLK and D pin power/N (driver minus twin)."""
+    from ..spice import corners
+    vdd = corners()[job.corner]["vdd"]
+    p = {k[2:]: -val * vdd * 1e6 for k, val in res.items() if k.startswith("i_")}
+    n = sc.N_GROUP
+    out = {"element": p["vdde"] / n,
+           "generator": p.get("vddg", 0.0) / n,
+           "clk_pin": (p["vpclk"] - p["vqclk"]) / n,
+           "d_pin": (p["vpd"] - p["vqd"]) / n}
+    out["total"] = sum(out.values())
+    return out
+
+
+def save(result: dict, path=WORK / "results.json"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+    return path
