@@ -63,7 +63,11 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: int = 600,
     init = workdir / ".spiceinit"
     # the kit's init, plus one model-evaluation thread: ngspice's default of 2 OpenMP threads
     # spin against each other when several decks run in parallel (7x slower)
-    init.write_text((pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n")
+    text = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
+    if not init.exists() or init.read_text() != text:      # atomic: decks share folders
+        tmp = workdir / f".spiceinit.{os.getpid()}"
+        tmp.write_text(text)
+        os.replace(tmp, init)
     (workdir / f"{name}.sp").write_text(deck)
     try:
         p = subprocess.run([tool("ngspice"), "-b", f"{name}.sp"], cwd=workdir, env=sim_env(),

@@ -20,29 +20,44 @@ from .bench import CharError
 DEFAULT_CORNERS = ["tt", "ss", "ff"]
 
 
-def characterise(name: str, corner: str) -> dict:
+def jobs_for(name: str, corner: str) -> list[tuple[str, str, str]]:
+    cell = func.load(name)
+    return [(name, corner, p) for p in (seq.parts(cell) if cell.is_seq else ["all"])]
+
+
+def run_job(job) -> dict:
+    """One piece of one cell at one corner; errors come back named, never as values."""
+    name, corner, part = job
     cell = func.load(name)
     work = BUILD / "char" / corner / name
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    if not parse(CELLS / name / f"{name}.cdl").devices:
-        data = {"arcs": [], "pins": {}, "leakage": [{"when": "", "value": 0.0}]}
-    elif cell.is_seq:
-        data = seq.characterise(cell, corner, work)
-    else:
-        data = comb.characterise(cell, corner, work)
-    data.update(cell=name, corner=corner, seconds=round(time.time() - t0, 1))
-    out = BUILD / "char" / corner / f"{name}.json"
-    out.write_text(json.dumps(data, indent=1))
-    return data
-
-
-def _job(args):
-    name, corner = args
     try:
-        return characterise(name, corner)
+        if not parse(CELLS / name / f"{name}.cdl").devices:
+            data = {"arcs": [], "pins": {}, "leakage": [{"when": "", "value": 0.0}]}
+        elif cell.is_seq:
+            data = seq.run_part(cell, corner, part, work)
+        else:
+            data = comb.characterise(cell, corner, work)
     except CharError as e:
-        return {"cell": name, "corner": corner, "error": str(e)}
+        return {"job": job, "error": str(e)}
+    return {"job": job, "data": data, "seconds": round(time.time() - t0, 1)}
+
+
+def characterise(name: str, corner: str) -> dict:
+    """One cell at one corner, serially (for scripts and tests)."""
+    results = [run_job(j) for j in jobs_for(name, corner)]
+    bad = [r["error"] for r in results if "error" in r]
+    if bad:
+        raise CharError("; ".join(bad))
+    return save(name, corner, results)
+
+
+def save(name, corner, results) -> dict:
+    data = seq.assemble([r["data"] for r in results]) if len(results) > 1 else results[0]["data"]
+    data.update(cell=name, corner=corner, seconds=round(sum(r["seconds"] for r in results), 1))
+    (BUILD / "char" / corner / f"{name}.json").write_text(json.dumps(data, indent=1))
+    return data
 
 
 def main(argv=None):
@@ -56,21 +71,27 @@ def main(argv=None):
     if unknown:
         sys.exit(f"error: not in the characterisation list (no cells/<NAME>/cell.toml): {', '.join(unknown)}")
     corners = a.corners.split(",")
-    # longest first: sequential cells, then by transistor count
-    jobs = sorted(((n, c) for n in names for c in corners),
-                  key=lambda j: (-func.load(j[0]).is_seq, -len(parse(CELLS / j[0] / f"{j[0]}.cdl").devices)))
+    # longest first: sequential pieces, then by transistor count
+    jobs = [j for n in names for c in corners for j in jobs_for(n, c)]
+    jobs.sort(key=lambda j: (j[2] == "all", -len(parse(CELLS / j[0] / f"{j[0]}.cdl").devices)))
     t0 = time.time()
-    print(f"characterising {len(names)} cells x {len(corners)} corners with {a.jobs} jobs", flush=True)
-    errors = []
+    print(f"characterising {len(names)} cells x {len(corners)} corners ({len(jobs)} jobs) "
+          f"with {a.jobs} processes", flush=True)
+    errors, done = [], {}
     with ProcessPoolExecutor(a.jobs) as pool:
-        futs = [pool.submit(_job, j) for j in jobs]
+        futs = [pool.submit(run_job, j) for j in jobs]
         for k, f in enumerate(as_completed(futs), 1):
             r = f.result()
+            name, corner, part = r["job"]
             if "error" in r:
                 errors.append(r)
-                print(f"  [{k}/{len(jobs)}] {r['cell']} {r['corner']}: FAILED {r['error']}", flush=True)
-            else:
-                print(f"  [{k}/{len(jobs)}] {r['cell']} {r['corner']}: {r['seconds']} s", flush=True)
+                print(f"  [{k}/{len(jobs)}] {name} {corner} {part}: FAILED {r['error']}", flush=True)
+                continue
+            print(f"  [{k}/{len(jobs)}] {name} {corner} {part}: {r['seconds']} s", flush=True)
+            done.setdefault((name, corner), []).append(r)
+    for (name, corner), rs in done.items():
+        if len(rs) == len(jobs_for(name, corner)):
+            save(name, corner, rs)
     runs = sum(1 for c in corners for _ in (BUILD / "char" / c).rglob("*.sp"))
     print(f"wall time {time.time() - t0:.0f} s, {runs} ngspice decks")
     if errors:

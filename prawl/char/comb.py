@@ -43,7 +43,7 @@ def arc_deck(cell, corner, pin, out, side, sense):
             d.load(out, c)
             for tag, a, b, ddir, edge in (("r", 0, 1, ddir1, "rise"), ("f", 1, 0, ddir2, "fall")):
                 d.pwl(pin, [(0, a), (T0, a), (T0 + r, b)])
-                d.tran_until(out, 1 if ddir == "rise" else 0)
+                d.tran_until(out, 1 if ddir == "rise" else 0, after=T0 + r)
                 d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, edge, out, ddir), d.slew("s", out, ddir),
                                             d.energy("e"), d.charge("q", pin)])
     return d, ddir1, ddir2

@@ -82,7 +82,7 @@ def clock_to_q(S, corner):
                 tc = t + 0.3 + r / 2                                     # measured clock edge
                 w = then(w, S.clk, S.edge(tc, r, 0, 1))
                 S.drive(d, w)
-                d.tran_until(S.q, 1 - q0, after=tc - r / 2)
+                d.tran_until(S.q, 1 - q0, after=tc + r / 2)
                 d.measure(f"{i}_{j}{tag}", [d.delay("d", S.clk, "rise", S.q, edge, td=tc - r / 2),
                                             d.slew("s", S.q, edge, td=tc - r / 2),
                                             d.energy("e", tc - r / 2, None)])
@@ -109,7 +109,7 @@ def clear_to_q(S, corner):
             w, t = prep(S, 1, c)
             tc = t + 0.2 + r / 2
             S.drive(d, then(w, S.clr, S.edge(tc, r, 1, 0)))
-            d.tran_until(S.q, 0, after=tc - r / 2)
+            d.tran_until(S.q, 0, after=tc + r / 2)
             d.measure(f"{i}_{j}", [d.delay("d", S.clr, "fall", S.q, "fall", td=tc - r / 2),
                                    d.slew("s", S.q, "fall", td=tc - r / 2),
                                    d.energy("e", tc - r / 2, None)])
@@ -126,7 +126,7 @@ def latch_d_to_q(S, corner):
             d.load(S.q, c)
             for tag, a, b, edge in (("r", 0, 1, "rise"), ("f", 1, 0, "fall")):
                 S.drive(d, {S.clk: 1, S.d: [(0, a), (T0, a), (T0 + r, b)]})
-                d.tran_until(S.q, b, after=T0)
+                d.tran_until(S.q, b, after=T0 + r)
                 d.measure(f"{i}_{j}{tag}", [d.delay("d", S.d, edge, S.q, edge),
                                             d.slew("s", S.q, edge), d.energy("e")])
     return d
@@ -134,6 +134,7 @@ def latch_d_to_q(S, corner):
 
 # --- constraints ---------------------------------------------------------------------------
 # test -> (Q before the test, Q's right final level)
+PULSES = ("clock_high", "clock_low", "clear_low")
 TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (0, 1), "hold_fall": (1, 0),
          "recovery": (0, 1), "removal": (0, 0),
          "clock_high": (0, 1), "clock_low": (0, 1), "clear_low": (1, 0)}
@@ -147,8 +148,8 @@ def stimulus(S, test, x, rd, rc, ref, load):
         w, t = {S.clk: [(0, 1)], S.d: [(0, q0)]}, T0
     else:                                               # clear, and a capture of D = 1 if q0
         w, t = prep(S, q0, load)
-    tE = t + max(x, 0) + rd + rc
-    tend = tE + max(x, 0) + rd + rc + 3 * ref + 0.5
+    tE = t + abs(x) + rd + rc                 # the tested edge at tE -/+ x stays after t
+    tend = tE + abs(x) + rd + rc + 3 * ref + 0.5
     close = S.edge(tE, rc, 1, 0) if S.latch else S.edge(tE, rc, 0, 1)
     d0 = w[S.d][0][1]                                   # D level the preparation left
     data = {"setup_rise": [(0, 0)] + S.edge(tE - x, rd, 0, 1),
@@ -176,22 +177,34 @@ def stimulus(S, test, x, rd, rc, ref, load):
     raise CharError(f"unknown constraint test {test}")
 
 
-def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None, floor=False):
-    """Smallest passing x (ns): each sweep brackets the first failure of the previous one."""
+def search(S, corner, test, dslew, cslew, workdir, tag, span=None, floor=False):
+    """Smallest passing x (ns): each sweep brackets the first failure of the previous one.  The
+    reference clock-to-Q is measured first, in the same fixture, at the easiest offset."""
     s = settings()
     n = s["sweep_points"]
     lo, hi = span or s["sweep_span"]
     rd, rc = ramp(dslew), ramp(cslew)
     want = TESTS[test][1]
+    pulse = test in PULSES or test == "removal"       # judged on the final value only
+    ref = 0.0
+    if not pulse:
+        d = S.deck(corner, s["loads"][0])
+        d.coarse = True
+        waves, tE, tend = stimulus(S, test, hi, rd, rc, 1.0, s["loads"][0])
+        S.drive(d, waves)
+        d.tran(tend)
+        th = s["delay_threshold"] * d.vdd
+        d.measure("ref", [f"r trig at={tE:.6g}e-9 targ v({S.q.lower()}) val={th:.6g} cross=1 td={tE:.6g}e-9"])
+        ref = d.run(workdir, f"{tag}_ref")["ref"][0] * 1e9
     for stage in range(s["sweep_stages"]):
         xs = [hi - (hi - lo) * k / (n - 1) for k in range(n)]       # from easy to hard
         d = S.deck(corner, s["loads"][0])
         d.coarse = True
         for k, x in enumerate(xs):
-            waves, tE, tend = stimulus(S, test, x, rd, rc, ref, s["loads"][0])
+            waves, tE, tend = stimulus(S, test, x, rd, rc, max(ref, 0.2), s["loads"][0])
             S.drive(d, waves)
             d.tran(tend)
-            tchk = tE + (1 + s["pushout"]) * ref
+            tchk = tend - 0.05 if pulse else tE + (1 + s["pushout"]) * ref
             d.measure(f"x{k}", [f"qa find v({S.q.lower()}) at={tchk:.6g}e-9",
                                 f"qe find v({S.q.lower()}) at={tend - 0.05:.6g}e-9"])
         res = d.run(workdir, f"{tag}_{stage}")
@@ -208,12 +221,12 @@ def search(S, corner, test, dslew, cslew, ref, workdir, tag, span=None, floor=Fa
     return hi
 
 
-def min_pulse(S, corner, ref, workdir):
+def min_pulse(S, corner, workdir):
     """Minimum pulse widths (ns) by the same search on the width; a pulse narrower than its own
     edges cannot be applied, so if even that passes it is reported (floor)."""
     tests = ["clock_high"] + ([] if S.latch else ["clock_low"]) + (["clear_low"] if S.clr else [])
     lo = ramp(DSLEW) + 0.01
-    return {t: search(S, corner, t, DSLEW, DSLEW, ref, workdir, f"pulse_{t}", span=(lo, 4.0), floor=True)
+    return {t: search(S, corner, t, DSLEW, DSLEW, workdir, f"pulse_{t}", span=(lo, 4.0), floor=True)
             for t in tests}
 
 
@@ -249,37 +262,48 @@ def pin_caps(S, corner, workdir):
     return caps
 
 
-def characterise(cell, corner, workdir):
+def parts(cell) -> list[str]:
+    """Independent pieces of one sequential cell's characterisation (run in parallel)."""
+    S = Seq(cell)
+    tests = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"] + (["recovery", "removal"] if S.clr else [])
+    return ["tables", "misc"] + tests
+
+
+def run_part(cell, corner, part, workdir) -> dict:
     s = settings()
     S = Seq(cell)
-    d = clock_to_q(S, corner)
-    res = d.run(workdir, "clk_q")
-    vdd = d.vdd
-    n, m = len(s["slews"]), len(s["loads"])
-    rise = _tables(res, "r", vdd, s, "rise")
-    fall = _tables(res, "f", vdd, s, "fall")
-    arcs = [{"pin": S.clk, "out": S.q, "type": "rising_edge", "sense": "non_unate",
-             "rise": rise, "fall": fall}]
-    clkpow = {"rise": [-res[f"{i}c"][0] * vdd * 1e12 for i in range(n)],
-              "fall": [-res[f"{i}c"][1] * vdd * 1e12 for i in range(n)]}
-    if S.latch:
-        r2 = latch_d_to_q(S, corner).run(workdir, "d_q")
-        arcs.append({"pin": S.d, "out": S.q, "type": "combinational", "sense": "positive_unate",
-                     "rise": _tables(r2, "r", vdd, s, "rise"), "fall": _tables(r2, "f", vdd, s, "fall")})
-    if S.clr:
-        rc = clear_to_q(S, corner).run(workdir, "clear_q")
-        arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
-                     "fall": _tables(rc, "", vdd, s, "fall")})
-    # constraints on the data (and clear) pin; reference clock-to-Q at the lightest load
+    if part == "tables":
+        d = clock_to_q(S, corner)
+        res = d.run(workdir, "clk_q")
+        vdd = d.vdd
+        n = len(s["slews"])
+        arcs = [{"pin": S.clk, "out": S.q, "type": "rising_edge", "sense": "non_unate",
+                 "rise": _tables(res, "r", vdd, s, "rise"), "fall": _tables(res, "f", vdd, s, "fall")}]
+        clkpow = {"rise": [-res[f"{i}c"][0] * vdd * 1e12 for i in range(n)],
+                  "fall": [-res[f"{i}c"][1] * vdd * 1e12 for i in range(n)]}
+        if S.latch:
+            r2 = latch_d_to_q(S, corner).run(workdir, "d_q")
+            arcs.append({"pin": S.d, "out": S.q, "type": "combinational", "sense": "positive_unate",
+                         "rise": _tables(r2, "r", vdd, s, "rise"), "fall": _tables(r2, "f", vdd, s, "fall")})
+        if S.clr:
+            rc = clear_to_q(S, corner).run(workdir, "clear_q")
+            arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
+                         "fall": _tables(rc, "", vdd, s, "fall")})
+        return {"arcs": arcs, "clock_power": clkpow}
+    if part == "misc":
+        return {"min_pulse": min_pulse(S, corner, workdir), "leakage": leakage(S, corner, workdir),
+                "pins": pin_caps(S, corner, workdir)}
     cs = s["constraint_slews"]
-    idx = {sl: min(range(n), key=lambda i: abs(s["slews"][i] - sl)) for sl in cs}
-    ref = {sl: max(rise["delay"][idx[sl]][0], fall["delay"][idx[sl]][0]) for sl in cs}
-    tests = ["setup_rise", "setup_fall", "hold_rise", "hold_fall"]
-    if S.clr:
-        tests += ["recovery", "removal"]
-    cons = {t: [[search(S, corner, t, ds, ck, ref[ck], workdir, f"{t}_{a}_{b}")
-                 for b, ck in enumerate(cs)] for a, ds in enumerate(cs)] for t in tests}
-    mid_ref = ref[min(cs, key=lambda v: abs(v - DSLEW))]
-    return {"arcs": arcs, "clock_power": clkpow, "constraints": cons,
-            "min_pulse": min_pulse(S, corner, mid_ref, workdir),
-            "leakage": leakage(S, corner, workdir), "pins": pin_caps(S, corner, workdir)}
+    return {"constraints": {part: [[search(S, corner, part, ds, ck, workdir, f"{part}_{a}_{b}")
+                                    for b, ck in enumerate(cs)] for a, ds in enumerate(cs)]}}
+
+
+def assemble(fragments: list[dict]) -> dict:
+    out = {"constraints": {}}
+    for f in fragments:
+        for k, v in f.items():
+            if k == "constraints":
+                out["constraints"].update(v)
+            else:
+                out[k] = v
+    return out

@@ -83,16 +83,28 @@ def _chain(pairs, fixed=False, rnd=None):
                 start = (dev.d if flip else dev.s) if dev else None
                 rows[k].append(start or ".")
                 ends[k] = start
+        ext = max(_extra(dev) for dev in pick if dev)    # long-L gates: '+' columns each side
         for k, dev in zip("np", pick):
             if dev is None:
-                rows[k] += [".", "."]
+                rows[k] += ["."] * (2 * ext + 2)
                 ends[k] = None
                 continue
             o = _orient(dev, ends[k])
-            rows[k] += [dev.name, o[1]]
+            rows[k] += ["+"] * ext + [dev.name] + ["+"] * ext + [o[1]]
             ends[k] = o[1]
     _align(rows)
     return rows
+
+
+def _extra(dev) -> int:
+    """'+' columns on each side of a gate so Cnt.f holds: diffusion Cont pitch 2(k+1) x 0.48
+    must reach L + Cnt.a 0.16 + 2 x Cnt.f 0.11."""
+    t = template.get()
+    need = dev.l + t.rules.cnt_size + 2 * t.rules.cnt_act_gat
+    k = 0
+    while 2 * (k + 1) * t.row.site_width < need - 1e-9:
+        k += 1
+    return k
 
 
 def _align(rows):

@@ -10,6 +10,7 @@ from pathlib import Path
 from .. import BUILD, ROOT, template
 from ..cdl import parse
 from ..env import pdk_root, tool
+from . import auto
 from .place import Rect, RecipeError, place
 from .route import route
 
@@ -141,7 +142,10 @@ def build(name: str, outdir: Path | None = None) -> dict:
     sub = parse(CELLS / name / f"{name}.cdl")
     r = recipe(name)
     where = str(CELLS / name / "cell.toml")
-    P = place(name, sub, r["layout"], where)
+    lay = r["layout"]
+    if lay.get("auto"):                       # rows derived from the CDL (layout/auto.py)
+        lay = {**lay, **auto.tokens(sub, lay.get("order"))}
+    P = place(name, sub, lay, where)
     usage = route(P)
     rects = P.rects + wires(P, usage)
     labels = label_points(P, usage, sub.pins)
