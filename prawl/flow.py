@@ -1,0 +1,338 @@
+"""Glue for the PRAWL block flow (flow/Makefile): platform settings, checks, sign-off, report.
+
+    python -m prawl.flow config  --lib LIB.lib --lef LEF --out platform.tcl [--margin UM]
+    python -m prawl.flow check-cells --def X.def --lib LIB.lib          (every row cell used?)
+    python -m prawl.flow signoff --gds X.gds --cdl X.cdl --top T --run-dir DIR
+    python -m prawl.flow report  --work DIR --top T [--md OUT.md]
+
+Every number of the row (site, row height, track pitches, rail width, tap cell and distance,
+tapless fillers, NWell overhang) is read from template/prawl.toml; cell roles (tie cells,
+dont_use cells) from the Liberty the flow runs on.  Nothing is retyped here.
+"""
+import argparse
+import json
+import math
+import re
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+from . import template
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- Liberty facts
+def lib_cells(lib: Path) -> dict[str, dict]:
+    """cell -> {area, dont_use, pins: {name: (direction, function)}} from a Liberty file."""
+    from liberty.parser import parse_liberty
+    text = Path(lib).read_text()
+    lib_grp = parse_liberty(text)
+    out = {}
+    for c in lib_grp.get_groups("cell"):
+        name = str(c.args[0]).strip('"')
+        pins = {}
+        for p in c.get_groups("pin"):
+            d = str(p.get("direction", "")).strip('"')
+            f = p.get("function")
+            pins[str(p.args[0]).strip('"')] = (d, str(f).strip('"') if f is not None else None)
+        du = c.get("dont_use")
+        out[name] = {"area": float(c.get("area", 0)), "dont_use": str(du).lower() == "true",
+                     "pins": pins, "seq": bool(c.get_groups("ff") or c.get_groups("latch"))}
+    return out
+
+
+def tie_cells(cells: dict) -> dict[str, tuple[str, str]]:
+    """{'hi': (cell, pin), 'lo': (cell, pin)}: single-output cells whose function is 1 / 0."""
+    ties = {}
+    for n, c in sorted(cells.items()):
+        if c["dont_use"]:
+            continue
+        outs = [(p, f) for p, (d, f) in c["pins"].items() if d == "output"]
+        ins = [p for p, (d, _) in c["pins"].items() if d == "input"]
+        if len(outs) == 1 and not ins and outs[0][1] in ("1", "0"):
+            ties.setdefault("hi" if outs[0][1] == "1" else "lo", (n, outs[0][0]))
+    if set(ties) != {"hi", "lo"}:
+        raise FlowError("the Liberty has no tie-high and tie-low cell (function \"1\" / \"0\")")
+    return ties
+
+
+def physical_cells(t) -> list[str]:
+    """Cells without logic that synthesis never picks: the tap cell and the tapless fillers."""
+    return [t.tap.tap_cell, *t.tap.tapless]
+
+
+def lef_widths(lef: Path) -> dict[str, float]:
+    text = Path(lef).read_text()
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"MACRO\s+(\S+).*?SIZE\s+([0-9.]+)\s+BY", text, re.S)}
+
+
+def lef_site(lef: Path, name: str) -> tuple[float, float]:
+    m = re.search(rf"SITE\s+{re.escape(name)}\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", Path(lef).read_text(), re.S)
+    if not m:
+        raise FlowError(f"{lef}: no SITE {name} (the site named in template/prawl.toml)")
+    return float(m.group(1)), float(m.group(2))
+
+
+# ---------------------------------------------------------------- platform.tcl
+def _snap_up(v: float, grid: float) -> float:
+    return round(math.ceil(v / grid - 1e-9) * grid, 6)
+
+
+def config(lib: Path, lef: Path, out: Path, margin: float, cts_buf: str) -> None:
+    t = template.get()
+    row = t.row
+    site = lef_site(lef, row.site_name)
+    if abs(site[0] - row.site_width) > 1e-6 or abs(site[1] - row.height) > 1e-6:
+        raise FlowError(f"{lef}: SITE {row.site_name} is {site[0]} x {site[1]}, the template says "
+                        f"{row.site_width} x {row.height}")
+    cells = lib_cells(lib)
+    widths = lef_widths(lef)
+    missing = [c for c in physical_cells(t) if c not in widths]
+    if missing:
+        raise FlowError(f"{lef}: physical cells {missing} (template [tap]) are not in the LEF")
+    if cts_buf not in cells:
+        raise FlowError(f"{lib}: clock buffer {cts_buf} is not in the Liberty")
+    ties = tie_cells(cells)
+    # the NWell reaches nwell_overhang beyond every cell edge: the core keeps at least that much
+    # from the die edge; the core corner sits on the Metal2 track grid (x) and on a row boundary (y;
+    # OpenROAD snaps the rows to multiples of the row height).
+    if margin < t.ring.nwell_overhang:
+        raise FlowError(f"core margin {margin} µm is less than the NWell overhang "
+                        f"{t.ring.nwell_overhang} µm (template [ring] nwell_overhang)")
+    mx, my = _snap_up(margin, row.site_width), _snap_up(margin, row.height)
+    fills = sorted(t.tap.tapless, key=lambda c: -widths[c])
+    dont_use = sorted(n for n, c in cells.items() if c["dont_use"])
+    no_synth = sorted(set(dont_use) | set(physical_cells(t)) | {ties["hi"][0], ties["lo"][0]})
+    v = {
+        "site": row.site_name, "row_height": row.height, "site_width": row.site_width,
+        "m1_pitch": row.m1_pitch, "rail_width": row.rail_width,
+        "tap_cell": t.tap.tap_cell, "tap_distance": t.tap.max_tap_distance,
+        "fill_cells": " ".join(fills), "dont_use": " ".join(dont_use),
+        "no_synth": " ".join(no_synth),
+        "tiehi_cell": ties["hi"][0], "tiehi_port": ties["hi"][1],
+        "tielo_cell": ties["lo"][0], "tielo_port": ties["lo"][1],
+        "cts_buf": cts_buf, "core_margin_x": mx, "core_margin_y": my,
+        "nwell_overhang": t.ring.nwell_overhang,
+    }
+    lines = ["# Generated by python -m prawl.flow config from template/prawl.toml and the Liberty;",
+             "# do not edit."]
+    lines += [f"set prawl({k}) {{{val}}}" for k, val in v.items()]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------- checks
+def def_cells(def_path: Path) -> Counter:
+    text = Path(def_path).read_text()
+    comp = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
+    if not comp:
+        raise FlowError(f"{def_path}: no COMPONENTS section")
+    return Counter(m.group(1) for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)", comp.group(1), re.M))
+
+
+def def_placement(def_path: Path):
+    """(dbu, rows [(y, x0, x1)], components [(name, master, x, y)]) of a placed DEF."""
+    text = Path(def_path).read_text()
+    dbu = int(re.search(r"UNITS DISTANCE MICRONS\s+(\d+)", text).group(1))
+    rows = [(int(m.group(2)), int(m.group(1)), int(m.group(1)) + int(m.group(3)) * int(m.group(4)))
+            for m in re.finditer(r"^ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)",
+                                 text, re.M)]
+    comp = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.S | re.M).group(1)
+    comps = [(m.group(1), m.group(2), int(m.group(3)), int(m.group(4))) for m in
+             re.finditer(r"-\s+(\S+)\s+(\S+)[^;]*?\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", comp)]
+    return dbu, rows, comps
+
+
+def check_taps(def_path: Path, lef: Path) -> list[str]:
+    """Tap policy (template [tap]) on a finished block: every run of tapless cells lies between
+    two cells that carry ties (never at a row end) and is at most max_tap_distance long; no
+    site is left empty."""
+    t = template.get()
+    tapless = set(t.tap.tapless)
+    widths = lef_widths(lef)
+    dbu, rows, comps = def_placement(def_path)
+    dmax = round(t.tap.max_tap_distance * dbu)
+    by_row = {}
+    for name, master, x, y in comps:
+        by_row.setdefault(y, []).append((x, x + round(widths[master] * dbu), master, name))
+    errs = []
+    for y, x0, x1 in rows:
+        cells = sorted(by_row.get(y, []))
+        pos, run_start = x0, None
+        for xa, xb, master, name in cells + [(x1, x1, None, None)]:
+            if xa != pos:
+                errs.append(f"row y={y / dbu}: {(xa - pos) / dbu} µm empty at x={pos / dbu}")
+            if master in tapless:
+                if run_start is None:
+                    run_start = xa
+                    if xa == x0:
+                        errs.append(f"row y={y / dbu}: tapless {name} ({master}) at the row start x={xa / dbu}")
+            else:
+                if run_start is not None:
+                    if master is None:
+                        errs.append(f"row y={y / dbu}: tapless run ends at the row end x={x1 / dbu}")
+                    if xa - run_start > dmax:
+                        errs.append(f"row y={y / dbu}: tapless run {run_start / dbu}..{xa / dbu} µm is longer "
+                                    f"than {t.tap.max_tap_distance} µm")
+                run_start = None
+            pos = max(pos, xb)
+    return errs
+
+
+def row_cells(lib: Path, lef: Path) -> list[str]:
+    """The row cells a block must use: every LEF macro that the Liberty has and does not mark
+    dont_use (the TIMBER cells are dont_use until they join the block, issue 6 item 4)."""
+    cells = lib_cells(lib)
+    return sorted(n for n in lef_widths(lef) if n in cells and not cells[n]["dont_use"])
+
+
+def check_cells(def_path: Path, lib: Path, lef: Path) -> list[str]:
+    used = def_cells(def_path)
+    return [c for c in row_cells(lib, lef) if used[c] == 0]
+
+
+def signoff(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
+    from .verify import drc, lvs
+    run_dir = Path(run_dir)
+    res = {}
+    t0 = time.monotonic()
+    items = drc.run_items(gds, top, run_dir / "drc")
+    res["drc_seconds"] = round(time.monotonic() - t0, 1)
+    res["drc_errors"] = len(items)
+    res["drc_rules"] = dict(Counter(i[0] for i in items))
+    res["drc_items"] = [list(i) for i in items[:200]]
+    t0 = time.monotonic()
+    res["lvs_match"] = lvs.klayout(gds, cdl, top, run_dir / "lvs")
+    res["lvs_seconds"] = round(time.monotonic() - t0, 1)
+    res["drc_log"] = str(run_dir / "drc")
+    res["lvs_log"] = str(run_dir / "lvs" / "run_lvs.log")
+    (run_dir / "signoff.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ---------------------------------------------------------------- report
+STEPS = ["synth", "floorplan", "place", "cts", "grt", "drt", "finish", "gds", "sta", "signoff"]
+
+
+def collect(work: Path) -> dict:
+    work = Path(work)
+    r = {"times": {}}
+    for s in STEPS:
+        f = work / "logs" / f"{s}.time"
+        if f.exists():
+            r["times"][s] = float(f.read_text().split()[0])
+    for name in ("finish.json", "sta.json", "signoff/signoff.json"):
+        f = work / "reports" / name
+        if f.exists():
+            r.update(json.loads(f.read_text()))
+    return r
+
+
+def markdown(rows: list[tuple[str, dict]]) -> str:
+    head = ["design", "cells (std)", "cells (all)", "core µm²", "util %"] + \
+           [f"{s} s" for s in STEPS] + ["DRC", "LVS"]
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, r in rows:
+        drc = r.get("drc_errors")
+        out.append("| " + " | ".join([
+            name, str(r.get("std_cells", "")), str(r.get("all_cells", "")),
+            f"{r['core_area']:.0f}" if "core_area" in r else "",
+            f"{100 * r['utilisation']:.1f}" if "utilisation" in r else ""] +
+            [f"{r['times'][s]:.1f}" if s in r.get("times", {}) else "" for s in STEPS] +
+            ["" if drc is None else f"{drc} errors",
+             "" if "lvs_match" not in r else ("match" if r["lvs_match"] else "MISMATCH")]) + " |")
+    out += ["", "| design | corner | worst setup slack ns | worst hold slack ns |", "|---|---|---|---|"]
+    for name, r in rows:
+        for c, v in r.get("slack", {}).items():
+            s = "n/a" if v.get("setup") is None else f"{v['setup']:.3f}"
+            h = "n/a" if v.get("hold") is None else f"{v['hold']:.3f}"
+            out.append(f"| {name} | {c} | {s} | {h} |")
+    return "\n".join(out) + "\n"
+
+
+def note(rows: list[tuple[str, dict]], command: str) -> str:
+    out = ["# PRAWL block flow: routed blocks on PRAWL rows", "",
+           f"Generated by `{command}` (flow/Makefile; numbers from build/flow/<top>/).", "",
+           "Cells: std = logic cells incl. CTS buffers and ties; all = std + TAP + fillers. "
+           "Utilisation = (std + TAP area) / core area. Step times are wall seconds "
+           "(signoff = kit DRC `run_drc.py --no_density` + kit LVS `run_lvs.py --run_mode=deep`).",
+           "Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF "
+           "(OpenRCX, kit rules max/nom/min for ss/tt/ff); setup and hold at every corner.", ""]
+    out.append(markdown(rows))
+    for name, r in rows:
+        out.append(f"- {name}: die {r.get('die_w', 0):.2f} x {r.get('die_h', 0):.2f} µm, "
+                   f"{r.get('tap_cells', '?')} TAP, {r.get('filler_cells', '?')} fillers; "
+                   f"DRC rules hit: {r.get('drc_rules') or 'none'}; Liberty {r.get('corners_liberty', {})}")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("config")
+    c.add_argument("--lib", required=True)
+    c.add_argument("--lef", required=True)
+    c.add_argument("--out", required=True)
+    c.add_argument("--margin", type=float, required=True)
+    c.add_argument("--cts-buf", required=True)
+    k = sub.add_parser("check-cells")
+    k.add_argument("--def", dest="def_", required=True)
+    k.add_argument("--lib", required=True)
+    k.add_argument("--lef", required=True)
+    q = sub.add_parser("check-taps")
+    q.add_argument("--def", dest="def_", required=True)
+    q.add_argument("--lef", required=True)
+    s = sub.add_parser("signoff")
+    s.add_argument("--gds", required=True)
+    s.add_argument("--cdl", required=True)
+    s.add_argument("--top", required=True)
+    s.add_argument("--run-dir", required=True)
+    r = sub.add_parser("report")
+    r.add_argument("--work", required=True)
+    r.add_argument("--name", required=True)
+    m = sub.add_parser("note", help="reports/flow.md from finished runs")
+    m.add_argument("--run", action="append", required=True, help="NAME=WORKDIR")
+    m.add_argument("--out", required=True)
+    m.add_argument("--command", required=True)
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "config":
+            config(Path(a.lib), Path(a.lef), Path(a.out), a.margin, a.cts_buf)
+        elif a.cmd == "check-cells":
+            miss = check_cells(Path(a.def_), Path(a.lib), Path(a.lef))
+            if miss:
+                sys.exit(f"error: {a.def_} does not use the row cells {', '.join(miss)}")
+            print(f"every row cell is used in {a.def_}")
+        elif a.cmd == "check-taps":
+            errs = check_taps(Path(a.def_), Path(a.lef))
+            if errs:
+                sys.exit("error: tap policy broken in " + a.def_ + ":\n  " + "\n  ".join(errs[:30]))
+            print(f"tap policy holds in {a.def_}")
+        elif a.cmd == "signoff":
+            res = signoff(Path(a.gds), Path(a.cdl), a.top, Path(a.run_dir))
+            print(f"DRC: {res['drc_errors']} errors {res['drc_rules']} ({res['drc_seconds']} s); "
+                  f"LVS: {'match' if res['lvs_match'] else 'MISMATCH'} ({res['lvs_seconds']} s)")
+            if res["drc_errors"] or not res["lvs_match"]:
+                for i in res["drc_items"][:30]:
+                    print("  DRC", *i)
+                sys.exit(f"error: sign-off failed (DRC report in {res['drc_log']}, LVS log {res['lvs_log']})")
+        elif a.cmd == "report":
+            res = collect(Path(a.work))
+            print(markdown([(a.name, res)]), end="")
+            (Path(a.work) / "reports" / "summary.json").write_text(json.dumps(res, indent=1))
+        elif a.cmd == "note":
+            rows = [(n, collect(Path(w))) for n, w in (r.split("=", 1) for r in a.run)]
+            Path(a.out).write_text(note(rows, a.command))
+            print(f"wrote {a.out}")
+    except (FlowError, template.TemplateError) as e:
+        sys.exit(f"error: {e}")
+
+
+if __name__ == "__main__":
+    main()
