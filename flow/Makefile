@@ -31,6 +31,7 @@ CORE_MARGIN   ?= 4.0
 PDN_PITCH     ?= 40
 PDN_WIDTH     ?= 1.6
 THREADS       ?= 2
+CTS_BUF       ?= CLKBUF_4
 # require every row cell in the routed block (the every-cell block sets it)
 CHECK_CELLS   ?= $(if $(filter prawl_allcells,$(TOP)),1,0)
 
@@ -96,7 +97,7 @@ check-inputs:
 	  test -r "$$f" || { echo "flow: step 'inputs' failed: '$$f' not found (build and release the library views first)"; exit 1; }; done
 
 $(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml
-	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) --cts-buf CLKBUF_4)
+	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) --cts-buf $(CTS_BUF))
 
 $(R)/1_synth.v: $(PLATFORM_TCL) $(VERILOG_FILES)
 	$(call step,synth,OUT_V=$@ OUT_STAT=$(RPT)/synth_stat.txt yosys -c $(FLOW_DIR)/scripts/synth.tcl)

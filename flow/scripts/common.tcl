@@ -5,10 +5,12 @@ set results $::env(RESULTS)
 set reports $::env(REPORTS)
 set_thread_count $::env(THREADS)
 
+# All three corners, so that repair (and hold repair in particular, at ff) sees each of them.
 proc prawl_read_libs {} {
     read_lef $::env(TECH_LEF)
     read_lef $::env(LEF)
-    read_liberty $::env(LIB_TT)
+    define_corners tt ss ff
+    foreach c {tt ss ff} { read_liberty -corner $c $::env(LIB_[string toupper $c]) }
 }
 
 proc prawl_load {odb} {

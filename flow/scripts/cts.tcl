@@ -5,6 +5,8 @@ clock_tree_synthesis -buf_list $prawl(cts_buf) -root_buf $prawl(cts_buf)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 repair_clock_nets
+# setup and hold repair over the three corners (buffers only where a path fails)
+repair_timing -setup -hold -verbose
 detailed_placement
 # tap cells in the whitespace the placement left (template [tap])
 prawl_taps

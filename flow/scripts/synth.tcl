@@ -26,7 +26,7 @@ hilomap -singleton -hicell $prawl(tiehi_cell) $prawl(tiehi_port) -locell $prawl(
 setundef -zero
 splitnets -ports -format __
 # assign statements between ports become buffers (LVS and DEF need a driver cell)
-insbuf -buf BUF_2 A X
+insbuf -buf $prawl(buf_cell) $prawl(buf_in) $prawl(buf_out)
 opt_clean -purge
 check -assert
 tee -o $::env(OUT_STAT) stat -liberty $lib

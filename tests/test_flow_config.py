@@ -1,0 +1,74 @@
+"""Issue 6 flow glue without a library build: settings come from the template table and the
+Liberty roles; the tap-policy check catches broken rows (inputs in tests/cases/flow)."""
+import re
+from pathlib import Path
+
+import pytest
+
+from prawl import flow, template
+
+CASES = Path(__file__).parent / "cases" / "flow"
+
+
+def _config(tmp_path, margin=4.0):
+    out = tmp_path / "platform.tcl"
+    flow.config(CASES / "mini.lib", CASES / "mini.lef", out, margin, "CLKBUF_4")
+    return dict(re.findall(r"^set prawl\((\w+)\) \{(.*)\}$", out.read_text(), re.M))
+
+
+def test_config_from_template_and_liberty(tmp_path):
+    t = template.get()
+    v = _config(tmp_path)
+    assert v["site"] == t.row.site_name
+    assert float(v["row_height"]) == t.row.height and float(v["site_width"]) == t.row.site_width
+    assert float(v["m1_pitch"]) == t.row.m1_pitch and float(v["rail_width"]) == t.row.rail_width
+    assert v["tap_cell"] == t.tap.tap_cell and float(v["tap_distance"]) == t.tap.max_tap_distance
+    assert v["fill_cells"].split() == ["FILL_4", "FILL_1"]          # widest first
+    assert (v["tiehi_cell"], v["tiehi_port"], v["tielo_cell"], v["tielo_port"]) == ("TIEHI", "L_HI", "TIELO", "L_LO")
+    assert (v["buf_cell"], v["buf_in"], v["buf_out"]) == ("BUF_2", "A", "X")   # not the dont_use BUFX_0
+    assert v["dont_use"].split() == ["BUFX_0"]
+    assert set(v["no_synth"].split()) == {"BUFX_0", "TAP", "FILL_1", "FILL_4", "TIEHI", "TIELO"}
+    # the core corner is on the Metal2 grid (x) and a row boundary (y), at least the NWell overhang in
+    mx, my = float(v["core_margin_x"]), float(v["core_margin_y"])
+    assert mx >= t.ring.nwell_overhang and my >= t.ring.nwell_overhang
+    assert abs(mx / t.row.site_width - round(mx / t.row.site_width)) < 1e-6
+    assert abs(my / t.row.height - round(my / t.row.height)) < 1e-6
+
+
+def test_config_refuses_margin_inside_nwell(tmp_path):
+    with pytest.raises(flow.FlowError, match="NWell overhang"):
+        _config(tmp_path, margin=0.5)
+
+
+def test_config_refuses_wrong_site(tmp_path):
+    lef = tmp_path / "x.lef"
+    lef.write_text((CASES / "mini.lef").read_text().replace("SIZE 0.480 BY 7.560 ;\nEND PRAWLSite",
+                                                            "SIZE 0.480 BY 3.780 ;\nEND PRAWLSite"))
+    with pytest.raises(flow.FlowError, match="SITE PRAWLSite"):
+        flow.config(CASES / "mini.lib", lef, tmp_path / "p.tcl", 4.0, "CLKBUF_4")
+
+
+def test_row_cells_leave_out_dont_use():
+    assert "BUFX_0" not in flow.row_cells(CASES / "mini.lib", CASES / "mini.lef")
+    assert flow.check_cells(CASES / "rows.def", CASES / "mini.lib", CASES / "mini.lef") == \
+        ["FILL_1", "TIEHI", "TIELO"]
+
+
+def test_tap_check(tmp_path):
+    good = (CASES / "rows.def").read_text()
+    assert flow.check_taps(CASES / "rows.def", CASES / "mini.lef") == []
+    bad = tmp_path / "bad.def"
+
+    def errs(text):
+        bad.write_text(text)
+        return " | ".join(flow.check_taps(bad, CASES / "mini.lef"))
+
+    assert "row start" in errs(good.replace("t0 TAP", "t0 FILL_1"))
+    assert "row end" in errs(good.replace("u3 CLKBUF_4", "u3 FILL_4").replace("DO 43", "DO 33"))
+    assert "empty" in errs(good.replace("    - u1 INV_1 + PLACED ( 6720 7560 ) N ;\n", ""))
+    # 6 FILL_4 (11.52 µm) between the tap and a cell: longer than max_tap_distance
+    long_run = "".join(f"    - g{i} FILL_4 + PLACED ( {4800 + 1920 * i} 7560 ) N ;\n" for i in range(6))
+    text = re.sub(r"COMPONENTS 8 ;.*END COMPONENTS",
+                  "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + long_run +
+                  "    - u1 INV_1 + PLACED ( 16320 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
+    assert "longer than" in errs(text.replace("DO 43", "DO 29"))
