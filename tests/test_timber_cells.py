@@ -76,12 +76,12 @@ def test_judge_catches_a_missing_flag_and_a_late_q():
     b = var.bounds("tt")
     plan = _plan(var, "tt", 1, [0.5 * (b[0] + b[1])])
     good = [Seen(c.value, 0.3, {"SO1": 0, "SO2": 0}, 0.3) for c in plan.cycles]
-    good[-1] = Seen(plan.cycles[-1].value, b[1] + 0.1, {"SO1": 1, "SO2": 1}, None)
-    v = judge(var, plan, good, d2q=0.43, guard_frac=0.025)
+    good[-1] = Seen(plan.cycles[-1].value, b[1] + 0.5 * var.dq('tt'), {"SO1": 1, "SO2": 1}, None)
+    v = judge(var, plan, good, guard_frac=0.025)
     assert all(x.ok for x in v), v
     no_flag = list(good)
-    no_flag[-1] = Seen(plan.cycles[-1].value, b[1] + 0.1, {"SO1": 1, "SO2": 0}, None)
-    assert not judge(var, plan, no_flag, 0.43, 0.025)[-1].ok
+    no_flag[-1] = Seen(plan.cycles[-1].value, b[1] + 0.5 * var.dq('tt'), {"SO1": 1, "SO2": 0}, None)
+    assert not judge(var, plan, no_flag, 0.025)[-1].ok
     late = list(good)
-    late[-1] = Seen(plan.cycles[-1].value, b[1] + 0.5, {"SO1": 1, "SO2": 1}, None)
-    assert not judge(var, plan, late, 0.43, 0.025)[-1].ok
+    late[-1] = Seen(plan.cycles[-1].value, b[1] + 1.5 * var.dq('tt'), {"SO1": 1, "SO2": 1}, None)
+    assert not judge(var, plan, late, 0.025)[-1].ok

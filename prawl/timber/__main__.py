@@ -43,7 +43,7 @@ def main(argv=None) -> int:
     result = sweep.run(jobs, a.jobs)
     if a.full and a.reports:
         from .windows import windows
-        result["windows"] = windows(result["ref"], jobs=a.jobs)
+        result["windows"] = windows(jobs=a.jobs)
     result["wall_s"] = time.time() - t0
     path = sweep.save(result, WORK / ("results_ci.json" if a.ci else "results_full.json"))
     fails = report.summary(result)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from ..spice import corner_header
 from . import netlists
+from .runner import BASE
 
 
 def ns(t: float) -> str:
@@ -94,7 +95,7 @@ class Deck:
         cells = "\n".join(self.cells.values())
         return (f"* {self.title}\n{corner_header(self.corner)}{cells}\n"
                 + "\n".join(self.body) + "\n"
-                # gear: trap rang on the slow generator edges; reltol 1e-4: timing within ~2 ps of a
-                # 10 ps-step run; rshunt 1e12: the -40 C operating point needs it (1e14 failed)
-                + ".options reltol=1e-4 method=gear rshunt=1e12\n"
+                # reltol 1e-4: timing within ~2 ps of a 10 ps-step run; gear: trap rang on the slow
+                # generator edges (runner.py falls back); rshunt 1e12: -40 C operating point
+                + BASE + "\n"
                 + f".tran {ns(tstep)} {ns(tstop)}\n" + "\n".join(self.meas) + "\n.end\n")

@@ -1,25 +1,29 @@
-"""Measure the interval windows per variant and corner and rewrite the b_ns tables of
-timber/params.toml with the declared interval ends (windows.declare)."""
+"""Measure the interval windows per variant and corner; rewrite b_ns (declared interval ends)
+and dq_ns (declared borrowed-data delay) in timber/params.toml."""
+import json
 import re
 
-from . import PARAMS
+from . import PARAMS, WORK
 from .params import CORNERS, variants
-from .sweep import reference
 from .windows import declare, windows
 
 
+def _table(name, vals):
+    return f"{name} = {{ " + ", ".join(f"{c} = {vals[c]}" for c in ("tt", "ss", "ff")) + " }"
+
+
 def calibrate(jobs: int = 4) -> dict:
-    ref = reference(CORNERS)
-    w = windows(ref, jobs=jobs)
+    w = windows(jobs=jobs)
     text = PARAMS.read_text()
     for vn in variants():
-        b = {c: declare(w[f"{vn}_{c}"]) for c in CORNERS}
+        b = {c: "[" + ", ".join(f"{x:.2f}" for x in declare(w[f"{vn}_{c}"])) + "]" for c in CORNERS}
+        dq = {c: f"{w[f'{vn}_{c}']['dq']:.2f}" for c in CORNERS}
         for c in CORNERS:
             print(vn, c, "windows", [tuple(round(x, 3) for x in p) for p in w[f"{vn}_{c}"]["windows"]],
-                  "declared", b[c])
-        new = "b_ns = { " + ", ".join(f"{c} = [{', '.join(f'{x:.2f}' for x in b[c])}]"
-                                      for c in ("tt", "ss", "ff")) + " }"
-        text = re.sub(rf"(\[variant\.{re.escape(vn)}\][^\[]*?)b_ns = \{{[^}}]*\}}",
-                      lambda m: m.group(1) + new, text, flags=re.S)
+                  "declared", b[c], "dq", dq[c])
+        for name, vals in (("b_ns", b), ("dq_ns", dq)):
+            text = re.sub(rf"(\[variant\.{re.escape(vn)}\][^\[]*?){name} = \{{[^}}]*\}}",
+                          lambda m: m.group(1) + _table(name, vals), text, flags=re.S)
     PARAMS.write_text(text)
-    return {"ref": ref, "windows": w}
+    (WORK / "calibration.json").write_text(json.dumps(w, indent=1))
+    return w

@@ -15,10 +15,14 @@ class Variant:
     k: int
     tb: int
     b_ns: dict      # corner -> interval ends (flip-flop: k values; latch: end of TB, c)
+    dq_ns: dict     # corner -> declared borrowed-data delay (Q by interval end + dq)
 
     @property
     def latch(self) -> bool:
         return self.element.startswith("TBLAT")
+
+    def dq(self, corner: str) -> float:
+        return self.dq_ns[corner]
 
     def c(self, corner: str) -> float:
         return self.b_ns[corner][-1]
@@ -50,5 +54,5 @@ def load() -> dict:
 def variants() -> dict[str, Variant]:
     p = load()
     return {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
-                       {c: list(b) for c, b in v["b_ns"].items()})
+                       {c: list(b) for c, b in v["b_ns"].items()}, dict(v["dq_ns"]))
             for n, v in p["variant"].items()}

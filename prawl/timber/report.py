@@ -89,26 +89,34 @@ def beyond_md(result):
 def margin_md(result, command):
     p = load()
     out = _head("TIMBER checking period, recovered margin and hold bound", command)
-    out += [f"Clock period {p['clock']['period_ns']} ns, {p['group']['n']} elements per "
-            "delayed-clock generator. c (declared, timber/params.toml) is the last lateness "
-            "masked when the last interval is borrowed; intervals end at j*c/k. Margin: last "
-            "lateness masked and not flagged with no borrowing stage before (select level 0); "
-            "ideal c/2 (k = 2, no ED interval) or c/3 (TB + 2 ED). Hold bound: first lateness "
-            "(with the last interval selected) that is taken as next-cycle data; short paths "
-            "must be longer. Hold time = bound - c. All times in ns.", "",
-            "| variant | k | corner | c declared | c measured | margin measured | ideal | "
+    out += [f"Clock period {p['clock']['period_ns']} ns (50 % duty), {p['group']['n']} elements "
+            "per delayed-clock generator, all times in ns after the rising CLK edge (50 % to 50 % "
+            "at the element pins). Declared interval ends: timber/params.toml (calibrated with "
+            "`python -m prawl.timber --calibrate`); c = the last one. A lateness is served in time "
+            "when Q settles by the interval end + d2q (d2q = DFFR_1 setup + 1.15 x its clock-to-Q: "
+            "the next stage is timed for the clock-to-Q target). Window = lateness range over "
+            "which the interval may end: from (Q of deeply masked data - d2q) to the last lateness "
+            "masked in time; latch: end of TB = last lateness with no flag, c = last lateness "
+            "masked in time. Recovered margin: flip-flop = last lateness masked in time with no "
+            "borrowing stage before (select level 0, not flagged); latch = end of TB. Ideal: c/2 "
+            "(k = 2, TB TB) or c/3 (TB ED ED; latch TB = c/3). Hold bound: first lateness taken as "
+            "next-cycle data with the last interval selected (Q kept, no flag); short paths must "
+            "be longer. Hold time = bound - c.", "",
+            "| variant | corner | declared ends | measured windows | margin | ideal | "
             "measured/ideal | hold bound | hold time | search step |",
-            "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for tag, m in result.get("margins", {}).items():
-        v = variants()[m["variant"]]
-        out.append(f"| {m['variant']} | {v.k} | {TEMP[m['corner']]} | {m['c_decl']:.2f} | "
-                   f"{m['c_meas']:.3f} | {m['margin']:.3f} | {m['ideal']:.3f} | "
-                   f"{m['ratio']:.2f} | {m['hold_bound']:.3f} | {m['hold_time']:.3f} | "
-                   f"{m['resolution'] * 1000:.0f} ps |")
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for tag, w in result.get("windows", {}).items():
+        v = variants()[w["variant"]]
+        corner = w["corner"]
+        b, ideal = v.bounds(corner), v.ideal(corner)[0]
+        win = ", ".join(f"{a:.3f}-{z:.3f}" for a, z in w["windows"])
+        out.append(f"| {w['variant']} | {TEMP[corner]} | {', '.join(f'{x:.2f}' for x in b)} | "
+                   f"{win} | {w['margin']:.3f} | {ideal:.3f} | {w['margin'] / ideal:.2f} | "
+                   f"{w['hold_bound']:.3f} | {w['hold_bound'] - v.c(corner):.3f} | "
+                   f"{w['step'] * 1000:.0f} ps |")
     out += ["", "DFFR_1 reference (same benches): "
             + "; ".join(f"{c}: clk-to-Q {r['tq'] * 1000:.0f} ps, setup {r['setup'] * 1000:.0f} ps, "
-                        f"next-stage budget setup + 1.1 clk-to-Q {r['d2q'] * 1000:.0f} ps"
-                        for c, r in result["ref"].items()), ""]
+                        f"d2q {r['d2q'] * 1000:.0f} ps" for c, r in result["ref"].items()), ""]
     out += taps_md(result)
     return out
 

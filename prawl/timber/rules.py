@@ -74,14 +74,15 @@ def _fmt(d: dict) -> str:
     return " ".join(f"{k}={'X' if v is None else v}" for k, v in d.items())
 
 
-def judge(var, plan, seen: list[Seen], d2q: float, guard_frac: float,
+def judge(var, plan, seen: list[Seen], guard_frac: float,
           levels: list[int] | None = None) -> list[Verdict]:
-    """Verdict per cycle.  d2q: the next stage's need time after an interval end (setup +
-    clock-to-Q of DFFR_1 at the corner); guard_frac*c: half-width of the sampling boundaries
+    """Verdict per cycle.  Q must settle by the end of the borrowed interval + the declared dq
+    (latch: lateness + dq); guard_frac*c: half-width of the sampling boundaries
     (the latch's TB/ED boundary, the flip-flop's M0 at the edge itself).  levels: select level
     per cycle (default: the plan's level for every cycle)."""
     c = var.c(plan.corner)
     bounds = var.bounds(plan.corner)
+    d2q = var.dq(plan.corner)
     out = []
     for n, (cy, s) in enumerate(zip(plan.cycles, seen)):
         level = plan.level if levels is None else levels[n]
@@ -151,12 +152,12 @@ def _verdict(n, rule, cy, want, got):
     return Verdict(n, rule, cy.a, cy.w, ok, _fmt(want), _fmt(got))
 
 
-def judge_relay(var, plan, seen_a, seen_b, d2q, guard_frac) -> list[Verdict]:
+def judge_relay(var, plan, seen_a, seen_b, guard_frac) -> list[Verdict]:
     """A judged as usual; B's data lateness comes from A's measured Q timing and its select
     level from A's expected select outputs one cycle earlier (0 when the relay is cut)."""
     from .scenarios import Cycle
-    va = judge(var, plan, seen_a, d2q, guard_frac)
-    cyc_b, lev_b = [Cycle("ontime", value=plan.cycles[0].value)], [0]
+    va = judge(var, plan, seen_a, guard_frac)
+    cyc_b, lev_b = [Cycle("ontime", value=0)], [0]   # B's data in cycle 0: A's reset Q
     for n in range(1, len(plan.cycles)):
         a, sa = plan.cycles[n - 1], seen_a[n - 1]
         lat = None if sa.q_last is None else sa.q_last + plan.extra["path"] - T
@@ -170,7 +171,7 @@ def judge_relay(var, plan, seen_a, seen_b, d2q, guard_frac) -> list[Verdict]:
     from copy import copy
     pb = copy(plan)
     pb.cycles, pb.en = cyc_b, 1
-    vb = judge(var, pb, seen_b, d2q, guard_frac, levels=lev_b)
+    vb = judge(var, pb, seen_b, guard_frac, levels=lev_b)
     for v in va:
         v.rule = "A:" + v.rule
     for v, lv, cy in zip(vb, lev_b, cyc_b):

@@ -103,6 +103,7 @@ def group(d: Deck, var: Variant, duts: dict, load_level=0, load_en=1, vdd_gen="v
 
 
 def _common(d: Deck, ncyc: int):
+    d.supply("vdd")      # also the logic-1 tie (S, EN) when the cells run on other supplies
     d.clock("clk", edge(0), T, SLEW)
     d.pwl("rb", 0, [(0.25 * T, 1)], SLEW)
     return edge(ncyc - 1) + 1.5 * T + 0.5   # stop: last cycle's outputs read to its next fall
@@ -132,7 +133,7 @@ def _cycle_measures(d: Deck, prefix, ncyc, outputs, cycles, tag=""):
         d.m(f"{tag}q{n}_end find v({q}) at={e + T - SETTLE:.4f}n")
         d.window(f"{tag}q{n}", q, e + T / 2, e + T - SETTLE)
         for o in outputs:
-            d.window(f"{tag}{o.lower()}_{n}", f"{prefix}{o.lower()}", e + 0.75 * T, e + 1.5 * T)
+            d.window(f"{tag}{o.lower()}_{n}", f"{prefix}{o.lower()}", e + 0.75 * T, e + 1.5 * T - 0.5)
         d.delay(f"{tag}tq{n}", "clk", q, e - 1.0)
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from ..spice import run_many
+from .runner import run_all
 from . import WORK
 from . import scenarios as sc
 from .rules import observe
@@ -28,8 +28,8 @@ def run(searches: list[Search], rounds: int = 2, points: int = 8, jobs: int = 4,
             lo, hi = br[s.name]
             pts = [lo + (hi - lo) * (i + 1) / (points + 1) for i in range(points)]
             deck, plan = s.make([a for a in pts for _ in (0, 1)])   # each a rising and falling
-            batch.append((s, pts, plan, (deck, workdir, f"{s.name}_r{r}", {"allow_failed": True})))
-        results = run_many([b[3] for b in batch], jobs)
+            batch.append((s, pts, plan, (deck, workdir, f"{s.name}_r{r}")))
+        results = run_all([b[3] for b in batch], jobs)
         for (s, pts, plan, _), res in zip(batch, results):
             seen = observe(res, plan)
             first = next(i for i, c in enumerate(plan.cycles) if c.kind == "late")

@@ -3,7 +3,7 @@ import json
 import time
 from dataclasses import asdict, dataclass, field
 
-from ..spice import run_many
+from .runner import run_all
 from . import WORK
 from . import scenarios as sc
 from . import search
@@ -82,47 +82,52 @@ def relay_jobs(vn: str, corner: str) -> list[Job]:
     return out
 
 
-def ci_jobs(mutation: dict | None = None) -> list[Job]:
-    """CI subset: rule 1 at 27 C, rule 2 at 125 C (also where the planted faults must show),
-    rule 3 at -40 C; the short checking period, lateness steps of c/20 inside the interval."""
+def ci_jobs(mutation: dict | None = None, only_rule2: bool = False) -> list[Job]:
+    """CI subset on the short checking period: rule 1 at 27 C, rule 2 at 125 C (the deck where
+    the planted faults must show), rule 3 at -40 C."""
     v3, vl = variants()["TBFF3-C2"], variants()["TBLAT-C2"]
     m = mutation or {}
-    c_tt, c_ss, c_ff = v3.c("tt"), v3.c("ss"), vl.c("ff")
-    r1 = [f * c_tt for f in (0.0, 0.1, 0.2, 0.3, 0.5)]
-    r2 = [f * c_ss for f in (0.1, 0.35, 0.45, 0.55, 0.65, 0.9)]
-    gl = [(p * c_ff, w * c_ff) for p, w in ((0.0, 0.2), (0.1, 0.15), (0.4, 0.2), (0.6, 0.3),
-                                            (0.2, 0.3), (0.75, 0.2))]
-    return [Job("ci_rule1_TBFF3-C2_tt", "sweep", "TBFF3-C2", "tt",
-                {"level": 0, "lateness": r1}, mutation=m),
-            Job("ci_rule2_TBFF3-C2_ss", "sweep", "TBFF3-C2", "ss",
-                {"level": 1, "lateness": r2}, mutation=m),
-            Job("ci_rule3_TBLAT-C2_ff", "glitch", "TBLAT-C2", "ff", {"glitches": gl}, mutation=m)]
+    b = v3.bounds("tt")
+    r1 = [0.0, 0.25 * b[0], 0.5 * b[0], 0.75 * b[0], b[0], 0.5 * v3.c("tt")]
+    b = v3.bounds("ss")
+    r2 = [0.5 * b[0]] + [b[0] + f * (b[1] - b[0]) for f in (0.2, 0.5, 0.8, 1.0)] + [0.9 * b[2]]
+    tb, c = vl.bounds("ff")
+    gl = [(0.0, 0.5 * tb), (0.2 * tb, 0.6 * tb), (tb + 0.1 * (c - tb), 0.3 * (c - tb)),
+          (tb + 0.5 * (c - tb), 0.4 * (c - tb)), (0.5 * tb, tb + 0.2 * (c - tb))]
+    jobs = [Job("ci_rule2_TBFF3-C2_ss", "sweep", "TBFF3-C2", "ss", {"level": 1, "lateness": r2},
+                mutation=m)]
+    if not only_rule2:
+        jobs += [Job("ci_rule1_TBFF3-C2_tt", "sweep", "TBFF3-C2", "tt", {"level": 0, "lateness": r1},
+                     mutation=m),
+                 Job("ci_rule3_TBLAT-C2_ff", "glitch", "TBLAT-C2", "ff", {"glitches": gl},
+                     mutation=m)]
+    return jobs
 
 
-def reference(corners_needed) -> dict:
+def reference(corners_needed, processes: int = 4) -> dict:
     """DFFR_1 per corner: clock-to-Q (mean of rise and fall), setup (10 % clock-to-Q push-out)
-    and d2q = setup + 1.1 * clock-to-Q, the time the next stage allows from data to Q."""
+    and d2q = setup + clock-to-Q (data to Q at the setup limit), to compare with dq."""
     corners_needed = sorted(set(corners_needed))
-    base = run_many([(sc.reference(c, [0.0])[0], WORK / "ref", f"ref_{c}") for c in corners_needed],
-                    min(4, len(corners_needed)))
+    base = run_all([(sc.reference(c, [0.0])[0], WORK / "ref", f"ref_{c}") for c in corners_needed],
+                   processes)
     tq = {c: 0.5 * (r["tq1"] + r["tq2"]) * 1e9 for c, r in zip(corners_needed, base)}
     ss = [search.Search(f"setup_{c}", lambda p, c=c: sc.reference(c, p),
                         lambda s, cy, a, c=c: s.q == cy.value and s.tq is not None
                         and s.tq <= 1.1 * tq[c], -0.3, 0.1) for c in corners_needed]
-    br = search.run(ss, rounds=2, points=6, workdir=WORK / "ref")
+    br = search.run(ss, rounds=2, points=6, jobs=processes, workdir=WORK / "ref")
     out = {}
     for c in corners_needed:
         setup = -br[f"setup_{c}"][0]
-        out[c] = {"tq": tq[c], "setup": setup, "d2q": setup + 1.1 * tq[c]}
+        out[c] = {"tq": tq[c], "setup": setup, "d2q": setup + tq[c]}
     return out
 
 
 def run(jobs: list[Job], processes: int = 4, ref: dict | None = None) -> dict:
     """Run the jobs; return {'ref': ..., 'jobs': {name: {...verdicts/measures...}}, 'wall_s'}."""
     t0 = time.time()
-    ref = ref or reference([j.corner for j in jobs])
+    ref = ref or reference([j.corner for j in jobs], processes)
     built = [j.build() for j in jobs]
-    res = run_many([(deck, WORK / "runs", j.name, {"allow_failed": True})
+    res = run_all([(deck, WORK / "runs", j.name)
                     for j, (deck, _) in zip(jobs, built)], processes)
     out = {}
     for j, (_, plan), r in zip(jobs, built, res):
@@ -139,14 +144,13 @@ def evaluate(job: Job, plan, res: dict, ref: dict) -> dict:
         d["tq"] = [s.tq for s in seen[2:4]]
         return d
     v = variants()[job.variant]
-    d2q = ref[job.corner]["d2q"]
     if job.kind == "relay":
         sa, sb = observe(res, plan, "a"), observe(res, plan, "b")
-        d["verdicts"] = [asdict(x) for x in judge_relay(v, plan, sa, sb, d2q, GUARD)]
+        d["verdicts"] = [asdict(x) for x in judge_relay(v, plan, sa, sb, GUARD)]
         d["relay"] = plan.extra
     else:
         seen = observe(res, plan)
-        d["verdicts"] = [asdict(x) for x in judge(v, plan, seen, d2q, GUARD)]
+        d["verdicts"] = [asdict(x) for x in judge(v, plan, seen, GUARD)]
         d["tq"] = [s.tq for s in seen[1:3]]
         d["taps"] = {k: val * 1e9 for k, val in res.items() if k.startswith("tap") and val}
     return d

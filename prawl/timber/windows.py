@@ -1,86 +1,103 @@
 """Calibration and margin searches per variant and corner (both data polarities everywhere).
 
-Flip-flop, select level j (borrows interval j+1): Q of deeply masked data comes at qd (set by
-the delayed clock); a lateness a is served in time when Q settles by a + d2q, so the interval
-may end no earlier than lo = qd - d2q and no later than hi = the last lateness masked with Q
-by a + d2q.  The declared end is the middle of [lo, hi].  Recovered margin = hi at level 0.
-Latch: end of TB = last lateness with no flag; c = last lateness masked with Q by a + d2q.
+The next stage is timed with a declared borrowed-data delay dq: late data masked by borrowing
+interval j must give Q by (end of interval j) + dq (latch: lateness + dq).
+Flip-flop, select level j (borrows interval j+1): deeply masked data gives Q at qd (set by the
+delayed clock); the last lateness still masked is cap.  dq is declared 15 % above the largest
+qd - cap of the variant at the corner; interval j+1 may then end anywhere in [qd - dq, cap],
+and its declared end is the middle.  Recovered margin = cap at level 0.
+Latch: dq = 15 % above Q - lateness in the middle of the checking period; end of TB = last
+lateness with no flag; c = last lateness masked with Q by lateness + dq.
 Hold bound (last interval selected): first lateness taken as next-cycle data, Q kept, no flag.
 """
 import math
 
-from ..spice import run_many
 from . import WORK
 from . import scenarios as sc
 from . import search
 from .params import CORNERS, variants
 from .rules import observe
+from .runner import run_all
 
 WD = WORK / "windows"
+DQ_MARGIN = 1.15
 
 
 def _mk(v, corner, level):
     return lambda pts: sc.sweep(v, corner, level, pts)
 
 
-def _q_deep(names, corners, jobs):
-    """Q settling time for masked data well inside each flip-flop interval (max of polarities)."""
+def _deep(names, corners, jobs):
+    """Q settling after the edge for data well inside each interval (flip-flop: per level;
+    latch: Q - lateness inside TB and inside ED), worst of both polarities."""
     todo = []
     for vn in names:
         v = variants()[vn]
-        if v.latch:
-            continue
         for corner in corners:
             b = v.bounds(corner)
+            if v.latch:
+                pts = [0.5 * b[0], 0.5 * b[0], 0.5 * (b[0] + b[1]), 0.5 * (b[0] + b[1])]
+                todo.append((vn, corner, 0, pts, sc.sweep(v, corner, 0, pts)))
+                continue
             for level in range(v.k):
-                a = 0.3 * (b[level] - (b[level - 1] if level else 0)) + (b[level - 1] if level else 0)
-                todo.append((vn, corner, level, sc.sweep(v, corner, level, [a, a])))
-    res = run_many([(d, WD, f"{vn}_{c}_L{l}_deep", {"allow_failed": True})
-                    for vn, c, l, (d, _) in todo], jobs)
+                lo = b[level - 1] if level else 0.0
+                a = lo + 0.3 * (b[level] - lo)
+                todo.append((vn, corner, level, [a, a], sc.sweep(v, corner, level, [a, a])))
+    res = run_all([(d, WD, f"{vn}_{c}_L{l}_deep") for vn, c, l, _, (d, _) in todo], jobs)
     out = {}
-    for (vn, c, l, (_, plan)), r in zip(todo, res):
-        s = observe(r, plan)[sc.WARMUP:sc.WARMUP + 2]
-        out[(vn, c, l)] = max(x.q_last for x in s) if all(x.q_last for x in s) else math.nan
+    for (vn, c, l, pts, (_, plan)), r in zip(todo, res):
+        s = observe(r, plan)[sc.WARMUP:sc.WARMUP + len(pts)]
+        if not all(x.q_last and x.q == cy.value for x, cy in
+                   zip(s, plan.cycles[sc.WARMUP:])):
+            out[(vn, c, l)] = math.nan
+        elif variants()[vn].latch:
+            out[(vn, c, l)] = max(x.q_last - a for x, a in zip(s, pts))
+        else:
+            out[(vn, c, l)] = max(x.q_last for x in s)
     return out
 
 
-def windows(ref: dict, names=None, corners=CORNERS, jobs: int = 4, rounds: int = 3) -> dict:
+def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict:
     names = names or list(variants())
-    qd = _q_deep(names, corners, jobs)
-    ss = []
+    deep = _deep(names, corners, jobs)
+    masked = lambda s, cy, a: s.q == cy.value
+    held = lambda s, cy, a: not (s.q == 1 - cy.value and all(f == 0 for f in s.flags.values()))
+    quiet = lambda s, cy, a: s.q == cy.value and all(f == 0 for f in s.flags.values())
+    ss, dq = [], {}
     for vn in names:
         v = variants()[vn]
         for corner in corners:
-            d2q, c, tag = ref[corner]["d2q"], v.c(corner), f"{vn}_{corner}"
-            in_time = lambda s, cy, a, d2q=d2q: s.q == cy.value and s.q_last is not None \
-                and s.q_last <= a + d2q
-            held = lambda s, cy, a: not (s.q == 1 - cy.value and all(f == 0 for f in s.flags.values()))
-            top = v.k - 1 if not v.latch else 0
-            ss.append(search.Search(f"{tag}_hold", _mk(v, corner, top), held, c - 0.1, c + 0.7))
+            c, tag = v.c(corner), f"{vn}_{corner}"
+            ss.append(search.Search(f"{tag}_hold", _mk(v, corner, v.k - 1 if not v.latch else 0),
+                                    held, c - 0.1, c + 0.7))
             if v.latch:
-                quiet = lambda s, cy, a: s.q == cy.value and all(f == 0 for f in s.flags.values())
+                dq[tag] = math.ceil(DQ_MARGIN * deep[(vn, corner, 0)] * 100) / 100
+                in_time = lambda s, cy, a, d=dq[tag]: masked(s, cy, a) and s.q_last <= a + d
                 ss.append(search.Search(f"{tag}_tb", _mk(v, corner, 0), quiet, 0.1 * c, 0.7 * c))
                 ss.append(search.Search(f"{tag}_c", _mk(v, corner, 0), in_time, 0.6 * c, 1.4 * c))
                 continue
             for level in range(v.k):
-                lo = qd[(vn, corner, level)] - d2q
-                ss.append(search.Search(f"{tag}_L{level}", _mk(v, corner, level), in_time,
-                                        lo, lo + 0.4))
-    br = search.run(ss, rounds=rounds, points=5, jobs=jobs, workdir=WD)
+                q = deep[(vn, corner, level)]
+                ss.append(search.Search(f"{tag}_L{level}", _mk(v, corner, level), masked,
+                                        q - 1.2, q - 0.1))
+    br = search.run(ss, rounds=rounds, points=6, jobs=jobs, workdir=WD)
     out = {}
     for vn in names:
         v = variants()[vn]
         for corner in corners:
             tag = f"{vn}_{corner}"
             r = {"variant": vn, "corner": corner, "hold_bound": br[f"{tag}_hold"][1],
-                 "step": max(b - a for a, b in (x for k, x in br.items() if k.startswith(tag)))}
+                 "step": max(b - a for k, (a, b) in br.items() if k.startswith(tag + "_"))}
             if v.latch:
-                r["windows"] = [(br[f"{tag}_tb"][0], br[f"{tag}_tb"][0]), (br[f"{tag}_c"][0],) * 2]
+                r["dq"] = dq[tag]
+                r["windows"] = [(br[f"{tag}_tb"][0],) * 2, (br[f"{tag}_c"][0],) * 2]
                 r["margin"] = br[f"{tag}_tb"][0]
             else:
-                r["windows"] = [(qd[(vn, corner, l)] - ref[corner]["d2q"], br[f"{tag}_L{l}"][0])
-                                for l in range(v.k)]
-                r["margin"] = br[f"{tag}_L0"][0]
+                qd = [deep[(vn, corner, l)] for l in range(v.k)]
+                cap = [br[f"{tag}_L{l}"][0] for l in range(v.k)]
+                r["dq"] = math.ceil(DQ_MARGIN * max(q - a for q, a in zip(qd, cap)) * 100) / 100
+                r["windows"] = [(q - r["dq"], a) for q, a in zip(qd, cap)]
+                r["margin"] = cap[0]
             out[tag] = r
     return out
 
