@@ -31,7 +31,7 @@ REQUIRED = {
     "nmos": ["active_top", "active_bottom_min", "gate_track", "w_min", "w_max"],
     "pmos": ["active_bottom", "active_top_max", "gate_track", "w_min", "w_max"],
     "route": ["cont_pad", "via_pad_m1", "via_pad_m2", "via_cut_drawn", "first_track",
-              "last_track", "cost_m1", "cost_m2", "cost_via"],
+              "last_track", "cost_m1", "cost_m2", "cost_m2h", "cost_via"],
     "tap": ["tapless", "tap_cell", "max_tap_distance", "compartment_max"],
 }
 

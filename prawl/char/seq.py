@@ -185,7 +185,9 @@ def search(S, corner, test, dslew, cslew, workdir, tag, span=None, floor=False):
     lo, hi = span or s["sweep_span"]
     rd, rc = ramp(dslew), ramp(cslew)
     want = TESTS[test][1]
-    pulse = test in PULSES or test == "removal"       # judged on the final value only
+    # judged on the final value only: pulses, removal, and a latch (Q follows D while open,
+    # so there is no clock-to-Q to push out)
+    pulse = test in PULSES or test == "removal" or S.latch
     ref = 0.0
     if not pulse:
         d = S.deck(corner, s["loads"][0])

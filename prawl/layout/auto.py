@@ -48,14 +48,13 @@ def tokens(sub: Subckt, order: list[str] | None = None, trials: int = 300) -> di
         rank = {name: k for k, name in enumerate(order)}
         pairs.sort(key=lambda pr: min(rank.get(d.name, 10**6) for d in pr if d))
         best = _chain(pairs, fixed=True)
-    else:
+    else:                 # seeded restarts; keep the least congested, then the narrowest
         rnd = random.Random(1)
-        best = None
+        cands = [_chain(pairs, fixed=True)]
         for _ in range(trials):
             rnd.shuffle(pairs)
-            rows = _chain(pairs, rnd=rnd)
-            if best is None or len(rows["n"]) < len(best["n"]):
-                best = rows
+            cands.append(_chain(pairs, rnd=rnd))
+        best = min(cands, key=lambda r: (_density(r, sub), len(r["n"])))
     _spokes(best, int(round(t.tap.compartment_max / t.row.site_width)), devs)
     return {"nmos": " ".join(best["n"]), "pmos": " ".join(best["p"])}
 
@@ -94,6 +93,26 @@ def _chain(pairs, fixed=False, rnd=None):
             ends[k] = o[1]
     _align(rows)
     return rows
+
+
+def _density(rows, sub) -> int:
+    """Most nets crossing any column boundary: what the in-cell router must carry."""
+    cols = {}
+    for k in rows:
+        for i, tok in enumerate(rows[k]):
+            if tok in sub.nets:
+                cols.setdefault(tok, []).append(i)
+    for d in sub.devices:
+        for i, tok in enumerate(rows["n" if d.kind == "n" else "p"]):
+            if tok == d.name:
+                cols.setdefault(d.g, []).append(i)
+    cut = [0] * (len(rows["n"]) + 1)
+    for net, cs in cols.items():
+        if net in ("VDD", "VSS") or len(cs) < 2:
+            continue
+        for c in range(min(cs), max(cs)):
+            cut[c] += 1
+    return max(cut)
 
 
 def _extra(dev) -> int:

@@ -69,8 +69,10 @@ def wires(P, usage):
                     w = max(w1, min(padw.get(a, 0), padw.get(b, 0)) / 2)
                 rects.append(Rect("m1", min(xa, xb) - w, min(ya, yb) - w1,
                                   max(xa, xb) + w, max(ya, yb) + w1))
-            else:
+            elif xa == xb:                  # vertical Metal2: ends are via-pad long (M2.c1)
                 rects.append(Rect("m2", xa - w2, min(ya, yb) - p2y, xa + w2, max(ya, yb) + p2y))
+            else:                           # horizontal Metal2 between two columns
+                rects.append(Rect("m2", min(xa, xb) - w2, ya - w2, max(xa, xb) + w2, ya + w2))
     return rects
 
 

@@ -269,9 +269,10 @@ def _rings(P: Placement, t, ties: bool = True, solid: bool = False):
         for layer in ("m1", "m2"):
             P.blocked.add((layer, c, 0))
             P.blocked.add((layer, c, row.tracks))
-    for c in P.rings:
-        for tr in range(0, row.tracks + 1):
-            P.blocked.add(("m2", c, tr))
+    for c in P.rings:                 # cell edges: shared with the neighbour, no wiring at all;
+        for tr in range(0, row.tracks + 1):   # spokes: Metal1 fingers below/above the channel
+            if c in (0, P.ncols):
+                P.blocked.add(("m2", c, tr))
             if c in (0, P.ncols) or tr <= ring.finger_top_track or tr >= ring.finger_bottom_track:
                 P.blocked.add(("m1", c, tr))
     vss = {("m1", c, 0) for c in range(1, P.ncols)}

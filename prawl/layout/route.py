@@ -1,7 +1,7 @@
 """Grid router for the wiring inside a cell (negotiated congestion, A* per connection).
 
-Nodes are (layer, column, track): Metal1 runs both ways, Metal2 only vertically, Via1 joins them
-at a node.  Spacing rules become node rules (template [route]):
+Nodes are (layer, column, track): Metal1 and Metal2 run both ways (Metal2 preferably
+vertical, horizontal at a higher cost), Via1 joins them at a node.  Spacing rules become node rules (template [route]):
   * a node carries one net;
   * Metal1 pads (Cont or Via1) of different nets never sit on vertically adjacent nodes;
   * Metal2 of different nets never sits on vertically adjacent nodes of one column.
@@ -27,13 +27,16 @@ def _neighbours(node, P, tracks):
     else:
         for dt in (1, -1):
             yield ("m2", c, t + dt), "m2"
+        for dc in (1, -1):
+            yield ("m2", c + dc, t), "m2h"
         yield ("m1", c, t), "via"
 
 
-def route(P, max_iter: int = 80):
+def route(P, max_iter: int = 80, verbose: bool = False):
     t = template.get()
     tracks = t.row.tracks
-    cost = {"m1": t.route.cost_m1, "m2": t.route.cost_m2, "via": t.route.cost_via}
+    cost = {"m1": t.route.cost_m1, "m2": t.route.cost_m2, "m2h": t.route.cost_m2h,
+            "via": t.route.cost_via}
     valid = lambda n: (1 <= n[1] <= P.ncols - 1 and 0 <= n[2] <= tracks and n not in P.blocked
                        and (n[0] == "m1" or 1 <= n[2] <= tracks - 1))
     nets = sorted((n for n, g in P.pins.items() if len(g) > 1),
@@ -93,20 +96,30 @@ def route(P, max_iter: int = 80):
                 rest.remove(g)
         return tree_nodes, tree_edges
 
+    todo = list(nets)
     for it in range(max_iter):
-        pres = 0.5 * (1.6 ** it)
-        for net in nets:
+        pres = min(0.5 * (1.6 ** it), 1e4)
+        for net in todo:
             if net in usage:
                 add(net, *usage[net], -1)
             usage[net] = connect(net, pres)
             add(net, *usage[net], +1)
         bad = _conflicts(P, usage, occ, vias, m2occ)
+        if verbose:
+            print(f"  {P.name} pass {it}: {len(todo)} nets routed, {len(bad)} conflict nodes", flush=True)
         if not bad:
             return _finish(P, usage)
         for n in bad:
             hist[n] += 1.0
+        # next pass: only the nets that touch a conflict (and their neighbours' nodes)
+        near = {(l, c, t + dt) for (l, c, t) in bad for dt in (-1, 0, 1)}
+        touched = {net for net in nets if usage[net][0] & near or
+                   any((("m1",) + e[0][1:]) in near for e in usage[net][1] if e[0][0] != e[1][0])}
+        todo = [net for net in nets if net in touched] or list(nets)
+    detail = [(n, sorted(occ.get(n, set())), sorted(vias.get(n[1:], set())), P.fixed.get(n),
+               P.pads.get(n)) for n in sorted(bad)[:6]]
     raise RouteError(f"{P.name}: routing did not converge after {max_iter} passes; "
-                     f"conflicts at {sorted(bad)[:6]}")
+                     f"conflicts (node, nets, vias, fixed, pad): {detail}")
 
 
 def _bbox(groups):
