@@ -151,7 +151,7 @@ report: $(RPT)/sta.json $(RPT)/signoff/signoff.json
 
 # OpenROAD-flow-scripts' gcd, run in place from $(FLOW_HOME) (not copied)
 FLOW_HOME ?= $(error FLOW_HOME must point at OpenROAD-flow-scripts/flow)
-GCD_PERIOD ?= 10
+GCD_PERIOD ?= 12
 gcd:
 	$(MAKE) -f $(FLOW_DIR)/Makefile run VERILOG_FILES=$(FLOW_HOME)/designs/src/gcd/gcd.v TOP=gcd \
 	  CLOCK_PORT=clk CLOCK_PERIOD=$(GCD_PERIOD)
@@ -164,8 +164,11 @@ print-%:
 
 
 # reports/flow.md: the every-cell block and gcd from scratch, numbers in one table
+# (gcd also at 10 ns, where the slow corner fails setup: the flow reports it, it does not hide it)
 note:
 	$(MAKE) -f $(FLOW_DIR)/Makefile run
 	$(MAKE) -f $(FLOW_DIR)/Makefile gcd
-	$(PY) -m prawl.flow note --run prawl_allcells=$(ROOT)/build/flow/prawl_allcells \
-	  --run gcd=$(ROOT)/build/flow/gcd --out $(ROOT)/reports/flow.md --command "make -C flow note"
+	$(MAKE) -f $(FLOW_DIR)/Makefile gcd GCD_PERIOD=10 WORK=$(ROOT)/build/flow/gcd_10ns
+	$(PY) -m prawl.flow note --run "prawl_allcells (20 ns)=$(ROOT)/build/flow/prawl_allcells" \
+	  --run "gcd (12 ns)=$(ROOT)/build/flow/gcd" --run "gcd (10 ns)=$(ROOT)/build/flow/gcd_10ns" \
+	  --out $(ROOT)/reports/flow.md --command "make -C flow note"

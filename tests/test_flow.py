@@ -36,8 +36,20 @@ def lib_vars():
 
 @pytest.fixture(scope="module")
 def block():
-    p = make("run")
-    assert p.returncode == 0, f"flow failed:\n{p.stdout[-4000:]}\n{p.stderr[-2000:]}"
+    """One flow run per test session, even when pytest-xdist gives these tests to several
+    workers: the first takes a lock and runs it, the others wait and read its results."""
+    import fcntl
+    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
+    WORK.parent.mkdir(parents=True, exist_ok=True)
+    stamp = WORK.parent / f".{TOP}.run"
+    with open(WORK.parent / f".{TOP}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (stamp.exists() and stamp.read_text().split("\n")[0] == run_id):
+            stamp.unlink(missing_ok=True)
+            p = make("run")
+            stamp.write_text(f"{run_id}\n{p.returncode}\n{p.stdout[-4000:]}\n{p.stderr[-2000:]}")
+        rc, log = stamp.read_text().split("\n", 2)[1:]
+    assert rc == "0", f"flow failed:\n{log}"
     return WORK
 
 
@@ -84,8 +96,7 @@ def test_block_sta_three_corners(block):
     for c in ("ss", "tt", "ff"):
         assert f"Corner: {c}" in rpt
     assert set(r["corners_liberty"].values()) == {
-        "prawl_ss_3p00V_125C.lib", "prawl_tt_3p30V_27C.lib", "prawl_ff_3p60V_m40C.lib"} or \
-        os.environ.get("LIB_TT")        # views overridden for a development run
+        "prawl_ss_3p00V_125C.lib", "prawl_tt_3p30V_27C.lib", "prawl_ff_3p60V_m40C.lib"}
 
 
 def test_block_gds_holds_every_instance(block):

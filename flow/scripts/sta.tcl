@@ -12,13 +12,14 @@ set_propagated_clock [all_clocks]
 foreach c {ss tt ff} { read_spef -corner $c $r/${top}_$c.spef }
 
 set rpt $::env(REPORTS)/sta.rpt
+close [open $rpt w]
 set json {}
 foreach c {ss tt ff} {
     report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 3 >> $rpt
     report_checks -corner $c -path_delay min -fields {slew cap input_pins} -digits 3 >> $rpt
     set s [list]
     foreach {key kind} {setup max hold min} {
-        set p [find_timing_paths -corner $c -path_delay $kind]
+        set p [find_timing_paths -corner $c -path_delay $kind -sort_by_slack -group_path_count 1]
         if {[llength $p] == 0} { lappend s "\"$key\": null"; continue }
         lappend s "\"$key\": [format %.4f [get_property [lindex $p 0] slack]]"
     }
