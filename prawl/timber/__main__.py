@@ -1,8 +1,9 @@
 """python -m prawl.timber [--ci | --full] [--reports] [--calibrate] [-j N]
 
 --ci         the CI subset (three rules, one temperature each); exit status 1 on a failure
---full       every variant, corner, select level, glitch, relay and power bench; with
-             --reports also the margin/hold searches, and reports/timber_*.md are rewritten
+--full       every variant, corner, select level, glitch, relay and power bench
+--windows    also the window/margin/hold searches (else the last --calibrate run's are used)
+--reports    rewrite reports/timber_*.md from this run (with --full)
 --calibrate  measure the interval windows and rewrite the b_ns tables in timber/params.toml
 --mutate F   apply planted fault F (set_open | tdet_swap) to every TIMBER cell (CI subset)
 --netlist CELL=FILE  use FILE (same subcircuit and pins) for CELL, e.g. an extracted netlist
@@ -21,6 +22,7 @@ def main(argv=None) -> int:
     g.add_argument("--ci", action="store_true")
     g.add_argument("--full", action="store_true")
     ap.add_argument("--reports", action="store_true")
+    ap.add_argument("--windows", action="store_true")
     ap.add_argument("--calibrate", action="store_true")
     ap.add_argument("--mutate", choices=("set_open", "tdet_swap"))
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE")
@@ -40,10 +42,15 @@ def main(argv=None) -> int:
         jobs = sweep.full_jobs()
     for j in jobs:
         j.override = override
-    result = sweep.run(jobs, a.jobs)
-    if a.full and a.reports:
+    result = sweep.run(jobs, a.jobs, with_ref=a.full)
+    if a.full and a.windows:
         from .windows import windows
         result["windows"] = windows(jobs=a.jobs)
+        result["windows_source"] = "this run"
+    elif a.full and (WORK / "calibration.json").exists():
+        import json
+        result["windows"] = json.loads((WORK / "calibration.json").read_text())
+        result["windows_source"] = "the last `python -m prawl.timber --calibrate` run"
     result["wall_s"] = time.time() - t0
     path = sweep.save(result, WORK / ("results_ci.json" if a.ci else "results_full.json"))
     fails = report.summary(result)

@@ -90,34 +90,89 @@ def margin_md(result, command):
     p = load()
     out = _head("TIMBER checking period, recovered margin and hold bound", command)
     out += [f"Clock period {p['clock']['period_ns']} ns (50 % duty), {p['group']['n']} elements "
-            "per delayed-clock generator, all times in ns after the rising CLK edge (50 % to 50 % "
-            "at the element pins). Declared interval ends: timber/params.toml (calibrated with "
-            "`python -m prawl.timber --calibrate`); c = the last one. A lateness is served in time "
-            "when Q settles by the interval end + d2q (d2q = DFFR_1 setup + 1.15 x its clock-to-Q: "
-            "the next stage is timed for the clock-to-Q target). Window = lateness range over "
-            "which the interval may end: from (Q of deeply masked data - d2q) to the last lateness "
-            "masked in time; latch: end of TB = last lateness with no flag, c = last lateness "
-            "masked in time. Recovered margin: flip-flop = last lateness masked in time with no "
-            "borrowing stage before (select level 0, not flagged); latch = end of TB. Ideal: c/2 "
-            "(k = 2, TB TB) or c/3 (TB ED ED; latch TB = c/3). Hold bound: first lateness taken as "
-            "next-cycle data with the last interval selected (Q kept, no flag); short paths must "
-            "be longer. Hold time = bound - c.", "",
-            "| variant | corner | declared ends | measured windows | margin | ideal | "
-            "measured/ideal | hold bound | hold time | search step |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+            "per delayed-clock generator; times in ns after the rising CLK edge, 50 % to 50 % at "
+            "the element pins. Declared interval ends and dq: timber/params.toml (`python -m "
+            "prawl.timber --calibrate`); c = the last end. dq: borrowed-data delay the next stage "
+            "is timed with (Q of data masked in interval j settles by its end + dq; latch: "
+            "lateness + dq), beside DFFR_1's data-to-Q at its setup limit (setup + clock-to-Q). "
+            "Windows (flip-flop, per select level): the interval may end anywhere from (Q of "
+            "deeply masked data - dq) to the last lateness masked; the declared end is the middle. "
+            "Latch: end of TB = last lateness with no flag, c = last lateness masked in time. "
+            "Recovered margin: flip-flop = last lateness masked with no borrowing stage before "
+            "(level 0, not flagged); latch = end of TB. Ideal: c/2 (k = 2, TB TB) or c/3 (TB ED "
+            "ED; latch TB = c/3). Hold bound: first lateness taken as next-cycle data with the "
+            "last interval selected (Q kept, no flag): short paths must be longer. Hold time = "
+            "bound - c.", "", f"Window searches from {result.get('windows_source', '-')}.", "",
+            "| variant | corner | declared ends | dq (DFFR_1 d2q) | measured windows | margin | "
+            "ideal | measured/ideal | hold bound | hold time | search step |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for tag, w in result.get("windows", {}).items():
         v = variants()[w["variant"]]
         corner = w["corner"]
         b, ideal = v.bounds(corner), v.ideal(corner)[0]
         win = ", ".join(f"{a:.3f}-{z:.3f}" for a, z in w["windows"])
+        d2q = result["ref"].get(corner, {}).get("d2q", float("nan"))
         out.append(f"| {w['variant']} | {TEMP[corner]} | {', '.join(f'{x:.2f}' for x in b)} | "
+                   f"{v.dq(corner):.2f} ({d2q:.2f}) | "
                    f"{win} | {w['margin']:.3f} | {ideal:.3f} | {w['margin'] / ideal:.2f} | "
                    f"{w['hold_bound']:.3f} | {w['hold_bound'] - v.c(corner):.3f} | "
                    f"{w['step'] * 1000:.0f} ps |")
+    sm = sweep_margins(result)
+    out += ["", "## From the sweep grid itself (steps of c/20)", "",
+            "| variant | corner | c | margin (last masked, no flag, level 0) | ideal | "
+            "measured/ideal | hold bound (first point kept, past c) | hold time |",
+            "|---|---|---|---|---|---|---|---|"]
+    for (vn, corner), (m, h) in sm.items():
+        v = variants()[vn]
+        ideal, c = v.ideal(corner)[0], v.c(corner)
+        out.append(f"| {vn} | {TEMP[corner]} | {c:.2f} | "
+                   f"{'-' if m is None else f'{m:.3f}'} | {ideal:.3f} | "
+                   f"{'-' if m is None else f'{m / ideal:.2f}'} | "
+                   f"{'-' if h is None else f'{h:.3f}'} | {'-' if h is None else f'{h - c:.3f}'} |")
     out += ["", "DFFR_1 reference (same benches): "
             + "; ".join(f"{c}: clk-to-Q {r['tq'] * 1000:.0f} ps, setup {r['setup'] * 1000:.0f} ps, "
-                        f"d2q {r['d2q'] * 1000:.0f} ps" for c, r in result["ref"].items()), ""]
+                        f"setup + clock-to-Q {r['d2q'] * 1000:.0f} ps"
+                        for c, r in result["ref"].items()), ""]
     out += taps_md(result)
+    return out
+
+
+def _got(v):
+    return {k: (None if x == "X" else int(x)) for k, x in (p.split("=") for p in v["got"].split())}
+
+
+def sweep_margins(result) -> dict:
+    """From the sweep grid (c/20): recovered margin = largest lateness up to which every point
+    at select level 0 is masked without a flag; hold bound = smallest lateness past c from which
+    every point with the last interval selected keeps Q and raises no flag."""
+    from .rules import flag_output
+    pts = defaultdict(list)
+    for name, j, v in _verdicts(result):
+        if j["kind"] != "sweep" or not j["args"].get("en", 1) or v["rule"] == "ontime":
+            continue
+        pts[(j["variant"], j["corner"], j["args"]["level"])].append(v)
+    out = {}
+    for vn, var in variants().items():
+        fl = flag_output(var)
+        for corner in CORNERS:
+            lv0 = sorted(pts.get((vn, corner, 0), []), key=lambda v: v["a"])
+            top = sorted(pts.get((vn, corner, max(var.levels)), []), key=lambda v: v["a"])
+            if not lv0 or not top:
+                continue
+            m = None
+            for v in lv0:
+                g = _got(v)
+                if g["Q"] != v["value"] or g.get(fl, 0) != 0:
+                    break
+                m = v["a"]
+            h = None
+            for v in reversed(top):
+                g = _got(v)
+                if v["a"] <= var.c(corner) or g["Q"] != 1 - v["value"] or any(
+                        x != 0 for k, x in g.items() if k != "Q"):
+                    break
+                h = v["a"]
+            out[(vn, corner)] = (m, h)
     return out
 
 

@@ -53,6 +53,7 @@ class Verdict:
     ok: bool | None        # None: not checked (beyond the checking period, or a boundary)
     want: str
     got: str
+    value: int | None = None   # the value the cycle's data settles to
 
 
 def flag_output(var) -> str:
@@ -86,34 +87,32 @@ def judge(var, plan, seen: list[Seen], guard_frac: float,
     out = []
     for n, (cy, s) in enumerate(zip(plan.cycles, seen)):
         level = plan.level if levels is None else levels[n]
-        prev = 1 - cy.value
-        got = {"Q": s.q, **s.flags}
-        if cy.kind == "ontime":
-            want = {"Q": cy.value, **{o: 0 for o in plan.outputs}}
-            if cy.value is None:   # relay: B's data did not change (A's Q stayed)
-                want["Q"] = s.q if s.q is not None else -1
-            out.append(_verdict(n, "ontime", cy, want, got))
-            continue
-        if not plan.en:       # plain master-slave flip-flop: late data is next cycle's data
-            want = {"Q": prev, **{o: 0 for o in plan.outputs}}
-            out.append(_verdict(n, "en0", cy, want, got))
-            continue
-        if var.latch:
-            out.append(_judge_latch(n, cy, s, got, c, bounds[0], d2q, guard_frac * c,
-                                    plan.outputs))
-            continue
-        b = bounds[min(level, var.k - 1)]
-        if cy.a > b:
-            out.append(Verdict(n, "beyond", cy.a, 0, None, "-", _fmt(got)))
-            continue
-        flagged = level >= var.tb
-        want = {"Q": cy.value}
-        if cy.a >= guard_frac * c:   # at the edge itself M0 may or may not catch the data
-            want.update(expected_outputs(var, level, True))
-        v = _verdict(n, "rule2" if flagged else "rule1", cy, want, got)
-        v.ok = v.ok and _in_time(s, b + d2q)
-        out.append(v)
+        out.extend(_judge_one(var, plan, n, cy, s, level, c, bounds, d2q, guard_frac))
+        out[-1].value = cy.value
     return out
+
+
+def _judge_one(var, plan, n, cy, s, level, c, bounds, d2q, guard_frac):
+    prev = None if cy.value is None else 1 - cy.value
+    got = {"Q": s.q, **s.flags}
+    if cy.kind == "ontime":
+        want = {"Q": cy.value, **{o: 0 for o in plan.outputs}}
+        if cy.value is None:   # relay: B's data did not change (A's Q stayed)
+            want["Q"] = s.q if s.q is not None else -1
+        return [_verdict(n, "ontime", cy, want, got)]
+    if not plan.en:            # plain master-slave flip-flop: late data is next cycle's data
+        return [_verdict(n, "en0", cy, {"Q": prev, **{o: 0 for o in plan.outputs}}, got)]
+    if var.latch:
+        return [_judge_latch(n, cy, s, got, c, bounds[0], d2q, guard_frac * c, plan.outputs)]
+    b = bounds[min(level, var.k - 1)]
+    if cy.a > b:
+        return [Verdict(n, "beyond", cy.a, 0, None, "-", _fmt(got))]
+    want = {"Q": cy.value}
+    if cy.a >= guard_frac * c:   # at the edge itself M0 may or may not catch the data
+        want.update(expected_outputs(var, level, True))
+    v = _verdict(n, "rule2" if level >= var.tb else "rule1", cy, want, got)
+    v.ok = v.ok and _in_time(s, b + d2q)
+    return [v]
 
 
 def _judge_latch(n, cy, s, got, c, b_tb, d2q, g, outputs):

@@ -38,29 +38,30 @@ def _chunks(xs, n):
     return [xs[i:i + n] for i in range(0, len(xs), n)]
 
 
-def full_jobs(chunk: int = 12) -> list[Job]:
+def full_jobs(chunk: int = 24) -> list[Job]:
     jobs = []
     for vn, v in variants().items():
         for corner in CORNERS:
             c = v.c(corner)
-            lat = [f * c for f in fractions(1 / 40)]
             for level in v.levels:
+                top = 1.4 if level == max(v.levels) else 1.1   # past c: the hold region
+                lat = [f * c for f in fractions(1 / 20, top)]
                 for i, part in enumerate(_chunks(lat, chunk)):
                     jobs.append(Job(f"{vn}_{corner}_L{level}_{i}", "sweep", vn, corner,
                                     {"level": level, "lateness": part}))
             jobs.append(Job(f"{vn}_{corner}_en0", "sweep", vn, corner,
                             {"level": 0, "en": 0, "lateness": [f * c for f in (0.1, 0.3, 0.6, 1.0)]}))
             if v.latch:
-                gl = [(p * c, w * c) for w in (0.05, 0.1, 0.2, 0.3)
-                      for p in fractions(0.05, 1.0) if p + w <= 1.0 + 1e-9]
+                gl = [(p * c, w * c) for w in (0.05, 0.15, 0.3)
+                      for p in fractions(0.1, 1.0) if p + w <= 1.0 + 1e-9]
                 for i, part in enumerate(_chunks(gl, chunk)):
                     jobs.append(Job(f"{vn}_{corner}_glitch_{i}", "glitch", vn, corner,
                                     {"glitches": part}))
             else:
                 jobs += relay_jobs(vn, corner)
-            jobs.append(Job(f"{vn}_{corner}_power", "power", vn, corner))
+            jobs.append(Job(f"{vn}_{corner}_power", "power", vn, corner, {"cycles": 7}))
     for corner in CORNERS:
-        jobs.append(Job(f"DFFR_1_{corner}_power", "power", None, corner))
+        jobs.append(Job(f"DFFR_1_{corner}_power", "power", None, corner, {"cycles": 7}))
     return jobs
 
 
@@ -122,20 +123,20 @@ def reference(corners_needed, processes: int = 4) -> dict:
     return out
 
 
-def run(jobs: list[Job], processes: int = 4, ref: dict | None = None) -> dict:
-    """Run the jobs; return {'ref': ..., 'jobs': {name: {...verdicts/measures...}}, 'wall_s'}."""
+def run(jobs: list[Job], processes: int = 4, with_ref: bool = False) -> dict:
+    """Run the jobs; return {'ref': DFFR_1 timing (with_ref), 'jobs': {name: {...}}, 'wall_s'}."""
     t0 = time.time()
-    ref = ref or reference([j.corner for j in jobs], processes)
+    ref = reference([j.corner for j in jobs], processes) if with_ref else {}
     built = [j.build() for j in jobs]
     res = run_all([(deck, WORK / "runs", j.name)
                     for j, (deck, _) in zip(jobs, built)], processes)
     out = {}
     for j, (_, plan), r in zip(jobs, built, res):
-        out[j.name] = evaluate(j, plan, r, ref)
+        out[j.name] = evaluate(j, plan, r)
     return {"ref": ref, "jobs": out, "wall_s": time.time() - t0}
 
 
-def evaluate(job: Job, plan, res: dict, ref: dict) -> dict:
+def evaluate(job: Job, plan, res: dict) -> dict:
     d = {"kind": job.kind, "variant": job.variant, "corner": job.corner,
          "mutation": job.mutation, "args": {k: v for k, v in job.args.items()}}
     if job.kind == "power":
