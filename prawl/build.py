@@ -84,12 +84,12 @@ def verify_job(name):
     d = _dir(name)
     cdl = cell.CELLS / name / f"{name}.cdl"
     try:
+        extract(name, d, "pex")         # R+C netlist for simulation and characterisation
         if not parse(cdl).devices:      # TAP, FILL: nothing to compare; check the rails instead
             ok = lvs.no_devices(extract(name, d, "lvs"), name)
             return {"name": name, "lvs_klayout": None, "lvs_netgen": ok}
         kl = lvs.klayout(gds(name), cdl, name, d / "lvs")
         ng = lvs.netgen(extract(name, d, "lvs"), cdl, name, d / "netgen")
-        extract(name, d, "pex")         # R+C netlist for simulation and characterisation
         return {"name": name, "lvs_klayout": kl, "lvs_netgen": ng}
     except Exception as e:
         return {"name": name, "error": f"{type(e).__name__}: {e}"}

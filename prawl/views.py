@@ -36,6 +36,7 @@ def rows(table) -> str:
 
 
 ENV.globals.update(num=num, rows=rows)
+ENV.filters["num"] = num
 
 
 def char_data(corner: str, name: str) -> dict:

@@ -60,17 +60,17 @@ def test_yosys_maps_a_design(tmp_path):
     p = run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "y.log")])
     log = (tmp_path / "y.log").read_text()
     assert p.returncode == 0, p.stderr
-    assert "DFFR_1" in log and "$_" not in log.split("Number of cells")[-1], log[-2000:]
+    stat = log.split("Printing statistics")[-1]
+    assert "DFFR_1" in stat and "$_" not in stat, stat       # every cell mapped onto PRAWL
 
 
 def test_openroad_reads_lef(tmp_path):
     tcl = tmp_path / "lef.tcl"
-    tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {views.OUT / 'lef' / 'prawl.lef'}\n"
-                   "puts \"masters [llength [[lindex [[ord::get_db] getLibs] 1] getMasters]]\"\nexit\n")
+    tcl.write_text(f"read_lef {TECH_LEF}\nread_lef {views.OUT / 'lef' / 'prawl.lef'}\nexit\n")
     p = run(["openroad", "-no_init", "-exit", str(tcl)])
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "ERROR" not in out, out
-    assert "masters 18" in out, out
+    assert f"prawl.lef, created {len(funcsim.all_cells())} library cells" in out, out
 
 
 def test_verilog_compiles_with_specify(tmp_path):
