@@ -7,6 +7,7 @@ PRAWL typical (tt 3.3 V 27 C) vs kit typ 1.20 V 25 C, PRAWL slow (ss 3.0 V 125 C
 1.08 V 125 C.  The kit data is read with liberty-parser and used for comparison only.
 """
 import bisect
+import re
 from concurrent.futures import ProcessPoolExecutor
 
 from liberty.parser import parse_liberty
@@ -21,12 +22,23 @@ KIT = {"tt": "sg13g2_stdcell_typ_1p20V_25C", "ss": "sg13g2_stdcell_slow_1p08V_12
 
 
 def _floats(v) -> list[float]:
-    return [float(x) for x in str(v).strip('"').replace('"', "").split(",")]
+    return [float(x) for x in re.findall(r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?", str(v))]
 
 
-def interp(table, slew, load) -> float:
-    """Bilinear interpolation (extrapolation at the edges) in an NLDM table group."""
-    xs, ys = _floats(table["index_1"]), _floats(table["index_2"])
+def _num(v) -> float:
+    """A Liberty attribute as a number; absent (the kit's fillers have no leakage) is 0."""
+    try:
+        return float(str(v).strip('"'))
+    except (TypeError, ValueError):
+        return 0.0
+
+
+def interp(table, slew, load, templates) -> float:
+    """Bilinear interpolation (extrapolation at the edges) in an NLDM table group; the indices
+    come from the table or else from its lu_table_template."""
+    tpl = templates.get(str(table.args[0]).strip('"'), {})
+    xs = _floats(table["index_1"] if table["index_1"] is not None else tpl["index_1"])
+    ys = _floats(table["index_2"] if table["index_2"] is not None else tpl["index_2"])
     vals = table.get_array("values")
 
     def bracket(axis, v):
@@ -43,10 +55,12 @@ def interp(table, slew, load) -> float:
 def summary(path) -> dict:
     """{cell: {area, leakage, arc, rise, fall}} for the first timing arc of the first output."""
     lib = parse_liberty(open(path).read())
+    templates = {str(t.args[0]).strip('"'): {"index_1": t["index_1"], "index_2": t["index_2"]}
+                 for t in lib.get_groups("lu_table_template")}
     out = {}
     for c in lib.get_groups("cell"):
         name = c.args[0].strip('"')
-        info = {"area": float(c["area"]), "leakage": float(c["cell_leakage_power"] or 0)}
+        info = {"area": _num(c["area"]), "leakage": _num(c["cell_leakage_power"])}
         for pin in c.get_groups("pin"):
             if str(pin["direction"]).strip('"') != "output":
                 continue
@@ -58,7 +72,7 @@ def summary(path) -> dict:
                 for edge in ("rise", "fall"):
                     g = [x for x in t.groups if x.group_name == f"cell_{edge}"]
                     if g:
-                        info[edge] = interp(g[0], SLEW, LOAD)
+                        info[edge] = interp(g[0], SLEW, LOAD, templates)
         out[name] = info
     return out
 

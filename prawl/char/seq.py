@@ -233,18 +233,64 @@ def min_pulse(S, corner, workdir):
 
 
 def leakage(S, corner, workdir):
-    """Leakage per state (pW): every input vector with Q preset to 0 and to 1 by .nodeset;
-    a state the inputs do not allow (Q flips) is dropped."""
-    states = []
-    for k, vec in enumerate(S.cell.vectors()):
-        for qv in (0, 1):
-            d = S.deck(corner, 0.002, q0=qv)
-            S.drive(d, {p: [(0, v)] for p, v in vec.items()})
-            d.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])
-            p, q = d.run(workdir, f"leak_{k}_{qv}")["op"]
-            if (q > d.vdd / 2) == bool(qv):
-                states.append({"when": _when({**vec, S.q: qv}), "value": p * d.vdd * 1e12})
-    return states
+    """Leakage per state (pW).  An operating point alone may settle metastable (µA of fake
+    leakage) and a transient's current is numerical noise at pA, so: a transient on the hand
+    CDL prepares each state from the inputs (Q at 0 or 1, then the vector) and records every
+    node; an operating point with all nodes .nodeset there gives the leakage.  Wire R and C
+    carry no DC current, so the CDL is the right netlist.  A state whose Q is not within 10 %
+    of a rail is rejected."""
+    from pathlib import Path
+    from ..cdl import parse, to_x_prefix
+    from ..layout.cell import CELLS
+    cdl = CELLS / S.cell.name / f"{S.cell.name}.cdl"
+    sch = Path(workdir) / f"{S.cell.name}_sch.spice"
+    sch.write_text(to_x_prefix(cdl.read_text()))
+    inner = sorted({n for dv in parse(cdl).devices for n in (dv.d, dv.g, dv.s)}
+                   - set(S.cell.inputs) - {"VDD", "VSS"})
+    d = S.deck(corner, 0.002)
+    d.netlist = sch
+    rf = ramp(DSLEW)
+    cases = []
+    for vec in S.cell.vectors():
+        for q0 in (0, 1):
+            w, t = prep(S, q0, 0.002)
+            t1 = t + 0.3
+            for p, v in vec.items():             # data first, the clock last
+                order = 2 if p == S.clk else 1
+                last = w.get(p, [(0, 1 if p == S.clr else 0)])[-1][1]
+                if v != last:
+                    w = then(w, p, S.edge(t1 + 0.3 * order, rf, last, v))
+            tend = t1 + 4.0
+            S.drive(d, w)
+            d.tran(tend)
+            d.measure(f"s{len(cases)}", [f"n{j} find v({_node(S, n)}) at={tend - 0.01:.6g}e-9"
+                                         for j, n in enumerate(inner)])
+            cases.append(vec)
+    res = d.run(workdir, "leakage_states")
+    states = {}
+    for k, vec in enumerate(cases):
+        volts = dict(zip(inner, res[f"s{k}"]))
+        q = volts[S.q]
+        if min(q, d.vdd - q) > 0.1 * d.vdd:
+            continue
+        when = _when({**vec, S.q: int(q > d.vdd / 2)})
+        if when in states:
+            continue
+        op = S.deck(corner, 0.002)
+        op.netlist = sch
+        S.drive(op, {p: [(0, v)] for p, v in vec.items()})
+        op.cards.append(".nodeset " + " ".join(f"v({_node(S, n)})={v:.6g}" for n, v in volts.items()))
+        op.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])
+        i, qop = op.run(workdir, f"leakage_{k}")["op"]
+        if (qop > d.vdd / 2) != (q > d.vdd / 2) or min(qop, d.vdd - qop) > 0.1 * d.vdd:
+            continue
+        states[when] = i * d.vdd * 1e12
+    return [{"when": w, "value": v} for w, v in sorted(states.items())]
+
+
+def _node(S, net: str) -> str:
+    """Bench name of a CDL net: a pin is a top-level node, an inner net lives in x0."""
+    return net.lower() if net in S.cell.outputs else f"x0.{net.lower()}"
 
 
 def pin_caps(S, corner, workdir):
