@@ -9,22 +9,89 @@ TIMBER flip-flop and latch.  Requirements: `../shared/SPEC.md` (next to this rep
 ```
 make setup      # once: checks the tools and PDK_ROOT, makes .venv with the Python deps
 make            # main job: build every cell from source and verify it (kit DRC, LVS), summary table
-make test       # what CI runs (.ci/run): the main job plus the test suite
+make test       # what CI runs (.ci/run): build, characterise, then the test suite
 ```
 
 Needs on PATH: magic, netgen, klayout, ngspice, yosys, openroad, sta, iverilog; `PDK_ROOT`
 holding `ihp-sg13g2`; `PYTHON_EXE` = the EDA Python that runs the kit's `run_drc.py`/`run_lvs.py`.
-`JOBS=N` sets the parallelism (default: all cores).
+`JOBS=N` sets the parallelism (default: all cores).  Python packages come from `pyproject.toml`
+(jinja2, pytest, pytest-xdist, klayout, liberty-parser), installed by `make setup`.
+
+Other targets:
+
+| target | what |
+|---|---|
+| `make char` | full characterisation: every cell at tt/ss/ff on the Magic-extracted (R+C) netlists into `build/char` |
+| `make views` | write the released views `libs.ref/prawl/{cdl,lef,lib,verilog}` from `build/` (commit them) |
+| `make compare` | `reports/compare_kit.md`: PRAWL beside the nearest `sg13g2_stdcell` cell |
+| `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
+
+## The library
+
+| cell | function |
+|---|---|
+| INV_1, INV_2, INV_4 | Y = !A |
+| BUF_2, CLKBUF_4 | X = A (CLKBUF_4 balanced for clock trees) |
+| NAND2_1, NOR2_1, AOI21_1, OAI21_1 | Y = !(A&B), !(A\|B), !(A1&A2\|B1), !((A1\|A2)&B1) |
+| MUX2_1, XOR2_1 | X = S ? A1 : A0, X = A ^ B |
+| DFFR_1 | rising-edge D flip-flop, active-low asynchronous RESET_B (Q CLK D RESET_B) |
+| DLATCH_1 | latch transparent while GATE is high (Q D GATE) |
+| TIEHI, TIELO | L_HI = 1, L_LO = 0 (no gate on a rail) |
+| TAP, FILL_1, FILL_4 | tie cell; tapless fillers |
+
+Views for users, laid out like the kit's `libs.ref/<lib>`:
+`libs.ref/prawl/lib/prawl_{tt_3p30V_27C,ss_3p00V_125C,ff_3p60V_m40C}.lib`,
+`libs.ref/prawl/lef/prawl.lef` (with the site `PRAWLSite`, use it with the kit's
+`sg13g2_tech.lef`), `libs.ref/prawl/verilog/prawl.v` (functional models with `specify`;
+`iverilog -gspecify` applies the delays), `libs.ref/prawl/cdl/prawl.cdl`.
+
+## Row template and layout
+
+`template/prawl.toml` is the one table every generator reads; each value names the kit rule
+behind it.  Row: 18 Metal1 tracks = 7.56 µm, site 0.48 µm (the Metal2 pitch), Metal1 rails
+0.30 µm.  Every cell has a p+ tie ring (VSS) around its NMOS and an n+ tie ring (VDD) around its
+PMOS; the vertical ring sides sit on the cell edges so neighbours share them, and cells abut
+in R0, MX, MY and R180.  Tap policy: every logic cell carries tie Cont on its rings and on
+Metal1 fingers at both edges; FILL_1/FILL_4 carry none and must lie within 9.6 µm of a TAP or
+logic cell (LU.d1, 6 µm along the tie Activ from a Cont).
+
+The one generator (`prawl/layout/`): a cell is its hand CDL (`cells/<NAME>/<NAME>.cdl`) plus
+a placement recipe (`cells/<NAME>/cell.toml`: two rows of column tokens, or `auto = true` to
+derive them from the CDL); `place.py` turns it into Activ/GatPoly/Cont shapes, `route.py`
+wires it on a Metal1/Metal2 grid that encodes the spacing rules, `cell.py` writes Magic Tcl and
+runs Magic in batch for the `.mag`, GDS and LEF.  The schematic is never derived from the layout.
+
+Verification (`make`): the kit's `run_drc.py --no_density` (maximal deck with the thick-oxide
+rules) over one gallery GDS holding every cell alone (tapless cells between two TAP cells) and
+the abutment array (every ordered pair of cells, four orientations); the kit's `run_lvs.py
+--run_mode=deep` against the hand CDL (sign-off) and Magic extraction + netgen (second opinion,
+X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cells.md`.
+
+## Characterisation
+
+`template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
+7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
+on the extracted netlist that stops once the output has settled; sequential states are prepared
+from the inputs.  Setup/hold, recovery/removal: the data edge is swept towards the clock edge
+(three sweeps of seven points, each bracketing the first failure of the last), a point passing
+when Q crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths:
+the same sweep on the width.  Leakage: per state, operating point with every node preset from
+a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
+C_load x VDD^2 on a rising output.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `template/` | `prawl.toml`: the row template (row height, site, rails, rings, tap policy) with the kit rule behind each value; `corners.toml`: PVT corners |
-| `cells/<NAME>/` | `<NAME>.cdl`: hand-written schematic (M-prefix, for the kit LVS deck); `cell.toml`: function and placement recipe |
-| `prawl/layout/` | the one generator: placement (`place.py`), in-cell router (`route.py`), Magic Tcl + GDS/LEF (`cell.py`), extraction, abutment array |
-| `prawl/verify/` | kit DRC (`run_drc.py --no_density`), kit LVS (`run_lvs.py --run_mode=deep`) and netgen |
-| `prawl/build.py` | `make`: everything above in parallel, writes `reports/cells.md` |
+| `template/` | `prawl.toml` row template; `corners.toml` PVT corners; `char.toml` characterisation settings |
+| `cells/<NAME>/` | `<NAME>.cdl` hand-written schematic (M-prefix, for the kit LVS deck); `cell.toml` function, nearest kit cell, placement recipe |
+| `prawl/layout/` | the one generator: placement, in-cell router, Magic Tcl/GDS/LEF, extraction, abutment array |
+| `prawl/verify/` | kit DRC and LVS, netgen, LEF-pin check, kit XOR, functional proof, arc re-simulation |
+| `prawl/char/` | characteriser (benches, combinational, sequential) |
+| `prawl/views.py`, `prawl/templates/` | Liberty and Verilog from jinja2 templates |
+| `prawl/timber/`, `timber/` | TIMBER circuits, benches and parameters (Release 2) |
+| `flow/` | Yosys + OpenROAD flow on PRAWL rows |
+| `libs.ref/prawl/` | released views (committed, regenerated and compared in CI) |
 | `reports/` | generated reports (each names the command that regenerates it) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
 
