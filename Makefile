@@ -1,10 +1,13 @@
 # PRAWL: build, verify and characterise the library.  See README.md.
 SHELL := /bin/bash
 PY    := .venv/bin/python
-JOBS  ?= $(shell nproc)
+JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PDK := ihp-sg13g2
 export PRAWL_JOBS := $(JOBS)
 export OMP_NUM_THREADS := 1
+
+# run a command and print its wall time
+stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
 .PHONY: all setup cells char views compare funcsim test test-fast clean
 
@@ -41,8 +44,12 @@ compare:
 funcsim:
 	$(PY) -m prawl.verify.funcsim --corners tt,ss
 
-test: char
-	$(PY) -m pytest -q -rP -n $(JOBS) tests
+# CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
+# views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block)
+test: setup
+	@$(call stage,cells,$(PY) -m prawl.build --jobs $(JOBS))
+	@$(call stage,char,$(PY) -m prawl.char --jobs $(JOBS))
+	@$(call stage,pytest,$(PY) -m pytest -q -rP -n $(JOBS) --durations=15 tests)
 
 test-fast: setup
 	$(PY) -m pytest -q -n $(JOBS) tests -m "not slow"
