@@ -14,7 +14,7 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD, ROOT, template
+from . import BUILD, ROOT, env, template
 from .layout import array, cell, lef
 from .cdl import parse
 from .layout.extract import extract
@@ -102,6 +102,10 @@ def main(argv=None):
     ap.add_argument("--no-array", action="store_true", help="skip the abutment array")
     a = ap.parse_args(argv)
     template.get()                                  # a malformed table stops everything here
+    env.pdk_root()                                  # so does a missing kit or tool, before any
+    for t in ("magic", "netgen", "klayout"):        # output is touched
+        env.tool(t)
+    env.kit_python()
     names = a.cells or cell.all_cells()
     unknown = [n for n in names if not (cell.CELLS / n / "cell.toml").exists()]
     if unknown:
@@ -211,5 +215,5 @@ the ring to the first diffusion); series stacks keep the same pitch.
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (template.TemplateError,) as e:
+    except (template.TemplateError, env.SetupError) as e:
         sys.exit(f"error: {e}")

@@ -157,3 +157,26 @@ def test_failed_merge_leaves_no_gds(block, tmp_path):
              timeout=300)
     out = _stopped(p, "gds", w)
     assert "no GDS for the placed cell" in out
+
+
+@pytest.mark.full
+def test_block_without_taps_fails_kit_drc(block, tmp_path, request):
+    """The tap policy is the kit's latch-up rule: the same routed block with every TAP turned
+    into FILL_1 (same width) must fail LU.d/LU.d1 (measured: 35 markers).  One more kit DRC
+    run (several minutes), so outside CI: run with -m full."""
+    if "full" not in (request.config.getoption("-m") or ""):
+        pytest.skip("extra kit DRC run: run with -m full")
+    from prawl.verify import drc
+    t = template.get()
+    v = {k: make("-s", f"print-{k}", timeout=60).stdout.strip()
+         for k in ("TECH_LEF", "LEF", "LAYER_MAP", "CELL_GDS_DIR")}
+    d = tmp_path / "notap.def"
+    d.write_text((block / "results" / f"{TOP}.def").read_text()
+                 .replace(f" {t.tap.tap_cell} + FIXED", f" {t.tap.tapless[-1]} + FIXED"))
+    gds = tmp_path / "notap.gds"
+    p = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(FLOW / "scripts" / "merge_gds.py"),
+                        "--def", str(d), "--lef", v["TECH_LEF"], "--lef", v["LEF"], "--cells", v["CELL_GDS_DIR"],
+                        "--map", v["LAYER_MAP"], "--top", TOP, "--out", str(gds)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    rules = drc.run(gds, TOP, tmp_path / "drc")
+    assert rules["LU.d"] + rules["LU.d1"] > 0, rules

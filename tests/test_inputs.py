@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from prawl import ROOT, template
+from prawl import BUILD, ROOT, template
 from prawl.cdl import CdlError, parse
 from prawl.layout.place import RecipeError, place
 
@@ -56,15 +56,25 @@ def test_malformed_template(tmp_path):
         template.load(bad)
 
 
+def _outputs():
+    """The built INV_1 views with their modification times: a stopped build must not touch them."""
+    d = BUILD / "cells" / "INV_1"
+    return {p.name: p.stat().st_mtime_ns for p in d.glob("INV_1.*")} if d.exists() else {}
+
+
 def test_unset_pdk_root_stops_build():
     env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    before = _outputs()
     p = subprocess.run([sys.executable, "-m", "prawl.build", "INV_1", "--no-array"], cwd=ROOT,
                        env=env, capture_output=True, text=True)
     assert p.returncode != 0 and "PDK_ROOT is not set" in p.stdout + p.stderr
+    assert _outputs() == before, "a build stopped for a missing kit touched build/cells/INV_1"
 
 
 def test_missing_tool_stops_build():
     env = dict(os.environ, PATH=str(Path(sys.executable).parent))   # no magic on PATH
+    before = _outputs()
     p = subprocess.run([sys.executable, "-m", "prawl.build", "INV_1", "--no-array"], cwd=ROOT,
                        env=env, capture_output=True, text=True)
     assert p.returncode != 0 and "'magic' is not on PATH" in p.stdout + p.stderr
+    assert _outputs() == before, "a build stopped for a missing tool touched build/cells/INV_1"

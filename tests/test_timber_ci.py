@@ -39,7 +39,8 @@ def test_rule_holds(runs, name, rule):
     assert _checked(job, rule), f"{name}: no {rule} check ran"
     bad = [v for v in _checked(job) if not v["ok"]]
     assert not bad, "\n".join(f"cycle {v['cycle']} {v['rule']} a={v['a']:.3f}: want {v['want']}, "
-                              f"got {v['got']}" for v in bad)
+                              f"got {v['got']}; Q by {v.get('deadline')} ns, "
+                              f"settled at {v.get('q_last')} ns" for v in bad)
 
 
 @pytest.mark.parametrize("fault", netlists.MUTATIONS)

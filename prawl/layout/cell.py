@@ -56,7 +56,7 @@ def wires(P, usage):
         for a, b in edges:
             if a[0] != b[0]:
                 padw[("m1",) + a[1:]] = t.route.via_pad_m1
-        for a, b in edges:
+        for a, b in sorted(edges):      # sorted: a stable script whatever the hash seed
             (la, ca, ta), (lb, cb, tb) = a, b
             xa, ya, xb, yb = ca * pitch, ta * pm, cb * pitch, tb * pm
             if la != lb:

@@ -142,7 +142,7 @@ def _astar(net, sources, targets, valid, step_cost, pres):
     best = {}
     prev = {}
     heap = []
-    for s in sources:
+    for s in sorted(sources):       # sorted: set order follows the string hash seed
         best[s] = 0.0
         heapq.heappush(heap, (h(s), next(cnt), s))
     while heap:

@@ -54,6 +54,8 @@ class Verdict:
     want: str
     got: str
     value: int | None = None   # the value the cycle's data settles to
+    deadline: float | None = None   # Q must settle by then (ns after the edge) ...
+    q_last: float | None = None     # ... and settled then (None: no crossing in the cycle)
 
 
 def flag_output(var) -> str:
@@ -111,7 +113,7 @@ def _judge_one(var, plan, n, cy, s, level, c, bounds, d2q, guard_frac):
     if cy.a >= guard_frac * c:   # at the edge itself M0 may or may not catch the data
         want.update(expected_outputs(var, level, True))
     v = _verdict(n, "rule2" if level >= var.tb else "rule1", cy, want, got)
-    v.ok = v.ok and _in_time(s, b + d2q)
+    _timed(v, s, b + d2q)
     return [v]
 
 
@@ -124,7 +126,7 @@ def _judge_latch(n, cy, s, got, c, b_tb, d2q, g, outputs):
         if rule != "boundary":
             want["ERR"] = int(rule == "rule2")
         v = _verdict(n, rule, cy, want, got)
-        v.ok = v.ok and _in_time(s, cy.a + d2q)
+        _timed(v, s, cy.a + d2q)
         return v
     # glitch back to the previous value on [a, a + w] after correct on-time data
     end = cy.a + cy.w
@@ -137,13 +139,15 @@ def _judge_latch(n, cy, s, got, c, b_tb, d2q, g, outputs):
     else:
         rule, want = "boundary", {"Q": cy.value}
     v = _verdict(n, rule, cy, want, got)
-    v.ok = v.ok and _in_time(s, end + d2q)
+    _timed(v, s, end + d2q)
     return v
 
 
-def _in_time(s: Seen, deadline: float) -> bool:
-    """Q settled (last crossing) no later than the deadline, ns after the edge."""
-    return s.q_last is None or s.q_last <= deadline
+def _timed(v: Verdict, s: Seen, deadline: float):
+    """Q must settle (last 50 % crossing) no later than the deadline, ns after the edge; the
+    verdict's want/got carry both times."""
+    v.ok = v.ok and (s.q_last is None or s.q_last <= deadline)
+    v.deadline, v.q_last = deadline, s.q_last
 
 
 def _verdict(n, rule, cy, want, got):

@@ -145,15 +145,15 @@ MACRO BUF_2
         RECT 0.830 4.700 1.090 4.750 ;
         RECT 0.830 4.540 1.520 4.700 ;
         RECT 0.830 4.490 1.090 4.540 ;
-        RECT 1.360 3.510 1.520 4.540 ;
+        RECT 1.360 4.350 1.520 4.540 ;
+        RECT 1.290 4.050 1.590 4.350 ;
         RECT 1.290 3.210 1.590 3.510 ;
-        RECT 1.290 2.370 1.590 2.670 ;
         RECT 0.830 2.180 1.090 2.230 ;
-        RECT 1.360 2.180 1.520 2.370 ;
+        RECT 1.360 2.180 1.520 3.210 ;
         RECT 0.830 2.020 1.520 2.180 ;
         RECT 0.830 1.970 1.090 2.020 ;
       LAYER Metal2 ;
-        RECT 1.340 2.370 1.540 3.510 ;
+        RECT 1.340 3.210 1.540 4.350 ;
     END
   END A
   PIN VDD
@@ -193,13 +193,13 @@ MACRO BUF_2
       LAYER Metal1 ;
         RECT 0.440 5.120 0.600 5.170 ;
         RECT 0.400 4.910 0.600 5.120 ;
-        RECT 0.400 3.020 0.560 4.910 ;
+        RECT 0.400 3.860 0.560 4.910 ;
         RECT 1.790 4.490 2.050 4.750 ;
         RECT 2.750 4.490 3.010 4.750 ;
-        RECT 1.840 3.020 2.000 4.490 ;
-        RECT 0.400 2.860 2.000 3.020 ;
-        RECT 0.400 1.810 0.560 2.860 ;
-        RECT 1.840 2.230 2.000 2.860 ;
+        RECT 1.840 3.860 2.000 4.490 ;
+        RECT 0.400 3.700 2.000 3.860 ;
+        RECT 0.400 1.810 0.560 3.700 ;
+        RECT 1.840 2.230 2.000 3.700 ;
         RECT 2.800 2.230 2.960 4.490 ;
         RECT 1.790 1.970 2.050 2.230 ;
         RECT 2.750 1.970 3.010 2.230 ;
@@ -224,24 +224,30 @@ MACRO CLKBUF_4
     ANTENNAGATEAREA 1.721000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.810 4.470 1.110 4.770 ;
-        RECT 5.630 4.700 5.890 4.750 ;
-        RECT 5.200 4.540 5.890 4.700 ;
-        RECT 5.200 4.280 5.360 4.540 ;
-        RECT 5.630 4.490 5.890 4.540 ;
-        RECT 4.240 4.120 5.360 4.280 ;
-        RECT 0.810 3.860 1.110 3.930 ;
-        RECT 4.240 3.860 4.400 4.120 ;
-        RECT 0.810 3.700 4.400 3.860 ;
-        RECT 5.200 3.860 5.360 4.120 ;
-        RECT 5.200 3.700 5.840 3.860 ;
-        RECT 0.810 3.630 1.110 3.700 ;
-        RECT 0.880 2.230 1.040 3.630 ;
-        RECT 5.680 2.230 5.840 3.700 ;
+        RECT 0.830 4.490 1.090 4.750 ;
+        RECT 0.880 3.440 1.040 4.490 ;
+        RECT 5.610 4.470 5.910 4.770 ;
+        RECT 5.610 3.630 5.910 3.930 ;
+        RECT 0.880 3.280 3.920 3.440 ;
+        RECT 0.880 2.230 1.040 3.280 ;
+        RECT 3.760 3.090 3.920 3.280 ;
+        RECT 3.690 2.790 3.990 3.090 ;
+        RECT 5.680 3.020 5.840 3.630 ;
+        RECT 5.200 2.860 5.840 3.020 ;
+        RECT 5.200 2.670 5.360 2.860 ;
+        RECT 5.130 2.370 5.430 2.670 ;
         RECT 0.830 1.970 1.090 2.230 ;
-        RECT 5.630 1.970 5.890 2.230 ;
+        RECT 5.200 2.180 5.360 2.370 ;
+        RECT 5.630 2.180 5.890 2.230 ;
+        RECT 5.200 2.020 5.890 2.180 ;
+        RECT 5.630 1.970 5.890 2.020 ;
       LAYER Metal2 ;
-        RECT 0.860 3.630 1.060 4.770 ;
+        RECT 5.660 3.630 5.860 4.770 ;
+        RECT 3.740 2.620 3.940 3.090 ;
+        RECT 5.180 2.620 5.380 2.670 ;
+        RECT 3.740 2.420 5.380 2.620 ;
+        RECT 3.740 2.370 3.940 2.420 ;
+        RECT 5.180 2.370 5.380 2.420 ;
     END
   END A
   PIN VDD
@@ -280,8 +286,8 @@ MACRO CLKBUF_4
         RECT 4.240 5.190 4.400 6.430 ;
         RECT 2.250 4.890 2.550 5.190 ;
         RECT 4.170 4.890 4.470 5.190 ;
-        RECT 2.250 3.210 2.550 3.510 ;
-        RECT 2.320 2.600 2.480 3.210 ;
+        RECT 4.170 3.210 4.470 3.510 ;
+        RECT 4.240 2.600 4.400 3.210 ;
         RECT 2.320 2.440 4.400 2.600 ;
         RECT 2.320 1.550 2.480 2.440 ;
         RECT 4.240 1.550 4.400 2.440 ;
@@ -289,8 +295,8 @@ MACRO CLKBUF_4
         RECT 2.300 5.140 2.500 5.190 ;
         RECT 4.220 5.140 4.420 5.190 ;
         RECT 2.300 4.940 4.420 5.140 ;
-        RECT 2.300 3.210 2.500 4.940 ;
-        RECT 4.220 4.890 4.420 4.940 ;
+        RECT 2.300 4.890 2.500 4.940 ;
+        RECT 4.220 3.210 4.420 4.940 ;
     END
   END X
   OBS
@@ -299,19 +305,20 @@ MACRO CLKBUF_4
         RECT 0.400 4.910 0.600 5.960 ;
         RECT 6.120 5.960 6.280 6.010 ;
         RECT 6.120 4.910 6.320 5.960 ;
-        RECT 0.400 4.280 0.560 4.910 ;
+        RECT 0.400 1.810 0.560 4.910 ;
         RECT 1.790 4.700 2.050 4.750 ;
         RECT 2.750 4.700 3.010 4.750 ;
         RECT 3.710 4.700 3.970 4.750 ;
-        RECT 4.670 4.700 4.930 4.750 ;
-        RECT 1.360 4.540 4.930 4.700 ;
-        RECT 1.360 4.280 1.520 4.540 ;
+        RECT 1.790 4.540 3.970 4.700 ;
         RECT 1.790 4.490 2.050 4.540 ;
         RECT 2.750 4.490 3.010 4.540 ;
         RECT 3.710 4.490 3.970 4.540 ;
-        RECT 4.670 4.490 4.930 4.540 ;
-        RECT 0.400 4.120 1.520 4.280 ;
-        RECT 0.400 1.810 0.560 4.120 ;
+        RECT 4.670 4.490 4.930 4.750 ;
+        RECT 3.760 4.280 3.920 4.490 ;
+        RECT 4.720 4.280 4.880 4.490 ;
+        RECT 6.160 4.280 6.320 4.910 ;
+        RECT 3.760 4.120 6.320 4.280 ;
+        RECT 4.720 2.230 4.880 4.120 ;
         RECT 1.790 1.970 2.050 2.230 ;
         RECT 2.750 2.180 3.010 2.230 ;
         RECT 3.710 2.180 3.970 2.230 ;
@@ -319,38 +326,28 @@ MACRO CLKBUF_4
         RECT 2.750 1.970 3.010 2.020 ;
         RECT 3.710 1.970 3.970 2.020 ;
         RECT 4.670 1.970 4.930 2.230 ;
-        RECT 0.400 1.760 0.600 1.810 ;
-        RECT 0.400 1.600 1.040 1.760 ;
-        RECT 0.440 1.550 0.600 1.600 ;
-        RECT 0.880 1.410 1.040 1.600 ;
+        RECT 0.400 1.550 0.600 1.810 ;
+        RECT 0.400 1.340 0.560 1.550 ;
         RECT 1.840 1.410 2.000 1.970 ;
-        RECT 0.810 1.110 1.110 1.410 ;
+        RECT 0.810 1.340 1.110 1.410 ;
+        RECT 0.400 1.180 1.110 1.340 ;
+        RECT 0.810 1.110 1.110 1.180 ;
         RECT 1.770 1.340 2.070 1.410 ;
         RECT 2.800 1.340 2.960 1.970 ;
         RECT 1.770 1.180 2.960 1.340 ;
         RECT 3.760 1.340 3.920 1.970 ;
-        RECT 4.720 1.410 4.880 1.970 ;
-        RECT 6.160 1.810 6.320 4.910 ;
-        RECT 6.120 1.550 6.320 1.810 ;
-        RECT 4.650 1.340 4.950 1.410 ;
-        RECT 3.760 1.180 4.950 1.340 ;
+        RECT 4.720 1.340 4.880 1.970 ;
+        RECT 6.160 1.810 6.320 4.120 ;
+        RECT 6.120 1.600 6.320 1.810 ;
+        RECT 6.120 1.550 6.280 1.600 ;
+        RECT 3.760 1.180 4.880 1.340 ;
         RECT 1.770 1.110 2.070 1.180 ;
-        RECT 4.650 1.110 4.950 1.180 ;
-        RECT 5.610 1.340 5.910 1.410 ;
-        RECT 6.160 1.340 6.320 1.550 ;
-        RECT 5.610 1.180 6.320 1.340 ;
-        RECT 5.610 1.110 5.910 1.180 ;
       LAYER Metal2 ;
         RECT 0.860 1.360 1.060 1.410 ;
         RECT 1.820 1.360 2.020 1.410 ;
         RECT 0.860 1.160 2.020 1.360 ;
         RECT 0.860 1.110 1.060 1.160 ;
         RECT 1.820 1.110 2.020 1.160 ;
-        RECT 4.700 1.360 4.900 1.410 ;
-        RECT 5.660 1.360 5.860 1.410 ;
-        RECT 4.700 1.160 5.860 1.360 ;
-        RECT 4.700 1.110 4.900 1.160 ;
-        RECT 5.660 1.110 5.860 1.160 ;
   END
 END CLKBUF_4
 
@@ -404,29 +401,25 @@ MACRO DFFR_1
     PORT
       LAYER Metal1 ;
         RECT 6.570 4.470 6.870 4.770 ;
-        RECT 12.350 4.700 12.610 4.750 ;
-        RECT 12.350 4.540 13.040 4.700 ;
-        RECT 12.350 4.490 12.610 4.540 ;
+        RECT 12.330 4.470 12.630 4.770 ;
         RECT 6.570 2.370 6.870 2.670 ;
         RECT 6.590 2.180 6.850 2.370 ;
-        RECT 12.350 2.180 12.610 2.230 ;
-        RECT 12.880 2.180 13.040 4.540 ;
         RECT 6.590 2.020 7.280 2.180 ;
         RECT 6.590 1.970 6.850 2.020 ;
         RECT 7.120 1.760 7.280 2.020 ;
-        RECT 12.350 2.020 13.040 2.180 ;
-        RECT 12.350 1.970 12.610 2.020 ;
+        RECT 12.330 1.950 12.630 2.250 ;
         RECT 7.120 1.600 7.760 1.760 ;
         RECT 7.600 1.340 7.760 1.600 ;
         RECT 7.600 1.180 8.240 1.340 ;
         RECT 8.080 0.990 8.240 1.180 ;
         RECT 8.010 0.690 8.310 0.990 ;
         RECT 8.970 0.920 9.270 0.990 ;
-        RECT 12.400 0.920 12.560 1.970 ;
+        RECT 12.400 0.920 12.560 1.950 ;
         RECT 8.970 0.760 12.560 0.920 ;
         RECT 8.970 0.690 9.270 0.760 ;
       LAYER Metal2 ;
         RECT 6.620 2.370 6.820 4.770 ;
+        RECT 12.380 1.950 12.580 4.770 ;
         RECT 8.060 0.940 8.260 0.990 ;
         RECT 9.020 0.940 9.220 0.990 ;
         RECT 8.060 0.740 9.220 0.940 ;
@@ -519,8 +512,6 @@ MACRO DFFR_1
         RECT 10.960 4.960 11.600 5.120 ;
         RECT 10.960 4.910 11.120 4.960 ;
         RECT 12.880 4.910 13.040 5.380 ;
-        RECT 13.840 5.120 14.000 5.170 ;
-        RECT 13.360 4.960 14.000 5.120 ;
         RECT 10.410 4.470 10.710 4.770 ;
         RECT 11.390 4.490 11.650 4.750 ;
         RECT 10.000 4.120 11.120 4.280 ;
@@ -561,36 +552,35 @@ MACRO DFFR_1
         RECT 9.080 1.550 9.240 1.600 ;
         RECT 10.000 1.760 10.160 1.810 ;
         RECT 10.960 1.760 11.120 4.120 ;
-        RECT 11.440 2.600 11.600 4.490 ;
-        RECT 13.360 2.670 13.520 4.960 ;
-        RECT 13.840 4.910 14.000 4.960 ;
+        RECT 11.440 3.860 11.600 4.490 ;
+        RECT 13.840 4.280 14.000 5.170 ;
         RECT 14.270 4.700 14.530 4.750 ;
         RECT 15.230 4.700 15.490 4.750 ;
         RECT 14.270 4.540 15.490 4.700 ;
         RECT 14.270 4.490 14.530 4.540 ;
         RECT 15.230 4.490 15.490 4.540 ;
-        RECT 11.850 2.600 12.150 2.670 ;
-        RECT 11.440 2.440 12.150 2.600 ;
-        RECT 11.440 2.230 11.600 2.440 ;
-        RECT 11.850 2.370 12.150 2.440 ;
-        RECT 13.290 2.600 13.590 2.670 ;
-        RECT 13.290 2.440 14.000 2.600 ;
-        RECT 13.290 2.370 13.590 2.440 ;
+        RECT 13.360 4.120 14.000 4.280 ;
+        RECT 13.360 3.860 13.520 4.120 ;
+        RECT 11.440 3.700 13.520 3.860 ;
+        RECT 11.440 2.230 11.600 3.700 ;
+        RECT 13.360 3.440 13.520 3.700 ;
+        RECT 13.360 3.280 14.000 3.440 ;
+        RECT 11.920 2.440 13.040 2.600 ;
         RECT 11.390 1.970 11.650 2.230 ;
-        RECT 11.850 1.760 12.150 1.830 ;
-        RECT 10.000 1.600 12.150 1.760 ;
+        RECT 11.920 1.760 12.080 2.440 ;
+        RECT 12.880 2.180 13.040 2.440 ;
+        RECT 12.880 2.020 13.520 2.180 ;
+        RECT 10.000 1.600 12.080 1.760 ;
         RECT 10.000 1.550 10.160 1.600 ;
-        RECT 11.850 1.530 12.150 1.600 ;
-        RECT 13.290 1.530 13.590 1.830 ;
-        RECT 13.840 1.550 14.000 2.440 ;
-        RECT 15.280 2.230 15.440 4.490 ;
+        RECT 1.840 1.180 3.920 1.340 ;
+        RECT 13.360 1.340 13.520 2.020 ;
+        RECT 13.840 1.550 14.000 3.280 ;
+        RECT 14.320 2.230 14.480 4.490 ;
         RECT 14.270 2.180 14.530 2.230 ;
         RECT 15.230 2.180 15.490 2.230 ;
         RECT 14.270 2.020 15.490 2.180 ;
         RECT 14.270 1.970 14.530 2.020 ;
         RECT 15.230 1.970 15.490 2.020 ;
-        RECT 1.840 1.180 3.920 1.340 ;
-        RECT 13.360 1.340 13.520 1.530 ;
         RECT 14.320 1.340 14.480 1.970 ;
         RECT 13.360 1.180 14.480 1.340 ;
       LAYER Metal2 ;
@@ -612,21 +602,11 @@ MACRO DFFR_1
         RECT 8.060 2.370 8.260 3.930 ;
         RECT 9.980 2.370 10.180 4.520 ;
         RECT 10.460 4.470 10.660 4.520 ;
-        RECT 11.900 2.620 12.100 2.670 ;
-        RECT 13.340 2.620 13.540 2.670 ;
-        RECT 11.900 2.420 13.540 2.620 ;
-        RECT 11.900 2.370 12.100 2.420 ;
-        RECT 13.340 2.370 13.540 2.420 ;
         RECT 2.780 1.780 2.980 1.830 ;
         RECT 4.700 1.780 4.900 1.830 ;
         RECT 2.780 1.580 4.900 1.780 ;
         RECT 2.780 1.530 2.980 1.580 ;
         RECT 4.700 1.530 4.900 1.580 ;
-        RECT 11.900 1.780 12.100 1.830 ;
-        RECT 13.340 1.780 13.540 1.830 ;
-        RECT 11.900 1.580 13.540 1.780 ;
-        RECT 11.900 1.530 12.100 1.580 ;
-        RECT 13.340 1.530 13.540 1.580 ;
   END
 END DFFR_1
 
@@ -666,15 +646,15 @@ MACRO DLATCH_1
         RECT 0.830 4.700 1.090 4.750 ;
         RECT 0.830 4.540 1.520 4.700 ;
         RECT 0.830 4.490 1.090 4.540 ;
-        RECT 1.360 3.510 1.520 4.540 ;
+        RECT 1.360 4.350 1.520 4.540 ;
+        RECT 1.290 4.050 1.590 4.350 ;
         RECT 1.290 3.210 1.590 3.510 ;
-        RECT 1.290 2.370 1.590 2.670 ;
         RECT 0.830 2.180 1.090 2.230 ;
-        RECT 1.360 2.180 1.520 2.370 ;
+        RECT 1.360 2.180 1.520 3.210 ;
         RECT 0.830 2.020 1.520 2.180 ;
         RECT 0.830 1.970 1.090 2.020 ;
       LAYER Metal2 ;
-        RECT 1.340 2.370 1.540 3.510 ;
+        RECT 1.340 3.210 1.540 4.350 ;
     END
   END GATE
   PIN Q
@@ -717,13 +697,13 @@ MACRO DLATCH_1
         RECT 1.840 5.380 3.920 5.540 ;
         RECT 0.440 5.120 0.600 5.170 ;
         RECT 0.400 4.910 0.600 5.120 ;
-        RECT 0.400 3.020 0.560 4.910 ;
+        RECT 0.400 3.860 0.560 4.910 ;
         RECT 1.840 4.750 2.000 5.380 ;
         RECT 1.790 4.490 2.050 4.750 ;
-        RECT 1.840 3.020 2.000 4.490 ;
-        RECT 0.400 2.860 2.000 3.020 ;
-        RECT 0.400 1.810 0.560 2.860 ;
-        RECT 1.840 2.230 2.000 2.860 ;
+        RECT 1.840 3.860 2.000 4.490 ;
+        RECT 0.400 3.700 2.000 3.860 ;
+        RECT 0.400 1.810 0.560 3.700 ;
+        RECT 1.840 2.230 2.000 3.700 ;
         RECT 2.320 3.020 2.480 5.170 ;
         RECT 3.760 4.750 3.920 5.380 ;
         RECT 4.240 5.120 4.400 5.170 ;
@@ -1023,13 +1003,13 @@ MACRO INV_4
       LAYER Metal1 ;
         RECT 0.440 5.960 0.600 6.010 ;
         RECT 0.400 4.910 0.600 5.960 ;
-        RECT 0.400 2.600 0.560 4.910 ;
-        RECT 2.320 2.600 2.480 6.010 ;
-        RECT 0.400 2.440 2.480 2.600 ;
-        RECT 0.400 1.810 0.560 2.440 ;
+        RECT 0.400 4.280 0.560 4.910 ;
+        RECT 2.320 4.280 2.480 6.010 ;
+        RECT 0.400 4.120 2.480 4.280 ;
+        RECT 0.400 1.810 0.560 4.120 ;
         RECT 0.400 1.180 0.600 1.810 ;
         RECT 0.440 1.130 0.600 1.180 ;
-        RECT 2.320 1.130 2.480 2.440 ;
+        RECT 2.320 1.130 2.480 4.120 ;
     END
   END Y
 END INV_4
@@ -1085,12 +1065,11 @@ MACRO MUX2_1
         RECT 5.630 4.700 5.890 4.750 ;
         RECT 5.200 4.540 5.890 4.700 ;
         RECT 2.730 3.860 3.030 3.930 ;
-        RECT 5.200 3.860 5.360 4.540 ;
-        RECT 5.630 4.490 5.890 4.540 ;
-        RECT 2.730 3.700 5.360 3.860 ;
+        RECT 2.730 3.700 4.880 3.860 ;
         RECT 2.730 3.630 3.030 3.700 ;
         RECT 4.720 3.440 4.880 3.700 ;
-        RECT 5.200 3.440 5.360 3.700 ;
+        RECT 5.200 3.440 5.360 4.540 ;
+        RECT 5.630 4.490 5.890 4.540 ;
         RECT 4.720 3.280 5.360 3.440 ;
         RECT 4.720 2.230 4.880 3.280 ;
         RECT 4.670 2.180 4.930 2.230 ;

@@ -26,7 +26,7 @@ module BUF_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.17656, 0.20219);
+    (A => X) = (0.17676, 0.20241);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module CLKBUF_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.16276, 0.16277);
+    (A => X) = (0.16332, 0.1633);
   endspecify
 endmodule
 `endcelldefine
@@ -55,8 +55,8 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.47614, 0.44865);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.48563, 0.48563);
+    (posedge CLK => (Q +: D)) = (0.47691, 0.45025);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
     $setuphold(posedge CLK, D, 0.61111, 0.47222);
     $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.33333);
     $width(posedge CLK, 0.21207);
@@ -76,8 +76,8 @@ module DLATCH_1 (Q, D, GATE);
   always @(GATE or D)
     if (GATE) Q <= D;
   specify
-    (posedge GATE => (Q +: D)) = (0.41217, 0.44578);
-    (D => Q) = (0.27268, 0.27748);
+    (posedge GATE => (Q +: D)) = (0.4125, 0.446);
+    (D => Q) = (0.27272, 0.27752);
     $setuphold(negedge GATE, D, 0.19444, 0.41667);
     $width(posedge GATE, 0.17667);
   endspecify
@@ -127,7 +127,7 @@ module INV_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.079886, 0.047589);
+    (A => Y) = (0.079947, 0.047639);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,62 @@
+# PRAWL block flow
+
+Any Verilog design on PRAWL rows, from RTL to a routed, merged GDS that passes the kit's DRC and
+LVS, timed by OpenSTA at the three corners.
+
+```
+make -C flow                                            # the every-cell block (designs/prawl_allcells.v)
+make -C flow VERILOG_FILES="a.v b.v" TOP=mytop CLOCK_PERIOD=20 CLOCK_PORT=clk
+make -C flow gcd                                        # OpenROAD-flow-scripts' gcd, read from $FLOW_HOME
+make -C flow note                                       # block + gcd, writes ../reports/flow.md
+```
+
+Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its released views in
+`libs.ref/prawl/` (LEF, CDL, three Liberty files); `LIB_DIR=...` points elsewhere.  Results go to
+`build/flow/<TOP>/` (`results/`, `reports/`, `logs/`); `reports/summary.json` holds the numbers.
+
+| variable | default | meaning |
+|---|---|---|
+| `VERILOG_FILES`, `TOP` | the every-cell block | design sources and top module |
+| `CLOCK_PORT`, `CLOCK_PERIOD` (ns), `IO_PCT` | `clk`, 20, 0.2 | default constraints (`scripts/constraint.sdc`); `SDC=` brings your own |
+| `CORE_UTIL` (%) or `CORE_SIZE` ("w h" µm) | 45 | core size |
+| `PLACE_DENSITY` | 0.65 | global placement density |
+| `CORE_MARGIN` (µm) | 4.0 | core to die edge; at least the NWell overhang of the template |
+| `PDN_PITCH`, `PDN_WIDTH` (µm) | 40, 1.6 | Metal4 straps joining the Metal1 rails |
+| `CTS_BUF` | `CLKBUF_4` | clock tree buffer |
+| `THREADS` | 2 | OpenROAD threads |
+
+## Steps (`make <step>` runs up to it)
+
+1. `synth` — Yosys (`scripts/synth.tcl`): `synth -flatten`, `dfflibmap`, `abc -D <period>` on the
+   typical Liberty, `hilomap` to the tie cells, `insbuf`; taps, fillers, ties and `dont_use` cells
+   (the TIMBER cells) are kept out of mapping.  Hand-instantiated row cells need `(* keep *)`.
+2. `floorplan` — rows of the template's site; tracks at the template pitches (Metal1/3/5 at the
+   Metal1 pitch, Metal2/4 at the site width, offset 0); pins; power grid: Metal1 rails of the
+   template's rail width on the cell rails, Metal4 straps.  A design larger than its core stops here.
+3. `place` — global placement, `repair_design`, detailed placement.
+4. `cts` — `clock_tree_synthesis` with `CTS_BUF`, setup/hold repair over the three corners,
+   legalisation, then tap cells (see below).
+5. `grt`, 6. `drt` — global and detailed routing on Metal2-Metal5; a routing violation left stops the flow.
+7. `finish` — fillers (widest first), `global_connect`, DEF, Verilog, CDL (with fillers, the cell
+   subcircuits appended), SPEF per corner (OpenRCX, kit rules max/nom/min for ss/tt/ff); checks the
+   tap policy on the DEF, and for the every-cell block that every row cell is in it.
+8. `gds` — KLayout merge of the DEF with the cell GDS, kit layer map (`scripts/merge_gds.py`).
+9. `sta` — OpenSTA, `define_corners ss tt ff`, each corner with its Liberty and SPEF.
+10. `signoff` — kit `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` on the merged GDS
+    (the project's runners in `prawl/verify`).
+
+Every number of the row comes from `template/prawl.toml` and cell roles (ties, buffer,
+`dont_use`) from the Liberty, through `python -m prawl.flow config` → `build/flow/<TOP>/platform.tcl`.
+
+**Tap cells.** Logic cells carry their own ties; the tapless fillers need a tie within
+`[tap] max_tap_distance`.  OpenROAD's `tapcell` puts a fixed grid down before placement: with a
+per-row pitch of 9.6 µm no cell wider than that fits (DFFR_1 is 16.32 µm), and with
+`-distance 9.6` (checkerboard) a row gets a tap every 19.2 µm, which leaves filler runs longer than
+the template allows.  So the flow places taps after the last legalisation, in the whitespace only:
+one where a whitespace run touches a row end, then one every `max_tap_distance`.  The finish step
+checks every row of the DEF against that rule.
+
+**Failures.** A missing Verilog file, an unknown top, a design that does not fit, or any failing
+step stops the flow with `flow: step '<step>' failed; log: <path>`.  `make run` (the default)
+starts from an empty work folder and the GDS is written under a temporary name and renamed only
+when complete, so a failed run leaves no GDS.
