@@ -14,6 +14,13 @@ def _table(name, vals):
 
 def calibrate(jobs: int = 4) -> dict:
     w = windows(jobs=jobs)
+    (WORK / "calibration.json").write_text(json.dumps(w, indent=1))
+    apply(w)
+    return w
+
+
+def apply(w: dict):
+    """Write the declared ends and dq of measured windows w into timber/params.toml."""
     text = PARAMS.read_text()
     for vn in variants():
         b = {c: "[" + ", ".join(f"{x:.2f}" for x in declare(w[f"{vn}_{c}"])) + "]" for c in CORNERS}
@@ -22,8 +29,9 @@ def calibrate(jobs: int = 4) -> dict:
             print(vn, c, "windows", [tuple(round(x, 3) for x in p) for p in w[f"{vn}_{c}"]["windows"]],
                   "declared", b[c], "dq", dq[c])
         for name, vals in (("b_ns", b), ("dq_ns", dq)):
-            text = re.sub(rf"(\[variant\.{re.escape(vn)}\][^\[]*?){name} = \{{[^}}]*\}}",
-                          lambda m: m.group(1) + _table(name, vals), text, flags=re.S)
+            # within the variant's section: up to the next header at a line start
+            text, n = re.subn(rf"(\[variant\.{re.escape(vn)}\](?:(?!\n\[).)*?){name} = \{{[^}}]*\}}",
+                              lambda m: m.group(1) + _table(name, vals), text, flags=re.S)
+            if n != 1:
+                raise ValueError(f"{PARAMS}: [variant.{vn}] has no single {name} table")
     PARAMS.write_text(text)
-    (WORK / "calibration.json").write_text(json.dumps(w, indent=1))
-    return w

@@ -52,8 +52,10 @@ def full_jobs(chunk: int = 24) -> list[Job]:
             jobs.append(Job(f"{vn}_{corner}_en0", "sweep", vn, corner,
                             {"level": 0, "en": 0, "lateness": [f * c for f in (0.1, 0.3, 0.6, 1.0)]}))
             if v.latch:
-                gl = [(p * c, w * c) for w in (0.05, 0.15, 0.3)
-                      for p in fractions(0.1, 1.0) if p + w <= 1.0 + 1e-9]
+                # widths c/20, 0.15c, 0.3c, never below two input ramps (a glitch that reaches
+                # the rail); starts every c/10 while the glitch ends inside c
+                gl = [(p * c, max(w * c, 2 * sc.SLEW)) for w in (0.05, 0.15, 0.3)
+                      for p in fractions(0.1, 1.0) if p * c + max(w * c, 2 * sc.SLEW) <= c + 1e-9]
                 for i, part in enumerate(_chunks(gl, chunk)):
                     jobs.append(Job(f"{vn}_{corner}_glitch_{i}", "glitch", vn, corner,
                                     {"glitches": part}))
