@@ -94,8 +94,13 @@ MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MEL3 E1 ESET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MEL4 ESET E1 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1
 MEL5 ESET E1 VDD VDD sg13_hv_pmos W=0.35u L=1.00u ng=1 m=1
-* bit 2 (error with S1): E2SET follows ESET through S1
-MEL6 E2SET S1 ESET VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
+* bit 2 (error with S1): E2SET pulled low by S1 & E1 inside the detection window CLK & DCK
+* (its own stack: the detector fights one keeper only, and an S1 that rises after the
+* falling CLK edge, as a relayed select does, cannot set it)
+MEL6 E2SET S1 N2A VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL18 N2A E1 N2B VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL19 N2B CK N2C VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL20 N2C DCK VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL7 E2SET PG VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MEL8 E2 E2SET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MEL9 E2 E2SET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1

@@ -3,9 +3,9 @@
 The next stage is timed with a declared borrowed-data delay dq: late data masked by borrowing
 interval j must give Q by (end of interval j) + dq (latch: lateness + dq).
 Flip-flop, select level j (borrows interval j+1): deeply masked data gives Q at qd (set by the
-delayed clock); the last lateness still masked is cap.  dq is declared 15 % above the largest
-qd - cap of the variant at the corner; interval j+1 may then end anywhere in [qd - dq, cap],
-and its declared end is the middle.  Recovered margin = cap at level 0.
+delayed clock); the last lateness still masked is cap; data at the declared end b gives Q at
+b + tail.  dq is declared 15 % above the largest qd - cap and tail of the variant at the
+corner; interval j+1 may then end anywhere in [qd - dq, cap], and its declared end is the middle.  Recovered margin = cap at level 0.
 Latch: dq = 15 % above Q - lateness in the middle of the checking period; end of TB = last
 lateness with no flag; c = last lateness masked with Q by lateness + dq.
 Hold bound (last interval selected): first lateness taken as next-cycle data, Q kept, no flag.
@@ -43,18 +43,24 @@ def _deep(names, corners, jobs):
                 lo = b[level - 1] if level else 0.0
                 a = lo + 0.3 * (b[level] - lo)
                 todo.append((vn, corner, level, [a, a], sc.sweep(v, corner, level, [a, a])))
-    res = run_all([(d, WD, f"{vn}_{c}_L{l}_deep") for vn, c, l, _, (d, _) in todo], jobs)
+                e = b[min(level, v.k - 1)]      # data at the declared end: Q - lateness
+                todo.append((vn, corner, (level, "end"), [e, e], sc.sweep(v, corner, level, [e, e])))
+    res = run_all([(d, WD, f"{vn}_{c}_L{_tag(l)}_deep") for vn, c, l, _, (d, _) in todo], jobs)
     out = {}
     for (vn, c, l, pts, (_, plan)), r in zip(todo, res):
         s = observe(r, plan)[sc.WARMUP:sc.WARMUP + len(pts)]
         if not all(x.q_last and x.q == cy.value for x, cy in
                    zip(s, plan.cycles[sc.WARMUP:])):
             out[(vn, c, l)] = math.nan
-        elif variants()[vn].latch:
+        elif variants()[vn].latch or isinstance(l, tuple):
             out[(vn, c, l)] = max(x.q_last - a for x, a in zip(s, pts))
         else:
             out[(vn, c, l)] = max(x.q_last for x in s)
     return out
+
+
+def _tag(level) -> str:
+    return f"{level[0]}{level[1]}" if isinstance(level, tuple) else str(level)
 
 
 def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict:
@@ -95,7 +101,11 @@ def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict
             else:
                 qd = [deep[(vn, corner, l)] for l in range(v.k)]
                 cap = [br[f"{tag}_L{l}"][0] for l in range(v.k)]
-                r["dq"] = math.ceil(DQ_MARGIN * max(q - a for q, a in zip(qd, cap)) * 100) / 100
+                # Q of data at the interval end settles at end + (Q - lateness) there; Q of
+                # deeply masked data at qd, which must be within dq of the end's lower bound
+                tail = [deep[(vn, corner, (l, "end"))] for l in range(v.k)]
+                r["dq"] = math.ceil(DQ_MARGIN * max(max(q - a for q, a in zip(qd, cap)), *tail)
+                                    * 100) / 100
                 r["windows"] = [(q - r["dq"], a) for q, a in zip(qd, cap)]
                 r["margin"] = cap[0]
             out[tag] = r

@@ -6,281 +6,30 @@ Pass/total per variant and corner. rule1: late data in a time-borrowing interval
 
 | variant | corner | ontime | rule1 | rule2 | rule3 | en0 | control |
 |---|---|---|---|---|---|---|---|
-| TBFF2-C2 | -40 C (ff, 3.6 V) | 53/53 | 22/46 | 1/22 | - | 4/4 | 1/1 |
-| TBFF2-C2 | 27 C (tt, 3.3 V) | 53/53 | 44/45 | 1/22 | - | 4/4 | 1/1 |
-| TBFF2-C2 | 125 C (ss, 3.0 V) | 53/53 | 44/45 | 1/22 | - | 4/4 | 1/1 |
-| TBFF2-C4 | -40 C (ff, 3.6 V) | 53/53 | 22/46 | 1/22 | - | 4/4 | 1/1 |
-| TBFF2-C4 | 27 C (tt, 3.3 V) | 53/53 | 44/45 | 1/22 | - | 4/4 | 1/1 |
-| TBFF2-C4 | 125 C (ss, 3.0 V) | 53/53 | 44/45 | 1/22 | - | 4/4 | 1/1 |
-| TBFF3-C2 | -40 C (ff, 3.6 V) | 43/43 | 17/18 | 2/36 | - | 4/4 | 1/1 |
-| TBFF3-C2 | 27 C (tt, 3.3 V) | 43/43 | 17/18 | 36/36 | - | 4/4 | 1/1 |
-| TBFF3-C2 | 125 C (ss, 3.0 V) | 43/43 | 17/18 | 36/36 | - | 4/4 | 1/1 |
-| TBFF3-C4 | -40 C (ff, 3.6 V) | 43/43 | 17/18 | 2/36 | - | 4/4 | 1/1 |
-| TBFF3-C4 | 27 C (tt, 3.3 V) | 43/43 | 17/18 | 36/36 | - | 4/4 | 1/1 |
-| TBFF3-C4 | 125 C (ss, 3.0 V) | 43/43 | 17/18 | 36/36 | - | 4/4 | 1/1 |
-| TBLAT-C2 | -40 C (ff, 3.6 V) | 20/20 | 4/4 | 20/20 | 18/18 | 4/4 | - |
+| TBFF2-C2 | -40 C (ff, 3.6 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF2-C2 | 27 C (tt, 3.3 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF2-C2 | 125 C (ss, 3.0 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF2-C4 | -40 C (ff, 3.6 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF2-C4 | 27 C (tt, 3.3 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF2-C4 | 125 C (ss, 3.0 V) | 53/53 | 45/45 | 22/22 | - | 4/4 | 1/1 |
+| TBFF3-C2 | -40 C (ff, 3.6 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBFF3-C2 | 27 C (tt, 3.3 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBFF3-C2 | 125 C (ss, 3.0 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBFF3-C4 | -40 C (ff, 3.6 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBFF3-C4 | 27 C (tt, 3.3 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBFF3-C4 | 125 C (ss, 3.0 V) | 43/43 | 18/18 | 36/36 | - | 4/4 | 1/1 |
+| TBLAT-C2 | -40 C (ff, 3.6 V) | 20/20 | 4/4 | 19/19 | 18/18 | 4/4 | - |
 | TBLAT-C2 | 27 C (tt, 3.3 V) | 20/20 | 4/4 | 19/19 | 18/18 | 4/4 | - |
 | TBLAT-C2 | 125 C (ss, 3.0 V) | 20/20 | 4/4 | 19/19 | 20/20 | 4/4 | - |
 | TBLAT-C4 | -40 C (ff, 3.6 V) | 20/20 | 5/5 | 19/19 | 20/20 | 4/4 | - |
 | TBLAT-C4 | 27 C (tt, 3.3 V) | 20/20 | 5/5 | 19/19 | 20/20 | 4/4 | - |
 | TBLAT-C4 | 125 C (ss, 3.0 V) | 20/20 | 5/5 | 19/19 | 20/20 | 4/4 | - |
 
-Wall time of the run: 1516 s.
+Wall time of the run: 1226 s.
 
 ## Failures
 
-- FAIL TBFF2-C2_ff_L0_0 cycle 14 (rule1, a = 0.775 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 4 (rule1, a = 0.070 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 5 (rule1, a = 0.141 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 6 (rule1, a = 0.211 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 7 (rule1, a = 0.282 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 8 (rule1, a = 0.352 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 9 (rule1, a = 0.423 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 10 (rule1, a = 0.493 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 11 (rule1, a = 0.564 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 12 (rule1, a = 0.634 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 13 (rule1, a = 0.705 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 14 (rule1, a = 0.775 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 15 (rule1, a = 0.846 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 16 (rule1, a = 0.916 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 17 (rule1, a = 0.987 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 18 (rule1, a = 1.057 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 19 (rule1, a = 1.128 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 20 (rule1, a = 1.198 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 21 (rule1, a = 1.269 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 22 (rule1, a = 1.339 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L1_0 cycle 23 (rule1, a = 1.410 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 4 (rule2, a = 0.070 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 5 (rule2, a = 0.141 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 6 (rule2, a = 0.211 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 7 (rule2, a = 0.282 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 8 (rule2, a = 0.352 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 9 (rule2, a = 0.423 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 10 (rule2, a = 0.493 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 11 (rule2, a = 0.564 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 12 (rule2, a = 0.634 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 13 (rule2, a = 0.705 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 14 (rule2, a = 0.775 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 15 (rule2, a = 0.846 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 16 (rule2, a = 0.916 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 17 (rule2, a = 0.987 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 18 (rule2, a = 1.057 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 19 (rule2, a = 1.128 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 20 (rule2, a = 1.198 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 21 (rule2, a = 1.269 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 22 (rule2, a = 1.339 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_L2_0 cycle 23 (rule2, a = 1.410 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_relay_two cycle 3 (B(level 0):rule1, a = 0.156 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=1 ERR=0
-- FAIL TBFF2-C2_ff_relay_two cycle 4 (B(level 1):rule1, a = 0.993 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_relay_beyond cycle 3 (A:rule1, a = 1.095 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ff_relay_beyond cycle 4 (B(level 2):rule2, a = 1.021 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 4 (rule2, a = 0.104 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 5 (rule2, a = 0.208 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 6 (rule2, a = 0.312 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 7 (rule2, a = 0.416 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 8 (rule2, a = 0.520 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 9 (rule2, a = 0.624 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 10 (rule2, a = 0.728 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 11 (rule2, a = 0.832 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 12 (rule2, a = 0.936 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 13 (rule2, a = 1.040 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 14 (rule2, a = 1.144 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 15 (rule2, a = 1.248 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 16 (rule2, a = 1.352 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 17 (rule2, a = 1.456 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 18 (rule2, a = 1.560 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 19 (rule2, a = 1.664 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 20 (rule2, a = 1.768 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 21 (rule2, a = 1.872 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 22 (rule2, a = 1.976 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_L2_0 cycle 23 (rule2, a = 2.080 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_tt_relay_two cycle 3 (B(level 0):rule1, a = 0.219 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=1 ERR=0
-- FAIL TBFF2-C2_tt_relay_beyond cycle 4 (B(level 2):rule2, a = 1.514 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 4 (rule2, a = 0.168 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 5 (rule2, a = 0.335 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 6 (rule2, a = 0.502 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 7 (rule2, a = 0.670 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 8 (rule2, a = 0.838 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 9 (rule2, a = 1.005 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 10 (rule2, a = 1.172 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 11 (rule2, a = 1.340 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 12 (rule2, a = 1.508 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 13 (rule2, a = 1.675 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 14 (rule2, a = 1.843 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 15 (rule2, a = 2.010 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 16 (rule2, a = 2.178 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 17 (rule2, a = 2.345 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 18 (rule2, a = 2.513 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 19 (rule2, a = 2.680 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 20 (rule2, a = 2.848 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 21 (rule2, a = 3.015 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 22 (rule2, a = 3.183 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_L2_0 cycle 23 (rule2, a = 3.350 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C2_ss_relay_two cycle 3 (B(level 0):rule1, a = 0.354 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=X ERR=0
-- FAIL TBFF2-C2_ss_relay_beyond cycle 4 (B(level 2):rule2, a = 2.439 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L0_0 cycle 14 (rule1, a = 1.408 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 4 (rule1, a = 0.128 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 5 (rule1, a = 0.256 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 6 (rule1, a = 0.384 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 7 (rule1, a = 0.512 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 8 (rule1, a = 0.640 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 9 (rule1, a = 0.768 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 10 (rule1, a = 0.896 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 11 (rule1, a = 1.024 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 12 (rule1, a = 1.152 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 13 (rule1, a = 1.280 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 14 (rule1, a = 1.408 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 15 (rule1, a = 1.536 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 16 (rule1, a = 1.664 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 17 (rule1, a = 1.792 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 18 (rule1, a = 1.920 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 19 (rule1, a = 2.048 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 20 (rule1, a = 2.176 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 21 (rule1, a = 2.304 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 22 (rule1, a = 2.432 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=0, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L1_0 cycle 23 (rule1, a = 2.560 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 4 (rule2, a = 0.128 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 5 (rule2, a = 0.256 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 6 (rule2, a = 0.384 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 7 (rule2, a = 0.512 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 8 (rule2, a = 0.640 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 9 (rule2, a = 0.768 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 10 (rule2, a = 0.896 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 11 (rule2, a = 1.024 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 12 (rule2, a = 1.152 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 13 (rule2, a = 1.280 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 14 (rule2, a = 1.408 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 15 (rule2, a = 1.536 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 16 (rule2, a = 1.664 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 17 (rule2, a = 1.792 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 18 (rule2, a = 1.920 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 19 (rule2, a = 2.048 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 20 (rule2, a = 2.176 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 21 (rule2, a = 2.304 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 22 (rule2, a = 2.432 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_L2_0 cycle 23 (rule2, a = 2.560 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_relay_two cycle 3 (B(level 0):rule1, a = 0.271 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=1 ERR=0
-- FAIL TBFF2-C4_ff_relay_two cycle 4 (B(level 1):rule1, a = 1.734 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_relay_beyond cycle 3 (A:rule1, a = 1.985 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=0, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ff_relay_beyond cycle 4 (B(level 2):rule2, a = 1.826 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 4 (rule2, a = 0.191 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 5 (rule2, a = 0.381 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 6 (rule2, a = 0.572 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 7 (rule2, a = 0.762 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 8 (rule2, a = 0.953 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 9 (rule2, a = 1.143 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 10 (rule2, a = 1.333 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 11 (rule2, a = 1.524 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 12 (rule2, a = 1.715 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 13 (rule2, a = 1.905 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 14 (rule2, a = 2.096 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 15 (rule2, a = 2.286 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 16 (rule2, a = 2.477 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 17 (rule2, a = 2.667 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 18 (rule2, a = 2.857 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 19 (rule2, a = 3.048 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 20 (rule2, a = 3.239 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 21 (rule2, a = 3.429 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 22 (rule2, a = 3.619 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_L2_0 cycle 23 (rule2, a = 3.810 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_tt_relay_two cycle 3 (B(level 0):rule1, a = 0.392 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=1 ERR=0
-- FAIL TBFF2-C4_tt_relay_beyond cycle 4 (B(level 2):rule2, a = 2.720 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 4 (rule2, a = 0.304 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 5 (rule2, a = 0.609 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 6 (rule2, a = 0.913 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 7 (rule2, a = 1.218 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 8 (rule2, a = 1.522 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 9 (rule2, a = 1.827 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 10 (rule2, a = 2.131 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 11 (rule2, a = 2.436 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 12 (rule2, a = 2.740 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 13 (rule2, a = 3.045 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 14 (rule2, a = 3.350 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 15 (rule2, a = 3.654 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 16 (rule2, a = 3.958 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 17 (rule2, a = 4.263 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 18 (rule2, a = 4.567 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 19 (rule2, a = 4.872 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 20 (rule2, a = 5.176 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 21 (rule2, a = 5.481 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 22 (rule2, a = 5.785 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1 ERR=1, got Q=1 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_L2_0 cycle 23 (rule2, a = 6.090 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF2-C4_ss_relay_two cycle 3 (B(level 0):rule1, a = 0.628 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0 ERR=0, got Q=1 SO1=1 SO2=X ERR=0
-- FAIL TBFF2-C4_ss_relay_beyond cycle 4 (B(level 2):rule2, a = 4.367 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1 ERR=1, got Q=0 SO1=0 SO2=0 ERR=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 4 (rule2, a = 0.080 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 5 (rule2, a = 0.159 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 6 (rule2, a = 0.238 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 7 (rule2, a = 0.318 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 8 (rule2, a = 0.398 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 9 (rule2, a = 0.477 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 10 (rule2, a = 0.556 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 11 (rule2, a = 0.636 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 12 (rule2, a = 0.716 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 13 (rule2, a = 0.795 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 14 (rule2, a = 0.875 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 15 (rule2, a = 0.954 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L1_0 cycle 16 (rule2, a = 1.034 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 4 (rule2, a = 0.080 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 5 (rule2, a = 0.159 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 6 (rule2, a = 0.238 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 7 (rule2, a = 0.318 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 8 (rule2, a = 0.398 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 9 (rule2, a = 0.477 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 10 (rule2, a = 0.556 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 11 (rule2, a = 0.636 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 12 (rule2, a = 0.716 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 13 (rule2, a = 0.795 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 14 (rule2, a = 0.875 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 15 (rule2, a = 0.954 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 16 (rule2, a = 1.034 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 17 (rule2, a = 1.113 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 18 (rule2, a = 1.193 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 19 (rule2, a = 1.272 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 20 (rule2, a = 1.351 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 21 (rule2, a = 1.431 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 22 (rule2, a = 1.510 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_L2_0 cycle 23 (rule2, a = 1.590 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_ff_relay_two cycle 3 (B(level 0):rule1, a = 0.166 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=1
-- FAIL TBFF3-C2_ff_relay_two cycle 4 (B(level 1):rule2, a = 0.779 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C2_tt_relay_two cycle 3 (B(level 0):rule1, a = 0.237 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=1
-- FAIL TBFF3-C2_ss_relay_two cycle 3 (B(level 0):rule1, a = 0.382 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=X
-- FAIL TBFF3-C4_ff_L1_0 cycle 4 (rule2, a = 0.138 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 5 (rule2, a = 0.275 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 6 (rule2, a = 0.412 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 7 (rule2, a = 0.550 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 8 (rule2, a = 0.688 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 9 (rule2, a = 0.825 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 10 (rule2, a = 0.962 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 11 (rule2, a = 1.100 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 12 (rule2, a = 1.238 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 13 (rule2, a = 1.375 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 14 (rule2, a = 1.513 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 15 (rule2, a = 1.650 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L1_0 cycle 16 (rule2, a = 1.788 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 4 (rule2, a = 0.138 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 5 (rule2, a = 0.275 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 6 (rule2, a = 0.412 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 7 (rule2, a = 0.550 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 8 (rule2, a = 0.688 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 9 (rule2, a = 0.825 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 10 (rule2, a = 0.962 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 11 (rule2, a = 1.100 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 12 (rule2, a = 1.238 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 13 (rule2, a = 1.375 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 14 (rule2, a = 1.513 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 15 (rule2, a = 1.650 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 16 (rule2, a = 1.788 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 17 (rule2, a = 1.925 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 18 (rule2, a = 2.062 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 19 (rule2, a = 2.200 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 20 (rule2, a = 2.337 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 21 (rule2, a = 2.475 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 22 (rule2, a = 2.612 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=1, got Q=1 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_L2_0 cycle 23 (rule2, a = 2.750 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_ff_relay_two cycle 3 (B(level 0):rule1, a = 0.282 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=1
-- FAIL TBFF3-C4_ff_relay_two cycle 4 (B(level 1):rule2, a = 1.275 ns, w = 0.000 ns): want Q=0 SO1=1 SO2=1, got Q=0 SO1=0 SO2=0
-- FAIL TBFF3-C4_tt_relay_two cycle 3 (B(level 0):rule1, a = 0.408 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=1
-- FAIL TBFF3-C4_ss_relay_two cycle 3 (B(level 0):rule1, a = 0.657 ns, w = 0.000 ns): want Q=1 SO1=1 SO2=0, got Q=1 SO1=1 SO2=X
+None.
 
 ## Late data past the borrowed interval (measured, no rule)
 
@@ -312,7 +61,7 @@ Wall time of the run: 1516 s.
 | TBFF2-C4 | ss | 2 | 1.1 | 1 | SO1=0 SO2=0 ERR=0 |
 | TBFF3-C2 | ff | 0 | 0.7 | 1 | SO1=0 SO2=0 |
 | TBFF3-C2 | ff | 0 | 1.1 | 1 | SO1=0 SO2=0 |
-| TBFF3-C2 | ff | 1 | 0.7 | 0 | SO1=0 SO2=0 |
+| TBFF3-C2 | ff | 1 | 0.7 | 0 | SO1=1 SO2=1 |
 | TBFF3-C2 | ff | 1 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C2 | ff | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C2 | tt | 0 | 0.7 | 1 | SO1=0 SO2=0 |
@@ -327,12 +76,12 @@ Wall time of the run: 1516 s.
 | TBFF3-C2 | ss | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ff | 0 | 0.7 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ff | 0 | 1.1 | 1 | SO1=0 SO2=0 |
-| TBFF3-C4 | ff | 1 | 0.7 | 1 | SO1=0 SO2=0 |
+| TBFF3-C4 | ff | 1 | 0.7 | 0 | SO1=1 SO2=1 |
 | TBFF3-C4 | ff | 1 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ff | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | tt | 0 | 0.7 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | tt | 0 | 1.1 | 1 | SO1=0 SO2=0 |
-| TBFF3-C4 | tt | 1 | 0.7 | 1 | SO1=0 SO2=0 |
+| TBFF3-C4 | tt | 1 | 0.7 | 0 | SO1=1 SO2=1 |
 | TBFF3-C4 | tt | 1 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | tt | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ss | 0 | 0.7 | 1 | SO1=0 SO2=0 |
