@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim test test-fast clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate test test-fast clean
 
 all: cells
 
@@ -43,6 +43,15 @@ compare:
 # Functional proof on the extracted netlists at tt and ss against the Verilog models
 funcsim:
 	$(PY) -m prawl.verify.funcsim --corners tt,ss
+
+# TIMBER (schematic level): every variant, corner, select level, glitch, relay and power bench;
+# rewrites reports/timber_{rules,margin,power}.md (about 20 min on 8 cores)
+timber: setup
+	$(PY) -m prawl.timber --full --reports -j $(JOBS)
+
+# Measure the interval windows and rewrite b_ns/dq_ns in timber/params.toml (about 30 min on 8 cores)
+timber-calibrate: setup
+	$(PY) -m prawl.timber --calibrate -j $(JOBS)
 
 # CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
 # views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block)

@@ -25,6 +25,9 @@ Other targets:
 | `make views` | write the released views `libs.ref/prawl/{cdl,lef,lib,verilog}` from `build/` (commit them) |
 | `make compare` | `reports/compare_kit.md`: PRAWL beside the nearest `sg13g2_stdcell` cell |
 | `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
+| `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*.md` |
+| `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` |
+| `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 
 ## The library
 
@@ -78,6 +81,16 @@ when Q crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minim
 the same sweep on the width.  Leakage: per state, operating point with every node preset from
 a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
 C_load x VDD^2 on a rising output.
+
+## TIMBER (Release 2, schematic level so far)
+
+Hand CDL in `cells/`: `TBFF2_1` (checking period c in two borrowing intervals), `TBFF3_1` (one
+borrowing and two error-detection intervals), `TBLAT_1` (continuous borrowing), the shared
+delayed-clock generators `DCKGEN*` (written by `python -m prawl.timber.dckgen`, one per k and c)
+and `RELAYOR2_1`.  `timber/params.toml` holds the clock, the group size and, per variant and
+corner, the calibrated interval ends and the borrowed-data delay dq.  The benches
+(`prawl/timber/`) launch data late by steps of c/20 and judge three rules per cycle; the CI
+runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.  No layout yet.
 
 ## Layout of the repository
 
