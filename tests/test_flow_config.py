@@ -9,6 +9,33 @@ from prawl import flow, template
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
+# One placed row (DEF text written by the test, not kept as a .def file): a TAP at the row
+# start, FILL_4 runs of at most 5.76 µm between tie-carrying cells, CLKBUF_4 at the row end.
+ROWS_DEF = """VERSION 5.8 ;
+DESIGN rows ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 29280 22680 ) ;
+ROW ROW_0 PRAWLSite 4320 7560 N DO 43 BY 1 STEP 480 0 ;
+COMPONENTS 8 ;
+    - t0 TAP + FIXED ( 4320 7560 ) N ;
+    - f0 FILL_4 + PLACED ( 4800 7560 ) N ;
+    - u1 INV_1 + PLACED ( 6720 7560 ) N ;
+    - u2 BUF_2 + PLACED ( 8640 7560 ) N ;
+    - f1 FILL_4 + PLACED ( 12480 7560 ) N ;
+    - f2 FILL_4 + PLACED ( 14400 7560 ) N ;
+    - f3 FILL_4 + PLACED ( 16320 7560 ) N ;
+    - u3 CLKBUF_4 + PLACED ( 18240 7560 ) N ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+@pytest.fixture
+def rows_def(tmp_path):
+    p = tmp_path / "rows.def"
+    p.write_text(ROWS_DEF)
+    return p
+
 
 def _config(tmp_path, margin=4.0):
     out = tmp_path / "platform.tcl"
@@ -48,15 +75,15 @@ def test_config_refuses_wrong_site(tmp_path):
         flow.config(CASES / "mini.lib", lef, tmp_path / "p.tcl", 4.0, "CLKBUF_4")
 
 
-def test_row_cells_leave_out_dont_use():
+def test_row_cells_leave_out_dont_use(rows_def):
     assert "BUFX_0" not in flow.row_cells(CASES / "mini.lib", CASES / "mini.lef")
-    assert flow.check_cells(CASES / "rows.def", CASES / "mini.lib", CASES / "mini.lef") == \
+    assert flow.check_cells(rows_def, CASES / "mini.lib", CASES / "mini.lef") == \
         ["FILL_1", "TIEHI", "TIELO"]
 
 
-def test_tap_check(tmp_path):
-    good = (CASES / "rows.def").read_text()
-    assert flow.check_taps(CASES / "rows.def", CASES / "mini.lef") == []
+def test_tap_check(tmp_path, rows_def):
+    good = ROWS_DEF
+    assert flow.check_taps(rows_def, CASES / "mini.lef") == []
     bad = tmp_path / "bad.def"
 
     def errs(text):

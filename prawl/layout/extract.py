@@ -110,8 +110,8 @@ def _canonical(lines: list[str]) -> list[str]:
         k = t[0][0].upper()
         renamed.append(" ".join([f"{k}{count[k]}"] + sorted(t[1:3]) + t[3:]))   # R, C: symmetric
         count[k] += 1
-    first = body[0]
-    rest = [l for i, l in enumerate(lines) if i not in set(body)]
+    first, skip = body[0], set(body)
+    rest = [l for i, l in enumerate(lines) if i not in skip]
     return rest[:first] + renamed + rest[first:]
 
 

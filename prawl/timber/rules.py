@@ -145,7 +145,7 @@ def _judge_latch(n, cy, s, got, c, b_tb, d2q, g, outputs):
 
 def _timed(v: Verdict, s: Seen, deadline: float):
     """Q must settle (last 50 % crossing) no later than the deadline, ns after the edge; the
-    verdict's want/got carry both times."""
+    verdict records both times."""
     v.ok = v.ok and (s.q_last is None or s.q_last <= deadline)
     v.deadline, v.q_last = deadline, s.q_last
 

@@ -5,7 +5,8 @@ interval j must give Q by (end of interval j) + dq (latch: lateness + dq).
 Flip-flop, select level j (borrows interval j+1): deeply masked data gives Q at qd (set by the
 delayed clock); the last lateness still masked is cap; data at the declared end b gives Q at
 b + tail.  dq is declared 15 % above the largest qd - cap and tail of the variant at the
-corner; interval j+1 may then end anywhere in [qd - dq, cap], and its declared end is the middle.  Recovered margin = cap at level 0.
+corner; interval j+1 may then end anywhere in [qd - dq, cap], and its declared end is the
+middle.  Recovered margin = cap at level 0.
 Latch: dq = 15 % above Q - lateness in the middle of the checking period; end of TB = last
 lateness with no flag; c = last lateness masked with Q by lateness + dq.
 Hold bound (last interval selected): first lateness taken as next-cycle data, Q kept, no flag.
@@ -43,7 +44,7 @@ def _deep(names, corners, jobs):
                 lo = b[level - 1] if level else 0.0
                 a = lo + 0.3 * (b[level] - lo)
                 todo.append((vn, corner, level, [a, a], sc.sweep(v, corner, level, [a, a])))
-                e = b[min(level, v.k - 1)]      # data at the declared end: Q - lateness
+                e = b[level]                    # data at the declared end: Q - lateness
                 todo.append((vn, corner, (level, "end"), [e, e], sc.sweep(v, corner, level, [e, e])))
     res = run_all([(d, WD, f"{vn}_{c}_L{_tag(l)}_deep") for vn, c, l, _, (d, _) in todo], jobs)
     out = {}
