@@ -37,6 +37,9 @@ def layout_job(name):
 
 
 GAP = 20.0   # µm between cells in the DRC gallery: beyond every rule's reach (LU.a 20)
+SEGMENT = 150.0   # µm: the pair sequence is cut into rows about this long (consecutive pieces
+                  # share their end cell, so every pair still abuts once): one row of every
+                  # pair merged NWell and ThickGateOx into mm-long polygons and slowed the deck 7x
 
 
 def gallery(names, with_array: bool):
@@ -54,14 +57,18 @@ def gallery(names, with_array: bool):
             x = px + array.cell_width(gds(name), name)
         regions[n] = (start - GAP / 2, -GAP / 2, x + GAP / 2, H + GAP / 2)
         x += GAP
+    narray = 0
     if with_array:
         seq = array.pair_sequence(names)
-        rows = [(seq, "R0"), (seq, "MX"), (seq, "MY"), (seq, "R180")]
-        y0 = -(4 * H + GAP)
-        placements += array.rows_at(rows, gds, y0=y0)
-        regions["PRAWL_ARRAY"] = (-GAP / 2, y0 - GAP / 2, 1e9, y0 + 4 * H + GAP / 2)
+        y0 = 0.0
+        for part in array.segments(seq, gds, SEGMENT):    # blocks of four rows, GAP apart
+            y0 -= 4 * H + GAP
+            rows = [(part, "R0"), (part, "MX"), (part, "MY"), (part, "R180")]
+            placements += array.rows_at(rows, gds, y0=y0)
+            narray += 4 * len(part)
+        regions["PRAWL_ARRAY"] = (-GAP / 2, y0 - GAP / 2, 1e9, -GAP / 2)
     path = array.place(placements, gds, "PRAWL_GALLERY", BUILD / "drc" / "PRAWL_GALLERY.gds")
-    return path, regions, (len(seq) * 4 if with_array else 0)
+    return path, regions, narray
 
 
 def drc_job(names, with_array):

@@ -46,6 +46,8 @@ class Cell:
     outputs: list[str]
     functions: dict[str, str] = field(default_factory=dict)   # output -> expression
     seq: dict | None = None
+    timber: dict | None = None   # TIMBER element: its own characterisation (char/timber.py)
+    verify: dict = field(default_factory=dict)   # [verify]: e.g. period_ns of the functional proof
     dont_use: bool = False
     kit: str = ""                # nearest sg13g2_stdcell cell, for comparison only
 
@@ -66,7 +68,7 @@ class Cell:
 
     @property
     def is_logic(self) -> bool:
-        return bool(self.functions) or self.is_seq
+        return bool(self.functions) or self.is_seq or self.timber is not None
 
 
 def load(name: str) -> Cell:
@@ -78,7 +80,8 @@ def load(name: str) -> Cell:
     ins = [p for p in sub.pins if info.get(p) == "I"]
     outs = [p for p in sub.pins if info.get(p) == "O"]
     c = Cell(name, raw.get("description", name), ins, outs, dict(raw.get("function", {})),
-             raw.get("sequential"), raw.get("dont_use", False), raw.get("kit", ""))
+             raw.get("sequential"), raw.get("timber"), dict(raw.get("verify", {})),
+             raw.get("dont_use", False), raw.get("kit", ""))
     for out, expr in c.functions.items():
         if out not in outs:
             raise FuncError(f"{path}: function for {out}, which is not an output pin of {name}.cdl")
@@ -89,6 +92,11 @@ def load(name: str) -> Cell:
             ast.parse(_py(expr), mode="eval")
         except SyntaxError:
             raise FuncError(f"{path}: cannot read {out} = {expr}")
+    if c.timber:
+        for k in ("kind", "clock", "data", "clear", "output", "setup_tap", "hold_tap", "flags",
+                  "level0", "flag_level", "error"):
+            if k not in c.timber:
+                raise FuncError(f"{path}: [timber] needs {k}")
     if c.seq:
         for k in ("kind", "clock", "data", "output"):
             if k not in c.seq:

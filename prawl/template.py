@@ -23,7 +23,7 @@ def _ns(d):
 REQUIRED = {
     "rules": ["act_space", "gat_space_act", "gat_endcap", "lmin_nmos", "lmin_pmos", "cnt_size",
               "cnt_act_enc", "cnt_gat_enc", "cnt_gat_act", "cnt_act_gat", "m1_width", "m1_space",
-              "m1_area", "m2_width", "m2_space", "m2_area", "psd_gate_hv", "psd_ptap_enc", "tgo_width", "tgo_act",
+              "m1_area", "m2_width", "m2_space", "m2_area", "m3_width", "m3_space", "m3_area", "v2_size", "psd_gate_hv", "psd_ptap_enc", "tgo_width", "tgo_act",
               "nw_hv", "lu_tie_reach"],
     "row": ["tracks", "m1_pitch", "height", "site_width", "site_name", "rail_width"],
     "ring": ["width", "edge_shift", "finger_top_track", "finger_bottom_track", "p_inner",
@@ -31,7 +31,8 @@ REQUIRED = {
     "nmos": ["active_top", "active_bottom_min", "gate_track", "w_min", "w_max"],
     "pmos": ["active_bottom", "active_top_max", "gate_track", "w_min", "w_max"],
     "route": ["cont_pad", "via_pad_m1", "via_pad_m2", "via_cut_drawn", "first_track",
-              "last_track", "cost_m1", "cost_m2", "cost_m2h", "cost_via"],
+              "last_track", "cost_m1", "cost_m2", "cost_m2h", "cost_via", "via_pad_m3",
+              "m2_stack_patch", "cost_m3", "cost_via2"],
     "tap": ["tapless", "tap_cell", "max_tap_distance", "compartment_max"],
 }
 
@@ -87,6 +88,11 @@ def _check(t, path):
     need(ring.p_inner[1] - ring.p_inner[0] >= ring.width - eps, "p_inner narrower than ring.width")
     need(ring.n_inner[1] - ring.n_inner[0] >= ring.width - eps, "n_inner narrower than ring.width")
     need(row.rail_width <= 2 * (row.m1_pitch - r.m1_width / 2 - r.m1_space) + eps, "rail blocks track 1")
+    rt = t.route
+    need(row.m1_pitch - rt.via_pad_m3[1] >= r.m3_space - eps, "Metal3 pads on adjacent tracks vs M3.b")
+    need(rt.m2_stack_patch[0] * rt.m2_stack_patch[1] >= r.m2_area - eps, "m2_stack_patch below M2.d")
+    need(2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 >= r.m2_space - eps,
+         "m2_stack_patch too close to Metal2 two tracks away")
     if errs:
         raise TemplateError(f"{path}: inconsistent with the kit rules it quotes: " + "; ".join(errs))
 

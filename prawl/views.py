@@ -55,15 +55,24 @@ def cell_context(name: str, corner: str) -> dict:
     area = (width or _lef_width(name)) * t.row.height
     kind = "fill" if name.startswith("FILL") else "tap" if name == t.tap.tap_cell else "logic"
     leak = d["leakage"]
-    seq = cell.seq
+    seq, tb = cell.seq, cell.timber
+    if tb:                                   # Liberty model of a TIMBER element: char/timber.py
+        seq = {k: tb[k] for k in ("kind", "clock", "data", "clear", "output")} | {"kind": "ff"}
     pins = d.get("pins", {})
     inputs = []
     for p in cell.inputs:
         c = pins.get(p, {"rise_cap": 0.0, "fall_cap": 0.0})
         entry = {"name": p, "rise_cap": c["rise_cap"], "fall_cap": c["fall_cap"],
-                 "cap": (c["rise_cap"] + c["fall_cap"]) / 2, "clock": bool(seq and p == seq["clock"]),
+                 "cap": (c["rise_cap"] + c["fall_cap"]) / 2,
+                 "clock": bool(seq and p == seq["clock"]) or bool(tb and p.startswith("DCK")),
                  "pulses": {}, "power": None, "checks": []}
-        if seq:
+        if tb:
+            k = d["constraints"]
+            if p == tb["data"]:
+                entry["checks"] = [
+                    {"related": tb[f"{kind}_tap"], "type": f"{kind}_rising", "template": "scalar",
+                     "rise": k[f"{kind}_rise"], "fall": k[f"{kind}_fall"]} for kind in ("setup", "hold")]
+        elif seq:
             mp = d["min_pulse"]
             if p == seq["clock"]:
                 entry["pulses"]["min_pulse_width_high"] = mp["clock_high"]
@@ -92,11 +101,14 @@ def cell_context(name: str, corner: str) -> dict:
         for a in d["arcs"]:
             if a["out"] != o:
                 continue
-            arcs.append({"pin": a["pin"], "sense": a.get("sense") if a.get("type") != "rising_edge" else None,
+            arcs.append({"pin": a["pin"],
+                         "sense": a.get("sense") if a.get("type") not in ("rising_edge", "falling_edge") else None,
+                         "template": "timber_delay_template" if tb else "delay_template",
+                         "etemplate": "timber_energy_template" if tb else "energy_template",
                          "type": a.get("type", "combinational"),
                          "rise": a.get("rise"), "fall": a.get("fall")})
         outputs.append({"name": o, "function": fn, "arcs": arcs})
-    return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use,
+    return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use, "timber": bool(tb),
             "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),
             "seq": seq, "inputs": inputs, "outputs": outputs}
 
@@ -122,8 +134,9 @@ def verilog(names: list[str]) -> str:
         paths = []
         for o in ctx["outputs"]:
             for a in o["arcs"]:
-                r = a["rise"]["delay"][REF_SLEW][REF_LOAD] if a["rise"] else None
-                f = a["fall"]["delay"][REF_SLEW][REF_LOAD] if a["fall"] else None
+                i, j = (0, 0) if cell.timber else (REF_SLEW, REF_LOAD)   # TIMBER grid: 0.1 ns, 5 fF
+                r = a["rise"]["delay"][i][j] if a["rise"] else None
+                f = a["fall"]["delay"][i][j] if a["fall"] else None
                 paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"],
                               "rise": max(r if r is not None else f, 0.0), "fall": max(f if f is not None else r, 0.0)})
         checks = {}
@@ -132,9 +145,18 @@ def verilog(names: list[str]) -> str:
                 v = max(max(max(row) for row in k[e]) for e in ("rise", "fall") if k[e])
                 checks[k["type"]] = v
             checks.update({f"{p['name']}_{k}": v for k, v in p["pulses"].items()})
+        tb = None
+        if cell.timber:
+            tb = dict(cell.timber)
+            tb["taps"] = sorted(p for p in cell.inputs if p.startswith("DCK"))
+            tb["selects"] = sorted(p for p in cell.inputs if p.startswith("S") and p[1:].isdigit())
+            dq = char_data("tt", n)["timber"].get("d_q")
+            if dq:                           # the latch's transparent path
+                paths.append({"pin": tb["data"], "out": tb["output"], "type": "combinational",
+                              "rise": dq["rise"]["delay"][0][0], "fall": dq["fall"]["delay"][0][0]})
         cells.append({"name": n, "desc": cell.description, "inputs": cell.inputs,
                       "outputs": cell.outputs, "fun": vfun, "seq": cell.seq, "paths": paths,
-                      "checks": checks})
+                      "checks": checks, "timber": tb})
     return ENV.get_template("cells.v.j2").render(cells=cells, lib=LIB)
 
 

@@ -9,11 +9,11 @@
 * SO2 is also the error flag (an error-detection interval was borrowed).
 .SUBCKT TBFF3_1 Q SO1 SO2 CLK D DCK1 DCK2 DCK3 S1 S2 RESET_B VDD VSS
 *.PININFO CLK:I D:I DCK1:I DCK2:I DCK3:I S1:I S2:I RESET_B:I Q:O SO1:O SO2:O VDD:B VSS:B
-* clock buffers
-MN1 CLKB CLK VSS VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
-MP1 CLKB CLK VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
-MN2 CK CLKB VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP2 CK CLKB VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
+* clock buffers (sized for the wiring of the laid-out cell: CLKB and CK run its whole width)
+MN1 CLKB CLK VSS VSS sg13_hv_nmos W=1.00u L=0.45u ng=1 m=1
+MP1 CLKB CLK VDD VDD sg13_hv_pmos W=1.60u L=0.40u ng=1 m=1
+MN2 CK CLKB VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MP2 CK CLKB VDD VDD sg13_hv_pmos W=1.20u L=0.40u ng=1 m=1
 * delayed-clock select: XM = S1 ? (S2 ? DCK3 : DCK2) : DCK1
 MN3 S1B S1 VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP3 S1B S1 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1

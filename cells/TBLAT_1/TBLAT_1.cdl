@@ -7,11 +7,11 @@
 * EN=0: LA is clocked by CLK: plain master-slave flip-flop, no error. RESET_B clears Q, LA, LC.
 .SUBCKT TBLAT_1 Q ERR CLK D DCK1 DCK3 EN RESET_B VDD VSS
 *.PININFO CLK:I D:I DCK1:I DCK3:I EN:I RESET_B:I Q:O ERR:O VDD:B VSS:B
-* clock buffers
-MN1 CLKB CLK VSS VSS sg13_hv_nmos W=0.50u L=0.45u ng=1 m=1
-MP1 CLKB CLK VDD VDD sg13_hv_pmos W=0.80u L=0.40u ng=1 m=1
-MN2 CK CLKB VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP2 CK CLKB VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
+* clock buffers (sized for the wiring of the laid-out cell: CLKB and CK run its whole width)
+MN1 CLKB CLK VSS VSS sg13_hv_nmos W=1.00u L=0.45u ng=1 m=1
+MP1 CLKB CLK VDD VDD sg13_hv_pmos W=1.60u L=0.40u ng=1 m=1
+MN2 CK CLKB VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MP2 CK CLKB VDD VDD sg13_hv_pmos W=1.20u L=0.40u ng=1 m=1
 MN3 ENB EN VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP3 ENB EN VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 * LA clock: LAB = !(EN & DCK3 | ENB & CLK), LACK = !LAB; PG = NAND(CLK, !DCK3) for the error reset

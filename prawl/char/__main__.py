@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from .. import BUILD, func
 from ..cdl import parse
 from ..layout.cell import CELLS, all_cells
-from . import comb, seq
+from . import comb, seq, timber
 from .bench import CharError
 
 DEFAULT_CORNERS = ["tt", "ss", "ff"]
@@ -22,6 +22,8 @@ DEFAULT_CORNERS = ["tt", "ss", "ff"]
 
 def jobs_for(name: str, corner: str) -> list[tuple[str, str, str]]:
     cell = func.load(name)
+    if cell.timber:
+        return [(name, corner, p) for p in timber.parts(cell)]
     return [(name, corner, p) for p in (seq.parts(cell) if cell.is_seq else ["all"])]
 
 
@@ -35,6 +37,8 @@ def run_job(job) -> dict:
     try:
         if not parse(CELLS / name / f"{name}.cdl").devices:
             data = {"arcs": [], "pins": {}, "leakage": [{"when": "", "value": 0.0}]}
+        elif cell.timber:
+            data = timber.run_part(cell, corner, part, work)
         elif cell.is_seq:
             data = seq.run_part(cell, corner, part, work)
         else:
@@ -54,6 +58,8 @@ def characterise(name: str, corner: str) -> dict:
 
 
 def save(name, corner, results) -> dict:
+    order = jobs_for(name, corner)
+    results = sorted(results, key=lambda r: order.index(tuple(r["job"])))     # arcs in part order
     data = seq.assemble([r["data"] for r in results]) if len(results) > 1 else results[0]["data"]
     data.update(cell=name, corner=corner, seconds=round(sum(r["seconds"] for r in results), 1))
     (BUILD / "char" / corner / f"{name}.json").write_text(json.dumps(data, indent=1))

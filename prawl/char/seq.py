@@ -352,6 +352,8 @@ def assemble(fragments: list[dict]) -> dict:
         for k, v in f.items():
             if k == "constraints":
                 out["constraints"].update(v)
+            elif k == "arcs":
+                out.setdefault("arcs", []).extend(v)
             else:
                 out[k] = v
     return out

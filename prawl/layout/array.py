@@ -26,6 +26,21 @@ def pair_sequence(cells: list[str]) -> list[str]:
     return [cells[i] for i in path[::-1]]
 
 
+def segments(seq: list[str], gds_of, length: float) -> list[list[str]]:
+    """Cut a pair sequence into pieces about `length` µm long; each piece starts with the cell
+    the previous one ended with, so every adjacent pair of seq lies inside one piece."""
+    out, cur, w = [], [seq[0]], cell_width(gds_of(seq[0]), seq[0])
+    for name in seq[1:]:
+        cur.append(name)
+        w += cell_width(gds_of(name), name)
+        if w >= length:
+            out.append(cur)
+            cur, w = [name], cell_width(gds_of(name), name)
+    if len(cur) > 1:
+        out.append(cur)
+    return out
+
+
 def _load(layout, gds: Path, name: str):
     tmp = db.Layout()
     tmp.read(str(gds))

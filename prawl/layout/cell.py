@@ -40,13 +40,16 @@ def all_cells() -> list[str]:
 
 
 def wires(P, usage):
-    """Routed nodes/edges -> Metal1, Via1, Metal2 rectangles."""
+    """Routed nodes/edges -> Metal1, Via1, Metal2, Via2, Metal3 rectangles."""
     t = template.get()
     pitch, pm = t.row.site_width, t.row.m1_pitch
     w1 = t.rules.m1_width / 2
     w2 = t.rules.m2_width / 2
     p1 = t.route.via_pad_m1 / 2
     p2x, p2y = (v / 2 for v in t.route.via_pad_m2)
+    p3x, p3y = (v / 2 for v in t.route.via_pad_m3)
+    sx, sy = (v / 2 for v in t.route.m2_stack_patch)
+    w3 = t.rules.m3_width / 2
     v = t.route.via_cut_drawn / 2
     rects = []
     for net, (nodes, edges) in usage.items():
@@ -54,25 +57,47 @@ def wires(P, usage):
         # joining two wide pads on adjacent tracks takes the narrower pad width (no M1.b notch)
         padw = {n: w for n, w in P.padw.items() if n in nodes}
         for a, b in edges:
-            if a[0] != b[0]:
+            if {a[0], b[0]} == {"m1", "m2"}:
                 padw[("m1",) + a[1:]] = t.route.via_pad_m1
         for a, b in sorted(edges):      # sorted: a stable script whatever the hash seed
             (la, ca, ta), (lb, cb, tb) = a, b
             xa, ya, xb, yb = ca * pitch, ta * pm, cb * pitch, tb * pm
-            if la != lb:
+            if {la, lb} == {"m2", "m3"}:
+                rects += [Rect("via2", xa - v, ya - v, xa + v, ya + v),
+                          Rect("m2", xa - p2x, ya - p2y, xa + p2x, ya + p2y),
+                          Rect("m3", xa - p3x, ya - p3y, xa + p3x, ya + p3y)]
+            elif la == lb == "m3":
+                rects.append(Rect("m3", min(xa, xb) - w3, ya - w3, max(xa, xb) + w3, ya + w3))
+            elif la != lb:
                 rects += [Rect("via1", xa - v, ya - v, xa + v, ya + v),
                           Rect("m1", xa - p1, ya - p1, xa + p1, ya + p1),
                           Rect("m2", xa - p2x, ya - p2y, xa + p2x, ya + p2y)]
             elif la == "m1":
                 w = w1
+                lo, hi = min(xa, xb), max(xa, xb)
                 if xa == xb:
                     w = max(w1, min(padw.get(a, 0), padw.get(b, 0)) / 2)
-                rects.append(Rect("m1", min(xa, xb) - w, min(ya, yb) - w1,
-                                  max(xa, xb) + w, max(ya, yb) + w1))
+                    if max(padw.get(a, 0), padw.get(b, 0)) >= t.route.via_pad_m1:
+                        # a via pad above a diffusion strip moved off the grid (ring beside
+                        # it): the wire spans both x so no notch opens under the pad (M1.b)
+                        cx = P.col_x.get(ca, xa)
+                        lo, hi = min(lo, cx), max(hi, cx)
+                rects.append(Rect("m1", lo - w, min(ya, yb) - w1, hi + w, max(ya, yb) + w1))
             elif xa == xb:                  # vertical Metal2: ends are via-pad long (M2.c1)
                 rects.append(Rect("m2", xa - w2, min(ya, yb) - p2y, xa + w2, max(ya, yb) + p2y))
             else:                           # horizontal Metal2 between two columns
                 rects.append(Rect("m2", min(xa, xb) - w2, ya - w2, max(xa, xb) + w2, ya + w2))
+        if not edges and len(nodes) == 1 and next(iter(nodes)) in P.padw:
+            # a lone gate pad (a port on one gate only): via-pad size meets M1.d
+            n = next(iter(nodes))
+            x, y = n[1] * pitch, n[2] * pm
+            rects.append(Rect("m1", x - p1, y - p1, x + p1, y + p1))
+        # a stacked Via1/Via2 with no Metal2 wire: Metal2 patch of at least M2.d
+        m2_wired = {n for e in edges if e[0][0] == e[1][0] == "m2" for n in e}
+        for n in sorted(nodes):
+            if n[0] == "m2" and n not in m2_wired:
+                x, y = n[1] * pitch, n[2] * pm
+                rects.append(Rect("m2", x - sx, y - sy, x + sx, y + sy))
     return rects
 
 
@@ -99,8 +124,8 @@ def label_points(P, usage, ports):
 
 def magic_tcl(name, P, rects, labels, pininfo) -> str:
     t = template.get()
-    order = ["hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "m1", "m2", "nwell",
-             "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc", "via1"]
+    order = ["hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly", "m1", "m2", "m3", "nwell",
+             "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc", "via1", "via2"]
     lines = ["drc off", "snap internal", f"cellname rename (UNNAMED) {name}"]
     for layer in order:
         for r in rects:

@@ -45,6 +45,7 @@ class Placement:
     padw: dict = field(default_factory=dict)   # M1 node -> Metal1 width of its Cont pad
     blocked: set = field(default_factory=set)  # nodes nobody may use
     col_x: dict = field(default_factory=dict)  # column -> x of its diffusion Cont
+    metal3: bool = False                       # the router may use Metal3 (recipe: metal3 = true)
 
 
 def _tokens(s: str) -> list[str]:
@@ -71,7 +72,7 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
         if (b - a) * pitch > t.tap.compartment_max + 1e-6:
             raise RecipeError(f"{where}: columns {a}..{b} span {(b-a)*pitch:.2f} µm without a ring "
                               f"spoke (max {t.tap.compartment_max}, LU.d1): add a '|' column")
-    P = Placement(name, ncols, width, rings)
+    P = Placement(name, ncols, width, rings, metal3=bool(layout.get("metal3", False)))
     seen = set()
     devs = {d.name: d for d in sub.devices}
     half = t.ring.width / 2
@@ -124,7 +125,8 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
                                            for x in (lc, rc)):
                     raise RecipeError(f"{where}: device {tok} needs a diffusion column on both sides")
                 lx, rx = P.col_x[lc], P.col_x[rc]
-                space = (rx - lx - 2 * cnt - d.l) / 2
+                gx = c * pitch                    # a ring beside a column shifts it, not the gate
+                space = min(gx - d.l / 2 - (lx + cnt), rx - cnt - (gx + d.l / 2))
                 if space < R.cnt_act_gat - 1e-6:
                     raise RecipeError(f"{where}: {tok} L={d.l} does not fit between columns {lc} and "
                                       f"{rc} (Cnt.f {R.cnt_act_gat}); write it as '+ {tok} +'")
@@ -147,7 +149,6 @@ def place(name: str, sub: Subckt, layout: dict, where: str) -> Placement:
                     y1, y2 = geo.active_bottom, geo.active_bottom + d.w
                 layer = "hvndiff" if kind == "n" else "hvpdiff"
                 P.rects.append(Rect(layer, lx - act_ext, y1, rx + act_ext, y2))
-                gx = c * pitch
                 gy = geo.gate_track * pm
                 if kind == "n":
                     py1, py2 = y1 - R.gat_endcap, gy + cnt + R.cnt_gat_enc
@@ -275,6 +276,12 @@ def _rings(P: Placement, t, ties: bool = True, solid: bool = False):
                 P.blocked.add(("m2", c, tr))
             if c in (0, P.ncols) or tr <= ring.finger_top_track or tr >= ring.finger_bottom_track:
                 P.blocked.add(("m1", c, tr))
+    for c in range(1, P.ncols):       # rails: no Via1 pad on track 1 or on the last track
+        P.pads[("m1", c, 0)] = "VSS"
+        P.pads[("m1", c, row.tracks)] = "VDD"
+    for c in P.rings:                 # finger ends: no Via1 pad of another net on the next track
+        P.pads[("m1", c, ring.finger_top_track)] = "VSS"
+        P.pads[("m1", c, ring.finger_bottom_track)] = "VDD"
     vss = {("m1", c, 0) for c in range(1, P.ncols)}
     vdd = {("m1", c, row.tracks) for c in range(1, P.ncols)}
     for nd in vss:

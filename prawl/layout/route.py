@@ -1,10 +1,12 @@
 """Grid router for the wiring inside a cell (negotiated congestion, A* per connection).
 
 Nodes are (layer, column, track): Metal1 and Metal2 run both ways (Metal2 preferably
-vertical, horizontal at a higher cost), Via1 joins them at a node.  Spacing rules become node rules (template [route]):
+vertical, horizontal at a higher cost), Via1 joins them at a node.  Cells that allow it
+(P.metal3) also route horizontal Metal3, joined to Metal2 by Via2.  Spacing rules become node rules (template [route]):
   * a node carries one net;
   * Metal1 pads (Cont or Via1) of different nets never sit on vertically adjacent nodes;
-  * Metal2 of different nets never sits on vertically adjacent nodes of one column.
+  * Metal2 of different nets never sits on vertically adjacent nodes of one column;
+  * Metal3 of different nets never sits on horizontally adjacent nodes of one track.
 Every net's pins must end up connected, or RouteError names the net.
 """
 import heapq
@@ -18,27 +20,33 @@ class RouteError(RuntimeError):
     pass
 
 
-def _neighbours(node, P, tracks):
+def _neighbours(node):
     layer, c, t = node
     if layer == "m1":
         for dc, dt in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             yield ("m1", c + dc, t + dt), "m1"
         yield ("m2", c, t), "via"
-    else:
+    elif layer == "m2":
         for dt in (1, -1):
             yield ("m2", c, t + dt), "m2"
         for dc in (1, -1):
             yield ("m2", c + dc, t), "m2h"
         yield ("m1", c, t), "via"
+        yield ("m3", c, t), "via2"
+    else:
+        for dc in (1, -1):
+            yield ("m3", c + dc, t), "m3"
+        yield ("m2", c, t), "via2"
 
 
 def route(P, max_iter: int = 80, verbose: bool = False):
     t = template.get()
     tracks = t.row.tracks
     cost = {"m1": t.route.cost_m1, "m2": t.route.cost_m2, "m2h": t.route.cost_m2h,
-            "via": t.route.cost_via}
+            "via": t.route.cost_via, "m3": t.route.cost_m3, "via2": t.route.cost_via2}
     valid = lambda n: (1 <= n[1] <= P.ncols - 1 and 0 <= n[2] <= tracks and n not in P.blocked
-                       and (n[0] == "m1" or 1 <= n[2] <= tracks - 1))
+                       and (n[0] == "m1" or 1 <= n[2] <= tracks - 1)
+                       and (n[0] != "m3" or P.metal3))
     nets = sorted((n for n, g in P.pins.items() if len(g) > 1),
                   key=lambda n: _bbox(P.pins[n]))
     hist = defaultdict(float)
@@ -53,7 +61,7 @@ def route(P, max_iter: int = 80, verbose: bool = False):
             if n[0] == "m2":
                 (m2occ[n[1:]].add if sign > 0 else m2occ[n[1:]].discard)(net)
         for a, b in edges:
-            if a[0] != b[0]:
+            if {a[0], b[0]} == {"m1", "m2"}:
                 (vias[a[1:]].add if sign > 0 else vias[a[1:]].discard)(net)
 
     def step_cost(net, a, b, kind, pres):
@@ -73,6 +81,10 @@ def route(P, max_iter: int = 80, verbose: bool = False):
         if b[0] == "m2":
             for dt in (1, -1):
                 if m2occ[(b[1], b[2] + dt)] - {net}:
+                    c += pres * 4 * (1 + hist[b])
+        if b[0] == "m3":
+            for dc in (1, -1):
+                if occ[("m3", b[1] + dc, b[2])] - {net}:
                     c += pres * 4 * (1 + hist[b])
         return c
 
@@ -114,7 +126,8 @@ def route(P, max_iter: int = 80, verbose: bool = False):
         # next pass: only the nets that touch a conflict (and their neighbours' nodes)
         near = {(l, c, t + dt) for (l, c, t) in bad for dt in (-1, 0, 1)}
         touched = {net for net in nets if usage[net][0] & near or
-                   any((("m1",) + e[0][1:]) in near for e in usage[net][1] if e[0][0] != e[1][0])}
+                   any((("m1",) + e[0][1:]) in near for e in usage[net][1]
+                       if {e[0][0], e[1][0]} == {"m1", "m2"})}
         todo = [net for net in nets if net in touched] or list(nets)
     detail = [(n, sorted(occ.get(n, set())), sorted(vias.get(n[1:], set())), P.fixed.get(n),
                P.pads.get(n)) for n in sorted(bad)[:6]]
@@ -155,7 +168,7 @@ def _astar(net, sources, targets, valid, step_cost, pres):
             while path[-1] in prev:
                 path.append(prev[path[-1]])
             return path[::-1]
-        for m, kind in _neighbours(n, None, None):
+        for m, kind in _neighbours(n):
             if not valid(m):
                 continue
             c = step_cost(net, n, m, kind, pres)
@@ -190,6 +203,11 @@ def _conflicts(P, usage, occ, vias, m2occ):
         if nets and other and len(nets | other) > 1:
             bad.add(("m2", c, t))
             bad.add(("m2", c, t + 1))
+    for (layer, c, t), nets in list(occ.items()):
+        other = occ.get(("m3", c + 1, t), set())
+        if layer == "m3" and nets and other and len(nets | other) > 1:
+            bad.add(("m3", c, t))
+            bad.add(("m3", c + 1, t))
     return bad
 
 
@@ -199,6 +217,8 @@ def _finish(P, usage):
     for net, (nodes, edges) in usage.items():
         edges = set(edges)
         for n in nodes:
+            if n[0] == "m3":
+                continue
             up = (n[0], n[1], n[2] + 1)
             if up in nodes and (n, up) not in edges and (up, n) not in edges:
                 edges.add((n, up))

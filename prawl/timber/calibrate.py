@@ -4,7 +4,7 @@ import json
 import re
 
 from . import PARAMS, WORK
-from .params import CORNERS, variants
+from .params import CORNERS, keys, variants
 from .windows import declare, windows
 
 
@@ -28,10 +28,13 @@ def apply(w: dict):
         for c in CORNERS:
             print(vn, c, "windows", [tuple(round(x, 3) for x in p) for p in w[f"{vn}_{c}"]["windows"]],
                   "declared", b[c], "dq", dq[c])
-        for name, vals in (("b_ns", b), ("dq_ns", dq)):
+        for name, vals in zip(keys(), (b, dq)):
             # within the variant's section: up to the next header at a line start
             text, n = re.subn(rf"(\[variant\.{re.escape(vn)}\](?:(?!\n\[).)*?){name} = \{{[^}}]*\}}",
                               lambda m: m.group(1) + _table(name, vals), text, flags=re.S)
+            if n == 0 and name.endswith("_pex"):     # first extracted calibration: add the table
+                text, n = re.subn(rf"(\[variant\.{re.escape(vn)}\](?:(?!\n\[).)*?dq_ns = \{{[^}}]*\}}\n)",
+                                  lambda m: m.group(1) + _table(name, vals) + "\n", text, flags=re.S)
             if n != 1:
                 raise ValueError(f"{PARAMS}: [variant.{vn}] has no single {name} table")
     PARAMS.write_text(text)

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 from .. import ROOT
+from . import EXTRACTED
 from ..spice import cdl_to_spice
 
 
@@ -28,6 +29,9 @@ def load(cell: str, override: str | Path | None = None, mutation: str | None = N
     override: a file holding the same subcircuit and pin order (e.g. an extracted netlist);
     mutation: name of a planted fault (see MUTATIONS), applied to the hand CDL only.
     """
+    if override is None and mutation is None and EXTRACTED:
+        from ..char.bench import netlist        # the build's PEX netlist, never older than its GDS
+        override = netlist(cell)
     if override:
         text = Path(override).read_text()
         if mutation:

@@ -2,7 +2,7 @@
 import tomllib
 from dataclasses import dataclass
 
-from . import PARAMS
+from . import EXTRACTED, PARAMS
 
 CORNERS = ("ff", "tt", "ss")   # -40, 27, 125 C
 
@@ -51,8 +51,16 @@ def load() -> dict:
         return tomllib.load(f)
 
 
+def keys() -> tuple[str, str]:
+    """The declared-ends and dq tables of the netlists in use: the hand CDL's, or the extracted
+    cells' (b_ns_pex, dq_ns_pex; the CDL values until the first extracted calibration)."""
+    return ("b_ns_pex", "dq_ns_pex") if EXTRACTED else ("b_ns", "dq_ns")
+
+
 def variants() -> dict[str, Variant]:
     p = load()
+    kb, kd = keys()
     return {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
-                       {c: list(b) for c, b in v["b_ns"].items()}, dict(v["dq_ns"]))
+                       {c: list(b) for c, b in v.get(kb, v["b_ns"]).items()},
+                       dict(v.get(kd, v["dq_ns"])))
             for n, v in p["variant"].items()}

@@ -23,7 +23,7 @@ from ..env import tool
 from ..layout.cell import CELLS, all_cells
 from ..views import OUT
 
-PERIOD = 5.0        # ns per vector / clock period
+PERIOD = 5.0        # ns per vector / clock period (a cell's [verify] period_ns overrides it)
 EDGE = 0.1          # ns input ramps
 
 
@@ -48,6 +48,7 @@ def stimulus(cell) -> list[dict]:
 def expected(cell, steps, vfile: Path, work: Path) -> list[dict]:
     """Outputs sampled from the Verilog model in Icarus, one dict per step."""
     q = cell.seq
+    PERIOD = cell.verify.get("period_ns", globals()["PERIOD"])
     lines = ["`timescale 1ns/1ps", "module tb;"]
     lines += [f"  reg {p};" for p in cell.inputs] + [f"  wire {o};" for o in cell.outputs]
     conn = ", ".join(f".{p}({p})" for p in cell.outputs + cell.inputs)
@@ -82,6 +83,7 @@ def expected(cell, steps, vfile: Path, work: Path) -> list[dict]:
 def simulate(cell, steps, corner, work: Path) -> list[dict]:
     """ngspice on the extracted netlist; 'x' where an output sits between 20 % and 80 %."""
     q = cell.seq
+    PERIOD = cell.verify.get("period_ns", globals()["PERIOD"])
     d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: 0.005 for o in cell.outputs})
     waves = {p: [] for p in cell.inputs}
     for k, v in enumerate(steps):
@@ -131,6 +133,9 @@ def check(name: str, corner: str, vfile: Path) -> tuple[bool, str]:
     work.mkdir(parents=True, exist_ok=True)
     if not cell.is_logic or all(e in ("0", "1") for e in cell.functions.values()) and not cell.is_seq:
         return dc_test(cell, corner, work)
+    if cell.timber:
+        from . import timbersim
+        return timbersim.check(cell, corner, vfile, work)
     steps = stimulus(cell)
     want = expected(cell, steps, vfile, work)
     got = simulate(cell, steps, corner, work)
