@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim timber timber-calibrate test test-fast clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted test test-fast clean
 
 all: cells
 
@@ -29,8 +29,14 @@ cells: setup
 	$(PY) -m prawl.build --jobs $(JOBS)
 
 # Full characterisation: every cell at tt, ss and ff on the extracted netlists -> build/char
+# (the TIMBER elements have their own target: their numbers are kept in timber/char/)
 char: cells
 	$(PY) -m prawl.char --jobs $(JOBS)
+
+# TIMBER elements' Liberty numbers (prawl/char/timber.py) -> timber/char/ (commit it, then make
+# views); about 45 min on 3 cores
+timber-char: cells
+	$(PY) -m prawl.char --cells TBLAT_1,TBFF2_1,TBFF3_1 --keep-timber --jobs $(JOBS)
 
 # Released views libs.ref/prawl/{cdl,lef,lib,verilog} from build/ (commit them)
 views:
@@ -52,6 +58,12 @@ timber: setup
 # Measure the interval windows and rewrite b_ns/dq_ns in timber/params.toml (about 30 min on 8 cores)
 timber-calibrate: setup
 	$(PY) -m prawl.timber --calibrate -j $(JOBS)
+
+# The same benches on the extracted (R and C) netlists of the built cells: calibrate (b_ns_pex,
+# dq_ns_pex), then the full sweep; rewrites reports/timber_*.md with the schematic values beside
+timber-extracted: setup
+	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --calibrate -j $(JOBS)
+	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --full --reports -j $(JOBS)
 
 # CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
 # views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block)

@@ -8,6 +8,7 @@ Exit status is non-zero when any cell fails to build, has a DRC error or an LVS 
 import argparse
 import json
 import os
+import shutil
 import sys
 import time
 import traceback
@@ -42,10 +43,11 @@ SEGMENT = 150.0   # µm: the pair sequence is cut into rows about this long (con
                   # pair merged NWell and ThickGateOx into mm-long polygons and slowed the deck 7x
 
 
-def gallery(names, with_array: bool):
-    """One GDS for one DRC run: each cell alone (a tapless cell between two TAP cells, as the tap
-    policy says), 20 µm apart, and below them the abutment array.  Returns the GDS and the
-    region of each item, so every violation is charged to the cell or the array it lies in."""
+def sheets(names, with_array: bool, parts: int) -> list[tuple[str, list, dict]]:
+    """GDS sheets for the kit DRC, run in parallel: each cell alone (a tapless cell between two
+    TAP cells, as the tap policy says), 20 µm apart; the abutment array cut into pieces of four
+    rows, dealt out over `parts` more sheets.  Each sheet: (top, placements, regions), so every
+    violation is charged to the cell or the array it lies in."""
     t = template.get()
     H = t.row.height
     placements, regions, x = [], {}, 0.0
@@ -57,32 +59,33 @@ def gallery(names, with_array: bool):
             x = px + array.cell_width(gds(name), name)
         regions[n] = (start - GAP / 2, -GAP / 2, x + GAP / 2, H + GAP / 2)
         x += GAP
-    narray = 0
+    out = [("PRAWL_CELLS", placements, regions)]
     if with_array:
-        seq = array.pair_sequence(names)
-        y0 = 0.0
-        for part in array.segments(seq, gds, SEGMENT):    # blocks of four rows, GAP apart
-            y0 -= 4 * H + GAP
-            rows = [(part, "R0"), (part, "MX"), (part, "MY"), (part, "R180")]
-            placements += array.rows_at(rows, gds, y0=y0)
-            narray += 4 * len(part)
-        regions["PRAWL_ARRAY"] = (-GAP / 2, y0 - GAP / 2, 1e9, -GAP / 2)
-    path = array.place(placements, gds, "PRAWL_GALLERY", BUILD / "drc" / "PRAWL_GALLERY.gds")
-    return path, regions, narray
+        pieces = array.segments(array.pair_sequence(names), gds, SEGMENT)
+        for k in range(parts):
+            pl, y0 = [], 0.0
+            for part in pieces[k::parts]:                # blocks of four rows, GAP apart
+                y0 -= 4 * H + GAP
+                pl += array.rows_at([(part, "R0"), (part, "MX"), (part, "MY"), (part, "R180")], gds, y0=y0)
+            if pl:
+                out.append((f"PRAWL_ARRAY_{k}", pl, {"PRAWL_ARRAY": (-1e9, -1e9, 1e9, 1e9)}))
+    return out
 
 
-def drc_job(names, with_array):
-    path, regions, narray = gallery(names, with_array)
-    found = drc.run_items(path, "PRAWL_GALLERY", BUILD / "drc")
+def drc_job(sheet):
+    top, placements, regions = sheet
+    path = array.place(placements, gds, top, BUILD / "drc" / top / f"{top}.gds")
+    found = drc.run_items(path, top, BUILD / "drc" / top)
     per = {n: {} for n in regions}
     for rule, where, x, y in found:
-        if where != "PRAWL_GALLERY":            # found inside a cell: charge the cell itself
+        if where != top:                        # found inside a cell: charge the cell itself
             key = where if where in per else f"inside {where}"
         else:                                   # found between instances: charge by position
             hit = [n for n, (x1, y1, x2, y2) in regions.items() if x1 <= x <= x2 and y1 <= y <= y2]
             key = hit[0] if hit else "outside every cell"
         per.setdefault(key, {})
         per[key][rule] = per[key].get(rule, 0) + 1
+    narray = len(placements) if top.startswith("PRAWL_ARRAY") else 0
     return {"drc": per, "array_cells": narray}
 
 
@@ -127,15 +130,24 @@ def main(argv=None):
     t_layout = time.time() - t0
     results = {}
     with_array = not a.no_array and not a.cells and len(good) == len(names)
+    if (BUILD / "drc").exists():
+        shutil.rmtree(BUILD / "drc")                # no stale sheet or report survives
     with ProcessPoolExecutor(a.jobs) as pool:
-        drc_f = pool.submit(drc_job, good, with_array)
+        drc_f = [pool.submit(drc_job, sh) for sh in sheets(good, with_array, max(1, a.jobs - 1))]
         futs = [pool.submit(verify_job, n) for n in good]
         for f in as_completed(futs):
             r = f.result()
             results[r["name"]] = r
             print(f"  LVS {r['name']:12s} " + (r.get("error") or
                   f"klayout {_word(r['lvs_klayout'])}, netgen {_word(r['lvs_netgen'])}"), flush=True)
-        d = drc_f.result()
+        d = {"drc": {}, "array_cells": 0}
+        for f in drc_f:
+            r = f.result()
+            d["array_cells"] += r["array_cells"]
+            for n, rules in r["drc"].items():
+                for rule, k in rules.items():
+                    d["drc"].setdefault(n, {})[rule] = d["drc"].get(n, {}).get(rule, 0) + k
+                d["drc"].setdefault(n, {})
     for n, rules in d["drc"].items():
         print(f"  DRC {n:12s} {sum(rules.values())} {rules or ''}", flush=True)
         results.setdefault(n, {"name": n})

@@ -41,6 +41,8 @@ ENV.filters["num"] = num
 
 def char_data(corner: str, name: str) -> dict:
     p = BUILD / "char" / corner / f"{name}.json"
+    if func.load(name).timber:            # kept by make timber-char (prawl/char/timber.py)
+        p = ROOT / "timber" / "char" / corner / f"{name}.json"
     if not p.exists():
         raise SystemExit(f"error: no characterisation of {name} at {corner} ({p}); run make char")
     return json.loads(p.read_text())

@@ -1,6 +1,6 @@
 """Characterise the library: every cell at every corner, in parallel, into build/char/.
 
-    python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N]
+    python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N] [--keep-timber]
 
 Then `python -m prawl.views` writes Liberty and Verilog from build/char/.
 """
@@ -11,13 +11,14 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from .. import BUILD, func
+from .. import BUILD, ROOT, func
 from ..cdl import parse
 from ..layout.cell import CELLS, all_cells
 from . import comb, seq, timber
 from .bench import CharError
 
 DEFAULT_CORNERS = ["tt", "ss", "ff"]
+TIMBER_CHAR = ROOT / "timber" / "char"     # committed numbers of the TIMBER elements
 
 
 def jobs_for(name: str, corner: str) -> list[tuple[str, str, str]]:
@@ -71,8 +72,12 @@ def main(argv=None):
     ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     ap.add_argument("--cells", default="", help="comma-separated (default: every cell)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count())
+    ap.add_argument("--keep-timber", action="store_true",
+                    help="copy the TIMBER elements' results into timber/char/ (committed)")
     a = ap.parse_args(argv)
-    names = [c for c in a.cells.split(",") if c] or all_cells()
+    # TIMBER elements: ~90 min of ngspice on 2 cores, so not by default (make timber-char; their
+    # numbers are kept in timber/char/, see prawl/char/timber.py)
+    names = [c for c in a.cells.split(",") if c] or [n for n in all_cells() if not func.load(n).timber]
     unknown = [n for n in names if n not in all_cells()]
     if unknown:
         sys.exit(f"error: not in the characterisation list (no cells/<NAME>/cell.toml): {', '.join(unknown)}")
@@ -102,6 +107,15 @@ def main(argv=None):
     print(f"wall time {time.time() - t0:.0f} s, {runs} ngspice decks")
     if errors:
         sys.exit(f"error: {len(errors)} characterisation job(s) failed (see above); no table was filled in")
+    if a.keep_timber:
+        for (name, corner) in done:
+            if func.load(name).timber:
+                dst = TIMBER_CHAR / corner / f"{name}.json"
+                dst.parent.mkdir(parents=True, exist_ok=True)
+                data = json.loads((BUILD / "char" / corner / f"{name}.json").read_text())
+                data.pop("seconds", None)
+                dst.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+                print(f"kept {dst}")
 
 
 if __name__ == "__main__":

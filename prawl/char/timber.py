@@ -8,7 +8,7 @@ edge of setup_tap (end of the first time-borrowing interval), hold against the r
 hold_tap (end of the checking period c); the error outputs change on the falling CLK edge
 (falling_edge arcs).  STA takes the tap times from the generator's arcs.
 
-Fixture: the element alone on its extracted netlist, CLK high for c + 2 ns, low for c + 4 ns, each
+Fixture: the element alone on its extracted netlist, CLK at the study's period (timber/params.toml), each
 DCKj a copy of CLK delayed by j*c/k (c of the variant with the 2 ns generator, per corner),
 select/enable inputs held (level0: no borrowing stage before; flag_level: the last interval
 selected, every error output enabled).  Tables on a 3 x 3 grid (timber_slews x timber_loads).
@@ -20,7 +20,7 @@ changed x after the last tap.
 from .bench import CharError, Deck, ramp, settings
 from .comb import _tables
 from . import seq
-from ..timber.params import variants
+from ..timber.params import load, variants
 
 DSLEW = 0.1          # ns, slew of the inputs not being swept
 T_RESET = 0.3        # ns, clear released here
@@ -40,8 +40,9 @@ class Element:
         c, k = v.c(corner), v.k
         self.tap_t = {p: int(p[3:]) * c / k for p in self.taps}    # DCKj after the CLK edge
         self.c = c
-        self.high = c + 2.0                                       # CLK high: c, then read-out
-        self.period = self.high + c + 4.0      # low: the error outputs take up to ~4 ns (ss)
+        clock = load()["clock"]                 # the study's clock (50 % duty): at ss the error
+        self.period = clock["period_ns"]        # latch of the extracted TBFF2_1 needs ~2.5 ns of
+        self.high = self.period / 2             # CLK high after the last tap to be set
 
     def deck(self, loads: dict) -> Deck:
         src = {p: "pwl" for p in self.cell.inputs}

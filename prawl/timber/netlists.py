@@ -38,11 +38,26 @@ def load(cell: str, override: str | Path | None = None, mutation: str | None = N
             raise ValueError("mutations apply to the hand CDL, not to an override netlist")
         if pins(text, cell) != pins(cdl_path(cell).read_text(), cell):
             raise ValueError(f"{override}: pin order differs from {cdl_path(cell)}")
+        text = _unwrap(text, cell)
         return text if not _has_m_devices(text) else cdl_to_spice(text)
     text = cdl_path(cell).read_text()
     if mutation:
         text = mutate(text, cell, mutation)
     return cdl_to_spice(text)
+
+
+def _unwrap(text: str, cell: str) -> str:
+    """An extracted netlist is <cell>_ext plus a wrapper <cell> that reorders the pins; ngspice
+    rejects m=N on an instance of a wrapper (the m reaches the inner instance as a parameter),
+    so the wrapper goes and <cell>_ext takes the cell's name and pin order."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}_ext\s+(.*)$", text, re.I | re.M)
+    if not m:
+        return text
+    order = pins(text, cell)
+    if sorted(m.group(1).split()) != sorted(order):
+        raise ValueError(f"{cell}_ext and {cell} have different pins")
+    text = re.sub(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\s*$\n?", "", text, flags=re.I | re.M | re.S)
+    return text[:m.start()] + f".subckt {cell} " + " ".join(order) + text[m.end():]
 
 
 def _has_m_devices(text: str) -> bool:

@@ -21,11 +21,13 @@ from ..views import OUT
 
 TOL = 0.10
 SI, LJ = 3, 3          # table point: slews[3] = 0.4 ns, loads[3] = 0.02 pF
+TIMBER_POINT = (1, 1)  # the same point on the TIMBER elements' 3 x 3 grid (template/char.toml)
 
 
 def liberty_arcs(path: Path) -> dict:
     """{cell: (related pin, output, timing type, rise delay, fall delay)} at (SI, LJ)."""
     lib = parse_liberty(Path(path).read_text())
+    s = settings()
     out = {}
     for c in lib.get_groups("cell"):
         for pin in c.get_groups("pin"):
@@ -38,7 +40,9 @@ def liberty_arcs(path: Path) -> dict:
                 vals = {}
                 for edge in ("rise", "fall"):
                     g = [x for x in t.groups if x.group_name == f"cell_{edge}"]
-                    vals[edge] = float(g[0].get_array("values")[SI][LJ])
+                    table = g[0].get_array("values")
+                    i, j = (SI, LJ) if len(table) == len(s["slews"]) else TIMBER_POINT
+                    vals[edge] = float(table[i][j])
                 out[c.args[0].strip('"')] = (str(t["related_pin"]).strip('"'), pin.args[0].strip('"'),
                                             kind, vals["rise"], vals["fall"])
                 break
@@ -54,7 +58,20 @@ def simulate(name, pin, out, kind, corner) -> tuple[float, float]:
     r = ramp(slew)
     work = BUILD / "arccheck" / corner / name
     res = {"rise": [], "fall": []}
-    if kind == "rising_edge":
+    if cell.timber:                             # CLK -> Q in the TIMBER fixture, taps running
+        from ..char.timber import Element, T_RESET
+        E = Element(cell, corner)
+        cases = []
+        for val in (1, 0):
+            t1 = T_RESET + 0.5
+            t2 = t1 + E.period
+            d = E.deck({out: load})
+            E.drive(d, [t1, t2], [(0, 1 - val), (t2 - 1.05, 1 - val), (t2 - 0.95, val)], E.level0, r_clk=r)
+            d.tran(t2 + 4)
+            edge = "rise" if val else "fall"
+            d.measure("p", [d.delay("d", pin, "rise", out, edge, td=t2 - r)])
+            cases.append((edge, d))
+    elif kind == "rising_edge":
         q = cell.seq
         cases = []
         for val in (1, 0):                      # capture val after Q holds !val

@@ -25,8 +25,11 @@ Other targets:
 | `make views` | write the released views `libs.ref/prawl/{cdl,lef,lib,verilog}` from `build/` (commit them) |
 | `make compare` | `reports/compare_kit.md`: PRAWL beside the nearest `sg13g2_stdcell` cell |
 | `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
-| `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*.md` |
+| `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*_cdl.md` |
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` |
+| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` |
+| `make timber-char` | the TIMBER elements' Liberty numbers into `timber/char/` (then `make views`); about 45 min on 3 cores |
+| `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 
 ## The library
@@ -41,6 +44,48 @@ Other targets:
 | DLATCH_1 | latch transparent while GATE is high (Q D GATE) |
 | TIEHI, TIELO | L_HI = 1, L_LO = 0 (no gate on a rail) |
 | TAP, FILL_1, FILL_4 | tie cell; tapless fillers |
+| TBFF2_1, TBFF3_1 | TIMBER flip-flops, k = 2 (TB, TB) and k = 3 (TB, ED, ED) intervals (Q SO1 SO2 [ERR] CLK D DCK1..DCKk S1 S2 RESET_B) |
+| TBLAT_1 | TIMBER latch, continuous borrowing (Q ERR CLK D DCK1 DCK3 EN RESET_B) |
+| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k (c about 2 or 4 ns at tt), held low when EN = 0 |
+| RELAYOR2_1 | Y = A \| B, minimum size: ORs the select outputs of fan-in TIMBER elements |
+
+The TIMBER family is `dont_use` (synthesis never maps registers onto it): instantiate it.  The
+transition detector and the set-dominant error latch are inside each TIMBER cell, not separate
+cells: they read the masters' internal nodes, share the element's clock buffers and must see
+the same clock edges as the masters (a separate detector cell would add four pins, their wiring
+and skew between the compare window and the latches it watches).  The delay cells are the
+generators (one per group), the error-relay OR is `RELAYOR2_1`.
+
+### TIMBER timing (Liberty model)
+
+Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/timber.py):
+- CLK -> Q (rising_edge): on-time data.
+- DCK1 -> Q (rising_edge): data borrowed in the first interval reaches Q at the first tap (the
+  flip-flops pass the delayed master at that edge; the latch passes data on arrival and never
+  later, so its arc is measured with D arriving at the tap).  STA takes the later launch, so the
+  next stage is timed as if this one borrowed: safe, pessimistic by up to one interval for a
+  stage that never borrows (`set_disable_timing -from DCK1 -to Q` on an instance gives the
+  no-borrowing view).
+- D: setup_rising against DCK1 (the end of the first time-borrowing interval at select level 0)
+  and hold_rising against the last tap (the end of the checking period c): short paths must be
+  longer than c + hold.
+- CLK -> SO1/SO2/ERR (falling_edge): the select/error outputs change on the falling CLK edge.
+- The tap times, and so c, come from the generator's CLK -> DCKj arcs: time with propagated
+  clocks (`set_propagated_clock [all_clocks]`), so the delayed-clock nets carry the generator's
+  delay.  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
+  (tests/cases/timber_sta) against a hand computation from the Liberty tables.
+- A relayed borrow (select level 1 or 2: the master follows DCK2/DCK3) is not in the Liberty; it is
+  verified by simulation (Verilog model and ngspice, `make funcsim`).
+- Keep CLK high well past c: with CLK high for only c + 2 ns, the extracted TBFF2_1 at ss did
+  not set its error latch for data in the last interval (the detector window is CLK & tap);
+  the characterisation and the benches use the study's clock (20 ns, 50 % duty).  The TIMBER
+  tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are scalars,
+  and there is no clock-pin power.
+
+The Verilog models (`libs.ref/prawl/verilog/prawl.v`) mask, relay and flag as the circuits do
+(Q from the rising CLK edge, the master at the selected tap, flags at the falling CLK edge);
+`make funcsim` runs them against ngspice on the extracted netlists on a stimulus with on-time,
+borrowed, relayed, flagged, too-late and glitching data.
 
 Views for users, laid out like the kit's `libs.ref/<lib>`:
 `libs.ref/prawl/lib/prawl_{tt_3p30V_27C,ss_3p00V_125C,ff_3p60V_m40C}.lib`,
@@ -59,14 +104,18 @@ Metal1 fingers at both edges; FILL_1/FILL_4 carry none and must lie within 9.6 �
 logic cell (LU.d1, 6 µm along the tie Activ from a Cont).
 
 The one generator (`prawl/layout/`): a cell is its hand CDL (`cells/<NAME>/<NAME>.cdl`) plus
-a placement recipe (`cells/<NAME>/cell.toml`: two rows of column tokens, or `auto = true` to
-derive them from the CDL); `place.py` turns it into Activ/GatPoly/Cont shapes, `route.py`
-wires it on a Metal1/Metal2 grid that encodes the spacing rules, `cell.py` writes Magic Tcl and
-runs Magic in batch for the `.mag`, GDS and LEF.  The schematic is never derived from the layout.
+a placement recipe (`cells/<NAME>/cell.toml`: two rows of column tokens, written by hand or by
+`python -m prawl.layout.auto CELL`, which anneals the pairing and order of the devices for
+short nets and few nets across any column); `place.py` turns it into Activ/GatPoly/Cont shapes,
+`route.py` wires it on a Metal1/Metal2 grid that encodes the spacing rules (cells with
+`metal3 = true`, the TIMBER elements, also get horizontal Metal3 through Via2: one row of
+100 devices does not route on two layers), `cell.py` writes Magic Tcl and runs Magic in batch
+for the `.mag`, GDS and LEF.  The schematic is never derived from the layout.
 
 Verification (`make`): the kit's `run_drc.py --no_density` (maximal deck with the thick-oxide
-rules) over one gallery GDS holding every cell alone (tapless cells between two TAP cells) and
-the abutment array (every ordered pair of cells, four orientations); the kit's `run_lvs.py
+rules) over a sheet holding every cell alone (tapless cells between two TAP cells) and
+the abutment array (every ordered pair of cells, four orientations, cut into rows of about
+150 µm that share their end cells and checked as several GDS sheets in parallel); the kit's `run_lvs.py
 --run_mode=deep` against the hand CDL (sign-off) and Magic extraction + netgen (second opinion,
 X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cells.md`.
 
@@ -82,15 +131,17 @@ the same sweep on the width.  Leakage: per state, operating point with every nod
 a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
 C_load x VDD^2 on a rising output.
 
-## TIMBER (Release 2, schematic level so far)
+## TIMBER benches (Release 2)
 
 Hand CDL in `cells/`: `TBFF2_1` (checking period c in two borrowing intervals), `TBFF3_1` (one
 borrowing and two error-detection intervals), `TBLAT_1` (continuous borrowing), the shared
 delayed-clock generators `DCKGEN*` (written by `python -m prawl.timber.dckgen`, one per k and c)
 and `RELAYOR2_1`.  `timber/params.toml` holds the clock, the group size and, per variant and
-corner, the calibrated interval ends and the borrowed-data delay dq.  The benches
-(`prawl/timber/`) launch data late by steps of c/20 and judge three rules per cycle; the CI
-runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.  No layout yet.
+corner, the calibrated interval ends and the borrowed-data delay dq (`b_ns`/`dq_ns` for the
+hand CDL, `b_ns_pex`/`dq_ns_pex` for the extracted cells).  The benches (`prawl/timber/`)
+launch data late by steps of c/20 and judge three rules per cycle, on the hand CDL or, with
+`PRAWL_TIMBER_NETLIST=extracted`, on the Magic-extracted netlists of the built cells; the CI
+runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.
 
 ## Layout of the repository
 
