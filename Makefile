@@ -29,14 +29,15 @@ cells: setup
 	$(PY) -m prawl.build --jobs $(JOBS)
 
 # Full characterisation: every cell at tt, ss and ff on the extracted netlists -> build/char
-# (the TIMBER elements have their own target: their numbers are kept in timber/char/)
+# (the TIMBER elements and generators have their own target: their numbers are kept in timber/char/)
 char: cells
 	$(PY) -m prawl.char --jobs $(JOBS)
 
-# TIMBER elements' Liberty numbers (prawl/char/timber.py) -> timber/char/ (commit it, then make
-# views); about 45 min on 3 cores
+# Liberty numbers of the TIMBER elements and generators (char = "kept") -> timber/char/ (commit
+# it, then make views); about 60 min on 3 cores
+KEPT := TBLAT_1,TBFF2_1,TBFF3_1,DCKGEN2C2_1,DCKGEN2C4_1,DCKGEN3C2_1,DCKGEN3C4_1
 timber-char: cells
-	$(PY) -m prawl.char --cells TBLAT_1,TBFF2_1,TBFF3_1 --keep-timber --jobs $(JOBS)
+	$(PY) -m prawl.char --cells $(KEPT) --keep --jobs $(JOBS)
 
 # Released views libs.ref/prawl/{cdl,lef,lib,verilog} from build/ (commit them)
 views:

@@ -133,7 +133,7 @@ def main(argv=None):
     if (BUILD / "drc").exists():
         shutil.rmtree(BUILD / "drc")                # no stale sheet or report survives
     with ProcessPoolExecutor(a.jobs) as pool:
-        drc_f = [pool.submit(drc_job, sh) for sh in sheets(good, with_array, max(1, a.jobs - 1))]
+        drc_f = [pool.submit(drc_job, sh) for sh in sheets(good, with_array, a.jobs)]
         futs = [pool.submit(verify_job, n) for n in good]
         for f in as_completed(futs):
             r = f.result()

@@ -48,6 +48,7 @@ class Cell:
     seq: dict | None = None
     timber: dict | None = None   # TIMBER element: its own characterisation (char/timber.py)
     verify: dict = field(default_factory=dict)   # [verify]: e.g. period_ns of the functional proof
+    kept: bool = False           # char = "kept": its numbers live in timber/char (make timber-char)
     dont_use: bool = False
     kit: str = ""                # nearest sg13g2_stdcell cell, for comparison only
 
@@ -80,8 +81,8 @@ def load(name: str) -> Cell:
     ins = [p for p in sub.pins if info.get(p) == "I"]
     outs = [p for p in sub.pins if info.get(p) == "O"]
     c = Cell(name, raw.get("description", name), ins, outs, dict(raw.get("function", {})),
-             raw.get("sequential"), raw.get("timber"), dict(raw.get("verify", {})),
-             raw.get("dont_use", False), raw.get("kit", ""))
+             seq=raw.get("sequential"), timber=raw.get("timber"), verify=dict(raw.get("verify", {})),
+             kept=raw.get("char") == "kept", dont_use=raw.get("dont_use", False), kit=raw.get("kit", ""))
     for out, expr in c.functions.items():
         if out not in outs:
             raise FuncError(f"{path}: function for {out}, which is not an output pin of {name}.cdl")

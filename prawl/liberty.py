@@ -65,7 +65,7 @@ class Lib:
                 return t
         raise KeyError((cell, pin, related, ttype))
 
-    def lookup(self, table, x1, x2=None):
+    def lookup(self, table, x1=None, x2=None):
         vals = []
         for v in (k for k in table["kids"] if k["name"] == "values"):
             vals = [nums(r) for r in v["args"]]

@@ -41,7 +41,7 @@ ENV.filters["num"] = num
 
 def char_data(corner: str, name: str) -> dict:
     p = BUILD / "char" / corner / f"{name}.json"
-    if func.load(name).timber:            # kept by make timber-char (prawl/char/timber.py)
+    if func.load(name).kept:              # kept by make timber-char
         p = ROOT / "timber" / "char" / corner / f"{name}.json"
     if not p.exists():
         raise SystemExit(f"error: no characterisation of {name} at {corner} ({p}); run make char")

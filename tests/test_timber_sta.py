@@ -48,8 +48,11 @@ def hand(lib: Lib, period: float, edge: str) -> dict:
     # r2 launched at DCK1 (borrowed data) -> 4 x BUF_2 -> r3/D
     dck1_slew = lib.arc("DCKGEN2C2_1", "DCK1", "CLK", "combinational", "rise", SLEW_IN,
                         lib.cap("TBFF2_1", "DCK1", "rise"))[1]
-    t3, s = lib.arc("TBFF2_1", "Q", "DCK1", "rising_edge", edge, dck1_slew, lib.cap("BUF_2", "A", edge))
+    qload = lib.cap("BUF_2", "A", edge)
+    t3, s = lib.arc("TBFF2_1", "Q", "DCK1", "rising_edge", edge, dck1_slew, qload)
     t3 += lat1
+    s = max(s, lib.arc("TBFF2_1", "Q", "CLK", "rising_edge", edge, SLEW_IN, qload)[1])   # STA keeps
+    # the worst slew a pin sees over all its arcs
     for i in range(NB):
         load = lib.cap("BUF_2" if i < NB - 1 else "DFFR_1", "A" if i < NB - 1 else "D", edge)
         d, s = lib.arc("BUF_2", "X", "A", "combinational", edge, s, load)

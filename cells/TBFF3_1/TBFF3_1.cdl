@@ -88,8 +88,9 @@ MTD3 ESET A0 TDB VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD4 TDB B1 TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD5 TDX DCK TDF VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD6 TDF CK VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-* set-dominant error latch, bit 1 (any error): ESET reset high while PG low; weak keeper
-MEL1 ESET PG VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+* set-dominant error latch, bit 1 (any error): ESET reset high while PG low (W 1.0: the reset
+* window at select level 0 is only c/k long and ESET runs far in the laid-out cell); weak keeper
+MEL1 ESET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MEL3 E1 ESET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MEL4 ESET E1 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1
@@ -101,7 +102,7 @@ MEL6 E2SET S1 N2A VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL18 N2A E1 N2B VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL19 N2B CK N2C VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL20 N2C DCK VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
-MEL7 E2SET PG VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+MEL7 E2SET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL8 E2 E2SET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MEL9 E2 E2SET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MEL10 E2SET E2 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1

@@ -77,7 +77,7 @@ MTD5 TDX DCK3 TDF VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD6 TDF CK TDE VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MTD7 TDE EN VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 * set-dominant error latch: ESET reset high while PG low (CLK & !DCK3); weak keeper
-MEL1 ESET PG VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+MEL1 ESET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MEL3 E1 ESET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MEL4 ESET E1 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1

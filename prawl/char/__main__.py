@@ -1,6 +1,6 @@
 """Characterise the library: every cell at every corner, in parallel, into build/char/.
 
-    python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N] [--keep-timber]
+    python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N] [--keep]
 
 Then `python -m prawl.views` writes Liberty and Verilog from build/char/.
 """
@@ -72,12 +72,12 @@ def main(argv=None):
     ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
     ap.add_argument("--cells", default="", help="comma-separated (default: every cell)")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count())
-    ap.add_argument("--keep-timber", action="store_true",
-                    help="copy the TIMBER elements' results into timber/char/ (committed)")
+    ap.add_argument("--keep", action="store_true",
+                    help="copy the results of cells with char = \"kept\" into timber/char/ (committed)")
     a = ap.parse_args(argv)
-    # TIMBER elements: ~90 min of ngspice on 2 cores, so not by default (make timber-char; their
-    # numbers are kept in timber/char/, see prawl/char/timber.py)
-    names = [c for c in a.cells.split(",") if c] or [n for n in all_cells() if not func.load(n).timber]
+    # the TIMBER elements and generators (char = "kept"): ~2 h of ngspice on 2 cores, so not by
+    # default; make timber-char keeps their numbers in timber/char/
+    names = [c for c in a.cells.split(",") if c] or [n for n in all_cells() if not func.load(n).kept]
     unknown = [n for n in names if n not in all_cells()]
     if unknown:
         sys.exit(f"error: not in the characterisation list (no cells/<NAME>/cell.toml): {', '.join(unknown)}")
@@ -107,14 +107,14 @@ def main(argv=None):
     print(f"wall time {time.time() - t0:.0f} s, {runs} ngspice decks")
     if errors:
         sys.exit(f"error: {len(errors)} characterisation job(s) failed (see above); no table was filled in")
-    if a.keep_timber:
+    if a.keep:
         for (name, corner) in done:
-            if func.load(name).timber:
+            if func.load(name).kept:
                 dst = TIMBER_CHAR / corner / f"{name}.json"
                 dst.parent.mkdir(parents=True, exist_ok=True)
                 data = json.loads((BUILD / "char" / corner / f"{name}.json").read_text())
                 data.pop("seconds", None)
-                dst.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+                dst.write_text(json.dumps(data, sort_keys=True) + "\n")
                 print(f"kept {dst}")
 
 

@@ -131,11 +131,11 @@ def check(name: str, corner: str, vfile: Path) -> tuple[bool, str]:
     cell = func.load(name)
     work = BUILD / "funcsim" / corner / name
     work.mkdir(parents=True, exist_ok=True)
-    if not cell.is_logic or all(e in ("0", "1") for e in cell.functions.values()) and not cell.is_seq:
-        return dc_test(cell, corner, work)
     if cell.timber:
         from . import timbersim
         return timbersim.check(cell, corner, vfile, work)
+    if not cell.is_logic or all(e in ("0", "1") for e in cell.functions.values()) and not cell.is_seq:
+        return dc_test(cell, corner, work)
     steps = stimulus(cell)
     want = expected(cell, steps, vfile, work)
     got = simulate(cell, steps, corner, work)

@@ -43,6 +43,86 @@ module CLKBUF_4 (X, A);
 endmodule
 `endcelldefine
 
+// DCKGEN2C2_1: TIMBER delayed-clock generator: k = 2 taps DCK1..DCK2 over a checking period of about 2 ns (tt), EN = 0 holds them low
+`celldefine
+module DCKGEN2C2_1 (DCK1, DCK2, CLK, EN);
+  output DCK1;
+  output DCK2;
+  input CLK;
+  input EN;
+  assign DCK1 = CLK & EN;
+  assign DCK2 = CLK & EN;
+  specify
+    (CLK => DCK1) = (1.04, 0.98273);
+    (EN => DCK1) = (1.0415, 1.0034);
+    (CLK => DCK2) = (2.5589, 2.8247);
+    (EN => DCK2) = (2.5604, 2.8454);
+  endspecify
+endmodule
+`endcelldefine
+
+// DCKGEN2C4_1: TIMBER delayed-clock generator: k = 2 taps DCK1..DCK2 over a checking period of about 4 ns (tt), EN = 0 holds them low
+`celldefine
+module DCKGEN2C4_1 (DCK1, DCK2, CLK, EN);
+  output DCK1;
+  output DCK2;
+  input CLK;
+  input EN;
+  assign DCK1 = CLK & EN;
+  assign DCK2 = CLK & EN;
+  specify
+    (CLK => DCK1) = (2.1364, 2.0949);
+    (EN => DCK1) = (2.1379, 2.1157);
+    (CLK => DCK2) = (4.6311, 5.0212);
+    (EN => DCK2) = (4.6326, 5.042);
+  endspecify
+endmodule
+`endcelldefine
+
+// DCKGEN3C2_1: TIMBER delayed-clock generator: k = 3 taps DCK1..DCK3 over a checking period of about 2 ns (tt), EN = 0 holds them low
+`celldefine
+module DCKGEN3C2_1 (DCK1, DCK2, DCK3, CLK, EN);
+  output DCK1;
+  output DCK2;
+  output DCK3;
+  input CLK;
+  input EN;
+  assign DCK1 = CLK & EN;
+  assign DCK2 = CLK & EN;
+  assign DCK3 = CLK & EN;
+  specify
+    (CLK => DCK1) = (0.65188, 0.64818);
+    (EN => DCK1) = (0.65328, 0.66925);
+    (CLK => DCK2) = (1.7632, 1.7372);
+    (EN => DCK2) = (1.7645, 1.7581);
+    (CLK => DCK3) = (2.8352, 2.8956);
+    (EN => DCK3) = (2.8365, 2.9166);
+  endspecify
+endmodule
+`endcelldefine
+
+// DCKGEN3C4_1: TIMBER delayed-clock generator: k = 3 taps DCK1..DCK3 over a checking period of about 4 ns (tt), EN = 0 holds them low
+`celldefine
+module DCKGEN3C4_1 (DCK1, DCK2, DCK3, CLK, EN);
+  output DCK1;
+  output DCK2;
+  output DCK3;
+  input CLK;
+  input EN;
+  assign DCK1 = CLK & EN;
+  assign DCK2 = CLK & EN;
+  assign DCK3 = CLK & EN;
+  specify
+    (CLK => DCK1) = (1.3091, 1.298);
+    (EN => DCK1) = (1.3106, 1.3188);
+    (CLK => DCK2) = (3.0723, 2.9758);
+    (EN => DCK2) = (3.0738, 2.9965);
+    (CLK => DCK3) = (4.76, 4.8471);
+    (EN => DCK3) = (4.7615, 4.8678);
+  endspecify
+endmodule
+`endcelldefine
+
 // DFFR_1: D flip-flop, rising edge, active-low asynchronous reset
 `celldefine
 module DFFR_1 (Q, CLK, D, RESET_B);
@@ -55,8 +135,8 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.47691, 0.45025);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
+    (posedge CLK => (Q +: D)) = (0.47684, 0.45021);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.4883, 0.4883);
     $setuphold(posedge CLK, D, 0.61111, 0.47222);
     $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.33333);
     $width(posedge CLK, 0.21207);
@@ -192,9 +272,154 @@ module OAI21_1 (Y, A1, A2, B1);
 endmodule
 `endcelldefine
 
+// RELAYOR2_1: TIMBER error-relay OR (select bits of the fan-in elements), minimum size
+`celldefine
+module RELAYOR2_1 (Y, A, B);
+  output Y;
+  input A;
+  input B;
+  assign Y = A | B;
+  specify
+    (A => Y) = (0.22329, 0.29099);
+    (B => Y) = (0.2381, 0.30158);
+  endspecify
+endmodule
+`endcelldefine
+
 // TAP: Well and substrate tap: solid tie Activ with Cont on both edges
 `celldefine
 module TAP ();
+endmodule
+`endcelldefine
+
+// TBFF2_1: TIMBER flip-flop, discrete borrowing, k = 2 intervals (TB, TB), error relay, active-low reset
+`celldefine
+// Behaviour (cells/TBFF2_1/TBFF2_1.cdl): Q takes D at the rising CLK edge (master M0);
+// the master M1 takes D at the rising edge of the selected tap (S1 S2 thermometer
+// code: level 0 -> DCK1, 1 -> DCK2) and, if it differs from M0, passes it to Q
+// (masked) and sets the error latch; the select/error outputs change at the falling CLK edge
+// and hold for one cycle.  Taps that never rise (generator EN = 0): a plain flip-flop.
+module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
+  output reg Q;
+  output reg SO1;
+  output reg SO2;
+  output reg ERR;
+  input CLK;
+  input D;
+  input DCK1;
+  input DCK2;
+  input S1;
+  input S2;
+  input RESET_B;
+  reg m0, mis, held;
+  initial begin
+    Q = 1'bx; SO1 = 1'bx; SO2 = 1'bx; ERR = 1'bx;
+    mis = 1'b0; held = 1'b0;
+  end
+  wire dck = S1 ? DCK2 : DCK1;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) begin Q <= 1'b0; m0 <= 1'b0; end
+    else begin Q <= D; m0 <= D; mis <= 1'b0; end
+  always @(posedge dck)
+    if (CLK && RESET_B && D !== m0) begin Q <= D; mis <= 1'b1; end
+  always @(negedge CLK) begin
+    SO1 <= mis;
+    SO2 <= mis & S1;
+    ERR <= mis & S2;
+  end
+  specify
+    (posedge CLK => (Q +: D)) = (0.66153, 0.65194);
+    (posedge DCK1 => (Q +: D)) = (0.76852, 0.63283);
+    (posedge DCK2 => (Q +: D)) = (0.76852, 0.63283);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.6042, 0.6042);
+    (CLK => SO1) = (1.6061, 0.7489);
+    (CLK => SO2) = (2.13, 0.83344);
+    (CLK => ERR) = (1.7782, 0.69568);
+  endspecify
+endmodule
+`endcelldefine
+
+// TBFF3_1: TIMBER flip-flop, discrete borrowing, k = 3 intervals (TB, ED, ED), error relay, active-low reset
+`celldefine
+// Behaviour (cells/TBFF3_1/TBFF3_1.cdl): Q takes D at the rising CLK edge (master M0);
+// the master M1 takes D at the rising edge of the selected tap (S1 S2 thermometer
+// code: level 0 -> DCK1, 1 -> DCK2, 2 -> DCK3) and, if it differs from M0, passes it to Q
+// (masked) and sets the error latch; the select/error outputs change at the falling CLK edge
+// and hold for one cycle.  Taps that never rise (generator EN = 0): a plain flip-flop.
+module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
+  output reg Q;
+  output reg SO1;
+  output reg SO2;
+  input CLK;
+  input D;
+  input DCK1;
+  input DCK2;
+  input DCK3;
+  input S1;
+  input S2;
+  input RESET_B;
+  reg m0, mis, held;
+  initial begin
+    Q = 1'bx; SO1 = 1'bx; SO2 = 1'bx;
+    mis = 1'b0; held = 1'b0;
+  end
+  wire dck = S2 ? DCK3 : S1 ? DCK2 : DCK1;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) begin Q <= 1'b0; m0 <= 1'b0; end
+    else begin Q <= D; m0 <= D; mis <= 1'b0; end
+  always @(posedge dck)
+    if (CLK && RESET_B && D !== m0) begin Q <= D; mis <= 1'b1; end
+  always @(negedge CLK) begin
+    SO1 <= mis;
+    SO2 <= mis & S1;
+  end
+  specify
+    (posedge CLK => (Q +: D)) = (0.53776, 0.51437);
+    (posedge DCK1 => (Q +: D)) = (0.75719, 0.65907);
+    (posedge DCK2 => (Q +: D)) = (0.75719, 0.65907);
+    (posedge DCK3 => (Q +: D)) = (0.75719, 0.65907);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.68156, 0.68156);
+    (CLK => SO1) = (1.5384, 0.68309);
+    (CLK => SO2) = (1.6434, 0.65335);
+  endspecify
+endmodule
+`endcelldefine
+
+// TBLAT_1: TIMBER latch, continuous borrowing over c = TB + ED, error flag, active-low reset
+`celldefine
+// Behaviour (cells/TBLAT_1/TBLAT_1.cdl): Q follows D from the rising CLK edge until DCK3
+// rises (EN = 1; EN = 0: Q takes D at the edge only); the master takes D at DCK1; if the two
+// differ at DCK3 the error latch is set and ERR rises at the falling CLK edge for one cycle.
+module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
+  output reg Q;
+  output reg ERR;
+  input CLK;
+  input D;
+  input DCK1;
+  input DCK3;
+  input EN;
+  input RESET_B;
+  reg m0, mis, held;
+  initial begin
+    Q = 1'bx; ERR = 1'bx;
+    mis = 1'b0; held = 1'b0;
+  end
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) begin Q <= 1'b0; m0 <= 1'b0; end
+    else begin Q <= D; held <= 1'b0; mis <= 1'b0; end
+  always @(D)
+    if (CLK && RESET_B && EN && !held) Q <= D;
+  always @(posedge DCK1) m0 <= D;
+  always @(posedge DCK3)
+    if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
+  always @(negedge CLK) ERR <= mis;
+  specify
+    (posedge CLK => (Q +: D)) = (0.35435, 0.32404);
+    (posedge DCK1 => (Q +: D)) = (0.49358, 0.46595);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.49842, 0.49842);
+    (CLK => ERR) = (1.4651, 0.5657);
+    (D => Q) = (0.49358, 0.46595);
+  endspecify
 endmodule
 `endcelldefine
 

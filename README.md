@@ -28,7 +28,7 @@ Other targets:
 | `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*_cdl.md` |
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` |
-| `make timber-char` | the TIMBER elements' Liberty numbers into `timber/char/` (then `make views`); about 45 min on 3 cores |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); about 60 min on 3 cores; CI re-simulates one arc of each instead |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 

@@ -17,6 +17,10 @@ the ring to the first diffusion); series stacks keep the same pitch.
 | AOI21_1 | 8 | 3.84 | 29.03 | 6 | 0 | match | match |
 | BUF_2 | 8 | 3.84 | 29.03 | 6 | 0 | match | match |
 | CLKBUF_4 | 14 | 6.72 | 50.80 | 12 | 0 | match | match |
+| DCKGEN2C2_1 | 52 | 24.96 | 188.70 | 30 | 0 | match | match |
+| DCKGEN2C4_1 | 68 | 32.64 | 246.76 | 30 | 0 | match | match |
+| DCKGEN3C2_1 | 72 | 34.56 | 261.27 | 38 | 0 | match | match |
+| DCKGEN3C4_1 | 86 | 41.28 | 312.08 | 42 | 0 | match | match |
 | DFFR_1 | 34 | 16.32 | 123.38 | 26 | 0 | match | match |
 | DLATCH_1 | 20 | 9.60 | 72.58 | 14 | 0 | match | match |
 | FILL_1 | 1 | 0.48 | 3.63 | 0 | 0 | n/a (no devices) | match |
@@ -28,8 +32,12 @@ the ring to the first diffusion); series stacks keep the same pitch.
 | NAND2_1 | 6 | 2.88 | 21.77 | 4 | 0 | match | match |
 | NOR2_1 | 6 | 2.88 | 21.77 | 4 | 0 | match | match |
 | OAI21_1 | 8 | 3.84 | 29.03 | 6 | 0 | match | match |
+| RELAYOR2_1 | 8 | 3.84 | 29.03 | 6 | 0 | match | match |
 | TAP | 1 | 0.48 | 3.63 | 0 | 0 | n/a (no devices) | match |
+| TBFF2_1 | 196 | 94.08 | 711.24 | 109 | 0 | match | match |
+| TBFF3_1 | 174 | 83.52 | 631.41 | 98 | 0 | match | match |
+| TBLAT_1 | 124 | 59.52 | 449.97 | 76 | 0 | match | match |
 | TIEHI | 6 | 2.88 | 21.77 | 3 | 0 | match | match |
 | TIELO | 6 | 2.88 | 21.77 | 3 | 0 | match | match |
 | XOR2_1 | 14 | 6.72 | 50.80 | 10 | 0 | match | match |
-| abutment array (1300 placements, R0/MX/MY/R180) | | | | | 0 | | |
+| abutment array (3108 placements, R0/MX/MY/R180) | | | | | 0 | | |
