@@ -328,13 +328,13 @@ module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
     ERR <= mis & S2;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.66153, 0.65194);
-    (posedge DCK1 => (Q +: D)) = (0.76852, 0.63283);
-    (posedge DCK2 => (Q +: D)) = (0.76852, 0.63283);
+    (posedge CLK => (Q +: D)) = (0.67742, 0.67495);
+    (posedge DCK1 => (Q +: D)) = (0.78246, 0.63311);
+    (posedge DCK2 => (Q +: D)) = (0.78246, 0.63311);
     (negedge RESET_B => (Q +: 1'b0)) = (0.6042, 0.6042);
-    (CLK => SO1) = (1.6061, 0.7489);
-    (CLK => SO2) = (2.13, 0.83344);
-    (CLK => ERR) = (1.7782, 0.69568);
+    (CLK => SO1) = (1.7306, 0.78443);
+    (CLK => SO2) = (2.1184, 0.83354);
+    (CLK => ERR) = (1.7766, 0.69574);
   endspecify
 endmodule
 `endcelldefine
@@ -374,13 +374,13 @@ module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
     SO2 <= mis & S1;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.53776, 0.51437);
-    (posedge DCK1 => (Q +: D)) = (0.75719, 0.65907);
-    (posedge DCK2 => (Q +: D)) = (0.75719, 0.65907);
-    (posedge DCK3 => (Q +: D)) = (0.75719, 0.65907);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.68156, 0.68156);
-    (CLK => SO1) = (1.5384, 0.68309);
-    (CLK => SO2) = (1.6434, 0.65335);
+    (posedge CLK => (Q +: D)) = (0.54564, 0.52655);
+    (posedge DCK1 => (Q +: D)) = (0.76869, 0.66034);
+    (posedge DCK2 => (Q +: D)) = (0.76869, 0.66034);
+    (posedge DCK3 => (Q +: D)) = (0.76869, 0.66034);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.68157, 0.68157);
+    (CLK => SO1) = (1.5386, 0.68313);
+    (CLK => SO2) = (1.6423, 0.65322);
   endspecify
 endmodule
 `endcelldefine
@@ -414,11 +414,11 @@ module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
     if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
   always @(negedge CLK) ERR <= mis;
   specify
-    (posedge CLK => (Q +: D)) = (0.35435, 0.32404);
-    (posedge DCK1 => (Q +: D)) = (0.49358, 0.46595);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.49842, 0.49842);
-    (CLK => ERR) = (1.4651, 0.5657);
-    (D => Q) = (0.49358, 0.46595);
+    (posedge CLK => (Q +: D)) = (0.35797, 0.32637);
+    (posedge DCK1 => (Q +: D)) = (0.48054, 0.45498);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.5128, 0.5128);
+    (CLK => ERR) = (1.4506, 0.55579);
+    (D => Q) = (0.48054, 0.45498);
   endspecify
 endmodule
 `endcelldefine
