@@ -2,6 +2,7 @@
 
 The output subckt keeps the cell name and its pins, so a bench can swap the hand CDL for it.
 """
+import re
 from pathlib import Path
 
 from ..cdl import parse
@@ -102,7 +103,7 @@ def _canonical(lines: list[str]) -> list[str]:
     def key(l):
         t = l.split()
         return (t[0][0].upper(), sorted(t[1:3]), float(t[3].rstrip("fFpP")), t[3:])
-    parasitics = sorted((lines[i] for i in body), key=key)
+    parasitics = sorted((_rounded(lines[i]) for i in body), key=key)
     count = {"R": 0, "C": 0}
     renamed = []
     for l in parasitics:
@@ -113,6 +114,16 @@ def _canonical(lines: list[str]) -> list[str]:
     first, skip = body[0], set(body)
     rest = [l for i, l in enumerate(lines) if i not in skip]
     return rest[:first] + renamed + rest[first:]
+
+
+def _rounded(line: str) -> str:
+    """R or C value to 3 significant digits: Magic's sums differ in the 6th digit from run to
+    run (0.52157f / 0.52156f), enough to move a Liberty number's last printed digit."""
+    t = line.split()
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", t[3])
+    if m:
+        t[3] = f"{float(m.group(1)):.3g}{m.group(2)}"
+    return " ".join(t)
 
 
 def _wrap(name: str, path: Path):

@@ -1,7 +1,7 @@
 """LEF pins against the layout: every PIN shape on Metal1/Metal2 in a cell's LEF must lie
 entirely on metal of the same net in the cell's GDS.
 
-Nets come from the GDS itself (KLayout LayoutToNetlist through Metal1 - Via1 - Metal2), named
+Nets come from the GDS itself (KLayout LayoutToNetlist through Metal1 - Via1 - Metal2 - Via2 - Metal3), named
 by the pin labels Magic writes (text on 8/25, 10/25; pin shapes 8/2, 10/2 join the metal too).
 
     python -m prawl.verify.pins [CELL ...]      # cells built under build/cells/
@@ -16,6 +16,7 @@ import klayout.db as db
 # LEF layer -> GDS (layer, datatype) of drawing, pin shape and pin text
 LAYERS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
 VIA1 = (19, 0)
+VIA2, METAL3 = (29, 0), (30, 0)      # kit GDS layers Via2, Metal3
 
 
 @dataclass
@@ -69,6 +70,11 @@ def nets(gds: Path, top: str):
         for a, b in ((m, m), (p, p), (m, p), (m, t), (p, t), (m, via)):
             l2n.connect(a, b)
         metal[name] = m
+    # Via2 / Metal3 (TIMBER cells route on Metal3 too): connectivity only, pins are not there
+    via2 = l2n.make_layer(layout.layer(*VIA2), "via2")
+    m3 = l2n.make_layer(layout.layer(*METAL3), "Metal3")
+    for a, b in ((via2, via2), (m3, m3), (metal["Metal2"], via2), (via2, m3)):
+        l2n.connect(a, b)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top)
     out = {}

@@ -82,6 +82,10 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are scalars,
   and there is no clock-pin power.
 
+Not yet placed in a routed block: in the every-cell block, OpenROAD's detailed router spent more
+than 30 CPU minutes in pin access on the TIMBER cells (Metal1 pins under their Metal2/Metal3
+obstructions) and was stopped; the block in CI holds the Release 1 cells.
+
 The Verilog models (`libs.ref/prawl/verilog/prawl.v`) mask, relay and flag as the circuits do
 (Q from the rising CLK edge, the master at the selected tap, flags at the falling CLK edge);
 `make funcsim` runs them against ngspice on the extracted netlists on a stimulus with on-time,
