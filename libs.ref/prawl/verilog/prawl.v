@@ -12,9 +12,9 @@ module AOI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.18102, 0.1133);
-    (A2 => Y) = (0.2067, 0.11499);
-    (B1 => Y) = (0.18672, 0.1125);
+    (A1 => Y) = (0.18103, 0.11331);
+    (A2 => Y) = (0.20671, 0.11499);
+    (B1 => Y) = (0.18672, 0.11251);
   endspecify
 endmodule
 `endcelldefine
@@ -135,8 +135,8 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.47684, 0.45021);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.4883, 0.4883);
+    (posedge CLK => (Q +: D)) = (0.47682, 0.45024);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
     $setuphold(posedge CLK, D, 0.61111, 0.47222);
     $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.33333);
     $width(posedge CLK, 0.21207);
@@ -156,8 +156,8 @@ module DLATCH_1 (Q, D, GATE);
   always @(GATE or D)
     if (GATE) Q <= D;
   specify
-    (posedge GATE => (Q +: D)) = (0.4125, 0.446);
-    (D => Q) = (0.27272, 0.27752);
+    (posedge GATE => (Q +: D)) = (0.41251, 0.44601);
+    (D => Q) = (0.27271, 0.2775);
     $setuphold(negedge GATE, D, 0.19444, 0.41667);
     $width(posedge GATE, 0.17667);
   endspecify
@@ -183,7 +183,7 @@ module INV_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.13881, 0.089925);
+    (A => Y) = (0.13881, 0.089926);
   endspecify
 endmodule
 `endcelldefine
@@ -195,7 +195,7 @@ module INV_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.10192, 0.066277);
+    (A => Y) = (0.10192, 0.066282);
   endspecify
 endmodule
 `endcelldefine
@@ -207,7 +207,7 @@ module INV_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.079947, 0.047639);
+    (A => Y) = (0.079933, 0.047629);
   endspecify
 endmodule
 `endcelldefine
@@ -221,8 +221,8 @@ module MUX2_1 (X, A0, A1, S);
   input S;
   assign X = (S & A1) | (~S & A0);
   specify
-    (A0 => X) = (0.27621, 0.31088);
-    (A1 => X) = (0.24661, 0.28586);
+    (A0 => X) = (0.27621, 0.3109);
+    (A1 => X) = (0.24662, 0.28587);
     (S => X) = (0.39601, 0.37237);
   endspecify
 endmodule
@@ -251,7 +251,7 @@ module NOR2_1 (Y, A, B);
   assign Y = ~(A | B);
   specify
     (A => Y) = (0.15432, 0.10532);
-    (B => Y) = (0.16198, 0.11801);
+    (B => Y) = (0.16199, 0.11801);
   endspecify
 endmodule
 `endcelldefine
@@ -265,9 +265,9 @@ module OAI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 | A2) & B1);
   specify
-    (A1 => Y) = (0.17726, 0.10469);
-    (A2 => Y) = (0.18682, 0.11754);
-    (B1 => Y) = (0.22488, 0.11972);
+    (A1 => Y) = (0.17725, 0.10469);
+    (A2 => Y) = (0.18681, 0.11754);
+    (B1 => Y) = (0.22487, 0.11972);
   endspecify
 endmodule
 `endcelldefine
@@ -280,7 +280,7 @@ module RELAYOR2_1 (Y, A, B);
   input B;
   assign Y = A | B;
   specify
-    (A => Y) = (0.22329, 0.29099);
+    (A => Y) = (0.2233, 0.29099);
     (B => Y) = (0.2381, 0.30158);
   endspecify
 endmodule
@@ -447,8 +447,8 @@ module XOR2_1 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    (A => X) = (0.2736, 0.28644);
-    (B => X) = (0.269, 0.29853);
+    (A => X) = (0.27361, 0.28644);
+    (B => X) = (0.26901, 0.29854);
   endspecify
 endmodule
 `endcelldefine
