@@ -41,10 +41,18 @@ def _head(title, command):
 
 
 def schematic() -> dict:
-    """The last schematic-level full run (build/timber/results_full.json), shown beside the
-    extracted numbers; {} when there is none."""
-    p = BUILD / "timber" / "results_full.json"
-    return json.loads(p.read_text()) if EXTRACTED and p.exists() else {}
+    """Schematic-level numbers shown beside the extracted ones: windows from the last
+    `make timber-calibrate` (build/timber/calibration.json), power from the last `make timber`
+    (build/timber/results_full.json); {} for what is missing."""
+    out = {}
+    if not EXTRACTED:
+        return out
+    for key, name in (("windows", "calibration.json"), ("jobs", "results_full.json")):
+        p = BUILD / "timber" / name
+        if p.exists():
+            d = json.loads(p.read_text())
+            out[key] = d if key == "windows" else d["jobs"]
+    return out
 
 
 def rules_md(result, command):
@@ -222,7 +230,8 @@ def power_md(result, command):
             "toggling. Per element: own supply + generator supply / N + CLK and D pin power "
             f"(driver minus an unloaded twin) / N, N = {n}. Clock-to-Q: rising CLK to Q, mean of "
             "rise and fall, on-time data. Targets: TIMBER FF <= 1.6x, latch <= 1.3x, clock-to-Q "
-            "penalty <= 15 %.", "",
+            "penalty <= 15 %." + (" Schematic totals: the last `make timber` run "
+                                  "(build/timber/results_full.json)." if EXTRACTED else ""), "",
             "| element | corner | element uW | generator/N uW | pins uW | total uW | x DFFR_1 | "
             "clk-to-Q ps | penalty |" + (" total uW, schematic |" if EXTRACTED else ""),
             "|---|---|---|---|---|---|---|---|---|" + ("---|" if EXTRACTED else "")]
