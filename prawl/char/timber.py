@@ -80,6 +80,14 @@ def grid():
     return {"slews": s["timber_slews"], "loads": s["timber_loads"]}
 
 
+def _points():
+    """(i, j, applied ramp, load) over the TIMBER grid: slews x loads."""
+    g = grid()
+    for i, sl in enumerate(g["slews"]):
+        for j, c in enumerate(g["loads"]):
+            yield i, j, ramp(sl), c
+
+
 def _first_edges(E):
     """Two rising CLK edges: the first loads the old data, the second is measured."""
     t1 = T_RESET + 0.5
@@ -90,18 +98,16 @@ def clock_to_q(E):
     g = grid()
     d = E.deck({E.q: g["loads"][0]})
     rf = ramp(DSLEW)
-    for i, sl in enumerate(g["slews"]):
-        r = ramp(sl)
-        for j, c in enumerate(g["loads"]):
-            d.load(E.q, c)
-            for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
-                t1, t2 = _first_edges(E)
-                data = [(0, q0)] + E.edge(t2 - 1.0, rf, q0, 1 - q0)
-                E.drive(d, [t1, t2], data, E.level0, r_clk=r)
-                d.tran_until(E.q, 1 - q0, after=t2 + r / 2)
-                d.measure(f"{i}_{j}{tag}", [d.delay("d", E.clk, "rise", E.q, edge, td=t2 - r / 2),
-                                            d.slew("s", E.q, edge, td=t2 - r / 2),
-                                            d.energy("e", t2 - r / 2, None)])
+    for i, j, r, c in _points():
+        d.load(E.q, c)
+        for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
+            t1, t2 = _first_edges(E)
+            data = [(0, q0)] + E.edge(t2 - 1.0, rf, q0, 1 - q0)
+            E.drive(d, [t1, t2], data, E.level0, r_clk=r)
+            d.tran_until(E.q, 1 - q0, after=t2 + r / 2)
+            d.measure(f"{i}_{j}{tag}", [d.delay("d", E.clk, "rise", E.q, edge, td=t2 - r / 2),
+                                        d.slew("s", E.q, edge, td=t2 - r / 2),
+                                        d.energy("e", t2 - r / 2, None)])
     return d
 
 
@@ -111,20 +117,18 @@ def borrow_to_q(E, pin=None):
     g = grid()
     pin = pin or E.setup_tap
     d = E.deck({E.q: g["loads"][0]})
-    for i, sl in enumerate(g["slews"]):
-        r = ramp(sl)
-        for j, c in enumerate(g["loads"]):
-            d.load(E.q, c)
-            for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
-                t1, t2 = _first_edges(E)
-                tt = t2 + E.tap_t[E.setup_tap]
-                rd, rt = (r, ramp(DSLEW)) if pin == E.d else (ramp(DSLEW), r)
-                E.drive(d, [t1, t2], [(0, q0)] + E.edge(tt, rd, q0, 1 - q0), E.level0, r_tap=rt)
-                d.tran_until(E.q, 1 - q0, after=tt + r / 2)
-                sdir = edge if pin == E.d else "rise"
-                d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, sdir, E.q, edge, td=tt - r / 2 - 0.05),
-                                            d.slew("s", E.q, edge, td=tt - r / 2),
-                                            d.energy("e", tt - r / 2, None)])
+    for i, j, r, c in _points():
+        d.load(E.q, c)
+        for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
+            t1, t2 = _first_edges(E)
+            tt = t2 + E.tap_t[E.setup_tap]
+            rd, rt = (r, ramp(DSLEW)) if pin == E.d else (ramp(DSLEW), r)
+            E.drive(d, [t1, t2], [(0, q0)] + E.edge(tt, rd, q0, 1 - q0), E.level0, r_tap=rt)
+            d.tran_until(E.q, 1 - q0, after=tt + r / 2)
+            sdir = edge if pin == E.d else "rise"
+            d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, sdir, E.q, edge, td=tt - r / 2 - 0.05),
+                                        d.slew("s", E.q, edge, td=tt - r / 2),
+                                        d.energy("e", tt - r / 2, None)])
     return d
 
 
@@ -135,24 +139,22 @@ def clk_to_flags(E):
     d = E.deck({f: g["loads"][0] for f in E.flags})
     taps = [E.tap_t[p] for p in E.taps]
     late = (taps[-2] + taps[-1]) / 2
-    for i, sl in enumerate(g["slews"]):
-        r = ramp(sl)
-        for j, c in enumerate(g["loads"]):
-            for f in E.flags:
-                d.load(f, c)
-            t1, t2 = _first_edges(E)
-            t3 = t2 + E.period
-            data = [(0, 0)] + E.edge(t2 + late, ramp(DSLEW), 0, 1)
-            E.drive(d, [t1, t2, t3], data, E.flag_level, r_fall=r)
-            tf2, tf3 = t2 + E.high, t3 + E.high
-            d.tran(t3 + E.period - 0.1)            # read-out may take most of the low phase
-            meas = []
-            for k, f in enumerate(E.flags):
-                meas += [d.delay(f"r{k}", E.clk, "fall", f, "rise", td=tf2 - r / 2),
-                         d.slew(f"sr{k}", f, "rise", td=tf2 - r / 2),
-                         d.delay(f"f{k}", E.clk, "fall", f, "fall", td=tf3 - r / 2),
-                         d.slew(f"sf{k}", f, "fall", td=tf3 - r / 2)]
-            d.measure(f"{i}_{j}", meas)
+    for i, j, r, c in _points():
+        for f in E.flags:
+            d.load(f, c)
+        t1, t2 = _first_edges(E)
+        t3 = t2 + E.period
+        data = [(0, 0)] + E.edge(t2 + late, ramp(DSLEW), 0, 1)
+        E.drive(d, [t1, t2, t3], data, E.flag_level, r_fall=r)
+        tf2, tf3 = t2 + E.high, t3 + E.high
+        d.tran(t3 + E.period - 0.1)            # read-out may take most of the low phase
+        meas = []
+        for k, f in enumerate(E.flags):
+            meas += [d.delay(f"r{k}", E.clk, "fall", f, "rise", td=tf2 - r / 2),
+                     d.slew(f"sr{k}", f, "rise", td=tf2 - r / 2),
+                     d.delay(f"f{k}", E.clk, "fall", f, "fall", td=tf3 - r / 2),
+                     d.slew(f"sf{k}", f, "fall", td=tf3 - r / 2)]
+        d.measure(f"{i}_{j}", meas)
     return d
 
 
@@ -160,18 +162,16 @@ def clear_to_q(E):
     g = grid()
     d = E.deck({E.q: g["loads"][0]})
     rf = ramp(DSLEW)
-    for i, sl in enumerate(g["slews"]):
-        r = ramp(sl)
-        for j, c in enumerate(g["loads"]):
-            d.load(E.q, c)
-            t1, _ = _first_edges(E)
-            tc = t1 + E.period / 2 + 1.0
-            clear = [(0, 0)] + E.edge(T_RESET, rf, 0, 1) + E.edge(tc, r, 1, 0)
-            E.drive(d, [t1], [(0, 1)], E.level0, clear=clear)
-            d.tran_until(E.q, 0, after=tc + r / 2)
-            d.measure(f"{i}_{j}", [d.delay("d", E.clr, "fall", E.q, "fall", td=tc - r / 2),
-                                   d.slew("s", E.q, "fall", td=tc - r / 2),
-                                   d.energy("e", tc - r / 2, None)])
+    for i, j, r, c in _points():
+        d.load(E.q, c)
+        t1, _ = _first_edges(E)
+        tc = t1 + E.period / 2 + 1.0
+        clear = [(0, 0)] + E.edge(T_RESET, rf, 0, 1) + E.edge(tc, r, 1, 0)
+        E.drive(d, [t1], [(0, 1)], E.level0, clear=clear)
+        d.tran_until(E.q, 0, after=tc + r / 2)
+        d.measure(f"{i}_{j}", [d.delay("d", E.clr, "fall", E.q, "fall", td=tc - r / 2),
+                               d.slew("s", E.q, "fall", td=tc - r / 2),
+                               d.energy("e", tc - r / 2, None)])
     return d
 
 
