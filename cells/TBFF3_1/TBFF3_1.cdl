@@ -82,17 +82,21 @@ MN31 N30 RESET_B VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN32 Q SS VSS VSS sg13_hv_nmos W=0.80u L=0.45u ng=1 m=1
 MP32 Q SS VDD VDD sg13_hv_pmos W=1.40u L=0.40u ng=1 m=1
 * transition detector: pulls ESET low while CLK & DCK & (M0 != M1)
-MTD1 ESET B0 TDA VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD2 TDA A1 TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD3 ESET A0 TDB VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD4 TDB B1 TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD5 TDX DCK TDF VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD6 TDF CK VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
+* (W 0.7: with W 0.35 the extracted cell at ss 125 C pulled ESET down in 1.5 ns, later than
+* the falling CLK edge when the window opens at a late tap)
+MTD1 ESET B0 TDA VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD2 TDA A1 TDX VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD3 ESET A0 TDB VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD4 TDB B1 TDX VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD5 TDX DCK TDF VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD6 TDF CK VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 * set-dominant error latch, bit 1 (any error): ESET reset high while PG low (W 1.0: the reset
-* window at select level 0 is only c/k long and ESET runs far in the laid-out cell); weak keeper
+* window at select level 0 is only c/k long and ESET runs far in the laid-out cell); weak keeper;
+* E1 inverter n 0.7 / p 1.0: with 0.35 / 0.35 it lost to the output latch's keeper through the
+* opening pass gate at ss 125 C and stuck mid-rail
 MEL1 ESET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
-MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MEL3 E1 ESET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL3 E1 ESET VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL4 ESET E1 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1
 MEL5 ESET E1 VDD VDD sg13_hv_pmos W=0.35u L=1.00u ng=1 m=1
 * bit 2 (error with S1): E2SET pulled low by S1 & E1 inside the detection window CLK & DCK
@@ -103,8 +107,8 @@ MEL18 N2A E1 N2B VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL19 N2B CK N2C VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL20 N2C DCK VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
 MEL7 E2SET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
-MEL8 E2 E2SET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MEL9 E2 E2SET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+MEL8 E2 E2SET VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL9 E2 E2SET VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL10 E2SET E2 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1
 MEL11 E2SET E2 VDD VDD sg13_hv_pmos W=0.35u L=1.00u ng=1 m=1
 * output latches, transparent while CLK low: SOn = En held through the next CLK high phase

@@ -69,17 +69,21 @@ MN28 N27 BC VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP27 AC DK1B P27 VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MP28 P27 BC VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 * transition detector: pulls ESET low while CLK & DCK3 & EN & (LC != LA)
-MTD1 ESET BC TDA VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD2 TDA AA TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD3 ESET AC TDB VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD4 TDB BA TDX VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD5 TDX DCK3 TDF VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD6 TDF CK TDE VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MTD7 TDE EN VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-* set-dominant error latch: ESET reset high while PG low (CLK & !DCK3); weak keeper
+* (W 0.7: with W 0.35 the extracted cell at ss 125 C pulled ESET down in 1.5 ns, later than
+* the falling CLK edge when the window opens at a late tap)
+MTD1 ESET BC TDA VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD2 TDA AA TDX VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD3 ESET AC TDB VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD4 TDB BA TDX VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD5 TDX DCK3 TDF VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD6 TDF CK TDE VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MTD7 TDE EN VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+* set-dominant error latch: ESET reset high while PG low (CLK & !DCK3); weak keeper;
+* E1 inverter n 0.7 / p 1.0: with 0.35 / 0.35 it lost to the output latch's keeper through the
+* opening pass gate at ss 125 C and stuck mid-rail
 MEL1 ESET PG VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
-MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MEL3 E1 ESET VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
+MEL2 E1 ESET VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MEL3 E1 ESET VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MEL4 ESET E1 VSS VSS sg13_hv_nmos W=0.35u L=1.00u ng=1 m=1
 MEL5 ESET E1 VDD VDD sg13_hv_pmos W=0.35u L=1.00u ng=1 m=1
 * output latch, transparent while CLK low
