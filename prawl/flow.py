@@ -200,10 +200,10 @@ def check_taps(def_path: Path, lef: Path) -> list[str]:
 
 
 def row_cells(lib: Path, lef: Path) -> list[str]:
-    """The row cells a block must use: every LEF macro that the Liberty has and does not mark
-    dont_use (the TIMBER cells are dont_use until they join the block, issue 6 item 4)."""
+    """The row cells a block must use: every LEF macro that the Liberty has (the dont_use
+    TIMBER cells too: the every-cell block instantiates them)."""
     cells = lib_cells(lib)
-    return sorted(n for n in lef_widths(lef) if n in cells and not cells[n]["dont_use"])
+    return sorted(n for n in lef_widths(lef) if n in cells)
 
 
 def check_cells(def_path: Path, lib: Path, lef: Path) -> list[str]:

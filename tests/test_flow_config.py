@@ -75,10 +75,11 @@ def test_config_refuses_wrong_site(tmp_path):
         flow.config(CASES / "mini.lib", lef, tmp_path / "p.tcl", 4.0, "CLKBUF_4")
 
 
-def test_row_cells_leave_out_dont_use(rows_def):
-    assert "BUFX_0" not in flow.row_cells(CASES / "mini.lib", CASES / "mini.lef")
+def test_row_cells_include_dont_use(rows_def):
+    # dont_use keeps a cell from synthesis, not from the every-cell block (the TIMBER cells)
+    assert "BUFX_0" in flow.row_cells(CASES / "mini.lib", CASES / "mini.lef")
     assert flow.check_cells(rows_def, CASES / "mini.lib", CASES / "mini.lef") == \
-        ["FILL_1", "TIEHI", "TIELO"]
+        ["BUFX_0", "FILL_1", "TIEHI", "TIELO"]
 
 
 def test_tap_check(tmp_path, rows_def):

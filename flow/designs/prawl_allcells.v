@@ -1,8 +1,9 @@
 // PRAWL every-cell block: a small clocked datapath (LFSR, accumulator, counter, output mux,
 // parity) that synthesis maps onto the PRAWL row cells, plus a hand-instantiated chain of every
-// combinational cell, a latch bank and tie cells, kept with (* keep *) so that each row cell
-// appears in the routed block even where synthesis would not pick it.  CTS adds CLKBUF_4; the
-// flow adds TAP, FILL_4 and FILL_1.
+// combinational cell, a latch bank, tie cells and a TIMBER pipeline slice (both generator kinds,
+// the three elements, the relay OR; dont_use cells, so instantiated), kept with (* keep *) so that
+// each cell appears in the routed block even where synthesis would not pick it.  CTS adds
+// CLKBUF_4; the flow adds TAP, FILL_4 and FILL_1.
 module prawl_allcells (
     input  wire       clk,
     input  wire       rst_n,
@@ -12,7 +13,9 @@ module prawl_allcells (
     output reg  [7:0] dout,
     output reg        parity,
     output wire [3:0] lat_q,
-    output wire       chain_q
+    output wire       chain_q,
+    output wire [3:0] tb_q,
+    output reg        tb_err
 );
     reg [15:0] lfsr;
     reg [11:0] acc;
@@ -65,4 +68,27 @@ module prawl_allcells (
     (* keep *) MUX2_1   u_mux2  (.A0(oa), .A1(lo), .S(sel[0]), .X(mx));
     (* keep *) XOR2_1   u_xor2  (.A(mx), .B(cnt[1]), .X(xo));
     (* keep *) DFFR_1   u_dffr  (.D(xo), .CLK(clk), .RESET_B(hi), .Q(chain_q));
+
+    // TIMBER slice: acc -> TBFF2_1 -> TBFF3_1 -> TBLAT_1 and a second TBFF2_1; one group per
+    // generator (c about 2 ns: C2, 4 ns: C4).  The first element's select outputs relay into
+    // the second (through RELAYOR2_1 with a second source); the flags change on the falling
+    // CLK edge and hold for one cycle, so they are ORed into a register.
+    wire g2d1, g2d2, g3d1, g3d2, g3d3, h2d1, h2d2, h3d1, h3d3;
+    wire so1a, so2a, erra, so1b, so2b, errc, so1d, so2d, errd, rel1;
+    (* keep *) DCKGEN2C2_1 u_gen2 (.CLK(clk), .EN(hi), .DCK1(g2d1), .DCK2(g2d2));
+    (* keep *) DCKGEN3C2_1 u_gen3 (.CLK(clk), .EN(hi), .DCK1(g3d1), .DCK2(g3d2), .DCK3(g3d3));
+    (* keep *) TBFF2_1 u_tb2 (.CLK(clk), .D(acc[3]), .DCK1(g2d1), .DCK2(g2d2), .S1(lo), .S2(lo),
+                              .RESET_B(rst_n), .Q(tb_q[0]), .SO1(so1a), .SO2(so2a), .ERR(erra));
+    (* keep *) RELAYOR2_1 u_rel (.A(so1a), .B(lfsr[2]), .Y(rel1));
+    (* keep *) TBFF3_1 u_tb3 (.CLK(clk), .D(tb_q[0]), .DCK1(g3d1), .DCK2(g3d2), .DCK3(g3d3),
+                              .S1(rel1), .S2(so2a), .RESET_B(rst_n), .Q(tb_q[1]), .SO1(so1b), .SO2(so2b));
+    (* keep *) DCKGEN3C4_1 u_gen3c4 (.CLK(clk), .EN(hi), .DCK1(h3d1), .DCK2(), .DCK3(h3d3));
+    (* keep *) TBLAT_1 u_tbl (.CLK(clk), .D(tb_q[1]), .DCK1(h3d1), .DCK3(h3d3), .EN(hi),
+                              .RESET_B(rst_n), .Q(tb_q[2]), .ERR(errc));
+    (* keep *) DCKGEN2C4_1 u_gen2c4 (.CLK(clk), .EN(hi), .DCK1(h2d1), .DCK2(h2d2));
+    (* keep *) TBFF2_1 u_tb2d (.CLK(clk), .D(acc[4]), .DCK1(h2d1), .DCK2(h2d2), .S1(lo), .S2(lo),
+                               .RESET_B(rst_n), .Q(tb_q[3]), .SO1(so1d), .SO2(so2d), .ERR(errd));
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) tb_err <= 1'b0;
+        else tb_err <= erra | so2b | errc | so1b | errd | so1d | so2d;
 endmodule

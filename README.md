@@ -82,9 +82,14 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are scalars,
   and there is no clock-pin power.
 
-Not yet placed in a routed block: in the every-cell block, OpenROAD's detailed router spent more
-than 30 CPU minutes in pin access on the TIMBER cells (Metal1 pins under their Metal2/Metal3
-obstructions) and was stopped; the block in CI holds the Release 1 cells.
+Routing: the library LEF gives the TIMBER elements (the cells that route on Metal3) an abstract
+view (`prawl/layout/lef.py`, `abstract`): pins that reach Metal2 are offered on Metal2 only,
+Metal1-only pins keep their Metal1 inside a window of one Metal1 blockage over the cell, and
+every other routing shape stays a blockage (tests/test_lef_abstract.py checks that no shape is
+lost).  With Magic's full view (about 1400 rectangles per element) OpenROAD's pin access did not
+finish in 30 CPU minutes; with the abstract view the every-cell block, which holds a TIMBER slice
+(both generator kinds at c = 2 and 4 ns, the three elements, the relay OR), routes in about two
+minutes and its merged GDS passes the kit DRC and LVS.
 
 The Verilog models (`libs.ref/prawl/verilog/prawl.v`) mask, relay and flag as the circuits do
 (Q from the rising CLK edge, the master at the selected tap, flags at the falling CLK edge);
