@@ -7,6 +7,8 @@ elements) get an abstract view in the library LEF (see `abstract`).
 import re
 from pathlib import Path
 
+import klayout.db as db
+
 from .. import template
 
 ROUTING = {"Metal1", "Via1", "Metal2", "Via2", "Metal3"}
@@ -53,16 +55,12 @@ def write_library(lefs: list[Path], out: Path):
 
 
 # --- abstract view of the Metal3 cells ---------------------------------------------------------
-# OpenROAD's pin-access step runs a design-rule check of the whole macro for every pair of
-# access points of neighbouring pins: with the TIMBER cells' thousands of Metal1 rectangles it
+# OpenROAD's pin-access step checks the rules against the macro's shapes for every pair of
+# access points of neighbouring pins (FlexPA::genPatterns, seen in a stack trace): with the TIMBER cells' thousands of Metal1 rectangles it
 # did not finish in 30 CPU minutes.  A cell that routes on Metal3 therefore gets the abstract
 # view that large macros get: one Metal1 blockage over the cell with a window (the real shapes
 # inside it) around each pin that has only Metal1, pins that reach Metal2 offered on Metal2
 # only, and everything else of the pin nets as blockage.
-
-def _rects(lines):
-    return [tuple(float(v) for v in s.split()[1:5]) for s in lines if s.strip().startswith("RECT")]
-
 
 def _parse(macro: str):
     """(pins {name: {layer: [rect]}}, obs {layer: [rect]}) of one cleaned MACRO block."""
@@ -87,7 +85,6 @@ def _parse(macro: str):
 
 
 def _region(rects, dbu=1000):
-    import klayout.db as db
     r = db.Region()
     for x1, y1, x2, y2 in rects:
         r.insert(db.Box(round(x1 * dbu), round(y1 * dbu), round(x2 * dbu), round(y2 * dbu)))
@@ -95,7 +92,6 @@ def _region(rects, dbu=1000):
 
 
 def _rect_lines(region, indent, dbu=1000):
-    import klayout.db as db
     out = []
     for poly in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
         b = poly.bbox()
@@ -121,8 +117,7 @@ def abstract(macro: str) -> str:
             if layer != keep:
                 obs.setdefault(layer, []).extend(rects)
     m1 = _region(obs.get("Metal1", []))
-    window = _region(m1_only).sized(halo)
-    import klayout.db as db
+    window = _region(m1_only).sized(halo)       # room for a Via1 pad and its spacing
     blanket = db.Region((m1 + _region(m1_only)).bbox())
     m1_obs = (blanket - window) + (m1 & window)
     out = [macro.split("\n  PIN ", 1)[0]]
