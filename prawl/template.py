@@ -93,6 +93,10 @@ def _check(t, path):
     need(rt.m2_stack_patch[0] * rt.m2_stack_patch[1] >= r.m2_area - eps, "m2_stack_patch below M2.d")
     need(2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 >= r.m2_space - eps,
          "m2_stack_patch too close to Metal2 two tracks away")
+    need(2 * row.m1_pitch - rt.m2_stack_patch[1] >= r.m2_space - eps,
+         "m2_stack_patches two tracks apart closer than M2.b")
+    need(row.site_width - rt.m2_stack_patch[0] >= r.m2_space - eps,
+         "m2_stack_patches on neighbouring columns closer than M2.b")
     if errs:
         raise TemplateError(f"{path}: inconsistent with the kit rules it quotes: " + "; ".join(errs))
 

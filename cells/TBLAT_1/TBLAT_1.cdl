@@ -27,6 +27,11 @@ MN8 LACK LAB VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP8 LACK LAB VDD VDD sg13_hv_pmos W=0.60u L=0.40u ng=1 m=1
 MN9 DK1B DCK1 VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP9 DK1B DCK1 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+* DK1 = !DK1B drives LC's p-side (DCK1 itself did: its slow shared edge turned the p-gate off
+* 0.2 ns before DK1B turned the n-gate off, so at ss 125 C falling data still entered LC when
+* rising data no longer did; with DK1 the two polarities close within 0.1 ns)
+MN29 DK1 DK1B VSS VSS sg13_hv_nmos W=0.70u L=0.45u ng=1 m=1
+MP29 DK1 DK1B VDD VDD sg13_hv_pmos W=1.00u L=0.40u ng=1 m=1
 MN10 DK3B DCK3 VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP10 DK3B DCK3 VDD VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MN11 PG CLK N11 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
@@ -59,12 +64,12 @@ MN23 Q SS VSS VSS sg13_hv_nmos W=0.80u L=0.45u ng=1 m=1
 MP23 Q SS VDD VDD sg13_hv_pmos W=1.40u L=0.40u ng=1 m=1
 * LC (master): transparent while DCK1 low; AC = D, BC = NAND(AC, RESET_B)
 MN24 AC DK1B D VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
-MP24 AC DCK1 D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
+MP24 AC DK1 D VDD sg13_hv_pmos W=0.50u L=0.40u ng=1 m=1
 MN25 BC AC N25 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN26 N25 RESET_B VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP25 BC AC VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MP26 BC RESET_B VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
-MN27 AC DCK1 N27 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
+MN27 AC DK1 N27 VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MN28 N27 BC VSS VSS sg13_hv_nmos W=0.35u L=0.45u ng=1 m=1
 MP27 AC DK1B P27 VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1
 MP28 P27 BC VDD VDD sg13_hv_pmos W=0.35u L=0.40u ng=1 m=1

@@ -5,6 +5,8 @@ trapezoidal each failed once on the slow generator edges). Such a deck is rerun 
 setting of FALLBACK; the settings used are recorded with the results. Other failures raise.
 """
 import os
+import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 
 from ..spice import SimError, run
@@ -31,5 +33,10 @@ def run_all(jobs: list[tuple], processes: int = 4) -> list[dict]:
     n = int(os.environ.get("PRAWL_JOBS", 0)) or processes
     if n <= 1 or len(jobs) <= 1:
         return [_one(j) for j in jobs]
+    out, t0, step = [], time.time(), max(1, len(jobs) // 20)
     with ProcessPoolExecutor(max_workers=min(n, len(jobs))) as pool:
-        return list(pool.map(_one, jobs))
+        for i, r in enumerate(pool.map(_one, jobs), 1):      # progress on long sweeps
+            out.append(r)
+            if i % step == 0 or i == len(jobs):
+                print(f"  {i}/{len(jobs)} decks, {time.time() - t0:.0f} s", file=sys.stderr, flush=True)
+    return out
