@@ -36,8 +36,8 @@ the ring to the first diffusion); series stacks keep the same pitch.
 | TAP | 1 | 0.48 | 3.63 | 0 | 0 | n/a (no devices) | match |
 | TBFF2_1 | 196 | 94.08 | 711.24 | 109 | 0 | match | match |
 | TBFF3_1 | 174 | 83.52 | 631.41 | 98 | 0 | match | match |
-| TBLAT_1 | 124 | 59.52 | 449.97 | 76 | 0 | match | match |
+| TBLAT_1 | 128 | 61.44 | 464.49 | 78 | 0 | match | match |
 | TIEHI | 6 | 2.88 | 21.77 | 3 | 0 | match | match |
 | TIELO | 6 | 2.88 | 21.77 | 3 | 0 | match | match |
 | XOR2_1 | 14 | 6.72 | 50.80 | 10 | 0 | match | match |
-| abutment array (3108 placements, R0/MX/MY/R180) | | | | | 0 | | |
+| abutment array (3112 placements, R0/MX/MY/R180) | | | | | 0 | | |
