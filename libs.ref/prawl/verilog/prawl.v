@@ -53,10 +53,10 @@ module DCKGEN2C2_1 (DCK1, DCK2, CLK, EN);
   assign DCK1 = CLK & EN;
   assign DCK2 = CLK & EN;
   specify
-    (CLK => DCK1) = (1.04, 0.98273);
-    (EN => DCK1) = (1.0415, 1.0034);
-    (CLK => DCK2) = (2.5589, 2.8247);
-    (EN => DCK2) = (2.5604, 2.8454);
+    (CLK => DCK1) = (1.04, 0.98266);
+    (EN => DCK1) = (1.0414, 1.0033);
+    (CLK => DCK2) = (2.5588, 2.8247);
+    (EN => DCK2) = (2.5603, 2.8454);
   endspecify
 endmodule
 `endcelldefine
@@ -71,10 +71,10 @@ module DCKGEN2C4_1 (DCK1, DCK2, CLK, EN);
   assign DCK1 = CLK & EN;
   assign DCK2 = CLK & EN;
   specify
-    (CLK => DCK1) = (2.1364, 2.0949);
-    (EN => DCK1) = (2.1379, 2.1157);
-    (CLK => DCK2) = (4.6311, 5.0212);
-    (EN => DCK2) = (4.6326, 5.042);
+    (CLK => DCK1) = (2.1365, 2.0949);
+    (EN => DCK1) = (2.138, 2.1157);
+    (CLK => DCK2) = (4.6311, 5.021);
+    (EN => DCK2) = (4.6326, 5.0418);
   endspecify
 endmodule
 `endcelldefine
@@ -91,12 +91,12 @@ module DCKGEN3C2_1 (DCK1, DCK2, DCK3, CLK, EN);
   assign DCK2 = CLK & EN;
   assign DCK3 = CLK & EN;
   specify
-    (CLK => DCK1) = (0.65188, 0.64818);
-    (EN => DCK1) = (0.65328, 0.66925);
+    (CLK => DCK1) = (0.65191, 0.64821);
+    (EN => DCK1) = (0.65331, 0.66928);
     (CLK => DCK2) = (1.7632, 1.7372);
     (EN => DCK2) = (1.7645, 1.7581);
     (CLK => DCK3) = (2.8352, 2.8956);
-    (EN => DCK3) = (2.8365, 2.9166);
+    (EN => DCK3) = (2.8365, 2.9165);
   endspecify
 endmodule
 `endcelldefine
@@ -113,10 +113,10 @@ module DCKGEN3C4_1 (DCK1, DCK2, DCK3, CLK, EN);
   assign DCK2 = CLK & EN;
   assign DCK3 = CLK & EN;
   specify
-    (CLK => DCK1) = (1.3091, 1.298);
+    (CLK => DCK1) = (1.3091, 1.2981);
     (EN => DCK1) = (1.3106, 1.3188);
-    (CLK => DCK2) = (3.0723, 2.9758);
-    (EN => DCK2) = (3.0738, 2.9965);
+    (CLK => DCK2) = (3.0723, 2.9759);
+    (EN => DCK2) = (3.0738, 2.9966);
     (CLK => DCK3) = (4.76, 4.8471);
     (EN => DCK3) = (4.7615, 4.8678);
   endspecify
@@ -328,13 +328,13 @@ module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
     ERR <= mis & S2;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.67742, 0.67495);
-    (posedge DCK1 => (Q +: D)) = (0.78246, 0.63311);
-    (posedge DCK2 => (Q +: D)) = (0.78246, 0.63311);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.6042, 0.6042);
-    (CLK => SO1) = (1.7306, 0.78443);
-    (CLK => SO2) = (2.1184, 0.83354);
-    (CLK => ERR) = (1.7766, 0.69574);
+    (posedge CLK => (Q +: D)) = (0.67611, 0.67218);
+    (posedge DCK1 => (Q +: D)) = (0.78774, 0.64208);
+    (posedge DCK2 => (Q +: D)) = (0.78774, 0.64208);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.6357, 0.6357);
+    (CLK => SO1) = (1.022, 0.73303);
+    (CLK => SO2) = (1.0458, 0.77046);
+    (CLK => ERR) = (0.9339, 0.65296);
   endspecify
 endmodule
 `endcelldefine
@@ -374,13 +374,13 @@ module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
     SO2 <= mis & S1;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.54564, 0.52655);
-    (posedge DCK1 => (Q +: D)) = (0.76869, 0.66034);
-    (posedge DCK2 => (Q +: D)) = (0.76869, 0.66034);
-    (posedge DCK3 => (Q +: D)) = (0.76869, 0.66034);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.68157, 0.68157);
-    (CLK => SO1) = (1.5386, 0.68313);
-    (CLK => SO2) = (1.6423, 0.65322);
+    (posedge CLK => (Q +: D)) = (0.54432, 0.52448);
+    (posedge DCK1 => (Q +: D)) = (0.77582, 0.67129);
+    (posedge DCK2 => (Q +: D)) = (0.77582, 0.67129);
+    (posedge DCK3 => (Q +: D)) = (0.77582, 0.67129);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.68038, 0.68038);
+    (CLK => SO1) = (0.89844, 0.64092);
+    (CLK => SO2) = (0.87708, 0.61569);
   endspecify
 endmodule
 `endcelldefine
@@ -414,11 +414,11 @@ module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
     if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
   always @(negedge CLK) ERR <= mis;
   specify
-    (posedge CLK => (Q +: D)) = (0.35797, 0.32637);
-    (posedge DCK1 => (Q +: D)) = (0.48054, 0.45498);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.5128, 0.5128);
-    (CLK => ERR) = (1.4506, 0.55579);
-    (D => Q) = (0.48054, 0.45498);
+    (posedge CLK => (Q +: D)) = (0.40361, 0.36286);
+    (posedge DCK1 => (Q +: D)) = (0.50938, 0.47454);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.55706, 0.55706);
+    (CLK => ERR) = (0.72905, 0.53719);
+    (D => Q) = (0.50938, 0.47454);
   endspecify
 endmodule
 `endcelldefine
