@@ -108,3 +108,19 @@ def test_halved_liberty_delay_is_caught(tmp_path):
         caught.append(cell)
         print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> arc re-simulation")
     assert len(caught) == 2
+
+
+def _kept():
+    from prawl.char.__main__ import TIMBER_CHAR
+    return sorted(TIMBER_CHAR.glob("*/*.json"))
+
+
+@pytest.mark.parametrize("path", _kept(), ids=lambda p: f"{p.parent.name}/{p.stem}")
+def test_kept_numbers_are_from_the_cell_as_built(path):
+    """The TIMBER elements' and generators' Liberty numbers (timber/char, `make timber-char`) were
+    measured on the extracted netlist the build makes now: a changed schematic or layout shows."""
+    import json
+    from prawl.char import bench
+    kept = json.loads(path.read_text()).get("netlist_sha256")
+    assert kept == bench.netlist_digest(path.stem), \
+        f"{path.relative_to(ROOT)}: characterised on another netlist than build/cells/{path.stem} (run make timber-char, then make views)"

@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from .. import BUILD, ROOT, func
 from ..cdl import parse
 from ..layout.cell import CELLS, all_cells
-from . import comb, seq, timber
+from . import bench, comb, seq, timber
 from .bench import CharError
 
 DEFAULT_CORNERS = ["tt", "ss", "ff"]
@@ -114,6 +114,7 @@ def main(argv=None):
                 dst.parent.mkdir(parents=True, exist_ok=True)
                 data = json.loads((BUILD / "char" / corner / f"{name}.json").read_text())
                 data.pop("seconds", None)
+                data["netlist_sha256"] = bench.netlist_digest(name)
                 dst.write_text(json.dumps(data, sort_keys=True) + "\n")
                 print(f"kept {dst}")
 

@@ -4,6 +4,7 @@ Each point alters the stimulus and the load, runs a transient (or an operating p
 echoes one line `RES <tag> <values...>`; a point whose measurement fails leaves its line
 incomplete and the whole deck is rejected with the cell, corner and arc named.
 """
+import hashlib
 import tomllib
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -32,6 +33,12 @@ def netlist(cell: str) -> Path:
     if not p.exists() or not gds.exists() or p.stat().st_mtime < gds.stat().st_mtime:
         raise CharError(f"{cell}: no extracted netlist newer than its layout in {d}; run make first")
     return p
+
+
+def netlist_digest(cell: str) -> str:
+    """sha256 of the extracted netlist (canonical and rounded, so equal builds give equal
+    digests): kept numbers record it, and a test finds numbers older than the cell."""
+    return hashlib.sha256(netlist(cell).read_bytes()).hexdigest()
 
 
 def _window(t1, t2) -> str:

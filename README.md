@@ -26,9 +26,10 @@ Other targets:
 | `make compare` | `reports/compare_kit.md`: PRAWL beside the nearest `sg13g2_stdcell` cell |
 | `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
 | `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*_cdl.md` |
-| `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` |
-| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); about 60 min on 3 cores; CI re-simulates one arc of each instead |
+| `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
+| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
+| `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); about 43 min on 3 processes; CI re-simulates one arc of each instead |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 
