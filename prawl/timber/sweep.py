@@ -73,8 +73,12 @@ def relay_jobs(vn: str, corner: str) -> list[Job]:
     v = variants()[vn]
     c, b = v.c(corner), v.bounds(corner)
     late = [0.5 * b[0]]
+    # single: B's data 0.1c early even when A's borrowed Q comes at its deadline b[0] + dq (with
+    # -b[0] - 0.1c alone it came 30 ps before B's edge in the resized schematic TBFF2-C2 at tt,
+    # so B borrowed and raised its select outputs, rightly, against the bench's expectation)
+    single = sc.delta_ref(corner) - b[0] - v.dq(corner) - 0.1 * c
     out = [Job(f"{vn}_{corner}_relay_single", "relay", vn, corner,
-               {"lateness": late, "a_level": 0, "delta": -b[0] - 0.1 * c}),
+               {"lateness": late, "a_level": 0, "delta": single}),
            Job(f"{vn}_{corner}_relay_two", "relay", vn, corner,
                {"lateness": late, "a_level": 0, "delta": 0.1 * c}),
            Job(f"{vn}_{corner}_relay_cut", "relay", vn, corner,

@@ -25,7 +25,7 @@ Pass/total per variant and corner. rule1: late data in a time-borrowing interval
 | TBLAT-C4 | 27 C (tt, 3.3 V) | 20/20 | 5/5 | 19/19 | 20/20 | 4/4 | - |
 | TBLAT-C4 | 125 C (ss, 3.0 V) | 20/20 | 5/5 | 19/19 | 20/20 | 4/4 | - |
 
-Wall time of the run: 1226 s.
+Wall time of the run: 1083 s.
 
 ## Failures
 
@@ -86,7 +86,7 @@ None.
 | TBFF3-C4 | tt | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ss | 0 | 0.7 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ss | 0 | 1.1 | 1 | SO1=0 SO2=0 |
-| TBFF3-C4 | ss | 1 | 0.7 | 1 | SO1=0 SO2=0 |
+| TBFF3-C4 | ss | 1 | 0.7 | 0 | SO1=1 SO2=1 |
 | TBFF3-C4 | ss | 1 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBFF3-C4 | ss | 2 | 1.1 | 1 | SO1=0 SO2=0 |
 | TBLAT-C2 | ff | 0 | 1.1 | 1 | ERR=0 |
