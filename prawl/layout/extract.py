@@ -93,6 +93,53 @@ def _short_small_r(lines: list[str]) -> list[str]:
     return out
 
 
+SUBNODE = re.compile(r"^(.+)\.([a-z])(\d+)$")   # Magic's extresist sub-node: NET.t3, NET.n0
+
+
+def _rename_subnodes(lines: list[str]) -> list[str]:
+    """Sub-nodes numbered by where they sit, not by Magic's hash order. Magic numbers the
+    branches of a net (DCK1.t0, DCK1.t1) in an order that changes from run to run, so the same
+    layout gave differently named, isomorphic netlists. Each sub-node is described by its
+    devices (name, terminal) and its R/C neighbours, refined until the description stops
+    splitting; then numbered within its net in the order of those descriptions."""
+    elems = []                                   # (kind, value, nodes)
+    for l in lines:
+        t = l.split()
+        if t and t[0][:1] in "RrCc" and len(t) >= 4:
+            elems.append(("RC"[t[0][0] in "Cc"], _rounded(l).split()[3], t[1:3]))
+        elif t and t[0][:1] in "Xx" and any("=" in x for x in t):
+            elems.extend(((t[0], k), t[5], [n]) for k, n in enumerate(t[1:5]))
+    sub = {n for _, _, ns in elems for n in ns if SUBNODE.match(n)}
+    if not sub:
+        return lines
+    color = {n: (SUBNODE.match(n)[1], SUBNODE.match(n)[2]) for n in sub}
+    name = lambda n: color.get(n, n)
+    for _ in range(len(sub)):
+        seen = {n: [] for n in sub}
+        for kind, value, ns in elems:
+            for i, n in enumerate(ns):
+                if n in seen:
+                    seen[n].append(repr((kind, value, [name(m) for m in ns[:i] + ns[i + 1:]])))
+        refined = {n: repr((color[n], sorted(seen[n]))) for n in sub}
+        if len(set(refined.values())) == len(set(color.values())):
+            break
+        color = refined
+    rename, groups = {}, {}
+    for n in sorted(sub, key=lambda n: (color[n], n)):
+        base, kind = SUBNODE.match(n)[1], SUBNODE.match(n)[2]
+        k = groups.setdefault((base, kind), [])
+        rename[n] = f"{base}.{kind}{len(k)}"
+        k.append(n)
+    out = []
+    for l in lines:
+        t = l.split()
+        if t and (t[0][:1] in "RrCc" and len(t) >= 4 or t[0][:1] in "Xx" and any("=" in x for x in t)):
+            hi = 3 if t[0][:1] in "RrCc" else 5
+            l = " ".join([t[0]] + [rename.get(n, n) for n in t[1:hi]] + t[hi:])
+        out.append(l)
+    return out
+
+
 def _canonical(lines: list[str]) -> list[str]:
     """Parasitics in a fixed order, renumbered: Magic writes its coupling capacitors in hash
     order, which changes from run to run and with it ngspice's last digits (the committed
@@ -141,6 +188,6 @@ def _wrap(name: str, path: Path):
         raise BuildError(f"{path}: no .subckt {name}")
     if set(mpins) != set(pins):
         raise BuildError(f"{path}: extracted pins {mpins} differ from the CDL pins {pins}")
-    lines = _canonical(_short_small_r(lines))
+    lines = _canonical(_rename_subnodes(_short_small_r(lines)))
     lines += [f".subckt {name} {' '.join(pins)}", f"X0 {' '.join(mpins)} {name}_ext", ".ends"]
     path.write_text("\n".join(lines) + "\n")
