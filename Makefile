@@ -52,11 +52,11 @@ funcsim:
 	$(PY) -m prawl.verify.funcsim --corners tt,ss
 
 # TIMBER (schematic level): every variant, corner, select level, glitch, relay and power bench;
-# rewrites reports/timber_{rules,margin,power}.md (about 20 min on 8 cores)
+# rewrites reports/timber_{rules,margin,power}_cdl.md (18 min on 8 processes, measured in stop 11)
 timber: setup
 	$(PY) -m prawl.timber --full --reports -j $(JOBS)
 
-# Measure the interval windows and rewrite b_ns/dq_ns in timber/params.toml (about 30 min on 8 cores)
+# Measure the interval windows and rewrite b_ns/dq_ns in timber/params.toml (39 min on 3 processes, stop 11)
 timber-calibrate: setup
 	$(PY) -m prawl.timber --calibrate -j $(JOBS)
 

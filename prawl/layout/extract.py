@@ -2,6 +2,7 @@
 
 The output subckt keeps the cell name and its pins, so a bench can swap the hand CDL for it.
 """
+import hashlib
 import re
 from pathlib import Path
 
@@ -96,6 +97,10 @@ def _short_small_r(lines: list[str]) -> list[str]:
 SUBNODE = re.compile(r"^(.+)\.([a-z])(\d+)$")   # Magic's extresist sub-node: NET.t3, NET.n0
 
 
+def _digest(x) -> str:
+    return hashlib.sha1(repr(x).encode()).hexdigest()
+
+
 def _rename_subnodes(lines: list[str]) -> list[str]:
     """Sub-nodes numbered by where they sit, not by Magic's hash order. Magic numbers the
     branches of a net (DCK1.t0, DCK1.t1) in an order that changes from run to run, so the same
@@ -112,7 +117,7 @@ def _rename_subnodes(lines: list[str]) -> list[str]:
     sub = {n for _, _, ns in elems for n in ns if SUBNODE.match(n)}
     if not sub:
         return lines
-    color = {n: (SUBNODE.match(n)[1], SUBNODE.match(n)[2]) for n in sub}
+    color = {n: _digest(SUBNODE.match(n).groups()[:2]) for n in sub}
     name = lambda n: color.get(n, n)
     for _ in range(len(sub)):
         seen = {n: [] for n in sub}
@@ -120,7 +125,7 @@ def _rename_subnodes(lines: list[str]) -> list[str]:
             for i, n in enumerate(ns):
                 if n in seen:
                     seen[n].append(repr((kind, value, [name(m) for m in ns[:i] + ns[i + 1:]])))
-        refined = {n: repr((color[n], sorted(seen[n]))) for n in sub}
+        refined = {n: _digest((color[n], sorted(seen[n]))) for n in sub}
         if len(set(refined.values())) == len(set(color.values())):
             break
         color = refined
