@@ -124,3 +124,16 @@ def test_kept_numbers_are_from_the_cell_as_built(path):
     kept = json.loads(path.read_text()).get("netlist_sha256")
     assert kept == bench.netlist_digest(path.stem), \
         f"{path.relative_to(ROOT)}: characterised on another netlist than build/cells/{path.stem} (run make timber-char, then make views)"
+
+
+@pytest.mark.parametrize("path", [p for p in _kept() if p.stem.startswith("TB")],
+                         ids=lambda p: f"{p.parent.name}/{p.stem}")
+def test_kept_numbers_use_the_declared_period(path):
+    """An element is characterised with its taps at j*c/k of the study's c (timber/params.toml):
+    a recalibration that moves c makes its kept numbers stale too."""
+    import json
+    from prawl.timber.params import variants
+    kept = json.loads(path.read_text())["timber"]["c_ns"]
+    c = next(v.c(path.parent.name) for v in variants().values()
+             if v.element == path.stem and v.generator.endswith("C2_1"))
+    assert kept == c, f"{path.relative_to(ROOT)}: c = {kept} ns, timber/params.toml now {c} ns (run make timber-char)"

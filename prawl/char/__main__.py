@@ -103,7 +103,7 @@ def main(argv=None):
     for (name, corner), rs in done.items():
         if len(rs) == len(jobs_for(name, corner)):
             save(name, corner, rs)
-    runs = sum(1 for c in corners for _ in (BUILD / "char" / c).rglob("*.sp"))
+    runs = sum(1 for c in corners for n in names for _ in (BUILD / "char" / c / n).rglob("*.sp"))
     print(f"wall time {time.time() - t0:.0f} s, {runs} ngspice decks")
     if errors:
         sys.exit(f"error: {len(errors)} characterisation job(s) failed (see above); no table was filled in")

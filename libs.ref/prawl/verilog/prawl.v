@@ -135,7 +135,7 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.47682, 0.45024);
+    (posedge CLK => (Q +: D)) = (0.47682, 0.45023);
     (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
     $setuphold(posedge CLK, D, 0.61111, 0.47222);
     $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.33333);
@@ -328,13 +328,13 @@ module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
     ERR <= mis & S2;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.67611, 0.67218);
-    (posedge DCK1 => (Q +: D)) = (0.78774, 0.64208);
-    (posedge DCK2 => (Q +: D)) = (0.78774, 0.64208);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.6357, 0.6357);
-    (CLK => SO1) = (1.022, 0.73303);
-    (CLK => SO2) = (1.0458, 0.77046);
-    (CLK => ERR) = (0.9339, 0.65296);
+    (posedge CLK => (Q +: D)) = (0.67613, 0.67221);
+    (posedge DCK1 => (Q +: D)) = (0.78773, 0.64198);
+    (posedge DCK2 => (Q +: D)) = (0.78773, 0.64198);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.64346, 0.64346);
+    (CLK => SO1) = (1.0222, 0.73288);
+    (CLK => SO2) = (1.0459, 0.77042);
+    (CLK => ERR) = (0.93403, 0.65291);
   endspecify
 endmodule
 `endcelldefine
@@ -374,13 +374,13 @@ module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
     SO2 <= mis & S1;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.54432, 0.52448);
-    (posedge DCK1 => (Q +: D)) = (0.77582, 0.67129);
-    (posedge DCK2 => (Q +: D)) = (0.77582, 0.67129);
-    (posedge DCK3 => (Q +: D)) = (0.77582, 0.67129);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.68038, 0.68038);
-    (CLK => SO1) = (0.89844, 0.64092);
-    (CLK => SO2) = (0.87708, 0.61569);
+    (posedge CLK => (Q +: D)) = (0.54432, 0.52445);
+    (posedge DCK1 => (Q +: D)) = (0.77579, 0.67141);
+    (posedge DCK2 => (Q +: D)) = (0.77579, 0.67141);
+    (posedge DCK3 => (Q +: D)) = (0.77579, 0.67141);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.68035, 0.68035);
+    (CLK => SO1) = (0.89845, 0.64092);
+    (CLK => SO2) = (0.87717, 0.61591);
   endspecify
 endmodule
 `endcelldefine
@@ -414,11 +414,11 @@ module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
     if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
   always @(negedge CLK) ERR <= mis;
   specify
-    (posedge CLK => (Q +: D)) = (0.40361, 0.36286);
-    (posedge DCK1 => (Q +: D)) = (0.50938, 0.47454);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.55706, 0.55706);
-    (CLK => ERR) = (0.72905, 0.53719);
-    (D => Q) = (0.50938, 0.47454);
+    (posedge CLK => (Q +: D)) = (0.40362, 0.36279);
+    (posedge DCK1 => (Q +: D)) = (0.50944, 0.47465);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.55739, 0.55739);
+    (CLK => ERR) = (0.72914, 0.53726);
+    (D => Q) = (0.50944, 0.47465);
   endspecify
 endmodule
 `endcelldefine
