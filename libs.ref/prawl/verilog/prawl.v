@@ -137,11 +137,11 @@ module DFFR_1 (Q, CLK, D, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.47682, 0.45023);
     (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
-    $setuphold(posedge CLK, D, 0.61111, 0.47222);
-    $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.33333);
+    $setuphold(posedge CLK, D, 0.60648, 0.46296);
+    $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.31481);
     $width(posedge CLK, 0.21207);
     $width(negedge CLK, 0.24747);
-    $width(negedge RESET_B, 0.37137);
+    $width(negedge RESET_B, 0.36252);
   endspecify
 endmodule
 `endcelldefine
@@ -158,7 +158,7 @@ module DLATCH_1 (Q, D, GATE);
   specify
     (posedge GATE => (Q +: D)) = (0.41251, 0.44601);
     (D => Q) = (0.27271, 0.2775);
-    $setuphold(negedge GATE, D, 0.19444, 0.41667);
+    $setuphold(negedge GATE, D, 0.18981, 0.40741);
     $width(posedge GATE, 0.17667);
   endspecify
 endmodule

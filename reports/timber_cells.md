@@ -8,7 +8,7 @@ Reference point: input slew 0.1 ns, load 10 fF (TIMBER tables: interpolated on t
 
 | element | generator | area µm² | x DFFR_1 | clock-to-Q ps | borrowed clock-to-Q ps | setup ps | hold ps | leakage pW | x DFFR_1 |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFR_1 | - | 123.4 | 1 | 333 | - | 83 | 83 | 26.6 | 1 |
+| DFFR_1 | - | 123.4 | 1 | 333 | - | 60 | 79 | 26.6 | 1 |
 | TBFF2_1 | DCKGEN2C2_1 | 711.2 | 5.76 | 503 | 1710 | -1243 | 1912 | 129.9 | 4.88 |
 | TBFF2_1 | DCKGEN2C4_1 | 711.2 | 5.76 | 503 | 2447 | -1980 | 3273 | 129.9 | 4.88 |
 | TBFF3_1 | DCKGEN3C2_1 | 631.4 | 5.12 | 409 | 1532 | -1049 | 2205 | 122.8 | 4.61 |
@@ -20,7 +20,7 @@ Reference point: input slew 0.1 ns, load 10 fF (TIMBER tables: interpolated on t
 
 | element | generator | area µm² | x DFFR_1 | clock-to-Q ps | borrowed clock-to-Q ps | setup ps | hold ps | leakage pW | x DFFR_1 |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFR_1 | - | 123.4 | 1 | 464 | - | 111 | 111 | 11.0 | 1 |
+| DFFR_1 | - | 123.4 | 1 | 464 | - | 97 | 97 | 11.0 | 1 |
 | TBFF2_1 | DCKGEN2C2_1 | 711.2 | 5.76 | 714 | 2432 | -1780 | 2816 | 47.5 | 4.32 |
 | TBFF2_1 | DCKGEN2C4_1 | 711.2 | 5.76 | 714 | 3536 | -2884 | 4889 | 47.5 | 4.32 |
 | TBFF3_1 | DCKGEN3C2_1 | 631.4 | 5.12 | 574 | 2179 | -1504 | 3272 | 44.2 | 4.03 |
@@ -32,7 +32,7 @@ Reference point: input slew 0.1 ns, load 10 fF (TIMBER tables: interpolated on t
 
 | element | generator | area µm² | x DFFR_1 | clock-to-Q ps | borrowed clock-to-Q ps | setup ps | hold ps | leakage pW | x DFFR_1 |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFR_1 | - | 123.4 | 1 | 720 | - | 194 | 139 | 260.0 | 1 |
+| DFFR_1 | - | 123.4 | 1 | 720 | - | 176 | 139 | 260.0 | 1 |
 | TBFF2_1 | DCKGEN2C2_1 | 711.2 | 5.76 | 1113 | 3775 | -2761 | 4451 | 1216.2 | 4.68 |
 | TBFF2_1 | DCKGEN2C4_1 | 711.2 | 5.76 | 1113 | 5516 | -4502 | 7735 | 1215.3 | 4.67 |
 | TBFF3_1 | DCKGEN3C2_1 | 631.4 | 5.12 | 890 | 3354 | -2307 | 5182 | 1127.0 | 4.33 |
@@ -54,16 +54,16 @@ From `make timber-extracted` (extracted) and `make timber` (schematic): on-time 
 | TBFF2-C2 | ss | 109.07 | 5.46 | 51.09 | 3.90 |
 | TBFF2-C4 | ff | 172.80 | 5.74 | 85.72 | 4.27 |
 | TBFF2-C4 | tt | 137.63 | 5.60 | 66.44 | 4.10 |
-| TBFF2-C4 | ss | 110.79 | 5.54 | 52.09 | 3.98 |
-| TBFF3-C2 | ff | 165.91 | 5.51 | 83.16 | 4.14 |
-| TBFF3-C2 | tt | 131.77 | 5.37 | 64.54 | 3.98 |
+| TBFF2-C4 | ss | 110.78 | 5.54 | 52.09 | 3.98 |
+| TBFF3-C2 | ff | 165.92 | 5.51 | 83.16 | 4.14 |
+| TBFF3-C2 | tt | 131.78 | 5.37 | 64.54 | 3.98 |
 | TBFF3-C2 | ss | 105.41 | 5.27 | 50.69 | 3.87 |
-| TBFF3-C4 | ff | 168.41 | 5.59 | 85.22 | 4.24 |
-| TBFF3-C4 | tt | 133.56 | 5.44 | 66.06 | 4.08 |
+| TBFF3-C4 | ff | 168.42 | 5.59 | 85.22 | 4.24 |
+| TBFF3-C4 | tt | 133.57 | 5.44 | 66.06 | 4.08 |
 | TBFF3-C4 | ss | 106.72 | 5.34 | 51.84 | 3.96 |
 | TBLAT-C2 | ff | 128.63 | 4.27 | 71.74 | 3.57 |
-| TBLAT-C2 | tt | 100.90 | 4.11 | 55.42 | 3.42 |
+| TBLAT-C2 | tt | 100.89 | 4.11 | 55.42 | 3.42 |
 | TBLAT-C2 | ss | 81.80 | 4.09 | 43.35 | 3.31 |
 | TBLAT-C4 | ff | 130.74 | 4.34 | 73.85 | 3.68 |
-| TBLAT-C4 | tt | 104.70 | 4.26 | 56.98 | 3.52 |
+| TBLAT-C4 | tt | 104.71 | 4.26 | 56.98 | 3.52 |
 | TBLAT-C4 | ss | 82.84 | 4.15 | 44.74 | 3.41 |
