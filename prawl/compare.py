@@ -90,7 +90,8 @@ def main():
              f"at {SLEW} ns input slew and {LOAD * 1000:.0f} fF load.  Leakage: cell_leakage_power "
              "(state average).  Typical: PRAWL tt 3.3 V 27 C vs kit typ 1.20 V 25 C; slow: PRAWL ss "
              "3.0 V 125 C vs kit slow 1.08 V 125 C.  The kit is 1.2 V thin oxide: the comparison shows "
-             "what the 3.3 V thick-oxide guard-ringed row costs, nothing more.", "",
+             "what the 3.3 V thick-oxide guard-ringed row costs, nothing more.  The TIMBER elements, "
+             "their generators and the relay OR have no kit counterpart (—).", "",
              "| PRAWL cell | kit cell | area µm² (PRAWL / kit) | arc | delay ps typ (PRAWL / kit) | "
              "delay ps slow (PRAWL / kit) | leakage pW typ (PRAWL / kit) | leakage pW slow (PRAWL / kit) |",
              "|---|---|---|---|---|---|---|---|"]
@@ -103,10 +104,13 @@ def main():
             return f"{(x['rise'] + x['fall']) / 2 * 1000:.0f}" if "rise" in x and "fall" in x else \
                 f"{x.get('rise', x.get('fall', 0)) * 1000:.0f}" if ("rise" in x or "fall" in x) else "—"
 
-        lines.append(f"| {name} | {kit} | {p.get('area', 0):.2f} / {k.get('area', 0):.2f} | "
+        def v(x, key, fmt):                      # no kit counterpart (TIMBER family): a dash
+            return format(x[key], fmt) if key in x else "—"
+
+        lines.append(f"| {name} | {kit or '—'} | {v(p, 'area', '.2f')} / {v(k, 'area', '.2f')} | "
                      f"{p.get('arc', '—')} | {d(p)} / {d(k)} | {d(ps)} / {d(ks)} | "
-                     f"{p.get('leakage', 0):.2f} / {k.get('leakage', 0):.1f} | "
-                     f"{ps.get('leakage', 0):.1f} / {ks.get('leakage', 0):.1f} |")
+                     f"{v(p, 'leakage', '.2f')} / {v(k, 'leakage', '.1f')} | "
+                     f"{v(ps, 'leakage', '.1f')} / {v(ks, 'leakage', '.1f')} |")
     (ROOT / "reports" / "compare_kit.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

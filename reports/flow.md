@@ -7,21 +7,21 @@ Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF (O
 
 | design | cells (std) | cells (all) | core µm² | util % | synth s | floorplan s | place s | cts s | grt s | drt s | finish s | gds s | sta s | signoff s | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| prawl_allcells (20 ns) | 396 | 2085 | 39060 | 54.3 | 0.6 | 0.6 | 0.4 | 2.6 | 0.3 | 104.0 | 1.3 | 0.3 | 0.3 | 67.9 | 0 errors | match |
-| gcd (12 ns) | 352 | 1707 | 27782 | 49.3 | 0.4 | 0.2 | 0.5 | 2.1 | 0.3 | 54.7 | 0.5 | 0.2 | 0.2 | 80.8 | 0 errors | match |
-| gcd (10 ns) | 364 | 1693 | 27782 | 50.5 | 0.4 | 0.2 | 0.5 | 2.5 | 0.3 | 50.6 | 0.6 | 0.2 | 0.3 | 76.8 | 0 errors | match |
+| prawl_allcells (20 ns) | 396 | 2085 | 39060 | 54.3 | 0.7 | 0.6 | 0.5 | 3.0 | 0.3 | 116.0 | 1.6 | 0.3 | 0.3 | 73.3 | 0 errors | match |
+| gcd (12 ns) | 352 | 1707 | 27782 | 49.3 | 0.5 | 0.3 | 0.6 | 2.3 | 0.4 | 55.9 | 0.7 | 0.2 | 0.3 | 83.1 | 0 errors | match |
+| gcd (10 ns) | 364 | 1693 | 27782 | 50.5 | 0.5 | 0.3 | 0.4 | 2.8 | 0.3 | 66.1 | 0.7 | 0.3 | 0.3 | 90.3 | 0 errors | match |
 
 | design | corner | worst setup slack ns | worst hold slack ns |
 |---|---|---|---|
-| prawl_allcells (20 ns) | ss | 2.455 | 0.999 |
-| prawl_allcells (20 ns) | tt | 3.671 | 0.799 |
-| prawl_allcells (20 ns) | ff | 4.331 | 0.582 |
-| gcd (12 ns) | ss | -1.282 | 1.147 |
-| gcd (12 ns) | tt | 2.681 | 0.717 |
-| gcd (12 ns) | ff | 4.824 | 0.507 |
-| gcd (10 ns) | ss | -1.826 | 1.151 |
-| gcd (10 ns) | tt | 1.817 | 0.719 |
-| gcd (10 ns) | ff | 3.719 | 0.508 |
+| prawl_allcells (20 ns) | ss | 2.455 | 1.010 |
+| prawl_allcells (20 ns) | tt | 3.671 | 0.802 |
+| prawl_allcells (20 ns) | ff | 4.331 | 0.586 |
+| gcd (12 ns) | ss | -1.282 | 1.149 |
+| gcd (12 ns) | tt | 2.681 | 0.731 |
+| gcd (12 ns) | ff | 4.824 | 0.511 |
+| gcd (10 ns) | ss | -1.826 | 1.153 |
+| gcd (10 ns) | tt | 1.817 | 0.733 |
+| gcd (10 ns) | ff | 3.719 | 0.512 |
 
 - prawl_allcells (20 ns): die 207.82 x 214.31 µm, 224 TAP, 1465 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
 - gcd (12 ns): die 175.97 x 182.44 µm, 159 TAP, 1196 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
