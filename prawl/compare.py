@@ -77,7 +77,8 @@ def summary(path) -> dict:
     return out
 
 
-def main():
+def table() -> list[str]:
+    """The report's lines, from the released Liberty (libs.ref) and the kit's."""
     kitdir = pdk_root() / "libs.ref/sg13g2_stdcell/lib"
     c = spice.corners()
     paths = {("prawl", k): OUT / "lib" / f"{c[k]['name']}.lib" for k in KIT}
@@ -111,7 +112,15 @@ def main():
                      f"{p.get('arc', '—')} | {d(p)} / {d(k)} | {d(ps)} / {d(ks)} | "
                      f"{v(p, 'leakage', '.2f')} / {v(k, 'leakage', '.1f')} | "
                      f"{v(ps, 'leakage', '.1f')} / {v(ks, 'leakage', '.1f')} |")
-    (ROOT / "reports" / "compare_kit.md").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+REPORT = ROOT / "reports" / "compare_kit.md"
+
+
+def main():
+    lines = table()
+    REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 

@@ -137,3 +137,11 @@ def test_kept_numbers_use_the_declared_period(path):
     c = next(v.c(path.parent.name) for v in variants().values()
              if v.element == path.stem and v.generator.endswith("C2_1"))
     assert kept == c, f"{path.relative_to(ROOT)}: c = {kept} ns, timber/params.toml now {c} ns (run make timber-char)"
+
+
+def test_kit_comparison_is_current():
+    """reports/compare_kit.md (make compare) reads the released Liberty: it lists every cell with
+    the numbers the committed views give now."""
+    from prawl import compare
+    assert compare.REPORT.read_text() == "\n".join(compare.table()) + "\n", \
+        "reports/compare_kit.md is older than libs.ref (run make compare)"
