@@ -29,7 +29,7 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); about 43 min on 3 processes; CI re-simulates one arc of each instead |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 18 min on 7 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 
@@ -134,8 +134,10 @@ X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cel
 `template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
 on the extracted netlist that stops once the output has settled; sequential states are prepared
-from the inputs.  Setup/hold, recovery/removal: the data edge is swept towards the clock edge
-(three sweeps of seven points, each bracketing the first failure of the last), a point passing
+from the inputs.  The extracted netlist is the same text on every build: Magic numbers a net's
+sub-nodes and writes its capacitors in hash order, so `prawl/layout/extract.py` renames the
+sub-nodes by their devices and neighbours, sorts the parasitics and rounds them to 3 digits.  Setup/hold, recovery/removal: the data edge is swept towards the clock edge
+(four sweeps of seven points, each bracketing the first failure of the last: 4.6 ps), a point passing
 when Q crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths:
 the same sweep on the width.  Leakage: per state, operating point with every node preset from
 a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
