@@ -27,6 +27,7 @@ def test_a_changed_parasitic_still_shows():
     assert _rename_subnodes(changed.splitlines()) != _rename_subnodes(RUN_A.splitlines())
 
 
+@pytest.mark.slow
 @pytest.mark.parametrize("cell", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
 def test_extraction_repeats_byte_for_byte(cell, tmp_path):
     built = BUILD / "cells" / cell / f"{cell}_pex.spice"

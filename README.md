@@ -136,10 +136,11 @@ X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cel
 on the extracted netlist that stops once the output has settled; sequential states are prepared
 from the inputs.  The extracted netlist is the same text on every build: Magic numbers a net's
 sub-nodes and writes its capacitors in hash order, so `prawl/layout/extract.py` renames the
-sub-nodes by their devices and neighbours, sorts the parasitics and rounds them to 3 digits.  Setup/hold, recovery/removal: the data edge is swept towards the clock edge
-(four sweeps of seven points, each bracketing the first failure of the last: 4.6 ps), a point passing
-when Q crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths:
-the same sweep on the width.  Leakage: per state, operating point with every node preset from
+sub-nodes by their devices and neighbours, sorts the parasitics and rounds them to 3 digits.
+Setup/hold, recovery/removal: the data edge is swept towards the clock edge (four sweeps of
+seven points, each bracketing the first failure of the last: 4.6 ps), a point passing when Q
+crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths: the
+same sweep on the width.  Leakage: per state, operating point with every node preset from
 a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
 C_load x VDD^2 on a rising output.
 
