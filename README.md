@@ -140,8 +140,8 @@ sub-nodes by their devices and neighbours, sorts the parasitics and rounds them 
 Setup/hold, recovery/removal: the data edge is swept towards the clock edge (four sweeps of
 seven points, each bracketing the first failure of the last: 4.6 ps), a point passing when Q
 crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths: the
-same sweep on the width.  Leakage: per state, operating point with every node preset from
-a transient on the hand CDL.  Internal power: energy from VDD per output transition minus
+same sweep on the width.  Leakage: per state, an operating point (combinational cells: on
+the extracted netlist; sequential cells: on the hand CDL, every node preset from a transient).  Internal power: energy from VDD per output transition minus
 C_load x VDD^2 on a rising output.
 
 ## TIMBER benches (Release 2)
