@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted test test-fast clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted notap-drc test unmet clean
 
 all: cells
 
@@ -66,15 +66,25 @@ timber-extracted: setup
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --calibrate -j $(JOBS)
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --full --reports -j $(JOBS)
 
+# The routed every-cell block with its taps turned into fillers must fail the kit latch-up rules
+# (the tap policy guards something); one more kit DRC run of the block, outside CI
+notap-drc: setup
+	$(MAKE) -C flow notap-drc
+
 # CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
-# views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block)
+# views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block);
+# the run skips nothing (prawl.testrun --forbid-skips) and records each test's outcome for `unmet`
 test: setup
 	@$(call stage,cells,$(PY) -m prawl.build --jobs $(JOBS))
 	@$(call stage,char,$(PY) -m prawl.char --jobs $(JOBS))
-	@$(call stage,pytest,$(PY) -m pytest -q -rP -n $(JOBS) --durations=15 tests)
+	@rm -f build/testrun.json
+	@$(call stage,pytest,$(PY) -m pytest -q -rP -n $(JOBS) --durations=15 -p prawl.testrun \
+	  --forbid-skips --results build/testrun.json tests)
 
-test-fast: setup
-	$(PY) -m pytest -q -n $(JOBS) tests -m "not slow"
+# The unmet list (SPEC.md "Unmet list") from the last `make test`: reports/unmet.md
+# (.ci/run prints it last, with its wall time: make unmet UNMET_ARGS="--wall S --cores N")
+unmet: setup
+	@$(PY) -m prawl.unmet $(UNMET_ARGS)
 
 clean:
 	rm -rf build

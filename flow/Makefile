@@ -82,7 +82,7 @@ endef
 
 OR := openroad -no_init -no_splash -exit
 
-.PHONY: note run all clean check-inputs synth floorplan place cts grt drt finish gds sta signoff report gcd
+.PHONY: notap-drc note run all clean check-inputs synth floorplan place cts grt drt finish gds sta signoff report gcd
 
 run: check-inputs
 	rm -rf $(WORK)
@@ -162,6 +162,14 @@ clean:
 print-%:
 	@echo '$($*)'
 
+
+# The tap policy is the kit's latch-up rule: the routed block with every TAP turned into a
+# tapless filler must fail LU.d/LU.d1 (a kit DRC run of it is the check).  One more kit DRC run of the whole
+# block (several minutes), so a make target outside CI:  make -C flow notap-drc
+notap-drc: $(R)/$(TOP).gds
+	$(PY) -m prawl.flow notap --def $(R)/$(TOP).def --out $(WORK)/notap --top $(TOP) -- \
+	  $(PY) $(FLOW_DIR)/scripts/merge_gds.py --lef $(TECH_LEF) --lef $(LEF) --cells $(CELL_GDS_DIR) \
+	  --map $(LAYER_MAP) --top $(TOP)
 
 # reports/flow.md: the every-cell block and gcd from scratch, numbers in one table
 # (gcd also at 10 ns, where the slow corner fails setup: the flow reports it, it does not hide it)

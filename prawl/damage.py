@@ -1,5 +1,6 @@
-"""Planted faults for CI (SPEC, CI check 7): damaged COPIES of built cells, written under
-build/damage/, never over build/cells or committed files.  The normal checks must catch each:
+"""Planted faults for CI (SPEC, CI check 7): damaged COPIES of built cells, written where
+the caller says (the tests: their own tmp_path), never over build/cells or committed files.
+The normal checks must catch each:
 
     spacing(...)      a Metal1 or Activ shape grown to 0.10 µm of its neighbour -> kit DRC
     drop_contact(...) every Cont of one gate's poly contact removed            -> kit LVS
@@ -13,9 +14,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import BUILD
-
-DAMAGE = BUILD / "damage"
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, TEXT1 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (8, 25)
 GAP = 100                # dbu: 0.10 µm, below M1.b 0.18 and Act.b 0.21
 

@@ -4,6 +4,7 @@
     python -m prawl.flow check-cells --def X.def --lib LIB.lib          (every row cell used?)
     python -m prawl.flow signoff --gds X.gds --cdl X.cdl --top T --run-dir DIR
     python -m prawl.flow report  --work DIR --top T [--md OUT.md]
+    python -m prawl.flow notap   --def X.def --out DIR --top T -- MERGE_GDS_COMMAND...
 
 Every number of the row (site, row height, track pitches, rail width, tap cell and distance,
 tapless fillers, NWell overhang) is read from template/prawl.toml; cell roles (tie cells,
@@ -230,6 +231,27 @@ def signoff(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
     return res
 
 
+def notap(def_path: Path, out: Path, top: str, merge: list[str]) -> dict:
+    """The tap policy is the kit's latch-up rule: the routed block with every tap cell turned
+    into the tapless filler of the same width must fail LU.d/LU.d1 in the kit DRC.  `merge` is
+    the flow's merge_gds.py command without --def/--out."""
+    import subprocess
+    from .verify import drc
+    t = template.get()
+    out.mkdir(parents=True, exist_ok=True)
+    d, gds = out / f"{top}.def", out / f"{top}.gds"
+    text = Path(def_path).read_text()
+    n = text.count(f" {t.tap.tap_cell} + ")
+    if not n:
+        raise FlowError(f"{def_path} places no {t.tap.tap_cell}")
+    d.write_text(text.replace(f" {t.tap.tap_cell} + ", f" {t.tap.tapless[-1]} + "))
+    p = subprocess.run([*merge, "--def", str(d), "--out", str(gds)], capture_output=True, text=True)
+    if p.returncode:
+        raise FlowError(f"merging {d} failed: {p.stderr[-2000:]}")
+    rules = drc.run(gds, top, out / "drc")
+    return {"taps_removed": n, "LU": rules["LU.d"] + rules["LU.d1"], "rules": dict(rules)}
+
+
 # ---------------------------------------------------------------- report
 STEPS = ["synth", "floorplan", "place", "cts", "grt", "drt", "finish", "gds", "sta", "signoff"]
 
@@ -314,6 +336,11 @@ def main(argv=None):
     m.add_argument("--run", action="append", required=True, help="NAME=WORKDIR")
     m.add_argument("--out", required=True)
     m.add_argument("--command", required=True)
+    n = sub.add_parser("notap", help="kit DRC of the block with its taps turned into fillers")
+    n.add_argument("--def", dest="def_", required=True)
+    n.add_argument("--out", required=True)
+    n.add_argument("--top", required=True)
+    n.add_argument("merge", nargs="+", help="merge_gds.py command (after --)")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "config":
@@ -340,6 +367,13 @@ def main(argv=None):
             res = collect(Path(a.work))
             print(markdown([(a.name, res)]), end="")
             (Path(a.work) / "reports" / "summary.json").write_text(json.dumps(res, indent=1))
+        elif a.cmd == "notap":
+            r = notap(Path(a.def_), Path(a.out), a.top, a.merge)
+            print(f"{r['taps_removed']} taps turned into fillers: kit DRC {r['rules']}")
+            if not r["LU"]:
+                sys.exit("error: the block without taps passes the kit latch-up rules LU.d/LU.d1: "
+                         "the tap check (flow check-taps) guards nothing")
+            print(f"latch-up rules caught the missing taps: LU.d + LU.d1 = {r['LU']}")
         elif a.cmd == "note":
             rows = [(n, collect(Path(w))) for n, w in (r.split("=", 1) for r in a.run)]
             Path(a.out).write_text(note(rows, a.command))

@@ -14,13 +14,13 @@ from pathlib import Path
 
 import pytest
 
-from prawl import BUILD, ROOT, flow, template
+from prawl import ROOT, flow, template
+from prawl.testrun import once_per_session
 
 pytestmark = pytest.mark.slow
 
 FLOW = ROOT / "flow"
 TOP = "prawl_allcells"
-WORK = BUILD / "flow" / TOP
 
 
 def make(*args, timeout=3000):
@@ -36,21 +36,13 @@ def lib_vars():
 
 @pytest.fixture(scope="module")
 def block():
-    """One flow run per test session, even when pytest-xdist gives these tests to several
-    workers: the first takes a lock and runs it, the others wait and read its results."""
-    import fcntl
-    run_id = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))
-    WORK.parent.mkdir(parents=True, exist_ok=True)
-    stamp = WORK.parent / f".{TOP}.run"
-    with open(WORK.parent / f".{TOP}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (stamp.exists() and stamp.read_text().split("\n")[0] == run_id):
-            stamp.unlink(missing_ok=True)
-            p = make("run")
-            stamp.write_text(f"{run_id}\n{p.returncode}\n{p.stdout[-4000:]}\n{p.stderr[-2000:]}")
-        rc, log = stamp.read_text().split("\n", 2)[1:]
-    assert rc == "0", f"flow failed:\n{log}"
-    return WORK
+    """One flow run per test session, in the session's own folder (prawl.testrun)."""
+    def run(folder):
+        p = make("run", f"WORK={folder / TOP}")
+        return {"rc": p.returncode, "log": p.stdout[-4000:] + "\n" + p.stderr[-2000:]}
+    r, folder = once_per_session("flow", run)
+    assert r["rc"] == 0, f"flow failed:\n{r['log']}"
+    return folder / TOP
 
 
 def test_block_drc_and_lvs(block):
@@ -157,26 +149,3 @@ def test_failed_merge_leaves_no_gds(block, tmp_path):
              timeout=300)
     out = _stopped(p, "gds", w)
     assert "no GDS for the placed cell" in out
-
-
-@pytest.mark.full
-def test_block_without_taps_fails_kit_drc(block, tmp_path, request):
-    """The tap policy is the kit's latch-up rule: the same routed block with every TAP turned
-    into FILL_1 (same width) must fail LU.d/LU.d1 (measured: 35 markers).  One more kit DRC
-    run (several minutes), so outside CI: run with -m full."""
-    if "full" not in (request.config.getoption("-m") or ""):
-        pytest.skip("extra kit DRC run: run with -m full")
-    from prawl.verify import drc
-    t = template.get()
-    v = {k: make("-s", f"print-{k}", timeout=60).stdout.strip()
-         for k in ("TECH_LEF", "LEF", "LAYER_MAP", "CELL_GDS_DIR")}
-    d = tmp_path / "notap.def"
-    d.write_text((block / "results" / f"{TOP}.def").read_text()
-                 .replace(f" {t.tap.tap_cell} + FIXED", f" {t.tap.tapless[-1]} + FIXED"))
-    gds = tmp_path / "notap.gds"
-    p = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(FLOW / "scripts" / "merge_gds.py"),
-                        "--def", str(d), "--lef", v["TECH_LEF"], "--lef", v["LEF"], "--cells", v["CELL_GDS_DIR"],
-                        "--map", v["LAYER_MAP"], "--top", TOP, "--out", str(gds)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    rules = drc.run(gds, TOP, tmp_path / "drc")
-    assert rules["LU.d"] + rules["LU.d1"] > 0, rules

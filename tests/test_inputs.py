@@ -56,25 +56,38 @@ def test_malformed_template(tmp_path):
         template.load(bad)
 
 
-def _outputs():
-    """The built INV_1 views with their modification times: a stopped build must not touch them."""
-    d = BUILD / "cells" / "INV_1"
-    return {p.name: p.stat().st_mtime_ns for p in d.glob("INV_1.*")} if d.exists() else {}
+def _untouched() -> dict:
+    """Modification times of every committed file and of every output a build writes."""
+    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True).stdout.split()
+    files = [ROOT / f for f in tracked] + [BUILD / "results.json", BUILD / "prawl.lef"]
+    files += [p for d in ("cells", "drc") for p in (BUILD / d).rglob("*")]
+    return {str(p): p.stat().st_mtime_ns for p in files if p.is_file()}
 
 
-def test_unset_pdk_root_stops_build():
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    before = _outputs()
-    p = subprocess.run([sys.executable, "-m", "prawl.build", "INV_1", "--no-array"], cwd=ROOT,
+@pytest.mark.parametrize("case, words", [
+    ("PDK=nokit", "PDK=nokit: PRAWL is a library of ihp-sg13g2 only"),
+    ("PDK_ROOT unset", "PDK_ROOT is not set"),
+    ("PDK_ROOT empty", "has no ihp-sg13g2 folder"),
+    ("kit half-installed", "ihp-sg13g2 is incomplete (no libs.tech/magic/ihp-sg13g2.magicrc"),
+    ("no magic", "'magic' is not on PATH")])
+def test_setup_problem_stops_the_build_untouched(case, words, tmp_path):
+    """A wrong kit name, a missing or empty kit, or a missing tool stops the whole build with
+    the problem named, before any committed file or earlier output is touched."""
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if case == "PDK=nokit":
+        env["PDK"] = "nokit"
+    elif case == "PDK_ROOT unset":
+        del env["PDK_ROOT"]
+    elif case == "PDK_ROOT empty":
+        env["PDK_ROOT"] = str(tmp_path)
+    elif case == "kit half-installed":
+        (tmp_path / "ihp-sg13g2").mkdir()
+        env["PDK_ROOT"] = str(tmp_path)
+    else:
+        env["PATH"] = str(Path(sys.executable).parent)
+    before = _untouched()
+    p = subprocess.run([sys.executable, "-m", "prawl.build", "--jobs", "1"], cwd=ROOT,
                        env=env, capture_output=True, text=True)
-    assert p.returncode != 0 and "PDK_ROOT is not set" in p.stdout + p.stderr
-    assert _outputs() == before, "a build stopped for a missing kit touched build/cells/INV_1"
-
-
-def test_missing_tool_stops_build():
-    env = dict(os.environ, PATH=str(Path(sys.executable).parent))   # no magic on PATH
-    before = _outputs()
-    p = subprocess.run([sys.executable, "-m", "prawl.build", "INV_1", "--no-array"], cwd=ROOT,
-                       env=env, capture_output=True, text=True)
-    assert p.returncode != 0 and "'magic' is not on PATH" in p.stdout + p.stderr
-    assert _outputs() == before, "a build stopped for a missing tool touched build/cells/INV_1"
+    out = p.stdout + p.stderr
+    assert p.returncode != 0 and words in out and "Traceback" not in out, out[-2000:]
+    assert _untouched() == before, f"a build stopped for '{case}' touched files"

@@ -1,4 +1,4 @@
-"""CI check 7 (issue 7): planted faults in COPIES of built cells (build/damage/) must be caught by
+"""CI check 7 (issue 7): planted faults in COPIES of built cells (in each test's tmp_path) must be caught by
 the normal checks: kit DRC, kit LVS, the LEF pin check.  Each damage on two cells; every catch
 is printed as "CAUGHT: <damage> -> <check>" (pytest -rP shows it in the CI log)."""
 from concurrent.futures import ThreadPoolExecutor
@@ -30,14 +30,14 @@ SPACING = [("INV_1", damage.METAL1, "M1.b"), ("NAND2_1", damage.METAL1, "M1.b"),
            ("INV_1", damage.ACTIV, "Act.b"), ("NAND2_1", damage.ACTIV, "Act.b")]
 
 
-def test_spacing_cut_caught_by_kit_drc():
+def test_spacing_cut_caught_by_kit_drc(tmp_path):
     items, bumps = {}, {}
     for name, layer, rule in SPACING:
         items.setdefault(name, damage.load(gds(name)))           # the original, as control
         bad = damage.load(gds(name))
         bumps[(name, rule)] = damage.spacing(bad, layer)
         items[f"{name}_{rule.replace('.', '')}"] = bad
-    run = damage.DAMAGE / "spacing"
+    run = tmp_path / "spacing"
     path = damage.gallery(items, run / "DAMAGE_GALLERY.gds")
     total = drc.run(path, "DAMAGE_GALLERY", run)
     per = damage.charge(run)
@@ -77,10 +77,10 @@ LVS = [("contact", "INV_1", _contact), ("contact", "NAND2_1", _contact),
 
 
 @pytest.mark.parametrize("kind, cell, fault", LVS, ids=[f"{k}-{c}" for k, c, _ in LVS])
-def test_lvs_damage_caught(kind, cell, fault):
+def test_lvs_damage_caught(kind, cell, fault, tmp_path):
     layout = damage.load(gds(cell))
     what = fault(layout, cell)
-    run = damage.DAMAGE / f"{kind}_{cell}"
+    run = tmp_path / f"{kind}_{cell}"
     bad = damage.save(layout, run / f"{cell}.gds")
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     with ThreadPoolExecutor(2) as pool:                           # control and damage together
@@ -95,11 +95,11 @@ def test_lvs_damage_caught(kind, cell, fault):
 # --- LEF pin moved off its shape -> pin check ----------------------------------------------
 
 @pytest.mark.parametrize("cell, pin", [("INV_1", "A"), ("AOI21_1", "B1")])
-def test_lef_pin_shift_caught(cell, pin):
+def test_lef_pin_shift_caught(cell, pin, tmp_path):
     lef = CELLS / cell / f"{cell}.lef"
     assert not pins.check(gds(cell), lef, cell), f"control: original {cell} LEF fails the pin check"
     text, moved = damage.shift_lef_pin(lef.read_text(), pin, "Metal1", 1.0)
-    bad = damage.DAMAGE / f"lef_{cell}" / f"{cell}.lef"
+    bad = tmp_path / f"{cell}.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(text)
     problems = pins.check(gds(cell), bad, cell)

@@ -85,3 +85,17 @@ def test_judge_catches_a_missing_flag_and_a_late_q():
     late = list(good)
     late[-1] = Seen(plan.cycles[-1].value, b[1] + 1.5 * var.dq('tt'), {"SO1": 1, "SO2": 1}, None)
     assert not judge(var, plan, late, 0.025)[-1].ok
+
+
+def test_margin_report_covers_every_variant_and_corner():
+    """reports/timber_margin.md tabulates the recovered margin (against its ideal) and the hold
+    bound (with the hold time) of every variant at every corner."""
+    from prawl.timber.params import CORNERS
+    from prawl.unmet import md_tables
+    table = md_tables(ROOT / "reports" / "timber_margin.md")[0]
+    for vn in variants():
+        for corner in CORNERS:
+            row = [r for r in table if r["variant"] == vn and f"({corner}," in r["corner"]]
+            assert len(row) == 1, f"{vn} {corner}: {len(row)} rows"
+            vals = {k: float(row[0][k]) for k in ("margin", "ideal", "measured/ideal", "hold bound", "hold time")}
+            assert vals["margin"] > 0 and vals["hold bound"] > vals["hold time"] >= 0, (vn, corner, vals)

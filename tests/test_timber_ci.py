@@ -2,13 +2,14 @@
 each, and the two planted faults, which the rule checks themselves must catch.
 
 The full sweep (every variant, corner, select level, glitch, relay and power bench) is
-`python -m prawl.timber --full --reports`, here as the `full` test (run with `-m full`).
+`make timber` (hand CDL) and `make timber-extracted`, outside CI.
 """
 import os
 
 import pytest
 
 from prawl.timber import netlists, sweep
+from prawl.testrun import once_per_session
 from prawl.timber.params import variants
 
 PROCS = int(os.environ.get("PRAWL_JOBS", 0)) or 2
@@ -16,14 +17,15 @@ PROCS = int(os.environ.get("PRAWL_JOBS", 0)) or 2
 
 @pytest.fixture(scope="module")
 def runs():
-    """Clean subset and the rule-2 deck with each fault, in one parallel batch."""
+    """Clean subset and the rule-2 deck with each fault, in one parallel batch, once per test
+    session in the session's own folder."""
     cells = {v.element for v in variants().values()}
     jobs = sweep.ci_jobs()
     for fault in netlists.MUTATIONS:
         for j in sweep.ci_jobs({c: fault for c in cells}, only_rule2=True):
             j.name += f"_{fault}"
             jobs.append(j)
-    return sweep.run(jobs, PROCS)["jobs"]
+    return once_per_session("timber_ci", lambda folder: sweep.run(jobs, PROCS, work=folder)["jobs"])[0]
 
 
 def _checked(job, rule=None):
@@ -49,11 +51,3 @@ def test_planted_fault_is_caught_by_rule2(runs, fault):
     failed = [v for v in _checked(job) if not v["ok"]]
     assert any(v["rule"].endswith("rule2") for v in failed), \
         f"{fault}: the rule checks did not notice the damaged error path"
-
-
-@pytest.mark.full
-def test_full_sweep(request):
-    if "full" not in (request.config.getoption("-m") or ""):
-        pytest.skip("full sweep: run with -m full")
-    from prawl.timber.__main__ import main
-    assert main(["--full", "--reports"]) == 0

@@ -1,6 +1,7 @@
 """Release 1 views: Liberty, Verilog, LEF (issue: Release 1 proof).  Needs `make` and
 `make char` outputs in build/."""
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,8 @@ import pytest
 
 from prawl import BUILD, ROOT, spice, views
 from prawl.damage import damage_liberty
+from prawl.layout.cell import all_cells
+from prawl.testrun import once_per_session
 from prawl.verify import arccheck, funcsim
 
 pytestmark = pytest.mark.slow
@@ -23,9 +26,8 @@ def run(cmd, **kw):
 
 @pytest.fixture(scope="module")
 def regenerated():
-    out = BUILD / "views"
-    views.main(["--out", str(out)])
-    return out
+    """The views regenerated once per test session, in the session's own folder."""
+    return once_per_session("views", lambda out: views.main(["--out", str(out)]))[1]
 
 
 def test_committed_views_equal_regenerated(regenerated):
@@ -73,25 +75,36 @@ def test_openroad_reads_lef(tmp_path):
     assert f"prawl.lef, created {len(funcsim.all_cells())} library cells" in out, out
 
 
+@pytest.mark.parametrize("cell", all_cells())
+def test_cell_in_every_view(cell):
+    """Each cell is in the LEF, the three Liberty files, the Verilog and the CDL."""
+    want = {views.OUT / "lef" / "prawl.lef": rf"^MACRO {cell}$",
+            views.OUT / "verilog" / "prawl.v": rf"^module {cell} \(",
+            views.OUT / "cdl" / "prawl.cdl": rf"^\.SUBCKT {cell} "}
+    want.update({lib: rf"^  cell \({cell}\) {{" for lib in LIBS.values()})
+    missing = [p.name for p, rx in want.items() if not re.search(rx, p.read_text(), re.M)]
+    assert not missing, f"{cell} missing from {', '.join(missing)}"
+
+
 def test_verilog_compiles_with_specify(tmp_path):
     p = run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.vvp"), str(views.OUT / "verilog" / "prawl.v")])
     assert p.returncode == 0, p.stderr
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_functional_proof(corner):
+def test_functional_proof(corner, tmp_path):
     names = funcsim.all_cells()
     bad = []
     for name in names:
-        ok, msg = funcsim.check(name, corner, (views.OUT / "verilog" / "prawl.v").resolve())
+        ok, msg = funcsim.check(name, corner, (views.OUT / "verilog" / "prawl.v").resolve(), tmp_path / name)
         print(f"{name:10s} {corner}: {'PASS' if ok else 'FAIL'} {msg}")
         if not ok:
             bad.append((name, msg))
     assert not bad, bad
 
 
-def test_one_arc_per_cell_resimulates_within_10_percent():
-    rows = arccheck.check(LIBS["tt"], "tt")
+def test_one_arc_per_cell_resimulates_within_10_percent(tmp_path):
+    rows = arccheck.check(LIBS["tt"], "tt", work=tmp_path)
     for r in rows:
         print("{:10s} {:10s} rise lib {:.4f} sim {:.4f} fall lib {:.4f} sim {:.4f} {}".format(*r[:6], "ok" if r[6] else "FAIL"))
     assert len(rows) >= 13 and all(r[6] for r in rows)
@@ -103,7 +116,7 @@ def test_halved_liberty_delay_is_caught(tmp_path):
     for cell, arc in (("INV_1", "A->Y"), ("NAND2_1", "A->Y")):
         bad = tmp_path / f"{cell}.lib"
         bad.write_text(damage_liberty(LIBS["tt"].read_text(), cell, arc))
-        rows = arccheck.check(bad, "tt", [cell])
+        rows = arccheck.check(bad, "tt", [cell], work=tmp_path / "sim")
         assert rows and not rows[0][6], f"halved {cell} {arc} delay passed the arc check"
         caught.append(cell)
         print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> arc re-simulation")

@@ -111,17 +111,17 @@ def ci_jobs(mutation: dict | None = None, only_rule2: bool = False) -> list[Job]
     return jobs
 
 
-def reference(corners_needed, processes: int = 4) -> dict:
+def reference(corners_needed, processes: int = 4, work=WORK) -> dict:
     """DFFR_1 per corner: clock-to-Q (mean of rise and fall), setup (10 % clock-to-Q push-out)
     and d2q = setup + clock-to-Q (data to Q at the setup limit), to compare with dq."""
     corners_needed = sorted(set(corners_needed))
-    base = run_all([(sc.reference(c, [0.0])[0], WORK / "ref", f"ref_{c}") for c in corners_needed],
+    base = run_all([(sc.reference(c, [0.0])[0], work / "ref", f"ref_{c}") for c in corners_needed],
                    processes)
     tq = {c: 0.5 * (r["tq1"] + r["tq2"]) * 1e9 for c, r in zip(corners_needed, base)}
     ss = [search.Search(f"setup_{c}", lambda p, c=c: sc.reference(c, p),
                         lambda s, cy, a, c=c: s.q == cy.value and s.tq is not None
                         and s.tq <= 1.1 * tq[c], -0.3, 0.1) for c in corners_needed]
-    br = search.run(ss, rounds=2, points=6, jobs=processes, workdir=WORK / "ref")
+    br = search.run(ss, rounds=2, points=6, jobs=processes, workdir=work / "ref")
     out = {}
     for c in corners_needed:
         setup = -br[f"setup_{c}"][0]
@@ -129,12 +129,13 @@ def reference(corners_needed, processes: int = 4) -> dict:
     return out
 
 
-def run(jobs: list[Job], processes: int = 4, with_ref: bool = False) -> dict:
-    """Run the jobs; return {'ref': DFFR_1 timing (with_ref), 'jobs': {name: {...}}, 'wall_s'}."""
+def run(jobs: list[Job], processes: int = 4, with_ref: bool = False, work=WORK) -> dict:
+    """Run the jobs in `work`; return {'ref': DFFR_1 timing (with_ref), 'jobs': {name: {...}},
+    'wall_s'}."""
     t0 = time.time()
-    ref = reference([j.corner for j in jobs], processes) if with_ref else {}
+    ref = reference([j.corner for j in jobs], processes, work) if with_ref else {}
     built = [j.build() for j in jobs]
-    res = run_all([(deck, WORK / "runs", j.name)
+    res = run_all([(deck, work / "runs", j.name)
                     for j, (deck, _) in zip(jobs, built)], processes)
     out = {}
     for j, (_, plan), r in zip(jobs, built, res):

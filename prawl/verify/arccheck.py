@@ -50,13 +50,13 @@ def liberty_arcs(path: Path) -> dict:
     return out
 
 
-def simulate(name, pin, out, kind, corner) -> tuple[float, float]:
-    """Worst rise and fall delay (ns) of pin -> out at (SI, LJ), one edge per transient."""
+def simulate(name, pin, out, kind, corner, work: Path) -> tuple[float, float]:
+    """Worst rise and fall delay (ns) of pin -> out at (SI, LJ), one edge per transient (decks
+    and logs in `work`)."""
     s = settings()
     cell = func.load(name)
     slew, load = s["slews"][SI], s["loads"][LJ]
     r = ramp(slew)
-    work = BUILD / "arccheck" / corner / name
     res = {"rise": [], "fall": []}
     if cell.timber:                             # CLK -> Q in the TIMBER fixture, taps running
         from ..char.timber import Element, T_RESET
@@ -101,14 +101,14 @@ def simulate(name, pin, out, kind, corner) -> tuple[float, float]:
     return max(res["rise"]), max(res["fall"])
 
 
-def check(lib: Path, corner: str, names=None):
+def check(lib: Path, corner: str, names=None, work: Path = BUILD / "arccheck"):
     arcs = liberty_arcs(lib)
     rows = []
     for name in names or all_cells():
         if name not in arcs:
             continue
         pin, out, kind, lr, lf = arcs[name]
-        sr, sf = simulate(name, pin, out, kind, corner)
+        sr, sf = simulate(name, pin, out, kind, corner, Path(work) / corner / name)
         ok = abs(lr - sr) <= TOL * abs(sr) and abs(lf - sf) <= TOL * abs(sf)
         rows.append((name, f"{pin}->{out}", lr, sr, lf, sf, ok))
     return rows

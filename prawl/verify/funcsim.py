@@ -127,9 +127,9 @@ def dc_test(cell, corner, work: Path) -> tuple[bool, str]:
     return abs(i) < 1e-9, f"I(VDD) = {i * 1e12:.3f} pA"
 
 
-def check(name: str, corner: str, vfile: Path) -> tuple[bool, str]:
+def check(name: str, corner: str, vfile: Path, work: Path | None = None) -> tuple[bool, str]:
     cell = func.load(name)
-    work = BUILD / "funcsim" / corner / name
+    work = Path(work or BUILD / "funcsim" / corner / name)
     work.mkdir(parents=True, exist_ok=True)
     if cell.timber:
         from . import timbersim

@@ -1,0 +1,154 @@
+"""The unmet list (issue 12): the project's copy of the targets is the spec's, every mapping
+names a real target, and the list's gates fail just past their limits."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from prawl import ROOT, unmet
+
+SHARED = ROOT.parent / "shared" / "targets.toml"
+CASES = Path(__file__).parent / "cases" / "unmet"
+
+
+def test_targets_copy_equals_the_spec():
+    if not SHARED.exists():
+        assert os.environ.get("CI") != "true", f"{SHARED} is missing: CI needs ../shared beside the clone"
+        print(f"{SHARED} not here: the copy is not compared (outside CI)")
+        return
+    assert unmet.TARGETS.read_bytes() == SHARED.read_bytes(), \
+        f"{unmet.TARGETS.relative_to(ROOT)} differs from ../shared/targets.toml (cp ../shared/targets.toml spec/)"
+
+
+def test_mapping_names_only_targets_and_known_figures():
+    targets = unmet.load_targets()
+    checks = unmet.load_checks(ids={t["id"] for t in targets})
+    figures = unmet.figure_functions()
+    for t in targets:
+        c = checks.get(t["id"], {})
+        assert c.get("figure", "") in {"", *figures}, f"{t['id']}: unknown figure {c['figure']}"
+        if "none" not in c:
+            assert ("figure" in c) == (t["kind"] == "figure"), f"{t['id']}: a figure needs a measurement"
+
+
+def test_mapping_of_an_unknown_id_is_refused(tmp_path):
+    bad = tmp_path / "checks.toml"
+    bad.write_text('["R9.nothing"]\ntests = ["tests/x.py::test_y"]\n')
+    with pytest.raises(unmet.UnmetError, match=r"checks.toml.*R9.nothing.*not a target id"):
+        unmet.load_checks(bad, ids={"R1.cells"})
+
+
+# ------------------------------------------------------------------ gates, each side
+TWO = unmet.load_targets(CASES / "two_targets.toml")
+MAP = {"X.built": {"tests": ["tests/t.py::test_a"]}, "X.figure": {"figure": "f", "tests": ["tests/t.py::test_b"]}}
+PASS = {"tests/t.py::test_a[1]": "passed", "tests/t.py::test_a[2]": "passed", "tests/t.py::test_b": "passed"}
+
+
+def rows(results=PASS, mapping=MAP, value=2.5, this_run=True):
+    fig = {"f": lambda: unmet.Figure(value, f"{value} measured", this_run)}
+    return {r.id: r for r in unmet.evaluate(TWO, mapping, results, fig)}
+
+
+def test_everything_passing_gives_an_empty_list():
+    assert rows() == {}
+    assert unmet.render([], 2).endswith("unmet: 0 of 2 targets\n")
+
+
+@pytest.mark.parametrize("outcome", ["failed", "skipped", "xfailed"])
+def test_a_check_that_did_not_pass_is_listed(outcome):
+    r = rows({**PASS, "tests/t.py::test_a[2]": outcome})
+    assert list(r) == ["X.built"] and outcome in r["X.built"].why
+
+
+def test_a_check_that_did_not_run_is_listed():
+    r = rows({k: v for k, v in PASS.items() if "test_b" not in k})
+    assert list(r) == ["X.figure"] and "did not run" in r["X.figure"].why
+
+
+def test_an_id_without_mapping_is_no_check():
+    r = rows(mapping={"X.figure": MAP["X.figure"]})
+    assert list(r) == ["X.built"] and r["X.built"].why == "no check"
+    r = rows(mapping={**MAP, "X.built": {"none": "not built yet"}})
+    assert r["X.built"].why == "no check: not built yet"
+
+
+@pytest.mark.parametrize("value, listed", [(2.5, False), (2.5001, True)])
+def test_figure_at_and_just_past_an_upper_target(value, listed):
+    r = rows(value=value)
+    assert ("X.figure" in r) == listed
+    if listed:
+        assert r["X.figure"].measured == f"{value} measured" and "against <= 2.5" in r["X.figure"].why
+
+
+@pytest.mark.parametrize("value, ok", [(0.95, True), (0.9499, False)])
+def test_lower_target_each_side(value, ok):
+    assert unmet.meets(value, ">= 0.95") == ok
+    assert unmet.meets(3600, "<= 3600 s") and not unmet.meets(3601, "<= 3600 s")
+
+
+def test_figure_from_a_report_is_not_met_until_rechecked():
+    r = rows(value=1.0, this_run=False)
+    assert "not re-checked in this run" in r["X.figure"].why
+
+
+def test_unmeasured_or_broken_figure_is_listed():
+    assert "not measured" in rows(value=None)["X.figure"].why
+
+    def broken():
+        raise FileNotFoundError("reports/nothere.md")
+    r = {x.id: x for x in unmet.evaluate(TWO, MAP, PASS, {"f": broken})}
+    assert "could not measure" in r["X.figure"].measured and "nothere.md" in r["X.figure"].measured
+
+
+def test_cli_prints_and_writes_the_table(tmp_path):
+    res = tmp_path / "results.json"
+    res.write_text('{"tests/test_cells.py::test_every_cell_clean": "failed"}\n')
+    out = tmp_path / "unmet.md"
+    p = subprocess.run([sys.executable, "-m", "prawl.unmet", "--results", str(res), "--out", str(out),
+                        "--wall", "100", "--cores", "2"], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert out.read_text() in p.stdout
+    table = out.read_text()
+    assert "`python -m prawl.unmet`" in table.splitlines()[2]
+    assert "| R1.cells |" in table and "| R3.pnr |" in table and "| N.corner_150C |" in table
+    assert "| CI.wall_time |" not in table                     # 100 s meets <= 3600 s
+    n = len(unmet.load_targets())
+    assert f"of {n} targets" in table.splitlines()[-1]
+
+
+# ------------------------------------------------------------------ the CI run's plugin
+OUTCOMES = Path(__file__).parent / "cases" / "testrun" / "case_outcomes.py"
+
+
+def pytest_run(tmp_path, *args):
+    res = tmp_path / "results.json"
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "prawl.testrun",
+                        "--forbid-skips", "--results", str(res), *args], cwd=ROOT, capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr, json.loads(res.read_text()) if res.exists() else None
+
+
+def test_plugin_records_every_outcome(tmp_path):
+    rc, out, res = pytest_run(tmp_path, str(OUTCOMES))
+    name = str(OUTCOMES.relative_to(ROOT))
+    assert res == {f"{name}::test_fails": "failed", f"{name}::test_passes": "passed",
+                   f"{name}::test_passes_twice[1]": "passed", f"{name}::test_passes_twice[2]": "passed",
+                   f"{name}::test_skips": "skipped", f"{name}::test_xfails": "xfailed"}, out
+
+
+@pytest.mark.parametrize("args, bad", [
+    (["F::test_passes", "F::test_passes_twice"], None),          # all selected pass: exit 0
+    (["F::test_passes", "F::test_skips"], "1 skipped"),
+    (["F::test_passes", "F::test_xfails"], "1 xfailed"),
+    (["F::test_skips", "-n", "2"], "1 skipped"),                   # under pytest-xdist too
+    (["F", "-k", "passes"], "selection -k 'passes'"),              # the others deselected
+    (["F::test_passes", "-n", "2", "--deselect", "F::test_passes_twice"], "selection --deselect")])
+def test_ci_run_may_skip_nothing(tmp_path, args, bad):
+    name = str(OUTCOMES.relative_to(ROOT))
+    rc, out, _ = pytest_run(tmp_path, *[a.replace("F", name, 1) if a.startswith("F") else a for a in args])
+    if bad is None:
+        assert rc == 0, out
+    else:
+        assert rc != 0 and "forbid-skips" in out and bad in out, out

@@ -12,8 +12,21 @@ make            # main job: build every cell from source and verify it (kit DRC,
 make test       # what CI runs (.ci/run): build, characterise, then the test suite
 ```
 
+`.ci/run` runs these two (`make setup`, `make test`) and ends, whatever the tests gave, with
+the **unmet list** (`make unmet`, also written to `reports/unmet.md`): every target of the
+spec (`spec/targets.toml`, a byte copy of `../shared/targets.toml`: `cp ../shared/targets.toml
+spec/`) that this run's checks do not show built and met, with the measured figure beside its
+target and the reason.  `spec/checks.toml` maps each target id to the pytest tests that show
+it (their outcomes in this run, recorded by the `prawl.testrun` plugin in
+`build/testrun.json`), a figure measured from this run or read from a committed report (a
+report's figure counts only once a test of the run re-checks it), or `none` with the reason
+there is no check yet.  The list fails nothing by itself; CI skips nothing (a skipped, xfailed
+or deselected test fails `make test`); long runs outside CI are make targets.
+
 Needs on PATH: magic, netgen, klayout, ngspice, yosys, openroad, sta, iverilog; `PDK_ROOT`
 holding `ihp-sg13g2`; `PYTHON_EXE` = the EDA Python that runs the kit's `run_drc.py`/`run_lvs.py`.
+`PDK`, when set, must be `ihp-sg13g2` (the Makefile sets it; a Python entry point run by hand
+with another `PDK` stops and says so).
 `JOBS=N` sets the parallelism (default: all cores).  Python packages come from `pyproject.toml`
 (jinja2, pytest, pytest-xdist, klayout, liberty-parser), installed by `make setup`.
 
@@ -32,6 +45,8 @@ Other targets:
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 18 min on 7 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
+| `make notap-drc` | the routed every-cell block with every TAP turned into a filler must fail the kit latch-up rules LU.d/LU.d1 (one more kit DRC run of the block, outside CI) |
+| `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
 
 ## The library
 
@@ -170,6 +185,10 @@ runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.
 | `flow/` | Yosys + OpenROAD flow on PRAWL rows |
 | `libs.ref/prawl/` | released views (committed, regenerated and compared in CI) |
 | `reports/` | generated reports (each names the command that regenerates it) |
+| `spec/` | `targets.toml` (copy of the spec's targets), `checks.toml` (target id -> check) |
 | `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
 
-Outputs go to `build/` (never committed).
+Outputs go to `build/` (never committed).  A test run writes its shared runs (the routed
+block, the TIMBER CI subset, the regenerated views) once per session into
+`build/pytest/<run id>/`, everything else into each test's own `tmp_path`: two test sessions at
+once share no folder.
