@@ -63,12 +63,9 @@ class Recorder:
         self.deselected = 0
 
     def pytest_runtest_logreport(self, report):
-        if report.when == "call" or report.outcome != "passed":
-            o = _outcome(report)
-            old = self.outcome.get(report.nodeid, "passed")
-            self.outcome[report.nodeid] = o if RANK[o] >= RANK[old] else old
-        else:
-            self.outcome.setdefault(report.nodeid, "passed")
+        """A test's outcome is the worst of its setup, call and teardown."""
+        o = _outcome(report) if report.when == "call" or not report.passed else "passed"
+        self.outcome[report.nodeid] = max(o, self.outcome.get(report.nodeid, "passed"), key=RANK.get)
 
     def pytest_deselected(self, items):
         self.deselected += len(items)

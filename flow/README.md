@@ -8,6 +8,7 @@ make -C flow                                            # the every-cell block (
 make -C flow VERILOG_FILES="a.v b.v" TOP=mytop CLOCK_PERIOD=20 CLOCK_PORT=clk
 make -C flow gcd                                        # OpenROAD-flow-scripts' gcd, read from $FLOW_HOME
 make -C flow note                                       # block + gcd, writes ../reports/flow.md
+make -C flow notap-drc                                  # the block without taps must fail the kit latch-up rules
 ```
 
 Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its released views in
@@ -54,7 +55,10 @@ per-row pitch of 9.6 µm no cell wider than that fits (DFFR_1 is 16.32 µm), and
 `-distance 9.6` (checkerboard) a row gets a tap every 19.2 µm, which leaves filler runs longer than
 the template allows.  So the flow places taps after the last legalisation, in the whitespace only:
 one where a whitespace run touches a row end, then one every `max_tap_distance`.  The finish step
-checks every row of the DEF against that rule.
+checks every row of the DEF against that rule.  That the rule is the kit's latch-up rule is
+shown by `make -C flow notap-drc`: the routed block with every TAP turned into a filler of the
+same width, merged and run through the kit DRC, must hit LU.d/LU.d1 (one more DRC run of the
+whole block, so outside CI).
 
 **Failures.** A missing Verilog file, an unknown top, a design that does not fit, or any failing
 step stops the flow with `flow: step '<step>' failed; log: <path>`.  `make run` (the default)
