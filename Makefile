@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted notap-drc test unmet clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted test unmet clean
 
 all: cells
 
@@ -65,11 +65,6 @@ timber-calibrate: setup
 timber-extracted: setup
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --calibrate -j $(JOBS)
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --full --reports -j $(JOBS)
-
-# The routed every-cell block with its taps turned into fillers must fail the kit latch-up rules
-# (the tap policy guards something); one more kit DRC run of the block, outside CI
-notap-drc: setup
-	$(MAKE) -C flow notap-drc
 
 # CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
 # views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block);

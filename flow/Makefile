@@ -59,6 +59,7 @@ LOG     := $(WORK)/logs
 PLATFORM_TCL := $(WORK)/platform.tcl
 
 export TMPDIR := /tmp
+export PDK := ihp-sg13g2
 export VERILOG_FILES TOP CLOCK_PORT CLOCK_PERIOD IO_PCT SDC CORE_UTIL CORE_SIZE PLACE_DENSITY \
        PDN_PITCH PDN_WIDTH THREADS LEF LIB_TT LIB_SS LIB_FF TECH_LEF PLATFORM_TCL \
        RCX_RULES_SS RCX_RULES_TT RCX_RULES_FF
@@ -163,11 +164,11 @@ print-%:
 	@echo '$($*)'
 
 
-# The tap policy is the kit's latch-up rule: the routed block with every TAP turned into a
-# tapless filler must fail LU.d/LU.d1 (a kit DRC run of it is the check).  One more kit DRC run of the whole
-# block (several minutes), so a make target outside CI:  make -C flow notap-drc
+# The tap policy is the kit's latch-up rule: the routed block with every TAP turned into the
+# tapless filler of its width must fail LU.d/LU.d1 in the kit DRC, and no other rule (CI runs it
+# on the every-cell block: tests/test_flow.py)
 notap-drc: $(R)/$(TOP).gds
-	$(PY) -m prawl.flow notap --def $(R)/$(TOP).def --out $(WORK)/notap --top $(TOP) -- \
+	$(PY) -m prawl.flow notap --def $(R)/$(TOP).def --lef $(LEF) --out $(WORK)/notap --top $(TOP) -- \
 	  $(PY) $(FLOW_DIR)/scripts/merge_gds.py --lef $(TECH_LEF) --lef $(LEF) --cells $(CELL_GDS_DIR) \
 	  --map $(LAYER_MAP) --top $(TOP)
 

@@ -4,7 +4,7 @@
     python -m prawl.flow check-cells --def X.def --lib LIB.lib          (every row cell used?)
     python -m prawl.flow signoff --gds X.gds --cdl X.cdl --top T --run-dir DIR
     python -m prawl.flow report  --work DIR --top T [--md OUT.md]
-    python -m prawl.flow notap   --def X.def --out DIR --top T -- MERGE_GDS_COMMAND...
+    python -m prawl.flow notap   --def X.def --lef LEF --out DIR --top T -- MERGE_GDS_COMMAND...
 
 Every number of the row (site, row height, track pitches, rail width, tap cell and distance,
 tapless fillers, NWell overhang) is read from template/prawl.toml; cell roles (tie cells,
@@ -19,7 +19,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import template
+from . import env, template
 
 
 class FlowError(RuntimeError):
@@ -231,25 +231,43 @@ def signoff(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
     return res
 
 
-def notap(def_path: Path, out: Path, top: str, merge: list[str]) -> dict:
+def notap(def_path: Path, lef: Path, out: Path, top: str, merge: list[str]) -> dict:
     """The tap policy is the kit's latch-up rule: the routed block with every tap cell turned
-    into the tapless filler of the same width must fail LU.d/LU.d1 in the kit DRC.  `merge` is
-    the flow's merge_gds.py command without --def/--out."""
+    into the tapless filler of its width must fail LU.d/LU.d1 in the kit DRC, and nothing else
+    (any other rule means the swap broke the layout).  `merge` is the flow's merge_gds.py
+    command without --def/--out."""
     import subprocess
     from .verify import drc
+    env.pdk_root()                      # a wrong or missing kit stops before anything is written
+    for f in (def_path, lef):
+        if not Path(f).is_file():
+            raise FlowError(f"{f}: no such file (route the block first: make -C flow run)")
     t = template.get()
+    w = lef_widths(lef)
+    fill = [f for f in t.tap.tapless if w.get(f) == w.get(t.tap.tap_cell)]
+    if not fill:
+        raise FlowError(f"{lef}: no tapless filler as wide as {t.tap.tap_cell}")
     out.mkdir(parents=True, exist_ok=True)
     d, gds = out / f"{top}.def", out / f"{top}.gds"
     text = Path(def_path).read_text()
     n = text.count(f" {t.tap.tap_cell} + ")
     if not n:
         raise FlowError(f"{def_path} places no {t.tap.tap_cell}")
-    d.write_text(text.replace(f" {t.tap.tap_cell} + ", f" {t.tap.tapless[-1]} + "))
+    d.write_text(text.replace(f" {t.tap.tap_cell} + ", f" {fill[0]} + "))
     p = subprocess.run([*merge, "--def", str(d), "--out", str(gds)], capture_output=True, text=True)
     if p.returncode:
         raise FlowError(f"merging {d} failed: {p.stderr[-2000:]}")
-    rules = drc.run(gds, top, out / "drc")
-    return {"taps_removed": n, "LU": rules["LU.d"] + rules["LU.d1"], "rules": dict(rules)}
+    return {"taps": n, "filler": fill[0], "rules": dict(drc.run(gds, top, out / "drc"))}
+
+
+def notap_problem(rules: dict) -> str | None:
+    """Why a DRC result of the tapless block does not show the tap policy guarding latch-up."""
+    other = {r: k for r, k in rules.items() if not r.startswith("LU.")}
+    if other:
+        return f"rules other than latch-up fire, the swap broke the layout: {other}"
+    if not rules.get("LU.d", 0) + rules.get("LU.d1", 0):
+        return "the block without taps passes the kit latch-up rules LU.d/LU.d1: the tap check guards nothing"
+    return None
 
 
 # ---------------------------------------------------------------- report
@@ -338,6 +356,7 @@ def main(argv=None):
     m.add_argument("--command", required=True)
     n = sub.add_parser("notap", help="kit DRC of the block with its taps turned into fillers")
     n.add_argument("--def", dest="def_", required=True)
+    n.add_argument("--lef", required=True)
     n.add_argument("--out", required=True)
     n.add_argument("--top", required=True)
     n.add_argument("merge", nargs="+", help="merge_gds.py command (after --)")
@@ -368,17 +387,16 @@ def main(argv=None):
             print(markdown([(a.name, res)]), end="")
             (Path(a.work) / "reports" / "summary.json").write_text(json.dumps(res, indent=1))
         elif a.cmd == "notap":
-            r = notap(Path(a.def_), Path(a.out), a.top, a.merge)
-            print(f"{r['taps_removed']} taps turned into fillers: kit DRC {r['rules']}")
-            if not r["LU"]:
-                sys.exit("error: the block without taps passes the kit latch-up rules LU.d/LU.d1: "
-                         "the tap check (flow check-taps) guards nothing")
-            print(f"latch-up rules caught the missing taps: LU.d + LU.d1 = {r['LU']}")
+            r = notap(Path(a.def_), Path(a.lef), Path(a.out), a.top, a.merge)
+            print(f"{r['taps']} taps turned into {r['filler']}: kit DRC {r['rules']}")
+            if notap_problem(r["rules"]):
+                sys.exit(f"error: {notap_problem(r['rules'])}")
+            print("latch-up rules caught the missing taps, no other rule fired")
         elif a.cmd == "note":
             rows = [(n, collect(Path(w))) for n, w in (r.split("=", 1) for r in a.run)]
             Path(a.out).write_text(note(rows, a.command))
             print(f"wrote {a.out}")
-    except (FlowError, template.TemplateError) as e:
+    except (FlowError, template.TemplateError, env.SetupError) as e:
         sys.exit(f"error: {e}")
 
 

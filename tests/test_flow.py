@@ -149,3 +149,13 @@ def test_failed_merge_leaves_no_gds(block, tmp_path):
              timeout=300)
     out = _stopped(p, "gds", w)
     assert "no GDS for the placed cell" in out
+
+
+def test_block_without_taps_fails_kit_latchup(block):
+    """The tap policy is the kit's latch-up rule: the routed block with every TAP turned into the
+    filler of its width fails LU.d/LU.d1 in the kit DRC, and no other rule (make -C flow
+    notap-drc; measured: 224 taps, LU.d 17 + LU.d1 23, about a minute of DRC)."""
+    p = make("notap-drc", f"WORK={block}", timeout=1800)
+    assert p.returncode == 0, (p.stdout + p.stderr)[-3000:]
+    assert "latch-up rules caught the missing taps, no other rule fired" in p.stdout
+    print(p.stdout[-600:])

@@ -100,3 +100,11 @@ def test_tap_check(tmp_path, rows_def):
                   "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + long_run +
                   "    - u1 INV_1 + PLACED ( 16320 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
     assert "longer than" in errs(text.replace("DO 43", "DO 29"))
+
+
+@pytest.mark.parametrize("rules, ok", [({"LU.d": 17, "LU.d1": 23}, True), ({"LU.d1": 1}, True),
+                                       ({}, False), ({"LU.d": 0, "LU.d1": 0}, False),
+                                       ({"LU.d": 17, "M1.b": 1}, False)])
+def test_notap_verdict(rules, ok):
+    """The tapless block must hit a latch-up rule (one marker is enough) and nothing else."""
+    assert (flow.notap_problem(rules) is None) == ok

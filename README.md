@@ -45,7 +45,6 @@ Other targets:
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 18 min on 7 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
-| `make notap-drc` | the routed every-cell block with every TAP turned into a filler must fail the kit latch-up rules LU.d/LU.d1 (one more kit DRC run of the block, outside CI) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
 
 ## The library

@@ -57,8 +57,8 @@ the template allows.  So the flow places taps after the last legalisation, in th
 one where a whitespace run touches a row end, then one every `max_tap_distance`.  The finish step
 checks every row of the DEF against that rule.  That the rule is the kit's latch-up rule is
 shown by `make -C flow notap-drc`: the routed block with every TAP turned into a filler of the
-same width, merged and run through the kit DRC, must hit LU.d/LU.d1 (one more DRC run of the
-whole block, so outside CI).
+same width, merged and run through the kit DRC, must hit LU.d/LU.d1 and no other rule (CI runs
+it on the every-cell block).
 
 **Failures.** A missing Verilog file, an unknown top, a design that does not fit, or any failing
 step stops the flow with `flow: step '<step>' failed; log: <path>`.  `make run` (the default)
