@@ -226,16 +226,12 @@ def gallery(items: dict[str, db.Layout], out: Path, top: str = "DAMAGE_GALLERY",
     return save(g, out)
 
 
-def charge(run_dir: Path) -> dict[str, dict[str, int]]:
-    """Violations per rule per cell from the report databases of a finished run.  The kit deck
-    runs in deep mode: each marker belongs to a cell, in that cell's coordinates, so items are
-    charged by cell name (each gallery item is its own cell), not by position."""
-    import xml.etree.ElementTree as ET
+def charge(items) -> dict[str, dict[str, int]]:
+    """Violations per rule per cell from the (rule, cell, x, y) items of a kit DRC run
+    (drc.run_items).  The kit deck runs in deep mode: each marker belongs to a cell, so items
+    are charged by cell name (each gallery item is its own cell), not by position."""
     per = {}
-    for lyrdb in Path(run_dir).glob("*.lyrdb"):
-        for item in ET.parse(lyrdb).getroot().iter("item"):
-            rule = item.findtext("category", "").strip("'\"")
-            cell = item.findtext("cell", "").strip()
-            per.setdefault(cell, {})
-            per[cell][rule] = per[cell].get(rule, 0) + 1
+    for rule, cell, _, _ in items:
+        per.setdefault(cell, {})
+        per[cell][rule] = per[cell].get(rule, 0) + 1
     return per

@@ -1,6 +1,7 @@
 """CI check 7 (issue 7): planted faults in COPIES of built cells (in each test's tmp_path) must be caught by
 the normal checks: kit DRC, kit LVS, the LEF pin check.  Each damage on two cells; every catch
 is printed as "CAUGHT: <damage> -> <check>" (pytest -rP shows it in the CI log)."""
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -39,9 +40,9 @@ def test_spacing_cut_caught_by_kit_drc(tmp_path):
         items[f"{name}_{rule.replace('.', '')}"] = bad
     run = tmp_path / "spacing"
     path = damage.gallery(items, run / "DAMAGE_GALLERY.gds")
-    total = drc.run(path, "DAMAGE_GALLERY", run)
-    per = damage.charge(run)
-    print(f"kit DRC of {len(items)} cells in one gallery: {dict(total)}")
+    found = drc.run_items(path, "DAMAGE_GALLERY", run)
+    per = damage.charge(found)
+    print(f"kit DRC of {len(items)} cells in one gallery: {dict(Counter(i[0] for i in found))}")
     missed = []
     for name, layer, rule in SPACING:
         n_bad = per.get(f"{name}_{rule.replace('.', '')}", {}).get(rule, 0)
@@ -124,3 +125,26 @@ def test_damage_liberty_halves_one_arc():
     assert 'index_1 ("0.1, 0.2")' in out and 'values ("0.3, 0.4", "0.5, 0.6")' in out
     with pytest.raises(ValueError):
         damage.damage_liberty(LIB, "INV_1", "B->Y")
+
+
+# --- the DRC wrapper itself: a crashed or partial kit run never reads as clean --------------
+
+@pytest.mark.parametrize("rc, log, merged, ok", [
+    (0, "KLayout DRC Check Passed: No DRC violations", True, True),
+    (1, "Violations were detected in the layout", True, True),
+    (0, "KLayout DRC Check Passed: No DRC violations", False, False),      # one deck's report only
+    (1, "Traceback (most recent call last):\n ... returned non-zero exit status 11.", False, False),
+    (1, "Violations were detected ... sg13g2_maximal generated an exception: x", True, False),
+    (11, "", True, False)])
+def test_drc_report_needs_a_finished_run(tmp_path, rc, log, merged, ok):
+    """run_drc.py exits 1 both on violations and when a deck crashes (seen: the maximal deck
+    segfaulted with exit 11 after the main deck had written its report, and the old wrapper read
+    the main report alone as a clean layout)."""
+    full = tmp_path / "X_TOP_full.lyrdb"
+    if merged:
+        full.write_text("<report-database/>")
+    if ok:
+        assert drc.report(tmp_path / "X.gds", "TOP", tmp_path, rc, log) == full
+    else:
+        with pytest.raises(drc.DrcError, match="did not finish"):
+            drc.report(tmp_path / "X.gds", "TOP", tmp_path, rc, log)
