@@ -46,7 +46,8 @@ def nums(s):
 class Lib:
     def __init__(self, path):
         self.root = parse(Path(path).read_text())
-        self.templates = {k["args"][0]: k for k in self.root["kids"] if k["name"] == "lu_table_template"}
+        self.templates = {k["args"][0]: k for k in self.root["kids"]
+                          if k["name"] in ("lu_table_template", "power_lut_template")}
 
     def cell(self, name):
         return kids(self.root, "cell", name)[0]

@@ -33,8 +33,7 @@ def corner_header(corner: str) -> str:
     return (f"* corner {corner}: {c['lib']} {c['vdd']} V {c['temp']} C\n"
             f".lib {lib} {c['lib']}\n"
             f".param vdd={c['vdd']}\n"
-            f".temp {c['temp']}\n"
-            f".options rshunt=1e14\n")
+            f".temp {c['temp']}\n")
 
 
 def cdl_to_spice(text: str) -> str:

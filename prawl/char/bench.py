@@ -5,6 +5,7 @@ echoes one line `RES <tag> <values...>`; a point whose measurement fails leaves 
 incomplete and the whole deck is rejected with the cell, corner and arc named.
 """
 import hashlib
+import re
 import tomllib
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -102,14 +103,17 @@ class Deck:
         self.body += ["delete all", f"tran {step}n {tstop:.6g}n"]
 
     def tran_until(self, node: str, level: int, after: float = 0.0, tmax: float | None = None):
-        """Transient that stops once node has settled to within 2 % of level (0/1) after time
-        `after` (ns), so a point costs its own delay and transition only; tmax bounds it (then a
-        measure fails and the deck is rejected)."""
+        """Transient that stops once, after time `after` (ns), node is within 2 % of level (0/1)
+        and the supply current has settled below settle_current (so the energy integrated to
+        the end is the whole transition's), so a point costs its own delay and transition
+        only; tmax bounds it (then a measure fails and the deck is rejected)."""
         s = settings()
         tmax = tmax or s["tmax"]
         v = (0.98 if level else 0.02) * self.vdd
+        i = s["settle_current"]
         self.body += ["delete all", f"stop when time > {after:.6g}e-9 when v({node.lower()}) "
-                      f"{'>' if level else '<'} {v:.6g}", f"tran {s['tstep']}n {tmax:.6g}n"]
+                      f"{'>' if level else '<'} {v:.6g} when i(vvdd) > {-i:.6g} when i(vvdd) < {i:.6g}",
+                      f"tran {s['tstep']}n {tmax:.6g}n"]
 
     def measure(self, tag: str, meas: list[str]):
         """meas lines are 'name <ngspice meas arguments>'; echoes RES tag v1 v2 ...  Names get
@@ -156,6 +160,31 @@ class Deck:
 
     def charge(self, name, pin, t1=None, t2=None):
         return f"{name} integ i(v{pin.lower()})" + _window(t1, t2)
+
+    def shunt_bound(self) -> float:
+        """Upper bound (A) of the current that `.options rshunt` would draw: every node of the
+        deck at VDD through one shunt each; 0 without a shunt."""
+        text = self.text()
+        found = re.findall(r"^\s*\.options\b.*?\brshunt\s*=\s*([0-9.eE+-]+)", text, re.I | re.M)
+        if not found:
+            return 0.0
+        nodes = set()
+        for t in (self.netlist or netlist(self.cell)).read_text().splitlines() + text.splitlines():
+            tok = t.split()
+            if tok and tok[0][0] in "RrCcXxMmVv" and not tok[0].startswith((".",)):
+                nodes.update(n for n in tok[1:] if "=" not in n and not n[0].isdigit())
+        return len(nodes) * self.vdd / min(float(r) for r in found)
+
+    def check_leakage(self, amps: list[float]):
+        """A leakage deck must not carry a shunt that could pass more than leakage_shunt_share
+        of the smallest leakage it measured (ngspice's rshunt=1e14 passes ~33 fA per node:
+        more than a thick-oxide cell leaks at tt and ff)."""
+        bound, share = self.shunt_bound(), settings()["leakage_shunt_share"]
+        least = min(abs(a) for a in amps)
+        if bound > share * least:
+            raise CharError(f"{self.cell} {self.corner}: leakage deck has a shunt that may pass "
+                            f"{bound * 1e12:.3g} pA, more than {share:.0%} of the least leakage "
+                            f"{least * 1e12:.3g} pA: remove rshunt from the deck")
 
     def run(self, workdir: Path, name: str) -> dict[str, list[float]]:
         """Run the deck; {tag: [values]} with every point complete, or CharError."""

@@ -5,7 +5,7 @@ pin (the Verilog/Liberty function decides) is simulated; an arc's table is the w
 those assignments.  One deck per (pin, assignment) holds all 7 x 7 slew/load points, each
 point driving the pin up and then down.
 """
-from .bench import Deck, ramp, settings
+from .bench import CharError, Deck, ramp, settings
 
 
 def sensitizing(cell, pin, out):
@@ -45,8 +45,47 @@ def arc_deck(cell, corner, pin, out, side, sense):
                 d.pwl(pin, [(0, a), (T0, a), (T0 + r, b)])
                 d.tran_until(out, 1 if ddir == "rise" else 0, after=T0 + r)
                 d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, edge, out, ddir), d.slew("s", out, ddir),
-                                            d.energy("e"), d.charge("q", pin)])
+                                            d.energy("e")])
     return d, ddir1, ddir2
+
+
+CAP_SLEW = 0.4   # ns: input edge of the pin-capacitance points (the kit's Liberty: one value per pin)
+
+
+def pin_cap_deck(cell, corner, pin):
+    """The pin rising and then falling under every vector of the other inputs, every output
+    at the lightest load: the charge into the pin over each edge / VDD."""
+    s = settings()
+    d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: s["loads"][0] for o in cell.outputs})
+    r = ramp(CAP_SLEW)
+    states = []
+    for vec in cell.vectors():
+        if vec[pin]:
+            continue
+        for p, v in vec.items():
+            if p != pin:
+                d.pwl(p, [(0, v)])
+        for tag, a, b in (("r", 0, 1), ("f", 1, 0)):
+            d.pwl(pin, [(0, a), (T0, a), (T0 + r, b)])
+            d.tran(T0 + r + settle(CAP_SLEW, s["loads"][0]))
+            d.measure(f"s{len(states)}{tag}", [d.charge("q", pin)])
+        states.append(vec)
+    return d, states
+
+
+def worst_cap(caps: list[tuple[float, float]]) -> dict:
+    """Pin capacitance of a Liberty pin: the largest over the states tried, per edge."""
+    return {"rise_cap": max(c[0] for c in caps), "fall_cap": max(c[1] for c in caps)}
+
+
+def pin_caps(cell, corner, workdir) -> dict:
+    out = {}
+    for pin in cell.inputs:
+        d, states = pin_cap_deck(cell, corner, pin)
+        res = d.run(workdir, f"cap_{pin}")
+        out[pin] = worst_cap([(abs(res[f"s{k}r"][0]) / d.vdd * 1e12, abs(res[f"s{k}f"][0]) / d.vdd * 1e12)
+                              for k in range(len(states))])
+    return out
 
 
 def leakage_deck(cell, corner):
@@ -61,9 +100,7 @@ def leakage_deck(cell, corner):
 def characterise(cell, corner, workdir):
     """All tables of one combinational cell at one corner (units: ns, pF, pJ, pW)."""
     s = settings()
-    vdd = None
     arcs = []
-    pins = {}
     for out in cell.outputs:
         if cell.functions.get(out) in ("0", "1"):
             continue
@@ -72,31 +109,23 @@ def characterise(cell, corner, workdir):
             if not cases:
                 continue
             rise = fall = None
-            cap = []
             for k, (side, sense) in enumerate(cases):
                 d, dir1, dir2 = arc_deck(cell, corner, pin, out, side, sense)
-                vdd = d.vdd
                 res = d.run(workdir, f"{pin}_{out}_{k}")
-                tab = {dir1: _tables(res, "r", vdd, s, dir1), dir2: _tables(res, "f", vdd, s, dir2)}
-                rise = _worst(rise, tab["rise"])
-                fall = _worst(fall, tab["fall"])
-                # input capacitance from the mid-slew, lightest-load point: C = Q / VDD
-                mid = len(s["slews"]) // 2
-                cap.append((abs(res[f"{mid}_0r"][3]) / vdd * 1e12, abs(res[f"{mid}_0f"][3]) / vdd * 1e12))
+                tab = {dir1: _tables(res, "r", d.vdd, s, dir1), dir2: _tables(res, "f", d.vdd, s, dir2)}
+                r, f = cycle(tab["rise"], tab["fall"])
+                rise, fall = _worst(rise, r), _worst(fall, f)
             senses = {c[1] for c in cases}
             arcs.append({"pin": pin, "out": out,
                          "sense": senses.pop() + "_unate" if len(senses) == 1 else "non_unate",
                          "when": [_when(side) for side, _ in cases],
                          "rise": rise, "fall": fall})
-            pins[pin] = {"rise_cap": max(c[0] for c in cap), "fall_cap": max(c[1] for c in cap)}
-    for pin in cell.inputs:
-        pins.setdefault(pin, {"rise_cap": 0.0, "fall_cap": 0.0})
     leak = leakage_deck(cell, corner)
     lres = leak.run(workdir, "leakage")
-    vdd = leak.vdd
-    states = [{"when": _when(vec), "value": lres[f"v{k}"][0] * vdd * 1e12}
+    leak.check_leakage([lres[f"v{k}"][0] for k in range(len(lres))])
+    states = [{"when": _when(vec), "value": lres[f"v{k}"][0] * leak.vdd * 1e12}
               for k, vec in enumerate(cell.vectors())]
-    return {"arcs": arcs, "pins": pins, "leakage": states}
+    return {"arcs": arcs, "pins": pin_caps(cell, corner, workdir), "leakage": states}
 
 
 def _tables(res, tag, vdd, s, ddir):
@@ -113,9 +142,23 @@ def _tables(res, tag, vdd, s, ddir):
             e = -pt(i, j)[2] * vdd * 1e12                   # pJ from VDD
             if ddir == "rise":
                 e -= c * vdd * vdd                          # the load's C V^2 is switching power
+            if e < 0 and ddir == "rise":
+                raise CharError(f"VDD gave {e:.4g} pJ less than C_load VDD^2 on a rising output at "
+                                f"slew {s['slews'][i]} ns, load {c} pF: the integration stopped early")
             row.append(e)
         energy.append(row)
     return {"delay": delay, "transition": trans, "energy": energy}
+
+
+def cycle(rise: dict, fall: dict) -> tuple[dict, dict]:
+    """Rise and fall tables whose internal energy is half the cycle's (output up and down).
+    Measured from VDD per edge, the charge an input edge couples into VDD through the gates
+    comes back on the opposite edge: alone, a falling output's energy went negative (INV_1 tt
+    -0.0105 pJ at 0.05 ns); the cycle's sum, minus C_load VDD^2, is what the cell dissipates."""
+    e = [[(a + b) / 2 for a, b in zip(ra, rb)] for ra, rb in zip(rise["energy"], fall["energy"])]
+    if min(min(r) for r in e) < 0:
+        raise CharError(f"internal energy of an output cycle below 0 ({min(min(r) for r in e):.4g} pJ)")
+    return {**rise, "energy": e}, {**fall, "energy": e}
 
 
 def _worst(a, b):

@@ -10,7 +10,7 @@ Each sweep brackets the first failure of the previous one; the constraint is the
 offset.
 """
 from .bench import CharError, Deck, ramp, settings
-from .comb import _tables, _when, settle
+from .comb import CAP_SLEW, _tables, _when, _worst, cycle, settle, worst_cap
 
 DSLEW = 0.1          # ns, slew of the signals that are not being swept
 T0 = 0.3             # ns, first measured edge starts here
@@ -90,29 +90,39 @@ def clock_to_q(S, corner):
         d.load(S.q, s["loads"][0])
         w, t = prep(S, 1, s["loads"][0])
         tc = t + 0.3 + r / 2
-        tf = tc + r + 1.5
-        tend = tf + r + 1.5
+        tf = tc + r / 2 + settle(sl, s["loads"][0])
+        tend = tf + r / 2 + settle(sl, s["loads"][0])
         S.drive(d, then(w, S.clk, S.edge(tc, r, 0, 1) + S.edge(tf, r, 1, 0)))
         d.tran(tend)
         d.measure(f"{i}c", [d.energy("er", tc - r / 2, tf - r / 2), d.energy("ef", tf - r / 2, tend - 0.01)])
     return d
 
 
+CLEAR_STATES = [(0, 1), (0, 0), (1, 1), (1, 0)]     # (clock, data) while the clear falls
+
+
 def clear_to_q(S, corner):
-    """Clear (active low) -> Q fall table, clear slew x load."""
+    """Clear (active low) -> Q fall table, clear slew x load, from Q = 1 at every state of
+    clock and data (tag s<k> per CLEAR_STATES): the Liberty table is the worst of them."""
     s = settings()
     d = S.deck(corner, s["loads"][0])
+    rf = ramp(DSLEW)
     for i, sl in enumerate(s["slews"]):
         r = ramp(sl)
         for j, c in enumerate(s["loads"]):
             d.load(S.q, c)
-            w, t = prep(S, 1, c)
-            tc = t + 0.2 + r / 2
-            S.drive(d, then(w, S.clr, S.edge(tc, r, 1, 0)))
-            d.tran_until(S.q, 0, after=tc + r / 2)
-            d.measure(f"{i}_{j}", [d.delay("d", S.clr, "fall", S.q, "fall", td=tc - r / 2),
-                                   d.slew("s", S.q, "fall", td=tc - r / 2),
-                                   d.energy("e", tc - r / 2, None)])
+            for k, (clk, dv) in enumerate(CLEAR_STATES):
+                w, t = prep(S, 1, c)               # Q = 1, clock low, D = 1
+                if clk:
+                    w = then(w, S.clk, S.edge(t + 0.1, rf, 0, 1))
+                if not dv:
+                    w = then(w, S.d, S.edge(t + 0.3, rf, 1, 0))
+                tc = t + 0.6 + r / 2
+                S.drive(d, then(w, S.clr, S.edge(tc, r, 1, 0)))
+                d.tran_until(S.q, 0, after=tc + r / 2)
+                d.measure(f"{i}_{j}s{k}", [d.delay("d", S.clr, "fall", S.q, "fall", td=tc - r / 2),
+                                           d.slew("s", S.q, "fall", td=tc - r / 2),
+                                           d.energy("e", tc - r / 2, None)])
     return d
 
 
@@ -133,9 +143,11 @@ def latch_d_to_q(S, corner):
 
 
 # --- constraints ---------------------------------------------------------------------------
-# test -> (Q before the test, Q's right final level)
+# test -> (Q before the test, Q's right final level).  As Liberty defines them, a test is named
+# by the edge of the constrained pin: setup_rise/hold_rise move D's rising edge (setup: the
+# new 1 must be taken; hold: the old 0 must be kept), recovery/removal the clear's release.
 PULSES = ("clock_high", "clock_low", "clear_low")
-TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (0, 1), "hold_fall": (1, 0),
+TESTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (1, 0), "hold_fall": (0, 1),
          "recovery": (0, 1), "removal": (0, 0),
          "clock_high": (0, 1), "clock_low": (0, 1), "clear_low": (1, 0)}
 
@@ -154,8 +166,8 @@ def stimulus(S, test, x, rd, rc, ref, load):
     d0 = w[S.d][0][1]                                   # D level the preparation left
     data = {"setup_rise": [(0, 0)] + S.edge(tE - x, rd, 0, 1),
             "setup_fall": [(0, 1)] + S.edge(tE - x, rd, 1, 0),
-            "hold_rise": [(0, 1)] + S.edge(tE + x, rd, 1, 0),
-            "hold_fall": [(0, d0)] + (S.edge(t, rd, 1, 0) if d0 else []) + S.edge(tE + x, rd, 0, 1)}
+            "hold_rise": [(0, d0)] + (S.edge(t, rd, 1, 0) if d0 else []) + S.edge(tE + x, rd, 0, 1),
+            "hold_fall": [(0, 1)] + S.edge(tE + x, rd, 1, 0)}
     if test in data:
         w[S.d] = data[test]
         return then(w, S.clk, close), tE, tend
@@ -255,11 +267,7 @@ def leakage(S, corner, workdir):
         for q0 in (0, 1):
             w, t = prep(S, q0, 0.002)
             t1 = t + 0.3
-            for p, v in vec.items():             # data first, the clock last
-                order = 2 if p == S.clk else 1
-                last = w.get(p, [(0, 1 if p == S.clr else 0)])[-1][1]
-                if v != last:
-                    w = then(w, p, S.edge(t1 + 0.3 * order, rf, last, v))
+            w = to_vector(S, w, vec, t1)
             tend = t1 + 4.0
             S.drive(d, w)
             d.tran(tend)
@@ -282,6 +290,7 @@ def leakage(S, corner, workdir):
         op.cards.append(".nodeset " + " ".join(f"v({_node(S, n)})={v:.6g}" for n, v in volts.items()))
         op.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])
         i, qop = op.run(workdir, f"leakage_{k}")["op"]
+        op.check_leakage([i])
         if (qop > d.vdd / 2) != (q > d.vdd / 2) or min(qop, d.vdd - qop) > 0.1 * d.vdd:
             continue
         states[when] = i * d.vdd * 1e12
@@ -293,20 +302,42 @@ def _node(S, net: str) -> str:
     return net.lower() if net in S.cell.outputs else f"x0.{net.lower()}"
 
 
+def to_vector(S, w: dict, vec: dict, t1: float) -> dict:
+    """Waves w continued to the input vector vec from t1 on: data first, the clock last."""
+    for p, v in vec.items():
+        last = w.get(p, [(0, 1 if p == S.clr else 0)])[-1][1]
+        if v != last:
+            w = then(w, p, S.edge(t1 + (0.6 if p == S.clk else 0.3), ramp(DSLEW), last, v))
+    return w
+
+
 def pin_caps(S, corner, workdir):
-    """Input capacitance (pF) per pin: charge into the pin over a 0.4 ns edge / VDD, the other
-    inputs inactive (clear high, clock low)."""
+    """Input capacitance (pF) per pin: charge into the pin over a CAP_SLEW edge / VDD, rising
+    and then falling, from every stored Q and every vector of the other inputs; the Liberty
+    value is the largest (an open latch's D drives Q: several times its closed value)."""
     caps = {}
-    r = ramp(0.4)
+    load = settings()["loads"][0]
+    r = ramp(CAP_SLEW)
+    wait = settle(CAP_SLEW, load)
     for pin in S.cell.inputs:
-        d = S.deck(corner, 0.002, q0=0)
-        for tag, a, b in (("r", 0, 1), ("f", 1, 0)):
-            S.drive(d, {pin: [(0, a), (T0, a), (T0 + r, b)]})
-            d.tran(T0 + r + 2.0)
-            d.measure(tag, [d.charge("q", pin)])
+        d = S.deck(corner, load)
+        k = 0
+        for vec in S.cell.vectors():
+            if vec.get(pin, 0):
+                continue
+            for q0 in (0, 1):
+                w, t = prep(S, q0, load)
+                w = to_vector(S, w, {**vec, pin: 0}, t + 0.3)
+                t2 = t + 1.5 + r / 2
+                t3 = t2 + r + wait
+                S.drive(d, then(w, pin, S.edge(t2, r, 0, 1) + S.edge(t3, r, 1, 0)))
+                d.tran(t3 + r / 2 + wait)
+                d.measure(f"s{k}", [d.charge("qr", pin, t2 - r / 2, t3 - r / 2),
+                                    d.charge("qf", pin, t3 - r / 2, None)])
+                k += 1
         res = d.run(workdir, f"cap_{pin}")
-        caps[pin] = {"rise_cap": abs(res["r"][0]) / d.vdd * 1e12,
-                     "fall_cap": abs(res["f"][0]) / d.vdd * 1e12}
+        caps[pin] = worst_cap([(abs(res[f"s{i}"][0]) / d.vdd * 1e12, abs(res[f"s{i}"][1]) / d.vdd * 1e12)
+                               for i in range(k)])
     return caps
 
 
@@ -325,18 +356,25 @@ def run_part(cell, corner, part, workdir) -> dict:
         res = d.run(workdir, "clk_q")
         vdd = d.vdd
         n = len(s["slews"])
+        rise, fall = cycle(_tables(res, "r", vdd, s, "rise"), _tables(res, "f", vdd, s, "fall"))
         arcs = [{"pin": S.clk, "out": S.q, "type": "rising_edge", "sense": "non_unate",
-                 "rise": _tables(res, "r", vdd, s, "rise"), "fall": _tables(res, "f", vdd, s, "fall")}]
+                 "rise": rise, "fall": fall}]
         clkpow = {"rise": [-res[f"{i}c"][0] * vdd * 1e12 for i in range(n)],
                   "fall": [-res[f"{i}c"][1] * vdd * 1e12 for i in range(n)]}
         if S.latch:
             r2 = latch_d_to_q(S, corner).run(workdir, "d_q")
+            rise, fall = cycle(_tables(r2, "r", vdd, s, "rise"), _tables(r2, "f", vdd, s, "fall"))
             arcs.append({"pin": S.d, "out": S.q, "type": "combinational", "sense": "positive_unate",
-                         "rise": _tables(r2, "r", vdd, s, "rise"), "fall": _tables(r2, "f", vdd, s, "fall")})
+                         "rise": rise, "fall": fall})
         if S.clr:
             rc = clear_to_q(S, corner).run(workdir, "clear_q")
+            fall = None
+            for k in range(len(CLEAR_STATES)):
+                fall = _worst(fall, _tables(rc, f"s{k}", vdd, s, "fall"))
+            if min(min(r) for r in fall["energy"]) < 0:
+                raise CharError(f"{cell.name} {corner}: clear -> {S.q} internal energy below 0")
             arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
-                         "fall": _tables(rc, "", vdd, s, "fall")})
+                         "fall": fall})
         return {"arcs": arcs, "clock_power": clkpow}
     if part == "misc":
         return {"min_pulse": min_pulse(S, corner, workdir), "leakage": leakage(S, corner, workdir),

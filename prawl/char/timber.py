@@ -18,7 +18,7 @@ that is the relay); hold passes when the element keeps the old data (Q, no error
 changed x after the last tap.
 """
 from .bench import CharError, Deck, ramp, settings
-from .comb import _tables
+from .comb import _tables, cycle
 from . import seq
 from ..timber.params import load, variants
 
@@ -257,17 +257,19 @@ def run_part(cell, corner, part, workdir) -> dict:
         r2 = borrow_to_q(E).run(workdir, "borrow_q")
         r3 = clear_to_q(E).run(workdir, "clear_q")
         vdd = Deck(cell.name, corner, {}, {}).vdd
+        both = lambda res: cycle(_tables(res, "r", vdd, s, "rise"), _tables(res, "f", vdd, s, "fall"))
+        (r1r, r1f), (r2r, r2f) = both(r1), both(r2)
         arcs = [{"pin": E.clk, "out": E.q, "type": "rising_edge", "sense": "non_unate",
-                 "rise": _tables(r1, "r", vdd, s, "rise"), "fall": _tables(r1, "f", vdd, s, "fall")},
+                 "rise": r1r, "fall": r1f},
                 {"pin": E.setup_tap, "out": E.q, "type": "rising_edge", "sense": "non_unate",
-                 "rise": _tables(r2, "r", vdd, s, "rise"), "fall": _tables(r2, "f", vdd, s, "fall")},
+                 "rise": r2r, "fall": r2f},
                 {"pin": E.clr, "out": E.q, "type": "clear", "sense": "positive_unate",
                  "fall": _tables(r3, "", vdd, s, "fall")}]
         out = {"arcs": arcs, "timber": {"taps_ns": E.tap_t, "c_ns": E.c}}
         if cell.timber["kind"] == "latch":        # transparent D -> Q, for the Verilog model
             r4 = borrow_to_q(E, E.d).run(workdir, "d_q")
-            out["timber"]["d_q"] = {"rise": _tables(r4, "r", vdd, s, "rise"),
-                                    "fall": _tables(r4, "f", vdd, s, "fall")}
+            rise, fall = both(r4)
+            out["timber"]["d_q"] = {"rise": rise, "fall": fall}
         return out
     if part == "flags":
         res = clk_to_flags(E).run(workdir, "flags")

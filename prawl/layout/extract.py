@@ -1,9 +1,17 @@
 """Magic extraction of a built cell: device netlist for LVS, or R+C parasitics for simulation.
 
+The R+C netlist takes its resistors from Magic's `extresist` and its capacitors from a C-only
+Magic extraction of the same cell: `extresist` moves every coupling capacitor to the substrate
+("coupling capacitors are added twice, moving the capacitance to the substrate", Magic's
+source; no option of Magic 8.3 keeps them), so the DFFR_1 netlist it wrote kept 3 of 74
+couplings, each of value 0.  The C-only extraction keeps them all; `coupling_problems` checks
+the result against it net by net.
+
 The output subckt keeps the cell name and its pins, so a bench can swap the hand CDL for it.
 """
 import hashlib
 import re
+from collections import defaultdict
 from pathlib import Path
 
 from ..cdl import parse
@@ -18,7 +26,17 @@ ext2spice -o {name}_lvs.spice
 quit -noprompt
 """
 
-PEX = """load {name}
+CAP = """load {name}
+select top cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {name}_cap.spice
+quit -noprompt
+"""
+
+RES = """load {name}
 select top cell
 extract do local
 extract do resistance
@@ -36,21 +54,134 @@ quit -noprompt
 """
 
 
+SCRIPTS = {"lvs": LVS, "cap": CAP, "pex": RES}
+
+
 def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
-    """mode 'lvs' -> <name>_lvs.spice; mode 'pex' -> <name>_pex.spice (R and C)."""
+    """mode 'lvs' -> <name>_lvs.spice (devices); 'cap' -> <name>_cap.spice (devices and every
+    capacitor, no R); 'pex' -> <name>_pex.spice: the R network of extresist with the
+    capacitors of a 'cap' extraction (made first), checked against it."""
     celldir = Path(celldir)
     if not (celldir / f"{name}.mag").exists():
         raise BuildError(f"{name}: no {name}.mag in {celldir}: build the cell first")
+    cap = extract(name, celldir, "cap") if mode == "pex" else None
     out = celldir / f"{name}_{mode}.spice"
     out.unlink(missing_ok=True)
     script = celldir / f"extract_{mode}.tcl"
-    script.write_text((LVS if mode == "lvs" else PEX).format(name=name))
+    script.write_text(SCRIPTS[mode].format(name=name))
     run_magic(script, celldir, celldir / f"extract_{mode}.log")
     if not out.exists():
         raise BuildError(f"{name}: Magic extraction ({mode}) wrote nothing (see {celldir}/extract_{mode}.log)")
     if mode == "pex":
+        lines = _with_caps(out.read_text().splitlines(), net_caps(cap.read_text()),
+                           _device_nets(cap.read_text()))
+        out.write_text("\n".join(lines) + "\n")
         _wrap(name, out)
+        bad = coupling_problems(net_caps(out.read_text()), net_caps(cap.read_text()))
+        if bad:
+            raise BuildError(f"{out}: capacitance differs from the C-only extraction {cap.name}: "
+                             + "; ".join(bad[:5]) + (f" (and {len(bad) - 5} more)" if len(bad) > 5 else ""))
     return out
+
+
+# --- capacitors: every one Magic finds, on the R network ----------------------------------
+UNIT_FF = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
+CAP_REL, CAP_ABS = 1e-4, 1e-5    # the pieces of a C-only capacitor are written to 6 significant
+# digits (their sum is within 5e-6 of it) and Magic prints C-only values to 1e-5 fF: a pair of
+# nets agrees within 0.01 % + 1e-5 fF, or a capacitor was lost, moved or added.
+
+
+def farads_ff(v: str) -> float:
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]?)$", v)
+    if not m or m.group(2).lower() not in UNIT_FF:
+        raise BuildError(f"unreadable capacitance {v!r}")
+    return float(m.group(1)) * UNIT_FF[m.group(2).lower()]
+
+
+def net_of(node: str) -> str:
+    """Net of a netlist node: Magic's generated names end in '#' in C-only netlists and not in
+    extresist ones; sub-nodes (NET.t3, NET.n0) belong to NET."""
+    m = SUBNODE.match(node)
+    return (m[1] if m else node).rstrip("#")
+
+
+def net_caps(text: str) -> dict[tuple[str, str], float]:
+    """Capacitance (fF) between each pair of nets, summed over sub-nodes; zeros left out."""
+    pairs = defaultdict(float)
+    for line in text.splitlines():
+        t = line.split()
+        if _kind(t) == "C":
+            a, b = sorted((net_of(t[1]), net_of(t[2])))
+            if a != b:
+                pairs[a, b] += farads_ff(t[3])
+    return {k: v for k, v in pairs.items() if v}
+
+
+def coupling_problems(got: dict, ref: dict) -> list[str]:
+    """Where got (the R+C netlist) differs from ref (the C-only extraction): per pair of nets
+    (a coupling, or a net's capacitance to a supply) and per net's total, beyond CAP_REL and
+    CAP_ABS.  Empty when they agree."""
+    def totals(pairs):
+        t = defaultdict(float)
+        for (a, b), v in pairs.items():
+            t[a] += v
+            t[b] += v
+        return t
+    bad = []
+    for what, g, r in (("C", got, ref), ("total C of", totals(got), totals(ref))):
+        for k in sorted(set(g) | set(r)):
+            x, y = g.get(k, 0.0), r.get(k, 0.0)
+            if abs(x - y) > CAP_REL * abs(y) + CAP_ABS:
+                name = "-".join(k) if isinstance(k, tuple) else k
+                bad.append(f"{what} {name} {x:.5g} fF, C-only {y:.5g} fF")
+    return bad
+
+
+def _device_nets(text: str) -> set[str]:
+    """Nets on a device terminal or on the subckt line of a netlist."""
+    nets = set()
+    for line in text.splitlines():
+        t = line.split()
+        if _kind(t) == "M":
+            nets.update(net_of(n) for n in t[1:5])
+        elif t[:1] == [".subckt"]:
+            nets.update(t[2:])
+    return nets
+
+
+def _with_caps(lines: list[str], pairs: dict, wired: set) -> list[str]:
+    """The extresist netlist with its capacitors replaced by the C-only ones.  Each capacitor
+    between nets A and B is split in two halves: one spread over A's sub-nodes, each to B's
+    hub, the other over B's sub-nodes, each to A's hub.  A sub-node's share is the share of
+    its net's capacitance that extresist put on it (where along the wires the capacitance
+    sits); a hub is the node named like the net (a pin's port), else its net's largest share."""
+    weight, nodes, out = defaultdict(float), defaultdict(set), []
+    for line in lines:
+        t = line.split()
+        k = _kind(t)
+        ends = t[1:3] if k in ("R", "C") else t[1:5] if k == "M" else []
+        for n in ends:
+            nodes[net_of(n)].add(n)
+        if k == "C":                   # rounded: Magic's sums move in the 6th digit between runs
+            for n in ends:
+                weight[n] += abs(farads_ff(_rounded(line).split()[3]))
+            continue
+        out.append(line)
+    for net in {n for pair in pairs for n in pair} - set(nodes):
+        if net in wired:
+            raise BuildError(f"net {net} of the C-only extraction is not in the R netlist")
+        nodes[net] = {net}                     # a floating region (a filler's well): its own node
+    share, hub = {}, {}
+    for net, ns in nodes.items():
+        total = sum(weight[n] for n in ns)
+        hub[net] = net if net in ns else max(sorted(ns), key=lambda n: weight[n])
+        share[net] = [(n, weight[n] / total) for n in sorted(ns) if weight[n]] if total else [(hub[net], 1.0)]
+    caps = []
+    for (a, b), v in sorted(pairs.items()):
+        for x, y in ((a, b), (b, a)):
+            caps += [(n, hub[y], v / 2 * f) for n, f in share[x]]
+    end = next(i for i, l in enumerate(out) if l.split()[:1] == [".ends"])
+    return out[:end] + [f"C{i} {n} {m} {v:.6g}f" for i, (n, m, v) in enumerate(caps)] + out[end:]
 
 
 RMIN = 1.0   # ohm: shorter resistors (Magic writes many of a few milliohm at contacts and
@@ -166,7 +297,13 @@ def _canonical(lines: list[str]) -> list[str]:
     def key(l):
         t = l.split()
         return (t[0][0].upper(), sorted(t[1:3]), float(t[3].rstrip("fFpP")), t[3:])
-    parasitics = sorted((_rounded(lines[i]) for i in body), key=key)
+    caps = defaultdict(float)                    # parallel capacitors merged
+    for i in body:
+        t = lines[i].split()
+        if t[0][0] in "Cc":
+            caps[tuple(sorted(t[1:3]))] += farads_ff(t[3])
+    parasitics = sorted([_rounded(lines[i]) for i in body if lines[i][0] in "Rr"]
+                        + [f"C {a} {b} {v:.6g}f" for (a, b), v in caps.items()], key=key)
     count = {"R": 0, "C": 0}
     renamed = []
     for l in parasitics:
@@ -180,8 +317,9 @@ def _canonical(lines: list[str]) -> list[str]:
 
 
 def _rounded(line: str) -> str:
-    """R or C value to 3 significant digits: Magic's sums differ in the 6th digit from run to
-    run (0.52157f / 0.52156f), enough to move a Liberty number's last printed digit."""
+    """R or C value to 3 significant digits: extresist's sums differ in the 6th digit from run
+    to run (0.52157f / 0.52156f), enough to move a Liberty number's last printed digit.  (The
+    C-only values are the same in every run: their pieces keep 6 digits.)"""
     t = line.split()
     m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", t[3])
     if m:

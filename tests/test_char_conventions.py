@@ -1,0 +1,227 @@
+"""The characterisation conventions a Liberty reader relies on, each held against a bench of its
+own (its own deck text, stimulus and measurement; only the ngspice runner and the extracted
+netlist are shared with the characteriser):
+
+- hold (and setup) rise_constraint is for the constrained pin (D) rising;
+- a pin capacitance covers the state that loads the pin most (an open latch's D);
+- the clear arc covers the clock state that clears slowest;
+- leakage comes from operating points without shunts;
+- internal energy is integrated until the supply has settled, is never negative, and does not
+  fall with load at the fastest input slew by more than a cut-short integration would lose.
+"""
+import pytest
+
+from prawl import func, spice
+from prawl.char import comb
+from prawl.char.bench import CharError, Deck, netlist
+from prawl.cdl import parse
+from prawl.layout.cell import CELLS
+from prawl.liberty import Lib, kids, nums
+from prawl.views import OUT
+
+pytestmark = pytest.mark.slow
+LIBS = {c: Lib(OUT / "lib" / f"{spice.corners()[c]['name']}.lib") for c in ("tt", "ss", "ff")}
+SLEW = 0.1                      # ns, 20-80 %: the constraint tables' first index
+RAMP = SLEW / 0.6               # applied 0-100 % ramp
+
+
+def simulate(cell, corner, waves, loads, tstop, meas, work, name, allow_failed=False):
+    """One transient of the extracted cell: waves = {pin: [(t ns, level 0/1), ...]}, loads =
+    {pin: pF}, meas = ['.meas tran ...' lines]; returns {measure: value (None: never crossed,
+    where allowed)}."""
+    vdd = spice.corners()[corner]["vdd"]
+    pins = parse(CELLS / cell / f"{cell}.cdl").pins
+    lines = [f"* {name}", spice.corner_header(corner), f".include {netlist(cell)}",
+             ".options reltol=1e-4 method=gear", f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    for pin, w in waves.items():
+        pts = " ".join(f"{t:.6g}n {lvl * vdd:.6g}" for t, lvl in w)
+        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pwl({pts})")
+    lines += [f"cload_{p.lower()} {p.lower()} 0 {c}p" for p, c in loads.items()]
+    lines += [f"x0 {' '.join(p.lower() for p in pins)} {cell}", f".tran 2p {tstop}n"]
+    lines += [m.format(half=vdd / 2, vdd=vdd) for m in meas] + [".end"]
+    return spice.run("\n".join(lines) + "\n", work, name, allow_failed=allow_failed)
+
+
+def edge(t, frm, to, ramp=RAMP):
+    return [(t - ramp / 2, frm), (t + ramp / 2, to)]
+
+
+# --- hold: named by D's edge --------------------------------------------------------------
+TE = 4.0        # ns: the capturing (flip-flop) or closing (latch) clock edge
+MARGIN = 0.015  # ns beyond the sweep's 4.6 ps resolution
+
+
+def hold_point(cell, d_edge, x, work, name):
+    """D moves (d_edge 'rise' or 'fall') x ns after the clock edge at TE; the old D must stay.
+    Returns (old value kept, clock-to-Q in ns or None for the latch)."""
+    ff = cell == "DFFR_1"
+    old = 0 if d_edge == "rise" else 1
+    end = TE + 3.0
+    if ff:      # Q = 1 - old before TE (reset, then a capture), D = old at TE
+        clk = [(0, 0)] + (edge(1.0, 0, 1) + edge(2.0, 1, 0) if old == 0 else []) + edge(TE, 0, 1)
+        d = [(0, 1)] + (edge(2.5, 1, 0) if old == 0 else []) + edge(TE + x, old, 1 - old)
+        waves = {"CLK": clk, "D": d, "RESET_B": [(0, 0)] + edge(0.5, 0, 1)}
+        meas = [f".meas tran q find v(q) at={end}n",
+                f".meas tran cq trig at={TE}n targ v(q) val={{half}} {'fall' if old == 0 else 'rise'}=1"]
+    else:       # the latch open with D = old, closing at TE
+        waves = {"GATE": [(0, 1)] + edge(TE, 1, 0), "D": [(0, old)] + edge(TE + x, old, 1 - old)}
+        meas = [f".meas tran q find v(q) at={end}n"]
+    r = simulate(cell, "tt", waves, {"Q": 0.002}, end + 0.1, meas, work, name, allow_failed=True)
+    vdd = spice.corners()["tt"]["vdd"]
+    if ff and r["cq"] is None:                   # Q never moved: the new D was taken
+        return False, None
+    return (r["q"] > vdd / 2) == bool(old), (r["cq"] * 1e9 if ff else None)
+
+
+def hold_agrees(cell, d_edge, value, work):
+    """The bench passes at value + MARGIN and fails at value - MARGIN (wrong Q, or clock-to-Q
+    more than 10 % later than with D far away: the Liberty header's criterion)."""
+    ok_far, ref = hold_point(cell, d_edge, 2.0, work, f"{cell}_{d_edge}_ref")
+    def passes(x, tag):
+        ok, cq = hold_point(cell, d_edge, x, work, f"{cell}_{d_edge}_{tag}")
+        return ok and (ref is None or cq <= 1.1 * ref)
+    return ok_far and passes(value + MARGIN, "after") and not passes(value - MARGIN, "before")
+
+
+def hold_value(cell, d_edge, lib=LIBS["tt"]):
+    clock = "CLK" if cell == "DFFR_1" else "GATE"
+    ttype = "hold_rising" if cell == "DFFR_1" else "hold_falling"
+    return lib.lookup(kids(lib.timing(cell, "D", clock, ttype), f"{d_edge}_constraint")[0], SLEW, SLEW)
+
+
+@pytest.mark.parametrize("cell", ["DFFR_1", "DLATCH_1"])
+def test_hold_is_named_by_the_data_edge(cell, tmp_path):
+    """rise_constraint holds for D rising, fall_constraint for D falling; the other
+    convention (named by the value captured) puts each number on the wrong edge and fails."""
+    rise, fall = hold_value(cell, "rise"), hold_value(cell, "fall")
+    assert abs(rise - fall) > 2 * MARGIN, "the two edges too close to tell a swap"
+    assert hold_agrees(cell, "rise", rise, tmp_path) and hold_agrees(cell, "fall", fall, tmp_path)
+    assert not (hold_agrees(cell, "rise", fall, tmp_path) and hold_agrees(cell, "fall", rise, tmp_path))
+
+
+# --- pin capacitance: the worst state -----------------------------------------------------
+def test_worst_cap_takes_the_largest_in_either_order():
+    small, large = (1.0, 4.0), (3.0, 2.0)
+    assert comb.worst_cap([small, large]) == comb.worst_cap([large, small]) == {"rise_cap": 3.0, "fall_cap": 4.0}
+
+
+def test_open_latch_d_capacitance_is_in_the_liberty(tmp_path):
+    """DLATCH_1's D with the latch open drives Q: its charge over a 0.4 ns edge / VDD is the
+    Liberty capacitance (the closed latch's value was 5 x smaller)."""
+    vdd = spice.corners()["tt"]["vdd"]
+    r, t1, t2 = 0.4 / 0.6, 1.0, 4.0
+    waves = {"GATE": [(0, 1)], "D": [(0, 0)] + edge(t1, 0, 1, r) + edge(t2, 1, 0, r)}
+    meas = [f".meas tran qr integ i(vin_d) from={t1 - r / 2}n to={t2 - r / 2}n",
+            f".meas tran qf integ i(vin_d) from={t2 - r / 2}n to=7n"]
+    q = simulate("DLATCH_1", "tt", waves, {"Q": 0.002}, 7.0, meas, tmp_path, "d_open")
+    lib = LIBS["tt"]
+    for e, key in (("rise", "qr"), ("fall", "qf")):
+        bench = abs(q[key]) / vdd * 1e12
+        assert bench == pytest.approx(lib.cap("DLATCH_1", "D", e), rel=0.05), e
+
+
+# --- the clear arc: every clock state -----------------------------------------------------
+def test_clear_to_q_covers_the_clock_high_state(tmp_path):
+    """RESET_B -> Q at the table's largest slew and load with CLK high (slower) and low: the
+    Liberty cell_fall is the larger, within 3 %."""
+    slew, load = 3.2, 0.16
+    r = slew / 0.6
+    tc = 4.0 + r / 2
+    got = {}
+    for clk in (0, 1):
+        waves = {"RESET_B": [(0, 0)] + edge(0.5, 0, 1) + edge(tc, 1, 0, r),
+                 "D": [(0, 1)], "CLK": [(0, 0)] + edge(1.0, 0, 1) + ([] if clk else edge(2.0, 1, 0))}
+        meas = [f".meas tran d trig v(reset_b) val={{half}} fall=1 targ v(q) val={{half}} fall=1"]
+        got[clk] = simulate("DFFR_1", "tt", waves, {"Q": load}, tc + 15, meas, tmp_path, f"clr{clk}")["d"] * 1e9
+    lib = LIBS["tt"]
+    t = lib.timing("DFFR_1", "Q", "RESET_B", "clear")
+    table = lib.lookup(kids(t, "cell_fall")[0], slew, load)
+    assert got[1] > got[0] * 1.05, f"CLK high no slower than low: {got}"
+    assert table == pytest.approx(max(got.values()), rel=0.03)
+
+
+# --- leakage: no shunt --------------------------------------------------------------------
+def test_leakage_deck_with_a_shunt_is_rejected(tmp_path):
+    """ngspice's rshunt=1e14 passes ~33 fA per node, more than INV_1 leaks at ff."""
+    d = comb.leakage_deck(func.load("INV_1"), "ff")
+    assert d.shunt_bound() == 0
+    d.cards.append(".options rshunt=1e14")
+    res = d.run(tmp_path, "leak_shunt")
+    with pytest.raises(CharError, match="shunt"):
+        d.check_leakage([v[0] for v in res.values()])
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_shunt_gate_just_past_its_limit(side):
+    d = comb.leakage_deck(func.load("INV_1"), "ff")
+    d.cards.append(".options rshunt=1e16")
+    bound, share = d.shunt_bound(), 0.01
+    leak = bound / share * (1 + side * 0.001)      # just above the limit passes, below fails
+    if side > 0:
+        d.check_leakage([leak, 10 * leak])
+    else:
+        with pytest.raises(CharError):
+            d.check_leakage([10 * leak, leak])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_inv_leakage_equals_an_unshunted_operating_point(corner, tmp_path):
+    vdd = spice.corners()[corner]["vdd"]
+    lib = LIBS[corner]
+    pins = " ".join(p.lower() for p in parse(CELLS / "INV_1" / "INV_1.cdl").pins)
+    for a, when in ((0, "!A"), (1, "A")):
+        lines = [spice.corner_header(corner), f".include {netlist('INV_1')}", f"vvdd vdd 0 {vdd}",
+                 "vvss vss 0 0", f"va a 0 {a * vdd}", f"x0 {pins} INV_1",
+                 ".control", "op", "print -i(vvdd)", ".endc", ".end"]
+        spice.run("* leak\n" + "\n".join(lines) + "\n", tmp_path, f"op{a}")
+        log = (tmp_path / f"op{a}.log").read_text()
+        amps = float(log.split("-i(vvdd) =")[1].split()[0])
+        value = next(float(k["attrs"]["value"]) for k in kids(lib.cell("INV_1"), "leakage_power")
+                     if k["attrs"]["when"] == when)
+        assert value == pytest.approx(amps * vdd * 1e12, rel=0.02), when
+
+
+# --- internal power -----------------------------------------------------------------------
+def energy_tables(lib):
+    """(cell, pin, related, table name, first row, loads, vdd) of every output energy table."""
+    vdd = float(lib.root["attrs"]["nom_voltage"])
+    for cell in kids(lib.root, "cell"):
+        for pin in kids(cell, "pin"):
+            for ip in kids(pin, "internal_power"):
+                for t in ip["kids"]:
+                    tpl = lib.templates.get(t["args"][0]) if t["args"] else None
+                    if t["name"] in ("rise_power", "fall_power") and tpl and len(tpl["kids"]) == 2:
+                        rows = [nums(r) for v in kids(t, "values") for r in v["args"]]
+                        yield (cell["args"][0], pin["args"][0], ip["attrs"].get("related_pin"),
+                               t["name"], rows, nums(tpl["kids"][1]["args"][0]), vdd)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_internal_energy_never_negative_nor_falling_with_load(corner):
+    """A transition integrated to within k % of the rail loses k % of C_load VDD^2: at the
+    fastest input slew (no short-circuit current to fall with load) no table may fall from the
+    lightest to the heaviest load by more than 1 % of C_load VDD^2."""
+    bad, tables = [], list(energy_tables(LIBS[corner]))
+    assert len(tables) > 50
+    for cell, pin, rel, name, rows, loads, vdd in tables:
+        if min(min(r) for r in rows) < 0:
+            bad.append(f"{cell} {rel}->{pin} {name} negative: {min(min(r) for r in rows)}")
+        drop = rows[0][0] - rows[0][-1]
+        if drop > 0.01 * loads[-1] * vdd ** 2:
+            bad.append(f"{cell} {rel}->{pin} {name} falls by {drop:.4g} pJ with load")
+    assert not bad, bad
+
+
+def test_inv_energy_equals_a_long_window_bench(tmp_path):
+    """INV_1 tt at 0.05 ns, 160 fF: the energy from VDD over a 25 ns window after each input
+    edge, the cycle's sum minus C V^2, halved, is the Liberty rise and fall power (within 2 %)."""
+    vdd = spice.corners()["tt"]["vdd"]
+    c, r = 0.16, 0.05 / 0.6
+    waves = {"A": [(0, 0)] + edge(1.0, 0, 1, r) + edge(26.0, 1, 0, r)}
+    meas = [".meas tran er integ i(vvdd) from=0.5n to=25.5n", ".meas tran ef integ i(vvdd) from=25.5n to=50.5n"]
+    q = simulate("INV_1", "tt", waves, {"Y": c}, 51, meas, tmp_path, "inv_energy")
+    cycle = -(q["er"] + q["ef"]) * vdd * 1e12 - c * vdd ** 2
+    lib = LIBS["tt"]
+    ip = kids(lib.pin("INV_1", "Y"), "internal_power")[0]
+    for name in ("rise_power", "fall_power"):
+        assert lib.lookup(kids(ip, name)[0], 0.05, c) == pytest.approx(cycle / 2, rel=0.02), name

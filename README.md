@@ -147,16 +147,50 @@ X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cel
 
 `template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
-on the extracted netlist that stops once the output has settled; sequential states are prepared
-from the inputs.  The extracted netlist is the same text on every build: Magic numbers a net's
-sub-nodes and writes its capacitors in hash order, so `prawl/layout/extract.py` renames the
-sub-nodes by their devices and neighbours, sorts the parasitics and rounds them to 3 digits.
+(Gear integration: with the trapezoidal rule the supply current of the R+C netlists rang for
+ever) on the extracted netlist that stops once the output is within 2 % of its rail and the
+supply current is below 2 nA (5 x the largest leakage of any cell); sequential states are
+prepared from the inputs.
+
+The extracted netlist (`prawl/layout/extract.py`) takes its resistors from Magic's `extresist`
+and every capacitor, ground and coupling, from a C-only Magic extraction of the same cell:
+`extresist` moves each coupling capacitor to the substrate (Magic's source says so; no option
+of Magic 8.3 keeps them), so the DFFR_1 netlist it wrote kept none of the 40 non-zero
+couplings between signal nets.  A capacitor between nets A and B is split in halves, one spread
+over A's sub-nodes (in the shares `extresist` gave them) to B's hub, the other the other way.
+The build checks every cell: per pair of nets and per net's total, the R+C netlist holds the
+C-only capacitance within 0.01 % + 1e-5 fF (pieces are written to 6 digits, Magic prints the
+C-only values to 1e-5 fF).  The netlist is the same text on every build: Magic numbers a net's
+sub-nodes in hash order, so they are renamed by their devices and neighbours, parasitics are
+sorted and resistors rounded to 3 digits.
+
 Setup/hold, recovery/removal: the data edge is swept towards the clock edge (four sweeps of
 seven points, each bracketing the first failure of the last: 4.6 ps), a point passing when Q
-crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  Minimum pulse widths: the
-same sweep on the width.  Leakage: per state, an operating point (combinational cells: on
-the extracted netlist; sequential cells: on the hand CDL, every node preset from a transient).  Internal power: energy from VDD per output transition minus
-C_load x VDD^2 on a rising output.
+crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  As in Liberty, a check is
+named by the constrained pin's edge: hold `rise_constraint` moves D's rising edge after the
+clock (the old 0 must stay).  Minimum pulse widths: the same sweep on the width.
+
+Worst states (each table or value is the largest over the states tried):
+- combinational arcs: every vector of the other inputs under which the output follows the pin;
+- pin capacitance (charge over a 0.4 ns edge / VDD, rising and falling, outputs at 2 fF):
+  every vector of the other inputs, and for sequential cells each stored Q (DLATCH_1's D
+  with the latch open: 9.3 fF against 1.9 fF closed);
+- DFFR_1 RESET_B -> Q: CLK low or high, D 0 or 1 (CLK high clears about 20 % slower);
+- clock -> Q, D -> Q of the open latch: one state (the other inputs are the function's).
+
+Leakage: per state, an operating point without shunt resistors (ngspice's `rshunt` passes about
+33 fA per node, more than a thick-oxide cell leaks at tt and ff; a leakage deck whose shunts could
+pass 1 % of its least leakage is rejected) on the extracted netlist for combinational cells, on
+the hand CDL for sequential cells (every node preset from a transient).
+
+Internal power: energy from VDD, integrated until the supply current has settled, over a rise
+and a fall of the output, minus C_load x VDD^2, halved, for both edges.  Per edge from VDD
+alone a falling output went negative (INV_1 tt -0.0105 pJ at 0.05 ns: the charge the rising
+input couples into VDD through the PMOS gate comes back on the falling edge); the cycle is what
+the cell dissipates and is never negative.  A test reads every table: none negative, and at the
+fastest input slew none falls from the lightest to the heaviest load by more than 1 % of
+C_load VDD^2 (what an integration stopped at 99 % of the rail would lose; at slow slews the
+energy does fall with load: the short-circuit current shrinks as the output slows).
 
 ## TIMBER benches (Release 2)
 
