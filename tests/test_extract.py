@@ -8,8 +8,8 @@ import pytest
 
 from prawl import BUILD
 from prawl.layout.cell import all_cells, run_magic
-from prawl.layout.extract import (CAP_ABS, CAP_REL, _rename_subnodes, coupling_problems, extract,
-                                  net_caps)
+from prawl.layout.extract import (CAP_ABS, CAP_REL, RES, _rename_subnodes, coupling_problems,
+                                  extract, net_caps)
 
 SUPPLIES = {"VDD", "VSS"}
 
@@ -59,33 +59,14 @@ def test_every_cell_keeps_its_couplings(cell):
     assert coupling_problems(net_caps(pex), net_caps(cap)) == []
 
 
-# the extraction the project used before: Magic's extresist writes the capacitors
-EXTRESIST_ONLY = """load {name}
-select top cell
-extract do local
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 1
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -o {name}_old.spice
-quit -noprompt
-"""
-
-
 @pytest.mark.slow
 def test_extresist_capacitors_fail_the_check(tmp_path):
     """Magic's extresist moves every coupling to the substrate: its DFFR_1 netlist (the one the
     project used before) keeps no signal-to-signal coupling, and the check says so."""
     shutil.copy(BUILD / "cells" / "DFFR_1" / "DFFR_1.mag", tmp_path)
-    (tmp_path / "old.tcl").write_text(EXTRESIST_ONLY.format(name="DFFR_1"))
+    (tmp_path / "old.tcl").write_text(RES.format(name="DFFR_1"))      # as extresist writes it
     run_magic(tmp_path / "old.tcl", tmp_path, tmp_path / "old.log")
-    old = net_caps((tmp_path / "DFFR_1_old.spice").read_text())
+    old = net_caps((tmp_path / "DFFR_1_pex.spice").read_text())
     ref = net_caps(_files("DFFR_1")[1])
     signal = lambda caps: {k for k, v in caps.items() if not SUPPLIES & set(k)}
     assert len(signal(ref)) >= 30 and not signal(old) & signal(ref)

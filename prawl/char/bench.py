@@ -63,17 +63,22 @@ class Deck:
     tags: list = field(default_factory=list)
     cards: list = field(default_factory=list)      # extra netlist cards (e.g. .nodeset)
     coarse: bool = False                           # pass/fail sweeps: constraint step/options
+    leakage: bool = False                          # operating points for leakage: no shunt
 
     @property
     def vdd(self) -> float:
         return spice.corners()[self.corner]["vdd"]
+
+    @property
+    def options_key(self) -> str:
+        return "leakage_options" if self.leakage else "constraint_options" if self.coarse else "options"
 
     def text(self) -> str:
         s = settings()
         sub = parse(CELLS / self.cell / f"{self.cell}.cdl")
         lines = [f"* {self.cell} at {self.corner}", spice.corner_header(self.corner),
                  f".include {self.netlist or netlist(self.cell)}",
-                 f".options {s['constraint_options' if self.coarse else 'options']}",
+                 f".options {s[self.options_key]}",
                  "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
         for pin, lvl in self.sources.items():
             wave = f"dc {lvl * self.vdd:.6g}" if lvl in (0, 1) else "pwl(0 0 1e-9 0)"

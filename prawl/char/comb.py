@@ -89,7 +89,7 @@ def pin_caps(cell, corner, workdir) -> dict:
 
 
 def leakage_deck(cell, corner):
-    d = Deck(cell.name, corner, {p: 0 for p in cell.inputs}, {})
+    d = Deck(cell.name, corner, {p: 0 for p in cell.inputs}, {}, leakage=True)
     for k, vec in enumerate(cell.vectors()):
         for p, v in vec.items():
             d.dc(p, v)
@@ -143,7 +143,7 @@ def _tables(res, tag, vdd, s, ddir):
             if ddir == "rise":
                 e -= c * vdd * vdd                          # the load's C V^2 is switching power
             if e < 0 and ddir == "rise":
-                raise CharError(f"VDD gave {e:.4g} pJ less than C_load VDD^2 on a rising output at "
+                raise CharError(f"VDD gave {-e:.4g} pJ less than C_load VDD^2 on a rising output at "
                                 f"slew {s['slews'][i]} ns, load {c} pF: the integration stopped early")
             row.append(e)
         energy.append(row)

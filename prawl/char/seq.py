@@ -1,9 +1,9 @@
 """Sequential cells (flip-flop with clear, latch): clock-to-Q and clear-to-Q NLDM tables,
 clock pin power, setup/hold, recovery/removal and minimum pulse widths, leakage per state.
 
-Every point is one short transient: the stored state at t = 0 comes from the inputs (a clear
-or an open latch forces it) or from a .nodeset on Q, and measured edges stop the run once Q
-has settled.  Constraint search (stated in the Liberty header): the data (or clear) edge is
+Every point is one short transient: the stored state comes from the inputs (a clear, a
+capture or an open latch forces it), and measured edges stop the run once Q and the supply
+current have settled.  Constraint search (stated in the Liberty header): the data (or clear) edge is
 swept towards the clock edge; a point passes when Q has crossed 50 % by
 t_clock + (1 + pushout) x the reference clock-to-Q and still holds the right value at the end.
 Each sweep brackets the first failure of the previous one; the constraint is the last passing
@@ -24,13 +24,9 @@ class Seq:
         self.clr = q.get("clear")
         self.latch = self.kind == "latch"
 
-    def deck(self, corner, load, q0=None):
-        """Fixture; q0 presets Q by .nodeset (used only where the inputs do not force it)."""
+    def deck(self, corner, load):
         src = {p: "pwl" for p in self.cell.inputs}
-        d = Deck(self.cell.name, corner, src, {self.q: load})
-        if q0 is not None:
-            d.cards.append(f".nodeset v({self.q.lower()})={q0 * d.vdd:.6g}")
-        return d
+        return Deck(self.cell.name, corner, src, {self.q: load})
 
     def drive(self, d, waves: dict):
         """waves: pin -> [(t, level)], or a constant level; clear defaults to inactive (1)."""
@@ -261,7 +257,6 @@ def leakage(S, corner, workdir):
                    - set(S.cell.inputs) - {"VDD", "VSS"})
     d = S.deck(corner, 0.002)
     d.netlist = sch
-    rf = ramp(DSLEW)
     cases = []
     for vec in S.cell.vectors():
         for q0 in (0, 1):
@@ -285,7 +280,7 @@ def leakage(S, corner, workdir):
         if when in states:
             continue
         op = S.deck(corner, 0.002)
-        op.netlist = sch
+        op.netlist, op.leakage = sch, True
         S.drive(op, {p: [(0, v)] for p, v in vec.items()})
         op.cards.append(".nodeset " + " ".join(f"v({_node(S, n)})={v:.6g}" for n, v in volts.items()))
         op.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])

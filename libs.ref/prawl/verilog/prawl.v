@@ -12,9 +12,9 @@ module AOI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.18103, 0.11331);
-    (A2 => Y) = (0.20671, 0.11499);
-    (B1 => Y) = (0.18672, 0.11251);
+    (A1 => Y) = (0.17489, 0.11006);
+    (A2 => Y) = (0.2007, 0.11175);
+    (B1 => Y) = (0.1799, 0.10864);
   endspecify
 endmodule
 `endcelldefine
@@ -26,7 +26,7 @@ module BUF_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.17676, 0.20241);
+    (A => X) = (0.19243, 0.2224);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module CLKBUF_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.16332, 0.1633);
+    (A => X) = (0.17378, 0.17169);
   endspecify
 endmodule
 `endcelldefine
@@ -135,13 +135,13 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.47682, 0.45023);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.48826, 0.48826);
-    $setuphold(posedge CLK, D, 0.60648, 0.46296);
-    $recrem(posedge RESET_B, posedge CLK, 0.027778, 0.31481);
-    $width(posedge CLK, 0.21207);
-    $width(negedge CLK, 0.24747);
-    $width(negedge RESET_B, 0.36252);
+    (posedge CLK => (Q +: D)) = (0.53416, 0.5031);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.55196, 0.55196);
+    $setuphold(posedge CLK, D, 0.625, 0.33796);
+    $recrem(posedge RESET_B, posedge CLK, 0.0046296, 0.35648);
+    $width(posedge CLK, 0.25042);
+    $width(negedge CLK, 0.28287);
+    $width(negedge RESET_B, 0.41267);
   endspecify
 endmodule
 `endcelldefine
@@ -156,10 +156,10 @@ module DLATCH_1 (Q, D, GATE);
   always @(GATE or D)
     if (GATE) Q <= D;
   specify
-    (posedge GATE => (Q +: D)) = (0.41251, 0.44601);
-    (D => Q) = (0.27271, 0.2775);
-    $setuphold(negedge GATE, D, 0.18981, 0.40741);
-    $width(posedge GATE, 0.17667);
+    (posedge GATE => (Q +: D)) = (0.45971, 0.51202);
+    (D => Q) = (0.30098, 0.31049);
+    $setuphold(negedge GATE, D, 0.18519, 0.43519);
+    $width(posedge GATE, 0.18847);
   endspecify
 endmodule
 `endcelldefine
@@ -183,7 +183,7 @@ module INV_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.13881, 0.089926);
+    (A => Y) = (0.13476, 0.087576);
   endspecify
 endmodule
 `endcelldefine
@@ -195,7 +195,7 @@ module INV_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.10192, 0.066282);
+    (A => Y) = (0.097867, 0.063181);
   endspecify
 endmodule
 `endcelldefine
@@ -207,7 +207,7 @@ module INV_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.079933, 0.047629);
+    (A => Y) = (0.076191, 0.044632);
   endspecify
 endmodule
 `endcelldefine
@@ -221,9 +221,9 @@ module MUX2_1 (X, A0, A1, S);
   input S;
   assign X = (S & A1) | (~S & A0);
   specify
-    (A0 => X) = (0.27621, 0.3109);
-    (A1 => X) = (0.24662, 0.28587);
-    (S => X) = (0.39601, 0.37237);
+    (A0 => X) = (0.28568, 0.32286);
+    (A1 => X) = (0.25459, 0.29659);
+    (S => X) = (0.42993, 0.40192);
   endspecify
 endmodule
 `endcelldefine
@@ -236,8 +236,8 @@ module NAND2_1 (Y, A, B);
   input B;
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.15863, 0.08993);
-    (B => Y) = (0.18123, 0.089388);
+    (A => Y) = (0.15166, 0.086308);
+    (B => Y) = (0.17391, 0.085789);
   endspecify
 endmodule
 `endcelldefine
@@ -250,8 +250,8 @@ module NOR2_1 (Y, A, B);
   input B;
   assign Y = ~(A | B);
   specify
-    (A => Y) = (0.15432, 0.10532);
-    (B => Y) = (0.16199, 0.11801);
+    (A => Y) = (0.14819, 0.10175);
+    (B => Y) = (0.1557, 0.11431);
   endspecify
 endmodule
 `endcelldefine
@@ -265,9 +265,9 @@ module OAI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 | A2) & B1);
   specify
-    (A1 => Y) = (0.17725, 0.10469);
-    (A2 => Y) = (0.18681, 0.11754);
-    (B1 => Y) = (0.22487, 0.11972);
+    (A1 => Y) = (0.16514, 0.098347);
+    (A2 => Y) = (0.17433, 0.11096);
+    (B1 => Y) = (0.21543, 0.11464);
   endspecify
 endmodule
 `endcelldefine
@@ -280,8 +280,8 @@ module RELAYOR2_1 (Y, A, B);
   input B;
   assign Y = A | B;
   specify
-    (A => Y) = (0.2233, 0.29099);
-    (B => Y) = (0.2381, 0.30158);
+    (A => Y) = (0.23596, 0.31055);
+    (B => Y) = (0.25354, 0.3244);
   endspecify
 endmodule
 `endcelldefine
@@ -447,8 +447,8 @@ module XOR2_1 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    (A => X) = (0.27361, 0.28644);
-    (B => X) = (0.26901, 0.29854);
+    (A => X) = (0.2913, 0.30928);
+    (B => X) = (0.27762, 0.31134);
   endspecify
 endmodule
 `endcelldefine

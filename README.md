@@ -148,7 +148,8 @@ X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cel
 `template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
 (Gear integration: with the trapezoidal rule the supply current of the R+C netlists rang for
-ever) on the extracted netlist that stops once the output is within 2 % of its rail and the
+ever; `rshunt=1e14`, about 33 fA per node, or TBFF2_1's initial operating point at -40 C
+fails) on the extracted netlist that stops once the output is within 2 % of its rail and the
 supply current is below 2 nA (5 x the largest leakage of any cell); sequential states are
 prepared from the inputs.
 
