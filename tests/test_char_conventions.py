@@ -7,7 +7,7 @@ netlist are shared with the characteriser):
 - the clear arc covers the clock state that clears slowest;
 - leakage comes from operating points without shunts;
 - internal energy is integrated until the supply has settled, is never negative, and does not
-  fall with load at the fastest input slew by more than a cut-short integration would lose.
+  differs from a bench that integrates far past settling.
 """
 import pytest
 
@@ -197,31 +197,38 @@ def energy_tables(lib):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_internal_energy_never_negative_nor_falling_with_load(corner):
-    """A transition integrated to within k % of the rail loses k % of C_load VDD^2: at the
-    fastest input slew (no short-circuit current to fall with load) no table may fall from the
-    lightest to the heaviest load by more than 1 % of C_load VDD^2."""
-    bad, tables = [], list(energy_tables(LIBS[corner]))
+def test_internal_energy_never_negative(corner):
+    tables = list(energy_tables(LIBS[corner]))
     assert len(tables) > 50
-    for cell, pin, rel, name, rows, loads, vdd in tables:
-        if min(min(r) for r in rows) < 0:
-            bad.append(f"{cell} {rel}->{pin} {name} negative: {min(min(r) for r in rows)}")
-        drop = rows[0][0] - rows[0][-1]
-        if drop > 0.01 * loads[-1] * vdd ** 2:
-            bad.append(f"{cell} {rel}->{pin} {name} falls by {drop:.4g} pJ with load")
+    bad = [f"{cell} {rel}->{pin} {name} {min(min(r) for r in rows)}"
+           for cell, pin, rel, name, rows, _, _ in tables if min(min(r) for r in rows) < 0]
     assert not bad, bad
 
 
-def test_inv_energy_equals_a_long_window_bench(tmp_path):
-    """INV_1 tt at 0.05 ns, 160 fF: the energy from VDD over a 25 ns window after each input
-    edge, the cycle's sum minus C V^2, halved, is the Liberty rise and fall power (within 2 %)."""
+# (cell, input, output, the other inputs' vectors under which the output follows the input)
+ENERGY_ARCS = [("INV_1", "A", "Y", [{}]), ("BUF_2", "A", "X", [{}]), ("CLKBUF_4", "A", "X", [{}]),
+               ("MUX2_1", "A0", "X", [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}])]
+
+
+@pytest.mark.parametrize("cell,pin,out,sides", ENERGY_ARCS, ids=[a[0] for a in ENERGY_ARCS])
+@pytest.mark.parametrize("slew,load", [(0.05, 0.16), (3.2, 0.002)])
+def test_energy_equals_a_long_window_bench(cell, pin, out, sides, slew, load, tmp_path):
+    """The input up and 25 ns later down: the energy from VDD over about 25 ns after each edge
+    (far past settling), the cycle's sum minus C_load VDD^2, halved, is the Liberty rise and
+    fall power (the largest over the side vectors) within 2 %.  An integration stopped at 98 %
+    of the rail missed 2 % of C_load VDD^2 (INV_1 tt at 160 fF: 0.015 against 0.019 pJ)."""
     vdd = spice.corners()["tt"]["vdd"]
-    c, r = 0.16, 0.05 / 0.6
-    waves = {"A": [(0, 0)] + edge(1.0, 0, 1, r) + edge(26.0, 1, 0, r)}
-    meas = [".meas tran er integ i(vvdd) from=0.5n to=25.5n", ".meas tran ef integ i(vvdd) from=25.5n to=50.5n"]
-    q = simulate("INV_1", "tt", waves, {"Y": c}, 51, meas, tmp_path, "inv_energy")
-    cycle = -(q["er"] + q["ef"]) * vdd * 1e12 - c * vdd ** 2
+    r = slew / 0.6
+    t1 = 1.0 + r / 2                     # edge centres; each window starts 0.5 ns before its edge
+    t2, w1, w2 = t1 + 25, 0.5, t1 + 25 - r / 2 - 0.5
+    cycles = []
+    for k, side in enumerate(sides):
+        waves = {pin: [(0, 0)] + edge(t1, 0, 1, r) + edge(t2, 1, 0, r), **{p: [(0, v)] for p, v in side.items()}}
+        meas = [f".meas tran e1 integ i(vvdd) from={w1}n to={w2}n",
+                f".meas tran e2 integ i(vvdd) from={w2}n to={w2 + 25}n"]
+        q = simulate(cell, "tt", waves, {out: load}, w2 + 25.1, meas, tmp_path, f"energy{k}")
+        cycles.append(-(q["e1"] + q["e2"]) * vdd * 1e12 - load * vdd ** 2)
     lib = LIBS["tt"]
-    ip = kids(lib.pin("INV_1", "Y"), "internal_power")[0]
+    ip = [g for g in kids(lib.pin(cell, out), "internal_power") if g["attrs"].get("related_pin") == pin][0]
     for name in ("rise_power", "fall_power"):
-        assert lib.lookup(kids(ip, name)[0], 0.05, c) == pytest.approx(cycle / 2, rel=0.02), name
+        assert lib.lookup(kids(ip, name)[0], slew, load) == pytest.approx(max(cycles) / 2, rel=0.02), name

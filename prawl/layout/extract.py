@@ -73,10 +73,7 @@ def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
     if not out.exists():
         raise BuildError(f"{name}: Magic extraction ({mode}) wrote nothing (see {celldir}/extract_{mode}.log)")
     if mode == "pex":
-        lines = _with_caps(out.read_text().splitlines(), net_caps(cap.read_text()),
-                           _device_nets(cap.read_text()))
-        out.write_text("\n".join(lines) + "\n")
-        _wrap(name, out)
+        _wrap(name, out, net_caps(cap.read_text()), _device_nets(cap.read_text()))
         bad = coupling_problems(net_caps(out.read_text()), net_caps(cap.read_text()))
         if bad:
             raise BuildError(f"{out}: capacitance differs from the C-only extraction {cap.name}: "
@@ -86,6 +83,7 @@ def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
 
 # --- capacitors: every one Magic finds, on the R network ----------------------------------
 UNIT_FF = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
+SUPPLIES = ("VDD", "VSS")
 CAP_REL, CAP_ABS = 1e-4, 1e-5    # the pieces of a C-only capacitor are written to 6 significant
 # digits (their sum is within 5e-6 of it) and Magic prints C-only values to 1e-5 fF: a pair of
 # nets agrees within 0.01 % + 1e-5 fF, or a capacitor was lost, moved or added.
@@ -150,12 +148,15 @@ def _device_nets(text: str) -> set[str]:
 
 
 def _with_caps(lines: list[str], pairs: dict, wired: set) -> list[str]:
-    """The extresist netlist with its capacitors replaced by the C-only ones.  Each capacitor
-    between nets A and B is split in two halves: one spread over A's sub-nodes, each to B's
-    hub, the other over B's sub-nodes, each to A's hub.  A sub-node's share is the share of
-    its net's capacitance that extresist put on it (where along the wires the capacitance
-    sits); a hub is the node named like the net (a pin's port), else its net's largest share."""
-    weight, nodes, out = defaultdict(float), defaultdict(set), []
+    """The extresist netlist (sub-nodes already named canonically) with its capacitors replaced
+    by the C-only ones.  A capacitor between a signal net and a supply is spread over the
+    signal's sub-nodes, each to the supply's port, in the shares of its net's capacitance that
+    extresist put on them (where along the wires the capacitance sits); a coupling between two
+    signal nets joins their hubs: the node named like the net (a pin's port), else its largest
+    share.  Spreading couplings too (half over each net's sub-nodes) moved TBLAT_1's Q edges by
+    0.2 ps of 430 and took 2.5 x the ngspice time (the matrix ties every sub-node of one net to
+    the other).  Everything is summed in name order: the same text every run."""
+    values, nodes, out = defaultdict(list), defaultdict(set), []
     for line in lines:
         t = line.split()
         k = _kind(t)
@@ -164,24 +165,31 @@ def _with_caps(lines: list[str], pairs: dict, wired: set) -> list[str]:
             nodes[net_of(n)].add(n)
         if k == "C":                   # rounded: Magic's sums move in the 6th digit between runs
             for n in ends:
-                weight[n] += abs(farads_ff(_rounded(line).split()[3]))
+                values[n].append(abs(farads_ff(_rounded(line).split()[3])))
             continue
         out.append(line)
     for net in {n for pair in pairs for n in pair} - set(nodes):
         if net in wired:
             raise BuildError(f"net {net} of the C-only extraction is not in the R netlist")
         nodes[net] = {net}                     # a floating region (a filler's well): its own node
+    weight = {n: sum(sorted(v)) for n, v in values.items()}
     share, hub = {}, {}
     for net, ns in nodes.items():
-        total = sum(weight[n] for n in ns)
-        hub[net] = net if net in ns else max(sorted(ns), key=lambda n: weight[n])
-        share[net] = [(n, weight[n] / total) for n in sorted(ns) if weight[n]] if total else [(hub[net], 1.0)]
-    caps = []
+        ns = sorted(ns)
+        total = sum(weight.get(n, 0.0) for n in ns)
+        hub[net] = net if net in ns else max(ns, key=lambda n: (weight.get(n, 0.0), n))
+        share[net] = [(n, weight[n] / total) for n in ns if weight.get(n)] if total else [(hub[net], 1.0)]
+    caps = defaultdict(float)
     for (a, b), v in sorted(pairs.items()):
-        for x, y in ((a, b), (b, a)):
-            caps += [(n, hub[y], v / 2 * f) for n, f in share[x]]
+        signal = [(x, y) for x, y in ((a, b), (b, a)) if x not in SUPPLIES]
+        if len(signal) == 1:                   # to a supply: along the signal's wires
+            x, y = signal[0]
+            for n, f in share[x]:
+                caps[tuple(sorted((n, hub[y])))] += v * f
+        else:                                  # a coupling (or the supplies' own): hub to hub
+            caps[tuple(sorted((hub[a], hub[b])))] += v
     end = next(i for i, l in enumerate(out) if l.split()[:1] == [".ends"])
-    return out[:end] + [f"C{i} {n} {m} {v:.6g}f" for i, (n, m, v) in enumerate(caps)] + out[end:]
+    return out[:end] + [f"C{i} {n} {m} {v:.6g}f" for i, ((n, m), v) in enumerate(sorted(caps.items()))] + out[end:]
 
 
 RMIN = 1.0   # ohm: shorter resistors (Magic writes many of a few milliohm at contacts and
@@ -297,13 +305,7 @@ def _canonical(lines: list[str]) -> list[str]:
     def key(l):
         t = l.split()
         return (t[0][0].upper(), sorted(t[1:3]), float(t[3].rstrip("fFpP")), t[3:])
-    caps = defaultdict(float)                    # parallel capacitors merged
-    for i in body:
-        t = lines[i].split()
-        if t[0][0] in "Cc":
-            caps[tuple(sorted(t[1:3]))] += farads_ff(t[3])
-    parasitics = sorted([_rounded(lines[i]) for i in body if lines[i][0] in "Rr"]
-                        + [f"C {a} {b} {v:.6g}f" for (a, b), v in caps.items()], key=key)
+    parasitics = sorted((_rounded(lines[i]) if lines[i][0] in "Rr" else lines[i] for i in body), key=key)
     count = {"R": 0, "C": 0}
     renamed = []
     for l in parasitics:
@@ -327,8 +329,9 @@ def _rounded(line: str) -> str:
     return " ".join(t)
 
 
-def _wrap(name: str, path: Path):
-    """Rename Magic's subckt (pins in its own order) and wrap it in the CDL pin order."""
+def _wrap(name: str, path: Path, pairs: dict, wired: set):
+    """Rename Magic's subckt (pins in its own order), put the C-only capacitors (pairs) on its
+    canonically named sub-nodes and wrap it in the CDL pin order."""
     pins = parse(CELLS / name / f"{name}.cdl").pins
     text = path.read_text()
     lines = text.splitlines()
@@ -342,6 +345,6 @@ def _wrap(name: str, path: Path):
         raise BuildError(f"{path}: no .subckt {name}")
     if set(mpins) != set(pins):
         raise BuildError(f"{path}: extracted pins {mpins} differ from the CDL pins {pins}")
-    lines = _canonical(_rename_subnodes(_short_small_r(lines)))
+    lines = _canonical(_with_caps(_rename_subnodes(_short_small_r(lines)), pairs, wired))
     lines += [f".subckt {name} {' '.join(pins)}", f"X0 {' '.join(mpins)} {name}_ext", ".ends"]
     path.write_text("\n".join(lines) + "\n")

@@ -26,7 +26,7 @@ module BUF_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.19243, 0.2224);
+    (A => X) = (0.19243, 0.22236);
   endspecify
 endmodule
 `endcelldefine
@@ -38,7 +38,7 @@ module CLKBUF_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.17378, 0.17169);
+    (A => X) = (0.17377, 0.17169);
   endspecify
 endmodule
 `endcelldefine
@@ -135,9 +135,9 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.53416, 0.5031);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.55196, 0.55196);
-    $setuphold(posedge CLK, D, 0.625, 0.33796);
+    (posedge CLK => (Q +: D)) = (0.53414, 0.50304);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.55191, 0.55191);
+    $setuphold(posedge CLK, D, 0.625, 0.34259);
     $recrem(posedge RESET_B, posedge CLK, 0.0046296, 0.35648);
     $width(posedge CLK, 0.25042);
     $width(negedge CLK, 0.28287);
@@ -156,8 +156,8 @@ module DLATCH_1 (Q, D, GATE);
   always @(GATE or D)
     if (GATE) Q <= D;
   specify
-    (posedge GATE => (Q +: D)) = (0.45971, 0.51202);
-    (D => Q) = (0.30098, 0.31049);
+    (posedge GATE => (Q +: D)) = (0.4596, 0.51193);
+    (D => Q) = (0.30097, 0.31048);
     $setuphold(negedge GATE, D, 0.18519, 0.43519);
     $width(posedge GATE, 0.18847);
   endspecify
@@ -183,7 +183,7 @@ module INV_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.13476, 0.087576);
+    (A => Y) = (0.13476, 0.087578);
   endspecify
 endmodule
 `endcelldefine
@@ -207,7 +207,7 @@ module INV_4 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.076191, 0.044632);
+    (A => Y) = (0.07619, 0.044632);
   endspecify
 endmodule
 `endcelldefine
@@ -221,9 +221,9 @@ module MUX2_1 (X, A0, A1, S);
   input S;
   assign X = (S & A1) | (~S & A0);
   specify
-    (A0 => X) = (0.28568, 0.32286);
-    (A1 => X) = (0.25459, 0.29659);
-    (S => X) = (0.42993, 0.40192);
+    (A0 => X) = (0.28568, 0.32285);
+    (A1 => X) = (0.25459, 0.2966);
+    (S => X) = (0.42992, 0.40187);
   endspecify
 endmodule
 `endcelldefine
@@ -265,8 +265,8 @@ module OAI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 | A2) & B1);
   specify
-    (A1 => Y) = (0.16514, 0.098347);
-    (A2 => Y) = (0.17433, 0.11096);
+    (A1 => Y) = (0.16512, 0.098346);
+    (A2 => Y) = (0.17433, 0.11095);
     (B1 => Y) = (0.21543, 0.11464);
   endspecify
 endmodule
@@ -280,7 +280,7 @@ module RELAYOR2_1 (Y, A, B);
   input B;
   assign Y = A | B;
   specify
-    (A => Y) = (0.23596, 0.31055);
+    (A => Y) = (0.23595, 0.31055);
     (B => Y) = (0.25354, 0.3244);
   endspecify
 endmodule
@@ -447,8 +447,8 @@ module XOR2_1 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    (A => X) = (0.2913, 0.30928);
-    (B => X) = (0.27762, 0.31134);
+    (A => X) = (0.29129, 0.30926);
+    (B => X) = (0.27762, 0.31133);
   endspecify
 endmodule
 `endcelldefine

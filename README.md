@@ -157,8 +157,10 @@ The extracted netlist (`prawl/layout/extract.py`) takes its resistors from Magic
 and every capacitor, ground and coupling, from a C-only Magic extraction of the same cell:
 `extresist` moves each coupling capacitor to the substrate (Magic's source says so; no option
 of Magic 8.3 keeps them), so the DFFR_1 netlist it wrote kept none of the 40 non-zero
-couplings between signal nets.  A capacitor between nets A and B is split in halves, one spread
-over A's sub-nodes (in the shares `extresist` gave them) to B's hub, the other the other way.
+couplings between signal nets.  A capacitor to a supply is spread over the signal net's
+sub-nodes (in the shares of capacitance `extresist` gave them), a coupling between two signal
+nets joins their ports (spread over the sub-nodes it moved TBLAT_1's Q edges by 0.2 ps of 430
+and took 2.5 x the ngspice time).
 The build checks every cell: per pair of nets and per net's total, the R+C netlist holds the
 C-only capacitance within 0.01 % + 1e-5 fF (pieces are written to 6 digits, Magic prints the
 C-only values to 1e-5 fF).  The netlist is the same text on every build: Magic numbers a net's
@@ -188,10 +190,13 @@ Internal power: energy from VDD, integrated until the supply current has settled
 and a fall of the output, minus C_load x VDD^2, halved, for both edges.  Per edge from VDD
 alone a falling output went negative (INV_1 tt -0.0105 pJ at 0.05 ns: the charge the rising
 input couples into VDD through the PMOS gate comes back on the falling edge); the cycle is what
-the cell dissipates and is never negative.  A test reads every table: none negative, and at the
-fastest input slew none falls from the lightest to the heaviest load by more than 1 % of
-C_load VDD^2 (what an integration stopped at 99 % of the rail would lose; at slow slews the
-energy does fall with load: the short-circuit current shrinks as the output slows).
+the cell dissipates and is never negative.  The clear arc (Q falls only) keeps its own
+edge's energy.  Tests: no table negative; INV_1, BUF_2, CLKBUF_4 and MUX2_1 at tt equal, within
+2 %, a bench of their own that integrates 25 ns past each edge (at 0.05 ns / 160 fF and
+3.2 ns / 2 fF; the old integration, stopped at 98 % of the rail, missed 2 % of C_load VDD^2).
+Energy does not rise with load everywhere: at slow input slews, in the last stage of
+multi-stage cells (CLKBUF_4) and on the clear arc it falls, because the short-circuit current
+shrinks as the output slows (INV_1 tt at 3.2 ns: 0.29 pJ at 2 fF, 0.16 pJ at 160 fF).
 
 ## TIMBER benches (Release 2)
 
