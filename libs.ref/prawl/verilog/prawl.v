@@ -53,10 +53,10 @@ module DCKGEN2C2_1 (DCK1, DCK2, CLK, EN);
   assign DCK1 = CLK & EN;
   assign DCK2 = CLK & EN;
   specify
-    (CLK => DCK1) = (1.04, 0.98266);
-    (EN => DCK1) = (1.0414, 1.0033);
-    (CLK => DCK2) = (2.5588, 2.8247);
-    (EN => DCK2) = (2.5603, 2.8454);
+    (CLK => DCK1) = (1.1705, 1.1003);
+    (EN => DCK1) = (1.1691, 1.1183);
+    (CLK => DCK2) = (2.8515, 3.1031);
+    (EN => DCK2) = (2.8501, 3.1212);
   endspecify
 endmodule
 `endcelldefine
@@ -71,10 +71,10 @@ module DCKGEN2C4_1 (DCK1, DCK2, CLK, EN);
   assign DCK1 = CLK & EN;
   assign DCK2 = CLK & EN;
   specify
-    (CLK => DCK1) = (2.1365, 2.0949);
-    (EN => DCK1) = (2.138, 2.1157);
-    (CLK => DCK2) = (4.6311, 5.021);
-    (EN => DCK2) = (4.6326, 5.0418);
+    (CLK => DCK1) = (2.3766, 2.3113);
+    (EN => DCK1) = (2.3766, 2.3309);
+    (CLK => DCK2) = (5.1095, 5.4752);
+    (EN => DCK2) = (5.1094, 5.4947);
   endspecify
 endmodule
 `endcelldefine
@@ -91,12 +91,12 @@ module DCKGEN3C2_1 (DCK1, DCK2, DCK3, CLK, EN);
   assign DCK2 = CLK & EN;
   assign DCK3 = CLK & EN;
   specify
-    (CLK => DCK1) = (0.65191, 0.64821);
-    (EN => DCK1) = (0.65331, 0.66928);
-    (CLK => DCK2) = (1.7632, 1.7372);
-    (EN => DCK2) = (1.7645, 1.7581);
-    (CLK => DCK3) = (2.8352, 2.8956);
-    (EN => DCK3) = (2.8365, 2.9165);
+    (CLK => DCK1) = (0.73713, 0.7295);
+    (EN => DCK1) = (0.74089, 0.75376);
+    (CLK => DCK2) = (1.9459, 1.9112);
+    (EN => DCK2) = (1.9497, 1.9355);
+    (CLK => DCK3) = (3.1139, 3.172);
+    (EN => DCK3) = (3.1177, 3.1963);
   endspecify
 endmodule
 `endcelldefine
@@ -113,12 +113,12 @@ module DCKGEN3C4_1 (DCK1, DCK2, DCK3, CLK, EN);
   assign DCK2 = CLK & EN;
   assign DCK3 = CLK & EN;
   specify
-    (CLK => DCK1) = (1.3091, 1.2981);
-    (EN => DCK1) = (1.3106, 1.3188);
-    (CLK => DCK2) = (3.0723, 2.9759);
-    (EN => DCK2) = (3.0738, 2.9966);
-    (CLK => DCK3) = (4.76, 4.8471);
-    (EN => DCK3) = (4.7615, 4.8678);
+    (CLK => DCK1) = (1.4566, 1.4391);
+    (EN => DCK1) = (1.4567, 1.4587);
+    (CLK => DCK2) = (3.3977, 3.2723);
+    (EN => DCK2) = (3.3977, 3.292);
+    (CLK => DCK3) = (5.2673, 5.3105);
+    (EN => DCK3) = (5.2674, 5.3302);
   endspecify
 endmodule
 `endcelldefine
@@ -328,13 +328,13 @@ module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
     ERR <= mis & S2;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.67613, 0.67221);
-    (posedge DCK1 => (Q +: D)) = (0.78773, 0.64198);
-    (posedge DCK2 => (Q +: D)) = (0.78773, 0.64198);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.64346, 0.64346);
-    (CLK => SO1) = (1.0222, 0.73288);
-    (CLK => SO2) = (1.0459, 0.77042);
-    (CLK => ERR) = (0.93403, 0.65291);
+    (posedge CLK => (Q +: D)) = (0.72291, 0.65112);
+    (posedge DCK1 => (Q +: D)) = (0.85016, 0.73276);
+    (posedge DCK2 => (Q +: D)) = (0.85016, 0.73276);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.56786, 0.56786);
+    (CLK => SO1) = (1.1834, 0.78221);
+    (CLK => SO2) = (1.217, 0.78872);
+    (CLK => ERR) = (1.0777, 0.69778);
   endspecify
 endmodule
 `endcelldefine
@@ -374,13 +374,13 @@ module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
     SO2 <= mis & S1;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.54432, 0.52445);
-    (posedge DCK1 => (Q +: D)) = (0.77579, 0.67141);
-    (posedge DCK2 => (Q +: D)) = (0.77579, 0.67141);
-    (posedge DCK3 => (Q +: D)) = (0.77579, 0.67141);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.68035, 0.68035);
-    (CLK => SO1) = (0.89845, 0.64092);
-    (CLK => SO2) = (0.87717, 0.61591);
+    (posedge CLK => (Q +: D)) = (0.5851, 0.54885);
+    (posedge DCK1 => (Q +: D)) = (0.83552, 0.71779);
+    (posedge DCK2 => (Q +: D)) = (0.83552, 0.71779);
+    (posedge DCK3 => (Q +: D)) = (0.83552, 0.71779);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.63296, 0.63296);
+    (CLK => SO1) = (1.0306, 0.69495);
+    (CLK => SO2) = (0.99388, 0.68691);
   endspecify
 endmodule
 `endcelldefine
@@ -414,11 +414,11 @@ module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
     if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
   always @(negedge CLK) ERR <= mis;
   specify
-    (posedge CLK => (Q +: D)) = (0.40362, 0.36279);
-    (posedge DCK1 => (Q +: D)) = (0.50944, 0.47465);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.55739, 0.55739);
-    (CLK => ERR) = (0.72914, 0.53726);
-    (D => Q) = (0.50944, 0.47465);
+    (posedge CLK => (Q +: D)) = (0.43833, 0.37626);
+    (posedge DCK1 => (Q +: D)) = (0.53038, 0.50299);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.5397, 0.5397);
+    (CLK => ERR) = (0.84051, 0.61187);
+    (D => Q) = (0.53038, 0.50299);
   endspecify
 endmodule
 `endcelldefine
