@@ -7,22 +7,22 @@ Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF (O
 
 | design | cells (std) | cells (all) | core µm² | util % | synth s | floorplan s | place s | cts s | grt s | drt s | finish s | gds s | sta s | signoff s | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| prawl_allcells (20 ns) | 396 | 2085 | 39060 | 54.3 | 0.7 | 0.6 | 0.5 | 3.0 | 0.3 | 116.0 | 1.6 | 0.3 | 0.3 | 73.3 | 0 errors | match |
-| gcd (12 ns) | 352 | 1707 | 27782 | 49.3 | 0.5 | 0.3 | 0.6 | 2.3 | 0.4 | 55.9 | 0.7 | 0.2 | 0.3 | 83.1 | 0 errors | match |
-| gcd (10 ns) | 364 | 1693 | 27782 | 50.5 | 0.5 | 0.3 | 0.4 | 2.8 | 0.3 | 66.1 | 0.7 | 0.3 | 0.3 | 90.3 | 0 errors | match |
+| prawl_allcells (20 ns) | 396 | 2085 | 39060 | 54.3 | 0.7 | 0.6 | 0.5 | 3.6 | 0.4 | 91.0 | 1.8 | 0.3 | 0.3 | 109.9 | 0 errors | match |
+| gcd (12 ns) | 352 | 1698 | 27782 | 49.3 | 0.6 | 0.3 | 0.5 | 1.8 | 0.3 | 44.1 | 0.8 | 0.3 | 0.2 | 107.5 | 0 errors | match |
+| gcd (10 ns) | 362 | 1689 | 27782 | 50.3 | 0.9 | 0.3 | 5.4 | 4.1 | 0.8 | 52.9 | 0.7 | 0.3 | 0.3 | 102.9 | 0 errors | match |
 
 | design | corner | worst setup slack ns | worst hold slack ns |
 |---|---|---|---|
-| prawl_allcells (20 ns) | ss | 2.455 | 1.010 |
-| prawl_allcells (20 ns) | tt | 3.671 | 0.802 |
-| prawl_allcells (20 ns) | ff | 4.331 | 0.586 |
-| gcd (12 ns) | ss | -1.282 | 1.149 |
-| gcd (12 ns) | tt | 2.681 | 0.731 |
-| gcd (12 ns) | ff | 4.824 | 0.511 |
-| gcd (10 ns) | ss | -1.826 | 1.153 |
-| gcd (10 ns) | tt | 1.817 | 0.733 |
-| gcd (10 ns) | ff | 3.719 | 0.512 |
+| prawl_allcells (20 ns) | ss | 2.183 | 0.848 |
+| prawl_allcells (20 ns) | tt | 3.504 | 0.706 |
+| prawl_allcells (20 ns) | ff | 4.223 | 0.603 |
+| gcd (12 ns) | ss | -0.834 | 1.248 |
+| gcd (12 ns) | tt | 2.945 | 0.791 |
+| gcd (12 ns) | ff | 4.999 | 0.546 |
+| gcd (10 ns) | ss | -1.615 | 1.248 |
+| gcd (10 ns) | tt | 1.940 | 0.791 |
+| gcd (10 ns) | ff | 3.822 | 0.546 |
 
 - prawl_allcells (20 ns): die 207.82 x 214.31 µm, 224 TAP, 1465 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
-- gcd (12 ns): die 175.97 x 182.44 µm, 159 TAP, 1196 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
-- gcd (10 ns): die 175.97 x 182.44 µm, 156 TAP, 1173 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
+- gcd (12 ns): die 175.97 x 182.44 µm, 158 TAP, 1188 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
+- gcd (10 ns): die 175.97 x 182.44 µm, 156 TAP, 1171 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
