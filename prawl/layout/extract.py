@@ -3,9 +3,9 @@
 The R+C netlist takes its resistors from Magic's `extresist` and its capacitors from a C-only
 Magic extraction of the same cell: `extresist` moves every coupling capacitor to the substrate
 ("coupling capacitors are added twice, moving the capacitance to the substrate", Magic's
-source; no option of Magic 8.3 keeps them), so the DFFR_1 netlist it wrote kept 3 of 74
-couplings, each of value 0.  The C-only extraction keeps them all; `coupling_problems` checks
-the result against it net by net.
+source; no option of Magic 8.3 keeps them), so the DFFR_1 netlist it wrote kept none of the
+40 non-zero couplings between signal nets (3 written, each of value 0).  The C-only extraction
+keeps them all; `coupling_problems` checks the result against it net by net.
 
 The output subckt keeps the cell name and its pins, so a bench can swap the hand CDL for it.
 """
@@ -73,8 +73,9 @@ def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
     if not out.exists():
         raise BuildError(f"{name}: Magic extraction ({mode}) wrote nothing (see {celldir}/extract_{mode}.log)")
     if mode == "pex":
-        _wrap(name, out, net_caps(cap.read_text()), _device_nets(cap.read_text()))
-        bad = coupling_problems(net_caps(out.read_text()), net_caps(cap.read_text()))
+        ref = net_caps(cap.read_text())
+        _wrap(name, out, ref, _device_nets(cap.read_text()))
+        bad = coupling_problems(net_caps(out.read_text()), ref)
         if bad:
             raise BuildError(f"{out}: capacitance differs from the C-only extraction {cap.name}: "
                              + "; ".join(bad[:5]) + (f" (and {len(bad) - 5} more)" if len(bad) > 5 else ""))
