@@ -34,7 +34,7 @@ char: cells
 	$(PY) -m prawl.char --jobs $(JOBS)
 
 # Liberty numbers of the TIMBER elements and generators (char = "kept") -> timber/char/ (commit
-# it, then make views); 18 min on 7 processes (stop 12)
+# it, then make views); 21 min on 8 processes (1246 s, measured with the coupling extraction)
 KEPT := TBLAT_1,TBFF2_1,TBFF3_1,DCKGEN2C2_1,DCKGEN2C4_1,DCKGEN3C2_1,DCKGEN3C4_1
 timber-char: cells
 	$(PY) -m prawl.char --cells $(KEPT) --keep --jobs $(JOBS)

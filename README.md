@@ -42,7 +42,7 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 18 min on 7 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
