@@ -13,7 +13,7 @@ import pytest
 
 from prawl import func, spice
 from prawl.char import comb
-from prawl.char.bench import CharError, Deck, netlist
+from prawl.char.bench import CharError, netlist
 from prawl.cdl import parse
 from prawl.layout.cell import CELLS
 from prawl.liberty import Lib, kids, nums
