@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted test unmet clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted libcheck-full test unmet clean
 
 all: cells
 
@@ -36,6 +36,10 @@ char: cells
 # Liberty numbers of the TIMBER elements and generators (char = "kept") -> timber/char/ (commit
 # it, then make views); 21 min on 8 processes (1246 s, measured with the coupling extraction)
 KEPT := TBLAT_1,TBFF2_1,TBFF3_1,DCKGEN2C2_1,DCKGEN2C4_1,DCKGEN3C2_1,DCKGEN3C4_1
+# Independent Liberty check of every cell at every corner (tests/test_libcheck.py runs CI's sample)
+libcheck-full: cells
+	$(PY) -m prawl.verify.libcheck --full --jobs $(JOBS) --report reports/libcheck.md
+
 timber-char: cells
 	$(PY) -m prawl.char --cells $(KEPT) --keep --jobs $(JOBS)
 
@@ -72,6 +76,7 @@ timber-extracted: setup
 test: setup
 	@$(call stage,cells,$(PY) -m prawl.build --jobs $(JOBS))
 	@$(call stage,char,$(PY) -m prawl.char --jobs $(JOBS))
+	@$(call stage,libcheck,$(PY) -m prawl.verify.libcheck --simulate-only --jobs $(JOBS))
 	@rm -f build/testrun.json
 	@$(call stage,pytest,$(PY) -m pytest -q -rP -n $(JOBS) --durations=15 -p prawl.testrun \
 	  --forbid-skips --results build/testrun.json tests)

@@ -108,7 +108,10 @@ def cell_context(name: str, corner: str) -> dict:
                          "template": "timber_delay_template" if tb else "delay_template",
                          "etemplate": "timber_energy_template" if tb else "energy_template",
                          "type": a.get("type", "combinational"),
-                         "rise": a.get("rise"), "fall": a.get("fall")})
+                         "rise": a.get("rise"), "fall": a.get("fall"),
+                         # no internal_power where none was measured (TIMBER flag outputs)
+                         "power": any(v for e in ("rise", "fall") if a.get(e)
+                                      for row in a[e]["energy"] for v in row)})
         outputs.append({"name": o, "function": fn, "arcs": arcs})
     return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use, "timber": bool(tb),
             "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),

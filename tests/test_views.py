@@ -8,10 +8,9 @@ from pathlib import Path
 import pytest
 
 from prawl import BUILD, ROOT, spice, views
-from prawl.damage import damage_liberty
 from prawl.layout.cell import all_cells
 from prawl.testrun import once_per_session
-from prawl.verify import arccheck, funcsim
+from prawl.verify import funcsim
 
 pytestmark = pytest.mark.slow
 LIBS = {c: views.OUT / "lib" / f"{spice.corners()[c]['name']}.lib" for c in ("tt", "ss", "ff")}
@@ -101,26 +100,6 @@ def test_functional_proof(corner, tmp_path):
         if not ok:
             bad.append((name, msg))
     assert not bad, bad
-
-
-def test_one_arc_per_cell_resimulates_within_10_percent(tmp_path):
-    rows = arccheck.check(LIBS["tt"], "tt", work=tmp_path)
-    for r in rows:
-        print("{:10s} {:10s} rise lib {:.4f} sim {:.4f} fall lib {:.4f} sim {:.4f} {}".format(*r[:6], "ok" if r[6] else "FAIL"))
-    assert len(rows) >= 13 and all(r[6] for r in rows)
-
-
-def test_halved_liberty_delay_is_caught(tmp_path):
-    """Damage: halve one arc's delay in a copy of the Liberty; the re-simulation must fail."""
-    caught = []
-    for cell, arc in (("INV_1", "A->Y"), ("NAND2_1", "A->Y")):
-        bad = tmp_path / f"{cell}.lib"
-        bad.write_text(damage_liberty(LIBS["tt"].read_text(), cell, arc))
-        rows = arccheck.check(bad, "tt", [cell], work=tmp_path / "sim")
-        assert rows and not rows[0][6], f"halved {cell} {arc} delay passed the arc check"
-        caught.append(cell)
-        print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> arc re-simulation")
-    assert len(caught) == 2
 
 
 def _kept():

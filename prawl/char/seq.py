@@ -75,7 +75,10 @@ def clock_to_q(S, corner):
             for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
                 w, t = prep(S, q0, c)
                 w = then(w, S.d, S.edge(t + 0.1, rf, q0, 1 - q0))        # new data
-                tc = t + 0.3 + r / 2                                     # measured clock edge
+                # measured clock edge: its window starts 1.2 ns after D's edge, whose
+                # coupled charge has flowed back to VDD by then (0.2 ns after it, DFFR_1's
+                # clock-to-Q energy read 0.02 pJ, 8 %, too high at tt)
+                tc = t + 1.3 + r / 2
                 w = then(w, S.clk, S.edge(tc, r, 0, 1))
                 S.drive(d, w)
                 d.tran_until(S.q, 1 - q0, after=tc + r / 2)
@@ -157,7 +160,9 @@ def stimulus(S, test, x, rd, rc, ref, load):
     else:                                               # clear, and a capture of D = 1 if q0
         w, t = prep(S, q0, load)
     tE = t + abs(x) + rd + rc                 # the tested edge at tE -/+ x stays after t
-    tend = tE + abs(x) + rd + rc + 3 * ref + 0.5
+    # judged 2.5 ns after everything: with 0.5 ns, DLATCH_1's hold at ss was judged while a
+    # marginal Q was still resolving (0.032 ns against 0.007 ns judged after it settles)
+    tend = tE + abs(x) + rd + rc + 3 * ref + 2.5
     close = S.edge(tE, rc, 1, 0) if S.latch else S.edge(tE, rc, 0, 1)
     d0 = w[S.d][0][1]                                   # D level the preparation left
     data = {"setup_rise": [(0, 0)] + S.edge(tE - x, rd, 0, 1),
@@ -172,7 +177,7 @@ def stimulus(S, test, x, rd, rc, ref, load):
         w = {S.clk: [(0, 0)], S.d: [(0, 1)], S.clr: [(0, 0)] + S.edge(tE + sign * x, rd, 0, 1)}
         return then(w, S.clk, close), tE, tend
     t1 = t + rc
-    tend = t1 + x + rc + 3 * ref + 0.5
+    tend = t1 + x + rc + 3 * ref + 2.5        # Q settled, not resolving (as above)
     if test == "clock_high":                            # a high pulse of width x loads D = 1
         if S.latch:                                     # close with Q = 0, then D = 1
             w = {S.clk: [(0, 1)] + S.edge(0.1, ramp(DSLEW), 1, 0), S.d: [(0, 0)] + S.edge(0.2, rd, 0, 1)}

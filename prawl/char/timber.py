@@ -102,12 +102,12 @@ def clock_to_q(E):
         d.load(E.q, c)
         for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
             t1, t2 = _first_edges(E)
-            data = [(0, q0)] + E.edge(t2 - 1.0, rf, q0, 1 - q0)
+            data = [(0, q0)] + E.edge(t2 - r / 2 - 1.0, rf, q0, 1 - q0)
             E.drive(d, [t1, t2], data, E.level0, r_clk=r)
-            d.tran_until(E.q, 1 - q0, after=t2 + r / 2)
+            d.tran(t2 + E.high - 0.4)
             d.measure(f"{i}_{j}{tag}", [d.delay("d", E.clk, "rise", E.q, edge, td=t2 - r / 2),
                                         d.slew("s", E.q, edge, td=t2 - r / 2),
-                                        d.energy("e", t2 - r / 2, None)])
+                                        d.energy("e", t2 - r / 2, t2 + E.high - 0.5)])
     return d
 
 
@@ -124,11 +124,11 @@ def borrow_to_q(E, pin=None):
             tt = t2 + E.tap_t[E.setup_tap]
             rd, rt = (r, ramp(DSLEW)) if pin == E.d else (ramp(DSLEW), r)
             E.drive(d, [t1, t2], [(0, q0)] + E.edge(tt, rd, q0, 1 - q0), E.level0, r_tap=rt)
-            d.tran_until(E.q, 1 - q0, after=tt + r / 2)
+            d.tran(t2 + E.high - 0.4)
             sdir = edge if pin == E.d else "rise"
             d.measure(f"{i}_{j}{tag}", [d.delay("d", pin, sdir, E.q, edge, td=tt - r / 2 - 0.05),
                                         d.slew("s", E.q, edge, td=tt - r / 2),
-                                        d.energy("e", tt - r / 2, None)])
+                                        d.energy("e", tt - r / 2, t2 + E.high - 0.5)])
     return d
 
 
@@ -165,7 +165,7 @@ def clear_to_q(E):
     for i, j, r, c in _points():
         d.load(E.q, c)
         t1, _ = _first_edges(E)
-        tc = t1 + E.period / 2 + 1.0
+        tc = t1 + E.high + max(E.tap_t.values()) + 2.0 + r / 2     # after every tap has fallen
         clear = [(0, 0)] + E.edge(T_RESET, rf, 0, 1) + E.edge(tc, r, 1, 0)
         E.drive(d, [t1], [(0, 1)], E.level0, clear=clear)
         d.tran_until(E.q, 0, after=tc + r / 2)

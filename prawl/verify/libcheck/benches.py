@@ -1,0 +1,658 @@
+"""The checker's benches: each simulates one Liberty entry at one sample point on the extracted
+netlist and returns what it measured (ns, pF, pJ, pW), with the input edge that moved each
+output edge.  Definitions are the Liberty's (its header): delays between the input and output
+threshold crossings, transitions between the slew thresholds, an input slew applied as a
+linear ramp over slew / (upper - lower threshold), internal energy per output edge = half
+the energy drawn from VDD over the output's cycle (up and down) minus C_load VDD^2.
+"""
+import functools
+import itertools
+import re
+import tomllib
+from pathlib import Path
+
+from ... import ROOT
+from .read import Cell, Library, evaluate, when
+from .sim import Bench, SimFailure, Waves, final_state, subckt
+
+FAST = 0.1           # ns, slew of every edge that is not the one under test
+CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
+SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
+
+
+class Thresholds:
+    def __init__(self, lib: Library):
+        h = lib.header
+        self.d_in = float(h["input_threshold_pct_rise"]) / 100
+        self.d_out = float(h["output_threshold_pct_rise"]) / 100
+        self.lo = float(h["slew_lower_threshold_pct_rise"]) / 100
+        self.hi = float(h["slew_upper_threshold_pct_rise"]) / 100
+        self.derate = float(h.get("slew_derate_from_library", 1))
+
+    def ramp(self, slew: float) -> float:
+        """0-100 % time of a linear edge whose slew (as the Liberty measures it) is `slew`."""
+        return slew * self.derate / (self.hi - self.lo)
+
+
+class Drive:
+    """PWL waves built edge by edge; each edge is placed by its 50 % time."""
+
+    def __init__(self, init: dict):
+        self.w = {p: [(0.0, v)] for p, v in init.items()}
+
+    def edge(self, pin, t50, ramp, to):
+        last = self.w[pin][-1]
+        if t50 - ramp / 2 <= last[0]:
+            raise SimFailure(f"edge of {pin} at {t50:.4g} ns starts before its previous point")
+        if last[1] != to:
+            self.w[pin] += [(t50 - ramp / 2, last[1]), (t50 + ramp / 2, to)]
+
+    def on(self, bench: Bench):
+        for p, pts in self.w.items():
+            bench.pwl(p, pts)
+
+
+class NotSettled(SimFailure):
+    pass
+
+
+def window(ramp, load):
+    """ns after an edge by which the output has settled (checked, never assumed)."""
+    return 2.0 + 2 * ramp + 60 * load
+
+
+def widening(bench):
+    """Run bench(W) with the window W of `window`, doubled (up to 3 times) while an output
+    has not settled within it (a delayed-clock generator's tap comes ns after its edge)."""
+    @functools.wraps(bench)
+    def run(*args, **kw):
+        for k in range(4):
+            try:
+                return bench(*args, widen=2 ** k, **kw)
+            except NotSettled:
+                if k == 3:
+                    raise
+    return run
+
+
+def check_settled(w: Waves, node: str, level: int, t: float, what: str):
+    y = w.at(node, t)
+    i = abs(_value_at(w, "i(vvdd)", t))
+    if abs(y - level) > 0.02 or i > SETTLED_I:
+        raise NotSettled(f"{what}: not settled at {t:.4g} ns (v({node}) = {y:.3f} VDD, |i(VDD)| = {i:.3g} A)")
+
+
+def _value_at(w: Waves, vec: str, t: float) -> float:
+    for k in range(1, len(w.t)):
+        if w.t[k] >= t:
+            return w.v[vec][k]
+    return w.v[vec][-1]
+
+
+def edge_measure(w: Waves, th: Thresholds, inp, in_dir, out, t_after):
+    """(output direction, delay, transition) of the first output edge after the input's 50 %
+    crossing (after t_after)."""
+    t_in = w.crossing(inp, th.d_in, in_dir, t_after)
+    best = None
+    for od in ("rise", "fall"):
+        try:
+            t = w.crossing(out, th.d_out, od, t_in)
+        except SimFailure:
+            continue
+        if best is None or t < best[1]:
+            best = (od, t)
+    if best is None:
+        raise SimFailure(f"{out} does not move after {inp} {in_dir} at {t_in:.4g} ns")
+    od, t_out = best
+    a, b = (th.lo, th.hi) if od == "rise" else (th.hi, th.lo)
+    t1 = w.crossing(out, a, od, t_in - 5.0)
+    t2 = w.crossing(out, b, od, t1)
+    return od, t_out - t_in, t2 - t1
+
+
+# --- combinational arcs ------------------------------------------------------------------
+def sensitizing(cell: Cell, pin: str, out: str) -> list[dict]:
+    """Every vector of the other inputs under which out follows pin (Liberty function)."""
+    others = [p for p in cell.inputs() if p != pin]
+    f = cell.pins[out].attrs["function"]
+    res = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if evaluate(f, {**side, pin: 0}) != evaluate(f, {**side, pin: 1}):
+            res.append(side)
+    return res
+
+
+@widening
+def comb_point(lib, cell, pin, out, slew, load, corner, work: Path, tag, sides=None, widen=1) -> dict:
+    """pin up then down under every sensitising vector, out loaded: per output edge the worst
+    delay and transition, the internal energy per edge (worst vector) and the senses seen."""
+    th = Thresholds(lib)
+    r = th.ramp(slew)
+    W = window(r, load) * widen
+    res = {"pairs": set(), "rise": [], "fall": [], "energy": []}
+    for k, side in enumerate(sides or sensitizing(cell, pin, out)):
+        b = Bench(cell.name, corner, loads={out: load})
+        for p, v in side.items():
+            b.level(p, v)
+        t1 = 1.0 + r / 2
+        t2 = t1 + W
+        d = Drive({pin: 0})
+        d.edge(pin, t1, r, 1)
+        d.edge(pin, t2, r, 0)
+        d.on(b)
+        w = b.transient(t2 + W, work, f"{tag}_{k}", [pin, out])
+        e = []
+        for t, in_dir in ((t1, "rise"), (t2, "fall")):
+            od, dl, tr = edge_measure(w, th, pin, in_dir, out, t - r)
+            check_settled(w, out, od == "rise", t + W - r / 2 - 0.01, f"{cell.name} {corner} {pin}->{out}")
+            res["pairs"].add((in_dir, od))
+            res[od].append((dl, tr))
+            e.append(w.energy(t - r / 2, t + W - r / 2))
+        res["energy"].append((sum(e) - load * b.vdd ** 2) / 2)
+    return {"cell_rise": max(x[0] for x in res["rise"]), "rise_transition": max(x[1] for x in res["rise"]),
+            "cell_fall": max(x[0] for x in res["fall"]), "fall_transition": max(x[1] for x in res["fall"]),
+            "rise_power": max(res["energy"]), "fall_power": max(res["energy"]),
+            "sense": sense_of(res["pairs"]), "kind": "combinational"}
+
+
+def sense_of(pairs) -> str:
+    same = any(a == b for a, b in pairs)
+    opposite = any(a != b for a, b in pairs)
+    return "non_unate" if same and opposite else "positive_unate" if same else "negative_unate"
+
+
+# --- leakage -------------------------------------------------------------------------------
+def leakage(lib, cell, corner, work: Path) -> dict:
+    """Operating point (pW) of every `when` state of the Liberty, or of the cell alone when it
+    has none.  A state that stores Q (flip-flop, latch, TIMBER element) is first reached by a
+    transient from the inputs (Q prepared at either level, then the vector, the clock last);
+    every net voltage at its end seeds the operating point (.nodeset), which must keep Q."""
+    b = Bench(cell.name, corner)
+    conds = [c for c, _ in cell.leakage] or [""]
+    path, _, _ = subckt(cell.name)
+    if not re.search(r"^X\S*\s.*\bsg13_hv_[np]mos\b", path.read_text(), re.M):
+        return {c: 0.0 for c in conds}       # capacitors only: no DC path (an op would report gmin)
+    res = {}
+    for k, cond in enumerate(conds):
+        st = when(cond) if cond else {}
+        vec = {**quiet_levels(cell), **{p: v for p, v in st.items() if p in cell.inputs()}}
+        seed, q = (_stored_state(cell, corner, vec, st, work, f"leak{k}"), Roles(cell).q) if cell.seq else ({}, None)
+        amps, vq = b.op_current(vec, work, f"leak{k}", seed, q)
+        if q and abs(vq - st.get(q, round(vq))) > 0.1:
+            raise SimFailure(f"{cell.name} {corner}: the operating point of {cond} lost Q (v(Q) = {vq:.2f} VDD)")
+        res[cond] = amps * b.vdd * 1e12
+    return res
+
+
+def _stored_state(cell, corner, vec, st, work, tag) -> dict:
+    R = Roles(cell)
+    q = st.get(R.q)
+    for q0 in ((q, 1 - q) if q is not None else (0,)):
+        dr, t0 = R.start(q0, 1.0)
+        for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):       # the clock last
+            dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
+        b = Bench(cell.name, corner)
+        dr.on(b)
+        volts = final_state(b, t0 + 4.0, work, f"{tag}_{q0}")
+        if q is None or (volts[R.q.lower()] > b.vdd / 2) == bool(q):
+            return {n: v / b.vdd for n, v in volts.items() if "#" not in n and n not in ("vdd", "vss")}
+    raise SimFailure(f"{cell.name} {corner}: no input sequence reaches the leakage state {st}")
+
+
+def quiet_levels(cell: Cell) -> dict:
+    """Inputs a `when` does not name: clear inactive, TIMBER taps low, selects at level 0."""
+    t = timber(cell.name)
+    lv = {p: 0 for p in cell.inputs()}
+    clear = cell.seq.get("clear", "")
+    if clear.startswith("!"):
+        lv[clear[1:]] = 1
+    if t:
+        lv[t["clear"]] = 1
+        lv.update(t["level0"])
+    return lv
+
+
+def timber(name: str) -> dict:
+    p = ROOT / "cells" / name / "cell.toml"
+    with open(p, "rb") as f:
+        return tomllib.load(f).get("timber", {})
+
+
+# --- flip-flop and latch ---------------------------------------------------------------------
+class Roles:
+    """Clock, data, clear and output of a plain sequential cell, from its ff/latch group."""
+
+    def __init__(self, cell: Cell):
+        s = cell.seq
+        self.latch = s["kind"] == "latch"
+        self.clk = s["enable" if self.latch else "clocked_on"]
+        self.d = s["data_in" if self.latch else "next_state"]
+        self.clr = s["clear"].lstrip("!") if s.get("clear") else None
+        state = cell.seq["args"][0] if cell.seq.get("args") else "IQ"
+        self.q = next(o for o in cell.outputs() if cell.pins[o].attrs.get("function") == state)
+        self.inputs = cell.inputs()
+        self.base = quiet_levels(cell)
+
+    def start(self, q: int, wait: float = 2.0, d0: int | None = None) -> tuple[Drive, float]:
+        """Waves that store Q = q, and when they are done (Q settled `wait` ns after its edge).
+        ff: the clear, then for q = 1 a clock pulse with D = 1; latch: open with D = q, then
+        closed."""
+        init = dict(self.base)
+        if self.latch:
+            init[self.clk], init[self.d] = 1, q
+            dr = Drive(init)
+            dr.edge(self.clk, 0.5, FAST, 0)
+            return dr, 1.0
+        init[self.d] = q if d0 is None else d0         # d0: D while the clear holds, then q
+        if self.clr:
+            init[self.clr] = 0
+        dr = Drive(init)
+        dr.edge(self.clr, 0.3, FAST, 1)
+        dr.edge(self.d, 0.55, FAST, q)
+        if q:
+            dr.edge(self.clk, 0.8, FAST, 1)
+            dr.edge(self.clk, 0.8 + wait, FAST, 0)
+            return dr, 1.8 + wait
+        return dr, 1.0
+
+
+@widening
+def seq_clock_q(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
+    """Clock -> Q: Q up at one opening edge and down at a later one; between them a closing edge
+    and an opening edge with D = Q = 1 (the clock pin's own energy per edge) and D changed
+    while the clock is closed (Q must not move: the arc is edge-triggered)."""
+    th, R = Thresholds(lib), Roles(cell)
+    r = th.ramp(slew)
+    W = window(r, load) * widen
+    dr, t0 = R.start(0)
+    b = Bench(cell.name, corner, loads={R.q: load})
+    dr.edge(R.d, t0 + 0.5, FAST, 1)
+    on, off = (1, 0)
+    ts = [t0 + 1.5 + r / 2 + k * W for k in range(6)]        # open, close, open, close, (D falls), open
+    dr.edge(R.clk, ts[0], r, on)
+    dr.edge(R.clk, ts[1], r, off)
+    dr.edge(R.clk, ts[2], r, on)
+    dr.edge(R.clk, ts[3], r, off)
+    dr.edge(R.d, ts[3] + W / 2, FAST, 0)             # clock closed: Q holds 1
+    dr.edge(R.clk, ts[5], r, on)
+    dr.on(b)
+    w = b.transient(ts[5] + W, work, tag, [R.clk, R.d, R.q])
+    what = f"{cell.name} {corner} {R.clk}->{R.q}"
+    od1, d1, tr1 = edge_measure(w, th, R.clk, "rise", R.q, ts[0] - r)
+    od2, d2, tr2 = edge_measure(w, th, R.clk, "rise", R.q, ts[5] - r)
+    moved = [k for k in (1, 2, 3, 4) if abs(w.at(R.q, ts[k] + W - r / 2 - 0.01) - 1) > 0.02]
+    if (od1, od2) != ("rise", "fall") or moved:
+        raise SimFailure(f"{what}: Q moved {od1}/{od2} at the opening edges and at {moved} "
+                         "(closing edge, or D while closed)")
+    for t, q in ((ts[0], 1), (ts[1], 1), (ts[2], 1), (ts[5], 0)):
+        check_settled(w, R.q, q, t + W - r / 2 - 0.01, what)
+    e = [w.energy(t - r / 2, t + W - r / 2) for t in ts]
+    internal = (e[0] + e[5] - load * b.vdd ** 2) / 2
+    return {"cell_rise": d1, "rise_transition": tr1, "cell_fall": d2, "fall_transition": tr2,
+            "rise_power": internal, "fall_power": internal, "kind": "rising_edge",
+            "pin_rise_power": e[2], "pin_fall_power": e[1]}
+
+
+def latch_d_q(lib, cell, slew, load, corner, work, tag) -> dict:
+    """Open latch: D -> Q like a combinational arc."""
+    R = Roles(cell)
+    return comb_point(lib, cell, R.d, R.q, slew, load, corner, work, tag, sides=[{R.clk: 1}])
+
+
+CLEAR_STATES = [(0, 0), (0, 1), (1, 0), (1, 1)]      # (clock, data) while the clear falls
+
+
+@widening
+def clear_q(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
+    """Clear -> Q fall from Q = 1 at every clock and data level: the worst delay, transition
+    and energy drawn from VDD over the edge."""
+    th, R = Thresholds(lib), Roles(cell)
+    r = th.ramp(slew)
+    W = window(r, load) * widen
+    out = []
+    for k, (ck, dv) in enumerate(CLEAR_STATES):
+        dr, t0 = R.start(1, W)
+        dr.edge(R.clk, t0, FAST, ck)
+        dr.edge(R.d, t0 + 0.3, FAST, dv)
+        tc = t0 + 1.5 + r / 2
+        dr.edge(R.clr, tc, r, 0)
+        b = Bench(cell.name, corner, loads={R.q: load})
+        dr.on(b)
+        w = b.transient(tc + W, work, f"{tag}_{k}", [R.clr, R.q])
+        od, dl, tr = edge_measure(w, th, R.clr, "fall", R.q, tc - r)
+        if od != "fall":
+            raise SimFailure(f"{cell.name} {corner}: Q rose when {R.clr} fell")
+        check_settled(w, R.q, 0, tc + W - 0.01, f"{cell.name} {corner} clear")
+        out.append((dl, tr, w.energy(tc - r / 2, tc + W)))
+    return {"cell_fall": max(x[0] for x in out), "fall_transition": max(x[1] for x in out),
+            "fall_power": max(x[2] for x in out), "sense": "positive_unate", "kind": "clear"}
+
+
+# --- constraints and pulse widths: own bisection -----------------------------------------------
+PUSHOUT = 0.10       # the Liberty header's criterion: Q by (1 + PUSHOUT) x the reference clock-to-Q
+RESOLUTION = 0.002   # ns: bisection stops when pass and fail are closer than this
+PASS_FAIL_STEP = 0.05    # ns, max transient step of pass/fail benches (their edges set the steps)
+
+
+def bisect(passes, x_pass: float, x_fail: float, what: str, guess: float | None = None) -> float:
+    """Smallest passing x (ns) in [x_fail, x_pass], which must pass at x_pass (if it passes at
+    x_fail too, x_fail is returned: nothing narrower can be applied).  With a guess, the
+    bracket starts +/- 0.03 ns around it and widens (x4 per try) until it holds the
+    boundary; then halves until it is RESOLUTION wide.  The guess changes only how many
+    simulations it takes, never the boundary found."""
+    hi, lo = x_pass, x_fail
+    if guess is not None:
+        h = 0.03
+        hi, lo = min(guess + h, x_pass), max(guess - h, x_fail)
+        while not passes(hi):
+            if hi >= x_pass:
+                raise SimFailure(f"{what}: fails even at {x_pass:.3f} ns")
+            lo, h = hi, 4 * h
+            hi = min(hi + h, x_pass)
+        while passes(lo):
+            if lo <= x_fail:
+                return x_fail
+            hi, h = lo, 4 * h
+            lo = max(lo - h, x_fail)
+    else:
+        if not passes(hi):
+            raise SimFailure(f"{what}: fails even at {hi:.3f} ns")
+        if passes(lo):
+            return lo
+    while hi - lo > RESOLUTION:
+        mid = (hi + lo) / 2
+        if passes(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+# test -> (Q stored before, Q's right value after, D level before its tested edge)
+CONSTRAINTS = {"setup_rise": (0, 1), "setup_fall": (1, 0), "hold_rise": (1, 0), "hold_fall": (0, 1),
+               "recovery": (0, 1), "removal": (0, 0)}
+
+
+def constraint(lib, cell, test, dslew, cslew, corner, work, tag, guess=None) -> float:
+    """Setup/hold of D (named by D's edge), recovery/removal of the clear, against the
+    clock's active edge (ff: rising; latch: closing); ns, by bisection on the offset x."""
+    th, R = Thresholds(lib), Roles(cell)
+    rd, rc = th.ramp(dslew), th.ramp(cslew)
+    q0, q1 = CONSTRAINTS[test]
+    final_only = R.latch or test == "removal"
+    n = [0]
+
+    def waves(x):
+        if R.latch:                               # open from t = 0 with Q = D = q0
+            dr, t0 = Drive({**R.base, R.clk: 1, R.d: q0}), 1.0
+        else:
+            dr, t0 = R.start(q0, 1.0)
+        tE = t0 + 4.0 + rd + rc                 # active clock edge (50 %)
+        if test.startswith("setup"):
+            dr.edge(R.d, tE - x, rd, q1)
+        elif test.startswith("hold"):
+            dr.edge(R.d, t0 + 0.5, FAST, q1)     # the value the edge must take
+            dr.edge(R.d, tE + x, rd, 1 - q1)
+        else:                                     # clear held from t = 0, D = 1
+            dr = Drive({**R.base, R.d: 1, R.clr: 0})
+            dr.edge(R.clr, tE + (-x if test == "recovery" else x), rd, 1)
+        dr.edge(R.clk, tE, rc, 0 if R.latch else 1)
+        return dr, tE
+
+    ref = None
+    if not final_only:                            # clock-to-Q with the offset far from the edge
+        dr, tE = waves(3.0)
+        b = Bench(cell.name, corner, loads={R.q: 0.002})
+        dr.on(b)
+        w = b.transient(tE + 6.0, work, f"{tag}_ref", [R.q])
+        ref = w.crossing(R.q, th.d_out, "rise" if q1 else "fall", tE) - tE
+
+    def passes(x):
+        dr, tE = waves(x)
+        end = tE + 3.0 + abs(x)
+        b = Bench(cell.name, corner, loads={R.q: 0.002})
+        dr.on(b)
+        n[0] += 1
+        w = b.transient(end, work, f"{tag}_{n[0]}", [R.q], PASS_FAIL_STEP)
+        ok = (w.at(R.q, end - 0.01) > 0.5) == bool(q1)
+        if ref is not None:
+            ok &= (w.at(R.q, tE + (1 + PUSHOUT) * ref) > th.d_out) == bool(q1)
+        return ok
+
+    return bisect(passes, 3.0, -3.0, f"{cell.name} {corner} {test}", guess)
+
+
+def pulse(lib, cell, kind, corner, work, tag, guess=None) -> float:
+    """Narrowest pulse (ns, 50 % to 50 %, FAST edges) after which Q ends right:
+    clock_high loads D = 1 into Q = 0; clock_low (ff) reloads the master; clear_low resets Q = 1."""
+    R = Roles(cell)
+    r = Thresholds(lib).ramp(FAST)
+    n = [0]
+
+    def passes(x):
+        q0, want = (1, 0) if kind == "clear_low" else (0, 1)
+        if kind == "clock_low":                   # clock high from t = 0: the clear's release captures nothing
+            dr = Drive({**R.base, R.d: 1, R.clk: 1, R.clr: 0})
+            dr.edge(R.clr, 0.3, FAST, 1)
+            t0 = 1.5
+        else:
+            dr, t0 = R.start(q0, 1.0)
+            dr.edge(R.d, t0 + 0.3, FAST, 1)
+            t0 += 1.0
+        pin, a = {"clock_high": (R.clk, 1), "clock_low": (R.clk, 0), "clear_low": (R.clr, 0)}[kind]
+        dr.edge(pin, t0, r, a)
+        dr.edge(pin, t0 + x, r, 1 - a)
+        b = Bench(cell.name, corner, loads={R.q: 0.002})
+        dr.on(b)
+        n[0] += 1
+        end = t0 + x + 5.0
+        w = b.transient(end, work, f"{tag}_{n[0]}", [R.q], PASS_FAIL_STEP)
+        return (w.at(R.q, end - 0.01) > 0.5) == bool(want)
+
+    return bisect(passes, 4.0, r + 0.01, f"{cell.name} {corner} {kind} pulse", guess)
+
+
+# --- input capacitance -------------------------------------------------------------------------
+def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
+    """Charge from the pin's source over a CAP_SLEW rising and then falling edge / VDD, under
+    every vector of the other inputs (and every stored Q of a sequential cell; a TIMBER
+    element quiet: taps low, selects at level 0, clock low), outputs at the lightest load; the
+    largest per edge, pF."""
+    th = Thresholds(lib)
+    r = th.ramp(CAP_SLEW)
+    W = window(r, 0.002)
+    t = timber(cell.name)
+    others = [p for p in cell.inputs() if p != pin]
+    if t:
+        base = {p: v for p, v in quiet_levels(cell).items() if p != pin}
+        vecs = [{**base, t["data"]: dv} for dv in (0, 1)] if pin != t["data"] else [base]
+    else:
+        vecs = [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+    R = Roles(cell) if cell.seq else None
+    qs = (0, 1) if R else (None,)
+    # a TIMBER element keeps a history Q does not show: D is also held at the other level
+    # while the clear is applied ("reset"; TBFF2_1's S1 at tt: 5 % more), or pulsed to it
+    # until 1.2 ns before the measured edge ("pulse"; its D: 4 % more)
+    histories = ("none", "reset", "pulse") if t else ("none",)
+    rise, fall = [], []
+    k = 0
+    for vec, q, hist in itertools.product(vecs, qs, histories):
+        if R:
+            dr, t0 = R.start(q, 1.0, 1 - q if hist == "reset" else None)
+            for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
+                dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
+            if pin in (R.clk, R.d, R.clr):
+                dr.edge(pin, t0 + 0.15, FAST, 0)
+            t1 = t0 + 1.5 + r / 2 + (2.5 if hist == "pulse" else 0)
+            if hist == "pulse":
+                d = dr.w[R.d][-1][1]
+                dr.edge(R.d, t1 - r / 2 - 2.4, FAST, 1 - d)
+                dr.edge(R.d, t1 - r / 2 - 1.2, FAST, d)
+        else:
+            dr = Drive({**vec, pin: 0})
+            t1 = 1.0 + r / 2
+        b = Bench(cell.name, corner, loads={o: 0.002 for o in cell.outputs()})
+        dr.edge(pin, t1, r, 1)
+        dr.edge(pin, t1 + W, r, 0)
+        dr.on(b)
+        k += 1
+        w = b.transient(t1 + 2 * W, work, f"{tag}_{k}", [pin])
+        src = f"i(vin_{pin})"
+        rise.append(abs(w.integral(src, t1 - r / 2, t1 + W - r / 2)) / b.vdd * 1e12)
+        fall.append(abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) / b.vdd * 1e12)
+    return {"rise_capacitance": max(rise), "fall_capacitance": max(fall),
+            "capacitance": (max(rise) + max(fall)) / 2}
+
+
+# --- TIMBER elements ---------------------------------------------------------------------------
+class Timber:
+    """The fixture the TIMBER Liberty model is stated for (README, TIMBER timing): CLK at the
+    study's clock, each tap DCKj a clean copy of CLK delayed by j*c/k (c of the element's
+    variant with the 2 ns generator at this corner, timber/params.toml), selects held."""
+
+    def __init__(self, cell: Cell, corner: str):
+        self.cell, self.corner = cell, corner
+        t = timber(cell.name)
+        self.t = t
+        with open(ROOT / "timber" / "params.toml", "rb") as f:
+            p = tomllib.load(f)
+        v = next(v for v in p["variant"].values()
+                 if v["element"] == cell.name and v["generator"].endswith("C2_1"))
+        self.c = v["b_ns"][corner][-1]
+        self.taps = {q: int(q[3:]) * self.c / v["k"] for q in cell.inputs() if q.startswith("DCK")}
+        self.period = p["clock"]["period_ns"]
+        self.high = self.period / 2
+
+    def drive(self, edges, level: dict, r_clk=FAST, r_fall=FAST, r_tap=FAST, clear_at=0.3) -> Drive:
+        """CLK rising at each time in edges (50 %) and falling `high` later, the taps after it;
+        the clear released at clear_at; other inputs at `level`."""
+        t = self.t
+        init = {p: 0 for p in self.cell.inputs()}
+        init.update(level)
+        init[t["clear"]] = 0
+        dr = Drive(init)
+        dr.edge(t["clear"], clear_at, FAST, 1)
+        for e in edges:
+            dr.edge(t["clock"], e, r_clk, 1)
+            dr.edge(t["clock"], e + self.high, r_fall, 0)
+        for q, d in self.taps.items():
+            for e in edges:
+                dr.edge(q, e + d, r_tap, 1)
+                dr.edge(q, e + d + self.high, FAST, 0)
+        return dr
+
+
+def timber_q(lib, cell, related, slew, load, corner, work, tag) -> dict:
+    """CLK -> Q (on-time data, D settled 1 ns before the edge's ramp) or setup tap -> Q
+    (borrowed data: D crosses 50 % at the tap's 50 %), Q up one cycle and down the next;
+    energy over the clock's high phase from the measured edge (its taps included)."""
+    th, T = Thresholds(lib), Timber(cell, corner)
+    r = th.ramp(slew)
+    t = T.t
+    e1 = 1.0
+    edges = [e1, e1 + T.period, e1 + 2 * T.period]
+    borrow = related != t["clock"]
+    kw = {"r_tap": r} if borrow else {"r_clk": r}
+    dr = T.drive(edges, t["level0"], **kw)
+    meas = [e + (T.taps[related] if borrow else 0) for e in edges[1:]]
+    for m, lvl in zip(meas, (1, 0)):
+        dr.edge(t["data"], m if borrow else m - r / 2 - 1.0, FAST, lvl)
+    b = Bench(cell.name, corner, loads={t["output"]: load})
+    dr.on(b)
+    w = b.transient(edges[2] + T.high - 0.5, work, tag, [related, t["data"], t["output"]])
+    out = {}
+    e = []
+    for m, e0, want in zip(meas, edges[1:], ("rise", "fall")):
+        od, dl, tr = edge_measure(w, th, related, "rise", t["output"], m - r)
+        if od != want:
+            raise SimFailure(f"{cell.name} {corner} {related}->Q: Q {od} where it must {want}")
+        check_settled(w, t["output"], want == "rise", e0 + T.high - 0.6, f"{cell.name} {corner}")
+        out[f"cell_{want}"], out[f"{want}_transition"] = dl, tr
+        e.append(w.energy(m - r / 2, e0 + T.high - 0.5))
+    internal = (sum(e) - load * b.vdd ** 2) / 2
+    return {**out, "rise_power": internal, "fall_power": internal, "kind": "rising_edge"}
+
+
+def timber_flags(lib, cell, slew, load, corner, work, tag) -> dict:
+    """Error/select outputs at the flag level: data late in the last interval sets them at
+    that cycle's falling CLK edge (slew under test) and the next, error-free cycle clears them
+    at its falling edge; they must not move at the rising edge between."""
+    th, T = Thresholds(lib), Timber(cell, corner)
+    r = th.ramp(slew)
+    t = T.t
+    e1 = 1.0
+    edges = [e1, e1 + T.period, e1 + 2 * T.period]
+    dr = T.drive(edges, t["flag_level"], r_fall=r)
+    taps = sorted(T.taps.values())
+    dr.edge(t["data"], edges[1] + (taps[-2] + taps[-1]) / 2, FAST, 1)
+    b = Bench(cell.name, corner, loads={f: load for f in t["flags"]})
+    dr.on(b)
+    w = b.transient(edges[2] + T.period - 0.1, work, tag, [t["clock"]] + list(t["flags"]))
+    out = {}
+    for f in t["flags"]:
+        res = {}
+        for e0, want in ((edges[1], "rise"), (edges[2], "fall")):
+            before = w.at(f, e0 + T.high - r / 2 - 0.05)
+            if (before > 0.5) != (want == "fall"):
+                raise SimFailure(f"{cell.name} {corner} {f}: moved before the falling CLK edge")
+            od, dl, tr = edge_measure(w, th, t["clock"], "fall", f, e0 + T.high - r)
+            if od != want:
+                raise SimFailure(f"{cell.name} {corner} {f}: {od} where it must {want}")
+            res[f"cell_{want}"], res[f"{want}_transition"] = dl, tr
+        out[f] = {**res, "kind": "falling_edge"}
+    return out
+
+
+@widening
+def timber_clear(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
+    th, T = Thresholds(lib), Timber(cell, corner)
+    r = th.ramp(slew)
+    t = T.t
+    W = window(r, load) * widen
+    dr = T.drive([1.0], {**t["level0"], t["data"]: 1})
+    tc = 1.0 + T.high + 1.0 + r / 2
+    dr.edge(t["clear"], tc, r, 0)
+    b = Bench(cell.name, corner, loads={t["output"]: load})
+    dr.on(b)
+    w = b.transient(tc + W, work, tag, [t["clear"], t["output"]])
+    od, dl, tr = edge_measure(w, th, t["clear"], "fall", t["output"], tc - r)
+    if od != "fall":
+        raise SimFailure(f"{cell.name} {corner}: Q rose when the clear fell")
+    check_settled(w, t["output"], 0, tc + W - 0.01, f"{cell.name} {corner} clear")
+    return {"cell_fall": dl, "fall_transition": tr, "fall_power": w.energy(tc - r / 2, tc + W),
+            "sense": "positive_unate", "kind": "clear"}
+
+
+def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
+    """setup: D's edge x before the setup tap (level 0) must be taken, Q right before the
+    falling edge and no error flag before the next rising edge; hold: D's edge x after the
+    hold tap (flag level) must be ignored, the old value kept, no error flag."""
+    T = Timber(cell, corner)
+    t = T.t
+    kind, edge = test.split("_")
+    q0 = 0 if edge == "rise" else 1          # D before its tested edge
+    e1 = 1.0
+    edges = [e1, e1 + T.period]
+    tap = T.taps[t["setup_tap" if kind == "setup" else "hold_tap"]]
+    n = [0]
+
+    def passes(x):
+        if kind == "setup":
+            dr = T.drive(edges, {**t["level0"], t["data"]: q0})
+            dr.edge(t["data"], edges[1] + tap - x, FAST, 1 - q0)
+            want = 1 - q0
+        else:
+            dr = T.drive(edges, {**t["flag_level"], t["data"]: 1 - q0})
+            dr.edge(t["data"], e1 + 1.0, FAST, q0)
+            dr.edge(t["data"], edges[1] + tap + x, FAST, 1 - q0)
+            want = q0
+        b = Bench(cell.name, corner, loads={t["output"]: 0.005, **{f: 0.002 for f in t["flags"]}})
+        dr.on(b)
+        n[0] += 1
+        tq, tflag = edges[1] + T.high - 0.3, edges[1] + T.period - 0.3
+        w = b.transient(tflag + 0.1, work, f"{tag}_{n[0]}", [t["output"], t["error"]], PASS_FAIL_STEP)
+        return (w.at(t["output"], tq) > 0.5) == bool(want) and w.at(t["error"], tflag) < 0.5
+
+    hi, lo = (0.6 * tap, -0.9 * tap) if kind == "setup" else (0.5 * T.c, -0.9 * tap)
+    return bisect(passes, hi, lo, f"{cell.name} {corner} {test}", guess)

@@ -1,0 +1,187 @@
+"""The independent Liberty check (prawl/verify/libcheck) on CI's sample: the committed Liberty
+agrees with it, and damaged copies fail by its normal comparison.  The sample's simulations
+run in `make test`'s libcheck stage (cached in build/libcheck); here they are read back."""
+import re
+
+import pytest
+
+import libdamage as D
+from prawl import views
+from prawl.damage import damage_liberty
+from prawl.verify.libcheck import check
+from prawl.verify.libcheck.__main__ import libraries
+from prawl.verify.libcheck.read import read
+
+pytestmark = pytest.mark.slow
+CORNERS = ("tt", "ss", "ff")
+# the sample (check.select): 26 cells, and these benches and compared entries
+SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, None, None
+
+
+@pytest.fixture(scope="module")
+def sample():
+    libs = libraries(views.OUT / "lib", CORNERS)
+    jobs = check.select(libs, [], full=False)
+    results = check.simulate(jobs, libs, progress=lambda s: None)
+    rows = [r for c in CORNERS for r in check.compare(libs[c], c, results)]
+    return libs, results, rows
+
+
+def judge(sample, corner, text, tmp_path):
+    """Rows of a damaged copy (text) of one corner's Liberty, against the sample's simulations."""
+    libs, results, _ = sample
+    p = tmp_path / libs[corner].path.name
+    p.write_text(text)
+    return check.compare(read(p), corner, results)
+
+
+def text_of(sample, corner):
+    return sample[0][corner].path.read_text()
+
+
+def row(sample, corner, cell, entry, where):
+    got = [r for r in sample[2] if (r.corner, r.cell, r.entry, r.where) == (corner, cell, entry, where)]
+    assert len(got) == 1, f"{corner} {cell} {entry} {where}: {len(got)} rows"
+    return got[0]
+
+
+def test_committed_liberty_agrees_with_the_independent_check(sample):
+    libs, results, rows = sample
+    for r in rows:
+        if not r.ok:
+            print(f"DISAGREE {r.corner} {r.cell} {r.entry} {r.where}: liberty {r.liberty} simulated {r.simulated}")
+    for (entry, corner), r in sorted(check.worst(rows).items()):
+        print(f"{entry:16s} {corner}: worst ratio {r.ratio:.2f} ({r.cell} {r.where})")
+    assert rows and all(r.ok for r in rows)
+    cells = {r.cell for r in rows}
+    arcs = {(r.corner, r.cell, r.where.split(" [")[0].split(" ")[-1]) for r in rows if r.entry == "delay"}
+    print(f"{len(cells)} cells, {len(results)} benches, {len(arcs)} arcs, {len(rows)} entries")
+    assert len(cells) == SAMPLE_CELLS == len(libs["tt"].cells)
+    assert (len(results), len(arcs)) == (SAMPLE_JOBS, SAMPLE_ARCS)
+
+
+def test_sample_covers_every_entry_type_at_every_corner(sample):
+    libs, _, rows = sample
+    kinds = {"delay", "transition", "internal_power", "pin_power", "capacitance", "leakage",
+             "constraint", "min_pulse_width", "timing_sense", "timing_type"}
+    seen = {(r.entry, r.corner) for r in rows}
+    assert {(k, c) for k in kinds for c in CORNERS} <= seen
+    timber = {r.where.split(" [")[0].split(" ")[-1] for r in rows if r.cell.startswith("TB") and r.entry == "delay"}
+    assert {"CLK->Q", "DCK1->Q", "RESET_B->Q", "CLK->ERR", "CLK->SO1"} <= timber
+    gens = {r.where.split(" [")[0].split(" ")[-1] for r in rows if r.cell.startswith("DCKGEN3") and r.entry == "delay"}
+    assert {"CLK->DCK1", "CLK->DCK3", "EN->DCK2"} <= gens
+
+
+def test_corner_order_of_every_delay_entry():
+    """ss slower than tt slower than ff for every delay and transition entry at every point
+    whose input slew is at most 0.8 ns.  Slower inputs at light loads are left out: there the
+    gate's switching threshold, not its drive, sets the delay, and it moves with the corner
+    (INV_1 cell_rise at 3.2 ns, 2 fF: ss 0.568, tt 0.591, ff 0.606 ns)."""
+    libs = libraries(views.OUT / "lib", CORNERS)
+    bad, n = [], 0
+    for name, cell in libs["tt"].cells.items():
+        for k, arc in enumerate(cell.arcs):
+            for t, tab in arc.tables.items():
+                if t.endswith("constraint"):
+                    continue
+                s, f = (libs[c].cells[name].arcs[k].tables[t] for c in ("ss", "ff"))
+                for i, row_ in enumerate(tab.values):
+                    if tab.index_1 and tab.index_1[i] > 0.8:
+                        continue
+                    for j, v in enumerate(row_):
+                        n += 1
+                        if not s.values[i][j] > v > f.values[i][j]:
+                            bad.append((name, arc.related, arc.pin, t, i, j, s.values[i][j], v, f.values[i][j]))
+    print(f"{n} entries in corner order, {len(bad)} not")
+    assert n > 5000 and not bad, bad[:10]
+
+
+# --- damaged copies: each must fail, by the normal comparison ---------------------------------
+SCALED = [("delay", "INV_1", "ff"), ("transition", "INV_1", "ff"), ("internal_power", "NAND2_1", "tt"),
+          ("pin_power", "DFFR_1", "tt"), ("capacitance", "INV_1", "ff"), ("leakage", "NAND2_1", "tt"),
+          ("constraint", "DFFR_1", "tt"), ("min_pulse_width", "DFFR_1", "tt"),
+          ("delay", "TBFF2_1", "ff"), ("internal_power", "TBLAT_1", "ss"), ("constraint", "TBFF3_1", "tt")]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+@pytest.mark.parametrize("entry,cell,corner", SCALED, ids=lambda x: str(x))
+def test_scaled_entry_is_caught(sample, entry, cell, corner, factor, tmp_path):
+    rows = judge(sample, corner, D.scale(text_of(sample, corner), cell, entry, factor), tmp_path)
+    bad = [r for r in rows if not r.ok]
+    assert bad and all(r.cell == cell and r.entry == entry for r in bad), bad[:5]
+    print(f"CAUGHT: {cell} {corner} {entry} x {factor}: {len(bad)} entries")
+
+
+# (entry, cell, corner, row `where`, edit(text, value))
+POINTS = [
+    ("delay", "INV_1", "ff", "cell_rise A->Y [3,3]", lambda t, v: D.set_point(t, "INV_1", r"^\s*cell_rise \(", 3, 3, v)),
+    ("transition", "INV_1", "ff", "fall_transition A->Y [3,3]",
+     lambda t, v: D.set_point(t, "INV_1", r"^\s*fall_transition \(", 3, 3, v)),
+    ("internal_power", "NAND2_1", "tt", "rise_power B->Y [3,3]",
+     lambda t, v: D.set_point(t, "NAND2_1", r"^\s*rise_power \(energy_template\)", 3, 3, v, nth=1)),
+    ("pin_power", "DFFR_1", "tt", "CLK fall_power [3]",
+     lambda t, v: D.set_point(t, "DFFR_1", r"^\s*fall_power \(pin_energy_template\)", 0, 3, v)),
+    ("capacitance", "INV_1", "ff", "A rise_capacitance", lambda t, v: D.set_attr(t, "INV_1", r"^\s*rise_capacitance", v)),
+    ("leakage", "NAND2_1", "tt", "when !A&B", lambda t, v: D.set_attr(t, "NAND2_1", r"^\s*value", v, nth=1)),
+    ("constraint", "DFFR_1", "tt", "D setup_rising fall_constraint vs CLK [0,0]",
+     lambda t, v: D.set_point(t, "DFFR_1", r"^\s*fall_constraint \(", 0, 0, v)),
+    ("min_pulse_width", "DFFR_1", "tt", "CLK min_pulse_width_low",
+     lambda t, v: D.set_attr(t, "DFFR_1", r"^\s*min_pulse_width_low", v)),
+    ("constraint", "TBFF3_1", "tt", "D hold_rising rise_constraint vs DCK3 [0,0]",
+     lambda t, v: D.set_point(t, "TBFF3_1", r"^\s*rise_constraint \(", 0, 0, v, nth=1)),
+]
+
+
+@pytest.mark.parametrize("steps", [-1.5, -0.5, 0.5, 1.5])
+@pytest.mark.parametrize("entry,cell,corner,where,edit", POINTS, ids=lambda x: x if isinstance(x, str) else "")
+def test_value_off_by_tolerance_steps(sample, entry, cell, corner, where, edit, steps, tmp_path):
+    """A value 1.5 tolerance steps off either side fails; 0.5 steps off still passes."""
+    good = row(sample, corner, cell, entry, where)
+    t = check.tolerances()[entry]
+    value = good.simulated + steps * (t["rel"] * abs(good.simulated) + t["abs"])
+    rows = judge(sample, corner, edit(text_of(sample, corner), value), tmp_path)
+    r = [x for x in rows if (x.cell, x.entry, x.where) == (cell, entry, where)]
+    assert len(r) == 1 and abs(r[0].liberty - value) < 1e-5 * max(1, abs(value))
+    assert r[0].ok == (abs(steps) < 1), f"{where}: {value} judged {'ok' if r[0].ok else 'bad'}"
+
+
+def test_rise_fall_swap_is_caught_where_they_are_close(sample, tmp_path):
+    """CLKBUF_4 (balanced: cell_rise and cell_fall within 10 %) with its rise and fall tables
+    exchanged."""
+    libs = sample[0]
+    arc = libs["ff"].cells["CLKBUF_4"].arcs[0]
+    r, f = arc.tables["cell_rise"].at(3, 3), arc.tables["cell_fall"].at(3, 3)
+    assert abs(r - f) < 0.1 * max(r, f)
+    text = text_of(sample, "ff")
+    for a, b in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        text = D.swap_tables(text, "CLKBUF_4", a, b)
+    bad = [x for x in judge(sample, "ff", text, tmp_path) if not x.ok]
+    assert bad and {x.cell for x in bad} == {"CLKBUF_4"}
+    print("CAUGHT: CLKBUF_4 rise/fall swapped:", *[f"{x.where} {x.liberty} vs {x.simulated}" for x in bad])
+
+
+def test_flipped_timing_sense_is_caught(sample, tmp_path):
+    bad = [x for x in judge(sample, "tt", D.flip_sense(text_of(sample, "tt"), "NAND2_1"), tmp_path) if not x.ok]
+    assert [(x.cell, x.entry) for x in bad] == [("NAND2_1", "timing_sense")]
+
+
+def test_ss_cell_in_the_ff_file_is_caught(sample, tmp_path):
+    text = D.replace_cell(text_of(sample, "ff"), text_of(sample, "ss"), "INV_1")
+    bad = [x for x in judge(sample, "ff", text, tmp_path) if not x.ok]
+    assert bad and {x.cell for x in bad} == {"INV_1"} and {"delay", "transition"} <= {x.entry for x in bad}
+
+
+def test_negated_setup_is_caught(sample, tmp_path):
+    text = D.set_point(text_of(sample, "tt"), "DFFR_1", r"^\s*fall_constraint \(", 0, 0,
+                       -row(sample, "tt", "DFFR_1", "constraint", "D setup_rising fall_constraint vs CLK [0,0]").liberty)
+    bad = [x for x in judge(sample, "tt", text, tmp_path) if not x.ok]
+    assert [(x.cell, x.entry) for x in bad] == [("DFFR_1", "constraint")]
+
+
+def test_halved_liberty_delay_is_caught(sample, tmp_path):
+    """CI check 7 (SPEC.md): one arc's delay halved in a copy of the Liberty."""
+    for cell, arc, corner in (("INV_1", "A->Y", "ff"), ("NAND2_1", "A->Y", "tt")):
+        text = damage_liberty(text_of(sample, corner), cell, arc)
+        bad = [x for x in judge(sample, corner, text, tmp_path) if not x.ok]
+        assert bad and {(x.cell, x.entry) for x in bad} == {(cell, "delay")}, bad
+        print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> independent check")
