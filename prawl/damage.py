@@ -7,7 +7,7 @@ The normal checks must catch each:
     swap_labels(...)  two input pin labels exchanged                           -> kit LVS
     cut_inner(...)    a Metal1 wire of an unlabelled (inner) net cut           -> kit LVS
     shift_lef_pin(...) one PIN RECT of a LEF copy moved by 1 µm                -> pins.check
-    damage_liberty(...) one arc's cell_rise/cell_fall tables halved            -> arc re-simulation
+    damage_liberty(...) one arc's cell_rise/cell_fall tables halved            -> independent Liberty check
 """
 import re
 from pathlib import Path
@@ -179,7 +179,7 @@ def _group(text: str, head: str, start: int = 0, end: int | None = None) -> tupl
 
 def damage_liberty(lib_text: str, cell: str, arc: str) -> str:
     """Halve the cell_rise and cell_fall tables of one arc "RELATED->PIN" (e.g. "A->Y") of one
-    cell; the arc re-simulation (CI check 6) must then miss its table by far more than 10 %."""
+    cell; the independent Liberty check (prawl/verify/libcheck) must then fail it."""
     related, pin = (s.strip() for s in arc.split("->"))
     c0, c1 = _group(lib_text, rf'\bcell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{')
     p0, p1 = _group(lib_text, rf'\bpin\s*\(\s*"?{re.escape(pin)}"?\s*\)\s*\{{', c0, c1)

@@ -109,7 +109,7 @@ def test_lef_pin_shift_caught(cell, pin, tmp_path):
     caught(what, "prawl.verify.pins", str(problems[0]))
 
 
-# --- the Liberty hook (caught by the characterisation's arc re-simulation) -----------------
+# --- the Liberty hook (caught by the independent Liberty check, tests/test_libcheck.py) ----
 
 LIB = """library (t) { cell ("INV_1") { pin (Y) { direction : output;
   timing () { related_pin : "A"; cell_rise (tbl) { index_1 ("0.1, 0.2"); values ("0.08, 0.10", "0.12, 0.14"); }

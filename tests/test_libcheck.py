@@ -185,3 +185,44 @@ def test_halved_liberty_delay_is_caught(sample, tmp_path):
         bad = [x for x in judge(sample, corner, text, tmp_path) if not x.ok]
         assert bad and {(x.cell, x.entry) for x in bad} == {(cell, "delay")}, bad
         print(f"CAUGHT: Liberty delay halved ({cell} {arc}) -> independent check")
+
+
+# --- committed reports ---------------------------------------------------------------------------
+def test_timber_power_report_agrees_with_the_independent_check(sample):
+    rows = check.compare_reports(sample[1])
+    for r in rows:
+        print(f"{r.corner} {r.where}: report {r.liberty} simulated {r.simulated:.2f} ratio {r.ratio:.2f}")
+    assert len(rows) == 6 and all(r.ok for r in rows)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_scaled_power_report_row_is_caught(sample, factor, tmp_path):
+    """reports/timber_power.md with one element's power scaled, in a copy."""
+    path = tmp_path / "timber_power.md"
+    text = check.ROOT.joinpath("reports", "timber_power.md").read_text()
+    corner = _corner_of("TBFF2_1", sample)
+    line = next(l for l in text.splitlines() if l.startswith(f"| TBFF2-C2 | {corner} |"))
+    cols = line.split("|")
+    cols[3] = f" {float(cols[3]) * factor:.2f} "
+    path.write_text(text.replace(line, "|".join(cols)))
+    bad = [r for r in check.compare_reports(sample[1], check.power_report(path)) if not r.ok]
+    assert [r.cell for r in bad] == ["TBFF2_1"]
+
+
+def _corner_of(cell, sample):
+    return next(j.corner for j in sample[1] if j.cell == cell and j.bench == "element_power")
+
+
+def test_timber_cells_report_is_current():
+    """reports/timber_cells.md is recomputed from the released Liberty and
+    reports/timber_power.md and compared as text."""
+    from prawl.timber import cells
+    assert (check.ROOT / "reports" / "timber_cells.md").read_text() == cells.report(), \
+        "reports/timber_cells.md is older than libs.ref or reports/timber_power.md (run python -m prawl.timber.cells)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_disagreement_is_the_largest_in_either_order(order):
+    rows = [check.Row("tt", "A", "delay", "x", 1.0, 1.0, True, 0.2),
+            check.Row("tt", "B", "delay", "y", 1.0, 1.1, False, 3.0)][::order]
+    assert check.worst(rows)[("delay", "tt")].cell == "B"

@@ -88,7 +88,8 @@ def clock_to_q(S, corner):
         # clock rise then fall with D = Q = 1: the clock pin's own energy
         d.load(S.q, s["loads"][0])
         w, t = prep(S, 1, s["loads"][0])
-        tc = t + 0.3 + r / 2
+        tc = t + 1.3 + r / 2       # 1.3 ns after the preparing pulse (0.3 ns: DFFR_1's rise
+                                   # energy at ss read 14 % high, the fall edge still settling)
         tf = tc + r / 2 + settle(sl, s["loads"][0])
         tend = tf + r / 2 + settle(sl, s["loads"][0])
         S.drive(d, then(w, S.clk, S.edge(tc, r, 0, 1) + S.edge(tf, r, 1, 0)))
@@ -159,9 +160,10 @@ def stimulus(S, test, x, rd, rc, ref, load):
         w, t = {S.clk: [(0, 1)], S.d: [(0, q0)]}, T0
     else:                                               # clear, and a capture of D = 1 if q0
         w, t = prep(S, q0, load)
-    tE = t + abs(x) + rd + rc                 # the tested edge at tE -/+ x stays after t
-    # judged 2.5 ns after everything: with 0.5 ns, DLATCH_1's hold at ss was judged while a
-    # marginal Q was still resolving (0.032 ns against 0.007 ns judged after it settles)
+    # the tested edge at tE -/+ x stays 2 ns after t, so the old value is established first
+    # (without the 2 ns, DLATCH_1's hold at ss read 0.032 ns: the old 0 was still propagating)
+    tE = t + abs(x) + rd + rc + 2.0
+    # judged 2.5 ns after everything: Q settled, not still resolving
     tend = tE + abs(x) + rd + rc + 3 * ref + 2.5
     close = S.edge(tE, rc, 1, 0) if S.latch else S.edge(tE, rc, 0, 1)
     d0 = w[S.d][0][1]                                   # D level the preparation left
@@ -176,8 +178,9 @@ def stimulus(S, test, x, rd, rc, ref, load):
         sign = -1 if test == "recovery" else 1
         w = {S.clk: [(0, 0)], S.d: [(0, 1)], S.clr: [(0, 0)] + S.edge(tE + sign * x, rd, 0, 1)}
         return then(w, S.clk, close), tE, tend
-    t1 = t + rc
-    tend = t1 + x + rc + 3 * ref + 2.5        # Q settled, not resolving (as above)
+    t1 = t + rc + 1.0               # D settled first (0.27 ns after D's edge DLATCH_1's pulse
+                                    # at ss passed 0.228 ns; with D settled it needs 0.26 ns)
+    tend = t1 + x + rc + 3 * ref + 2.5        # Q settled (as above)
     if test == "clock_high":                            # a high pulse of width x loads D = 1
         if S.latch:                                     # close with Q = 0, then D = 1
             w = {S.clk: [(0, 1)] + S.edge(0.1, ramp(DSLEW), 1, 0), S.d: [(0, 0)] + S.edge(0.2, rd, 0, 1)}

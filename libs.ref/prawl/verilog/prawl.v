@@ -12,9 +12,9 @@ module AOI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.17489, 0.11006);
-    (A2 => Y) = (0.2007, 0.11175);
-    (B1 => Y) = (0.1799, 0.10864);
+    (A1 => Y) = (0.17487, 0.11006);
+    (A2 => Y) = (0.20069, 0.11177);
+    (B1 => Y) = (0.1799, 0.10865);
   endspecify
 endmodule
 `endcelldefine
@@ -135,13 +135,13 @@ module DFFR_1 (Q, CLK, D, RESET_B);
     if (!RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.53414, 0.50304);
+    (posedge CLK => (Q +: D)) = (0.53361, 0.49796);
     (negedge RESET_B => (Q +: 1'b0)) = (0.55191, 0.55191);
     $setuphold(posedge CLK, D, 0.625, 0.34259);
     $recrem(posedge RESET_B, posedge CLK, 0.0046296, 0.35648);
     $width(posedge CLK, 0.25042);
     $width(negedge CLK, 0.28287);
-    $width(negedge RESET_B, 0.41267);
+    $width(negedge RESET_B, 0.42743);
   endspecify
 endmodule
 `endcelldefine
@@ -156,10 +156,10 @@ module DLATCH_1 (Q, D, GATE);
   always @(GATE or D)
     if (GATE) Q <= D;
   specify
-    (posedge GATE => (Q +: D)) = (0.4596, 0.51193);
+    (posedge GATE => (Q +: D)) = (0.45972, 0.51196);
     (D => Q) = (0.30097, 0.31048);
     $setuphold(negedge GATE, D, 0.18519, 0.43519);
-    $width(posedge GATE, 0.18847);
+    $width(posedge GATE, 0.19142);
   endspecify
 endmodule
 `endcelldefine
@@ -221,9 +221,9 @@ module MUX2_1 (X, A0, A1, S);
   input S;
   assign X = (S & A1) | (~S & A0);
   specify
-    (A0 => X) = (0.28568, 0.32285);
-    (A1 => X) = (0.25459, 0.2966);
-    (S => X) = (0.42992, 0.40187);
+    (A0 => X) = (0.28568, 0.3229);
+    (A1 => X) = (0.25461, 0.2966);
+    (S => X) = (0.42996, 0.40183);
   endspecify
 endmodule
 `endcelldefine
@@ -237,7 +237,7 @@ module NAND2_1 (Y, A, B);
   assign Y = ~(A & B);
   specify
     (A => Y) = (0.15166, 0.086308);
-    (B => Y) = (0.17391, 0.085789);
+    (B => Y) = (0.17391, 0.085804);
   endspecify
 endmodule
 `endcelldefine
@@ -251,7 +251,7 @@ module NOR2_1 (Y, A, B);
   assign Y = ~(A | B);
   specify
     (A => Y) = (0.14819, 0.10175);
-    (B => Y) = (0.1557, 0.11431);
+    (B => Y) = (0.15569, 0.11431);
   endspecify
 endmodule
 `endcelldefine
@@ -266,8 +266,8 @@ module OAI21_1 (Y, A1, A2, B1);
   assign Y = ~((A1 | A2) & B1);
   specify
     (A1 => Y) = (0.16512, 0.098346);
-    (A2 => Y) = (0.17433, 0.11095);
-    (B1 => Y) = (0.21543, 0.11464);
+    (A2 => Y) = (0.17432, 0.11095);
+    (B1 => Y) = (0.21543, 0.11469);
   endspecify
 endmodule
 `endcelldefine
@@ -281,7 +281,7 @@ module RELAYOR2_1 (Y, A, B);
   assign Y = A | B;
   specify
     (A => Y) = (0.23595, 0.31055);
-    (B => Y) = (0.25354, 0.3244);
+    (B => Y) = (0.25354, 0.32439);
   endspecify
 endmodule
 `endcelldefine
@@ -328,10 +328,10 @@ module TBFF2_1 (Q, SO1, SO2, ERR, CLK, D, DCK1, DCK2, S1, S2, RESET_B);
     ERR <= mis & S2;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.72291, 0.65112);
+    (posedge CLK => (Q +: D)) = (0.72315, 0.65148);
     (posedge DCK1 => (Q +: D)) = (0.85016, 0.73276);
     (posedge DCK2 => (Q +: D)) = (0.85016, 0.73276);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.56786, 0.56786);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.77843, 0.77843);
     (CLK => SO1) = (1.1834, 0.78221);
     (CLK => SO2) = (1.217, 0.78872);
     (CLK => ERR) = (1.0777, 0.69778);
@@ -374,11 +374,11 @@ module TBFF3_1 (Q, SO1, SO2, CLK, D, DCK1, DCK2, DCK3, S1, S2, RESET_B);
     SO2 <= mis & S1;
   end
   specify
-    (posedge CLK => (Q +: D)) = (0.5851, 0.54885);
+    (posedge CLK => (Q +: D)) = (0.58514, 0.54922);
     (posedge DCK1 => (Q +: D)) = (0.83552, 0.71779);
     (posedge DCK2 => (Q +: D)) = (0.83552, 0.71779);
     (posedge DCK3 => (Q +: D)) = (0.83552, 0.71779);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.63296, 0.63296);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.63486, 0.63486);
     (CLK => SO1) = (1.0306, 0.69495);
     (CLK => SO2) = (0.99388, 0.68691);
   endspecify
@@ -414,9 +414,9 @@ module TBLAT_1 (Q, ERR, CLK, D, DCK1, DCK3, EN, RESET_B);
     if (CLK && EN) begin held <= 1'b1; mis <= (D !== m0); end
   always @(negedge CLK) ERR <= mis;
   specify
-    (posedge CLK => (Q +: D)) = (0.43833, 0.37626);
+    (posedge CLK => (Q +: D)) = (0.43825, 0.37627);
     (posedge DCK1 => (Q +: D)) = (0.53038, 0.50299);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.5397, 0.5397);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.54157, 0.54157);
     (CLK => ERR) = (0.84051, 0.61187);
     (D => Q) = (0.53038, 0.50299);
   endspecify
@@ -448,7 +448,7 @@ module XOR2_1 (X, A, B);
   assign X = A ^ B;
   specify
     (A => X) = (0.29129, 0.30926);
-    (B => X) = (0.27762, 0.31133);
+    (B => X) = (0.27762, 0.31132);
   endspecify
 endmodule
 `endcelldefine

@@ -81,7 +81,7 @@ def main(argv=None) -> int:
         failed = [j for j, r in results.items() if "error" in r]
         print(f"libcheck: {len(results)} benches simulated ({len(failed)} failed) in {time.time() - t0:.0f} s")
         return 0
-    rows = [r for c in corners for r in check.compare(libs[c], c, results)]
+    rows = [r for c in corners for r in check.compare(libs[c], c, results)] + check.compare_reports(results)
     for r in rows:
         if not r.ok:
             print(f"DISAGREE {r.corner} {r.cell} {r.entry} {r.where}: liberty {r.liberty} simulated {r.simulated}")

@@ -18,6 +18,9 @@ from .sim import Bench, SimFailure, Waves, final_state, subckt
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
+# a stored state's operating point (the TIMBER elements at -40 C have nodes with no DC path)
+# converges only with a shunt on every node: 1e18 ohm, checked to pass < 1 % of the leakage
+LEAK_SHUNT = 1e18
 
 
 class Thresholds:
@@ -30,8 +33,9 @@ class Thresholds:
         self.derate = float(h.get("slew_derate_from_library", 1))
 
     def ramp(self, slew: float) -> float:
-        """0-100 % time of a linear edge whose slew (as the Liberty measures it) is `slew`."""
-        return slew * self.derate / (self.hi - self.lo)
+        """0-100 % time of a linear edge whose slew, as the Liberty states it (the time between
+        the slew thresholds times slew_derate_from_library), is `slew`."""
+        return slew / self.derate / (self.hi - self.lo)
 
 
 class Drive:
@@ -107,7 +111,7 @@ def edge_measure(w: Waves, th: Thresholds, inp, in_dir, out, t_after):
     a, b = (th.lo, th.hi) if od == "rise" else (th.hi, th.lo)
     t1 = w.crossing(out, a, od, t_in - 5.0)
     t2 = w.crossing(out, b, od, t1)
-    return od, t_out - t_in, t2 - t1
+    return od, t_out - t_in, (t2 - t1) * th.derate
 
 
 # --- combinational arcs ------------------------------------------------------------------
@@ -178,9 +182,12 @@ def leakage(lib, cell, corner, work: Path) -> dict:
         st = when(cond) if cond else {}
         vec = {**quiet_levels(cell), **{p: v for p, v in st.items() if p in cell.inputs()}}
         seed, q = (_stored_state(cell, corner, vec, st, work, f"leak{k}"), Roles(cell).q) if cell.seq else ({}, None)
-        amps, vq = b.op_current(vec, work, f"leak{k}", seed, q)
+        shunt = LEAK_SHUNT if cell.seq else None
+        amps, vq = b.op_current(vec, work, f"leak{k}", seed, q, shunt)
         if q and abs(vq - st.get(q, round(vq))) > 0.1:
             raise SimFailure(f"{cell.name} {corner}: the operating point of {cond} lost Q (v(Q) = {vq:.2f} VDD)")
+        if shunt and len(seed) * b.vdd / shunt > 0.01 * abs(amps):
+            raise SimFailure(f"{cell.name} {corner} {cond}: the shunts could pass more than 1 % of the leakage")
         res[cond] = amps * b.vdd * 1e12
     return res
 
@@ -268,14 +275,11 @@ def seq_clock_q(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
     dr, t0 = R.start(0)
     b = Bench(cell.name, corner, loads={R.q: load})
     dr.edge(R.d, t0 + 0.5, FAST, 1)
-    on, off = (1, 0)
     ts = [t0 + 1.5 + r / 2 + k * W for k in range(6)]        # open, close, open, close, (D falls), open
-    dr.edge(R.clk, ts[0], r, on)
-    dr.edge(R.clk, ts[1], r, off)
-    dr.edge(R.clk, ts[2], r, on)
-    dr.edge(R.clk, ts[3], r, off)
+    for k in range(4):
+        dr.edge(R.clk, ts[k], r, 1 - k % 2)
     dr.edge(R.d, ts[3] + W / 2, FAST, 0)             # clock closed: Q holds 1
-    dr.edge(R.clk, ts[5], r, on)
+    dr.edge(R.clk, ts[5], r, 1)
     dr.on(b)
     w = b.transient(ts[5] + W, work, tag, [R.clk, R.d, R.q])
     what = f"{cell.name} {corner} {R.clk}->{R.q}"
@@ -472,9 +476,8 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
     R = Roles(cell) if cell.seq else None
     qs = (0, 1) if R else (None,)
     # a TIMBER element keeps a history Q does not show: D is also held at the other level
-    # while the clear is applied ("reset"; TBFF2_1's S1 at tt: 5 % more), or pulsed to it
-    # until 1.2 ns before the measured edge ("pulse"; its D: 4 % more)
-    histories = ("none", "reset", "pulse") if t else ("none",)
+    # while the clear is applied (TBFF2_1's S1 at tt: 5 % more)
+    histories = ("none", "reset") if t else ("none",)
     rise, fall = [], []
     k = 0
     for vec, q, hist in itertools.product(vecs, qs, histories):
@@ -484,11 +487,7 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
                 dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
             if pin in (R.clk, R.d, R.clr):
                 dr.edge(pin, t0 + 0.15, FAST, 0)
-            t1 = t0 + 1.5 + r / 2 + (2.5 if hist == "pulse" else 0)
-            if hist == "pulse":
-                d = dr.w[R.d][-1][1]
-                dr.edge(R.d, t1 - r / 2 - 2.4, FAST, 1 - d)
-                dr.edge(R.d, t1 - r / 2 - 1.2, FAST, d)
+            t1 = t0 + 1.5 + r / 2
         else:
             dr = Drive({**vec, pin: 0})
             t1 = 1.0 + r / 2
@@ -545,31 +544,28 @@ class Timber:
 
 def timber_q(lib, cell, related, slew, load, corner, work, tag) -> dict:
     """CLK -> Q (on-time data, D settled 1 ns before the edge's ramp) or setup tap -> Q
-    (borrowed data: D crosses 50 % at the tap's 50 %), Q up one cycle and down the next;
-    energy over the clock's high phase from the measured edge (its taps included)."""
+    (borrowed data: D crosses 50 % at the tap's 50 %): Q up in one run and down in another,
+    each after an on-time cycle that stores the old value; energy over the measured clock
+    cycle's high phase from the measured edge (its taps included)."""
     th, T = Thresholds(lib), Timber(cell, corner)
     r = th.ramp(slew)
     t = T.t
-    e1 = 1.0
-    edges = [e1, e1 + T.period, e1 + 2 * T.period]
+    edges = [1.0 + r / 2, 1.0 + r / 2 + T.period]
     borrow = related != t["clock"]
-    kw = {"r_tap": r} if borrow else {"r_clk": r}
-    dr = T.drive(edges, t["level0"], **kw)
-    meas = [e + (T.taps[related] if borrow else 0) for e in edges[1:]]
-    for m, lvl in zip(meas, (1, 0)):
-        dr.edge(t["data"], m if borrow else m - r / 2 - 1.0, FAST, lvl)
-    b = Bench(cell.name, corner, loads={t["output"]: load})
-    dr.on(b)
-    w = b.transient(edges[2] + T.high - 0.5, work, tag, [related, t["data"], t["output"]])
-    out = {}
-    e = []
-    for m, e0, want in zip(meas, edges[1:], ("rise", "fall")):
+    m = edges[1] + (T.taps[related] if borrow else 0)           # the measured edge (50 %)
+    out, e = {}, []
+    for want, old in (("rise", 0), ("fall", 1)):
+        dr = T.drive(edges, {**t["level0"], t["data"]: old}, **({"r_tap": r} if borrow else {"r_clk": r}))
+        dr.edge(t["data"], m if borrow else m - r / 2 - 1.0, FAST, 1 - old)
+        b = Bench(cell.name, corner, loads={t["output"]: load})
+        dr.on(b)
+        w = b.transient(edges[1] + T.high - 0.4, work, f"{tag}_{want}", [related, t["data"], t["output"]])
         od, dl, tr = edge_measure(w, th, related, "rise", t["output"], m - r)
         if od != want:
             raise SimFailure(f"{cell.name} {corner} {related}->Q: Q {od} where it must {want}")
-        check_settled(w, t["output"], want == "rise", e0 + T.high - 0.6, f"{cell.name} {corner}")
+        check_settled(w, t["output"], want == "rise", edges[1] + T.high - 0.5, f"{cell.name} {corner}")
         out[f"cell_{want}"], out[f"{want}_transition"] = dl, tr
-        e.append(w.energy(m - r / 2, e0 + T.high - 0.5))
+        e.append(w.energy(m - r / 2, edges[1] + T.high - 0.5))
     internal = (sum(e) - load * b.vdd ** 2) / 2
     return {**out, "rise_power": internal, "fall_power": internal, "kind": "rising_edge"}
 
@@ -611,7 +607,7 @@ def timber_clear(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
     t = T.t
     W = window(r, load) * widen
     dr = T.drive([1.0], {**t["level0"], t["data"]: 1})
-    tc = 1.0 + T.high + 1.0 + r / 2
+    tc = 1.0 + T.high + max(T.taps.values()) + 2.0 + r / 2          # after every tap has fallen
     dr.edge(t["clear"], tc, r, 0)
     b = Bench(cell.name, corner, loads={t["output"]: load})
     dr.on(b)
@@ -656,3 +652,35 @@ def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
 
     hi, lo = (0.6 * tap, -0.9 * tap) if kind == "setup" else (0.5 * T.c, -0.9 * tap)
     return bisect(passes, hi, lo, f"{cell.name} {corner} {test}", guess)
+
+
+# --- reports/timber_power.md -------------------------------------------------------------------
+def element_power(lib, cell, corner, work, tag) -> float:
+    """Average power (µW) from VDD of one element at the study's clock with on-time data
+    toggling every cycle, Q at the report's load (timber/params.toml q_load_ff), flags at
+    out_load_ff; a TIMBER element in its Liberty fixture (ideal taps, level 0), DFFR_1 alone.
+    Averaged over cycles 3 and 4 of 4."""
+    with open(ROOT / "timber" / "params.toml", "rb") as f:
+        clock = tomllib.load(f)["clock"]
+    period = clock["period_ns"]
+    edges = [1.0 + k * period for k in range(5)]
+    t = timber(cell.name)
+    if t:
+        T = Timber(cell, corner)
+        dr = T.drive(edges, t["level0"])
+        d, q, outs = t["data"], t["output"], {f: clock["out_load_ff"] * 1e-3 for f in t["flags"]}
+    else:
+        R = Roles(cell)
+        dr = Drive({**R.base, R.clr: 0})
+        dr.edge(R.clr, 0.3, FAST, 1)
+        for e in edges:
+            dr.edge(R.clk, e, FAST, 1)
+            dr.edge(R.clk, e + period / 2, FAST, 0)
+        d, q, outs = R.d, R.q, {}
+    for k, e in enumerate(edges[:-1]):
+        dr.edge(d, e + 0.75 * period, FAST, (k + 1) % 2)
+    b = Bench(cell.name, corner, loads={q: clock["q_load_ff"] * 1e-3, **outs})
+    dr.on(b)
+    w = b.transient(edges[4] - 1.0, work, tag, [q], PASS_FAIL_STEP)
+    t1, t2 = edges[2] - 1.0, edges[4] - 1.0
+    return w.energy(t1, t2) / (t2 - t1) * 1e3          # pJ / ns = mW; µW

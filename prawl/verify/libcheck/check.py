@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ... import BUILD
+from ... import BUILD, ROOT
 from . import benches as B
 from .read import Library, LibertyError, read
 
@@ -98,6 +98,8 @@ def plan(lib: Library, corner: str, cells: list[str], full: bool) -> list[Job]:
                     continue
                 for i, j in ([(0, 0), (len(table.index_1) - 1, len(table.index_2) - 1)] if full else [(0, 0)]):
                     jobs.append(Job(corner, name, "constraint", (test, table.index_1[i], table.index_2[j]), (i, j)))
+        if name == "DFFR_1" or t:                        # reports/timber_power.md
+            jobs.append(Job(corner, name, "element_power", ()))
         for pin in c.inputs():
             for attr, kind in PULSES.items():
                 if attr in c.pins[pin].attrs:
@@ -125,6 +127,7 @@ def run_job(job: Job, lib_path: str) -> dict:
          "constraint": lambda: {"value": B.constraint(lib, cell, a[0], a[1], a[2], job.corner, work, "p", guess)},
          "timber_constraint": lambda: {"value": B.timber_constraint(lib, cell, a[0], job.corner, work, "p", guess)},
          "pulse": lambda: {"value": B.pulse(lib, cell, a[0], job.corner, work, "p", guess)},
+         "element_power": lambda: {"value": B.element_power(lib, cell, job.corner, work, "p")},
          }[job.bench]
     try:
         res = f()
@@ -163,7 +166,7 @@ def _cached(job_and_lib):
 def simulate(jobs: list[Job], libs: dict, processes: int | None = None, progress=print) -> dict:
     """{job: result}; jobs run longest kinds first in a pool, each cached."""
     n = processes or int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count() or 2
-    order = {"timber_constraint": 0, "constraint": 1, "pulse": 2, "flags": 3, "timber_q": 3,
+    order = {"timber_constraint": 0, "constraint": 1, "pulse": 2, "flags": 3, "timber_q": 3, "element_power": 3,
              "timber_clear": 4, "cap": 5, "leakage": 6}
     todo = sorted(jobs, key=lambda j: (order.get(j.bench, 9), j.cell))
     out = {}
@@ -267,6 +270,8 @@ def compare(lib: Library, corner: str, results: dict) -> list[Row]:
                 if name in cell.pins[pin].attrs:
                     _judge(rows, corner, cell.name, "capacitance", f"{pin} {name}",
                            float(cell.pins[pin].attrs[name]), res[name], tol)
+        elif job.bench == "element_power":
+            continue                                      # a report's figure: compare_reports
         else:
             where, value = single_entry(cell, job)
             _judge(rows, corner, cell.name, "min_pulse_width" if job.bench == "pulse" else "constraint",
@@ -304,7 +309,8 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
     order take the corners in turn, so every cell is checked at one corner and every corner
     holds a third of the cells, but the plain flip-flop and latch are checked at every corner
     (they alone have pin power, pulse widths, recovery and removal); a TIMBER element keeps
-    one setup and one hold test, the edges alternating from cell to cell."""
+    one constraint test (setup_rise, hold_fall, setup_fall, hold_rise in turn) and the
+    capacitance of D and of its first tap (each takes minutes)."""
     corners = list(libs)
     names = sorted(set.union(*(set(l.cells) for l in libs.values())))
     for n in cells:
@@ -318,11 +324,48 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
         for c in (corners if full or plain_seq else [corners[k % len(corners)]]):
             if name not in libs[c].cells:
                 raise LibertyError(f"{libs[c].path}: no cell {name}")
+            t = B.timber(name)
             for job in plan(libs[c], c, [name], full):
-                if not full and job.bench == "timber_constraint":
-                    edge = ("rise", "fall")[k % 2]
-                    keep = {f"setup_{edge}", f"hold_{'fall' if edge == 'rise' else 'rise'}"}
-                    if job.args[0] not in keep:
-                        continue
+                if not full and job.bench == "timber_constraint" and \
+                        job.args[0] != ("setup_rise", "hold_fall", "setup_fall", "hold_rise")[k % 4]:
+                    continue
+                if not full and t and job.bench == "cap" and job.args[0] not in (t["data"], t["setup_tap"]):
+                    continue
                 jobs.append(job)
     return jobs
+
+
+def power_report(path: Path = ROOT / "reports" / "timber_power.md") -> dict:
+    """{(row name, corner): element uW} of the committed TIMBER power report."""
+    out = {}
+    for line in path.read_text().splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) > 3 and cols[1] in CORNERS:
+            try:
+                out[(cols[0], cols[1])] = float(cols[2])
+            except ValueError:
+                pass
+    return out
+
+
+def compare_reports(results: dict, report: dict | None = None) -> list[Row]:
+    """reports/timber_power.md's element power beside the checker's own bench: DFFR_1's row and
+    each element's row with the 2 ns generator (its power barely depends on c)."""
+    tol = tolerances()
+    report = power_report() if report is None else report
+    with open(ROOT / "timber" / "params.toml", "rb") as f:
+        variants = tomllib.load(f)["variant"]
+    rows = []
+    for job, res in results.items():
+        if job.bench != "element_power":
+            continue
+        name = job.cell if job.cell == "DFFR_1" else next(
+            n for n, v in variants.items() if v["element"] == job.cell and v["generator"].endswith("C2_1"))
+        got = report.get((name, job.corner))
+        if "error" in res or got is None:
+            rows.append(Row(job.corner, job.cell, "report_power", name, got, res.get("error", "no report row"),
+                            False, float("inf")))
+            continue
+        _judge(rows, job.corner, job.cell, "report_power", f"reports/timber_power.md {name} element uW",
+               got, res["value"], tol)
+    return rows

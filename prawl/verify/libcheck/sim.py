@@ -13,9 +13,12 @@ from pathlib import Path
 from ... import BUILD, ROOT, spice
 from ...env import pdk_root
 
-# no rshunt (it moves results: TBFF2_1's D capacitance by 5 %); itl1/itl6: the TIMBER elements'
-# first operating point at -40 C needs more iterations
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 itl1=1000 itl6=1000"
+# transients carry a shunt of 1e14 ohm per node: its value does not matter (1e14 to 1e18 give
+# TBFF2_1's D charge to 6 digits), its presence does (without one that charge is 5 % smaller:
+# nodes with no DC path), and with less than 1e15 the TIMBER elements' first operating point at
+# -40 C fails; operating points for leakage carry none
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15"
+SHUNT = " rshunt=1e14"
 STEP = 0.01          # ns, largest transient step (the characteriser uses its own)
 
 
@@ -59,13 +62,13 @@ class Bench:
         """points: [(t ns, level 0/1)]."""
         self.waves[pin] = [(t, lvl * self.vdd) for t, lvl in points]
 
-    def _head(self) -> list[str]:
+    def _head(self, shunt: bool = True) -> list[str]:
         c = corner(self.corner)
         path, name, ports = subckt(self.cell)
         lines = [f"* libcheck {self.cell} {self.corner}",
                  f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOShv.lib'} {c['lib']}",
                  f".temp {c['temp']}", f".include {path}",
-                 OPTIONS,
+                 OPTIONS + (SHUNT if shunt else ""),
                  f"vvdd vdd 0 dc {c['vdd']}", "vvss vss 0 dc 0"]
         for pin, w in self.waves.items():
             if isinstance(w, list):
@@ -93,14 +96,17 @@ class Bench:
         return Waves.read(Path(work) / out, self.vdd)
 
     def op_current(self, vec: dict, work: Path, tag: str, seed: dict | None = None,
-                   probe: str | None = None) -> tuple[float, float | None]:
+                   probe: str | None = None, shunt: float | None = None) -> tuple[float, float | None]:
         """VDD current (A, drawn) at the operating point of one input vector {pin: 0/1}, with
-        .nodeset from seed {node: fraction of VDD}; and v(probe) there (fraction of VDD)."""
+        .nodeset from seed {node: fraction of VDD}, and `shunt` ohm from every node to ground
+        if given (the caller bounds its current); and v(probe) there (fraction of VDD)."""
         for p, v in vec.items():
             self.level(p, v)
         cards = [".nodeset " + " ".join(f"v({n})={v * self.vdd:.6g}" for n, v in seed.items())] if seed else []
         prints = ["print -i(vvdd)"] + ([f"print v({probe})"] if probe else [])
-        deck = "\n".join(self._head() + cards + [".control", "op"] + prints + [".endc", ".end"]) + "\n"
+        head = [ln + (f" itl1=1000 itl6=1000 rshunt={shunt:g}" if shunt and ln == OPTIONS else "")
+                for ln in self._head(shunt=False)]
+        deck = "\n".join(head + cards + [".control", "op"] + prints + [".endc", ".end"]) + "\n"
         try:
             spice.run(deck, work, tag, timeout=3600)
         except spice.SimError as e:

@@ -42,7 +42,8 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI re-simulates one arc of each instead, and fails when a kept file is older than the netlist or the c it was measured with |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
+| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample) |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
@@ -148,8 +149,11 @@ X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cel
 `template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
 (Gear integration: with the trapezoidal rule the supply current of the R+C netlists rang for
-ever; `rshunt=1e14`, about 33 fA per node, or TBFF2_1's initial operating point at -40 C
-fails) on the extracted netlist that stops once the output is within 2 % of its rail and the
+ever; `rshunt=1e14`, or TBFF2_1's initial operating point at -40 C fails.  The shunt's value
+does not matter, 1e14 to 1e18 ohm give TBFF2_1's D charge to 6 digits, but its presence does:
+without any, that charge is 5 % smaller and DCKGEN3C4_1's CLK -> DCK3 rise 1 % earlier, found
+by the independent check below: nodes with no DC path that any shunt pins) on the extracted
+netlist that stops once the output is within 2 % of its rail and the
 supply current is below 2 nA (5 x the largest leakage of any cell); sequential states are
 prepared from the inputs.
 
@@ -169,7 +173,11 @@ sorted and resistors rounded to 3 digits.
 
 Setup/hold, recovery/removal: the data edge is swept towards the clock edge (four sweeps of
 seven points, each bracketing the first failure of the last: 4.6 ps), a point passing when Q
-crosses 50 % within 1.1 x the reference clock-to-Q and ends right.  As in Liberty, a check is
+crosses 50 % within 1.1 x the reference clock-to-Q and ends right (judged 2.5 ns after the last
+edge).  The value the clock must take is established 2 ns before the tested edges, and D
+settles 1 ns before a pulse (the independent check below found DLATCH_1's hold at ss 0.032 ns
+with the old 0 still propagating, against -0.007 ns, and its minimum gate pulse 0.228 ns with
+D's edge 0.27 ns before the pulse, against 0.26 ns).  As in Liberty, a check is
 named by the constrained pin's edge: hold `rise_constraint` moves D's rising edge after the
 clock (the old 0 must stay).  Minimum pulse widths: the same sweep on the width.
 
@@ -198,6 +206,53 @@ Energy does not rise with load everywhere: at slow input slews, in the last stag
 multi-stage cells (CLKBUF_4) and on the clear arc it falls, because the short-circuit current
 shrinks as the output slows (INV_1 tt at 3.2 ns: 0.29 pJ at 2 fF, 0.16 pJ at 160 fF).
 
+## Independent Liberty check
+
+`prawl/verify/libcheck/` re-simulates the released Liberty with nothing of the characteriser:
+its own deck writer (the extracted subcircuit instantiated by its own port line), stimulus,
+measurement (waves written by ngspice's `wrdata`, crossings, transitions and charges measured
+in Python; transients with the characteriser's `rshunt`, see above, operating points without),
+bisection, and its own reading of the Liberty (liberty-parser: functions, `when`
+states, thresholds and table indices come from the file).  Per cell and corner it checks every
+entry type the cell has: cell_rise/cell_fall and the transitions of every arc, with the arc's
+timing_type and timing_sense taken from which input edge moved which output edge (a clock arc
+must also not move on the closing edge or on D while closed; the TIMBER flags not before the
+falling edge); internal_power (half the energy from VDD over the output's up-and-down cycle
+minus C_load VDD^2; TIMBER Q arcs over the clock's high phase); clock pin power; pin
+capacitance (charge from the pin's source over a 0.4 ns edge / VDD, worst over every vector of
+the other inputs and stored Q; TIMBER elements quiet, also with D held opposite during the
+clear); leakage per `when` state and cell_leakage_power (operating point; a stored state is
+reached by a transient and every net of it seeds the point, which must keep Q); setup, hold,
+recovery, removal and minimum pulse widths by its own bisection to 2 ps (criterion of the
+Liberty header: Q by 1.1 x the reference clock-to-Q and ending right; latch and removal and
+pulses: ending right, judged 3 ns after the last edge); the TIMBER CLK->Q, DCK1->Q,
+RESET_B->Q and falling-edge SO/ERR arcs, setup against DCK1 and hold against the last tap,
+and the generators' CLK->DCKj and EN->DCKj.  Sample points: each table's interior point
+(index 3 of 7, 1 of 3) and, with `--full`, its largest slew x load; constraints at the
+corners of their slew ranges.
+
+Tolerances (`prawl/verify/libcheck/tolerances.toml`, |liberty - simulated| <= rel x |sim| + abs):
+delay 2 % + 3 ps, transition 3 % + 5 ps, internal and pin power 5 % + 0.003 pJ, capacitance
+2 % + 0.1 fF, leakage 5 % + 0.0002 pW, constraints and pulse widths 5 % + 12 ps.  Why: the two
+simulators' own difference on the same netlist (delays within 0.5 %, transitions 1 %,
+capacitance 0.5 %, leakage 3 % where the characteriser's sequential leakage uses the hand CDL,
+the characteriser's constraint resolution 4.6 ps and 7 ps for TIMBER) with room for the time
+step; each is far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay
+moves about 2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
+rise and fall tables are told apart wherever they differ by more than the tolerance
+(tests/test_libcheck.py swaps CLKBUF_4's, within 10 % of each other).
+
+CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: the cells in
+name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry
+type each has at the interior point, TIMBER constraints one setup and one hold per element;
+damaged copies of the Liberty (each entry type x 0.5 and x 2, a value 1.5 tolerance steps off
+either side, rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
+negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
+cell at every corner into reports/libcheck.md.  Other reports: reports/compare_kit.md is
+recomputed from the released Liberty and compared as text (tests/test_views.py);
+reports/timber_cells.md, timber_margin.md and timber_power.md are not yet re-checked (their
+TIMBER sweeps are rerun with the TIMBER timing work).
+
 ## TIMBER benches (Release 2)
 
 Hand CDL in `cells/`: `TBFF2_1` (checking period c in two borrowing intervals), `TBFF3_1` (one
@@ -217,7 +272,7 @@ runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.
 | `template/` | `prawl.toml` row template; `corners.toml` PVT corners; `char.toml` characterisation settings |
 | `cells/<NAME>/` | `<NAME>.cdl` hand-written schematic (M-prefix, for the kit LVS deck); `cell.toml` function, nearest kit cell, placement recipe |
 | `prawl/layout/` | the one generator: placement, in-cell router, Magic Tcl/GDS/LEF, extraction, abutment array |
-| `prawl/verify/` | kit DRC and LVS, netgen, LEF-pin check, kit XOR, functional proof, arc re-simulation |
+| `prawl/verify/` | kit DRC and LVS, netgen, LEF-pin check, kit XOR, functional proof; `libcheck/` the independent Liberty check |
 | `prawl/char/` | characteriser (benches, combinational, sequential) |
 | `prawl/views.py`, `prawl/templates/` | Liberty and Verilog from jinja2 templates |
 | `prawl/timber/`, `timber/` | TIMBER circuits, benches and parameters (Release 2) |
