@@ -15,7 +15,7 @@ from prawl.verify.libcheck.read import read
 pytestmark = pytest.mark.slow
 CORNERS = ("tt", "ss", "ff")
 # the sample (check.select): 26 cells, and these benches and compared entries
-SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, None, None
+SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 198, 69
 
 
 @pytest.fixture(scope="module")
@@ -127,8 +127,8 @@ POINTS = [
      lambda t, v: D.set_point(t, "DFFR_1", r"^\s*fall_constraint \(", 0, 0, v)),
     ("min_pulse_width", "DFFR_1", "tt", "CLK min_pulse_width_low",
      lambda t, v: D.set_attr(t, "DFFR_1", r"^\s*min_pulse_width_low", v)),
-    ("constraint", "TBFF3_1", "tt", "D hold_rising rise_constraint vs DCK3 [0,0]",
-     lambda t, v: D.set_point(t, "TBFF3_1", r"^\s*rise_constraint \(", 0, 0, v, nth=1)),
+    ("constraint", "TBFF3_1", "tt", "D hold_rising fall_constraint vs DCK3 [0,0]",
+     lambda t, v: D.set_point(t, "TBFF3_1", r"^\s*fall_constraint \(", 0, 0, v, nth=1)),
 ]
 
 
