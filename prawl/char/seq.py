@@ -9,6 +9,8 @@ t_clock + (1 + pushout) x the reference clock-to-Q and still holds the right val
 Each sweep brackets the first failure of the previous one; the constraint is the last passing
 offset.
 """
+import itertools
+
 from .bench import CharError, Deck, ramp, settings
 from .comb import CAP_SLEW, _tables, _when, _worst, cycle, settle, worst_cap
 
@@ -23,6 +25,9 @@ class Seq:
         self.kind, self.clk, self.d, self.q = q["kind"], q["clock"], q["data"], q["output"]
         self.clr = q.get("clear")
         self.latch = self.kind == "latch"
+    # D levels while the clear is applied, in the capacitance benches: an element that stores
+    # more than Q (a TIMBER master) remembers them
+    d_clear_levels = (1,)
 
     def deck(self, corner, load):
         src = {p: "pwl" for p in self.cell.inputs}
@@ -40,19 +45,22 @@ class Seq:
         return [(t - r / 2, frm), (t + r / 2, to)]
 
 
-def prep(S, q, load):
+def prep(S, q, load, d_clear=1):
     """Waves that put Q at q from the inputs alone, and the time (ns) they are done.
-    ff: the clear forces 0; for 1 a clock pulse then loads D = 1.  latch: open with D = q at
-    t = 0 (the operating point already holds Q = q), then closed."""
+    ff: the clear forces 0 (D = d_clear meanwhile, then 1); for 1 a clock pulse then loads
+    D = 1.  latch: open with D = q at t = 0 (the operating point already holds Q = q), then
+    closed."""
     rf = ramp(DSLEW)
     if S.latch:
         return {S.clk: [(0, 1)] + S.edge(0.1, rf, 1, 0), S.d: [(0, q)]}, 0.3
-    w = {S.clr: [(0, 0)] + S.edge(0.1, rf, 0, 1), S.clk: [(0, 0)], S.d: [(0, 1)]}
+    d = [(0, 1)] if d_clear else [(0, 0)] + S.edge(0.2, rf, 0, 1)
+    w = {S.clr: [(0, 0)] + S.edge(0.1, rf, 0, 1), S.clk: [(0, 0)], S.d: d}
     if not q:
         return w, 0.3
     hold = settle(DSLEW, load)
-    w[S.clk] = [(0, 0)] + S.edge(0.3, rf, 0, 1) + S.edge(0.3 + hold, rf, 1, 0)
-    return w, 0.5 + hold
+    tc = 0.3 if d_clear else 0.8                    # the capture 0.6 ns after D's late edge
+    w[S.clk] = [(0, 0)] + S.edge(tc, rf, 0, 1) + S.edge(tc + hold, rf, 1, 0)
+    return w, tc + 0.2 + hold
 
 
 def then(w: dict, pin: str, points: list) -> dict:
@@ -328,8 +336,8 @@ def pin_caps(S, corner, workdir):
         for vec in S.cell.vectors():
             if vec.get(pin, 0):
                 continue
-            for q0 in (0, 1):
-                w, t = prep(S, q0, load)
+            for q0, d_clear in itertools.product((0, 1), S.d_clear_levels):
+                w, t = prep(S, q0, load, d_clear)
                 w = to_vector(S, w, {**vec, pin: 0}, t + 0.3)
                 t2 = t + 1.5 + r / 2
                 t3 = t2 + r + wait

@@ -222,7 +222,10 @@ def search(E, test, workdir, span):
 
 class _Quiet(seq.Seq):
     """The element as seq.py's leakage and pin-capacitance benches see it: every tap held low
-    (generator disabled: a plain master-slave flip-flop) and the selects at level 0."""
+    (generator disabled: a plain master-slave flip-flop) and the selects at level 0.  Its
+    second master keeps the D it saw while the clear was applied: both levels are tried
+    (the independent check found TBFF2_1's S1 capacitance at ff 5 % above the one level's)."""
+    d_clear_levels = (1, 0)
     class _Cell:
         def __init__(self, cell):
             self.name, self.inputs, self.outputs = cell.name, cell.inputs, cell.outputs

@@ -12,9 +12,9 @@ module AOI21_1 (Y, A1, A2, B1);
   input B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 => Y) = (0.17487, 0.11006);
-    (A2 => Y) = (0.20069, 0.11177);
-    (B1 => Y) = (0.1799, 0.10865);
+    (A1 => Y) = (0.17489, 0.11006);
+    (A2 => Y) = (0.2007, 0.11175);
+    (B1 => Y) = (0.1799, 0.10864);
   endspecify
 endmodule
 `endcelldefine
@@ -221,9 +221,9 @@ module MUX2_1 (X, A0, A1, S);
   input S;
   assign X = (S & A1) | (~S & A0);
   specify
-    (A0 => X) = (0.28568, 0.3229);
-    (A1 => X) = (0.25461, 0.2966);
-    (S => X) = (0.42996, 0.40183);
+    (A0 => X) = (0.28568, 0.32285);
+    (A1 => X) = (0.25459, 0.2966);
+    (S => X) = (0.42992, 0.40187);
   endspecify
 endmodule
 `endcelldefine
@@ -237,7 +237,7 @@ module NAND2_1 (Y, A, B);
   assign Y = ~(A & B);
   specify
     (A => Y) = (0.15166, 0.086308);
-    (B => Y) = (0.17391, 0.085804);
+    (B => Y) = (0.17391, 0.085789);
   endspecify
 endmodule
 `endcelldefine
@@ -251,7 +251,7 @@ module NOR2_1 (Y, A, B);
   assign Y = ~(A | B);
   specify
     (A => Y) = (0.14819, 0.10175);
-    (B => Y) = (0.15569, 0.11431);
+    (B => Y) = (0.1557, 0.11431);
   endspecify
 endmodule
 `endcelldefine
@@ -266,8 +266,8 @@ module OAI21_1 (Y, A1, A2, B1);
   assign Y = ~((A1 | A2) & B1);
   specify
     (A1 => Y) = (0.16512, 0.098346);
-    (A2 => Y) = (0.17432, 0.11095);
-    (B1 => Y) = (0.21543, 0.11469);
+    (A2 => Y) = (0.17433, 0.11095);
+    (B1 => Y) = (0.21543, 0.11464);
   endspecify
 endmodule
 `endcelldefine
@@ -281,7 +281,7 @@ module RELAYOR2_1 (Y, A, B);
   assign Y = A | B;
   specify
     (A => Y) = (0.23595, 0.31055);
-    (B => Y) = (0.25354, 0.32439);
+    (B => Y) = (0.25354, 0.3244);
   endspecify
 endmodule
 `endcelldefine
@@ -448,7 +448,7 @@ module XOR2_1 (X, A, B);
   assign X = A ^ B;
   specify
     (A => X) = (0.29129, 0.30926);
-    (B => X) = (0.27762, 0.31132);
+    (B => X) = (0.27762, 0.31133);
   endspecify
 endmodule
 `endcelldefine

@@ -18,9 +18,10 @@ from .sim import Bench, SimFailure, Waves, final_state, subckt
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
-# a stored state's operating point (the TIMBER elements at -40 C have nodes with no DC path)
-# converges only with a shunt on every node: 1e18 ohm, checked to pass < 1 % of the leakage
-LEAK_SHUNT = 1e18
+# a stored state's operating point that fails without (the TIMBER elements at -40 C have nodes
+# with no DC path) is tried with a shunt on every node, the weakest first, each checked to
+# pass < 1 % of the leakage
+LEAK_SHUNTS = (1e18, 1e17, 1e16)
 
 
 class Thresholds:
@@ -182,14 +183,27 @@ def leakage(lib, cell, corner, work: Path) -> dict:
         st = when(cond) if cond else {}
         vec = {**quiet_levels(cell), **{p: v for p, v in st.items() if p in cell.inputs()}}
         seed, q = (_stored_state(cell, corner, vec, st, work, f"leak{k}"), Roles(cell).q) if cell.seq else ({}, None)
-        shunt = LEAK_SHUNT if cell.seq else None
-        amps, vq = b.op_current(vec, work, f"leak{k}", seed, q, shunt)
-        if q and abs(vq - st.get(q, round(vq))) > 0.1:
-            raise SimFailure(f"{cell.name} {corner}: the operating point of {cond} lost Q (v(Q) = {vq:.2f} VDD)")
-        if shunt and len(seed) * b.vdd / shunt > 0.01 * abs(amps):
-            raise SimFailure(f"{cell.name} {corner} {cond}: the shunts could pass more than 1 % of the leakage")
-        res[cond] = amps * b.vdd * 1e12
+        res[cond] = _held_op(b, cell, corner, cond, vec, st, seed, q, work, f"leak{k}") * b.vdd * 1e12
     return res
+
+
+def _held_op(b, cell, corner, cond, vec, st, seed, q, work, tag) -> float:
+    """VDD current (A) of the operating point that keeps the state: without a shunt, else
+    with the weakest of LEAK_SHUNTS that converges and keeps Q and can pass < 1 % of it."""
+    why = []
+    for k, shunt in enumerate((None,) + LEAK_SHUNTS):
+        try:
+            amps, vq = b.op_current(vec, work, f"{tag}_{k}", seed, q, shunt)
+        except SimFailure as e:
+            why.append(f"{shunt or 'no'} shunt: no convergence ({str(e).splitlines()[-1][:60]})")
+            continue
+        if q and abs(vq - st.get(q, round(vq))) > 0.1:
+            why.append(f"{shunt or 'no'} shunt: Q lost (v(Q) = {vq:.2f} VDD)")
+        elif shunt and (len(seed) + len(vec)) * b.vdd / shunt > 0.01 * abs(amps):
+            why.append(f"{shunt:g} ohm shunts could pass more than 1 % of {abs(amps):.3g} A")
+        else:
+            return amps
+    raise SimFailure(f"{cell.name} {corner}: no operating point holds {cond}: " + "; ".join(why))
 
 
 def _stored_state(cell, corner, vec, st, work, tag) -> dict:
@@ -485,8 +499,7 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
             dr, t0 = R.start(q, 1.0, 1 - q if hist == "reset" else None)
             for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
                 dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
-            if pin in (R.clk, R.d, R.clr):
-                dr.edge(pin, t0 + 0.15, FAST, 0)
+            dr.edge(pin, t0 + 0.15, FAST, 0)                       # the pin low before its edges
             t1 = t0 + 1.5 + r / 2
         else:
             dr = Drive({**vec, pin: 0})

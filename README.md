@@ -185,7 +185,8 @@ Worst states (each table or value is the largest over the states tried):
 - combinational arcs: every vector of the other inputs under which the output follows the pin;
 - pin capacitance (charge over a 0.4 ns edge / VDD, rising and falling, outputs at 2 fF):
   every vector of the other inputs, and for sequential cells each stored Q (DLATCH_1's D
-  with the latch open: 9.3 fF against 1.9 fF closed);
+  with the latch open: 9.3 fF against 1.9 fF closed); TIMBER elements also with D at either
+  level while the clear is applied (their second master keeps it: TBFF2_1's S1 at ff 5 % more);
 - DFFR_1 RESET_B -> Q: CLK low or high, D 0 or 1 (CLK high clears about 20 % slower);
 - clock -> Q, D -> Q of the open latch: one state (the other inputs are the function's).
 
@@ -221,8 +222,10 @@ falling edge); internal_power (half the energy from VDD over the output's up-and
 minus C_load VDD^2; TIMBER Q arcs over the clock's high phase); clock pin power; pin
 capacitance (charge from the pin's source over a 0.4 ns edge / VDD, worst over every vector of
 the other inputs and stored Q; TIMBER elements quiet, also with D held opposite during the
-clear); leakage per `when` state and cell_leakage_power (operating point; a stored state is
-reached by a transient and every net of it seeds the point, which must keep Q); setup, hold,
+clear, which their second master remembers); leakage per `when` state and cell_leakage_power
+(operating point; a stored state is reached by a transient and every net of it seeds the
+point, which must keep Q; where it does not converge or keep Q without one, a shunt of
+1e18-1e16 ohm per node that can pass < 1 % of the leakage); setup, hold,
 recovery, removal and minimum pulse widths by its own bisection to 2 ps (criterion of the
 Liberty header: Q by 1.1 x the reference clock-to-Q and ending right; latch and removal and
 pulses: ending right, judged 3 ns after the last edge); the TIMBER CLK->Q, DCK1->Q,
@@ -233,11 +236,14 @@ corners of their slew ranges.
 
 Tolerances (`prawl/verify/libcheck/tolerances.toml`, |liberty - simulated| <= rel x |sim| + abs):
 delay 2 % + 3 ps, transition 3 % + 5 ps, internal and pin power 5 % + 0.003 pJ, capacitance
-2 % + 0.1 fF, leakage 5 % + 0.0002 pW, constraints and pulse widths 5 % + 12 ps.  Why: the two
+2 % + 0.1 fF, leakage 5 % + 0.005 pW, constraints and pulse widths 5 % + 12 ps, the TIMBER
+power report's element power 15 % + 0.5 µW.  Why: the two
 simulators' own difference on the same netlist (delays within 0.5 %, transitions 1 %,
-capacitance 0.5 %, leakage 3 % where the characteriser's sequential leakage uses the hand CDL,
-the characteriser's constraint resolution 4.6 ps and 7 ps for TIMBER) with room for the time
-step; each is far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay
+capacitance 0.5 %, leakage 3 % where the characteriser's sequential leakage uses the hand CDL
+and about 1 fA of operating-point resolution (TIEHI reads -0.0016 pW at ff: the tie cells'
+leakage is noise, below 0.005 pW), the characteriser's constraint resolution 4.6 ps and 7 ps
+for TIMBER; the power report drives its pins through inverters and its taps from the real
+generator, the check with ideal 0.1 ns edges: 3-13 %) with room for the time step; each is far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay
 moves about 2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
 rise and fall tables are told apart wherever they differ by more than the tolerance
 (tests/test_libcheck.py swaps CLKBUF_4's, within 10 % of each other).
@@ -250,8 +256,11 @@ either side, rise and fall swapped, timing_sense flipped, the ss cell in the ff 
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
 cell at every corner into reports/libcheck.md.  Other reports: reports/compare_kit.md is
 recomputed from the released Liberty and compared as text (tests/test_views.py);
-reports/timber_cells.md, timber_margin.md and timber_power.md are not yet re-checked (their
-TIMBER sweeps are rerun with the TIMBER timing work).
+reports/timber_cells.md is recomputed from the released Liberty and reports/timber_power.md
+and compared as text (tests/test_libcheck.py); timber_power.md's element power is re-simulated
+at the sample (DFFR_1 at every corner, each element with its 2 ns generator at its corner);
+timber_margin.md is not re-checked (its hold bound is known to be optimistic; its sweeps are
+rerun with the TIMBER timing work).
 
 ## TIMBER benches (Release 2)
 

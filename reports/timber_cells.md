@@ -14,7 +14,7 @@ Reference point: input slew 0.1 ns, load 10 fF (TIMBER tables: interpolated on t
 | TBFF3_1 | DCKGEN3C2_1 | 631.4 | 5.12 | 433 | 1695 | -1183 | 2416 | 89.6 | 5.03 |
 | TBFF3_1 | DCKGEN3C4_1 | 631.4 | 5.12 | 433 | 2184 | -1672 | 3836 | 89.6 | 5.03 |
 | TBLAT_1 | DCKGEN3C2_1 | 464.5 | 3.76 | 317 | 979 | -533 | 2521 | 57.8 | 3.24 |
-| TBLAT_1 | DCKGEN3C4_1 | 464.5 | 3.76 | 317 | 1467 | -1022 | 3942 | 57.8 | 3.24 |
+| TBLAT_1 | DCKGEN3C4_1 | 464.5 | 3.76 | 317 | 1468 | -1022 | 3942 | 57.8 | 3.24 |
 
 ## prawl_tt_3p30V_27C
 
@@ -33,11 +33,11 @@ Reference point: input slew 0.1 ns, load 10 fF (TIMBER tables: interpolated on t
 | element | generator | area µm² | x DFFR_1 | clock-to-Q ps | borrowed clock-to-Q ps | setup ps | hold ps | leakage pW | x DFFR_1 |
 |---|---|---|---|---|---|---|---|---|---|
 | DFFR_1 | - | 123.4 | 1 | 787 | - | 213 | 153 | 253.9 | 1 |
-| TBFF2_1 | DCKGEN2C2_1 | 711.2 | 5.76 | 1128 | 4229 | -3106 | 4990 | 1191.3 | 4.69 |
-| TBFF2_1 | DCKGEN2C4_1 | 711.2 | 5.76 | 1128 | 6158 | -5035 | 8580 | 1190.4 | 4.69 |
+| TBFF2_1 | DCKGEN2C2_1 | 711.2 | 5.76 | 1128 | 4230 | -3107 | 4990 | 1191.3 | 4.69 |
+| TBFF2_1 | DCKGEN2C4_1 | 711.2 | 5.76 | 1128 | 6159 | -5036 | 8580 | 1190.4 | 4.69 |
 | TBFF3_1 | DCKGEN3C2_1 | 631.4 | 5.12 | 938 | 3725 | -2593 | 5703 | 1103.9 | 4.35 |
 | TBFF3_1 | DCKGEN3C4_1 | 631.4 | 5.12 | 938 | 4875 | -3742 | 9152 | 1100.9 | 4.34 |
-| TBLAT_1 | DCKGEN3C2_1 | 464.5 | 3.76 | 669 | 2133 | -1137 | 5808 | 830.8 | 3.27 |
+| TBLAT_1 | DCKGEN3C2_1 | 464.5 | 3.76 | 669 | 2133 | -1138 | 5808 | 830.8 | 3.27 |
 | TBLAT_1 | DCKGEN3C4_1 | 464.5 | 3.76 | 669 | 3280 | -2285 | 9259 | 827.7 | 3.26 |
 
 ## Power at 50 MHz (µW per element, generator share included)
