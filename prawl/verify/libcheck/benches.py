@@ -18,10 +18,10 @@ from .sim import Bench, SimFailure, Waves, final_state, subckt
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
-# a stored state's operating point that fails without (the TIMBER elements at -40 C have nodes
-# with no DC path) is tried with a shunt on every node, the weakest first, each checked to
-# pass < 1 % of the leakage
-LEAK_SHUNTS = (1e18, 1e17, 1e16)
+# the operating point of a leakage state, tried in turn until one converges and keeps Q (the
+# TIMBER elements at -40 C have nodes with no DC path): as it is, then with a shunt on every
+# node, the weakest first, each checked to pass < 1 % of the leakage.  (extra .options, ohm)
+LEAK_TRIES = [("", None)] + [(f"itl1=1000 itl6=1000 rshunt={r:g}", r) for r in (1e18, 1e17, 1e16)]
 
 
 class Thresholds:
@@ -188,19 +188,19 @@ def leakage(lib, cell, corner, work: Path) -> dict:
 
 
 def _held_op(b, cell, corner, cond, vec, st, seed, q, work, tag) -> float:
-    """VDD current (A) of the operating point that keeps the state: without a shunt, else
-    with the weakest of LEAK_SHUNTS that converges and keeps Q and can pass < 1 % of it."""
+    """VDD current (A) of the first operating point of LEAK_TRIES that converges, keeps Q and
+    whose shunts (if any) can pass < 1 % of it."""
     why = []
-    for k, shunt in enumerate((None,) + LEAK_SHUNTS):
+    for k, (options, shunt) in enumerate(LEAK_TRIES):
         try:
-            amps, vq = b.op_current(vec, work, f"{tag}_{k}", seed, q, shunt)
+            amps, vq = b.op_current(vec, work, f"{tag}_{k}", seed, q, options)
         except SimFailure as e:
-            why.append(f"{shunt or 'no'} shunt: no convergence ({str(e).splitlines()[-1][:60]})")
+            why.append(f"'{options}': no convergence ({str(e).splitlines()[-1][:60]})")
             continue
         if q and abs(vq - st.get(q, round(vq))) > 0.1:
-            why.append(f"{shunt or 'no'} shunt: Q lost (v(Q) = {vq:.2f} VDD)")
+            why.append(f"'{options}': Q lost (v(Q) = {vq:.2f} VDD)")
         elif shunt and (len(seed) + len(vec)) * b.vdd / shunt > 0.01 * abs(amps):
-            why.append(f"{shunt:g} ohm shunts could pass more than 1 % of {abs(amps):.3g} A")
+            why.append(f"'{options}': the shunts could pass more than 1 % of {abs(amps):.3g} A")
         else:
             return amps
     raise SimFailure(f"{cell.name} {corner}: no operating point holds {cond}: " + "; ".join(why))

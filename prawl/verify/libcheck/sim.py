@@ -96,16 +96,15 @@ class Bench:
         return Waves.read(Path(work) / out, self.vdd)
 
     def op_current(self, vec: dict, work: Path, tag: str, seed: dict | None = None,
-                   probe: str | None = None, shunt: float | None = None) -> tuple[float, float | None]:
+                   probe: str | None = None, options: str = "") -> tuple[float, float | None]:
         """VDD current (A, drawn) at the operating point of one input vector {pin: 0/1}, with
-        .nodeset from seed {node: fraction of VDD}, and `shunt` ohm from every node to ground
-        if given (the caller bounds its current); and v(probe) there (fraction of VDD)."""
+        .nodeset from seed {node: fraction of VDD} and extra .options; and v(probe) there
+        (fraction of VDD)."""
         for p, v in vec.items():
             self.level(p, v)
         cards = [".nodeset " + " ".join(f"v({n})={v * self.vdd:.6g}" for n, v in seed.items())] if seed else []
         prints = ["print -i(vvdd)"] + ([f"print v({probe})"] if probe else [])
-        head = [ln + (f" itl1=1000 itl6=1000 rshunt={shunt:g}" if shunt and ln == OPTIONS else "")
-                for ln in self._head(shunt=False)]
+        head = [ln + (" " + options if options and ln == OPTIONS else "") for ln in self._head(shunt=False)]
         deck = "\n".join(head + cards + [".control", "op"] + prints + [".endc", ".end"]) + "\n"
         try:
             spice.run(deck, work, tag, timeout=3600)
