@@ -172,7 +172,8 @@ def leakage(lib, cell, corner, work: Path) -> dict:
     """Operating point (pW) of every `when` state of the Liberty, or of the cell alone when it
     has none.  A state that stores Q (flip-flop, latch, TIMBER element) is first reached by a
     transient from the inputs (Q prepared at either level, then the vector, the clock last);
-    every net voltage at its end seeds the operating point (.nodeset), which must keep Q."""
+    every net voltage at its end seeds the operating point (.nodeset), which must keep Q.  A
+    state no operating point holds is given as the reason (a string) instead of a value."""
     b = Bench(cell.name, corner)
     conds = [c for c, _ in cell.leakage] or [""]
     path, _, _ = subckt(cell.name)
@@ -183,7 +184,10 @@ def leakage(lib, cell, corner, work: Path) -> dict:
         st = when(cond) if cond else {}
         vec = {**quiet_levels(cell), **{p: v for p, v in st.items() if p in cell.inputs()}}
         seed, q = (_stored_state(cell, corner, vec, st, work, f"leak{k}"), Roles(cell).q) if cell.seq else ({}, None)
-        res[cond] = _held_op(b, cell, corner, cond, vec, st, seed, q, work, f"leak{k}") * b.vdd * 1e12
+        try:
+            res[cond] = _held_op(b, cell, corner, cond, vec, st, seed, q, work, f"leak{k}") * b.vdd * 1e12
+        except SimFailure as e:
+            res[cond] = str(e)
     return res
 
 
@@ -305,7 +309,7 @@ def seq_clock_q(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
                          "(closing edge, or D while closed)")
     for t, q in ((ts[0], 1), (ts[1], 1), (ts[2], 1), (ts[5], 0)):
         check_settled(w, R.q, q, t + W - r / 2 - 0.01, what)
-    e = [w.energy(t - r / 2, t + W - r / 2) for t in ts]
+    e = {k: w.energy(ts[k] - r / 2, ts[k] + W - r / 2) for k in (0, 1, 2, 5)}
     internal = (e[0] + e[5] - load * b.vdd ** 2) / 2
     return {"cell_rise": d1, "rise_transition": tr1, "cell_fall": d2, "fall_transition": tr2,
             "rise_power": internal, "fall_power": internal, "kind": "rising_edge",

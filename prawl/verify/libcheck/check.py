@@ -55,6 +55,18 @@ def _points(table, full: bool) -> list[tuple]:
     return pts
 
 
+def _arc_bench(cell, arc, timber: bool) -> str:
+    if arc.kind == "clear":
+        return "timber_clear" if timber else "clear"
+    if arc.kind == "falling_edge":
+        return "flags"
+    if timber:
+        return "timber_q"
+    if arc.kind == "rising_edge":
+        return "seq"
+    return "latch_dq" if cell.seq else "comb"
+
+
 def plan(lib: Library, corner: str, cells: list[str], full: bool) -> list[Job]:
     jobs = []
     for name in cells:
@@ -65,30 +77,16 @@ def plan(lib: Library, corner: str, cells: list[str], full: bool) -> list[Job]:
         for pin in c.inputs():
             if "capacitance" in c.pins[pin].attrs:
                 jobs.append(Job(corner, name, "cap", (pin,)))
-        flags_done = set()
         for a in c.arcs:
             table = a.tables.get("cell_rise") or a.tables.get("cell_fall")
             if table is not None:
+                kind = _arc_bench(c, a, bool(t))
                 for i, j in _points(table, full):
                     sl, ld = table.index_1[i], table.index_2[j]
-                    if a.kind == "clear":
-                        kind = "timber_clear" if t else "clear"
-                    elif a.kind == "falling_edge":
-                        kind = "flags"
-                        if (i, j) in flags_done:
-                            continue
-                        flags_done.add((i, j))
-                    elif t:
-                        kind = "timber_q"
-                    elif a.kind == "rising_edge":
-                        kind = "seq"
-                    elif c.seq:
-                        kind = "latch_dq"
-                    else:
-                        kind = "comb"
-                    args = (sl, ld) if kind in ("seq", "latch_dq", "clear", "timber_clear", "flags") else \
-                        (a.related, sl, ld) if kind == "timber_q" else (a.related, a.pin, sl, ld)
-                    jobs.append(Job(corner, name, kind, args, (i, j)))
+                    args = {"comb": (a.related, a.pin, sl, ld), "timber_q": (a.related, sl, ld)}.get(kind, (sl, ld))
+                    job = Job(corner, name, kind, args, (i, j))
+                    if job not in jobs:                   # one flags bench serves every flag
+                        jobs.append(job)
             for tname, table in a.tables.items():
                 if not tname.endswith("_constraint"):
                     continue
@@ -262,8 +260,9 @@ def compare(lib: Library, corner: str, results: dict) -> list[Row]:
         elif job.bench == "leakage":
             for cond, value in cell.leakage:
                 _judge(rows, corner, cell.name, "leakage", f"when {cond}", value, res[cond], tol)
-            _judge(rows, corner, cell.name, "leakage", "cell_leakage_power",
-                   float(cell.attrs["cell_leakage_power"]), sum(res.values()) / len(res), tol)
+            got = [v for v in res.values() if not isinstance(v, str)]
+            _judge(rows, corner, cell.name, "leakage", "cell_leakage_power", float(cell.attrs["cell_leakage_power"]),
+                   sum(got) / len(got) if len(got) == len(res) else "not every state simulated", tol)
         elif job.bench == "cap":
             pin = job.args[0]
             for name in ("capacitance", "rise_capacitance", "fall_capacitance"):

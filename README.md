@@ -43,7 +43,7 @@ Other targets:
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
-| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample) |
+| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
@@ -254,7 +254,10 @@ type each has at the interior point, TIMBER constraints one setup and one hold p
 damaged copies of the Liberty (each entry type x 0.5 and x 2, a value 1.5 tolerance steps off
 either side, rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
-cell at every corner into reports/libcheck.md.  Other reports: reports/compare_kit.md is
+cell at every corner into reports/libcheck.md (3708 entries; six disagree, all leakage of
+TBFF3_1 and TBLAT_1 at ff with CLK and D low: on the extracted netlist no operating point
+holds Q = 0, and the one with Q = 1 draws 3.8-5.0 nW against the Liberty's 43-75 pW from the
+hand CDL; a node with no DC path at -40 C, open).  Other reports: reports/compare_kit.md is
 recomputed from the released Liberty and compared as text (tests/test_views.py);
 reports/timber_cells.md is recomputed from the released Liberty and reports/timber_power.md
 and compared as text (tests/test_libcheck.py); timber_power.md's element power is re-simulated
