@@ -228,7 +228,7 @@ point, which must keep Q; where it does not converge or keep Q without one, a sh
 1e18-1e16 ohm per node that can pass < 1 % of the leakage); setup, hold,
 recovery, removal and minimum pulse widths by its own bisection to 2 ps (criterion of the
 Liberty header: Q by 1.1 x the reference clock-to-Q and ending right; latch and removal and
-pulses: ending right, judged 3 ns after the last edge); the TIMBER CLK->Q, DCK1->Q,
+pulses: ending right, judged 3 ns or more after the last edge); the TIMBER CLK->Q, DCK1->Q,
 RESET_B->Q and falling-edge SO/ERR arcs, setup against DCK1 and hold against the last tap,
 and the generators' CLK->DCKj and EN->DCKj.  Sample points: each table's interior point
 (index 3 of 7, 1 of 3) and, with `--full`, its largest slew x load; constraints at the
@@ -243,14 +243,17 @@ capacitance 0.5 %, leakage 3 % where the characteriser's sequential leakage uses
 and about 1 fA of operating-point resolution (TIEHI reads -0.0016 pW at ff: the tie cells'
 leakage is noise, below 0.005 pW), the characteriser's constraint resolution 4.6 ps and 7 ps
 for TIMBER; the power report drives its pins through inverters and its taps from the real
-generator, the check with ideal 0.1 ns edges: 3-13 %) with room for the time step; each is far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay
-moves about 2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
+generator, the check with ideal 0.1 ns edges: 3-13 %) with room for the time step; each is
+far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay moves about
+2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
 rise and fall tables are told apart wherever they differ by more than the tolerance
 (tests/test_libcheck.py swaps CLKBUF_4's, within 10 % of each other).
 
 CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: the cells in
 name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry
-type each has at the interior point, TIMBER constraints one setup and one hold per element;
+type each has at the interior point, a TIMBER element one constraint test (setup_rise,
+hold_fall, setup_fall in turn) and the capacitance of D and of its first tap (2-core stage:
+8-10 min);
 damaged copies of the Liberty (each entry type x 0.5 and x 2, a value 1.5 tolerance steps off
 either side, rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
