@@ -223,7 +223,8 @@ def signoff(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
     res["drc_rules"] = dict(Counter(i[0] for i in items))
     res["drc_items"] = [list(i) for i in items[:200]]
     t0 = time.monotonic()
-    res["lvs_match"] = lvs.klayout(gds, cdl, top, run_dir / "lvs")
+    v = lvs.klayout(gds, cdl, top, run_dir / "lvs")
+    res["lvs_match"], res["lvs_reason"] = v.ok, v.reason
     res["lvs_seconds"] = round(time.monotonic() - t0, 1)
     res["drc_log"] = str(run_dir / "drc")
     res["lvs_log"] = str(run_dir / "lvs" / "run_lvs.log")

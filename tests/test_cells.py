@@ -33,7 +33,7 @@ def test_every_cell_clean(results):
         assert r["drc"] == 0, (name, r["drc_rules"])
         assert r["lvs_klayout"] in (True, None) and r["lvs_netgen"] is True, name
         if r["devices"]:
-            assert r["lvs_klayout"] is True, name
+            assert r["lvs_klayout"] is True and r["port_order"] is True, (name, r["lvs_reasons"])
 
 
 def test_abutment_array_clean(results):

@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from prawl import BUILD, ROOT, damage
+import damage
+from prawl import BUILD, ROOT
 from prawl.verify import drc, lvs, pins
 
 pytestmark = pytest.mark.slow           # kit DRC and LVS runs on built cells
@@ -87,10 +88,10 @@ def test_lvs_damage_caught(kind, cell, fault, tmp_path):
     with ThreadPoolExecutor(2) as pool:                           # control and damage together
         ok_f = pool.submit(lvs.klayout, gds(cell), cdl, cell, run / "lvs_original")
         bad_f = pool.submit(lvs.klayout, bad, cdl, cell, run / "lvs")
-        ok, matched = ok_f.result(), bad_f.result()
-    assert ok, f"control: original {cell} does not pass kit LVS (see {run / 'lvs_original'})"
-    assert not matched, f"DAMAGE NOT CAUGHT: {what} passes kit LVS"
-    caught(what, "kit LVS run_lvs.py", "netlists do not match")
+        ok, bad = ok_f.result(), bad_f.result()
+    assert ok.ok, f"control: original {cell} does not pass kit LVS ({ok.reason})"
+    assert not bad.ok, f"DAMAGE NOT CAUGHT: {what} passes kit LVS"
+    caught(what, "kit LVS run_lvs.py", bad.reason)
 
 
 # --- LEF pin moved off its shape -> pin check ----------------------------------------------

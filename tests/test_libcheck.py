@@ -6,8 +6,8 @@ import re
 import pytest
 
 import libdamage as D
+from damage import damage_liberty
 from prawl import views
-from prawl.damage import damage_liberty
 from prawl.verify.libcheck import check
 from prawl.verify.libcheck.__main__ import libraries
 from prawl.verify.libcheck.read import read

@@ -1,9 +1,12 @@
-"""TIMBER cells (Release 2) and DFFR_1/DLATCH_1: CDL conventions, generator recipes, planted
-faults as netlist mutations, and the rule judge on hand-made observations (no simulation)."""
+"""TIMBER cells (Release 2) and DFFR_1/DLATCH_1: CDL conventions, generator recipes, the planted
+faults' patches (tests/cases/timber_faults), and the rule judge on hand-made observations (no
+simulation)."""
+import ast
 import re
 
 import pytest
 
+import patches
 from prawl import ROOT
 from prawl.timber import dckgen, netlists
 from prawl.timber.params import variants
@@ -48,19 +51,43 @@ def test_generator_cdl_is_the_recipe():
             f"{name}: run python -m prawl.timber.dckgen"
 
 
-@pytest.mark.parametrize("cell", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
-@pytest.mark.parametrize("fault", netlists.MUTATIONS)
-def test_mutation_changes_only_the_detector(cell, fault):
+@pytest.mark.parametrize("patch", sorted(patches.CASES.glob("timber_faults/*.patch")),
+                         ids=lambda p: p.stem)
+def test_fault_patch_changes_only_the_detector(patch, tmp_path):
+    """Each planted-fault patch applies to a copy of its cell's hand CDL and changes only
+    transition-detector devices (MTD*): set_open cuts them from ESET, tdet_swap exchanges the
+    delayed clock and the data at their gates."""
+    cell = patches.target(patch).split("/")[1]
     text = netlists.cdl_path(cell).read_text()
-    bad = netlists.mutate(text, cell, fault)
-    diff = [(a, b) for a, b in zip(text.splitlines(), bad.splitlines()) if a.split() != b.split()]
+    bad = patches.apply(patch, tmp_path).read_text()
+    assert netlists.cdl_path(cell).read_text() == text, "the patch touched the product's file"
+    diff = [(a, b) for a, b in zip(text.splitlines(), bad.splitlines()) if a != b]
+    assert len(bad.splitlines()) == len(text.splitlines())
     assert diff and all(a.startswith("MTD") for a, _ in diff)
-    if fault == "set_open":
-        assert all("ESET_OPEN" in b for _, b in diff)
+    if patch.stem.startswith("set_open"):
+        assert all("ESET" in a.split()[1:4] and "ESET" not in b.split()[1:4]
+                   and "ESET_OPEN" in b.split()[1:4] for a, b in diff)
     else:
-        clk, data = netlists.TDET_PINS[cell]
-        gates = sorted(b.split()[2] for _, b in diff)
-        assert gates == sorted(a.split()[2] for a, _ in diff)[::-1] or set(gates) == {clk, data}
+        old, new = [a.split()[2] for a, _ in diff], [b.split()[2] for _, b in diff]
+        assert len(diff) == 2 and new == old[::-1] and old[0] != old[1]
+        assert any(g.startswith("DCK") for g in old), "one of the two gates is the delayed clock"
+
+
+def test_product_holds_no_fault_switch():
+    """Planted faults live in tests/ only: no function, class, parameter, name, attribute or
+    command-line option of the product (prawl/) speaks of a fault, mutation, damage or plant."""
+    words = re.compile(r"mutat|(?<!de)fault|damage|plant", re.I)
+    hits = []
+    for f in sorted((ROOT / "prawl").rglob("*.py")):
+        for node in ast.walk(ast.parse(f.read_text())):
+            names = {ast.FunctionDef: "name", ast.ClassDef: "name", ast.arg: "arg", ast.Name: "id",
+                     ast.Attribute: "attr", ast.alias: "name"}
+            name = getattr(node, names.get(type(node), ""), None)
+            if isinstance(node, ast.Constant) and isinstance(node.value, str) and node.value.startswith("--"):
+                name = node.value
+            if name and words.search(name):
+                hits.append(f"{f.relative_to(ROOT)}:{getattr(node, 'lineno', '?')} {name}")
+    assert not hits, "fault switch in the product: " + "; ".join(hits)
 
 
 def _plan(var, corner, level, lat):

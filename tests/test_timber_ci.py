@@ -1,31 +1,47 @@
-"""CI subset of the TIMBER benches (about 4 minutes on 2 cores): the three rules, one temperature
-each, and the two planted faults, which the rule checks themselves must catch.
+"""CI subset of the TIMBER benches: the three rules, one temperature each (rule 2 on every
+element), and the two planted faults, which the rule checks themselves must catch.
 
-The full sweep (every variant, corner, select level, glitch, relay and power bench) is
-`make timber` (hand CDL) and `make timber-extracted`, outside CI.
+The faults are patches (tests/cases/timber_faults/<fault>_<cell>.patch) applied to copies of
+the hand CDL; the bench reads the copy through its ordinary netlist input.  The full sweep
+(every variant, corner, select level, glitch, relay and power bench) is `make timber` (hand
+CDL) and `make timber-extracted`, outside CI.
 """
 import os
 
 import pytest
 
-from prawl.timber import netlists, sweep
+import patches
 from prawl.testrun import once_per_session
+from prawl.timber import sweep
 from prawl.timber.params import variants
 
 PROCS = int(os.environ.get("PRAWL_JOBS", 0)) or 2
+FAULTS = sorted(patches.CASES.glob("timber_faults/*.patch"))
+ELEMENT = {variants()[vn].element: vn for vn in sweep.RULE2_CI}     # cell -> its rule-2 variant
+
+
+def _fault(patch):
+    """set_open_TBFF2_1.patch -> ("set_open", "TBFF2_1")"""
+    a, b, cell = patch.stem.split("_", 2)
+    return f"{a}_{b}", cell
+
+
+def _jobs(folder):
+    """The clean subset and, for each fault, its element's rule-2 deck on the patched copy."""
+    jobs = sweep.ci_jobs()
+    for patch in FAULTS:
+        fault, cell = _fault(patch)
+        j = sweep.rule2_job(ELEMENT[cell])
+        j.name += f"_{fault}"
+        j.override = {cell: str(patches.apply(patch, folder / "faults" / fault))}
+        jobs.append(j)
+    return jobs
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """Clean subset and the rule-2 deck with each fault, in one parallel batch, once per test
-    session in the session's own folder."""
-    cells = {v.element for v in variants().values()}
-    jobs = sweep.ci_jobs()
-    for fault in netlists.MUTATIONS:
-        for j in sweep.ci_jobs({c: fault for c in cells}, only_rule2=True):
-            j.name += f"_{fault}"
-            jobs.append(j)
-    return once_per_session("timber_ci", lambda folder: sweep.run(jobs, PROCS, work=folder)["jobs"])[0]
+    """All decks in one parallel batch, once per test session in the session's own folder."""
+    return once_per_session("timber_ci", lambda folder: sweep.run(_jobs(folder), PROCS, work=folder)["jobs"])[0]
 
 
 def _checked(job, rule=None):
@@ -33,9 +49,11 @@ def _checked(job, rule=None):
             and (rule is None or v["rule"].endswith(rule))]
 
 
-@pytest.mark.parametrize("name,rule", [("ci_rule1_TBFF3-C2_tt", "rule1"),
-                                       ("ci_rule2_TBFF3-C2_ss", "rule2"),
-                                       ("ci_rule3_TBLAT-C2_ff", "rule3")])
+CLEAN = ([("ci_rule1_TBFF3-C2_tt", "rule1")] + [(f"ci_rule2_{vn}_ss", "rule2") for vn in sweep.RULE2_CI]
+         + [("ci_rule3_TBLAT-C2_ff", "rule3")])
+
+
+@pytest.mark.parametrize("name,rule", CLEAN)
 def test_rule_holds(runs, name, rule):
     job = runs[name]
     assert _checked(job, rule), f"{name}: no {rule} check ran"
@@ -45,9 +63,18 @@ def test_rule_holds(runs, name, rule):
                               f"settled at {v.get('q_last')} ns" for v in bad)
 
 
-@pytest.mark.parametrize("fault", netlists.MUTATIONS)
-def test_planted_fault_is_caught_by_rule2(runs, fault):
-    job = runs[f"ci_rule2_TBFF3-C2_ss_{fault}"]
+def test_every_element_has_both_faults():
+    assert sorted(_fault(p) for p in FAULTS) == sorted(
+        (f, c) for f in ("set_open", "tdet_swap") for c in ELEMENT)
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[p.stem for p in FAULTS])
+def test_planted_fault_is_caught_by_rule2(runs, patch):
+    fault, cell = _fault(patch)
+    job = runs[f"ci_rule2_{ELEMENT[cell]}_ss_{fault}"]
     failed = [v for v in _checked(job) if not v["ok"]]
     assert any(v["rule"].endswith("rule2") for v in failed), \
-        f"{fault}: the rule checks did not notice the damaged error path"
+        f"{patch.name}: the rule checks did not notice the damaged error path"
+    v = next(v for v in failed if v["rule"].endswith("rule2"))
+    print(f"CAUGHT: {patch.name} -> TIMBER rule 2 at ss 125 C (cycle {v['cycle']}: want "
+          f"{v['want']}, got {v['got']})")

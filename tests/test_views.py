@@ -10,7 +10,7 @@ import pytest
 from prawl import BUILD, ROOT, spice, views
 from prawl.layout.cell import all_cells
 from prawl.testrun import once_per_session
-from prawl.verify import funcsim
+from prawl.verify import funcsim, lvs
 
 pytestmark = pytest.mark.slow
 LIBS = {c: views.OUT / "lib" / f"{spice.corners()[c]['name']}.lib" for c in ("tt", "ss", "ff")}
@@ -83,6 +83,20 @@ def test_cell_in_every_view(cell):
     want.update({lib: rf"^  cell \({cell}\) {{" for lib in LIBS.values()})
     missing = [p.name for p, rx in want.items() if not re.search(rx, p.read_text(), re.M)]
     assert not missing, f"{cell} missing from {', '.join(missing)}"
+
+
+@pytest.mark.parametrize("cell", all_cells())
+def test_port_order_is_the_cdl_order(cell):
+    """Every released view that lists ports in order keeps the hand CDL's .subckt order: the
+    released CDL, and the Verilog module (without VDD and VSS), which a positional instance
+    uses.  (The layout's order is checked by LVS: prawl.verify.lvs.port_order.)"""
+    order = lvs.subckt_pins((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
+    released = lvs.subckt_pins((views.OUT / "cdl" / "prawl.cdl").read_text(), cell)
+    m = re.search(rf"^module {cell} \((.*?)\);", (views.OUT / "verilog" / "prawl.v").read_text(), re.M)
+    module = [p.strip() for p in m.group(1).split(",") if p.strip()]
+    assert released == order, f"released CDL {released} vs cells/{cell}/{cell}.cdl {order}"
+    assert module == [p for p in order if p not in ("VDD", "VSS")], \
+        f"Verilog module {module} vs CDL {order}"
 
 
 def test_verilog_compiles_with_specify(tmp_path):

@@ -132,7 +132,9 @@ def magic_tcl(name, P, rects, labels, pininfo) -> str:
             if r.layer == layer:
                 r = r.norm()
                 lines.append(f"box {r.x1}um {r.y1}um {r.x2}um {r.y2}um; paint {layer}")
-    for i, (port, (x, y)) in enumerate(sorted(labels.items(), key=lambda kv: kv[0]), start=1):
+    # port indices follow the CDL's .subckt order: the extracted netlist lists its pins in
+    # this order, and LVS compares it with the schematic's (prawl.verify.lvs.port_order)
+    for i, (port, (x, y)) in enumerate(labels.items(), start=1):
         io = pininfo.get(port, "B")
         cls = {"I": "input", "O": "output", "B": "inout"}[io]
         use = {"VDD": "power", "VSS": "ground"}.get(port, "signal")

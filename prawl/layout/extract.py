@@ -1,4 +1,4 @@
-"""Magic extraction of a built cell: device netlist for LVS, or R+C parasitics for simulation.
+"""Magic extraction of a built cell: R+C parasitics for simulation (LVS: prawl.verify.lvs).
 
 The R+C netlist takes its resistors from Magic's `extresist` and its capacitors from a C-only
 Magic extraction of the same cell: `extresist` moves every coupling capacitor to the substrate
@@ -16,15 +16,6 @@ from pathlib import Path
 
 from ..cdl import parse
 from .cell import CELLS, BuildError, run_magic
-
-LVS = """load {name}
-select top cell
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o {name}_lvs.spice
-quit -noprompt
-"""
 
 CAP = """load {name}
 select top cell
@@ -54,13 +45,13 @@ quit -noprompt
 """
 
 
-SCRIPTS = {"lvs": LVS, "cap": CAP, "pex": RES}
+SCRIPTS = {"cap": CAP, "pex": RES}
 
 
-def extract(name: str, celldir: Path, mode: str = "lvs") -> Path:
-    """mode 'lvs' -> <name>_lvs.spice (devices); 'cap' -> <name>_cap.spice (devices and every
-    capacitor, no R); 'pex' -> <name>_pex.spice: the R network of extresist with the
-    capacitors of a 'cap' extraction (made first), checked against it."""
+def extract(name: str, celldir: Path, mode: str) -> Path:
+    """mode 'cap' -> <name>_cap.spice (devices and every capacitor, no R); 'pex' ->
+    <name>_pex.spice: the R network of extresist with the capacitors of a 'cap' extraction
+    (made first), checked against it."""
     celldir = Path(celldir)
     if not (celldir / f"{name}.mag").exists():
         raise BuildError(f"{name}: no {name}.mag in {celldir}: build the cell first")

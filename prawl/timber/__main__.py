@@ -7,7 +7,6 @@
 --rewrite    rewrite reports/timber_*.md from the last saved --full run, no simulation (e.g. once
              the schematic-level runs whose values the extracted reports show beside exist)
 --calibrate  measure the interval windows and rewrite the b_ns tables in timber/params.toml
---mutate F   apply planted fault F (set_open | tdet_swap) to every TIMBER cell (CI subset)
 --netlist CELL=FILE  use FILE (same subcircuit and pins) for CELL, e.g. an extracted netlist
 """
 import argparse
@@ -15,7 +14,6 @@ import sys
 import time
 
 from . import WORK, report, sweep
-from .params import variants
 
 
 def main(argv=None) -> int:
@@ -27,7 +25,6 @@ def main(argv=None) -> int:
     ap.add_argument("--rewrite", action="store_true")
     ap.add_argument("--windows", action="store_true")
     ap.add_argument("--calibrate", action="store_true")
-    ap.add_argument("--mutate", choices=("set_open", "tdet_swap"))
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE")
     ap.add_argument("-j", "--jobs", type=int, default=4)
     a = ap.parse_args(argv)
@@ -40,11 +37,7 @@ def main(argv=None) -> int:
         calibrate(a.jobs)
     if not (a.ci or a.full):
         return 0
-    if a.ci:
-        mut = {v.element: a.mutate for v in variants().values()} if a.mutate else {}
-        jobs = sweep.ci_jobs(mut)
-    else:
-        jobs = sweep.full_jobs()
+    jobs = sweep.ci_jobs() if a.ci else sweep.full_jobs()
     for j in jobs:
         j.override = override
     result = sweep.run(jobs, a.jobs, with_ref=a.full)

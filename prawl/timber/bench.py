@@ -18,8 +18,7 @@ def ns(t: float) -> str:
 class Deck:
     corner: str
     title: str
-    netlist_override: dict = field(default_factory=dict)  # cell -> file (e.g. PEX netlist)
-    mutation: dict = field(default_factory=dict)          # cell -> planted fault name
+    netlist_override: dict = field(default_factory=dict)  # cell -> file (PEX netlist, CDL copy)
     cells: dict = field(default_factory=dict)
     body: list = field(default_factory=list)
     meas: list = field(default_factory=list)
@@ -27,8 +26,7 @@ class Deck:
 
     def use(self, cell: str) -> list[str]:
         if cell not in self.cells:
-            self.cells[cell] = netlists.load(cell, self.netlist_override.get(cell),
-                                             self.mutation.get(cell))
+            self.cells[cell] = netlists.load(cell, self.netlist_override.get(cell))
         return netlists.pins(self.cells[cell], cell)
 
     def x(self, inst: str, cell: str, vdd: str = "vdd", m: int = 1, **conn):

@@ -1,7 +1,5 @@
-"""Cell netlists for the benches: hand CDL (converted for ngspice) or a same-named override file.
-
-Also the planted faults: netlist mutations applied to a copy of a cell's CDL text.
-"""
+"""Cell netlists for the benches: hand CDL (converted for ngspice) or a same-named override file
+(an extracted netlist, or a CDL copy such as a planted fault's, tests/cases/timber_faults)."""
 import re
 from pathlib import Path
 
@@ -23,27 +21,21 @@ def pins(text: str, cell: str) -> list[str]:
     return m.group(1).split()
 
 
-def load(cell: str, override: str | Path | None = None, mutation: str | None = None) -> str:
+def load(cell: str, override: str | Path | None = None) -> str:
     """ngspice text defining subcircuit `cell`.
 
-    override: a file holding the same subcircuit and pin order (e.g. an extracted netlist);
-    mutation: name of a planted fault (see MUTATIONS), applied to the hand CDL only.
+    override: a file holding the same subcircuit and pin order (an extracted netlist or a CDL).
     """
-    if override is None and mutation is None and EXTRACTED:
+    if override is None and EXTRACTED:
         from ..char.bench import netlist        # the build's PEX netlist, never older than its GDS
         override = netlist(cell)
     if override:
         text = Path(override).read_text()
-        if mutation:
-            raise ValueError("mutations apply to the hand CDL, not to an override netlist")
         if pins(text, cell) != pins(cdl_path(cell).read_text(), cell):
             raise ValueError(f"{override}: pin order differs from {cdl_path(cell)}")
         text = _unwrap(text, cell)
         return text if not _has_m_devices(text) else cdl_to_spice(text)
-    text = cdl_path(cell).read_text()
-    if mutation:
-        text = mutate(text, cell, mutation)
-    return cdl_to_spice(text)
+    return cdl_to_spice(cdl_path(cell).read_text())
 
 
 def _unwrap(text: str, cell: str) -> str:
@@ -62,53 +54,3 @@ def _unwrap(text: str, cell: str) -> str:
 
 def _has_m_devices(text: str) -> bool:
     return bool(re.search(r"^\s*M\S+\s", text, re.M))
-
-
-# --- planted faults -------------------------------------------------------------------------
-# Device groups are named in every TIMBER CDL: MTD* = transition detector, MEL* = error latch.
-# ESET is the error latch's set node; TDET_CLOCK/TDET_DATA name the transition detector's
-# delayed-clock input and its data input (data captured at CLK, compared with the delayed data).
-TDET_PINS = {  # cell: (delayed-clock net, data net) at the transition detector
-    "TBFF2_1": ("DCK", "B0"),
-    "TBFF3_1": ("DCK", "B0"),
-    "TBLAT_1": ("DCK3", "BC"),
-}
-MUTATIONS = ("set_open", "tdet_swap")
-
-
-def _devices(text: str):
-    for i, line in enumerate(text.splitlines()):
-        f = line.split()
-        if f and f[0][:1] in "Mm":
-            yield i, f
-
-
-def mutate(text: str, cell: str, fault: str) -> str:
-    """Return a damaged copy of a TIMBER cell CDL.
-
-    set_open:  the transition detector no longer reaches the error latch's set node
-               (ESET renamed to a dangling net in every MTD* device).
-    tdet_swap: the transition detector's delayed-clock and data inputs exchanged
-               (gate nets swapped in every MTD* device).
-    """
-    lines = text.splitlines()
-    hits = 0
-    for i, f in _devices(text):
-        if not f[0].upper().startswith("MTD"):
-            continue
-        d, g, s = f[1:4]
-        if fault == "set_open":
-            if "ESET" in (d, s):
-                f[1:4] = ["ESET_OPEN" if n == "ESET" else n for n in (d, g, s)]
-                hits += 1
-        elif fault == "tdet_swap":
-            clk, data = TDET_PINS[cell]
-            if g in (clk, data):
-                f[2] = data if g == clk else clk
-                hits += 1
-        else:
-            raise ValueError(f"unknown fault {fault}")
-        lines[i] = " ".join(f)
-    if not hits:
-        raise ValueError(f"fault {fault} matched no device in {cell}")
-    return "\n".join(lines) + "\n"

@@ -20,12 +20,11 @@ class Job:
     variant: str | None
     corner: str
     args: dict = field(default_factory=dict)
-    mutation: dict = field(default_factory=dict)    # cell -> planted fault
     override: dict = field(default_factory=dict)    # cell -> netlist file
 
     def build(self):
         v = variants()[self.variant] if self.variant else None
-        opts = {"mutation": self.mutation, "netlist_override": self.override}
+        opts = {"netlist_override": self.override}
         make = {"sweep": sc.sweep, "glitch": sc.glitch, "relay": sc.relay, "power": sc.power}
         return make[self.kind](v, self.corner, **self.args, **opts)
 
@@ -89,26 +88,36 @@ def relay_jobs(vn: str, corner: str) -> list[Job]:
     return out
 
 
-def ci_jobs(mutation: dict | None = None, only_rule2: bool = False) -> list[Job]:
-    """CI subset on the short checking period: rule 1 at 27 C, rule 2 at 125 C (the deck where
-    the planted faults must show), rule 3 at -40 C."""
+def ci_jobs() -> list[Job]:
+    """CI subset on the short checking period: rule 1 at 27 C, rule 2 at 125 C on each element
+    (the decks where a planted fault must show), rule 3 at -40 C."""
     v3, vl = variants()["TBFF3-C2"], variants()["TBLAT-C2"]
-    m = mutation or {}
     b = v3.bounds("tt")
     r1 = [0.0, 0.25 * b[0], 0.5 * b[0], 0.75 * b[0], b[0], 0.5 * v3.c("tt")]
-    b = v3.bounds("ss")
-    r2 = [0.5 * b[0]] + [b[0] + f * (b[1] - b[0]) for f in (0.2, 0.5, 0.8, 1.0)] + [0.9 * b[2]]
     tb, c = vl.bounds("ff")
     gl = [(0.0, 0.5 * tb), (0.2 * tb, 0.6 * tb), (tb + 0.1 * (c - tb), 0.3 * (c - tb)),
           (tb + 0.5 * (c - tb), 0.4 * (c - tb)), (0.5 * tb, tb + 0.2 * (c - tb))]
-    jobs = [Job("ci_rule2_TBFF3-C2_ss", "sweep", "TBFF3-C2", "ss", {"level": 1, "lateness": r2},
-                mutation=m)]
-    if not only_rule2:
-        jobs += [Job("ci_rule1_TBFF3-C2_tt", "sweep", "TBFF3-C2", "tt", {"level": 0, "lateness": r1},
-                     mutation=m),
-                 Job("ci_rule3_TBLAT-C2_ff", "glitch", "TBLAT-C2", "ff", {"glitches": gl},
-                     mutation=m)]
-    return jobs
+    return ([Job("ci_rule1_TBFF3-C2_tt", "sweep", "TBFF3-C2", "tt", {"level": 0, "lateness": r1})]
+            + [rule2_job(vn) for vn in RULE2_CI]
+            + [Job("ci_rule3_TBLAT-C2_ff", "glitch", "TBLAT-C2", "ff", {"glitches": gl})])
+
+
+RULE2_CI = ("TBFF3-C2", "TBFF2-C2", "TBLAT-C2")      # one variant per element
+
+
+def rule2_job(vn: str, corner: str = "ss") -> Job:
+    """Late data in the error-detection interval (select level tb of a flip-flop; after the
+    latch's borrowing interval), with one masked cycle first and, where the level leaves one,
+    a point past its deadline."""
+    v = variants()[vn]
+    b = v.bounds(corner)
+    level = 0 if v.latch else v.tb
+    top = 1 if v.latch else min(level, v.k - 1)      # the interval that level borrows up to
+    lo, hi = b[top - 1], b[top]
+    lat = [0.5 * b[0]] + [lo + f * (hi - lo) for f in ((0.2, 0.5, 0.8) if v.latch else (0.2, 0.5, 0.8, 1.0))]
+    if hi < b[-1]:
+        lat.append(0.9 * b[-1])
+    return Job(f"ci_rule2_{vn}_{corner}", "sweep", vn, corner, {"level": level, "lateness": lat})
 
 
 def reference(corners_needed, processes: int = 4, work=WORK) -> dict:
@@ -145,7 +154,8 @@ def run(jobs: list[Job], processes: int = 4, with_ref: bool = False, work=WORK) 
 
 def evaluate(job: Job, plan, res: dict) -> dict:
     d = {"kind": job.kind, "variant": job.variant, "corner": job.corner,
-         "mutation": job.mutation, "args": {k: v for k, v in job.args.items()}}
+         "override": {k: str(v) for k, v in job.override.items()},
+         "args": {k: v for k, v in job.args.items()}}
     if job.kind == "power":
         d["power_uW"] = power_per_element(job, res)
         seen = observe(res, plan)

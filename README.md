@@ -140,9 +140,39 @@ for the `.mag`, GDS and LEF.  The schematic is never derived from the layout.
 Verification (`make`): the kit's `run_drc.py --no_density` (maximal deck with the thick-oxide
 rules) over a sheet holding every cell alone (tapless cells between two TAP cells) and
 the abutment array (every ordered pair of cells, four orientations, cut into rows of about
-150 µm that share their end cells and checked as several GDS sheets in parallel); the kit's `run_lvs.py
---run_mode=deep` against the hand CDL (sign-off) and Magic extraction + netgen (second opinion,
-X-prefix netlist derived mechanically from the same CDL).  Results: `reports/cells.md`.
+150 µm that share their end cells and checked as several GDS sheets in parallel), and LVS by
+three paths (`prawl/verify/lvs.py`), each giving its verdict and reason.  Results: `reports/cells.md`.
+
+| LVS path | a match needs | device size tolerance |
+|---|---|---|
+| kit `run_lvs.py --run_mode=deep` against the hand CDL (sign-off) | "Netlists match" and status PASS | W and L within a relative 1e-6 of the mean: the kit deck sets no tolerance for `sg13_hv_nmos`/`sg13_hv_pmos`, so KLayout's default applies (`default_relative_tolerance` in KLayout's `dbDeviceClass.cc`) |
+| Magic extraction of the GDS + netgen with the kit's setup file (`libs.tech/netgen/ihp-sg13g2_setup.tcl`; X-prefix netlist derived mechanically from the same CDL) | a unique match, equivalent pin lists and **no property error** | w and l within the setup file's `tolerance` (1 %, of the mean) |
+| port order | the layout's pin order equals the CDL's `.subckt` order | - |
+
+Both tools match pins by name, so a `.subckt` line with two ports swapped passes them; the port
+order path catches it.  The generator numbers the Magic ports in the CDL's order, and a GDS
+keeps them as the order of its pin labels (Magic's `port makeall` reads them back).  The
+released CDL and the Verilog module keep the same order (`tests/test_views.py`).
+
+A device resized by less than netgen's 1 % (0.95 % in the test) passes netgen and fails the kit
+deck: netgen is the second opinion, the kit deck is the sign-off.  To check an edit of your own:
+
+```
+python -m prawl.verify.lvs NAND2_1 --cdl my/NAND2_1.cdl [--gds my/NAND2_1.gds] [--run-dir DIR]
+```
+
+runs every path (GDS default: the built one, `build/cells/NAND2_1/NAND2_1.gds`), prints each
+verdict with its reason, and exits 0 only when all match (1 on a mismatch, 2 on an unknown cell,
+a missing file or a CDL without that `.SUBCKT`).
+
+CI damages copies of built cells (`tests/test_integrity_damage.py`, `tests/test_lvs_damage.py`,
+helpers in `tests/damage.py`, patches in `tests/cases/lvs_damage/`) and prints each catch as
+`CAUGHT: <damage> -> <check> (<message>)`: a spacing cut (kit DRC), the only contact of a gate
+removed, two pin labels swapped, an inner wire cut (kit LVS), a LEF pin moved (pin check), and
+the two that LVS alone must fail, on copies whose GDS stays clean in the kit DRC: one device's W
+or L of NAND2_1 and DFFR_1 just past each path's tolerance on each side (1.05 x: kit deck 1.05e-6,
+netgen 1.05 %) with the cases just inside (0.95 x) beside them, and two ports swapped in the
+`.subckt` line (NAND2_1 A/B and Y/A, DFFR_1 D/CLK, TBFF2_1 D/DCK1).
 
 ## Characterisation
 
@@ -278,7 +308,13 @@ corner, the calibrated interval ends and the borrowed-data delay dq (`b_ns`/`dq_
 hand CDL, `b_ns_pex`/`dq_ns_pex` for the extracted cells).  The benches (`prawl/timber/`)
 launch data late by steps of c/20 and judge three rules per cycle, on the hand CDL or, with
 `PRAWL_TIMBER_NETLIST=extracted`, on the Magic-extracted netlists of the built cells; the CI
-runs a subset (`tests/test_timber_ci.py`) that includes two planted faults.
+runs a subset (`tests/test_timber_ci.py`): rule 1 at 27 C, rule 2 at 125 C on each element,
+rule 3 at -40 C, and the two planted faults on each element (error latch's set node open;
+transition detector's delayed-clock and data inputs exchanged), which rule 2 must catch.  A
+planted fault is a patch (`tests/cases/timber_faults/<fault>_<cell>.patch`) that the test
+applies to a copy of the hand CDL (`tests/patches.py`, `git apply` in an empty folder); the
+bench reads the copy as it reads any netlist (`--netlist CELL=FILE`, `Job.override`).  The
+product holds no fault switch (`tests/test_timber_cells.py`).
 
 ## Layout of the repository
 
