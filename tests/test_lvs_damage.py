@@ -46,6 +46,20 @@ def test_netgen_tolerance_is_read_from_the_kit():
     assert all(0 < v < 0.1 for v in tol.values())
 
 
+@pytest.mark.parametrize("report, ok, reason", [
+    ("NAND2_1_clean.out", True, "unique match, pin lists equivalent, no property error"),
+    ("NAND2_1_prop.out", False, "property errors: w layout 9.4e-07 vs schematic 1.04e-06 (delta=10.1%"),
+    ("NAND2_1_pins.out", False, "pin lists differ"),
+    ("NAND2_1_nomatch.out", False, "netlists do not match"),
+    ("", False, "netgen wrote no final result")])
+def test_netgen_verdict_has_every_term(report, ok, reason):
+    """netgen reports of NAND2_1 against edited CDLs (tests/fixtures/netgen): clean; MP1 W 0.94
+    -> 1.04 (a unique match with a property error); an extra port C; MN1's gate A -> B."""
+    text = (ROOT / "tests" / "fixtures" / "netgen" / report).read_text() if report else ""
+    v = lvs.netgen_verdict(text)
+    assert v.ok is ok and v.reason.startswith(reason), v
+
+
 # --- the copies: built GDS and hand CDL of each cell, kit DRC on the GDS copies --------------
 
 @pytest.fixture(scope="module")

@@ -139,15 +139,19 @@ def netgen_setup() -> Path:
 
 
 def netgen_verdict(report: str) -> Verdict:
-    """A match is a unique match with equivalent pin lists and no property error."""
+    """A match is a unique match with equivalent pin lists and no property error.  The top cell
+    is compared last: its "Cell pin lists ..." line is the report's last one."""
     path = "Magic + netgen"
     final = report[report.rfind("Final result:"):] if "Final result:" in report else ""
+    pins = re.findall(r"^Cell pin lists .*$", report, re.M)
     if not final:
         return Verdict(path, False, "netgen wrote no final result")
-    if "Circuits match uniquely." not in final:
+    if re.search(r"^Netlists do not match", report, re.M):
         return Verdict(path, False, "netlists do not match")
-    if "Cell pin lists are equivalent" not in report:
-        return Verdict(path, False, "pin lists differ")
+    if "pin matching" in final or not pins or pins[-1] != "Cell pin lists are equivalent.":
+        return Verdict(path, False, "pin lists differ: " + (pins[-1] if pins else final.splitlines()[0]))
+    if "Circuits match uniquely." not in final:
+        return Verdict(path, False, final.splitlines()[0])
     if "Property errors were found" in final:
         errs = re.findall(r"^\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+\((delta=[^)]*)\)", report, re.M)
         detail = "; ".join(f"{p} layout {a} vs schematic {b} ({d})" for p, a, b, d in errs[:4])
