@@ -126,6 +126,15 @@ def parse(path: Path) -> Subckt:
     return sub
 
 
+def subckt_pins(text: str, cell: str) -> list[str]:
+    """Pin order of subcircuit `cell` in a CDL/SPICE text (continuation lines allowed)."""
+    flat = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}(?:[ \t]+(.*))?$", flat, re.I | re.M)
+    if not m:
+        raise CdlError(f"no .SUBCKT {cell}")
+    return (m.group(1) or "").split()
+
+
 def to_x_prefix(text: str) -> str:
     """M-prefix CDL -> X-prefix SPICE (netgen, ngspice); comments and PININFO dropped."""
     out = []

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from prawl import BUILD, ROOT, spice, views
+from prawl.cdl import subckt_pins
 from prawl.layout.cell import all_cells
 from prawl.testrun import once_per_session
-from prawl.verify import funcsim, lvs
+from prawl.verify import funcsim
 
 pytestmark = pytest.mark.slow
 LIBS = {c: views.OUT / "lib" / f"{spice.corners()[c]['name']}.lib" for c in ("tt", "ss", "ff")}
@@ -90,8 +91,8 @@ def test_port_order_is_the_cdl_order(cell):
     """Every released view that lists ports in order keeps the hand CDL's .subckt order: the
     released CDL, and the Verilog module (without VDD and VSS), which a positional instance
     uses.  (The layout's order is checked by LVS: prawl.verify.lvs.port_order.)"""
-    order = lvs.subckt_pins((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
-    released = lvs.subckt_pins((views.OUT / "cdl" / "prawl.cdl").read_text(), cell)
+    order = subckt_pins((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
+    released = subckt_pins((views.OUT / "cdl" / "prawl.cdl").read_text(), cell)
     m = re.search(rf"^module {cell} \((.*?)\);", (views.OUT / "verilog" / "prawl.v").read_text(), re.M)
     module = [p.strip() for p in m.group(1).split(",") if p.strip()]
     assert released == order, f"released CDL {released} vs cells/{cell}/{cell}.cdl {order}"

@@ -5,20 +5,12 @@ from pathlib import Path
 
 from .. import ROOT
 from . import EXTRACTED
+from ..cdl import subckt_pins as pins
 from ..spice import cdl_to_spice
 
 
 def cdl_path(cell: str) -> Path:
     return ROOT / "cells" / cell / f"{cell}.cdl"
-
-
-def pins(text: str, cell: str) -> list[str]:
-    """Pin order of subcircuit `cell` in a CDL/SPICE text (continuation lines allowed)."""
-    flat = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", flat, re.I | re.M)
-    if not m:
-        raise ValueError(f"no .SUBCKT {cell} in netlist")
-    return m.group(1).split()
 
 
 def load(cell: str, override: str | Path | None = None) -> str:

@@ -21,8 +21,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import BUILD, ROOT
-from ..cdl import to_x_prefix
+from ..cdl import CdlError, subckt_pins, to_x_prefix
 from ..env import SetupError, kit_python, pdk_root, sim_env, tool
+
+
+class LvsError(RuntimeError):
+    pass
 
 
 @dataclass
@@ -161,14 +165,6 @@ def netgen_verdict(report: str) -> Verdict:
 
 # --- port order ------------------------------------------------------------------------------
 
-def subckt_pins(text: str, top: str) -> list[str]:
-    flat = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(top)}\b(.*)$", flat, re.I | re.M)
-    if not m:
-        raise LvsError(f"no .subckt {top}")
-    return m.group(1).split()
-
-
 def port_order(layout_spice: Path, cdl: Path, top: str) -> Verdict:
     lay = subckt_pins(Path(layout_spice).read_text(), top)
     sch = subckt_pins(Path(cdl).read_text(), top)
@@ -189,17 +185,13 @@ def no_devices(layout_spice: Path, top: str) -> Verdict:
 
 # --- every path ------------------------------------------------------------------------------
 
-class LvsError(RuntimeError):
-    pass
-
-
 def check(cell: str, cdl: Path, gds: Path, run_dir: Path) -> list[Verdict]:
     """Every LVS path on (gds, cdl); a cell without devices gets the rails check instead."""
     run_dir = Path(run_dir)
     text = Path(cdl).read_text()
     try:
         subckt_pins(text, cell)
-    except LvsError:
+    except CdlError:
         raise LvsError(f"{cdl}: no .SUBCKT {cell}") from None
     layout = extract(gds, cell, run_dir / "magic")
     if not re.search(r"^\s*M", text, re.M):
@@ -228,7 +220,7 @@ def main(argv=None) -> int:
             return 2
     try:
         verdicts = check(a.cell, a.cdl, gds, a.run_dir or BUILD / "lvs" / a.cell)
-    except (LvsError, SetupError) as e:
+    except (LvsError, CdlError, SetupError) as e:
         print(f"LVS of {a.cell}: {e}", file=sys.stderr)
         return 2
     for v in verdicts:
