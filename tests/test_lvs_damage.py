@@ -165,3 +165,31 @@ def test_clean_copies_match(copies, tmp_path):
                                                 tmp_path / c)), CELLS))
     for c, got in runs:
         _report(f"{c} unchanged", got, dict.fromkeys(PATHS, True))
+
+
+# --- the user's command ---------------------------------------------------------------------
+
+def test_command_exit_status(copies, tmp_path, capsys):
+    """0 when every path matches, 1 on a mismatch (each verdict printed with its reason)."""
+    gds = copies["gds"]["NAND2_1"]
+    clean = ["NAND2_1", "--cdl", str(ROOT / "cells/NAND2_1/NAND2_1.cdl"), "--gds", gds]
+    assert lvs.main(clean + ["--run-dir", str(tmp_path / "clean")]) == 0
+    bad = patches.apply(patches.CASES / "lvs_damage/ports_A_B_NAND2_1.patch", tmp_path / "cdl")
+    assert lvs.main(["NAND2_1", "--cdl", str(bad), "--gds", gds, "--run-dir", str(tmp_path / "bad")]) == 1
+    out = capsys.readouterr().out
+    assert "port order: MISMATCH (layout Y A B VDD VSS vs schematic Y B A VDD VSS)" in out
+    assert out.count("kit KLayout deck: match") == 2 and "LVS NAND2_1: FAILED" in out
+
+
+def test_command_bad_input(tmp_path, capsys):
+    """Exit 2 with a message naming the cell or file, before any tool runs."""
+    other = tmp_path / "other.cdl"
+    other.write_text(".SUBCKT INV_1 Y A VDD VSS\n.ENDS\n")
+    cdl = str(ROOT / "cells/NAND2_1/NAND2_1.cdl")
+    for args, msg in [(["NOKIT_CELL", "--cdl", cdl], "unknown cell NOKIT_CELL"),
+                      (["NAND2_1", "--cdl", str(tmp_path / "none.cdl")], "none.cdl does not exist"),
+                      (["NAND2_1", "--cdl", cdl, "--gds", str(tmp_path / "none.gds")], "none.gds does not exist"),
+                      (["NAND2_1", "--cdl", str(other), "--run-dir", str(tmp_path / "r")],
+                       f"{other}: no .SUBCKT NAND2_1")]:
+        assert lvs.main(args) == 2, args
+        assert msg in capsys.readouterr().err, args
