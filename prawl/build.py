@@ -42,10 +42,11 @@ SEGMENT = 150.0   # µm: the pair sequence is cut into rows about this long (con
                   # pair merged NWell and ThickGateOx into mm-long polygons and slowed the deck 7x
 
 
-def sheets(names, with_array: bool, parts: int) -> list[tuple[str, list, dict]]:
+def sheets(names, with_array: bool, parts: int, gds_of=gds) -> list[tuple[str, list, dict]]:
     """GDS sheets for the kit DRC, run in parallel: each cell alone (a tapless cell between two
     TAP cells, as the tap policy says), 20 µm apart; the abutment array cut into pieces of four
-    rows, dealt out over `parts` more sheets.  Each sheet: (top, placements, regions), so every
+    rows, dealt out over `parts` more sheets.  gds_of: cell name -> its GDS (default: the
+    build's).  Each sheet: (top, placements, regions), so every
     violation is charged to the cell or the array it lies in."""
     t = template.get()
     H = t.row.height
@@ -53,19 +54,19 @@ def sheets(names, with_array: bool, parts: int) -> list[tuple[str, list, dict]]:
     for n in names:
         group = [t.tap.tap_cell, n, t.tap.tap_cell] if n in t.tap.tapless else [n]
         start = x
-        for name, px, py, o in array.rows_at([(group, "R0")], gds, x0=x):
+        for name, px, py, o in array.rows_at([(group, "R0")], gds_of, x0=x):
             placements.append((name, px, py, o))
-            x = px + array.cell_width(gds(name), name)
+            x = px + array.cell_width(gds_of(name), name)
         regions[n] = (start - GAP / 2, -GAP / 2, x + GAP / 2, H + GAP / 2)
         x += GAP
     out = [("PRAWL_CELLS", placements, regions)]
     if with_array:
-        pieces = array.segments(array.pair_sequence(names), gds, SEGMENT)
+        pieces = array.segments(array.pair_sequence(names), gds_of, SEGMENT)
         for k in range(parts):
             pl, y0 = [], 0.0
             for part in pieces[k::parts]:                # blocks of four rows, GAP apart
                 y0 -= 4 * H + GAP
-                pl += array.rows_at([(part, "R0"), (part, "MX"), (part, "MY"), (part, "R180")], gds, y0=y0)
+                pl += array.rows_at([(part, "R0"), (part, "MX"), (part, "MY"), (part, "R180")], gds_of, y0=y0)
             if pl:
                 out.append((f"PRAWL_ARRAY_{k}", pl, {"PRAWL_ARRAY": (-1e9, -1e9, 1e9, 1e9)}))
     return out

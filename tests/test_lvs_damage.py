@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import patches
-from prawl import BUILD, ROOT, template
+from prawl import BUILD, ROOT, build
 from prawl.layout import array
 from prawl.testrun import once_per_session
 from prawl.verify import drc, lvs
@@ -67,23 +67,17 @@ def copies():
     """Once per session: each cell's GDS copied and checked by the kit DRC (a tapless cell
     between two tap cells, as the build checks it)."""
     def make(folder):
-        t = template.get()
-        out, placements, x = {}, [], 0.0
+        where = {}
         for c in CELLS:
             src = BUILD / "cells" / c / f"{c}.gds"
             if not src.exists():
                 raise FileNotFoundError(f"{src.relative_to(ROOT)} missing: run `make cells` first")
-            out[c] = str(shutil.copyfile(src, folder / f"{c}.gds"))
-        where = {c: folder / f"{c}.gds" for c in CELLS}
-        tap = t.tap.tap_cell
-        where.setdefault(tap, BUILD / "cells" / tap / f"{tap}.gds")
-        for c in CELLS:
-            group = [tap, c, tap] if c in t.tap.tapless else [c]
-            placements += array.rows_at([(group, "R0")], where.get, x0=x)
-            x = placements[-1][1] + array.cell_width(where[group[-1]], group[-1]) + 20.0
-        sheet = array.place(placements, where.get, "LVS_DAMAGE_COPIES", folder / "drc" / "copies.gds")
-        found = drc.run_items(sheet, "LVS_DAMAGE_COPIES", folder / "drc")
-        return {"gds": out, "drc": [list(f) for f in found]}
+            where[c] = shutil.copyfile(src, folder / f"{c}.gds")
+        gds_of = lambda n: where.get(n) or build.gds(n)         # the tap cells: the build's
+        top, placements, _ = build.sheets(CELLS, False, 1, gds_of)[0]
+        sheet = array.place(placements, gds_of, top, folder / "drc" / f"{top}.gds")
+        found = drc.run_items(sheet, top, folder / "drc")
+        return {"gds": {c: str(p) for c, p in where.items()}, "drc": [list(f) for f in found]}
     value, _ = once_per_session("lvs_damage_copies", make)
     return value
 

@@ -1,5 +1,5 @@
 """Cell netlists for the benches: hand CDL (converted for ngspice) or a same-named override file
-(an extracted netlist, or a CDL copy such as a planted fault's, tests/cases/timber_faults)."""
+(an extracted netlist, or an edited copy of the hand CDL)."""
 import re
 from pathlib import Path
 

@@ -90,7 +90,7 @@ def relay_jobs(vn: str, corner: str) -> list[Job]:
 
 def ci_jobs() -> list[Job]:
     """CI subset on the short checking period: rule 1 at 27 C, rule 2 at 125 C on each element
-    (the decks where a planted fault must show), rule 3 at -40 C."""
+    (the decks that judge the error path of each element), rule 3 at -40 C."""
     v3, vl = variants()["TBFF3-C2"], variants()["TBLAT-C2"]
     b = v3.bounds("tt")
     r1 = [0.0, 0.25 * b[0], 0.5 * b[0], 0.75 * b[0], b[0], 0.5 * v3.c("tt")]
