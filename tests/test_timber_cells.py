@@ -115,14 +115,20 @@ def test_judge_catches_a_missing_flag_and_a_late_q():
 
 
 def test_margin_report_covers_every_variant_and_corner():
-    """reports/timber_margin.md tabulates the recovered margin (against its ideal) and the hold
-    bound (with the hold time) of every variant at every corner."""
+    """reports/timber_margin.md tabulates, for every variant at every corner, the declared ends,
+    c, the recovered margin t against its ideal c/k and the hold bound (with the hold time) that
+    timber/params.toml states for the extracted cells."""
     from prawl.timber.params import CORNERS
     from prawl.unmet import md_tables
     table = md_tables(ROOT / "reports" / "timber_margin.md")[0]
-    for vn in variants():
+    for vn, v in variants(extracted=True).items():
         for corner in CORNERS:
             row = [r for r in table if r["variant"] == vn and f"({corner}," in r["corner"]]
             assert len(row) == 1, f"{vn} {corner}: {len(row)} rows"
-            vals = {k: float(row[0][k]) for k in ("margin", "ideal", "measured/ideal", "hold bound", "hold time")}
+            vals = {k: float(row[0][k]) for k in ("c", "margin", "ideal", "measured/ideal",
+                                                  "hold bound", "hold time")}
             assert vals["margin"] > 0 and vals["hold bound"] > vals["hold time"] >= 0, (vn, corner, vals)
+            assert row[0]["declared ends"] == ", ".join(f"{x:.2f}" for x in v.bounds(corner))
+            assert (vals["c"], vals["hold bound"]) == (v.c(corner), v.hold(corner)), (vn, corner)
+            assert vals["ideal"] == pytest.approx(v.c(corner) / v.k, abs=6e-4)
+            assert vals["measured/ideal"] == pytest.approx(vals["margin"] / vals["ideal"], abs=6e-3)

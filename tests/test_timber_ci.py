@@ -1,5 +1,6 @@
 """CI subset of the TIMBER benches: the three rules, one temperature each (rule 2 on every
-element), and the two planted faults, which the rule checks themselves must catch.
+element), rule 4 (the stated hold bound) on the extracted cells at every corner, and the two
+planted faults, which the rule checks themselves must catch.
 
 The faults are patches (tests/cases/timber_faults/<fault>_<cell>.patch) applied to copies of
 the hand CDL; the bench reads the copy through its ordinary netlist input.  The full sweep
@@ -13,7 +14,7 @@ import pytest
 import patches
 from prawl.testrun import once_per_session
 from prawl.timber import sweep
-from prawl.timber.params import variants
+from prawl.timber.params import CORNERS, variants
 
 PROCS = int(os.environ.get("PRAWL_JOBS", 0)) or 2
 FAULTS = sorted(patches.CASES.glob("timber_faults/*.patch"))
@@ -28,7 +29,7 @@ def _fault(patch):
 
 def _jobs(folder):
     """The clean subset and, for each fault, its element's rule-2 deck on the patched copy."""
-    jobs = sweep.ci_jobs()
+    jobs = sweep.ci_jobs() + sweep.hold_jobs()
     for patch in FAULTS:
         fault, cell = _fault(patch)
         j = sweep.rule2_job(ELEMENT[cell])
@@ -78,3 +79,30 @@ def test_planted_fault_is_caught_by_rule2(runs, patch):
     v = next(v for v in failed if v["rule"].endswith("rule2"))
     print(f"CAUGHT: {patch.name} -> TIMBER rule 2 at ss 125 C (cycle {v['cycle']}: want "
           f"{v['want']}, got {v['got']})")
+
+
+HOLD = [(vn, c) for vn in sweep.RULE2_CI for c in CORNERS]
+
+
+def _taken(v) -> bool:
+    got = dict(x.split("=") for x in v["got"].split())
+    return got.pop("Q") != str(1 - v["value"]) or any(x != "0" for x in got.values())
+
+
+@pytest.mark.parametrize("vn,corner", HOLD, ids=[f"{vn}-{c}" for vn, c in HOLD])
+def test_hold_bound_holds(runs, vn, corner):
+    """Extracted element at every select level, generator at the group's load: data 5 % past
+    the stated hold bound is taken at no level on either edge; 5 % inside it, some level takes
+    it (the bound is not set far out)."""
+    v = variants(extracted=True)[vn]
+    job = runs[f"ci_hold_{vn}_{corner}"]
+    past = [x for x in job["verdicts"] if x["a"] > v.hold(corner)]
+    inside = [x for x in job["verdicts"] if 0 < x["a"] < v.hold(corner)]
+    assert len(past) == len(inside) == 2 * len(v.levels), "the deck did not judge every level and edge"
+    assert all(x["rule"].endswith(":hold") for x in past)
+    bad = [x for x in past if not x["ok"]]
+    assert not bad, "\n".join(f"{x['rule']} a={x['a']:.3f} ns (bound {v.hold(corner):.2f}): "
+                              f"want {x['want']}, got {x['got']}" for x in bad)
+    assert any(_taken(x) for x in inside), \
+        f"no level takes data at 0.95 x the stated bound {v.hold(corner):.2f} ns: " + \
+        "; ".join(f"{x['rule']} a={x['a']:.3f}: {x['got']}" for x in inside)

@@ -1,11 +1,12 @@
-"""Measure the interval windows per variant and corner; rewrite b_ns (declared interval ends)
-and dq_ns (declared borrowed-data delay) in timber/params.toml."""
+"""Measure the interval windows per variant and corner; rewrite b_ns (declared interval ends),
+dq_ns (declared borrowed-data delay) and hold_ns (stated hold bound) in timber/params.toml
+(the _pex tables for the extracted cells)."""
 import json
 import re
 
 from . import PARAMS, WORK
 from .params import CORNERS, keys, variants
-from .windows import declare, windows
+from .windows import declare, declare_hold, windows
 
 
 def _table(name, vals):
@@ -20,21 +21,28 @@ def calibrate(jobs: int = 4) -> dict:
 
 
 def apply(w: dict):
-    """Write the declared ends and dq of measured windows w into timber/params.toml."""
+    """Write the declared ends, dq and hold bound of measured windows w into timber/params.toml:
+    each table replaced in its variant's section, or added at the section's end."""
     text = PARAMS.read_text()
     for vn in variants():
-        b = {c: "[" + ", ".join(f"{x:.2f}" for x in declare(w[f"{vn}_{c}"])) + "]" for c in CORNERS}
-        dq = {c: f"{w[f'{vn}_{c}']['dq']:.2f}" for c in CORNERS}
+        ws = {c: w[f"{vn}_{c}"] for c in CORNERS}
+        vals = ({c: "[" + ", ".join(f"{x:.2f}" for x in declare(ws[c])) + "]" for c in CORNERS},
+                {c: f"{ws[c]['dq']:.2f}" for c in CORNERS},
+                {c: f"{declare_hold(ws[c]):.2f}" for c in CORNERS})
         for c in CORNERS:
-            print(vn, c, "windows", [tuple(round(x, 3) for x in p) for p in w[f"{vn}_{c}"]["windows"]],
-                  "declared", b[c], "dq", dq[c])
-        for name, vals in zip(keys(), (b, dq)):
-            # within the variant's section: up to the next header at a line start
-            text, n = re.subn(rf"(\[variant\.{re.escape(vn)}\](?:(?!\n\[).)*?){name} = \{{[^}}]*\}}",
-                              lambda m: m.group(1) + _table(name, vals), text, flags=re.S)
-            if n == 0 and name.endswith("_pex"):     # first extracted calibration: add the table
-                text, n = re.subn(rf"(\[variant\.{re.escape(vn)}\](?:(?!\n\[).)*?dq_ns = \{{[^}}]*\}}\n)",
-                                  lambda m: m.group(1) + _table(name, vals) + "\n", text, flags=re.S)
-            if n != 1:
-                raise ValueError(f"{PARAMS}: [variant.{vn}] has no single {name} table")
+            print(vn, c, "declared", vals[0][c], "dq", vals[1][c], "hold bound", vals[2][c])
+        head = re.search(rf"^\[variant\.{re.escape(vn)}\]\n", text, re.M)
+        if not head:
+            raise ValueError(f"{PARAMS}: no [variant.{vn}] section")
+        end = re.compile(r"^\[", re.M).search(text, head.end())
+        end = end.start() if end else len(text)
+        sec = text[head.end():end]
+        for name, v in zip(keys(), vals):
+            line = _table(name, v)
+            sec, n = re.subn(rf"^{name} = \{{[^}}]*\}}$", line, sec, flags=re.M)
+            if n == 0:
+                sec = sec.rstrip("\n") + "\n" + line + "\n\n"
+            elif n > 1:
+                raise ValueError(f"{PARAMS}: [variant.{vn}] has {n} {name} tables")
+        text = text[:head.end()] + sec + text[end:]
     PARAMS.write_text(text)

@@ -16,6 +16,13 @@ class Variant:
     tb: int
     b_ns: dict      # corner -> interval ends (flip-flop: k values; latch: end of TB, c)
     dq_ns: dict     # corner -> declared borrowed-data delay (Q by interval end + dq)
+    hold_ns: dict = None    # corner -> stated hold bound: no data later than it is taken
+
+    def hold(self, corner: str) -> float:
+        if not self.hold_ns or corner not in self.hold_ns:
+            raise KeyError(f"{PARAMS}: [variant.{self.name}] states no hold bound for {corner} "
+                           f"(python -m prawl.timber --calibrate)")
+        return self.hold_ns[corner]
 
     @property
     def latch(self) -> bool:
@@ -51,16 +58,17 @@ def load() -> dict:
         return tomllib.load(f)
 
 
-def keys() -> tuple[str, str]:
-    """The declared-ends and dq tables of the netlists in use: the hand CDL's, or the extracted
-    cells' (b_ns_pex, dq_ns_pex; the CDL values until the first extracted calibration)."""
-    return ("b_ns_pex", "dq_ns_pex") if EXTRACTED else ("b_ns", "dq_ns")
+def keys(extracted: bool = EXTRACTED) -> tuple[str, str, str]:
+    """The declared-ends, dq and hold-bound tables of the netlists in use: the hand CDL's, or
+    the extracted cells' (b_ns_pex, dq_ns_pex, hold_ns_pex; the CDL values until the first
+    extracted calibration)."""
+    return ("b_ns_pex", "dq_ns_pex", "hold_ns_pex") if extracted else ("b_ns", "dq_ns", "hold_ns")
 
 
-def variants() -> dict[str, Variant]:
+def variants(extracted: bool = EXTRACTED) -> dict[str, Variant]:
     p = load()
-    kb, kd = keys()
+    kb, kd, kh = keys(extracted)
     return {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
                        {c: list(b) for c, b in v.get(kb, v["b_ns"]).items()},
-                       dict(v.get(kd, v["dq_ns"])))
+                       dict(v.get(kd, v["dq_ns"])), dict(v.get(kh, {})))
             for n, v in p["variant"].items()}

@@ -68,12 +68,14 @@ def rules_md(result, command):
         if not v["ok"]:
             notes.append(f"- FAIL {name} cycle {v['cycle']} ({v['rule']}, a = {v['a']:.3f} ns, "
                          f"w = {v['w']:.3f} ns): want {v['want']}, got {v['got']}")
-    cols = ["ontime", "rule1", "rule2", "rule3", "en0", "control"]
+    cols = ["ontime", "rule1", "rule2", "rule3", "hold", "en0", "control"]
     out = _head("TIMBER rule checks", command)
     out += ["Pass/total per variant and corner. rule1: late data in a time-borrowing interval is "
             "masked (Q right before the next stage needs it) and not flagged; rule2: late data in "
             "an error-detection interval (for TBFF2, beyond k = 2 stages) is masked and flagged; "
-            "rule3: glitches inside the checking period raise no error; en0: EN = 0 is a plain "
+            "rule3: glitches inside the checking period raise no error; hold (rule 4): data at or "
+            "past the stated hold bound (timber/params.toml) is taken at no select level (Q keeps "
+            "the old value, no flag); en0: EN = 0 is a plain "
             "master-slave flip-flop; control: with the relay cut, the two-stage error is not "
             "masked. Relay benches count under the rule of each cycle.", "",
             "| variant | corner | " + " | ".join(cols) + " |", "|---|---|" + "---|" * len(cols)]
@@ -110,49 +112,50 @@ def margin_md(result, command):
     p = load()
     out = _head("TIMBER checking period, recovered margin and hold bound", command)
     out += [f"Clock period {p['clock']['period_ns']} ns (50 % duty), {p['group']['n']} elements "
-            "per delayed-clock generator; times in ns after the rising CLK edge, 50 % to 50 % at "
-            "the element pins. Declared interval ends and dq: timber/params.toml (`python -m "
-            "prawl.timber --calibrate`); c = the last end. dq: borrowed-data delay the next stage "
-            "is timed with (Q of data masked in interval j settles by its end + dq; latch: "
-            "lateness + dq), beside DFFR_1's data-to-Q at its setup limit (setup + clock-to-Q). "
-            "Windows (flip-flop, per select level): the interval may end anywhere from (Q of "
-            "deeply masked data - dq) to the last lateness masked; the declared end is the middle. "
-            "Latch: end of TB = last lateness with no flag, c = last lateness masked in time. "
-            "Recovered margin: flip-flop = last lateness masked with no borrowing stage before "
-            "(level 0, not flagged); latch = end of TB. Ideal: c/2 (k = 2, TB TB) or c/3 (TB ED "
-            "ED; latch TB = c/3). Hold bound: first lateness taken as next-cycle data with the "
-            "last interval selected (Q kept, no flag): short paths must be longer. Hold time = "
-            "bound - c.", "", f"Window searches from {result.get('windows_source', '-')}.", "",
-            "| variant | corner | declared ends | dq (DFFR_1 d2q) | measured windows | margin | "
-            "ideal | measured/ideal | hold bound | hold time | search step |"
-            + (" margin, schematic | hold bound, schematic |" if EXTRACTED else ""),
-            "|---|---|---|---|---|---|---|---|---|---|---|" + ("---|---|" if EXTRACTED else "")]
-    sch = schematic().get("windows", {})
+            "per delayed-clock generator (the group's real load on every tap); times in ns after "
+            "the rising CLK edge, 50 % to 50 % at the element pins; rising and falling data "
+            "searched apart (prawl/timber/windows.py). Declared interval ends, dq and hold bound: "
+            "timber/params.toml (`python -m prawl.timber --calibrate`); c = the last declared end. "
+            "Measured ends: per select level l, the last lateness masked with interval l+1 "
+            "borrowed (latch: end of TB = last lateness with no flag, c = last lateness masked in "
+            "time), falling / rising data. dq: Q of data masked in interval j settles by its end "
+            "+ dq (latch: lateness + dq), checked with data at each declared end on both edges; "
+            "beside it DFFR_1's data-to-Q at its setup limit. Recovered margin t = the least "
+            "end_j / j over the intervals (TIMBER paper Sec. 4, c = k t; latch: end of TB and "
+            "c/3), on the worse data edge; ideal c/k. Hold bound: the first lateness found not "
+            "taken past the latest data still taken (Q changes or a flag rises) at any select "
+            "level, on either edge (worst: level and edge); short paths must be longer. Hold time "
+            "= bound - c.", "", f"Window searches from {result.get('windows_source', '-')}.", "",
+            "| variant | corner | declared ends | c | dq (DFFR_1 d2q) | measured ends, fall | "
+            "measured ends, rise | margin t, fall / rise | margin | ideal | measured/ideal | "
+            "latest taken | hold bound | worst at | hold time | search step |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for tag, w in result.get("windows", {}).items():
         v = variants()[w["variant"]]
         corner = w["corner"]
-        b, ideal = v.bounds(corner), v.ideal(corner)[0]
-        win = ", ".join(f"{a:.3f}-{z:.3f}" for a, z in w["windows"])
+        b, c = v.bounds(corner), v.c(corner)
+        ideal = c / v.k
         d2q = result["ref"].get(corner, {}).get("d2q", float("nan"))
+        ends = lambda e: ", ".join(f"{x:.3f}" for x in w["ends"][e])
+        worst = w["hold_worst"]
         out.append(f"| {w['variant']} | {TEMP[corner]} | {', '.join(f'{x:.2f}' for x in b)} | "
-                   f"{v.dq(corner):.2f} ({d2q:.2f}) | "
-                   f"{win} | {w['margin']:.3f} | {ideal:.3f} | {w['margin'] / ideal:.2f} | "
-                   f"{w['hold_bound']:.3f} | {w['hold_bound'] - v.c(corner):.3f} | "
-                   f"{w['step'] * 1000:.0f} ps |"
-                   + (f" {sch[tag]['margin']:.3f} | {sch[tag]['hold_bound']:.3f} |" if tag in sch
-                      else " - | - |" if EXTRACTED else ""))
+                   f"{c:.2f} | {v.dq(corner):.2f} ({d2q:.2f}) | {ends('fall')} | {ends('rise')} | "
+                   f"{w['margin_edges']['fall']:.3f} / {w['margin_edges']['rise']:.3f} | "
+                   f"{w['margin']:.3f} | {ideal:.3f} | {w['margin'] / ideal:.2f} | "
+                   f"{w['hold_taken']:.3f} | {v.hold(corner):.2f} | level {worst[:-4]}, "
+                   f"{worst[-4:]}ing data | {v.hold(corner) - c:.2f} | {w['step'] * 1000:.0f} ps |")
     sm = sweep_margins(result)
     out += ["", "## From the sweep grid itself (steps of c/20)", "",
-            "| variant | corner | c | margin (last masked, no flag, level 0) | ideal | "
-            "measured/ideal | hold bound (first point kept, past c) | hold time |",
+            "| variant | corner | c | margin t (last masked, no flag, per level: least end_j / j) "
+            "| ideal | measured/ideal | latest point taken, any level | stated hold bound |",
             "|---|---|---|---|---|---|---|---|"]
     for (vn, corner), (m, h) in sm.items():
         v = variants()[vn]
-        ideal, c = v.ideal(corner)[0], v.c(corner)
+        ideal, c = v.c(corner) / v.k, v.c(corner)
         out.append(f"| {vn} | {TEMP[corner]} | {c:.2f} | "
                    f"{'-' if m is None else f'{m:.3f}'} | {ideal:.3f} | "
                    f"{'-' if m is None else f'{m / ideal:.2f}'} | "
-                   f"{'-' if h is None else f'{h:.3f}'} | {'-' if h is None else f'{h - c:.3f}'} |")
+                   f"{'-' if h is None else f'{h:.3f}'} | {v.hold(corner):.2f} |")
     out += ["", "DFFR_1 reference (same benches): "
             + "; ".join(f"{c}: clk-to-Q {r['tq'] * 1000:.0f} ps, setup {r['setup'] * 1000:.0f} ps, "
                         f"setup + clock-to-Q {r['d2q'] * 1000:.0f} ps"
@@ -166,9 +169,10 @@ def _got(v):
 
 
 def sweep_margins(result) -> dict:
-    """From the sweep grid (c/20): recovered margin = largest lateness up to which every point
-    at select level 0 is masked without a flag; hold bound = smallest lateness past c from which
-    every point with the last interval selected keeps Q and raises no flag."""
+    """From the sweep grid (c/20): recovered margin t = least end_j / j, end_j = the largest
+    lateness up to which every point at select level j-1 is masked (level 0: without a flag);
+    latch: end of TB (masked, no flag) and c/k; and the latest point taken (Q not the old value
+    or a flag not low) at any level, past c."""
     from .rules import flag_output
     pts = defaultdict(list)
     for name, j, v in _verdicts(result):
@@ -179,24 +183,23 @@ def sweep_margins(result) -> dict:
     for vn, var in variants().items():
         fl = flag_output(var)
         for corner in CORNERS:
-            lv0 = sorted(pts.get((vn, corner, 0), []), key=lambda v: v["a"])
-            top = sorted(pts.get((vn, corner, max(var.levels)), []), key=lambda v: v["a"])
-            if not lv0 or not top:
+            lv = {l: sorted(pts.get((vn, corner, l), []), key=lambda v: v["a"]) for l in var.levels}
+            if not all(lv.values()):
                 continue
-            m = None
-            for v in lv0:
-                g = _got(v)
-                if g["Q"] != v["value"] or g.get(fl, 0) != 0:
-                    break
-                m = v["a"]
-            h = None
-            for v in reversed(top):
-                g = _got(v)
-                if v["a"] <= var.c(corner) or g["Q"] != 1 - v["value"] or any(
-                        x != 0 for k, x in g.items() if k != "Q"):
-                    break
-                h = v["a"]
-            out[(vn, corner)] = (m, h)
+            ends = []
+            for l in ([0] if var.latch else range(var.k)):
+                m = None
+                for v in lv[l]:
+                    g = _got(v)
+                    if g["Q"] != v["value"] or ((l == 0 or var.latch) and g.get(fl, 0) != 0):
+                        break
+                    m = v["a"]
+                ends.append(m)
+            t = None if None in ends else min(
+                [ends[0], var.c(corner) / var.k] if var.latch else [e / (j + 1) for j, e in enumerate(ends)])
+            taken = [v["a"] for l in var.levels for v in lv[l] if v["a"] > var.c(corner) and not (
+                _got(v)["Q"] == 1 - v["value"] and all(x == 0 for k, x in _got(v).items() if k != "Q"))]
+            out[(vn, corner)] = (t, max(taken, default=None))
     return out
 
 

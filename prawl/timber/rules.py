@@ -47,7 +47,7 @@ def observe(res: dict, plan: Plan, tag: str = "") -> list[Seen]:
 @dataclass
 class Verdict:
     cycle: int
-    rule: str              # ontime | rule1 | rule2 | rule3 | en0 | beyond | boundary
+    rule: str              # ontime | rule1 | rule2 | rule3 | hold | en0 | beyond | boundary
     a: float               # lateness or glitch start, ns
     w: float
     ok: bool | None        # None: not checked (beyond the checking period, or a boundary)
@@ -104,6 +104,9 @@ def _judge_one(var, plan, n, cy, s, level, c, bounds, d2q, guard_frac):
         return [_verdict(n, "ontime", cy, want, got)]
     if not plan.en:            # plain master-slave flip-flop: late data is next cycle's data
         return [_verdict(n, "en0", cy, {"Q": prev, **{o: 0 for o in plan.outputs}}, got)]
+    if cy.kind == "late" and var.hold_ns and cy.a >= var.hold(plan.corner):
+        # rule 4, the hold bound: data this late is the next cycle's, never taken
+        return [_verdict(n, "hold", cy, {"Q": prev, **{o: 0 for o in plan.outputs}}, got)]
     if var.latch:
         return [_judge_latch(n, cy, s, got, c, bounds[0], d2q, guard_frac * c, plan.outputs)]
     b = bounds[min(level, var.k - 1)]

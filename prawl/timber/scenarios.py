@@ -177,6 +177,20 @@ def _deck(var, corner, level, en, cycles, deck_opts):
     return d.text(stop, 0.5), plan
 
 
+def levels(var: Variant, corner: str, lateness: list[float], **deck_opts) -> tuple[str, Plan]:
+    """One element at every select level on the same late data (D shared, outputs on
+    l<level>_*), the rest of the group as the load: one deck judges every level."""
+    cycles = _warmup() + [Cycle("late", a) for a in lateness] + [Cycle("ontime")]
+    d = Deck(corner, f"{var.name} {corner} levels {var.levels}", **deck_opts)
+    stop = _common(d, len(cycles))
+    d.pwl("d", 0, _data_events(cycles), SLEW)
+    group(d, var, {f"l{lv}_": ("d", lv, 1) for lv in var.levels})
+    outs = element_outputs(var.element)
+    for lv in var.levels:
+        _cycle_measures(d, f"l{lv}_", len(cycles), outs, cycles, tag=f"l{lv}_")
+    return d.text(stop, 0.5), Plan(var.name, corner, 0, 1, cycles, outs, {"levels": var.levels})
+
+
 # --- two elements in series through the error relay ------------------------------------------
 def relay(var: Variant, corner: str, lateness: list[float], a_level: int, delta: float,
           connected: bool = True, **deck_opts) -> tuple[str, Plan]:

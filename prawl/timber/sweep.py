@@ -1,10 +1,10 @@
 """Job lists (CI subset and full sweep), parallel run, evaluation into one results file."""
 import json
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 from .runner import run_all
-from . import WORK
+from . import EXTRACTED, WORK
 from . import scenarios as sc
 from . import search
 from .params import CORNERS, load, variants
@@ -21,12 +21,17 @@ class Job:
     corner: str
     args: dict = field(default_factory=dict)
     override: dict = field(default_factory=dict)    # cell -> netlist file
+    extracted: bool = EXTRACTED     # the declared values of the extracted cells (the _pex tables)
+
+    @property
+    def var(self):
+        return variants(self.extracted)[self.variant] if self.variant else None
 
     def build(self):
-        v = variants()[self.variant] if self.variant else None
         opts = {"netlist_override": self.override}
-        make = {"sweep": sc.sweep, "glitch": sc.glitch, "relay": sc.relay, "power": sc.power}
-        return make[self.kind](v, self.corner, **self.args, **opts)
+        make = {"sweep": sc.sweep, "glitch": sc.glitch, "relay": sc.relay, "power": sc.power,
+                "levels": sc.levels}
+        return make[self.kind](self.var, self.corner, **self.args, **opts)
 
 
 def fractions(step: float, top: float = 1.1) -> list[float]:
@@ -120,6 +125,24 @@ def rule2_job(vn: str, corner: str = "ss") -> Job:
     return Job(f"ci_rule2_{vn}_{corner}", "sweep", vn, corner, {"level": level, "lateness": lat})
 
 
+def hold_jobs(corners=CORNERS) -> list[Job]:
+    """Rule 4 on the extracted cells: each element (with its 2 ns generator) at every select
+    level at once, the generator driving the whole group, data 5 % past the stated hold bound
+    (never taken at any level) and 5 % inside it (taken at the level that sets the bound), each
+    on falling and rising data."""
+    from ..char.bench import netlist
+    jobs = []
+    for vn in RULE2_CI:
+        v = variants(True)[vn]
+        over = {cell: str(netlist(cell)) for cell in (v.element, v.generator)}
+        for corner in corners:
+            h = v.hold(corner)
+            jobs.append(Job(f"ci_hold_{vn}_{corner}", "levels", vn, corner,
+                            {"lateness": [1.05 * h, 1.05 * h, 0.95 * h, 0.95 * h]},
+                            override=over, extracted=True))
+    return jobs
+
+
 def reference(corners_needed, processes: int = 4, work=WORK) -> dict:
     """DFFR_1 per corner: clock-to-Q (mean of rise and fall), setup (10 % clock-to-Q push-out)
     and d2q = setup + clock-to-Q (data to Q at the setup limit), to compare with dq."""
@@ -133,7 +156,7 @@ def reference(corners_needed, processes: int = 4, work=WORK) -> dict:
     br = search.run(ss, rounds=2, points=6, jobs=processes, workdir=work / "ref")
     out = {}
     for c in corners_needed:
-        setup = -br[f"setup_{c}"][0]
+        setup = -search.both(br[f"setup_{c}"])[0]
         out[c] = {"tq": tq[c], "setup": setup, "d2q": setup + tq[c]}
     return out
 
@@ -161,7 +184,15 @@ def evaluate(job: Job, plan, res: dict) -> dict:
         seen = observe(res, plan)
         d["tq"] = [s.tq for s in seen[2:4]]
         return d
-    v = variants()[job.variant]
+    v = job.var
+    if job.kind == "levels":          # one element per select level, each judged at its level
+        d["verdicts"] = []
+        for lv in plan.extra["levels"]:
+            seen = observe(res, replace(plan, level=lv), f"l{lv}_")
+            for x in judge(v, replace(plan, level=lv), seen, GUARD):
+                x.rule = f"L{lv}:{x.rule}"
+                d["verdicts"].append(asdict(x))
+        return d
     if job.kind == "relay":
         sa, sb = observe(res, plan, "a"), observe(res, plan, "b")
         d["verdicts"] = [asdict(x) for x in judge_relay(v, plan, sa, sb, GUARD)]

@@ -1,15 +1,21 @@
-"""Calibration and margin searches per variant and corner (both data polarities everywhere).
+"""Calibration, recovered margin and hold bound per variant and corner, rising and falling data
+apart (search.py), with the generator driving a group of N elements (scenarios.group).
 
 The next stage is timed with a declared borrowed-data delay dq: late data masked by borrowing
 interval j must give Q by (end of interval j) + dq (latch: lateness + dq).
-Flip-flop, select level j (borrows interval j+1): deeply masked data gives Q at qd (set by the
-delayed clock); the last lateness still masked is cap; data at the declared end b gives Q at
-b + tail.  dq is declared 15 % above the largest qd - cap and tail of the variant at the
-corner; interval j+1 may then end anywhere in [qd - dq, cap], and its declared end is the
-middle.  Recovered margin = cap at level 0.
-Latch: dq = 15 % above Q - lateness in the middle of the checking period; end of TB = last
-lateness with no flag; c = last lateness masked with Q by lateness + dq.
-Hold bound (last interval selected): first lateness taken as next-cycle data, Q kept, no flag.
+Flip-flop, select level l (borrows interval l+1): deeply masked data gives Q at qd (set by the
+delayed clock); the last lateness still masked is cap (end_{l+1}, the worse data edge).  dq is
+declared 15 % above the largest qd - cap; interval l+1 may then end anywhere in [qd - dq, cap]
+and its declared end is the middle.  Data at the declared end is then simulated on both edges
+and dq raised to 15 % above its Q - end where that is more.
+Latch: dq = 15 % above Q - lateness inside TB and ED; end of TB = last lateness with no flag;
+c = last lateness masked with Q by lateness + dq.
+Recovered margin t (TIMBER paper Sec. 4, c = k t): the least end_j / j over the intervals j
+(latch: end of TB and c / k), on the worse data edge.
+Hold bound: the latest lateness of data still taken (Q changes or a flag rises) at the select
+levels that follow the last tap, on either edge; the stated bound is the first lateness found
+not taken past it.  Rule 4 (rules.py) then holds every level to it: the full sweep's points
+past it and CI's points 5 % past it must not be taken.
 """
 import math
 
@@ -22,63 +28,68 @@ from .runner import run_all
 
 WD = WORK / "windows"
 DQ_MARGIN = 1.15
+POINTS = 6
 
 
-def _mk(v, corner, level):
-    return lambda pts: sc.sweep(v, corner, level, pts)
+def _up(x: float) -> float:
+    return math.ceil(x * 100 - 1e-9) / 100
+
+
+def _q_after(todo, jobs, tag):
+    """Run (key, lateness list) sweeps; per key, the worst Q time over the points (ns after the
+    edge, `relative`: minus the lateness), nan when a point is not masked."""
+    decks = [(key, pts, sc.sweep(variants()[key[0]], key[1], key[2], pts)) for key, pts, _ in todo]
+    res = run_all([(d, WD, f"{k[0]}_{k[1]}_L{k[2]}_{tag}{i}") for i, (k, _, (d, _)) in enumerate(decks)],
+                  jobs)
+    out = {}
+    for (key, pts, (_, plan)), (_, _, relative), r in zip(decks, todo, res):
+        s = observe(r, plan)[sc.WARMUP:sc.WARMUP + len(pts)]
+        if not all(x.q_last is not None and x.q == cy.value for x, cy in zip(s, plan.cycles[sc.WARMUP:])):
+            out[key] = math.nan
+        else:
+            out[key] = max(x.q_last - (a if relative else 0) for x, a in zip(s, pts))
+    return out
 
 
 def _deep(names, corners, jobs):
-    """Q settling after the edge for data well inside each interval (flip-flop: per level;
-    latch: Q - lateness inside TB and inside ED), worst of both polarities."""
+    """Q settling for data well inside each interval, worst of both data edges (flip-flop: Q
+    time per level; latch: Q - lateness inside TB and inside ED)."""
     todo = []
     for vn in names:
         v = variants()[vn]
         for corner in corners:
             b = v.bounds(corner)
             if v.latch:
-                pts = [0.5 * b[0], 0.5 * b[0], 0.5 * (b[0] + b[1]), 0.5 * (b[0] + b[1])]
-                todo.append((vn, corner, 0, pts, sc.sweep(v, corner, 0, pts)))
+                a, e = 0.5 * b[0], 0.5 * (b[0] + b[1])
+                todo.append(((vn, corner, 0), [a, a, e, e], True))
                 continue
             for level in range(v.k):
                 lo = b[level - 1] if level else 0.0
                 a = lo + 0.3 * (b[level] - lo)
-                todo.append((vn, corner, level, [a, a], sc.sweep(v, corner, level, [a, a])))
-                e = b[level]                    # data at the declared end: Q - lateness
-                todo.append((vn, corner, (level, "end"), [e, e], sc.sweep(v, corner, level, [e, e])))
-    res = run_all([(d, WD, f"{vn}_{c}_L{_tag(l)}_deep") for vn, c, l, _, (d, _) in todo], jobs)
-    out = {}
-    for (vn, c, l, pts, (_, plan)), r in zip(todo, res):
-        s = observe(r, plan)[sc.WARMUP:sc.WARMUP + len(pts)]
-        if not all(x.q_last and x.q == cy.value for x, cy in
-                   zip(s, plan.cycles[sc.WARMUP:])):
-            out[(vn, c, l)] = math.nan
-        elif variants()[vn].latch or isinstance(l, tuple):
-            out[(vn, c, l)] = max(x.q_last - a for x, a in zip(s, pts))
-        else:
-            out[(vn, c, l)] = max(x.q_last for x in s)
-    return out
+                todo.append(((vn, corner, level), [a, a], False))
+    return _q_after(todo, jobs, "deep")
 
 
-def _tag(level) -> str:
-    return f"{level[0]}{level[1]}" if isinstance(level, tuple) else str(level)
+def _taken(s, cy, a):
+    """Data taken: Q is not the previous value or a flag is not low (X counts as taken)."""
+    return not (s.q == 1 - cy.value and all(f == 0 for f in s.flags.values()))
 
 
 def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict:
     names = names or list(variants())
     deep = _deep(names, corners, jobs)
     masked = lambda s, cy, a: s.q == cy.value
-    held = lambda s, cy, a: not (s.q == 1 - cy.value and all(f == 0 for f in s.flags.values()))
     quiet = lambda s, cy, a: s.q == cy.value and all(f == 0 for f in s.flags.values())
     ss, dq = [], {}
     for vn in names:
         v = variants()[vn]
         for corner in corners:
             c, tag = v.c(corner), f"{vn}_{corner}"
-            ss.append(search.Search(f"{tag}_hold", _mk(v, corner, v.k - 1 if not v.latch else 0),
-                                    held, c - 0.1, c + 0.7))
+            for level in last_tap_levels(v):
+                ss.append(search.Search(f"{tag}_hold{level}", _mk(v, corner, level), _taken,
+                                        c - 0.1, 1.45 * c))
             if v.latch:
-                dq[tag] = math.ceil(DQ_MARGIN * deep[(vn, corner, 0)] * 100) / 100
+                dq[tag] = _up(DQ_MARGIN * deep[(vn, corner, 0)])
                 in_time = lambda s, cy, a, d=dq[tag]: masked(s, cy, a) and s.q_last <= a + d
                 ss.append(search.Search(f"{tag}_tb", _mk(v, corner, 0), quiet, 0.1 * c, 0.7 * c))
                 ss.append(search.Search(f"{tag}_c", _mk(v, corner, 0), in_time, 0.6 * c, 1.4 * c))
@@ -86,36 +97,82 @@ def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict
             for level in range(v.k):
                 q = deep[(vn, corner, level)]
                 ss.append(search.Search(f"{tag}_L{level}", _mk(v, corner, level), masked,
-                                        q - 1.2, q - 0.1))
-    br = search.run(ss, rounds=rounds, points=6, jobs=jobs, workdir=WD)
+                                        q - 1.5, q - 0.05))
+    br = search.run(ss, rounds=rounds, points=POINTS, jobs=jobs, workdir=WD)
     out = {}
     for vn in names:
         v = variants()[vn]
         for corner in corners:
-            tag = f"{vn}_{corner}"
-            r = {"variant": vn, "corner": corner, "hold_bound": br[f"{tag}_hold"][1],
-                 "step": max(b - a for k, (a, b) in br.items() if k.startswith(tag + "_"))}
-            if v.latch:
-                r["dq"] = dq[tag]
-                r["windows"] = [(br[f"{tag}_tb"][0],) * 2, (br[f"{tag}_c"][0],) * 2]
-                r["margin"] = br[f"{tag}_tb"][0]
-            else:
-                qd = [deep[(vn, corner, l)] for l in range(v.k)]
-                cap = [br[f"{tag}_L{l}"][0] for l in range(v.k)]
-                # Q of data at the interval end settles at end + (Q - lateness) there; Q of
-                # deeply masked data at qd, which must be within dq of the end's lower bound
-                tail = [deep[(vn, corner, (l, "end"))] for l in range(v.k)]
-                r["dq"] = math.ceil(DQ_MARGIN * max(max(q - a for q, a in zip(qd, cap)), *tail)
-                                    * 100) / 100
-                r["windows"] = [(q - r["dq"], a) for q, a in zip(qd, cap)]
-                r["margin"] = cap[0]
-            out[tag] = r
+            out[f"{vn}_{corner}"] = _result(v, corner, br, deep, dq)
+    _check_ends(out, jobs)
     return out
 
 
+def last_tap_levels(v) -> list[int]:
+    """The select levels at which the element's master follows the last tap: data taken latest.
+    (The other levels are held to the same bound by the sweep's and CI's rule-4 points.)"""
+    return [l for l in v.levels if min(l, v.k - 1) == v.k - 1] if not v.latch else [0]
+
+
+def _mk(v, corner, level):
+    return lambda pts: sc.sweep(v, corner, level, pts)
+
+
+def _result(v, corner, br, deep, dq) -> dict:
+    tag = f"{v.name}_{corner}"
+    mine = {k: b for k, b in br.items() if k.startswith(tag + "_")}
+    hold = {f"{k[len(tag) + 5:]}{e}": b for k, x in mine.items() if k.startswith(tag + "_hold")
+            for e, b in x.items()}                       # "<level><edge>" -> bracket
+    worst = max(hold, key=lambda k: hold[k][1])
+    r = {"variant": v.name, "corner": corner, "hold": hold, "hold_worst": worst,
+         "hold_bound": hold[worst][1], "hold_taken": max(b[0] for b in hold.values()),
+         "step": max(b[1] - b[0] for x in mine.values() for b in x.values())}
+    if v.latch:
+        tb, c = br[f"{tag}_tb"], br[f"{tag}_c"]
+        r["dq"] = dq[tag]
+        r["ends"] = {e: [tb[e][0], c[e][0]] for e in search.EDGES}
+        r["windows"] = [(search.both(tb)[0],) * 2, (search.both(c)[0],) * 2]
+        r["margin_edges"] = {e: min(tb[e][0], c[e][0] / v.k) for e in search.EDGES}
+        r["declared"] = [round(r["windows"][0][0], 2), math.floor(r["windows"][1][1] * 100) / 100]
+    else:
+        qd = [deep[(v.name, corner, l)] for l in range(v.k)]
+        caps = {e: [br[f"{tag}_L{l}"][e][0] for l in range(v.k)] for e in search.EDGES}
+        cap = [min(caps[e][l] for e in search.EDGES) for l in range(v.k)]
+        r["dq"] = _up(DQ_MARGIN * max(q - a for q, a in zip(qd, cap)))
+        r["ends"] = caps
+        r["windows"] = [(q - r["dq"], a) for q, a in zip(qd, cap)]
+        r["margin_edges"] = {e: min(x / (j + 1) for j, x in enumerate(caps[e])) for e in search.EDGES}
+        r["declared"] = [round((a + b) / 2, 2) for a, b in r["windows"]]
+    r["margin"] = min(r["margin_edges"].values())
+    return r
+
+
+def _check_ends(out: dict, jobs: int):
+    """Flip-flops: data at each declared end (both edges) must give Q by end + dq; where it
+    does not, dq is raised to 15 % above what it took (recorded as dq_end)."""
+    todo = []
+    for tag, w in out.items():
+        v = variants()[w["variant"]]
+        if not v.latch:
+            for level, b in enumerate(declare(w)):
+                todo.append(((v.name, w["corner"], level), [b, b], True))
+    tails = _q_after(todo, jobs, "end")
+    for (vn, corner, level), _, _ in todo:
+        w = out[f"{vn}_{corner}"]
+        t = tails[(vn, corner, level)]
+        w.setdefault("dq_end", {})[level] = t
+        if math.isnan(t):
+            raise RuntimeError(f"{vn} {corner} level {level}: data at the declared end "
+                               f"{declare(w)[level]:.2f} ns is not masked on both edges")
+        w["dq"] = max(w["dq"], _up(DQ_MARGIN * t))
+
+
 def declare(w: dict) -> list[float]:
-    """Interval ends to declare from measured windows: the middle, to 10 ps (latch c: down)."""
-    lo_hi = w["windows"]
-    if variants()[w["variant"]].latch:
-        return [round(lo_hi[0][0], 2), math.floor(lo_hi[1][1] * 100) / 100]
-    return [round((a + b) / 2, 2) for a, b in lo_hi]
+    """Interval ends to declare: flip-flop, the middle of each window to 10 ps; latch, the end
+    of TB and c (down to 10 ps)."""
+    return w["declared"]
+
+
+def declare_hold(w: dict) -> float:
+    """Stated hold bound: the first lateness found not taken past the latest taken, up to 10 ps."""
+    return _up(w["hold_bound"])

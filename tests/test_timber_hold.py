@@ -1,0 +1,139 @@
+"""Rule 4 (the hold bound) and the calibration's worst values, on made-up observations: no
+simulation.  Each multi-item verdict has a planted case in which one item fails among good
+ones, on each side of the limit and for each term (Q, each flag); each worst value is tested
+on unequal inputs in both orders."""
+import dataclasses
+import shutil
+
+import pytest
+
+from prawl.timber import calibrate, search, windows
+from prawl.timber.params import CORNERS, variants
+from prawl.timber.rules import Seen, judge
+from prawl.timber.scenarios import Cycle, Plan
+
+HOLD = 4.0
+
+
+def _var(name="TBFF3-C2"):
+    return dataclasses.replace(variants()[name], hold_ns={c: HOLD for c in CORNERS})
+
+
+def _judge(var, lateness, got, level=2):
+    """Late cycles at `lateness`, data settling 0, 1, 0, ...; got: per cycle (Q, {flag: v})."""
+    outs = ["SO1", "SO2"] if var.element == "TBFF3_1" else ["SO1", "SO2", "ERR"] \
+        if var.element == "TBFF2_1" else ["ERR"]
+    cycles = [Cycle("late", a, value=(n + 1) % 2) for n, a in enumerate(lateness)]
+    seen = [Seen(q, None, {o: f.get(o, 0) for o in outs}, None) for q, f in got]
+    return judge(var, Plan(var.name, "tt", level, 1, cycles, outs), seen, 0.025)
+
+
+
+@pytest.mark.parametrize("vn", ["TBFF2-C2", "TBFF3-C2", "TBLAT-C2"])
+def test_rule4_passes_when_nothing_is_taken(vn):
+    v = _var(vn)
+    got = [(n % 2, {}) for n in range(4)]          # Q keeps the old value, flags low
+    verdicts = _judge(v, [HOLD, HOLD * 1.05, HOLD, HOLD * 1.05], got, level=min(2, v.k - 1))
+    assert [x.rule for x in verdicts] == ["hold"] * 4 and all(x.ok for x in verdicts)
+
+
+@pytest.mark.parametrize("term", ["Q", "SO1", "SO2", "X"])
+@pytest.mark.parametrize("bad", [0, 1, 2, 3])
+def test_rule4_one_taken_item_among_good_ones_fails_alone(term, bad):
+    v = _var("TBFF3-C2")
+    got = [(n % 2, {}) for n in range(4)]
+    q, f = got[bad]
+    got[bad] = ((1 - q, f) if term == "Q" else (None, f) if term == "X" else (q, {term: 1}))
+    verdicts = _judge(v, [HOLD * 1.05] * 4, got)
+    assert [x.ok for x in verdicts] == [n != bad for n in range(4)]
+
+
+def test_rule4_limit_each_side():
+    """At the stated bound the point is judged; just inside it is not (beyond the interval)."""
+    v = _var("TBFF3-C2")
+    got = [(1, {"SO1": 1, "SO2": 1})] * 2           # taken, as data inside the bound may be
+    at, inside = _judge(v, [HOLD, HOLD - 0.001], got)
+    assert at.rule == "hold" and at.ok is False
+    assert inside.rule == "beyond" and inside.ok is None
+
+
+def test_rule4_only_where_a_bound_is_stated():
+    v = dataclasses.replace(variants()["TBFF3-C2"], hold_ns={})
+    (x,) = _judge(v, [HOLD * 2], [(1, {})])
+    assert x.rule == "beyond"
+    with pytest.raises(KeyError, match="states no hold bound"):
+        v.hold("tt")
+
+
+# --- the calibration's worst values -----------------------------------------------------------
+def _brackets(v, hold, caps):
+    """Search brackets of one variant at tt: hold {"<level><edge>": hi}, caps {edge: [lo]}."""
+    br = {}
+    for k, hi in hold.items():
+        br.setdefault(f"{v.name}_tt_hold{k[:-4]}", {})[k[-4:]] = (hi - 0.05, hi)
+    for l in range(v.k):
+        br[f"{v.name}_tt_L{l}"] = {e: (caps[e][l], caps[e][l] + 0.02) for e in search.EDGES}
+    return br
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_hold_bound_is_the_latest_over_levels_and_edges(order):
+    v = variants()["TBFF2-C2"]
+    hi = [3.1, 3.6, 3.3, 3.2]
+    if order:
+        hi.reverse()
+    hold = dict(zip(["1fall", "1rise", "2fall", "2rise"], hi))
+    caps = {"fall": [1.2, 2.4], "rise": [1.3, 2.5]}
+    deep = {(v.name, "tt", l): 3.0 for l in range(v.k)}
+    r = windows._result(v, "tt", _brackets(v, hold, caps), deep, {})
+    assert r["hold_bound"] == 3.6 and r["hold_worst"] == max(hold, key=hold.get)
+    assert r["hold_taken"] == pytest.approx(3.55)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_margin_is_the_least_end_over_intervals_and_edges(order):
+    v = variants()["TBFF3-C2"]
+    a, b = [1.5, 2.2, 3.3], [1.1, 2.8, 3.9]          # t: min(1.5, 1.1, 1.1) = 1.1 ; min(1.1, 1.4, 1.3)
+    caps = {"fall": a, "rise": b} if order else {"fall": b, "rise": a}
+    deep = {(v.name, "tt", l): x for l, x in enumerate([2.0, 3.0, 4.0])}
+    r = windows._result(v, "tt", _brackets(v, {"2fall": 3.5, "2rise": 3.5}, caps), deep, {})
+    assert r["margin"] == pytest.approx(1.1)
+    assert r["margin_edges"][("rise" if order else "fall")] == pytest.approx(1.1)
+    # dq from the worse (earlier) end of each interval: max(qd - cap) over the levels
+    assert r["dq"] == windows._up(1.15 * max(q - min(x, y) for q, x, y in zip([2.0, 3.0, 4.0], a, b)))
+
+
+# --- the search keeps a bracket whose ends it has simulated -----------------------------------
+def test_search_moves_a_bracket_whose_low_end_fails():
+    assert search._narrow([1.0, 2.0, False, False], {1.0: False, 1.5: False, 2.0: False}) == [0.0, 1.0, False, True]
+
+
+def test_search_moves_a_bracket_whose_high_end_passes():
+    assert search._narrow([1.0, 2.0, False, False], {1.0: True, 1.5: True, 2.0: True}) == [2.0, 3.0, True, False]
+
+
+def test_search_narrows_to_the_first_failure():
+    assert search._narrow([1.0, 2.0, False, False],
+                          {1.0: True, 1.25: True, 1.5: False, 1.75: True, 2.0: False}) == [1.25, 1.5, True, True]
+
+
+# --- calibrate writes the stated hold bound ---------------------------------------------------
+def test_calibration_writes_every_table_and_keeps_the_rest(tmp_path, monkeypatch):
+    p = tmp_path / "params.toml"
+    shutil.copy(calibrate.PARAMS, p)
+    before = p.read_text()
+    monkeypatch.setattr(calibrate, "PARAMS", p)
+    monkeypatch.setattr("prawl.timber.params.PARAMS", p)
+    w = {}
+    for vn, v in variants().items():
+        for c in CORNERS:
+            n = 2 if v.latch else v.k
+            w[f"{vn}_{c}"] = {"declared": [0.5 + i for i in range(n)], "dq": 0.77, "hold_bound": 9.871}
+    calibrate.apply(w)
+    after = variants()
+    for vn, v in after.items():
+        assert v.hold_ns == {c: 9.88 for c in CORNERS}, vn      # up to 10 ps
+        assert v.dq_ns == {c: 0.77 for c in CORNERS}
+    # nothing but those tables changed: the clock, group and rules sections are intact
+    strip = lambda t: [l for l in t.splitlines() if not l.startswith(("b_ns", "dq_ns", "hold_ns"))]
+    assert strip(p.read_text()) == [l for l in strip(before)]
