@@ -16,7 +16,7 @@ from pathlib import Path
 import jinja2
 
 from . import BUILD, ROOT, func, spice, template
-from .char.bench import settings
+from .char.bench import CharError, load_index, own_loads, settings
 from .layout.cell import CELLS, all_cells
 
 LIB = "prawl"
@@ -52,6 +52,14 @@ def cell_context(name: str, corner: str) -> dict:
     cell = func.load(name)
     d = char_data(corner, name)
     t = template.get()
+    try:
+        own = own_loads(name)                 # a load index of its own: templates named after the cell
+        index = settings()["timber_loads"] if cell.timber else load_index(name)
+    except CharError as e:
+        raise SystemExit(f"error: {e}")
+    if d.get("loads", index) != index:
+        raise SystemExit(f"error: {name} at {corner} was characterised on loads {d['loads']}, not on its "
+                         f"index {index} (template/char.toml): characterise it again")
     width = json.loads((BUILD / "cells" / name / "info.json").read_text())["width"] \
         if (BUILD / "cells" / name / "info.json").exists() else None
     area = (width or _lef_width(name)) * t.row.height
@@ -105,8 +113,8 @@ def cell_context(name: str, corner: str) -> dict:
                 continue
             arcs.append({"pin": a["pin"],
                          "sense": a.get("sense") if a.get("type") not in ("rising_edge", "falling_edge") else None,
-                         "template": "timber_delay_template" if tb else "delay_template",
-                         "etemplate": "timber_energy_template" if tb else "energy_template",
+                         "template": "timber_delay_template" if tb else f"delay_template_{name}" if own else "delay_template",
+                         "etemplate": "timber_energy_template" if tb else f"energy_template_{name}" if own else "energy_template",
                          "type": a.get("type", "combinational"),
                          "rise": a.get("rise"), "fall": a.get("fall"),
                          # no internal_power where none was measured (TIMBER flag outputs)
@@ -114,6 +122,7 @@ def cell_context(name: str, corner: str) -> dict:
                                       for row in a[e]["energy"] for v in row)})
         outputs.append({"name": o, "function": fn, "arcs": arcs})
     return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use, "timber": bool(tb),
+            "own_loads": own, "max_capacitance": index[-1],
             "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),
             "seq": seq, "inputs": inputs, "outputs": outputs}
 
@@ -155,6 +164,9 @@ def verilog(names: list[str]) -> str:
             tb = dict(cell.timber)
             tb["taps"] = sorted(p for p in cell.inputs if p.startswith("DCK"))
             tb["selects"] = sorted(p for p in cell.inputs if p.startswith("S") and p[1:].isdigit())
+            # D's setup against the tap, per data edge: the model's sampling point
+            setup = next(k for p in ctx["inputs"] for k in p["checks"] if k["type"] == "setup_rising")
+            tb["setup"] = {e: setup[e][0][0] for e in ("rise", "fall")}
             dq = char_data("tt", n)["timber"].get("d_q")
             if dq:                           # the latch's transparent path
                 paths.append({"pin": tb["data"], "out": tb["output"], "type": "combinational",

@@ -1,11 +1,16 @@
 """Characterise the library: every cell at every corner, in parallel, into build/char/.
 
     python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N] [--keep]
+    python -m prawl.char --top-load --cells A,B [--corners ss]
 
-Then `python -m prawl.views` writes Liberty and Verilog from build/char/.
+Then `python -m prawl.views` writes Liberty and Verilog from build/char/.  --top-load measures,
+per combinational cell and corner, the load at which its slowest output transition reaches
+the top of the slew range (the top of a load index of its own: [cell_loads] in
+template/char.toml), and prints it; no table is written (its decks: build/char/<corner>/<cell>/top_load).
 """
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -58,6 +63,40 @@ def characterise(name: str, corner: str) -> dict:
     return save(name, corner, results)
 
 
+def top_load_job(job) -> tuple:
+    name, corner = job
+    cell = func.load(name)
+    if cell.is_seq or cell.timber or not parse(CELLS / name / f"{name}.cdl").devices:
+        return job, f"{name}: --top-load measures combinational cells only"
+    work = BUILD / "char" / corner / name / "top_load"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        return job, comb.top_load(cell, corner, work)
+    except CharError as e:
+        return job, str(e)
+
+
+def top_loads(names, corners, processes) -> int:
+    """Print each cell's bracket per corner and its top: the least lower end over the corners
+    (the slowest corner's), rounded down to 3 significant digits."""
+    with ProcessPoolExecutor(processes) as pool:
+        got = dict(pool.map(top_load_job, [(n, c) for n in names for c in corners]))
+    bad = [v for v in got.values() if isinstance(v, str)]
+    for v in bad:
+        print(f"error: {v}", file=sys.stderr)
+    if bad:
+        return 1
+    top = bench.settings()["slews"][-1]
+    for n in names:
+        for c in corners:
+            lo, hi = got[(n, c)]
+            print(f"{n} {c}: output transition reaches {top} ns between {lo:.5g} and {hi:.5g} pF")
+        lo = min(got[(n, c)][0] for c in corners)
+        digits = 2 - math.floor(math.log10(lo))
+        print(f"{n}: top load {math.floor(lo * 10 ** digits) / 10 ** digits:.{max(digits, 0)}f} pF")
+    return 0
+
+
 def save(name, corner, results) -> dict:
     order = jobs_for(name, corner)
     results = sorted(results, key=lambda r: order.index(tuple(r["job"])))     # arcs in part order
@@ -74,6 +113,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count())
     ap.add_argument("--keep", action="store_true",
                     help="copy the results of cells with char = \"kept\" into timber/char/ (committed)")
+    ap.add_argument("--top-load", action="store_true",
+                    help="measure the load at which each cell's output transition reaches the top slew and print it (no table is written)")
     a = ap.parse_args(argv)
     # the TIMBER elements and generators (char = "kept"): ~2 h of ngspice on 2 cores, so not by
     # default; make timber-char keeps their numbers in timber/char/
@@ -82,6 +123,8 @@ def main(argv=None):
     if unknown:
         sys.exit(f"error: not in the characterisation list (no cells/<NAME>/cell.toml): {', '.join(unknown)}")
     corners = a.corners.split(",")
+    if a.top_load:
+        sys.exit(top_loads(names, corners, a.jobs))
     # longest first: sequential pieces, then by transistor count
     jobs = [j for n in names for c in corners for j in jobs_for(n, c)]
     jobs.sort(key=lambda j: (j[2] == "all", -len(parse(CELLS / j[0] / f"{j[0]}.cdl").devices)))

@@ -26,6 +26,19 @@ def settings():
         return tomllib.load(f)
 
 
+def own_loads(cell: str) -> list[float] | None:
+    """The cell's own output load index (pF) under [cell_loads] in char.toml, or None."""
+    own = settings().get("cell_loads", {}).get(cell)
+    if own is not None and (len(own) < 2 or any(b <= a for a, b in zip(own, own[1:])) or own[0] <= 0):
+        raise CharError(f"template/char.toml [cell_loads] {cell}: {own} is not an ascending list of loads")
+    return own
+
+
+def load_index(cell: str) -> list[float]:
+    """The output load index (pF) the cell is characterised on: its own, else `loads`."""
+    return own_loads(cell) or settings()["loads"]
+
+
 def netlist(cell: str) -> Path:
     """The Magic-extracted netlist with R and C, written by the build; never older than the
     layout it was extracted from."""

@@ -5,7 +5,7 @@ pin (the Verilog/Liberty function decides) is simulated; an arc's table is the w
 those assignments.  One deck per (pin, assignment) holds all 7 x 7 slew/load points, each
 point driving the pin up and then down.
 """
-from .bench import CharError, Deck, ramp, settings
+from .bench import CharError, Deck, load_index, ramp, settings
 
 
 def sensitizing(cell, pin, out):
@@ -32,13 +32,13 @@ T0 = 0.05   # ns: edges start here; every point is two transients, one per input
             # stopping once the output has settled (Deck.tran_until)
 
 
-def arc_deck(cell, corner, pin, out, side, sense):
-    s = settings()
-    d = Deck(cell.name, corner, {pin: "pwl", **side}, {out: s["loads"][0]})
+def arc_deck(cell, corner, pin, out, side, sense, grid):
+    """One deck of the arc pin -> out under side: every point of grid {slews, loads}."""
+    d = Deck(cell.name, corner, {pin: "pwl", **side}, {out: grid["loads"][0]})
     ddir1 = "rise" if sense == "positive" else "fall"
     ddir2 = "fall" if ddir1 == "rise" else "rise"
-    for i, sl in enumerate(s["slews"]):
-        for j, c in enumerate(s["loads"]):
+    for i, sl in enumerate(grid["slews"]):
+        for j, c in enumerate(grid["loads"]):
             r = ramp(sl)
             d.load(out, c)
             for tag, a, b, ddir, edge in (("r", 0, 1, ddir1, "rise"), ("f", 1, 0, ddir2, "fall")):
@@ -55,8 +55,8 @@ CAP_SLEW = 0.4   # ns: input edge of the pin-capacitance points (the kit's Liber
 def pin_cap_deck(cell, corner, pin):
     """The pin rising and then falling under every vector of the other inputs, every output
     at the lightest load: the charge into the pin over each edge / VDD."""
-    s = settings()
-    d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: s["loads"][0] for o in cell.outputs})
+    light = load_index(cell.name)[0]
+    d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: light for o in cell.outputs})
     r = ramp(CAP_SLEW)
     states = []
     for vec in cell.vectors():
@@ -67,7 +67,7 @@ def pin_cap_deck(cell, corner, pin):
                 d.pwl(p, [(0, v)])
         for tag, a, b in (("r", 0, 1), ("f", 1, 0)):
             d.pwl(pin, [(0, a), (T0, a), (T0 + r, b)])
-            d.tran(T0 + r + settle(CAP_SLEW, s["loads"][0]))
+            d.tran(T0 + r + settle(CAP_SLEW, light))
             d.measure(f"s{len(states)}{tag}", [d.charge("q", pin)])
         states.append(vec)
     return d, states
@@ -97,40 +97,81 @@ def leakage_deck(cell, corner):
     return d
 
 
-def characterise(cell, corner, workdir):
-    """All tables of one combinational cell at one corner (units: ns, pF, pJ, pW)."""
-    s = settings()
-    arcs = []
+def arc_cases(cell):
+    """(pin, out, [(side vector, sense)]) of every arc: out follows pin under those vectors."""
     for out in cell.outputs:
         if cell.functions.get(out) in ("0", "1"):
             continue
         for pin in cell.inputs:
             cases = sensitizing(cell, pin, out)
-            if not cases:
-                continue
-            rise = fall = None
-            for k, (side, sense) in enumerate(cases):
-                d, dir1, dir2 = arc_deck(cell, corner, pin, out, side, sense)
-                res = d.run(workdir, f"{pin}_{out}_{k}")
-                tab = {dir1: _tables(res, "r", d.vdd, s, dir1), dir2: _tables(res, "f", d.vdd, s, dir2)}
-                r, f = cycle(tab["rise"], tab["fall"])
-                rise, fall = _worst(rise, r), _worst(fall, f)
-            senses = {c[1] for c in cases}
-            arcs.append({"pin": pin, "out": out,
-                         "sense": senses.pop() + "_unate" if len(senses) == 1 else "non_unate",
-                         "when": [_when(side) for side, _ in cases],
-                         "rise": rise, "fall": fall})
+            if cases:
+                yield pin, out, cases
+
+
+def characterise(cell, corner, workdir):
+    """All tables of one combinational cell at one corner (units: ns, pF, pJ, pW), on the
+    library's slews and the cell's load index (recorded with the tables)."""
+    grid = {"slews": settings()["slews"], "loads": load_index(cell.name)}
+    arcs = []
+    for pin, out, cases in arc_cases(cell):
+        rise = fall = None
+        for k, (side, sense) in enumerate(cases):
+            d, dir1, dir2 = arc_deck(cell, corner, pin, out, side, sense, grid)
+            res = d.run(workdir, f"{pin}_{out}_{k}")
+            tab = {dir1: _tables(res, "r", d.vdd, grid, dir1), dir2: _tables(res, "f", d.vdd, grid, dir2)}
+            r, f = cycle(tab["rise"], tab["fall"])
+            rise, fall = _worst(rise, r), _worst(fall, f)
+        senses = {c[1] for c in cases}
+        arcs.append({"pin": pin, "out": out,
+                     "sense": senses.pop() + "_unate" if len(senses) == 1 else "non_unate",
+                     "when": [_when(side) for side, _ in cases],
+                     "rise": rise, "fall": fall})
     leak = leakage_deck(cell, corner)
     lres = leak.run(workdir, "leakage")
     leak.check_leakage([lres[f"v{k}"][0] for k in range(len(lres))])
     states = [{"when": _when(vec), "value": lres[f"v{k}"][0] * leak.vdd * 1e12}
               for k, vec in enumerate(cell.vectors())]
-    return {"arcs": arcs, "pins": pin_caps(cell, corner, workdir), "leakage": states}
+    return {"arcs": arcs, "pins": pin_caps(cell, corner, workdir), "leakage": states, "loads": grid["loads"]}
+
+
+def worst_transition(cell, corner, slew, load, workdir, tag) -> float:
+    """The slowest output transition (ns) of every arc under every sensitising vector, both
+    output edges, at one input slew and load."""
+    worst = 0.0
+    for pin, out, cases in arc_cases(cell):
+        for k, (side, sense) in enumerate(cases):
+            d, _, _ = arc_deck(cell, corner, pin, out, side, sense, {"slews": [slew], "loads": [load]})
+            res = d.run(workdir, f"{tag}_{pin}_{out}_{k}")
+            worst = max(worst, res["0_0r"][1] * 1e9, res["0_0f"][1] * 1e9)
+    return worst
+
+
+def top_load(cell, corner, workdir) -> tuple[float, float]:
+    """(lo, hi) in pF around the load at which the cell's slowest output transition, at the
+    top input slew, reaches the top of the slew range (SPEC.md: a cell's load range ends there):
+    the library's top load doubled until reached (top_load_doublings at most), then bisected
+    top_load_steps times.  The transition grows with the load, so lo never exceeds it."""
+    s = settings()
+    top = s["slews"][-1]
+    lo, hi = 0.0, s["loads"][-1]
+    for k in range(s["top_load_doublings"] + 1):
+        if worst_transition(cell, corner, top, hi, workdir, f"top{k}") >= top:
+            break
+        lo, hi = hi, 2 * hi
+    else:
+        raise CharError(f"{cell.name} {corner}: transition below {top} ns up to {lo:.4g} pF")
+    for k in range(s["top_load_steps"]):
+        mid = (lo + hi) / 2
+        if worst_transition(cell, corner, top, mid, workdir, f"bisect{k}") >= top:
+            hi = mid
+        else:
+            lo = mid
+    return lo, hi
 
 
 def _tables(res, tag, vdd, s, ddir):
-    """delay, transition and internal energy tables (slews x loads) of the points res[i_j<tag>]
-    = [delay, transition, VDD charge, ...] for one output edge."""
+    """delay, transition and internal energy tables (s["slews"] x s["loads"]) of the points
+    res[i_j<tag>] = [delay, transition, VDD charge, ...] for one output edge."""
     n, m = len(s["slews"]), len(s["loads"])
     pt = lambda i, j: res[f"{i}_{j}{tag}"]
     delay = [[pt(i, j)[0] * 1e9 for j in range(m)] for i in range(n)]

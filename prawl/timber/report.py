@@ -41,18 +41,12 @@ def _head(title, command):
 
 
 def schematic() -> dict:
-    """Schematic-level numbers shown beside the extracted ones: windows from the last
-    `make timber-calibrate` (build/timber/calibration.json), power from the last `make timber`
-    (build/timber/results_full.json); {} for what is missing."""
-    out = {}
-    if not EXTRACTED:
-        return out
-    for key, name in (("windows", "calibration.json"), ("jobs", "results_full.json")):
-        p = BUILD / "timber" / name
-        if p.exists():
-            d = json.loads(p.read_text())
-            out[key] = d if key == "windows" else d["jobs"]
-    return out
+    """Schematic-level power shown beside the extracted numbers: the jobs of the last
+    `make timber` (build/timber/results_full.json); {} when it is missing."""
+    p = BUILD / "timber" / "results_full.json"
+    if not EXTRACTED or not p.exists():
+        return {}
+    return json.loads(p.read_text())["jobs"]
 
 
 def rules_md(result, command):
@@ -239,7 +233,7 @@ def power_md(result, command):
             "clk-to-Q ps | penalty |" + (" total uW, schematic |" if EXTRACTED else ""),
             "|---|---|---|---|---|---|---|---|---|" + ("---|" if EXTRACTED else "")]
     sch = {(j["variant"] or "DFFR_1", j["corner"]): j["power_uW"]["total"]
-           for j in schematic().get("jobs", {}).values() if j["kind"] == "power"}
+           for j in schematic().values() if j["kind"] == "power"}
     for (vn, corner), j in sorted(pw.items(), key=lambda x: (x[0][0], CORNERS.index(x[0][1]))):
         p = j["power_uW"]
         ref = pw.get(("DFFR_1", corner))

@@ -68,8 +68,11 @@ def _s(x) -> str:
     return str(x).strip().strip('"')
 
 
-def _table(g, templates) -> Table:
-    tmpl = templates.get(g.args[0] if g.args else "scalar", {})
+def _table(g, templates, where: str) -> Table:
+    name = _s(g.args[0]) if g.args else "scalar"
+    if name != "scalar" and name not in templates:      # never an empty index in its place
+        raise LibertyError(f"{where}: {g.group_name} uses template {name}, which the file does not define")
+    tmpl = templates.get(name, {})
     vals = [[float(v) for v in row] for row in g.get_array("values")]
     idx = {}
     for k in ("index_1", "index_2"):
@@ -107,11 +110,11 @@ def read(path) -> Library:
                               else float(a.value)) for a in p.attributes}
             pin = Pin(pname, attrs.get("direction", ""), attrs)
             for t in p.get_groups("timing"):
-                tables = {g.group_name: _table(g, templates) for g in t.groups}
+                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}") for g in t.groups}
                 arcs.append(Arc(pname, _s(t["related_pin"]), _s(t["timing_type"] or "combinational"),
                                 _s(t["timing_sense"]) if t["timing_sense"] is not None else None, tables))
             for ip in p.get_groups("internal_power"):
-                tables = {g.group_name: _table(g, templates) for g in ip.groups}
+                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}") for g in ip.groups}
                 rel = ip["related_pin"]
                 if rel is None:
                     pin.pin_power = tables
