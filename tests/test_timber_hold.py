@@ -103,6 +103,24 @@ def test_margin_is_the_least_end_over_intervals_and_edges(order):
     assert r["dq"] == windows._up(1.15 * max(q - min(x, y) for q, x, y in zip([2.0, 3.0, 4.0], a, b)))
 
 
+# --- masked data, as the calibration finds it: settled over the second half, or after it -------
+HALF = windows.sc.T / 2
+
+
+@pytest.mark.parametrize("q, last, end, want", [
+    (1, 3.0, 1, True),                    # steady over the second half
+    (0, 3.0, 0, False),                   # steady at the old value
+    (None, HALF + 0.1, 1, True),          # settles just after the falling CLK edge, ends right
+    (None, HALF + 0.1, 0, False),         # ... ends wrong
+    (None, HALF + 0.1, None, False),      # ... ends between the levels
+    (None, HALF - 0.1, 1, False),         # not steady although the last crossing is before it
+    (None, None, 1, False),               # no crossing at all
+])
+def test_masked_each_side_of_the_half_period(q, last, end, want):
+    seen = Seen(q, last, {}, None, end)
+    assert windows._masked(seen, Cycle("late", 1.0, value=1)) is want
+
+
 # --- the search keeps a bracket whose ends it has simulated -----------------------------------
 def test_search_moves_a_bracket_whose_low_end_fails():
     assert search._narrow([1.0, 2.0, False, False], {1.0: False, 1.5: False, 2.0: False}) == [0.0, 1.0, False, True]

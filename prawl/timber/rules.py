@@ -27,6 +27,7 @@ class Seen:
     q_last: float | None   # last 50 % crossing of Q in the cycle, ns after the edge (None: none)
     flags: dict            # output -> 1/0/None
     tq: float | None       # clock-to-Q, ns (on-time cycles)
+    q_end: int | None = None   # Q at the end of the cycle alone (1/0/None)
 
 
 def observe(res: dict, plan: Plan, tag: str = "") -> list[Seen]:
@@ -38,8 +39,9 @@ def observe(res: dict, plan: Plan, tag: str = "") -> list[Seen]:
         flags = {o: _level(res[f"{tag}{o.lower()}_{n}_lo"], res[f"{tag}{o.lower()}_{n}_hi"],
                            None, vdd) for o in plan.outputs}
         tq = res.get(f"{tag}tq{n}")
+        end = res[f"{tag}q{n}_end"]
         out.append(Seen(q, None if last is None else last * 1e9 - edge(n), flags,
-                        None if tq is None else tq * 1e9))
+                        None if tq is None else tq * 1e9, _level(end, end, end, vdd)))
     return out
 
 

@@ -10,6 +10,10 @@ and its declared end is the middle.  Data at the declared end is then simulated 
 and dq raised to 15 % above its Q - end where that is more.
 Latch: dq = 15 % above Q - lateness inside TB and ED; end of TB = last lateness with no flag;
 c = last lateness masked with Q by lateness + dq.
+Q of masked data is found settled when it holds its value over the cycle's second half (as the
+rules want) or, where it settles after the falling CLK edge, when its last crossing is past that
+edge and it ends the cycle at its value (the calibration measures such late borrowing, the rules
+still fail it: TBFF3-C4 at ss, level 2, with the group load).
 Recovered margin t (TIMBER paper Sec. 4, c = k t): the least end_j / j over the intervals j
 (latch: end of TB and c / k), on the worse data edge.
 Hold bound: the latest lateness of data still taken (Q changes or a flag rises) at the select
@@ -35,6 +39,12 @@ def _up(x: float) -> float:
     return math.ceil(x * 100 - 1e-9) / 100
 
 
+def _masked(s, cy, a=None) -> bool:
+    """Q ends at the cycle's value: steady over the second half, or settling after it."""
+    late = s.q is None and s.q_last is not None and s.q_last > sc.T / 2
+    return s.q == cy.value or (late and s.q_end == cy.value)
+
+
 def _q_after(todo, jobs, tag):
     """Run (key, lateness list) sweeps; per key, the worst Q time over the points (ns after the
     edge, `relative`: minus the lateness), nan when a point is not masked."""
@@ -44,7 +54,7 @@ def _q_after(todo, jobs, tag):
     out = {}
     for (key, pts, (_, plan)), (_, _, relative), r in zip(decks, todo, res):
         s = observe(r, plan)[sc.WARMUP:sc.WARMUP + len(pts)]
-        if not all(x.q_last is not None and x.q == cy.value for x, cy in zip(s, plan.cycles[sc.WARMUP:])):
+        if not all(x.q_last is not None and _masked(x, cy) for x, cy in zip(s, plan.cycles[sc.WARMUP:])):
             out[key] = math.nan
         else:
             out[key] = max(x.q_last - (a if relative else 0) for x, a in zip(s, pts))
@@ -78,7 +88,7 @@ def _taken(s, cy, a):
 def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict:
     names = names or list(variants())
     deep = _deep(names, corners, jobs)
-    masked = lambda s, cy, a: s.q == cy.value
+    masked = _masked
     quiet = lambda s, cy, a: s.q == cy.value and all(f == 0 for f in s.flags.values())
     ss, dq = [], {}
     for vn in names:
