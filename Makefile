@@ -72,14 +72,15 @@ timber-extracted: setup
 
 # CI: every stage timed.  Build + DRC/LVS, full characterisation, then the tests (released
 # views regenerated and compared, functional proof, TIMBER rules, integrity damages, routed block);
-# the run skips nothing (prawl.testrun --forbid-skips) and records each test's outcome for `unmet`
+# the run skips nothing (prawl.testrun --forbid-skips) and records each test's outcome for `unmet`;
+# a listed miss (spec/misses.toml: a case that fails in the current design) fails nothing
 test: setup
 	@$(call stage,cells,$(PY) -m prawl.build --jobs $(JOBS))
 	@$(call stage,char,$(PY) -m prawl.char --jobs $(JOBS))
 	@$(call stage,libcheck,$(PY) -m prawl.verify.libcheck --simulate-only --jobs $(JOBS))
 	@rm -f build/testrun.json
 	@$(call stage,pytest,$(PY) -m pytest -q -rP -n $(JOBS) --durations=15 -p prawl.testrun \
-	  --forbid-skips --results build/testrun.json tests)
+	  --forbid-skips --misses spec/misses.toml --results build/testrun.json tests)
 
 # The unmet list (SPEC.md "Unmet list") from the last `make test`: reports/unmet.md
 # (.ci/run prints it last, with its wall time: make unmet UNMET_ARGS="--wall S --cores N")

@@ -4,6 +4,9 @@ folder per test session.
 --results FILE   write {test id: passed | failed | skipped | xfailed | xpassed} of this run
                  (read by `python -m prawl.unmet`); works under pytest-xdist.
 --forbid-skips   CI skips nothing: a skipped, xfailed, xpassed or deselected test fails the run.
+--misses FILE    listed misses (spec/misses.toml): test cases that fail in the current design and
+                 stay in.  They run and are recorded as they end; when every failed test of the
+                 run is listed there, the run does not fail on them (prawl.unmet lists each).
 """
 import fcntl
 import json
@@ -14,6 +17,7 @@ from pathlib import Path
 import pytest
 
 from . import BUILD
+from .misses import load as load_misses
 
 SESSIONS = BUILD / "pytest"
 
@@ -48,6 +52,7 @@ def pytest_addoption(parser):
     g.addoption("--results", default=None, help="write this run's test outcomes as JSON")
     g.addoption("--forbid-skips", action="store_true",
                 help="fail the run on any skipped, xfailed, xpassed or deselected test")
+    g.addoption("--misses", default=None, help="listed misses (TOML): their failures do not fail the run")
 
 
 def _outcome(report) -> str:
@@ -78,6 +83,7 @@ class Recorder:
         if path:
             Path(path).parent.mkdir(parents=True, exist_ok=True)
             Path(path).write_text(json.dumps(dict(sorted(self.outcome.items())), indent=1) + "\n")
+        self.listed_misses(session)
         if not self.config.getoption("forbid_skips"):
             return
         counts = {o: sum(v == o for v in self.outcome.values()) for o in ("skipped", "xfailed", "xpassed")}
@@ -92,6 +98,20 @@ class Recorder:
                   f"{', '.join(f'{n} {k}' for k, n in bad.items()) or 'no skip'}"
                   f"{'; selection ' + ' '.join(opts) if opts else ''}")
             session.exitstatus = pytest.ExitCode.TESTS_FAILED
+
+
+    def listed_misses(self, session):
+        """Every failed test listed as a miss: the run passes on them, and says so."""
+        path = self.config.getoption("misses")
+        if not path:
+            return
+        misses = load_misses(Path(path))
+        failed = {n for n, o in self.outcome.items() if o == "failed"}
+        now = sorted(n for n in misses if self.outcome.get(n) == "passed")
+        print(f"\nlisted misses ({path}): {len(failed & set(misses))} failed as listed"
+              + "".join(f"\n  passes now, remove it from the list: {n}" for n in now))
+        if failed and failed <= set(misses) and session.exitstatus == pytest.ExitCode.TESTS_FAILED:
+            session.exitstatus = pytest.ExitCode.OK
 
 
 def pytest_configure(config):

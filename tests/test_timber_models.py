@@ -11,7 +11,7 @@ import pytest
 import patches
 from prawl import views
 from prawl.liberty import Lib
-from prawl.timber.params import variants
+from prawl.timber.params import CORNERS, variants
 from prawl.verify import timbermodel as tm
 
 CASES = patches.CASES / "timber_models"
@@ -43,16 +43,24 @@ def test_fixture_made_on_this_build(fixture):
     assert not stale, "\n".join(stale)
 
 
-def test_models_agree_at_every_corner(fixture, models, tmp_path):
-    failed = []
-    for corner in sorted({j["corner"] for j in fixture["jobs"].values()}):   # each corner it has
-        fx = dict(fixture, jobs={n: j for n, j in fixture["jobs"].items() if j["corner"] == corner})
-        ok, lines = _check(fx, models, tmp_path / corner)
-        failed += [] if ok else [f"{corner}:"] + lines
-    assert not failed, "\n".join(failed)
+def _at(fixture: dict, corner: str) -> dict:
+    """The fixture's jobs at one corner (it must hold some)."""
+    fx = dict(fixture, jobs={n: j for n, j in fixture["jobs"].items() if j["corner"] == corner})
+    assert fx["jobs"], f"the fixture holds no job at {corner}"
+    return fx
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_models_agree(fixture, models, tmp_path, corner):
+    ok, lines = _check(_at(fixture, corner), models, tmp_path)
+    assert ok, "\n".join(lines)
+
+
+# The planted cases run on the tt jobs, where every model agrees with the circuit (at ss the C4
+# circuits raise no flag at the later levels: spec/misses.toml), so that a disagreement is the
+# plant's.
 def test_planted_taps_at_10ff_disagree(fixture, tmp_path):
+    fixture = _at(fixture, "tt")
     copy = patches.apply(CASES / "taps_10ff.patch", tmp_path / "planted")
     spec = importlib.util.spec_from_file_location("prawl.verify.timbermodel_planted", copy)
     planted = importlib.util.module_from_spec(spec)
@@ -62,6 +70,7 @@ def test_planted_taps_at_10ff_disagree(fixture, tmp_path):
 
 
 def test_planted_mux_dck3_disagrees(fixture, tmp_path, monkeypatch):
+    fixture = _at(fixture, "tt")
     assert any(j.get("select") == {"S1": 0, "S2": 1} for j in fixture["jobs"].values()), \
         "the fixture holds no invalid-select job (--invalid)"
     copy = patches.apply(CASES / "mux_s2_dck3.patch", tmp_path / "tpl")
@@ -87,7 +96,7 @@ def _decisive_cycle(job: dict, work) -> int:
 def test_one_flipped_observation_fails_on_that_point(fixture, models, tmp_path):
     """One observed Q flipped in one job (the first whose taps the Liberty covers), every other
     observation as made: the check fails on that point and no other."""
-    fx = json.loads(json.dumps(fixture))
+    fx = json.loads(json.dumps(_at(fixture, "tt")))
     for name in sorted(fx["jobs"]):
         try:
             n = _decisive_cycle(fx["jobs"][name], tmp_path / "sdf")

@@ -152,3 +152,51 @@ def test_ci_run_may_skip_nothing(tmp_path, args, bad):
         assert rc == 0, out
     else:
         assert rc != 0 and "forbid-skips" in out and bad in out, out
+
+
+# ------------------------------------------------------------------ listed misses (spec/misses.toml)
+def _misses(tmp_path, *nodes, text=None):
+    p = tmp_path / "misses.toml"
+    p.write_text(text if text is not None else "".join(
+        f'["{n}"]\ntarget = "X.built"\nwhy = "fails by design"\n' for n in nodes))
+    return str(p)
+
+
+@pytest.mark.parametrize("listed, runs, ok", [
+    (["F::test_fails"], ["F::test_fails", "F::test_passes"], True),   # the only failure is listed
+    ([], ["F::test_fails", "F::test_passes"], False),                  # nothing listed
+    (["F::test_passes"], ["F::test_fails", "F::test_passes"], False),  # another test is listed
+    (["F::test_fails"], ["F::test_passes"], True)])                    # listed, not failing here
+def test_only_listed_misses_may_fail_the_run(tmp_path, listed, runs, ok):
+    name = str(OUTCOMES.relative_to(ROOT))
+    fix = lambda n: n.replace("F", name, 1)
+    rc, out, res = pytest_run(tmp_path, "--misses", _misses(tmp_path, *map(fix, listed)), *map(fix, runs))
+    assert (rc == 0) is ok, out
+    assert res[fix("F::test_passes")] == "passed"
+    if "F::test_fails" in runs:
+        assert res[fix("F::test_fails")] == "failed"            # recorded as it ended
+    if listed == ["F::test_passes"]:
+        assert "passes now" in out
+
+
+@pytest.mark.parametrize("text", ["", "not toml [", '["no_node_id"]\ntarget = "X.built"\nwhy = "w"\n',
+                                  '["t.py::test_a"]\ntarget = "X.built"\n'])
+def test_garbled_misses_file_fails_the_run(tmp_path, text):
+    name = str(OUTCOMES.relative_to(ROOT))
+    rc, out, _ = pytest_run(tmp_path, "--misses", _misses(tmp_path, text=text or None) if text else
+                            str(tmp_path / "absent.toml"), f"{name}::test_passes")
+    assert rc != 0 and "misses" in out, out
+
+
+def test_a_failed_listed_miss_gives_its_reason_under_its_target():
+    miss = {"tests/t.py::test_a[2]": {"target": "X.built", "why": "fails by design"}}
+    fig = {"f": lambda: unmet.Figure(2.5, "2.5 measured", True)}
+    r = {x.id: x for x in unmet.evaluate(TWO, MAP, {**PASS, "tests/t.py::test_a[2]": "failed"}, fig, miss)}
+    assert list(r) == ["X.built"] and "listed miss tests/t.py::test_a[2]: fails by design" in r["X.built"].why
+    assert {x.id for x in unmet.evaluate(TWO, MAP, PASS, fig, miss)} == set()     # passing: not listed
+
+
+def test_a_miss_its_target_does_not_name_is_refused():
+    unmet.check_misses({"tests/t.py::test_a[1]": {"target": "X.built", "why": "w"}}, MAP)
+    with pytest.raises(unmet.UnmetError, match="test_b.*X.built"):
+        unmet.check_misses({"tests/t.py::test_b": {"target": "X.built", "why": "w"}}, MAP)

@@ -102,6 +102,9 @@ def beyond_md(result):
     return out + [""]
 
 
+EDGE_WORD = {"rise": "rising", "fall": "falling"}
+
+
 def margin_md(result, command):
     p = load()
     out = _head("TIMBER checking period, recovered margin and hold bound", command)
@@ -137,7 +140,7 @@ def margin_md(result, command):
                    f"{w['margin_edges']['fall']:.3f} / {w['margin_edges']['rise']:.3f} | "
                    f"{w['margin']:.3f} | {ideal:.3f} | {w['margin'] / ideal:.2f} | "
                    f"{w['hold_taken']:.3f} | {v.hold(corner):.2f} | level {worst[:-4]}, "
-                   f"{worst[-4:]}ing data | {v.hold(corner) - c:.2f} | {w['step'] * 1000:.0f} ps |")
+                   f"{EDGE_WORD[worst[-4:]]} data | {v.hold(corner) - c:.2f} | {w['step'] * 1000:.0f} ps |")
     sm = sweep_margins(result)
     out += ["", "## From the sweep grid itself (steps of c/20)", "",
             "| variant | corner | c | margin t (last masked, no flag, per level: least end_j / j) "

@@ -62,7 +62,7 @@ Other targets:
 | TAP, FILL_1, FILL_4 | tie cell; tapless fillers |
 | TBFF2_1, TBFF3_1 | TIMBER flip-flops, k = 2 (TB, TB) and k = 3 (TB, ED, ED) intervals (Q SO1 SO2 [ERR] CLK D DCK1..DCKk S1 S2 RESET_B) |
 | TBLAT_1 | TIMBER latch, continuous borrowing (Q ERR CLK D DCK1 DCK3 EN RESET_B) |
-| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k (c about 2 or 4 ns at tt), held low when EN = 0 |
+| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k, held low when EN = 0; C2/C4 name the c of the hand CDL at tt (2 or 4 ns); on the extracted cells with a group of 8 elements on the taps, c at tt is 2.84-3.53 ns (C2) and 5.06-5.63 ns (C4) (`timber/params.toml` b_ns_pex, from `make timber-extracted`) |
 | RELAYOR2_1 | Y = A \| B, minimum size: ORs the select outputs of fan-in TIMBER elements |
 
 The TIMBER family is `dont_use` (synthesis never maps registers onto it): instantiate it.  The
@@ -95,8 +95,12 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
 - Keep CLK high well past c: with CLK high for only c + 2 ns, the extracted TBFF2_1 at ss did
   not set its error latch for data in the last interval (the detector window is CLK & tap);
   the characterisation and the benches use the study's clock (20 ns, 50 % duty).  The TIMBER
-  tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are scalars,
-  and there is no clock-pin power.
+  element tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are
+  scalars, and there is no clock-pin power.
+- The generators have a load index of their own (template/char.toml `[cell_loads]`, 2-281 fF):
+  a generator drives its [group] n = 8 elements (up to 184 fF, 8 x TBFF3_1's DCK1 at ff), and
+  its `max_capacitance` is the top of that index, where its transition reaches 3.2 ns at ss
+  (tests/test_generator_loads.py checks the cover against the released pin capacitances).
 
 Routing: the library LEF gives the TIMBER elements (the cells that route on Metal3) an abstract
 view (`prawl/layout/lef.py`, `abstract`): pins that reach Metal2 are offered on Metal2 only,
@@ -107,10 +111,22 @@ finish in 30 CPU minutes; with the abstract view the every-cell block, which hol
 (both generator kinds at c = 2 and 4 ns, the three elements, the relay OR), routes in about two
 minutes and its merged GDS passes the kit DRC and LVS.
 
-The Verilog models (`libs.ref/prawl/verilog/prawl.v`) mask, relay and flag as the circuits do
-(Q from the rising CLK edge, the master at the selected tap, flags at the falling CLK edge);
-`make funcsim` runs them against ngspice on the extracted netlists on a stimulus with on-time,
-borrowed, relayed, flagged, too-late and glitching data.
+The Verilog models (`libs.ref/prawl/verilog/prawl.v`) follow the hand CDL: Q from the rising
+CLK edge, the master at the selected tap (TBFF3_1: `S1 ? (S2 ? DCK3 : DCK2) : DCK1`, so the
+invalid code S1 = 0, S2 = 1 selects DCK1 in both), flags at the falling CLK edge; a master takes
+D as it was the Liberty's setup (per data edge) before its tap.  The models carry no tap delay of
+their own: the generator's CLK -> DCKj delays come from the Liberty through SDF.
+`python -m prawl.verify.timbermodel` has OpenSTA write the SDF of a generator driving its
+[group] n elements at each corner (a load or slew outside the generator's table is refused),
+Icarus annotates it, and the models are compared with what ngspice saw on the extracted cells
+(tests/cases/timber_models/observed.json: every cycle of the extracted sweep and glitch jobs,
+both data edges, every select level, and one invalid-code deck) at every decisive point: a cycle
+whose every D edge lies more than one sweep step (c/20) from every boundary the Liberty implies
+(the CLK edge; tap - setup .. tap + hold of each tap that closes a latch on D).  The other cycles
+are counted as excluded.  tests/test_timber_models.py runs it in CI (Icarus and OpenSTA only),
+with planted models (taps at the 10 fF point; DCK3 for the invalid code) that must disagree.
+`make funcsim` also runs the models against ngspice on the extracted netlists on one stimulus
+per element (on-time, borrowed, relayed, flagged, too-late and glitching data).
 
 Views for users, laid out like the kit's `libs.ref/<lib>`:
 `libs.ref/prawl/lib/prawl_{tt_3p30V_27C,ss_3p00V_125C,ff_3p60V_m40C}.lib`,
@@ -295,8 +311,12 @@ recomputed from the released Liberty and compared as text (tests/test_views.py);
 reports/timber_cells.md is recomputed from the released Liberty and reports/timber_power.md
 and compared as text (tests/test_libcheck.py); timber_power.md's element power is re-simulated
 at the sample (DFFR_1 at every corner, each element with its 2 ns generator at its corner);
-timber_margin.md is not re-checked (its hold bound is known to be optimistic; its sweeps are
-rerun with the TIMBER timing work).
+reports/timber_margin.md is not re-simulated in CI: its hold bounds are (the CI hold decks,
+below), its interval ends, dq and margins only in `make timber-extracted`; a test checks that
+it covers every variant and corner and states the hold bound of `timber/params.toml`.
+reports/timber_*_cdl.md (hand CDL, `make timber`) come from the earlier calibration, which had
+no hold bound and searched one data edge; redoing it (`make timber-calibrate`, `make timber`)
+changes the c the kept TIMBER Liberty numbers were measured with, so `make timber-char` follows.
 
 ## TIMBER benches (Release 2)
 
@@ -315,6 +335,23 @@ planted fault is a patch (`tests/cases/timber_faults/<fault>_<cell>.patch`) that
 applies to a copy of the hand CDL (`tests/patches.py`, `git apply` in an empty folder); the
 bench reads the copy as it reads any netlist (`--netlist CELL=FILE`, `Job.override`).  The
 product holds no fault switch (`tests/test_timber_cells.py`).
+
+Calibration (`python -m prawl.timber --calibrate`; on the extracted cells with
+`PRAWL_TIMBER_NETLIST=extracted`, the first half of `make timber-extracted`) drives the element
+from its generator with the group's real load: [group] n = 8, the element under test and n - 1
+more on every tap.  It searches rising and falling data apart and simulates both ends of every
+bracket it keeps (prawl/timber/search.py, windows.py).  Per variant and corner it states in
+`timber/params.toml`: the interval ends (c = the last), dq, and the hold bound (`hold_ns_pex`):
+the first lateness found not taken past the latest data still taken (Q changed or a flag
+raised) at the select levels whose master follows the last tap, on either data edge.
+reports/timber_margin.md gives each with the search that measured it, and the recovered margin
+t = the least end_j / j over the intervals (TIMBER paper, Sec. 4: c = k t; the latch: the end of
+its borrowing interval and c/3) on the worse data edge, beside the ideal c/k.  Rule 4: no data
+later than the stated hold bound is taken at any select level; the full sweep judges every
+point past it, and CI runs, per element (TBFF3-C2, TBFF2-C2, TBLAT-C2) and corner, one deck on
+the extracted cells with one instance per select level, data 5 % past the bound on both edges
+(must not be taken at any level) and 5 % inside it (some level must take it:
+tests/test_timber_ci.py::test_hold_bound_holds).
 
 ## Layout of the repository
 
