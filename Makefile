@@ -65,7 +65,8 @@ timber-calibrate: setup
 	$(PY) -m prawl.timber --calibrate -j $(JOBS)
 
 # The same benches on the extracted (R and C) netlists of the built cells: calibrate (b_ns_pex,
-# dq_ns_pex), then the full sweep; rewrites reports/timber_*.md with the schematic values beside
+# dq_ns_pex, hold_ns_pex), then the full sweep; rewrites reports/timber_*.md with the schematic values
+# beside (calibration 28 min on 7 processes, sweep 18 min on 8, on the committed reports' run)
 timber-extracted: setup
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --calibrate -j $(JOBS)
 	PRAWL_TIMBER_NETLIST=extracted $(PY) -m prawl.timber --full --reports -j $(JOBS)

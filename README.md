@@ -21,7 +21,10 @@ it (their outcomes in this run, recorded by the `prawl.testrun` plugin in
 `build/testrun.json`), a figure measured from this run or read from a committed report (a
 report's figure counts only once a test of the run re-checks it), or `none` with the reason
 there is no check yet.  The list fails nothing by itself; CI skips nothing (a skipped, xfailed
-or deselected test fails `make test`); long runs outside CI are make targets.
+or deselected test fails `make test`); long runs outside CI are make targets.  A test case that
+fails in the current design stays in as a listed miss (`spec/misses.toml`: node id, target,
+reason): it runs, its failure does not fail `make test` when every failure of the run is listed
+(`prawl.testrun --misses`), and the unmet list gives its reason under its target.
 
 Needs on PATH: magic, netgen, klayout, ngspice, yosys, openroad, sta, iverilog; `PDK_ROOT`
 holding `ihp-sg13g2`; `PYTHON_EXE` = the EDA Python that runs the kit's `run_drc.py`/`run_lvs.py`.
@@ -40,7 +43,7 @@ Other targets:
 | `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
 | `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*_cdl.md` |
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
-| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration about 42 min and sweep 34 min on 5 processes) |
+| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 28 min on 7 processes, sweep 18 min on 8: the run that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
