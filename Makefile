@@ -34,7 +34,8 @@ char: cells
 	$(PY) -m prawl.char --jobs $(JOBS)
 
 # Liberty numbers of the TIMBER elements and generators (char = "kept") -> timber/char/ (commit
-# it, then make views); 21 min on 8 processes (1246 s, measured with the coupling extraction)
+# it, then make views); the elements 1732 s on 8 processes (constraints in the group), each
+# generator job 131-514 s on its own load index
 KEPT := TBLAT_1,TBFF2_1,TBFF3_1,DCKGEN2C2_1,DCKGEN2C4_1,DCKGEN3C2_1,DCKGEN3C4_1
 # Independent Liberty check of every cell at every corner (tests/test_libcheck.py runs CI's sample)
 libcheck-full: cells

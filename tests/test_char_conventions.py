@@ -232,3 +232,142 @@ def test_energy_equals_a_long_window_bench(cell, pin, out, sides, slew, load, tm
     ip = [g for g in kids(lib.pin(cell, out), "internal_power") if g["attrs"].get("related_pin") == pin][0]
     for name in ("rise_power", "fall_power"):
         assert lib.lookup(kids(ip, name)[0], slew, load) == pytest.approx(max(cycles) / 2, rel=0.02), name
+
+
+# --- TIMBER constraints: the element in its group (char/timber.py) ------------------------------
+from prawl.char import timber                                        # noqa: E402
+from prawl.timber.params import load as timber_params                # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
+def test_timber_constraint_deck_is_the_group(name):
+    """The constraint deck: no tap source; the variant's 2 ns generator drives the taps (EN
+    high, CLK from the bench) of the element and of N - 1 more elements (one m= instance, D
+    low, clear and taps shared, selects at level 0, outputs open)."""
+    E = timber.Element(func.load(name), "tt")
+    lines = timber._group_deck(E).text().splitlines()
+    assert E.gen.endswith("C2_1") and f".include {netlist(E.gen)}" in lines
+    assert not [ln for ln in lines if ln.split()[:1] in ([f"v{t.lower()}"] for t in E.taps)]
+    gen = next(ln.split() for ln in lines if ln.startswith("xgen "))
+    ports = parse(CELLS / E.gen / f"{E.gen}.cdl").pins
+    assert gen[-1] == E.gen and dict(zip(ports, gen[1:-1])) == \
+        {**{p: p.lower() for p in ports if p.startswith("DCK")}, "CLK": "clk", "EN": "vdd", "VDD": "vdd", "VSS": "vss"}
+    rest = next(ln.split() for ln in lines if ln.startswith("xload "))
+    assert rest[-2:] == [f"{name}_ext", f"m={timber_params()['group']['n'] - 1}"]
+    conn = dict(zip(timber._ext_ports(name), rest[1:-2]))
+    assert conn[E.d] == "vss" and conn[E.clk] == "clk" and conn[E.clr] == E.clr.lower()
+    assert all(conn[t] == t.lower() for t in E.taps)
+    assert all(conn[p] == ("vdd" if v else "vss") for p, v in E.level0.items())
+    assert all(conn[o] == f"ld_{o.lower()}" for o in E.cell.outputs)
+
+
+def test_timber_group_deck_without_the_generators_ports_fails(tmp_path, monkeypatch):
+    """An extracted netlist without <cell>_ext (garbled input) stops the deck, named."""
+    bad = tmp_path / "x_pex.spice"
+    bad.write_text(".subckt TBFF2_1 Q D\n.ends\n")
+    monkeypatch.setattr(timber, "netlist", lambda cell: bad)
+    with pytest.raises(CharError, match="no .subckt TBFF2_1_ext"):
+        timber._group_deck(timber.Element(func.load("TBFF2_1"), "tt"))
+
+
+def test_timber_setup_deck_reads_q_at_the_points_own_pushout_deadline():
+    """setup: Q read at (the point's own tap) + (1 + pushout) x ref, computed in ngspice; hold:
+    no push-out sample (Q before the falling edge and the error flag only)."""
+    E = timber.Element(func.load("TBFF2_1"), "tt")
+    ref = 0.8
+    d, want = timber._constraint_deck(E, "setup_rise", [22.0], ref)
+    body = "\n".join(d.body)
+    late = (1 + timber.settings()["pushout"]) * ref
+    assert want == 1 and f"let m_dl = m_dl + {late:.6g}e-9" in body and "m_p find v(q) at=$&m_dl" in body
+    assert body.index("meas tran m_dl when v(dck1)") < body.index("let m_dl") < body.index("m_p find")
+    d, want = timber._constraint_deck(E, "hold_fall", [24.0], 0.0)
+    body = "\n".join(d.body)
+    assert want == 1 and "m_dl" not in body and "when v(dck2)" in body
+
+
+class _FakeDeck:
+    vdd = 3.3
+
+    def __init__(self, res):
+        self.res = res
+
+    def run(self, workdir, name):
+        return self.res
+
+
+def _fake_search(monkeypatch, test, limit, shift, flag_from=None, tap_at=22.5, ref=0.8, new_state=0.0):
+    """search() where a point passes iff its measured offset (from its own tap, `shift` ns after
+    the quiet run's) is >= limit; flag_from: the error flag rises for offsets below it;
+    new_state: the quiet tap with D at the new value lies this far from the one at the old."""
+    E = timber.Element(func.load("TBFF2_1"), "tt")
+    kind = test.split("_")[0]
+    monkeypatch.setattr(timber, "group_taps", lambda *a: (tap_at, tap_at + new_state))
+    monkeypatch.setattr(timber, "group_ref", lambda *a: ref)
+
+    def deck(E, test, tds, ref):
+        res = {}
+        for k, td in enumerate(tds):
+            t = tap_at + shift
+            x = t - td if kind == "setup" else td - t
+            q = 3.3 if x >= limit else 0.0
+            e = 3.3 if flag_from is not None and x < flag_from else 0.0
+            res[f"x{k}"] = [t * 1e-9] + [q] * (2 if kind == "setup" else 1) + [e]
+        return _FakeDeck(res), 1
+    monkeypatch.setattr(timber, "_constraint_deck", deck)
+    span = (-0.5, 0.5) if kind == "setup" else (-0.3, 0.3)
+    step = (span[1] - span[0]) * (tap_at - 20.8) / (timber.settings()["sweep_points"] - 1) ** \
+        timber.settings()["timber_sweep_stages"]
+    return timber.search(E, test, None, span), step
+
+
+@pytest.mark.parametrize("test", ["setup_rise", "hold_fall"])
+@pytest.mark.parametrize("limit", [-0.213, 0.02, 0.31])
+def test_timber_search_returns_the_least_passing_measured_offset(monkeypatch, test, limit):
+    """The smallest passing offset, as measured from the point's own tap (9 ps after the quiet
+    run's, more than one step: the offset placed from the quiet tap would be off by it)."""
+    x, step = _fake_search(monkeypatch, test, limit, 0.009)
+    assert limit <= x < limit + step
+
+
+@pytest.mark.parametrize("test", ["setup_rise", "hold_rise"])
+def test_timber_search_fails_the_flag_term_alone(monkeypatch, test):
+    """Q right everywhere, the error flag up below 0.1 ns: the limit is the flag's."""
+    x, step = _fake_search(monkeypatch, test, -10.0, 0.0, flag_from=0.1)
+    assert 0.1 <= x < 0.1 + step
+
+
+@pytest.mark.parametrize("limit, match", [(-5.0, "passes even at"), (5.0, "fails even at")])
+def test_timber_search_outside_its_span_is_an_error(monkeypatch, limit, match):
+    with pytest.raises(CharError, match=match):
+        _fake_search(monkeypatch, "hold_rise", limit, 0.0)
+
+
+@pytest.mark.parametrize("shift", [0.021, -0.021])
+def test_timber_point_whose_tap_moved_is_an_error(monkeypatch, shift):
+    """A point's tap more than TAP_TOL (0.02 ns) from the quiet run's, either way, is refused."""
+    with pytest.raises(CharError, match="in the quiet run"):
+        _fake_search(monkeypatch, "setup_fall", 0.0, shift)
+
+
+@pytest.mark.parametrize("shift, ok", [(0.031 + 0.019, True), (0.031 - 0.019, True), (0.031 + 0.021, False)])
+def test_timber_point_tap_near_the_new_state_quiet_run(monkeypatch, shift, ok):
+    """The quiet tap with D at the new value 31 ps after the one at the old (TBFF3_1 ss): a
+    point's tap within TAP_TOL of it passes although 50 ps from the other; past it on the far
+    side, where it is farther than TAP_TOL from both, is refused."""
+    if ok:
+        x, step = _fake_search(monkeypatch, "setup_rise", 0.02, shift, new_state=0.031)
+        assert 0.02 <= x < 0.02 + step
+    else:
+        with pytest.raises(CharError, match="quiet runs"):
+            _fake_search(monkeypatch, "setup_rise", 0.02, shift, new_state=0.031)
+
+
+@pytest.mark.parametrize("sample, value, ok", [("q", 1.66, True), ("q", 1.64, False),
+                                                ("p", 1.64, False), ("e", 1.64, True), ("e", 1.66, False)])
+def test_timber_point_judges_each_sample_at_half_vdd(sample, value, ok):
+    """Each term of the verdict just past 50 % of VDD (3.3 V) on each side: Q before the
+    falling edge (q), Q at the push-out deadline (p), the error flag (e)."""
+    E = timber.Element(func.load("TBFF2_1"), "tt")
+    vals = {"p": 3.3, "q": 3.3, "e": 0.0, sample: value}
+    got = timber._point(E, "setup", [22.5e-9, vals["p"], vals["q"], vals["e"]], 22.3, 1, (22.5, 22.5), 1.65)
+    assert got == (ok, pytest.approx(0.2))

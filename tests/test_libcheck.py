@@ -226,3 +226,86 @@ def test_worst_disagreement_is_the_largest_in_either_order(order):
     rows = [check.Row("tt", "A", "delay", "x", 1.0, 1.0, True, 0.2),
             check.Row("tt", "B", "delay", "y", 1.0, 1.1, False, 3.0)][::order]
     assert check.worst(rows)[("delay", "tt")].cell == "B"
+
+
+# --- TIMBER constraints: the group fixture (benches.timber_constraint) --------------------------
+from prawl.verify.libcheck import benches as B        # noqa: E402
+
+
+def _tt_lib():
+    return read(views.OUT / "lib" / "prawl_tt_3p30V_27C.lib")
+
+
+@pytest.mark.parametrize("name", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
+def test_timber_constraint_bench_is_the_group(name):
+    """The checker's constraint bench: the variant's 2 ns generator (EN high) on the element's
+    CLK and taps, and the group's other N - 1 elements as one m= instance (D low, selects at
+    level 0, outputs open); no tap is driven by a source."""
+    T = B.Timber(_tt_lib().cells[name], "tt")
+    b = B.group_bench(T)
+    T.drive([1.0, 21.0], T.t["level0"], ideal_taps=False).on(b)
+    lines = b._head()
+    gpath, gname, gports = B.subckt(T.gen)
+    assert T.gen.endswith("C2_1") and f".include {gpath}" in lines
+    assert not set(T.taps) & set(b.waves)
+    gen = next(ln.split() for ln in lines if ln.startswith("xgen "))
+    assert gen[-1] == gname and dict(zip(gports, gen[1:-1]))["EN"] == "VDD"
+    rest = next(ln.split() for ln in lines if ln.startswith("xrest "))
+    conn = dict(zip(B.subckt(name)[2], rest[1:-2]))
+    assert rest[-1] == f"m={B.params_and_variant(name)[0]['group']['n'] - 1}" and conn[T.t["data"]] == "VSS"
+    assert all(conn[q] == q for q in T.taps) and all(conn[o] == f"rest_{o}" for o in T.cell.outputs())
+
+
+class _FakeRun:
+    """A bench whose element passes iff D's tested edge lies >= limit from its own tap (setup:
+    before it, hold: after it); the tap comes `shift` ns later in a run with a D edge within 2 ns
+    of it (not in the quiet run with D switched just after CLK)."""
+    TAP, REF = 23.7, 0.8
+
+    def __init__(self, test, limit, shift, flag_from=None):
+        self.kind, edge = test.split("_")
+        self.new, self.limit, self.shift, self.flag_from = int(edge == "rise"), limit, shift, flag_from
+        self.waves = {}
+
+    def pwl(self, pin, pts):
+        self.waves[pin] = pts
+
+    def transient(self, tstop, work, tag, nodes, step=None):
+        d = [(a[0] + b[0]) / 2 for a, b in zip(self.waves["D"], self.waves["D"][1:]) if a[0] > 21.0]
+        tap = self.TAP + (self.shift if d and abs(d[-1] - self.TAP) < 2.0 else 0.0)
+        x = None if not d else (tap - d[-1] if self.kind == "setup" else d[-1] - tap)
+        ok = x is None or x >= self.limit
+        q = self.new if (self.kind == "setup") == ok else 1 - self.new
+        err = int(self.flag_from is not None and x is not None and x < self.flag_from)
+        run = self
+
+        class W:
+            def crossing(self, node, frac, direction, after=0.0):
+                return tap if node != "Q" else tap + run.REF
+
+            def at(self, node, t):
+                return err if node == "ERR" else q
+        return W()
+
+
+@pytest.mark.parametrize("test", ["setup_rise", "hold_fall"])
+@pytest.mark.parametrize("limit, guess", [(0.05, 0.0), (-0.2, 0.3), (0.31, 0.3)])
+def test_timber_constraint_returns_the_offset_from_the_runs_own_tap(monkeypatch, test, limit, guess, tmp_path):
+    """The least passing offset, measured from the run's own tap (9 ps after the quiet run's,
+    more than the bisection's resolution), from a guess on either side of the limit."""
+    monkeypatch.setattr(B, "group_bench", lambda T: _FakeRun(test, limit, 0.009))
+    x = B.timber_constraint(_tt_lib(), _tt_lib().cells["TBFF2_1"], test, "tt", tmp_path, "p", guess)
+    assert limit <= x <= limit + 2 * B.RESOLUTION
+
+
+def test_timber_constraint_flag_term_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(B, "group_bench", lambda T: _FakeRun("hold_rise", -5.0, 0.0, flag_from=0.12))
+    x = B.timber_constraint(_tt_lib(), _tt_lib().cells["TBFF2_1"], "hold_rise", "tt", tmp_path, "p", 0.2)
+    assert 0.12 <= x <= 0.12 + 2 * B.RESOLUTION
+
+
+@pytest.mark.parametrize("shift", [0.021, -0.021])
+def test_timber_constraint_run_whose_tap_moved_fails(monkeypatch, shift, tmp_path):
+    monkeypatch.setattr(B, "group_bench", lambda T: _FakeRun("setup_fall", 0.0, shift))
+    with pytest.raises(B.SimFailure, match="quiet run"):
+        B.timber_constraint(_tt_lib(), _tt_lib().cells["TBFF2_1"], "setup_fall", "tt", tmp_path, "p", 0.0)

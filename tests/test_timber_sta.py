@@ -1,4 +1,4 @@
-"""Issue 5 item 3: OpenSTA times a pipeline with a TIMBER flip-flop as the Liberty model says
+"""OpenSTA times a pipeline with a TIMBER flip-flop as the Liberty model says
 (tests/cases/timber_sta: r1 DFFR_1 -> 12 BUF_2 -> r2 TBFF2_1 (taps from DCKGEN2C2_1) -> 4 BUF_2
 -> r3 DFFR_1), and every slack equals a hand computation from the committed Liberty tables
 (bilinear NLDM lookups along the path, no parasitics):
@@ -6,6 +6,9 @@
   hold at r2:  arrival at D - (CLK->DCK2 of the generator) - hold(D vs DCK2)       (c inside)
   r2 -> r3:    launched at DCK1 (borrowed data) -> T + 0 - setup(r3) - arrival at r3/D
 The period is chosen so that r1 -> r2 takes longer than T: a plain flip-flop would fail there.
+A second case (hold.v, hold.sdc: the generator driving a group of N TBFF2_1) puts a short path
+between the hold stated with ideal taps and the Liberty's (the generator's real taps at the
+group's load): OpenSTA must flag it, and on the extracted cells the data is taken one cycle early.
 """
 import os
 import re
@@ -63,20 +66,22 @@ def hand(lib: Lib, period: float, edge: str) -> dict:
     return out
 
 
-def sta(period: float, tmp_path: Path) -> str:
-    tcl = tmp_path / "pipe.tcl"
-    tcl.write_text(f"""read_liberty {LIB}
-read_verilog {CASE / 'pipe.v'}
-link_design timber_pipe
-source {CASE / 'pipe.sdc'}
-report_checks -path_delay max -to r2/D -digits 5
-report_checks -path_delay min -to r2/D -digits 5
-report_checks -path_delay max -from r2/DCK1 -to r3/D -digits 5
-""")
+def run_sta(case: str, top: str, reports: list[str], tmp_path: Path, env=None) -> str:
+    """OpenSTA on tests/cases/timber_sta/<case>.v and .sdc with the tt Liberty."""
+    tcl = tmp_path / f"{case}.tcl"
+    tcl.write_text("\n".join([f"read_liberty {LIB}", f"read_verilog {CASE / (case + '.v')}",
+                              f"link_design {top}", f"source {CASE / (case + '.sdc')}"] + reports) + "\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                       env={**os.environ, "PERIOD": str(period)}, timeout=300)
+                       env={**os.environ, **(env or {})}, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout
+
+
+def sta(period: float, tmp_path: Path) -> str:
+    return run_sta("pipe", "timber_pipe", ["report_checks -path_delay max -to r2/D -digits 5",
+                                           "report_checks -path_delay min -to r2/D -digits 5",
+                                           "report_checks -path_delay max -from r2/DCK1 -to r3/D -digits 5"],
+                   tmp_path, {"PERIOD": str(period)})
 
 
 def _reports(out):
@@ -117,3 +122,60 @@ def test_data_past_the_first_interval_is_a_violation(lib, tmp_path):
     (e1, s_setup), *_ = _reports(sta(period, tmp_path))
     assert s_setup < 0
     assert s_setup == pytest.approx(hand(lib, period, e1)["r2_setup"], abs=2e-3)
+
+
+# --- hold of the Liberty's group fixture: a short path (tests/cases/timber_sta/hold.*) ---------
+# TBFF2_1's D hold_rising against DCK2 at tt as stated with ideal 0.1 ns taps (timber/char before
+# the constraints moved into the group: the generator's real taps at the group's load)
+OLD_HOLD_RISE = 0.27407
+N_GROUP = 8                 # timber/params.toml [group] n: hold.v's r and g0..g6
+
+
+def hold_arrival() -> float:
+    """din's earliest arrival after the clock edge, from hold.sdc (set_input_delay -min)."""
+    text = (CASE / "hold.sdc").read_text()
+    return float(re.search(r"^set_input_delay -min ([0-9.]+) -clock clk \[get_ports din\]", text, re.M).group(1))
+
+
+def hold_sta(tmp_path: Path) -> str:
+    return run_sta("hold", "timber_hold", ["report_checks -path_delay min -to r/D -digits 5"], tmp_path)
+
+
+def test_short_path_inside_the_group_hold_is_a_violation(lib, tmp_path):
+    """din -> r/D arrives between DCK2 + the ideal-tap hold (which passed it) and DCK2 + the
+    Liberty's hold: OpenSTA reports a hold violation equal to the hand computation (DCK2 from
+    the generator's arc at the group's load: N x the DCK2 pin capacitance)."""
+    a = hold_arrival()
+    lat2, _ = lib.arc("DCKGEN2C2_1", "DCK2", "CLK", "combinational", "rise", SLEW_IN,
+                      N_GROUP * lib.cap("TBFF2_1", "DCK2", "rise"))
+    hold = lib.lookup(_kids(lib.timing("TBFF2_1", "D", "DCK2", "hold_rising"), "rise_constraint")[0])
+    got = _reports(hold_sta(tmp_path))
+    assert len(got) == 1 and got[0][0] == "rise", got
+    assert got[0][1] == pytest.approx(a - lat2 - hold, abs=2e-3)
+    assert a - lat2 - OLD_HOLD_RISE > 0, "the path must pass the ideal-tap hold"
+    assert got[0][1] < 0, f"OpenSTA passes a path {a - lat2:.3f} ns after DCK2 (Liberty hold {hold:.3f} ns)"
+
+
+@pytest.mark.slow
+def test_short_path_is_captured_one_cycle_early_on_the_extracted_cells(tmp_path):
+    """The same arrival on the extracted cells (prawl/timber's group bench, not the
+    characteriser's deck): DCKGEN2C2_1 driving the group, TBFF2_1 at the last select level.
+    Rising data arriving hold_arrival() after the edge is taken by that edge (one cycle
+    early); the control, 0.2 ns later, is left for the next edge."""
+    from prawl.char.bench import netlist
+    from prawl.timber import scenarios as sc
+    from prawl.timber.params import variants
+    from prawl.timber.rules import observe
+    from prawl.timber.runner import run_all
+    from prawl.timber.sweep import Job
+    var = variants(True)["TBFF2-C2"]
+    a, ontime = hold_arrival(), sc.ONTIME
+    job = Job("sta_hold", "sweep", var.name, "tt", {"level": max(var.levels), "lateness": [ontime, a, ontime, a + 0.2]},
+              override={c: str(netlist(c)) for c in (var.element, var.generator)}, extracted=True)
+    deck, plan = job.build()
+    seen = observe(run_all([(deck, tmp_path, job.name)], 1)[0], plan)
+    n = sc.WARMUP                                     # on-time falling data, then the short path
+    values = [c.value for c in plan.cycles]
+    assert values[n:n + 4] == [0, 1, 0, 1]            # the short path and the control carry rising D
+    assert [s.q for s in seen[n:n + 4]] == [0, 1, 0, 0], \
+        "want: on-time 0; the short path's 1 taken at its own edge; on-time 0; the control's 1 not taken"

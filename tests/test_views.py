@@ -128,9 +128,15 @@ def test_kept_numbers_are_from_the_cell_as_built(path):
     measured on the extracted netlist the build makes now: a changed schematic or layout shows."""
     import json
     from prawl.char import bench
-    kept = json.loads(path.read_text()).get("netlist_sha256")
-    assert kept == bench.netlist_digest(path.stem), \
+    kept = json.loads(path.read_text())
+    assert kept.get("netlist_sha256") == bench.netlist_digest(path.stem), \
         f"{path.relative_to(ROOT)}: characterised on another netlist than build/cells/{path.stem} (run make timber-char, then make views)"
+    if path.stem.startswith("TB"):          # an element: constraints measured in its generator's group
+        from prawl import func
+        from prawl.char.timber import Element
+        gen = Element(func.load(path.stem), path.parent.name).gen
+        assert kept.get("generator_sha256") == bench.netlist_digest(gen), \
+            f"{path.relative_to(ROOT)}: constraints measured with another {gen} than build/cells/{gen} (run make timber-char)"
 
 
 @pytest.mark.parametrize("path", [p for p in _kept() if p.stem.startswith("TB")],

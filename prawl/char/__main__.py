@@ -158,6 +158,9 @@ def main(argv=None):
                 data = json.loads((BUILD / "char" / corner / f"{name}.json").read_text())
                 data.pop("seconds", None)
                 data["netlist_sha256"] = bench.netlist_digest(name)
+                if func.load(name).timber:      # an element: its constraints are measured in
+                    gen = timber.Element(func.load(name), corner).gen          # its generator's group
+                    data["generator_sha256"] = bench.netlist_digest(gen)
                 dst.write_text(json.dumps(data, sort_keys=True) + "\n")
                 print(f"kept {dst}")
 

@@ -77,6 +77,7 @@ class Deck:
     cards: list = field(default_factory=list)      # extra netlist cards (e.g. .nodeset)
     coarse: bool = False                           # pass/fail sweeps: constraint step/options
     leakage: bool = False                          # operating points for leakage: no shunt
+    group: bool = False                            # TIMBER constraints in the group: its options
 
     @property
     def vdd(self) -> float:
@@ -84,6 +85,8 @@ class Deck:
 
     @property
     def options_key(self) -> str:
+        if self.group:
+            return "group_options"
         return "leakage_options" if self.leakage else "constraint_options" if self.coarse else "options"
 
     def text(self) -> str:

@@ -8,18 +8,23 @@ edge of setup_tap (end of the first time-borrowing interval), hold against the r
 hold_tap (end of the checking period c); the error outputs change on the falling CLK edge
 (falling_edge arcs).  STA takes the tap times from the generator's arcs.
 
-Fixture: the element alone on its extracted netlist, CLK at the study's period (timber/params.toml), each
-DCKj a copy of CLK delayed by j*c/k (c of the variant with the 2 ns generator, per corner),
-select/enable inputs held (level0: no borrowing stage before; flag_level: the last interval
-selected, every error output enabled).  Tables on a 3 x 3 grid (timber_slews x timber_loads).
-Constraints: sweeps that bracket the first failure, as for the plain sequentials; setup passes
-when Q is right before the falling edge and the error flag stays low (select outputs may rise:
-that is the relay); hold passes when the element keeps the old data (Q, no error) although D
-changed x after the last tap.
+Arcs' fixture: the element alone on its extracted netlist, CLK at the study's period
+(timber/params.toml), each DCKj a copy of CLK delayed by j*c/k (c of the variant with the 2 ns
+generator, per corner), select/enable inputs held (level0: no borrowing stage before;
+flag_level: the last interval selected, every error output enabled).  Tables on a 3 x 3 grid
+(timber_slews x timber_loads).
+Constraints' fixture: the group, that generator's extracted netlist driving the element and
+N - 1 more (see "constraints" below); sweeps that bracket the first failure, as for the plain
+sequentials, on the offset from the tap's own 50 % edge at the element pin; setup passes with
+Q right by the tap + (1 + pushout) x the tap -> Q delay of early data, no error flag (select
+outputs may rise: that is the relay); hold passes when the element keeps the old data (Q, no
+error) although D changed x after the last tap.
 """
-from .bench import CharError, Deck, ramp, settings
+from .bench import CharError, Deck, netlist, ramp, settings
 from .comb import _tables, cycle
 from . import seq
+from ..cdl import parse
+from ..layout.cell import CELLS
 from ..timber.params import load, variants
 
 DSLEW = 0.1          # ns, slew of the inputs not being swept
@@ -39,7 +44,7 @@ class Element:
                  if v.element == cell.name and v.generator.endswith("C2_1"))
         c, k = v.c(corner), v.k
         self.tap_t = {p: int(p[3:]) * c / k for p in self.taps}    # DCKj after the CLK edge
-        self.c = c
+        self.c, self.gen, self.n = c, v.generator, load()["group"]["n"]   # constraints: the group
         clock = load()["clock"]                 # the study's clock (50 % duty): at ss the error
         self.period = clock["period_ns"]        # latch of the extracted TBFF2_1 needs ~2.5 ns of
         self.high = self.period / 2             # CLK high after the last tap to be set
@@ -58,17 +63,18 @@ class Element:
         return w
 
     def drive(self, d: Deck, clk_edges, data: list, level: dict, r_clk=None, r_fall=None,
-              clear=None, r_tap=None):
+              clear=None, r_tap=None, taps=True):
+        """Sources of one point; taps=False leaves DCKj to the generator (constraint decks)."""
         r_clk = r_clk if r_clk is not None else ramp(DSLEW)
         rf = ramp(DSLEW)
         rt = r_tap if r_tap is not None else rf
         waves = {self.clk: self.clock(clk_edges, r_clk, r_fall), self.d: data,
                  self.clr: clear or [(0, 0), (T_RESET - rf / 2, 0), (T_RESET + rf / 2, 1)]}
-        for p in self.taps:                    # the generator's taps: delayed clean clocks
+        for p in self.taps:                    # ideal taps: delayed clean clocks
             waves[p] = self.clock([t + self.tap_t[p] for t in clk_edges], rt, rf)
         for p in self.cell.inputs:
-            w = waves.get(p, [(0, level.get(p, 0))])
-            d.pwl(p, w)
+            if taps or p not in self.taps:
+                d.pwl(p, waves.get(p, [(0, level.get(p, 0))]))
 
     @staticmethod
     def edge(t, r, a, b):
@@ -175,49 +181,165 @@ def clear_to_q(E):
     return d
 
 
-# --- constraints ---------------------------------------------------------------------------
-def _constraint_deck(E, test, xs):
-    """One point per offset x.  setup: D edge x before setup_tap; hold: x after hold_tap.
-    Judged before the falling edge (Q) and after it (the first flag)."""
-    t1, t2 = _first_edges(E)
+# --- constraints: the element in its group ----------------------------------------------------
+# Fixture (README, TIMBER timing): the variant's generator (the 2 ns one, as c above) drives the
+# element under test and the group's other N - 1 elements (one m= instance: CLK, taps and clear
+# shared, D low, selects at level 0, outputs open); CLK of generator and element at DSLEW; Q at
+# the lightest TIMBER load, flags at 2 fF.  The offset x counts from the tap's 50 % crossing at
+# the element pin (the Liberty's related pin DCKj) in the same point: D moves the tap (its
+# coupling, and the element's state loading the tap: TBFF3_1 tt 20 ps, ss 31 ps between D at
+# the old and at the new value), so D is placed from a quiet run's tap (taps deck: D at the old
+# value; D at the new value from just after CLK), a point's tap must lie within TAP_TOL of one
+# of the two, and the offset reported is the one measured in the passing point.  setup
+# (level 0): the new data must reach Q by that point's tap + (1 + pushout) x Q's delay from
+# the tap for data that arrives well before it (flip-flops: halfway between CLK and the tap;
+# latch: at the tap, as its DCK1 -> Q arc, since earlier data passes before the tap), stay
+# there, and raise no error flag; hold (flag level): the old data must be kept (Q) with no
+# error flag although D changed x after the last tap.
+TAP_TOL = 0.02       # ns: a point's tap further than this from both quiet runs' is an error
+
+
+def _group_deck(E) -> Deck:
+    """The element's deck without tap sources, plus the generator and the m = N - 1 load."""
+    src = {p: "pwl" for p in E.cell.inputs if p not in E.taps}
+    d = Deck(E.cell.name, E.corner, src, {E.q: settings()["timber_loads"][0], **{f: 0.002 for f in E.flags}})
+    d.coarse = d.group = True
+    gen = parse(CELLS / E.gen / f"{E.gen}.cdl").pins
+    gnet = {"CLK": E.clk.lower(), "EN": "vdd"}
+    lnet = {E.d: "vss", **{p: "vdd" if v else "vss" for p, v in E.level0.items()},
+            **{o: f"ld_{o.lower()}" for o in E.cell.outputs}}
+    d.cards = [f".include {netlist(E.gen)}",
+               f"xgen {' '.join(gnet.get(p, p.lower()) for p in gen)} {E.gen}",
+               f"xload {' '.join(lnet.get(p, p.lower()) for p in _ext_ports(E.cell.name))} "
+               f"{E.cell.name}_ext m={E.n - 1}"]
+    return d
+
+
+def _ext_ports(cell: str) -> list[str]:
+    """Ports of the extracted <cell>_ext (m= is refused on the pin-ordering wrapper <cell>)."""
+    for line in netlist(cell).read_text().splitlines():
+        tok = line.split()
+        if len(tok) > 2 and tok[0].lower() == ".subckt" and tok[1] == f"{cell}_ext":
+            return tok[2:]
+    raise CharError(f"{netlist(cell)}: no .subckt {cell}_ext")
+
+
+def _rise(d, node, t):
+    """Measure arguments: node's first 50 % rise after t (ns)."""
+    return f"when v({node.lower()})={d.v(settings()['delay_threshold'])} rise=1 td={t:.6g}e-9"
+
+
+def _kind(E, test):
+    kind, edge = test.split("_")
+    tap = E.setup_tap if kind == "setup" else E.hold_tap
+    return kind, tap, (0 if edge == "rise" else 1), (E.level0 if kind == "setup" else E.flag_level)
+
+
+def _data(E, kind, q0, t1, td):
+    """D for one point.  setup: q0 from t = 0 (so Q = q0 from t1), the new 1 - q0 at td; hold:
+    1 - q0 (Q = 1 - q0 from t1), the old q0 from the first cycle's low phase (out of its
+    checking period, so only the second edge can take it), the new 1 - q0 at td."""
     rf = ramp(DSLEW)
-    kind, rise = test.split("_")
-    q0 = 0 if rise == "rise" else 1        # D before its tested (rise/fall) edge
-    level = E.level0 if kind == "setup" else E.flag_level
-    d = E.deck({E.q: settings()["timber_loads"][0], **{f: 0.002 for f in E.flags}})
-    d.coarse = True
-    tq, tflag = t2 + E.high - 0.3, t2 + E.period - 0.3     # flag: just before the next edge
-    for k, x in enumerate(xs):
-        if kind == "setup":                # Q = q0 from t1; the new 1 - q0 must be taken at t2
-            td = t2 + E.tap_t[E.setup_tap] - x
-            data = [(0, q0)] + E.edge(td, rf, q0, 1 - q0)
-        else:                              # Q = 1 - q0 from t1; t2 must take the old q0 and
-            td = t2 + E.tap_t[E.hold_tap] + x          # ignore the new 1 - q0 x after the tap
-            data = [(0, 1 - q0)] + E.edge(t1 + 1.0, rf, 1 - q0, q0) + E.edge(td, rf, q0, 1 - q0)
-        E.drive(d, [t1, t2], data, level)
+    if kind == "setup":
+        return [(0, q0)] + E.edge(td, rf, q0, 1 - q0)
+    return [(0, 1 - q0)] + E.edge(t1 + 0.75 * E.period, rf, 1 - q0, q0) + E.edge(td, rf, q0, 1 - q0)
+
+
+def group_taps(E, test, workdir) -> tuple[float, float]:
+    """Times (ns) of the tested tap's 50 % rise after the second CLK edge with D quiet at the
+    old value over it (the new one comes after CLK falls) and at the new value (from CLK + 0.1)."""
+    kind, tap, q0, level = _kind(E, test)
+    t1, t2 = _first_edges(E)
+    d = _group_deck(E)
+    for k, td in enumerate((t2 + E.high + 1.0, t2 + 0.1)):
+        E.drive(d, [t1, t2], _data(E, kind, q0, t1, td), level, taps=False)
+        d.tran(t2 + 3 * E.c)
+        d.measure(f"taps{k}", [f"t {_rise(d, tap, t2)}"])
+    res = d.run(workdir, f"{test}_taps")
+    return tuple(res[f"taps{k}"][0] * 1e9 for k in range(2))
+
+
+def _near(t: float, taps) -> bool:
+    return min(abs(t - r) for r in taps) <= TAP_TOL
+
+
+def group_ref(E, test, taps, workdir) -> float:
+    """Q's delay (ns) from the setup tap for data that arrives well before it (see above)."""
+    _, tap, q0, level = _kind(E, test)
+    t1, t2 = _first_edges(E)
+    tap_at = taps[0]
+    td = tap_at if E.cell.timber["kind"] == "latch" else (t2 + tap_at) / 2
+    d = _group_deck(E)
+    E.drive(d, [t1, t2], _data(E, "setup", q0, t1, td), level, taps=False)
+    d.tran(t2 + E.high - 0.2)
+    th = d.v(settings()["delay_threshold"])
+    d.measure("ref", [f"t {_rise(d, tap, t2)}",
+                      f"q when v({E.q.lower()})={th} {'rise' if q0 == 0 else 'fall'}=1 td={t2:.6g}e-9"])
+    t, tq = (v * 1e9 for v in d.run(workdir, f"{test}_ref")["ref"])
+    if not _near(t, taps) or tq <= t:
+        raise CharError(f"{E.cell.name} {E.corner} {test}: reference data not launched by {tap} "
+                        f"(tap at {t:.4f} ns, taps deck {taps[0]:.4f}/{taps[1]:.4f}; Q at {tq:.4f})")
+    return tq - t
+
+
+def _constraint_deck(E, test, tds, ref):
+    """One point per D edge time td.  Read: the tap, Q at the push-out deadline (setup: the
+    point's own tap + (1 + pushout) x ref), Q before the falling edge, the error flag just
+    before the next rising edge."""
+    kind, tap, q0, level = _kind(E, test)
+    t1, t2 = _first_edges(E)
+    d = _group_deck(E)
+    tq, tflag = t2 + E.high - 0.3, t2 + E.period - 0.3
+    q = E.q.lower()
+    for k, td in enumerate(tds):
+        E.drive(d, [t1, t2], _data(E, kind, q0, t1, td), level, taps=False)
         d.tran(tflag + 0.1)
-        d.measure(f"x{k}", [f"q find v({E.q.lower()}) at={tq:.6g}e-9",
+        late = []
+        if kind == "setup":                # the deadline from this point's tap, in ngspice
+            d.body += [f"meas tran m_dl {_rise(d, tap, t2)}",
+                       f"let m_dl = m_dl + {(1 + settings()['pushout']) * ref:.6g}e-9"]
+            late = [f"p find v({q}) at=$&m_dl"]
+        d.measure(f"x{k}", [f"t {_rise(d, tap, t2)}", *late, f"q find v({q}) at={tq:.6g}e-9",
                             f"e find v({E.error.lower()}) at={tflag:.6g}e-9"])
     return d, (1 - q0 if kind == "setup" else q0)
 
 
+def _point(E, kind, res, td, want, taps, th) -> tuple[bool, float]:
+    """(passes: every Q sample right and the error flag low, the measured offset x)."""
+    t, *qs, e = res
+    t *= 1e9
+    if not _near(t, taps):
+        raise CharError(f"{E.cell.name} {E.corner}: tap at {t:.4f} ns in a point, "
+                        f"{taps[0]:.4f}/{taps[1]:.4f} ns in the quiet runs")
+    return all((v > th) == bool(want) for v in qs) and e < th, (t - td if kind == "setup" else td - t)
+
+
 def search(E, test, workdir, span):
-    """Smallest passing offset x (ns) by sweeps that bracket the first failure."""
+    """Smallest passing offset x (ns) by sweeps that bracket the first failure (D placed from
+    the quiet run's tap; the value is the offset measured in the last passing point); span is
+    in units of the tap's time after CLK at this fixture (the hold tap's: c)."""
     s = settings()
-    n, lo, hi = s["sweep_points"], span[0], span[1]
+    kind = test.split("_")[0]
+    taps = group_taps(E, test, workdir)
+    tap_at = taps[0]
+    t2 = _first_edges(E)[1]
+    ref = group_ref(E, test, taps, workdir) if kind == "setup" else 0.0
+    unit = tap_at - t2
+    n, lo, hi = s["sweep_points"], span[0] * unit, span[1] * unit
     for stage in range(s["timber_sweep_stages"]):
         xs = [hi - (hi - lo) * k / (n - 1) for k in range(n)]      # easy to hard
-        d, want = _constraint_deck(E, test, xs)
+        tds = [tap_at - x if kind == "setup" else tap_at + x for x in xs]
+        d, want = _constraint_deck(E, test, tds, ref)
         res = d.run(workdir, f"{test}_{stage}")
-        th = d.vdd / 2
-        ok = [(res[f"x{k}"][0] > th) == bool(want) and res[f"x{k}"][1] < th for k in range(n)]
+        got = [_point(E, kind, res[f"x{k}"], tds[k], want, taps, d.vdd / 2) for k in range(n)]
+        ok = [g[0] for g in got]
         if not ok[0]:
             raise CharError(f"{E.cell.name} {E.corner} {test}: fails even at {xs[0]:.3f} ns")
         if all(ok):
             raise CharError(f"{E.cell.name} {E.corner} {test}: passes even at {xs[-1]:.3f} ns")
         f = ok.index(False)
-        hi, lo = xs[f - 1], xs[f]
-    return hi
+        hi, lo, x_pass = xs[f - 1], xs[f], got[f - 1][1]
+    return x_pass
 
 
 class _Quiet(seq.Seq):
@@ -288,7 +410,6 @@ def run_part(cell, corner, part, workdir) -> dict:
     if part == "misc":
         Q = _Quiet(cell)
         return {"leakage": seq.leakage(Q, corner, workdir), "pins": seq.pin_caps(Q, corner, workdir)}
-    ref = E.tap_t[E.setup_tap if part.startswith("setup") else E.hold_tap]
-    span = (-0.9 * ref, 0.6 * ref) if part.startswith("setup") else (-0.9 * ref, 0.5 * E.c)
+    span = (-0.5, 0.5) if part.startswith("setup") else (-0.3, 0.3)   # x the tap's time
     x = search(E, part, workdir, span)
     return {"constraints": {part: [[x]]}}

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ... import ROOT
 from .read import Cell, Library, evaluate, when
-from .sim import Bench, SimFailure, Waves, final_state, subckt
+from .sim import GROUP_SHUNT, Bench, SimFailure, Waves, final_state, subckt
 
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
@@ -522,29 +522,38 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
 
 
 # --- TIMBER elements ---------------------------------------------------------------------------
+def params_and_variant(name: str) -> tuple[dict, dict]:
+    """timber/params.toml and the element's variant with the 2 ns generator."""
+    with open(ROOT / "timber" / "params.toml", "rb") as f:
+        p = tomllib.load(f)
+    return p, next(v for v in p["variant"].values()
+                   if v["element"] == name and v["generator"].endswith("C2_1"))
+
+
 class Timber:
     """The fixture the TIMBER Liberty model is stated for (README, TIMBER timing): CLK at the
     study's clock, each tap DCKj a clean copy of CLK delayed by j*c/k (c of the element's
-    variant with the 2 ns generator at this corner, timber/params.toml), selects held."""
+    variant with the 2 ns generator at this corner, timber/params.toml), selects held; the
+    constraints in the group instead (`group_bench`)."""
 
     def __init__(self, cell: Cell, corner: str):
         self.cell, self.corner = cell, corner
         t = timber(cell.name)
         self.t = t
-        with open(ROOT / "timber" / "params.toml", "rb") as f:
-            p = tomllib.load(f)
-        v = next(v for v in p["variant"].values()
-                 if v["element"] == cell.name and v["generator"].endswith("C2_1"))
+        p, v = params_and_variant(cell.name)
         self.c = v["b_ns"][corner][-1]
         self.taps = {q: int(q[3:]) * self.c / v["k"] for q in cell.inputs() if q.startswith("DCK")}
         self.period = p["clock"]["period_ns"]
         self.high = self.period / 2
+        self.gen, self.n = v["generator"], p["group"]["n"]      # the constraint benches' group
 
-    def drive(self, edges, level: dict, r_clk=FAST, r_fall=FAST, r_tap=FAST, clear_at=0.3) -> Drive:
-        """CLK rising at each time in edges (50 %) and falling `high` later, the taps after it;
-        the clear released at clear_at; other inputs at `level`."""
+    def drive(self, edges, level: dict, r_clk=FAST, r_fall=FAST, r_tap=FAST, clear_at=0.3,
+              ideal_taps=True) -> Drive:
+        """CLK rising at each time in edges (50 %) and falling `high` later, the taps after it
+        (ideal_taps=False: no tap sources, the generator drives them); the clear released at
+        clear_at; other inputs at `level`."""
         t = self.t
-        init = {p: 0 for p in self.cell.inputs()}
+        init = {p: 0 for p in self.cell.inputs() if ideal_taps or p not in self.taps}
         init.update(level)
         init[t["clear"]] = 0
         dr = Drive(init)
@@ -552,7 +561,7 @@ class Timber:
         for e in edges:
             dr.edge(t["clock"], e, r_clk, 1)
             dr.edge(t["clock"], e + self.high, r_fall, 0)
-        for q, d in self.taps.items():
+        for q, d in self.taps.items() if ideal_taps else ():
             for e in edges:
                 dr.edge(q, e + d, r_tap, 1)
                 dr.edge(q, e + d + self.high, FAST, 0)
@@ -637,38 +646,92 @@ def timber_clear(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
             "sense": "positive_unate", "kind": "clear"}
 
 
+def group_bench(T) -> Bench:
+    """The element (xdut) in its group: its variant's generator (EN high) drives the taps of
+    the element and of the group's other n - 1 elements, one m= instance sharing CLK, the taps
+    and the clear, D low, selects at level 0, outputs open.  Q at 5 fF, flags at 2 fF."""
+    t = T.t
+    b = Bench(T.cell.name, T.corner, loads={t["output"]: 0.005, **{f: 0.002 for f in t["flags"]}},
+              shunt=GROUP_SHUNT)
+    gpath, gname, gports = subckt(T.gen)
+    _, ename, eports = subckt(T.cell.name)
+    rest = {t["data"]: "VSS", **{p: "VDD" if v else "VSS" for p, v in t["level0"].items()},
+            **{o: f"rest_{o}" for o in T.cell.outputs()}}
+    b.cards = [f".include {gpath}",
+               f"xgen {' '.join({'CLK': t['clock'], 'EN': 'VDD'}.get(p, p) for p in gports)} {gname}",
+               f"xrest {' '.join(rest.get(p, p) for p in eports)} {ename} m={T.n - 1}"]
+    return b
+
+
+TAP_AGREE = 0.02     # ns: a run's tap may lie this far from one of the quiet runs' (D at the old
+                     # value, at the new one: the element's state loads the tap, TBFF3_1 ss 31 ps
+                     # apart); the offset is read from the run's own tap
+
+
 def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
-    """setup: D's edge x before the setup tap (level 0) must be taken, Q right before the
-    falling edge and no error flag before the next rising edge; hold: D's edge x after the
-    hold tap (flag level) must be ignored, the old value kept, no error flag."""
-    T = Timber(cell, corner)
+    """Setup of D against the setup tap (level 0), hold against the last tap (flag level), named
+    by D's edge, in the group (`group_bench`); the offset x counts from the tap's 50 % rise at
+    the element pin, read in every run (it must lie within TAP_AGREE of the quiet run's).
+    setup: D's new value x before the tap must be on Q by the tap + (1 + PUSHOUT) x the
+    reference tap -> Q (D halfway between CLK and the tap; the latch: D at the tap, earlier
+    data passes before it) and still before the falling CLK edge, and no error flag before the
+    next rising edge; hold: D's new value x after the tap must be ignored (Q keeps the old
+    value, which D held from the first cycle's low phase) with no error flag.  CLK (element and
+    generator) and D: slew FAST, as the Liberty states slews."""
+    th, T = Thresholds(lib), Timber(cell, corner)
+    r = th.ramp(FAST)
     t = T.t
     kind, edge = test.split("_")
-    q0 = 0 if edge == "rise" else 1          # D before its tested edge
-    e1 = 1.0
-    edges = [e1, e1 + T.period]
-    tap = T.taps[t["setup_tap" if kind == "setup" else "hold_tap"]]
+    new = int(edge == "rise")                 # D after its tested edge
+    tap = t["setup_tap" if kind == "setup" else "hold_tap"]
+    level = t["level0" if kind == "setup" else "flag_level"]
+    edges = [1.0, 1.0 + T.period]
+    tq, tflag = edges[1] + T.high - 0.3, edges[1] + T.period - 0.3
     n = [0]
 
-    def passes(x):
-        if kind == "setup":
-            dr = T.drive(edges, {**t["level0"], t["data"]: q0})
-            dr.edge(t["data"], edges[1] + tap - x, FAST, 1 - q0)
-            want = 1 - q0
-        else:
-            dr = T.drive(edges, {**t["flag_level"], t["data"]: 1 - q0})
-            dr.edge(t["data"], e1 + 1.0, FAST, q0)
-            dr.edge(t["data"], edges[1] + tap + x, FAST, 1 - q0)
-            want = q0
-        b = Bench(cell.name, corner, loads={t["output"]: 0.005, **{f: 0.002 for f in t["flags"]}})
+    def run(d_at):
+        dr = T.drive(edges, {**level, t["data"]: new if kind == "hold" else 1 - new},
+                     r_clk=r, r_fall=r, ideal_taps=False)
+        if kind == "hold":
+            dr.edge(t["data"], edges[0] + 0.75 * T.period, r, 1 - new)
+        if d_at is not None:
+            dr.edge(t["data"], d_at, r, new)
+        b = group_bench(T)
         dr.on(b)
         n[0] += 1
-        tq, tflag = edges[1] + T.high - 0.3, edges[1] + T.period - 0.3
-        w = b.transient(tflag + 0.1, work, f"{tag}_{n[0]}", [t["output"], t["error"]], PASS_FAIL_STEP)
-        return (w.at(t["output"], tq) > 0.5) == bool(want) and w.at(t["error"], tflag) < 0.5
+        w = b.transient(tflag + 0.1, work, f"{tag}_{n[0]}", [tap, t["output"], t["error"]], PASS_FAIL_STEP)
+        return w, w.crossing(tap, th.d_in, "rise", edges[1])
 
-    hi, lo = (0.6 * tap, -0.9 * tap) if kind == "setup" else (0.5 * T.c, -0.9 * tap)
-    return bisect(passes, hi, lo, f"{cell.name} {corner} {test}", guess)
+    t_tap = run(None)[1]                      # quiet: D at the old value over the tap
+    quiet = (t_tap, run(edges[1] + 0.1)[1])   # and at the new value from just after CLK
+    near = lambda at: min(abs(at - q) for q in quiet) <= TAP_AGREE
+    ref = None
+    if kind == "setup":
+        w, at = run(t_tap if t["kind"] == "latch" else (edges[1] + t_tap) / 2)
+        ref = w.crossing(t["output"], th.d_out, edge, edges[1]) - at
+        if ref <= 0 or not near(at):
+            raise SimFailure(f"{cell.name} {corner} {test}: reference data not launched by {tap} "
+                             f"({tap} at {at:.4f} ns, quiet runs {quiet[0]:.4f}/{quiet[1]:.4f}; Q {ref:.4f} ns after it)")
+
+    measured = {}                             # x placed from the quiet run's tap -> x at the run's own
+
+    def passes(x):
+        d_at = t_tap - x if kind == "setup" else t_tap + x
+        w, at = run(d_at)
+        if not near(at):
+            raise SimFailure(f"{cell.name} {corner} {test}: {tap} at {at:.4f} ns, quiet runs "
+                             f"{quiet[0]:.4f}/{quiet[1]:.4f}")
+        measured[x] = at - d_at if kind == "setup" else d_at - at
+        want = new if kind == "setup" else 1 - new
+        ok = (w.at(t["output"], tq) > 0.5) == bool(want) and w.at(t["error"], tflag) < 0.5
+        if ref is not None:
+            ok &= (w.at(t["output"], at + (1 + PUSHOUT) * ref) > th.d_out) == bool(want)
+        return ok
+
+    span = t_tap - edges[1]
+    hi, lo = (0.5 * span, -0.5 * span) if kind == "setup" else (0.3 * span, -0.3 * span)
+    x = bisect(passes, hi, lo, f"{cell.name} {corner} {test}", guess)
+    return measured[x]                        # bisect returns only offsets it ran
 
 
 # --- reports/timber_power.md -------------------------------------------------------------------

@@ -140,6 +140,9 @@ def _digest(job: Job) -> str:
     """Cache key: the cell's extracted netlist, the checker's own source, the job."""
     h = hashlib.sha256()
     h.update((BUILD / "cells" / job.cell / f"{job.cell}_pex.spice").read_bytes())
+    if job.bench == "timber_constraint":          # measured in the group: the generator too
+        gen = B.params_and_variant(job.cell)[1]["generator"]
+        h.update((BUILD / "cells" / gen / f"{gen}_pex.spice").read_bytes())
     for p in sorted(HERE.glob("*.py")):
         h.update(p.read_bytes())
     h.update((HERE.parent.parent.parent / "timber" / "params.toml").read_bytes())

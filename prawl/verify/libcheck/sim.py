@@ -19,6 +19,8 @@ from ...env import pdk_root
 # -40 C fails; operating points for leakage carry none
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15"
 SHUNT = " rshunt=1e14"
+GROUP_SHUNT = " rshunt=1e12"  # a TIMBER element in its group (generator + 8 elements): with 1e14
+                              # no operating point at -40 C (TBFF2_1, TBFF3_1)
 STEP = 0.01          # ns, largest transient step (the characteriser uses its own)
 
 
@@ -50,6 +52,7 @@ class Bench:
     waves: dict = field(default_factory=dict)   # pin -> [(t ns, V)] or a DC voltage
     loads: dict = field(default_factory=dict)   # pin -> pF
     cards: list = field(default_factory=list)
+    shunt: str = SHUNT
 
     @property
     def vdd(self) -> float:
@@ -68,7 +71,7 @@ class Bench:
         lines = [f"* libcheck {self.cell} {self.corner}",
                  f".lib {pdk_root() / 'libs.tech/ngspice/models/cornerMOShv.lib'} {c['lib']}",
                  f".temp {c['temp']}", f".include {path}",
-                 OPTIONS + (SHUNT if shunt else ""),
+                 OPTIONS + (self.shunt if shunt else ""),
                  f"vvdd vdd 0 dc {c['vdd']}", "vvss vss 0 dc 0"]
         for pin, w in self.waves.items():
             if isinstance(w, list):

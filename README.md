@@ -45,7 +45,7 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 28 min on 7 processes, sweep 18 min on 8: the run that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); 21 min on 8 processes; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s), each generator job 2-9 min; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
@@ -87,17 +87,29 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   no-borrowing view).
 - D: setup_rising against DCK1 (the end of the first time-borrowing interval at select level 0)
   and hold_rising against the last tap (the end of the checking period c): short paths must be
-  longer than c + hold.
+  longer than c + hold.  Both are measured in the group, per data edge: the variant's 2 ns
+  generator drives the element and [group] n - 1 more (one `m=` instance) from an ideal CLK,
+  and the offset counts from the tap's 50 % crossing at the element pin in the same run.  Setup
+  has a push-out criterion, as the plain flip-flops: the new data must be on Q by the tap +
+  1.1 x Q's delay from the tap for data that arrives well before it (flip-flops: halfway between
+  CLK and the tap; the latch: at the tap), with no error flag.
 - CLK -> SO1/SO2/ERR (falling_edge): the select/error outputs change on the falling CLK edge.
 - The tap times, and so c, come from the generator's CLK -> DCKj arcs: time with propagated
   clocks (`set_propagated_clock [all_clocks]`), so the delayed-clock nets carry the generator's
   delay.  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
-  (tests/cases/timber_sta) against a hand computation from the Liberty tables.
+  (tests/cases/timber_sta) against a hand computation from the Liberty tables, and a short
+  path into a TBFF2_1 whose generator drives a full group (hold.v, hold.sdc: 3.150 ns at tt,
+  after DCK2 + the hold once measured with ideal taps, before DCK2 + the group's): OpenSTA
+  flags it, and on the extracted cells at the last select level that data is taken one cycle
+  early (0.2 ns later it is not).
 - A relayed borrow (select level 1 or 2: the master follows DCK2/DCK3) is not in the Liberty; it is
   verified by simulation (Verilog model and ngspice, `make funcsim`).
 - Keep CLK high well past c: with CLK high for only c + 2 ns, the extracted TBFF2_1 at ss did
   not set its error latch for data in the last interval (the detector window is CLK & tap);
-  the characterisation and the benches use the study's clock (20 ns, 50 % duty).  The TIMBER
+  the characterisation and the benches use the study's clock (20 ns, 50 % duty).  Even so, with
+  the group's load the C4 variants' last tap at 125 C is 8.1-9.1 ns, under 2 ns before CLK
+  falls: they raise no flag late in their checking period there (TBFF2-C4 levels 1-2, TBFF3-C4
+  level 2, TBLAT-C4's error-detection interval; reports/timber_rules.md), a listed miss.  The TIMBER
   element tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are
   scalars, and there is no clock-pin power.
 - The generators have a load index of their own (template/char.toml `[cell_loads]`, 2-281 fF):
@@ -278,8 +290,8 @@ point, which must keep Q; where it does not converge or keep Q without one, a sh
 recovery, removal and minimum pulse widths by its own bisection to 2 ps (criterion of the
 Liberty header: Q by 1.1 x the reference clock-to-Q and ending right; latch and removal and
 pulses: ending right, judged 3 ns or more after the last edge); the TIMBER CLK->Q, DCK1->Q,
-RESET_B->Q and falling-edge SO/ERR arcs, setup against DCK1 and hold against the last tap,
-and the generators' CLK->DCKj and EN->DCKj.  Sample points: each table's interior point
+RESET_B->Q and falling-edge SO/ERR arcs, setup against DCK1 and hold against the last tap
+(in the group, as the characteriser: its own bench, bisection and push-out sample), and the generators' CLK->DCKj and EN->DCKj.  Sample points: each table's interior point
 (index 3 of 7, 1 of 3) and, with `--full`, its largest slew x load; constraints at the
 corners of their slew ranges.
 
@@ -290,8 +302,9 @@ power report's element power 15 % + 0.5 µW.  Why: the two
 simulators' own difference on the same netlist (delays within 0.5 %, transitions 1 %,
 capacitance 0.5 %, leakage 3 % where the characteriser's sequential leakage uses the hand CDL
 and about 1 fA of operating-point resolution (TIEHI reads -0.0016 pW at ff: the tie cells'
-leakage is noise, below 0.005 pW), the characteriser's constraint resolution 4.6 ps and 7 ps
-for TIMBER; the power report drives its pins through inverters and its taps from the real
+leakage is noise, below 0.005 pW), the characteriser's constraint resolution 4.6 ps and, for
+TIMBER, its span over 6^3 steps (a share of the tap's time: about 5-13 ps);
+the power report drives its pins through inverters and its taps from the real
 generator, the check with ideal 0.1 ns edges: 3-13 %) with room for the time step; each is
 far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay moves about
 2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
