@@ -99,7 +99,6 @@ class Recorder:
                   f"{'; selection ' + ' '.join(opts) if opts else ''}")
             session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
-
     def listed_misses(self, session):
         """Every failed test listed as a miss: the run passes on them, and says so."""
         path = self.config.getoption("misses")

@@ -5,11 +5,11 @@ checks do not show built and met, with the measured figure beside its target.
 
 spec/checks.toml maps each target id to its check: pytest tests of this run (from the outcome
 file the `prawl.testrun` plugin writes), a figure measured from this run's outputs or read from
-a committed report, or `none` with the reason there is no check yet.  A test listed in
-spec/misses.toml (a case that fails in the current design and stays in) that failed adds its
-reason to its target's row.  An id with no mapping, a
-test that failed or did not run, a figure beyond its target, and a report figure that no test
-of this run re-checks are all unmet.  The list does not fail the run (exit 0).
+a committed report, or `none` with the reason there is no check yet.  An id with no mapping,
+a test that failed or did not run, a figure beyond its target, and a report figure that no
+test of this run re-checks are all unmet.  A failed test listed in spec/misses.toml (a case
+that fails in the current design and stays in) adds its reason to its target's row.  The list
+does not fail the run (exit 0).
 """
 import argparse
 import json
