@@ -155,3 +155,12 @@ def test_calibration_writes_every_table_and_keeps_the_rest(tmp_path, monkeypatch
     # nothing but those tables changed: the clock, group and rules sections are intact
     strip = lambda t: [l for l in t.splitlines() if not l.startswith(("b_ns", "dq_ns", "hold_ns"))]
     assert strip(p.read_text()) == [l for l in strip(before)]
+
+
+def test_report_states_a_missing_hold_bound():
+    """Netlists calibrated without a hold bound (the hand CDL's b_ns): the report says so
+    instead of stopping."""
+    from prawl.timber import report
+    v = dataclasses.replace(variants()["TBFF3-C2"], hold_ns={})
+    assert report._stated_hold(v, "tt") == "not stated"
+    assert report._stated_hold(_var(), "tt") == f"{HOLD:.2f}"

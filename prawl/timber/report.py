@@ -105,6 +105,11 @@ def beyond_md(result):
 EDGE_WORD = {"rise": "rising", "fall": "falling"}
 
 
+def _stated_hold(v, corner) -> str:
+    """The stated hold bound, or that none is (netlists not yet calibrated with one)."""
+    return f"{v.hold_ns[corner]:.2f}" if corner in (v.hold_ns or {}) else "not stated"
+
+
 def margin_md(result, command):
     p = load()
     out = _head("TIMBER checking period, recovered margin and hold bound", command)
@@ -152,7 +157,7 @@ def margin_md(result, command):
         out.append(f"| {vn} | {TEMP[corner]} | {c:.2f} | "
                    f"{'-' if m is None else f'{m:.3f}'} | {ideal:.3f} | "
                    f"{'-' if m is None else f'{m / ideal:.2f}'} | "
-                   f"{'-' if h is None else f'{h:.3f}'} | {v.hold(corner):.2f} |")
+                   f"{'-' if h is None else f'{h:.3f}'} | {_stated_hold(v, corner)} |")
     out += ["", "DFFR_1 reference (same benches): "
             + "; ".join(f"{c}: clk-to-Q {r['tq'] * 1000:.0f} ps, setup {r['setup'] * 1000:.0f} ps, "
                         f"setup + clock-to-Q {r['d2q'] * 1000:.0f} ps"
