@@ -181,6 +181,19 @@ def _vexpr(e: str) -> str:
     return {"0": "1'b0", "1": "1'b1"}.get(e, e.replace("!", "~"))
 
 
+def library_lef(names) -> str:
+    """build/prawl.lef, which only a build of every cell writes: stop when it is missing or older
+    than a cell's own LEF (a build of some cells, `prawl.build CELL ...`, leaves it as it was)."""
+    lef = BUILD / "prawl.lef"
+    if not lef.exists():
+        sys.exit("error: build/prawl.lef missing; run make first")
+    newer = [n for n in names if (BUILD / "cells" / n / f"{n}.lef").exists()
+             and (BUILD / "cells" / n / f"{n}.lef").stat().st_mtime > lef.stat().st_mtime]
+    if newer:
+        sys.exit(f"error: build/prawl.lef is older than the LEF of {', '.join(newer)}; run make (every cell)")
+    return lef.read_text()
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(OUT))
@@ -193,10 +206,7 @@ def main(argv=None):
         texts[f"lib/{spice.corners()[corner]['name']}.lib"] = liberty(corner, names)
     texts[f"verilog/{LIB}.v"] = verilog(names)
     texts[f"cdl/{LIB}.cdl"] = "".join((CELLS / n / f"{n}.cdl").read_text() + "\n" for n in names)
-    lef = BUILD / "prawl.lef"
-    if not lef.exists():
-        sys.exit("error: build/prawl.lef missing; run make first")
-    texts[f"lef/{LIB}.lef"] = lef.read_text()
+    texts[f"lef/{LIB}.lef"] = library_lef(names)
     for rel, text in texts.items():       # all rendered before anything is written
         p = out / rel
         p.parent.mkdir(parents=True, exist_ok=True)

@@ -157,6 +157,48 @@ def test_calibration_writes_every_table_and_keeps_the_rest(tmp_path, monkeypatch
     assert strip(p.read_text()) == [l for l in strip(before)]
 
 
+def test_calibration_of_named_variants_leaves_the_others(tmp_path, monkeypatch):
+    p = tmp_path / "params.toml"
+    shutil.copy(calibrate.PARAMS, p)
+    monkeypatch.setattr(calibrate, "PARAMS", p)
+    monkeypatch.setattr("prawl.timber.params.PARAMS", p)
+    before = variants()
+    w = {f"TBFF2-C4_{c}": {"declared": [0.5, 1.5], "dq": 0.77, "hold_bound": 9.871} for c in CORNERS}
+    calibrate.apply(w, ["TBFF2-C4"])
+    after = variants()
+    assert after["TBFF2-C4"].dq_ns == {c: 0.77 for c in CORNERS}
+    assert all(after[vn] == v for vn, v in before.items() if vn != "TBFF2-C4")
+
+
+def test_calibration_of_an_unknown_variant_stops_naming_the_file():
+    with pytest.raises(SystemExit, match=r"params\.toml: no variant TBFF9-C9"):
+        calibrate.calibrate(names=["TBFF9-C9"])
+
+
+@pytest.mark.parametrize("tail,want", [(0.40, 0.47), (0.565, 0.65)])
+def test_end_check_raises_the_latch_dq_at_c(monkeypatch, tail, want):
+    """The latch's data at the declared c, each edge after a flagged cycle at 0.95 c: a Q later
+    than c + dq raises dq to 15 % above it (0.565 ns, as the sweep once saw at -40 C); one inside
+    leaves it.  The flip-flop beside it keeps its own."""
+    seen = {}
+    def fake(todo, jobs, tag):
+        seen.update({k: pts for k, pts, _ in todo})
+        return {k: (tail if k[0] == "TBLAT-C2" else 0.1) for k, _, _ in todo}
+    monkeypatch.setattr(windows, "_q_after", fake)
+    out = {"TBLAT-C2_ff": {"variant": "TBLAT-C2", "corner": "ff", "declared": [0.5, 2.42], "dq": 0.47},
+           "TBFF3-C2_ff": {"variant": "TBFF3-C2", "corner": "ff", "declared": [1.0, 1.6, 2.2], "dq": 0.84}}
+    windows._check_ends(out, 1)
+    assert seen[("TBLAT-C2", "ff", 0)] == pytest.approx([2.299, 2.42, 2.42, 2.299, 2.42])
+    assert out["TBLAT-C2_ff"]["dq"] == want and out["TBFF3-C2_ff"]["dq"] == 0.84
+
+
+def test_end_check_stops_where_data_at_c_is_not_masked(monkeypatch):
+    monkeypatch.setattr(windows, "_q_after", lambda todo, jobs, tag: {k: float("nan") for k, _, _ in todo})
+    out = {"TBLAT-C2_ff": {"variant": "TBLAT-C2", "corner": "ff", "declared": [0.5, 2.42], "dq": 0.47}}
+    with pytest.raises(RuntimeError, match=r"TBLAT-C2 ff level 0: data at 2.30, 2.42, 2.42, 2.30, 2.42 ns"):
+        windows._check_ends(out, 1)
+
+
 def test_report_states_a_missing_hold_bound():
     """Netlists calibrated without a hold bound (the hand CDL's b_ns): the report says so
     instead of stopping."""

@@ -56,9 +56,8 @@ def test_models_agree(fixture, models, tmp_path, corner):
     assert ok, "\n".join(lines)
 
 
-# The planted cases run on the tt jobs, where every model agrees with the circuit (at ss the C4
-# circuits raise no flag at the later levels: spec/misses.toml), so that a disagreement is the
-# plant's.
+# The planted cases run on the tt jobs, where every model agrees with the circuit (as at the
+# other corners, test_models_agree), so that a disagreement is the plant's.
 def test_planted_taps_at_10ff_disagree(fixture, tmp_path):
     fixture = _at(fixture, "tt")
     copy = patches.apply(CASES / "taps_10ff.patch", tmp_path / "planted")

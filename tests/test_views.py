@@ -42,6 +42,25 @@ def test_regeneration_is_deterministic(regenerated, tmp_path):
         assert (tmp_path / p.relative_to(regenerated)).read_bytes() == p.read_bytes(), p
 
 
+def test_library_lef_older_than_a_cell_stops_naming_it(tmp_path, monkeypatch):
+    """A build of one cell leaves build/prawl.lef as it was: the views stop, naming the cell."""
+    for n in ("INV_1", "NAND2_1"):
+        (tmp_path / "cells" / n).mkdir(parents=True)
+        (tmp_path / "cells" / n / f"{n}.lef").write_text(f"MACRO {n}\n")
+    (tmp_path / "prawl.lef").write_text("library\n")
+    os.utime(tmp_path / "cells/INV_1/INV_1.lef", (0, 0))
+    os.utime(tmp_path / "prawl.lef", (100, 100))
+    os.utime(tmp_path / "cells/NAND2_1/NAND2_1.lef", (200, 200))
+    monkeypatch.setattr(views, "BUILD", tmp_path)
+    with pytest.raises(SystemExit, match=r"older than the LEF of NAND2_1; run make"):
+        views.library_lef(["INV_1", "NAND2_1"])
+    os.utime(tmp_path / "cells/NAND2_1/NAND2_1.lef", (0, 0))
+    assert views.library_lef(["INV_1", "NAND2_1"]) == "library\n"
+    (tmp_path / "prawl.lef").unlink()
+    with pytest.raises(SystemExit, match="prawl.lef missing"):
+        views.library_lef(["INV_1"])
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_opensta_reads_liberty(corner, tmp_path):
     tcl = tmp_path / "read.tcl"

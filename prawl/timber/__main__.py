@@ -7,6 +7,7 @@
 --rewrite    rewrite reports/timber_*.md from the last saved --full run, no simulation (e.g. once
              the schematic-level runs whose values the extracted reports show beside exist)
 --calibrate  measure the interval windows and rewrite the b_ns tables in timber/params.toml
+--variants A,B  calibrate only these variants (e.g. after a change to their generator)
 --netlist CELL=FILE  use FILE (same subcircuit and pins) for CELL, e.g. an extracted netlist
 """
 import argparse
@@ -25,6 +26,7 @@ def main(argv=None) -> int:
     ap.add_argument("--rewrite", action="store_true")
     ap.add_argument("--windows", action="store_true")
     ap.add_argument("--calibrate", action="store_true")
+    ap.add_argument("--variants", type=lambda s: s.split(","), default=None, metavar="A,B")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=FILE")
     ap.add_argument("-j", "--jobs", type=int, default=4)
     a = ap.parse_args(argv)
@@ -34,7 +36,7 @@ def main(argv=None) -> int:
         return rewrite()
     if a.calibrate:
         from .calibrate import calibrate
-        calibrate(a.jobs)
+        calibrate(a.jobs, a.variants)
     if not (a.ci or a.full):
         return 0
     jobs = sweep.ci_jobs() if a.ci else sweep.full_jobs()

@@ -13,18 +13,26 @@ def _table(name, vals):
     return f"{name} = {{ " + ", ".join(f"{c} = {vals[c]}" for c in ("tt", "ss", "ff")) + " }"
 
 
-def calibrate(jobs: int = 4) -> dict:
-    w = windows(jobs=jobs)
-    (WORK / "calibration.json").write_text(json.dumps(w, indent=1))
-    apply(w)
+def calibrate(jobs: int = 4, names=None) -> dict:
+    """Measure the windows of variants `names` (default: all); the saved calibration keeps the
+    other variants' windows from the last run."""
+    unknown = sorted(set(names or ()) - set(variants()))
+    if unknown:
+        raise SystemExit(f"{PARAMS}: no variant {', '.join(unknown)} (known: {', '.join(variants())})")
+    w = windows(names, jobs=jobs)
+    path = WORK / "calibration.json"
+    saved = json.loads(path.read_text()) if names and path.exists() else {}
+    path.write_text(json.dumps(saved | w, indent=1))
+    apply(w, names)
     return w
 
 
-def apply(w: dict):
-    """Write the declared ends, dq and hold bound of measured windows w into timber/params.toml:
-    each table replaced in its variant's section, or added at the section's end."""
+def apply(w: dict, names=None):
+    """Write the declared ends, dq and hold bound of measured windows w into timber/params.toml
+    for variants `names` (default: all): each table replaced in its variant's section, or added
+    at the section's end."""
     text = PARAMS.read_text()
-    for vn in variants():
+    for vn in names or variants():
         ws = {c: w[f"{vn}_{c}"] for c in CORNERS}
         vals = ({c: "[" + ", ".join(f"{x:.2f}" for x in declare(ws[c])) + "]" for c in CORNERS},
                 {c: f"{ws[c]['dq']:.2f}" for c in CORNERS},

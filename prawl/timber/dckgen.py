@@ -11,11 +11,13 @@ from .. import ROOT
 
 # name: (k, [segment 1 .. k] as (stage kind, L in um), stages per segment); a stage is one
 # inverter: "inv" plain, "stk" two series devices per side (all gates on the input)
+# C4: sized on the extracted cells with the group's load (8 elements): last tap at the element
+# pins 3.8-4.4 ns at tt, 6.1-7.0 ns at ss, leaving 3 ns of CLK high for the flags
 RECIPES = {
     "DCKGEN2C2_1": (2, [("stk", 0.45), ("stk", 1.17)], 2),
-    "DCKGEN2C4_1": (2, [("stk", 0.88), ("stk", 1.50)], 2),
+    "DCKGEN2C4_1": (2, [("stk", 0.72), ("stk", 1.28)], 2),
     "DCKGEN3C2_1": (3, [("inv", 0.50), ("stk", 0.70), ("stk", 0.87)], 2),
-    "DCKGEN3C4_1": (3, [("stk", 0.61), ("stk", 0.92), ("stk", 1.17)], 2),
+    "DCKGEN3C4_1": (3, [("stk", 0.50), ("stk", 0.76), ("stk", 0.96)], 2),
 }
 W_STACK_N, W_STACK_P = 0.35, 0.50
 BUF1 = (0.35, 0.50)   # first tap-buffer inverter (sees the slow edge): small

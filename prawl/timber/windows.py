@@ -9,11 +9,12 @@ declared 15 % above the largest qd - cap; interval l+1 may then end anywhere in 
 and its declared end is the middle.  Data at the declared end is then simulated on both edges
 and dq raised to 15 % above its Q - end where that is more.
 Latch: dq = 15 % above Q - lateness inside TB and ED; end of TB = last lateness with no flag;
-c = last lateness masked with Q by lateness + dq.
+c = last lateness masked with Q by lateness + dq; data at c is then simulated on both edges,
+each after a flagged cycle, and dq raised to 15 % above its Q - c where that is more.
 Q of masked data is found settled when it holds its value over the cycle's second half (as the
 rules want) or, where it settles after the falling CLK edge, when its last crossing is past that
 edge and it ends the cycle at its value (the calibration measures such late borrowing, the rules
-still fail it: TBFF3-C4 at ss, level 2, with the group load).
+still fail it: TBFF3-C4 at ss, level 2, with the group load, before its generator was re-sized).
 Recovered margin t (TIMBER paper Sec. 4, c = k t): the least end_j / j over the intervals j
 (latch: end of TB and c / k), on the worse data edge.
 Hold bound: the latest lateness of data still taken (Q changes or a flag rises) at the select
@@ -158,22 +159,26 @@ def _result(v, corner, br, deep, dq) -> dict:
 
 
 def _check_ends(out: dict, jobs: int):
-    """Flip-flops: data at each declared end (both edges) must give Q by end + dq; where it
-    does not, dq is raised to 15 % above what it took (recorded as dq_end)."""
+    """Data at each declared end (both edges) must give Q by end + dq (flip-flops) or by
+    c + dq (latch: each edge at c after a flagged cycle at 0.95 c, as the sweep comes to it);
+    where it does not, dq is raised to 15 % above what it took (recorded as dq_end)."""
     todo = []
     for tag, w in out.items():
         v = variants()[w["variant"]]
-        if not v.latch:
-            for level, b in enumerate(declare(w)):
-                todo.append(((v.name, w["corner"], level), [b, b], True))
+        if v.latch:
+            c = declare(w)[1]
+            todo.append(((v.name, w["corner"], 0), [0.95 * c, c, c, 0.95 * c, c], True))
+            continue
+        for level, b in enumerate(declare(w)):
+            todo.append(((v.name, w["corner"], level), [b, b], True))
     tails = _q_after(todo, jobs, "end")
-    for (vn, corner, level), _, _ in todo:
+    for (vn, corner, level), pts, _ in todo:
         w = out[f"{vn}_{corner}"]
         t = tails[(vn, corner, level)]
         w.setdefault("dq_end", {})[level] = t
         if math.isnan(t):
-            raise RuntimeError(f"{vn} {corner} level {level}: data at the declared end "
-                               f"{declare(w)[level]:.2f} ns is not masked on both edges")
+            raise RuntimeError(f"{vn} {corner} level {level}: data at "
+                               f"{', '.join(f'{a:.2f}' for a in pts)} ns is not masked on both edges")
         w["dq"] = max(w["dq"], _up(DQ_MARGIN * t))
 
 

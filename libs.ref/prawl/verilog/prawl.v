@@ -75,10 +75,10 @@ module DCKGEN2C4_1 (DCK1, DCK2, CLK, EN);
   assign DCK1 = CLK & EN;
   assign DCK2 = CLK & EN;
   specify
-    (CLK => DCK1) = (2.3766, 2.3113);
-    (EN => DCK1) = (2.3766, 2.3309);
-    (CLK => DCK2) = (5.1095, 5.4752);
-    (EN => DCK2) = (5.1094, 5.4947);
+    (CLK => DCK1) = (1.839, 1.7921);
+    (EN => DCK1) = (1.839, 1.8116);
+    (CLK => DCK2) = (3.8713, 4.1238);
+    (EN => DCK2) = (3.8713, 4.1432);
   endspecify
 endmodule
 `endcelldefine
@@ -117,12 +117,12 @@ module DCKGEN3C4_1 (DCK1, DCK2, DCK3, CLK, EN);
   assign DCK2 = CLK & EN;
   assign DCK3 = CLK & EN;
   specify
-    (CLK => DCK1) = (1.4566, 1.4391);
-    (EN => DCK1) = (1.4567, 1.4587);
-    (CLK => DCK2) = (3.3977, 3.2723);
-    (EN => DCK2) = (3.3977, 3.292);
-    (CLK => DCK3) = (5.2673, 5.3105);
-    (EN => DCK3) = (5.2674, 5.3302);
+    (CLK => DCK1) = (1.1737, 1.1511);
+    (EN => DCK1) = (1.1724, 1.169);
+    (CLK => DCK2) = (2.6447, 2.5259);
+    (EN => DCK2) = (2.6434, 2.544);
+    (CLK => DCK3) = (4.0044, 3.9897);
+    (EN => DCK3) = (4.0031, 4.0077);
   endspecify
 endmodule
 `endcelldefine

@@ -43,7 +43,7 @@ Other targets:
 | `make funcsim` | functional proof: ngspice on the extracted netlists vs Icarus on the Verilog models, tt and ss |
 | `make timber` | TIMBER benches at schematic level, all variants at -40/27/125 C; `reports/timber_*_cdl.md` |
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
-| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 28 min on 7 processes, sweep 18 min on 8: the run that made the committed reports) |
+| `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 35 min on 6 processes, then the latch variants again with `--variants`, 6.5 min on 8; sweep 23 min on 6: the runs that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s), each generator job 2-9 min; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
@@ -65,7 +65,7 @@ Other targets:
 | TAP, FILL_1, FILL_4 | tie cell; tapless fillers |
 | TBFF2_1, TBFF3_1 | TIMBER flip-flops, k = 2 (TB, TB) and k = 3 (TB, ED, ED) intervals (Q SO1 SO2 [ERR] CLK D DCK1..DCKk S1 S2 RESET_B) |
 | TBLAT_1 | TIMBER latch, continuous borrowing (Q ERR CLK D DCK1 DCK3 EN RESET_B) |
-| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k, held low when EN = 0; C2/C4 name the c of the hand CDL at tt (2 or 4 ns); on the extracted cells with a group of 8 elements on the taps, c at tt is 2.84-3.53 ns (C2) and 5.06-5.63 ns (C4) (`timber/params.toml` b_ns_pex, from `make timber-extracted`) |
+| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k, held low when EN = 0; C2/C4 name the c at tt: on the extracted cells with a group of 8 elements on the taps, c at tt is 2.84-3.57 ns (C2) and 3.85-4.36 ns (C4), on the hand CDL (no junction capacitance) 2.00-2.41 and 2.88-3.12 ns (`timber/params.toml` b_ns_pex and b_ns, from `make timber-extracted` and the calibration of the hand CDL) |
 | RELAYOR2_1 | Y = A \| B, minimum size: ORs the select outputs of fan-in TIMBER elements |
 
 The TIMBER family is `dont_use` (synthesis never maps registers onto it): instantiate it.  The
@@ -106,12 +106,12 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   verified by simulation (Verilog model and ngspice, `make funcsim`).
 - Keep CLK high well past c: with CLK high for only c + 2 ns, the extracted TBFF2_1 at ss did
   not set its error latch for data in the last interval (the detector window is CLK & tap);
-  the characterisation and the benches use the study's clock (20 ns, 50 % duty).  Even so, with
-  the group's load the C4 variants' last tap at 125 C is 8.1-9.1 ns, under 2 ns before CLK
-  falls: they raise no flag late in their checking period there (TBFF2-C4 levels 1-2, TBFF3-C4
-  level 2, TBLAT-C4's error-detection interval; reports/timber_rules.md), a listed miss.  The TIMBER
-  element tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads 5/20/80 fF), constraints are
-  scalars, and there is no clock-pin power.
+  the characterisation and the benches use the study's clock (20 ns, 50 % duty).  The C4
+  generators' segments are sized so that with the group's load their last tap at 125 C comes
+  6.1-7.0 ns after CLK (`prawl/timber/dckgen.py`): as first drawn it came at 8.1-9.1 ns, under
+  2 ns before CLK falls, and the C4 variants then raised no flag late in their checking period
+  at 125 C.  The TIMBER element tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads
+  5/20/80 fF), constraints are scalars, and there is no clock-pin power.
 - The generators have a load index of their own (template/char.toml `[cell_loads]`, 2-281 fF):
   a generator drives its [group] n = 8 elements (up to 184 fF, 8 x TBFF3_1's DCK1 at ff), and
   its `max_capacitance` is the top of that index, where its transition reaches 3.2 ns at ss
@@ -331,8 +331,11 @@ reports/timber_margin.md is not re-simulated in CI: its hold bounds are (the CI 
 below), its interval ends, dq and margins only in `make timber-extracted`; a test checks that
 it covers every variant and corner and states the hold bound of `timber/params.toml`.
 reports/timber_*_cdl.md (hand CDL, `make timber`) come from the earlier calibration, which had
-no hold bound and searched one data edge; redoing it (`make timber-calibrate`, `make timber`)
-changes the c the kept TIMBER Liberty numbers were measured with, so `make timber-char` follows.
+no hold bound and searched one data edge, and the C4 generators as first drawn; the hand-CDL
+b_ns of the C4 variants are recalibrated for the present ones (`python -m prawl.timber
+--calibrate --variants TBFF2-C4,TBFF3-C4,TBLAT-C4`), those of the C2 variants are the earlier
+calibration's.  Redoing it for the C2 variants changes the c the kept TIMBER Liberty numbers
+were measured with (each element with its C2 generator), so `make timber-char` follows.
 
 ## TIMBER benches (Release 2)
 
@@ -356,8 +359,12 @@ Calibration (`python -m prawl.timber --calibrate`; on the extracted cells with
 `PRAWL_TIMBER_NETLIST=extracted`, the first half of `make timber-extracted`) drives the element
 from its generator with the group's real load: [group] n = 8, the element under test and n - 1
 more on every tap.  It searches rising and falling data apart and simulates both ends of every
-bracket it keeps (prawl/timber/search.py, windows.py).  Per variant and corner it states in
-`timber/params.toml`: the interval ends (c = the last), dq, and the hold bound (`hold_ns_pex`):
+bracket it keeps (prawl/timber/search.py, windows.py); `--variants A,B` calibrates only those
+(the others keep their tables).  Per variant and corner it states in
+`timber/params.toml`: the interval ends (c = the last), dq (15 % above the latest Q of masked
+data, deep in each interval and at each declared end on both edges; the latch's data at c
+follows a flagged cycle, as in the sweep, where its Q came 0.1 ns later than after a quiet
+one), and the hold bound (`hold_ns_pex`):
 the first lateness found not taken past the latest data still taken (Q changed or a flag
 raised) at the select levels whose master follows the last tap, on either data edge.
 reports/timber_margin.md gives each with the search that measured it, and the recovered margin

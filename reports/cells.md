@@ -19,9 +19,9 @@ the ring to the first diffusion); series stacks keep the same pitch.
 | BUF_2 | 8 | 3.84 | 29.03 | 6 | 0 | match | match | match |
 | CLKBUF_4 | 14 | 6.72 | 50.80 | 12 | 0 | match | match | match |
 | DCKGEN2C2_1 | 52 | 24.96 | 188.70 | 30 | 0 | match | match | match |
-| DCKGEN2C4_1 | 68 | 32.64 | 246.76 | 30 | 0 | match | match | match |
+| DCKGEN2C4_1 | 60 | 28.80 | 217.73 | 30 | 0 | match | match | match |
 | DCKGEN3C2_1 | 72 | 34.56 | 261.27 | 38 | 0 | match | match | match |
-| DCKGEN3C4_1 | 86 | 41.28 | 312.08 | 42 | 0 | match | match | match |
+| DCKGEN3C4_1 | 78 | 37.44 | 283.05 | 42 | 0 | match | match | match |
 | DFFR_1 | 34 | 16.32 | 123.38 | 26 | 0 | match | match | match |
 | DLATCH_1 | 20 | 9.60 | 72.58 | 14 | 0 | match | match | match |
 | FILL_1 | 1 | 0.48 | 3.63 | 0 | 0 | n/a (no devices) | match | n/a (no devices) |
@@ -41,4 +41,4 @@ the ring to the first diffusion); series stacks keep the same pitch.
 | TIEHI | 6 | 2.88 | 21.77 | 3 | 0 | match | match | match |
 | TIELO | 6 | 2.88 | 21.77 | 3 | 0 | match | match | match |
 | XOR2_1 | 14 | 6.72 | 50.80 | 10 | 0 | match | match | match |
-| abutment array (3112 placements, R0/MX/MY/R180) | | | | | 0 | | | |
+| abutment array (3100 placements, R0/MX/MY/R180) | | | | | 0 | | | |
