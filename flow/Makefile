@@ -2,7 +2,7 @@
 # then STA at three corners and the kit DRC and LVS.
 #
 #   make -C flow                      # the every-cell block (designs/prawl_allcells.v)
-#   make -C flow VERILOG_FILES=my.v TOP=mytop CLOCK_PERIOD=20 CLOCK_PORT=clk
+#   make -C flow VERILOG_FILES=my.v TOP=mytop CLOCK_PORT=clk [CLOCK_PERIOD=20]
 #   make -C flow gcd                  # OpenROAD-flow-scripts' gcd, read from $(FLOW_HOME)
 #
 # Every step writes build/flow/<TOP>/logs/<step>.log and <step>.time; a failing step stops the
@@ -21,8 +21,9 @@ PY       ?= $(ROOT)/.venv/bin/python
 VERILOG_FILES ?= $(FLOW_DIR)/designs/prawl_allcells.v
 TOP           ?= prawl_allcells
 CLOCK_PORT    ?= clk
-CLOCK_PERIOD  ?= 20
-IO_PCT        ?= 0.2
+# empty: the study's period and IO delay of template/signoff.toml (SPEC.md "Sign-off values")
+CLOCK_PERIOD  ?=
+IO_PCT        ?=
 SDC           ?= $(FLOW_DIR)/scripts/constraint.sdc
 CORE_UTIL     ?= 45
 CORE_SIZE     ?=
@@ -46,10 +47,8 @@ CELL_GDS_DIR ?= $(ROOT)/build/cells
 KIT       := $(PDK_ROOT)/ihp-sg13g2
 TECH_LEF  ?= $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP ?= $(KIT)/libs.tech/klayout/tech/sg13g2.map
+# OpenRCX rules: the file per corner is template/corners.toml's rcx (platform.tcl prawl(rcx_*))
 RCX_DIR   ?= $(KIT)/libs.tech/librelane/openrcx
-RCX_RULES_SS ?= $(RCX_DIR)/ihp-sg13g2.max.magic.rules
-RCX_RULES_TT ?= $(RCX_DIR)/ihp-sg13g2.nom.magic.rules
-RCX_RULES_FF ?= $(RCX_DIR)/ihp-sg13g2.min.magic.rules
 
 # ---- work folder
 WORK    ?= $(ROOT)/build/flow/$(TOP)
@@ -60,9 +59,8 @@ PLATFORM_TCL := $(WORK)/platform.tcl
 
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
-export VERILOG_FILES TOP CLOCK_PORT CLOCK_PERIOD IO_PCT SDC CORE_UTIL CORE_SIZE PLACE_DENSITY \
-       PDN_PITCH PDN_WIDTH THREADS LEF LIB_TT LIB_SS LIB_FF TECH_LEF PLATFORM_TCL \
-       RCX_RULES_SS RCX_RULES_TT RCX_RULES_FF
+export VERILOG_FILES TOP SDC CORE_UTIL CORE_SIZE PLACE_DENSITY \
+       PDN_PITCH PDN_WIDTH THREADS LEF LIB_TT LIB_SS LIB_FF TECH_LEF PLATFORM_TCL
 export RESULTS := $(R)
 export REPORTS := $(RPT)
 export SYNTH_V := $(R)/1_synth.v
@@ -97,8 +95,10 @@ check-inputs:
 	@for f in $(LEF) $(CDL) $(LIB_TT) $(LIB_SS) $(LIB_FF) $(TECH_LEF) $(LAYER_MAP) $(SDC); do \
 	  test -r "$$f" || { echo "flow: step 'inputs' failed: '$$f' not found (build and release the library views first)"; exit 1; }; done
 
-$(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml
-	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) --cts-buf $(CTS_BUF))
+$(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml $(ROOT)/template/signoff.toml $(ROOT)/template/corners.toml
+	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) \
+	  --cts-buf $(CTS_BUF) --clock-port $(CLOCK_PORT) --rcx-dir $(RCX_DIR) \
+	  $(if $(CLOCK_PERIOD),--period $(CLOCK_PERIOD)) $(if $(IO_PCT),--io-fraction $(IO_PCT)))
 
 $(R)/1_synth.v: $(PLATFORM_TCL) $(VERILOG_FILES)
 	$(call step,synth,OUT_V=$@ OUT_STAT=$(RPT)/synth_stat.txt yosys -c $(FLOW_DIR)/scripts/synth.tcl)

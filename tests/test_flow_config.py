@@ -108,3 +108,28 @@ def test_tap_check(tmp_path, rows_def):
 def test_notap_verdict(rules, ok):
     """The tapless block must hit a latch-up rule (one marker is enough) and nothing else."""
     assert (flow.notap_problem(rules) is None) == ok
+
+
+# ------------------------------------------------------------------ sign-off values and RC rules
+def test_config_carries_the_signoff_values(tmp_path):
+    v = _config(tmp_path)
+    for key in ("clock_period", "uncertainty_setup", "uncertainty_hold", "io_delay_fraction",
+                "input_transition", "output_load", "derate_early", "derate_late", "max_transition"):
+        assert key in v, key
+    assert float(v["output_load"]) == pytest.approx(0.010)      # 10 fF in the Liberty's pF
+
+
+@pytest.mark.parametrize("edit,key", [("late = 1.05", "late"), ("duty = 0.5", "duty")])
+def test_signoff_table_missing_a_value_stops_naming_it(tmp_path, monkeypatch, edit, key):
+    copy = tmp_path / "signoff.toml"
+    text = flow.SIGNOFF.read_text()
+    assert edit in text
+    copy.write_text(text.replace(edit, ""))
+    monkeypatch.setattr(flow, "SIGNOFF", copy)
+    with pytest.raises(flow.FlowError, match=rf"{copy}: no value '{key}'"):
+        flow.signoff_values()
+
+
+def test_rcx_rules_missing_file_stops_naming_it(tmp_path):
+    with pytest.raises(flow.FlowError, match=r"ihp-sg13g2\.max\.magic\.rules: OpenRCX rules of corner ss not found"):
+        flow.rcx_rules(tmp_path)

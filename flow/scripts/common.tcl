@@ -29,6 +29,14 @@ proc prawl_setup {{tracks 1}} {
     if {$tracks} { prawl_layers }
 }
 
+# Design-rule repair against SPEC.md's max transition with a margin: the placement and global
+# routing estimates (tech-LEF wire RC on the guides) give a net's wire a quarter to half the
+# capacitance the routed block's OpenRCX max extraction finds (e.g. 22 against 80 fF), so the
+# estimated slew and load are held 50 % below their limits.
+proc prawl_repair_design {} {
+    repair_design -slew_margin 50 -cap_margin 50
+}
+
 proc prawl_layers {} {
     set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 }

@@ -1,5 +1,5 @@
 # Fillers, power connection of every cell, final views: DEF, Verilog, CDL (with fillers), SPEF.
-# Environment (besides common.tcl): CDL_MASTERS, RCX_RULES_{SS,TT,FF}
+# Environment (besides common.tcl): CDL_MASTERS; OpenRCX rules per corner: prawl(rcx_*)
 source [file dirname [info script]]/common.tcl
 prawl_load $results/6_drt.odb
 filler_placement $prawl(fill_cells)
@@ -16,10 +16,16 @@ puts $out "\n* PRAWL cells ([file tail $::env(CDL_MASTERS)])"
 puts $out [read $in]
 close $in
 close $out
+# each corner with its OpenRCX rules (template/corners.toml rcx, via platform.tcl)
+set rcx {}
 foreach corner {ss tt ff} {
-    extract_parasitics -ext_model_file $::env(RCX_RULES_[string toupper $corner])
+    extract_parasitics -ext_model_file $prawl(rcx_$corner)
     write_spef $results/${top}_$corner.spef
+    lappend rcx "\"$corner\": \"[file tail $prawl(rcx_$corner)]\""
 }
+set f [open $reports/rcx.json w]
+puts $f "\{[join $rcx {, }]\}"
+close $f
 write_db $results/7_final.odb
 
 # numbers for the report

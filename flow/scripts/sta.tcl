@@ -1,5 +1,7 @@
 # OpenSTA sign-off: the routed netlist at three corners, each with its Liberty and its SPEF.
-# Setup is checked at every corner (reported at slow), hold at every corner (reported at fast).
+# Setup and hold at every corner; the run fails (after writing its reports) on negative setup
+# or hold slack at any corner, a corner with no constrained path, or any max-slew or
+# max-capacitance violator (SPEC.md "Sign-off values").
 # Environment: LIB_SS, LIB_TT, LIB_FF, RESULTS, REPORTS, TOP, SDC (+ what the SDC reads)
 set r $::env(RESULTS)
 set top $::env(TOP)
@@ -10,23 +12,55 @@ link_design $top
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 foreach c {ss tt ff} { read_spef -corner $c $r/${top}_$c.spef }
+# the constraints as OpenSTA holds them (tests compare them with SPEC.md)
+write_sdc -no_timestamp $::env(REPORTS)/sta_constraints.sdc
 
 set rpt $::env(REPORTS)/sta.rpt
 close [open $rpt w]
 set json {}
+set bad {}
 foreach c {ss tt ff} {
     report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 3 >> $rpt
     report_checks -corner $c -path_delay min -fields {slew cap input_pins} -digits 3 >> $rpt
     set s [list]
     foreach {key kind} {setup max hold min} {
         set p [find_timing_paths -corner $c -path_delay $kind -sort_by_slack -group_path_count 1]
-        if {[llength $p] == 0} { lappend s "\"$key\": null"; continue }
-        lappend s "\"$key\": [format %.4f [get_property [lindex $p 0] slack]]"
+        if {[llength $p] == 0} {
+            lappend s "\"$key\": null"
+            lappend bad "$c: no constrained $key path (is the clock on a port of the design?)"
+            continue
+        }
+        set slack [get_property [lindex $p 0] slack]
+        lappend s "\"$key\": [format %.4f $slack]"
+        if {$slack < 0} { lappend bad "$c: $key slack [format %.3f $slack] ns" }
     }
     lappend json "\"$c\": \{[join $s {, }]\}"
     puts "$c: [join $s {, }]"
 }
 report_check_types -max_slew -max_capacitance -violators >> $rpt
+set nslew [sta::max_slew_violation_count]
+set ncap [sta::max_capacitance_violation_count]
+# also the worst pin's own slack: the violator counts take a capacitance within 1 fF of its
+# limit (OpenSTA's fuzzy zero, 1e-15 in SI units) as met (measured: -0.1 fF, no violator)
+if {$nslew > 0 || [sta::max_slew_check_slack] < 0} {
+    lappend bad "[expr {max($nslew, 1)}] max-slew violators (sta.rpt; worst slack [sta::max_slew_check_slack] ns)"
+}
+if {$ncap > 0 || [sta::max_capacitance_check_slack] < 0} {
+    lappend bad "[expr {max($ncap, 1)}] max-capacitance violators (sta.rpt; worst slack [sta::max_capacitance_check_slack] pF)"
+}
 set f [open $::env(REPORTS)/sta.json w]
-puts $f "\{\"slack\": \{[join $json {, }]\}, \"corners_liberty\": \{\"ss\": \"[file tail $::env(LIB_SS)]\", \"tt\": \"[file tail $::env(LIB_TT)]\", \"ff\": \"[file tail $::env(LIB_FF)]\"\}\}"
+puts $f "\{\"slack\": \{[join $json {, }]\}, \"max_slew_violators\": $nslew, \"max_capacitance_violators\": $ncap,"
+# the worst pin of each design rule: its name, cell, slack and the limit there
+foreach {rule flag} {max_slew -max_slew max_capacitance -max_capacitance} {
+    sta::redirect_string_begin
+    report_check_types $flag
+    set pin [lindex [lindex [regexp -inline -line {^-+\n(\S+)} [sta::redirect_string_end]] 1] 0]
+    set cell ""      ;# a port, or no pin at all
+    if {$pin ne "" && [llength [get_pins -quiet $pin]]} {
+        set cell [get_property [get_cells -of_objects [get_pins $pin]] ref_name]
+    }
+    puts $f " \"$rule\": \{\"pin\": \"$pin\", \"cell\": \"$cell\", \"slack\": [sta::${rule}_check_slack], \"limit\": [sta::${rule}_check_limit]\},"
+}
+puts $f " \"corners_liberty\": \{\"ss\": \"[file tail $::env(LIB_SS)]\", \"tt\": \"[file tail $::env(LIB_TT)]\", \"ff\": \"[file tail $::env(LIB_FF)]\"\}\}"
 close $f
+if {[llength $bad]} { error "sta: [join $bad {; }]" }

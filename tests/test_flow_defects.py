@@ -1,0 +1,65 @@
+"""The flow defects a real design exposed (issue: sign-off values), each on a design written here
+(tests/cases/flow_defects): a clock port not called clk, constant outputs and tied resets, a
+high-fanout reset, a path that closes at CTS but not after routing.  Each run must pass cleanly
+or stop naming its step and the reason; none may end with "done" and a broken block."""
+import re
+from pathlib import Path
+
+import pytest
+
+from test_flow import _stopped, make
+
+pytestmark = pytest.mark.slow
+CASES = Path(__file__).parent / "cases" / "flow_defects"
+
+
+def run(tmp_path, top, *args, timeout=3000):
+    w = tmp_path / top
+    p = make("run", f"VERILOG_FILES={CASES / (top + '.v')}", f"TOP={top}", f"WORK={w}", *args, timeout=timeout)
+    return p, w
+
+
+def test_clock_port_not_found_stops(tmp_path):
+    """The clock input is called ck and the run does not say CLOCK_PORT: the flow stops at the
+    first step that reads the constraints, naming the port (it used to build no clock tree and
+    end with every slack n/a)."""
+    p, w = run(tmp_path, "clock_ck", timeout=600)
+    out = _stopped(p, "floorplan", w)
+    assert "clock port 'clk' is not a port of the design" in out
+
+
+def _tie_loads(netlist: str) -> dict[str, int]:
+    """Tie-cell output net -> number of other pins on it, from a structural Verilog netlist."""
+    nets = {m.group(1) for m in re.finditer(r"\bTIE(?:HI|LO)\s+\S+\s*\(\s*\.L_(?:HI|LO)\(([^)]+)\)", netlist)}
+    return {n: len(re.findall(rf"\(\s*{re.escape(n)}\s*\)", netlist)) - 1 for n in nets}
+
+
+def test_constants_and_tied_resets_route(tmp_path):
+    """Outputs tied to 0 and 1, a port passed through, 32 resets tied inactive, 32 on one port:
+    synthesis leaves no bare constant (the buffers on constant ports get tie cells too), every
+    tie cell drives one pin, and detailed routing completes (it stopped on a GROUND-typed tie
+    net before).  The run then passes or stops at STA naming its reason (measured: it stops,
+    the clock tree's root CLKBUF_4 drives 164 fF against its 0.16 pF limit; spec/checks.toml
+    CI.signoff_values)."""
+    p, w = run(tmp_path, "ties_fanout")
+    synth = (w / "results" / "1_synth.v").read_text()
+    assert not re.search(r"\d+'[bh][01]", synth)
+    loads = _tie_loads(synth)
+    assert len(loads) >= 34 and set(loads.values()) == {1}, loads
+    out = p.stdout + p.stderr
+    assert (w / "logs" / "drt.time").exists(), out[-2000:]
+    assert p.returncode == 0 or ("step 'sta' failed" in out and "sta: " in out), out[-2000:]
+
+
+def test_late_path_is_repaired_or_stops(tmp_path):
+    """A 24-bit add and compare at 11.5 ns: the post-global-routing repair runs on the routed
+    guides' parasitics; the block then meets setup at every corner or STA stops the run naming
+    the corner and slack (it used to end with "done" and a negative slack at ss; measured:
+    -0.311 ns before the repair, +0.010 after on the guides' estimate, -1.695 ns at ss on the
+    OpenRCX max extraction, so STA stops the run)."""
+    p, w = run(tmp_path, "late_path", "CLOCK_PERIOD=11.5")
+    grt = (w / "logs" / "grt.log").read_text()
+    assert "repair_timing" in (Path(__file__).parents[1] / "flow/scripts/grt.tcl").read_text()
+    assert len(re.findall(r"^worst slack max", grt, re.M)) == 2, "no slack before and after the repair"
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 or ("step 'sta' failed" in out and "setup slack" in out), out[-2000:]

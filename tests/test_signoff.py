@@ -1,0 +1,228 @@
+"""SPEC.md "Sign-off values" in the flow (issue: sign-off values): the spec's table and list are
+read from ../shared/SPEC.md (tests/signoff_values.py), compared with template/corners.toml and
+template/signoff.toml, with what OpenSTA and OpenRCX used in the every-cell block's run, and
+with the Liberty limits; STA (flow/scripts/sta.tcl) fails on negative setup or hold slack at
+any corner and on any max-slew or max-capacitance violator.  Planted cases are edited copies of
+the tables, the spec and the run's outputs, or one SDC line appended to a copy of the
+constraints (never a switch in the flow)."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import libdamage as D
+import signoff_values as sv
+from prawl import ROOT, spice
+from test_flow import TOP, block  # noqa: F401  (block: the session's every-cell run)
+
+pytestmark = pytest.mark.slow
+SPEC = ROOT.parent / "shared" / "SPEC.md"
+TEMPLATE = ROOT / "template"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    assert SPEC.exists(), f"{SPEC} is missing: the sign-off values are read from the spec beside the clone"
+    return sv.spec(SPEC)
+
+
+def _toml(name):
+    return tomllib.loads((TEMPLATE / name).read_text())
+
+
+# ------------------------------------------------------------------ the flow's tables
+def test_spec_gives_every_value(spec):
+    assert set(spec["corners"]) >= {"ss", "tt", "ff"}
+    assert set(spec["values"]) == {n for names in sv.PHRASES.values() for n in names}
+
+
+def test_tables_agree_with_spec(spec):
+    assert sv.tables(spec, _toml("corners.toml"), _toml("signoff.toml")) == []
+
+
+def test_swapped_rc_pair_fails(spec):
+    corners = _toml("corners.toml")
+    corners["ss"]["rcx"], corners["ff"]["rcx"] = corners["ff"]["rcx"], corners["ss"]["rcx"]
+    bad = sv.tables(spec, corners, _toml("signoff.toml"))
+    assert len(bad) == 2 and "[ss] rcx" in bad[0] and "[ff] rcx" in bad[1], bad
+
+
+@pytest.mark.parametrize("section,key,value", [("derate", "late", 1.04), ("derate", "early", 0.96),
+                                               ("clock", "uncertainty_setup_ns", 0.24),
+                                               ("limits", "max_transition_ns", 1.7)])
+def test_one_table_value_off_fails_alone(spec, section, key, value):
+    signoff = _toml("signoff.toml")
+    signoff[section][key] = value
+    bad = sv.tables(spec, _toml("corners.toml"), signoff)
+    assert len(bad) == 1 and str(value) in bad[0], bad
+
+
+@pytest.mark.parametrize("cut", ["clock uncertainty 0.25 ns setup, 0.10 ns hold;", "| tt | `mos_tt` |"])
+def test_garbled_spec_stops(tmp_path, cut):
+    text = SPEC.read_text()
+    assert cut in text
+    copy = tmp_path / "SPEC.md"
+    copy.write_text(text.replace(cut, "", 1))
+    with pytest.raises(ValueError, match=str(copy)):
+        sv.spec(copy)
+
+
+# ------------------------------------------------------------------ what the block's run used
+def test_block_run_used_spec_values(spec, block):
+    assert sv.used(spec, block / "reports") == []
+
+
+def _copy_reports(block, tmp_path):
+    out = tmp_path / "reports"
+    out.mkdir()
+    for f in ("sta_constraints.sdc", "rcx.json", "sta.json"):
+        shutil.copy(block / "reports" / f, out / f)
+    return out
+
+
+def test_run_with_swapped_rc_files_fails(spec, block, tmp_path):
+    r = _copy_reports(block, tmp_path)
+    rcx = json.loads((r / "rcx.json").read_text())
+    rcx["ss"], rcx["ff"] = rcx["ff"], rcx["ss"]
+    (r / "rcx.json").write_text(json.dumps(rcx))
+    bad = sv.used(spec, r)
+    assert len(bad) == 2 and "corner ss" in bad[0] and "corner ff" in bad[1], bad
+
+
+@pytest.mark.parametrize("old,new,word", [
+    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0400", "late derate 1.04"),
+    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0500\nset_timing_derate -late -cell_delay 1.0400",
+     "late derate 1.04"),
+    ("set_clock_uncertainty -setup 0.2500 clk\n", "", "no setup uncertainty"),
+    ("set_clock_uncertainty -hold 0.1000 clk", "set_clock_uncertainty -hold 0.1100 clk", "hold uncertainty 0.11"),
+    ("set_max_transition 1.6000", "set_max_transition 1.6100", "max transition 1.61")])
+def test_run_with_one_constraint_off_fails_alone(spec, block, tmp_path, old, new, word):
+    r = _copy_reports(block, tmp_path)
+    sdc = (r / "sta_constraints.sdc").read_text()
+    assert old in sdc
+    (r / "sta_constraints.sdc").write_text(sdc.replace(old, new, 1))
+    bad = sv.used(spec, r)
+    assert len(bad) == 1 and word in bad[0], bad
+
+
+def test_run_without_its_constraints_stops(spec, block, tmp_path):
+    r = _copy_reports(block, tmp_path)
+    (r / "sta_constraints.sdc").unlink()
+    with pytest.raises(FileNotFoundError, match="sta_constraints.sdc"):
+        sv.used(spec, r)
+
+
+# ------------------------------------------------------------------ the Liberty limits
+def _libs():
+    """The Liberty of each corner the flow reads (the released views)."""
+    return {c: ROOT / "libs.ref/prawl/lib" / f"{spice.corners()[c]['name']}.lib" for c in ("ss", "tt", "ff")}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_liberty_limits_agree(spec, corner):
+    slews = _toml("char.toml")["slews"]
+    assert sv.liberty_limits(spec, _libs()[corner].read_text(), slews) == []
+
+
+@pytest.mark.parametrize("old,new", [("default_max_transition : 3.2;", "default_max_transition : 1.6;"),
+                                     ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 70;")])
+def test_liberty_limit_off_fails(spec, old, new):
+    text = _libs()["ss"].read_text()
+    assert old in text
+    bad = sv.liberty_limits(spec, text.replace(old, new, 1), _toml("char.toml")["slews"])
+    assert len(bad) == 1, bad
+
+
+# ------------------------------------------------------------------ STA fails on violations
+def _sta(block, tmp_path, extra="", results=None, libs=None):
+    """flow/scripts/sta.tcl on the block's routed results (or a copy), its constraints plus
+    `extra` lines appended to a copy."""
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text((ROOT / "flow/scripts/constraint.sdc").read_text() + extra)
+    rpt = tmp_path / "reports"
+    rpt.mkdir(exist_ok=True)
+    env = dict(os.environ, RESULTS=str(results or block / "results"), REPORTS=str(rpt), TOP=TOP,
+               SDC=str(sdc), PLATFORM_TCL=str(block / "platform.tcl"),
+               **{f"LIB_{c.upper()}": str(p) for c, p in (libs or _libs()).items()})
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/scripts/sta.tcl")],
+                       capture_output=True, text=True, env=env, timeout=600)
+    return p.returncode, p.stdout + p.stderr
+
+
+def _block_sta(block):
+    return json.loads((block / "reports" / "sta.json").read_text())
+
+
+def test_block_sta_clean(block):
+    r = _block_sta(block)
+    assert r["max_slew_violators"] == 0 and r["max_capacitance_violators"] == 0
+    assert all(r["slack"][c][k] >= 0 for c in ("ss", "tt", "ff") for k in ("setup", "hold")), r["slack"]
+
+
+@pytest.mark.parametrize("past", [0.005, -0.005])
+def test_setup_just_past_zero_at_one_corner(block, tmp_path, past):
+    """Setup uncertainty raised so the worst corner's (ss) setup slack lands 5 ps below zero
+    (tt and ff stay positive): STA fails naming ss alone; 5 ps above zero: it passes."""
+    s = _block_sta(block)["slack"]
+    worst = min(("ss", "tt", "ff"), key=lambda c: s[c]["setup"])
+    unc = 0.25 + s[worst]["setup"] + past
+    rc, out = _sta(block, tmp_path, f"\nset_clock_uncertainty -setup {unc:.4f} [all_clocks]\n")
+    if past > 0:
+        assert rc != 0 and f"{worst}: setup slack" in out and out.count("setup slack") == 1, out[-1500:]
+    else:
+        assert rc == 0, out[-1500:]
+
+
+@pytest.mark.parametrize("past", [0.005, -0.005])
+def test_hold_just_past_zero_at_one_corner(block, tmp_path, past):
+    s = _block_sta(block)["slack"]
+    worst = min(("ss", "tt", "ff"), key=lambda c: s[c]["hold"])
+    unc = 0.10 + s[worst]["hold"] + past
+    rc, out = _sta(block, tmp_path, f"\nset_clock_uncertainty -hold {unc:.4f} [all_clocks]\n")
+    if past > 0:
+        assert rc != 0 and f"{worst}: hold slack" in out and out.count("hold slack") == 1, out[-1500:]
+    else:
+        assert rc == 0, out[-1500:]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_max_transition_just_past_the_worst_pin(block, tmp_path, side):
+    """The design's max transition set 1 ps below the worst pin's slew: STA fails on max-slew
+    violators; 1 ps above it: it passes."""
+    w = _block_sta(block)["max_slew"]
+    slew = w["limit"] - w["slack"]
+    rc, out = _sta(block, tmp_path, f"\nset_max_transition {slew - side * 1e-3:.5f} [current_design]\n")
+    assert (rc != 0 and "max-slew violators" in out) if side > 0 else rc == 0, out[-1500:]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_max_capacitance_just_past_the_worst_pin(block, tmp_path, side):
+    """Liberty copies in which only the worst pin's cell output (CLKBUF_4 X in the block) has its
+    max_capacitance 0.1 fF below the load it drives: STA fails on max-capacitance violators;
+    0.1 fF above: it passes."""
+    w = _block_sta(block)["max_capacitance"]
+    load = w["limit"] - w["slack"]
+    pin = w["pin"].rsplit("/", 1)[1]
+    libs = {}
+    for c, path in _libs().items():
+        text = path.read_text()
+        s, e = D.cell_span(text, w["cell"])
+        p0, p1 = D.group_span(text, s, e, rf"^\s*pin \({pin}\)")
+        grp, n = re.subn(r"max_capacitance : [^;]+;", f"max_capacitance : {load - side * 1e-4:.6f};", text[p0:p1])
+        assert n == 1, (c, w)
+        libs[c] = tmp_path / path.name
+        libs[c].write_text(text[:p0] + grp + text[p1:])
+    rc, out = _sta(block, tmp_path, libs=libs)
+    assert (rc != 0 and "max-capacitance violators" in out) if side > 0 else rc == 0, out[-1500:]
+
+
+def test_sta_without_a_corner_spef_fails(block, tmp_path):
+    res = tmp_path / "results"
+    shutil.copytree(block / "results", res, ignore=shutil.ignore_patterns("*.gds", "*.odb", f"{TOP}_ss.spef"))
+    rc, out = _sta(block, tmp_path, results=res)
+    assert rc != 0 and f"{TOP}_ss.spef" in out, out[-1500:]

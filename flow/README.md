@@ -5,7 +5,7 @@ LVS, timed by OpenSTA at the three corners.
 
 ```
 make -C flow                                            # the every-cell block (designs/prawl_allcells.v)
-make -C flow VERILOG_FILES="a.v b.v" TOP=mytop CLOCK_PERIOD=20 CLOCK_PORT=clk
+make -C flow VERILOG_FILES="a.v b.v" TOP=mytop CLOCK_PORT=clk [CLOCK_PERIOD=20]
 make -C flow gcd                                        # OpenROAD-flow-scripts' gcd, read from $FLOW_HOME
 make -C flow note                                       # block + gcd, writes ../reports/flow.md
 make -C flow notap-drc                                  # the block without taps must fail the kit latch-up rules
@@ -18,7 +18,7 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
 | variable | default | meaning |
 |---|---|---|
 | `VERILOG_FILES`, `TOP` | the every-cell block | design sources and top module |
-| `CLOCK_PORT`, `CLOCK_PERIOD` (ns), `IO_PCT` | `clk`, 20, 0.2 | default constraints (`scripts/constraint.sdc`); `SDC=` brings your own |
+| `CLOCK_PORT`, `CLOCK_PERIOD` (ns), `IO_PCT` | `clk`, template/signoff.toml (20, 0.2) | default constraints (`scripts/constraint.sdc`, below); `SDC=` brings your own |
 | `CORE_UTIL` (%) or `CORE_SIZE` ("w h" µm) | 45 | core size |
 | `PLACE_DENSITY` | 0.65 | global placement density |
 | `CORE_MARGIN` (µm) | 4.0 | core to die edge; at least the NWell overhang of the template |
@@ -29,22 +29,42 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
 ## Steps (`make <step>` runs up to it)
 
 1. `synth` — Yosys (`scripts/synth.tcl`): `synth -flatten`, `dfflibmap`, `abc -D <period>` on the
-   typical Liberty, `hilomap` to the tie cells, `insbuf`; taps, fillers, ties and `dont_use` cells
-   (the TIMBER cells) are kept out of mapping.  Hand-instantiated row cells need `(* keep *)`.
+   typical Liberty, `insbuf` (port-to-port and constant-driven ports), then `hilomap` to the tie
+   cells, one tie cell per constant pin (fanout 1: no tie net spans the block); a constant left
+   in the netlist stops the step.  Taps, fillers, ties and `dont_use` cells (the TIMBER cells)
+   are kept out of mapping.  Hand-instantiated row cells need `(* keep *)`.
 2. `floorplan` — rows of the template's site; tracks at the template pitches (Metal1/3/5 at the
    Metal1 pitch, Metal2/4 at the site width, offset 0); pins; power grid: Metal1 rails of the
-   template's rail width on the cell rails, Metal4 straps.  A design larger than its core stops here.
-3. `place` — global placement, `repair_design`, detailed placement.
+   template's rail width on the cell rails, Metal4 straps.  A design larger than its core stops
+   here, and so does a clock port that is not a port of the design (the constraints are read first).
+3. `place` — global placement, `repair_design` (with 50 % slew and capacitance margins: the
+   estimates give wires a quarter to half the capacitance the OpenRCX max extraction finds),
+   detailed placement.
 4. `cts` — `clock_tree_synthesis` with `CTS_BUF`, setup/hold repair over the three corners,
    legalisation, then tap cells (see below).
-5. `grt`, 6. `drt` — global and detailed routing on Metal2-Metal5; a routing violation left stops the flow.
+5. `grt` — global routing, then `repair_design` and `repair_timing` (setup and hold) on the
+   parasitics of the routed guides, re-routed incrementally; 6. `drt` — detailed routing on
+   Metal2-Metal5; a routing violation left stops the flow.
 7. `finish` — fillers (widest first), `global_connect`, DEF, Verilog, CDL (with fillers, the cell
-   subcircuits appended), SPEF per corner (OpenRCX, kit rules max/nom/min for ss/tt/ff); checks the
+   subcircuits appended), SPEF per corner (OpenRCX with the kit rules `template/corners.toml`
+   pairs with each corner: max/nom/min for ss/tt/ff; `reports/rcx.json`); checks the
    tap policy on the DEF, and for the every-cell block that every row cell is in it.
 8. `gds` — KLayout merge of the DEF with the cell GDS, kit layer map (`scripts/merge_gds.py`).
-9. `sta` — OpenSTA, `define_corners ss tt ff`, each corner with its Liberty and SPEF.
+9. `sta` — OpenSTA, `define_corners ss tt ff`, each corner with its Liberty and SPEF; writes the
+   constraints it held (`reports/sta_constraints.sdc`) and `reports/sta.json`, and **fails** on
+   negative setup or hold slack at any corner, a corner with no constrained path, and any
+   max-slew or max-capacitance violator (also a worst slack below zero that OpenSTA's violator
+   count takes as zero: it treats a capacitance within 1 fF of its limit as met).
 10. `signoff` — kit `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` on the merged GDS
     (the project's runners in `prawl/verify`).
+
+**Default constraints** (SPEC.md "Sign-off values"), each named once in `template/signoff.toml`:
+clock period 20 ns, 50 % duty, uncertainty 0.25 ns setup / 0.10 ns hold, input and output delay
+20 % of the period, input transition 0.2 ns on every input, 10 fF on every output, derates 0.95
+early / 1.05 late on cell and net delays at every corner, `set_max_transition 1.6` on the design.
+`tests/test_signoff.py` reads the spec's table and list from `../shared/SPEC.md` and compares
+them with `template/corners.toml`, `template/signoff.toml`, the every-cell block's
+`sta_constraints.sdc`, `rcx.json` and Liberty per corner, and the Liberty limits.
 
 Every number of the row comes from `template/prawl.toml` and cell roles (ties, buffer,
 `dont_use`) from the Liberty, through `python -m prawl.flow config` → `build/flow/<TOP>/platform.tcl`.
