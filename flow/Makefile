@@ -130,8 +130,9 @@ $(R)/$(TOP).gds: $(R)/7_final.odb
 	$(call step,gds,$(PY) $(FLOW_DIR)/scripts/merge_gds.py --def $(R)/$(TOP).def --lef $(TECH_LEF) --lef $(LEF) \
 	  --cells $(CELL_GDS_DIR) --map $(LAYER_MAP) --top $(TOP) --out $@)
 
-$(RPT)/sta.json: $(R)/7_final.odb
-	$(call step,sta,sta -no_init -no_splash -exit $(FLOW_DIR)/scripts/sta.tcl)
+# sta.json is written whatever the verdict (a failing run keeps its slacks); sta.ok marks a pass
+$(RPT)/sta.ok: $(R)/7_final.odb
+	$(call step,sta,sta -no_init -no_splash -exit $(FLOW_DIR)/scripts/sta.tcl && touch $@)
 
 $(RPT)/signoff/signoff.json: $(R)/$(TOP).gds
 	$(call step,signoff,$(PY) -m prawl.flow signoff --gds $< --cdl $(R)/$(TOP).cdl --top $(TOP) --run-dir $(RPT)/signoff)
@@ -144,10 +145,10 @@ grt: $(R)/5_grt.odb
 drt: $(R)/6_drt.odb
 finish: $(R)/7_final.odb
 gds: $(R)/$(TOP).gds
-sta: $(RPT)/sta.json
+sta: $(RPT)/sta.ok
 signoff: $(RPT)/signoff/signoff.json
 
-report: $(RPT)/sta.json $(RPT)/signoff/signoff.json
+report: $(RPT)/sta.ok $(RPT)/signoff/signoff.json
 	@$(PY) -m prawl.flow report --work $(WORK) --name $(TOP)
 
 # OpenROAD-flow-scripts' gcd, run in place from $(FLOW_HOME) (not copied)
@@ -173,11 +174,11 @@ notap-drc: $(R)/$(TOP).gds
 	  --map $(LAYER_MAP) --top $(TOP)
 
 # reports/flow.md: the every-cell block and gcd from scratch, numbers in one table
-# (gcd also at 10 ns, where the slow corner fails setup: the flow reports it, it does not hide it)
+# (gcd runs may stop at STA on a negative slow-corner slack: the note shows where each stopped)
 note:
 	$(MAKE) -f $(FLOW_DIR)/Makefile run
-	$(MAKE) -f $(FLOW_DIR)/Makefile gcd
-	$(MAKE) -f $(FLOW_DIR)/Makefile gcd GCD_PERIOD=10 WORK=$(ROOT)/build/flow/gcd_10ns
+	-$(MAKE) -f $(FLOW_DIR)/Makefile gcd
+	-$(MAKE) -f $(FLOW_DIR)/Makefile gcd GCD_PERIOD=10 WORK=$(ROOT)/build/flow/gcd_10ns
 	$(PY) -m prawl.flow note --run "prawl_allcells (20 ns)=$(ROOT)/build/flow/prawl_allcells" \
 	  --run "gcd (12 ns)=$(ROOT)/build/flow/gcd" --run "gcd (10 ns)=$(ROOT)/build/flow/gcd_10ns" \
 	  --out $(ROOT)/reports/flow.md --command "make -C flow note"

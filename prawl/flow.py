@@ -339,6 +339,13 @@ def collect(work: Path) -> dict:
         f = work / "reports" / name
         if f.exists():
             r.update(json.loads(f.read_text()))
+    if not (work / "reports" / "sta.ok").exists():          # the run stopped before or at STA
+        failed = [s for s in STEPS if (work / "logs" / f"{s}.log").exists() and s not in r["times"]]
+        r["stopped"] = failed[0] if failed else "not run"
+        log = work / "logs" / f"{r['stopped']}.log"
+        if log.exists():
+            why = [l for l in log.read_text().splitlines() if "Error" in l or "error" in l]
+            r["stopped_why"] = why[-1].strip() if why else ""
     return r
 
 
@@ -371,12 +378,15 @@ def note(rows: list[tuple[str, dict]], command: str) -> str:
            "Utilisation = (std + TAP area) / core area. Step times are wall seconds "
            "(signoff = kit DRC `run_drc.py --no_density` + kit LVS `run_lvs.py --run_mode=deep`).",
            "Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF "
-           "(OpenRCX, kit rules max/nom/min for ss/tt/ff); setup and hold at every corner.", ""]
+           "(OpenRCX, kit rules max/nom/min for ss/tt/ff) under SPEC.md's sign-off values "
+           "(template/signoff.toml); setup and hold at every corner; STA stops a run on a negative "
+           "slack or a slew or capacitance violator.", ""]
     out.append(markdown(rows))
     for name, r in rows:
         out.append(f"- {name}: die {r.get('die_w', 0):.2f} x {r.get('die_h', 0):.2f} µm, "
                    f"{r.get('tap_cells', '?')} TAP, {r.get('filler_cells', '?')} fillers; "
-                   f"DRC rules hit: {r.get('drc_rules') or 'none'}; Liberty {r.get('corners_liberty', {})}")
+                   f"DRC rules hit: {r.get('drc_rules') or ('none' if 'drc_errors' in r else 'DRC not run')}; Liberty {r.get('corners_liberty', {})}"
+                   + (f"; **stopped at {r['stopped']}**: {r.get('stopped_why', '')}" if "stopped" in r else ""))
     return "\n".join(out) + "\n"
 
 

@@ -133,3 +133,23 @@ def test_signoff_table_missing_a_value_stops_naming_it(tmp_path, monkeypatch, ed
 def test_rcx_rules_missing_file_stops_naming_it(tmp_path):
     with pytest.raises(flow.FlowError, match=r"ihp-sg13g2\.max\.magic\.rules: OpenRCX rules of corner ss not found"):
         flow.rcx_rules(tmp_path)
+
+
+def test_report_names_the_step_a_run_stopped_at(tmp_path):
+    """A run whose STA failed keeps its slacks (sta.json) but no sta.ok: the note says where
+    and why it stopped and that DRC did not run; a passed run says neither."""
+    logs, rpt = tmp_path / "logs", tmp_path / "reports"
+    logs.mkdir()
+    rpt.mkdir()
+    for s in flow.STEPS[:8]:
+        (logs / f"{s}.log").write_text("ok\n")
+        (logs / f"{s}.time").write_text("1.0\n")
+    (logs / "sta.log").write_text("ss: ...\nError: sta.tcl, 66 sta: ss: setup slack -1.496 ns\n")
+    (rpt / "sta.json").write_text('{"slack": {"ss": {"setup": -1.496, "hold": 1.0}}}')
+    r = flow.collect(tmp_path)
+    assert r["stopped"] == "sta" and "setup slack -1.496" in r["stopped_why"]
+    text = flow.note([("x", r)], "cmd")
+    assert "**stopped at sta**" in text and "DRC not run" in text and "-1.496" in text
+    (rpt / "sta.ok").write_text("")
+    (logs / "sta.time").write_text("1.0\n")
+    assert "stopped" not in flow.collect(tmp_path)

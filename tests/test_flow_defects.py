@@ -38,9 +38,8 @@ def test_constants_and_tied_resets_route(tmp_path):
     """Outputs tied to 0 and 1, a port passed through, 32 resets tied inactive, 32 on one port:
     synthesis leaves no bare constant (the buffers on constant ports get tie cells too), every
     tie cell drives one pin, and detailed routing completes (it stopped on a GROUND-typed tie
-    net before).  The run then passes or stops at STA naming its reason (measured: it stops,
-    the clock tree's root CLKBUF_4 drives 164 fF against its 0.16 pF limit; spec/checks.toml
-    CI.signoff_values)."""
+    net before), and the block passes STA, DRC and LVS (its clock tree's root CLKBUF_4 drives
+    164 fF: within the 1.52 pF of its drive, beyond the 0.16 pF every cell once stated)."""
     p, w = run(tmp_path, "ties_fanout")
     synth = (w / "results" / "1_synth.v").read_text()
     assert not re.search(r"\d+'[bh][01]", synth)
@@ -48,7 +47,7 @@ def test_constants_and_tied_resets_route(tmp_path):
     assert len(loads) >= 34 and set(loads.values()) == {1}, loads
     out = p.stdout + p.stderr
     assert (w / "logs" / "drt.time").exists(), out[-2000:]
-    assert p.returncode == 0 or ("step 'sta' failed" in out and "sta: " in out), out[-2000:]
+    assert p.returncode == 0, out[-2000:]
 
 
 def test_late_path_is_repaired_or_stops(tmp_path):

@@ -207,7 +207,11 @@ netgen 1.05 %) with the cases just inside (0.95 x) beside them, and two ports sw
 
 ## Characterisation
 
-`template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF,
+`template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF (per
+drive where a cell has a load index of its own, `[cell_loads]`: each output's `max_capacitance`
+is the top of its cell's load index, the load at which its output transition reaches 3.2 ns at
+ss, measured by `python -m prawl.char --top-load`: 0.142 pF for RELAYOR2_1 to 1.52 pF for
+CLKBUF_4; the sequential cells, which --top-load does not measure, keep 0.16 pF),
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
 (Gear integration: with the trapezoidal rule the supply current of the R+C netlists rang for
 ever; `rshunt=1e14`, or TBFF2_1's initial operating point at -40 C fails.  The shunt's value
