@@ -81,7 +81,7 @@ endef
 
 OR := openroad -no_init -no_splash -exit
 
-.PHONY: notap-drc note run all clean check-inputs synth floorplan place cts grt drt finish gds sta signoff report gcd
+.PHONY: notap-drc note wire-caps run all clean check-inputs synth floorplan place cts grt drt finish gds sta signoff report gcd
 
 run: check-inputs
 	rm -rf $(WORK)
@@ -95,9 +95,10 @@ check-inputs:
 	@for f in $(LEF) $(CDL) $(LIB_TT) $(LIB_SS) $(LIB_FF) $(TECH_LEF) $(LAYER_MAP) $(SDC); do \
 	  test -r "$$f" || { echo "flow: step 'inputs' failed: '$$f' not found (build and release the library views first)"; exit 1; }; done
 
-$(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml $(ROOT)/template/signoff.toml $(ROOT)/template/corners.toml
+$(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml $(ROOT)/template/signoff.toml $(ROOT)/template/corners.toml \
+  $(FLOW_DIR)/parasitics.toml
 	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) \
-	  --cts-buf $(CTS_BUF) --clock-port $(CLOCK_PORT) --rcx-dir $(RCX_DIR) \
+	  --cts-buf $(CTS_BUF) --clock-port $(CLOCK_PORT) --rcx-dir $(RCX_DIR) --tech-lef $(TECH_LEF) \
 	  $(if $(CLOCK_PERIOD),--period $(CLOCK_PERIOD)) $(if $(IO_PCT),--io-fraction $(IO_PCT)))
 
 $(R)/1_synth.v: $(PLATFORM_TCL) $(VERILOG_FILES)
@@ -160,6 +161,12 @@ gcd:
 
 clean:
 	rm -rf $(WORK)
+
+# flow/parasitics.toml's correlation: per net, the global-route estimate with the plain tech-LEF
+# wire RC against the routed block's ss extraction (run after `run`); reports/wire_caps.json
+wire-caps: $(R)/5_grt.odb
+	$(OR) $(FLOW_DIR)/scripts/wire_caps.tcl > $(LOG)/wire_caps.log
+	$(PY) -m prawl.flow wire-caps --table $(RPT)/wire_caps.txt --out $(RPT)/wire_caps.json
 
 print-%:
 	@echo '$($*)'

@@ -1,14 +1,18 @@
 """Glue for the PRAWL block flow (flow/Makefile): platform settings, checks, sign-off, report.
 
-    python -m prawl.flow config  --lib LIB.lib --lef LEF --out platform.tcl [--margin UM]
+    python -m prawl.flow config  --lib LIB.lib --lef LEF --out platform.tcl --margin UM --cts-buf C
+                                 [--clock-port P --rcx-dir DIR --tech-lef LEF --period NS --io-fraction F]
     python -m prawl.flow check-cells --def X.def --lib LIB.lib          (every row cell used?)
     python -m prawl.flow signoff --gds X.gds --cdl X.cdl --top T --run-dir DIR
     python -m prawl.flow report  --work DIR --top T [--md OUT.md]
     python -m prawl.flow notap   --def X.def --lef LEF --out DIR --top T -- MERGE_GDS_COMMAND...
+    python -m prawl.flow wire-caps --table wire_caps.txt --out wire_caps.json  (flow/parasitics.toml)
 
 Every number of the row (site, row height, track pitches, rail width, tap cell and distance,
 tapless fillers, NWell overhang) is read from template/prawl.toml; cell roles (tie cells,
-dont_use cells) from the Liberty the flow runs on.  Nothing is retyped here.
+dont_use cells) from the Liberty the flow runs on; the sign-off values from template/signoff.toml,
+the RC rules per corner from template/corners.toml, the estimates' wire RC from
+flow/parasitics.toml and the tech LEF.  Nothing is retyped here.
 """
 import argparse
 import json
@@ -16,6 +20,7 @@ import math
 import re
 import sys
 import time
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -135,8 +140,62 @@ def rcx_rules(rcx_dir: Path) -> dict[str, Path]:
     return out
 
 
+PARASITICS = ROOT / "flow" / "parasitics.toml"
+
+
+def wire_rc(tech_lef: Path) -> dict:
+    """Per-µm wire R (kohm) and C (pF) of the signal and clock estimates: the tech LEF layer
+    named in flow/parasitics.toml, its capacitance scaled by the table's correlation factor."""
+    table = _toml(PARASITICS)
+    text = Path(tech_lef).read_text()
+    out = {}
+    for kind in ("signal", "clock"):
+        try:
+            layer, scale = table[kind]["layer"], float(table[kind]["c_scale"])
+        except KeyError as e:
+            raise FlowError(f"{PARASITICS}: [{kind}] has no {e}")
+        m = re.search(rf"^LAYER {re.escape(layer)}\s*$(.*?)^END {re.escape(layer)}", text, re.M | re.S)
+        if not m:
+            raise FlowError(f"{tech_lef}: no LAYER {layer}")
+        body = m.group(1)
+        vals = {}
+        for key, pat in (("width", r"^\s*WIDTH\s+([\d.]+)\s*;"), ("rsq", r"RESISTANCE RPERSQ\s+([\d.eE+-]+)"),
+                         ("csq", r"CAPACITANCE\s+CPERSQDIST\s+([\d.eE+-]+)"), ("edge", r"EDGECAPACITANCE\s+([\d.eE+-]+)")):
+            f = re.search(pat, body, re.M)
+            if not f:
+                raise FlowError(f"{tech_lef}: LAYER {layer} has no {key}")
+            vals[key] = float(f.group(1))
+        out[f"wire_r_{kind}"] = vals["rsq"] / vals["width"] / 1000.0
+        out[f"wire_c_{kind}"] = scale * (vals["csq"] * vals["width"] + 2 * vals["edge"])
+    return out
+
+
+def wire_caps(table: Path, least: float = 0.002) -> dict:
+    """flow/parasitics.toml's correlation from make wire-caps' table: per kind of net, the sum of
+    the extracted wire capacitance over the sum of the estimate (nets with an estimate of at
+    least `least` pF), with the 10th and 90th percentile of the per-net ratio."""
+    rows = {}
+    for n, line in enumerate(Path(table).read_text().splitlines(), 1):
+        f = line.split()
+        if len(f) != 4 or f[1] not in ("signal", "clock"):
+            raise FlowError(f"{table}:{n}: not '<net> <signal|clock> <estimate> <extracted>': {line}")
+        try:
+            est, ext = (float(x.split("-")[0]) for x in f[2:])
+        except ValueError:
+            raise FlowError(f"{table}:{n}: capacitance is not a number: {line}")
+        if est >= least:
+            rows.setdefault(f[1], []).append((est, ext))
+    out = {}
+    for kind, r in sorted(rows.items()):
+        q = sorted(b / a for a, b in r)
+        out[kind] = {"nets": len(r), "c_scale": round(sum(b for _, b in r) / sum(a for a, _ in r), 2),
+                     "p10": round(q[len(q) // 10], 2), "p90": round(q[9 * len(q) // 10], 2)}
+    if set(out) != {"signal", "clock"}:
+        raise FlowError(f"{table}: no {'/'.join(sorted({'signal', 'clock'} - set(out)))} nets")
+    return out
+
+
 def _toml(path: Path) -> dict:
-    import tomllib
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -147,7 +206,7 @@ def _toml(path: Path) -> dict:
 
 def config(lib: Path, lef: Path, out: Path, margin: float, cts_buf: str, clock_port: str = "clk",
            rcx_dir: Path | None = None, period: float | None = None,
-           io_fraction: float | None = None) -> None:
+           io_fraction: float | None = None, tech_lef: Path | None = None) -> None:
     t = template.get()
     row = t.row
     site = lef_site(lef, row.site_name)
@@ -187,6 +246,8 @@ def config(lib: Path, lef: Path, out: Path, margin: float, cts_buf: str, clock_p
     v.update(signoff_values(period, io_fraction))
     if rcx_dir is not None:
         v.update({f"rcx_{c}": p for c, p in rcx_rules(rcx_dir).items()})
+    if tech_lef is not None:
+        v.update(wire_rc(tech_lef))
     lines = ["# Generated by python -m prawl.flow config from template/prawl.toml and the Liberty;",
              "# do not edit."]
     lines += [f"set prawl({k}) {{{val}}}" for k, val in v.items()]
@@ -403,6 +464,7 @@ def main(argv=None):
     c.add_argument("--rcx-dir", help="the kit's OpenRCX rules folder (corners.toml names the file per corner)")
     c.add_argument("--period", type=float, help="clock period, ns (default: template/signoff.toml)")
     c.add_argument("--io-fraction", type=float, help="IO delay / period (default: template/signoff.toml)")
+    c.add_argument("--tech-lef", help="tech LEF whose layers flow/parasitics.toml names (wire RC of the estimates)")
     k = sub.add_parser("check-cells")
     k.add_argument("--def", dest="def_", required=True)
     k.add_argument("--lib", required=True)
@@ -418,6 +480,9 @@ def main(argv=None):
     r = sub.add_parser("report")
     r.add_argument("--work", required=True)
     r.add_argument("--name", required=True)
+    w = sub.add_parser("wire-caps", help="flow/parasitics.toml's correlation from make wire-caps")
+    w.add_argument("--table", required=True)
+    w.add_argument("--out", required=True)
     m = sub.add_parser("note", help="reports/flow.md from finished runs")
     m.add_argument("--run", action="append", required=True, help="NAME=WORKDIR")
     m.add_argument("--out", required=True)
@@ -432,7 +497,8 @@ def main(argv=None):
     try:
         if a.cmd == "config":
             config(Path(a.lib), Path(a.lef), Path(a.out), a.margin, a.cts_buf, a.clock_port,
-                   Path(a.rcx_dir) if a.rcx_dir else None, a.period, a.io_fraction)
+                   Path(a.rcx_dir) if a.rcx_dir else None, a.period, a.io_fraction,
+                   Path(a.tech_lef) if a.tech_lef else None)
         elif a.cmd == "check-cells":
             miss = check_cells(Path(a.def_), Path(a.lib), Path(a.lef))
             if miss:
@@ -461,6 +527,10 @@ def main(argv=None):
             if notap_problem(r["rules"]):
                 sys.exit(f"error: {notap_problem(r['rules'])}")
             print("latch-up rules caught the missing taps, no other rule fired")
+        elif a.cmd == "wire-caps":
+            res = wire_caps(Path(a.table))
+            Path(a.out).write_text(json.dumps(res, indent=1))
+            print(json.dumps(res))
         elif a.cmd == "note":
             rows = [(n, collect(Path(w))) for n, w in (r.split("=", 1) for r in a.run)]
             Path(a.out).write_text(note(rows, a.command))

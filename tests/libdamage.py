@@ -42,7 +42,7 @@ def scale(text: str, cell: str, entry: str, factor: float) -> str:
     pattern = {
         "delay": r"^\s*cell_(rise|fall) \(",
         "transition": r"^\s*(rise|fall)_transition \(",
-        "internal_power": r"^\s*(rise|fall)_power \((energy_template|timber_energy_template)\)",
+        "internal_power": r"^\s*(rise|fall)_power \((energy_template|timber_energy_template)(_\w+)?\)",   # shared or the cell's own
         "pin_power": r"^\s*(rise|fall)_power \(pin_energy_template\)",
         "constraint": r"^\s*(rise|fall)_constraint \(",
     }

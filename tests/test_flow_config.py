@@ -1,6 +1,7 @@
 """Issue 6 flow glue without a library build: settings come from the template table and the
 Liberty roles; the tap-policy check catches broken rows (inputs in tests/cases/flow)."""
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -153,3 +154,56 @@ def test_report_names_the_step_a_run_stopped_at(tmp_path):
     (rpt / "sta.ok").write_text("")
     (logs / "sta.time").write_text("1.0\n")
     assert "stopped" not in flow.collect(tmp_path)
+
+
+# ------------------------------------------------------------------ wire RC of the estimates
+TECH = """LAYER Metal3
+  TYPE ROUTING ;
+  WIDTH 0.20 ;
+  RESISTANCE RPERSQ 0.1 ;
+  CAPACITANCE CPERSQDIST 1.0E-05 ;
+  EDGECAPACITANCE 4.0E-05 ;
+END Metal3
+LAYER Metal4
+  TYPE ROUTING ;
+  WIDTH 0.40 ;
+  RESISTANCE RPERSQ 0.2 ;
+  CAPACITANCE CPERSQDIST 2.0E-05 ;
+  EDGECAPACITANCE 5.0E-05 ;
+END Metal4
+"""
+
+
+def test_wire_rc_scales_the_lef_capacitance(tmp_path):
+    lef = tmp_path / "tech.lef"
+    lef.write_text(TECH)
+    v = flow.wire_rc(lef)
+    t = tomllib.loads(flow.PARASITICS.read_text())
+    assert v["wire_r_signal"] == pytest.approx(0.1 / 0.2 / 1000)                  # kohm/µm
+    assert v["wire_c_signal"] == pytest.approx(t["signal"]["c_scale"] * (1e-5 * 0.2 + 2 * 4e-5))
+    assert v["wire_c_clock"] == pytest.approx(t["clock"]["c_scale"] * (2e-5 * 0.4 + 2 * 5e-5))
+    lef.write_text(TECH.replace("  EDGECAPACITANCE 5.0E-05 ;\n", ""))
+    with pytest.raises(flow.FlowError, match=rf"{lef}: LAYER Metal4 has no edge"):
+        flow.wire_rc(lef)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wire_caps_ratio_of_sums_per_kind(tmp_path, order):
+    rows = ["a signal 0.010 0.030", "b signal 0.020 0.020", "c signal 0.001 0.050",
+            "k clock 0.010 0.020-0.020"][::order]
+    p = tmp_path / "wire_caps.txt"
+    p.write_text("\n".join(rows) + "\n")
+    r = flow.wire_caps(p)
+    assert r["signal"]["c_scale"] == pytest.approx(50 / 30, abs=0.005)    # c (below 2 fF) left out
+    assert r["signal"]["nets"] == 2 and r["clock"]["c_scale"] == 2.0
+    assert r["signal"]["p10"] == 1.0 and r["signal"]["p90"] == 3.0
+
+
+def test_wire_caps_garbled_or_one_sided_table_stops(tmp_path):
+    p = tmp_path / "wire_caps.txt"
+    p.write_text("a signal 0.010 0.030\nb signal x 0.02\n")
+    with pytest.raises(flow.FlowError, match=r"wire_caps.txt:2: capacitance is not a number"):
+        flow.wire_caps(p)
+    p.write_text("a signal 0.010 0.030\n")
+    with pytest.raises(flow.FlowError, match="no clock nets"):
+        flow.wire_caps(p)

@@ -53,9 +53,9 @@ def test_constants_and_tied_resets_route(tmp_path):
 def test_late_path_is_repaired_or_stops(tmp_path):
     """A 24-bit add and compare at 11.5 ns: the post-global-routing repair runs on the routed
     guides' parasitics; the block then meets setup at every corner or STA stops the run naming
-    the corner and slack (it used to end with "done" and a negative slack at ss; measured:
-    -0.311 ns before the repair, +0.010 after on the guides' estimate, -1.695 ns at ss on the
-    OpenRCX max extraction, so STA stops the run)."""
+    the corner and slack (it used to end with "done" and a negative slack at ss; measured with
+    flow/parasitics.toml's correlated wire RC: +0.102 ns on the guides' estimate, -2.221 ns at
+    ss on the OpenRCX max extraction, so STA stops the run)."""
     p, w = run(tmp_path, "late_path", "CLOCK_PERIOD=11.5")
     grt = (w / "logs" / "grt.log").read_text()
     assert "repair_timing" in (Path(__file__).parents[1] / "flow/scripts/grt.tcl").read_text()

@@ -118,7 +118,7 @@ POINTS = [
     ("transition", "INV_1", "ff", "fall_transition A->Y [3,3]",
      lambda t, v: D.set_point(t, "INV_1", r"^\s*fall_transition \(", 3, 3, v)),
     ("internal_power", "NAND2_1", "tt", "rise_power B->Y [3,3]",
-     lambda t, v: D.set_point(t, "NAND2_1", r"^\s*rise_power \(energy_template\)", 3, 3, v, nth=1)),
+     lambda t, v: D.set_point(t, "NAND2_1", r"^\s*rise_power \(energy_template_NAND2_1\)", 3, 3, v, nth=1)),
     ("pin_power", "DFFR_1", "tt", "CLK fall_power [3]",
      lambda t, v: D.set_point(t, "DFFR_1", r"^\s*fall_power \(pin_energy_template\)", 0, 3, v)),
     ("capacitance", "INV_1", "ff", "A rise_capacitance", lambda t, v: D.set_attr(t, "INV_1", r"^\s*rise_capacitance", v)),

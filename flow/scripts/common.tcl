@@ -23,16 +23,17 @@ proc prawl_load {odb} {
 proc prawl_setup {{tracks 1}} {
     global prawl
     foreach c [concat $prawl(no_synth)] { set_dont_use [get_lib_cells */$c] }
-    # wire RC for estimates from the tech LEF (signoff uses the extracted SPEF)
-    set_wire_rc -signal -layer Metal3
-    set_wire_rc -clock -layer Metal4
+    # wire RC of the estimates (flow/parasitics.toml: tech LEF layers, capacitance correlated
+    # with the routed block's extraction); sign-off uses the extracted SPEF
+    set_wire_rc -signal -resistance $prawl(wire_r_signal) -capacitance $prawl(wire_c_signal)
+    set_wire_rc -clock -resistance $prawl(wire_r_clock) -capacitance $prawl(wire_c_clock)
     if {$tracks} { prawl_layers }
 }
 
-# Design-rule repair against SPEC.md's max transition with a margin: the placement and global
-# routing estimates (tech-LEF wire RC on the guides) give a net's wire a quarter to half the
-# capacitance the routed block's OpenRCX max extraction finds (e.g. 22 against 80 fF), so the
-# estimated slew and load are held 50 % below their limits.
+# Design-rule repair against SPEC.md's max transition with a margin: even with the correlated
+# wire capacitance (flow/parasitics.toml, right on the sum over a block's nets) a single net's
+# extracted capacitance is up to 1.5 x its estimate, so the estimated slew and load are held
+# 50 % below their limits.
 proc prawl_repair_design {} {
     repair_design -slew_margin 50 -cap_margin 50
 }
@@ -112,7 +113,10 @@ proc prawl_taps {} {
 
 proc prawl_tap_at {master row x nvar} {
     upvar $nvar n
-    set inst [odb::dbInst_create [ord::get_db_block] $master "PRAWL_TAP_$n"]
+    set block [ord::get_db_block]
+    set k $n                ;# the first free name: taps of an earlier call keep theirs
+    while {[$block findInst "PRAWL_TAP_$k"] ne "NULL"} { incr k }
+    set inst [odb::dbInst_create $block $master "PRAWL_TAP_$k"]
     $inst setOrient [$row getOrient]
     $inst setLocation $x [[$row getBBox] yMin]
     $inst setPlacementStatus FIRM

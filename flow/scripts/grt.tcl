@@ -11,6 +11,8 @@ global_route -start_incremental
 prawl_repair_design
 repair_timing -setup -hold -verbose
 detailed_placement
+# the repair moves cells: tap cells again in the whitespace that opened (template [tap])
+prawl_taps
 check_placement -verbose
 global_route -end_incremental -congestion_report_file $reports/congestion_post_repair.rpt
 estimate_parasitics -global_routing

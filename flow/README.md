@@ -37,9 +37,16 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
    Metal1 pitch, Metal2/4 at the site width, offset 0); pins; power grid: Metal1 rails of the
    template's rail width on the cell rails, Metal4 straps.  A design larger than its core stops
    here, and so does a clock port that is not a port of the design (the constraints are read first).
-3. `place` — global placement, `repair_design` (with 50 % slew and capacitance margins: the
-   estimates give wires a quarter to half the capacitance the OpenRCX max extraction finds),
-   detailed placement.
+3. `place` — global placement, `repair_design` (with 50 % slew and capacitance margins: a
+   net's extracted wire capacitance is up to 1.5 x its correlated estimate, below), detailed
+   placement.  The estimates (placement, CTS, global routing) use the wire RC of
+   `flow/parasitics.toml`: the tech LEF's Metal3 (signals) and Metal4 (clocks) values with the
+   capacitance scaled by the ratio of the routed every-cell block's OpenRCX ss extraction to the
+   plain estimate, summed over its nets (`make -C flow wire-caps` after a run: signal 2.40,
+   clock 1.97).  Per net the ratio spreads from 1.0 to 3.7 (10th-90th percentile), so a long
+   chain of short nets can still meet setup on the estimate and miss it after extraction
+   (tests/cases/flow_defects/late_path.v at 11.5 ns: +0.10 ns at global routing, -2.22 ns at ss
+   in sign-off); STA then stops the run.
 4. `cts` — `clock_tree_synthesis` with `CTS_BUF`, setup/hold repair over the three corners,
    legalisation, then tap cells (see below).
 5. `grt` — global routing, then `repair_design` and `repair_timing` (setup and hold) on the
