@@ -20,11 +20,10 @@ import math
 import re
 import sys
 import time
-import tomllib
 from collections import Counter
 from pathlib import Path
 
-from . import ROOT, env, template
+from . import ROOT, env, read_toml, template
 
 
 class FlowError(RuntimeError):
@@ -196,12 +195,7 @@ def wire_caps(table: Path, least: float = 0.002) -> dict:
 
 
 def _toml(path: Path) -> dict:
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise FlowError(f"{path}: missing")
-    except tomllib.TOMLDecodeError as e:
-        raise FlowError(f"{path}: not valid TOML ({e})")
+    return read_toml(path, FlowError)
 
 
 def config(lib: Path, lef: Path, out: Path, margin: float, cts_buf: str, clock_port: str = "clk",

@@ -15,11 +15,10 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD, ROOT, read_toml
 from .misses import MissesError, load as load_misses
 
 TARGETS = ROOT / "spec" / "targets.toml"
@@ -34,12 +33,7 @@ class UnmetError(RuntimeError):
 
 
 def _toml(path: Path) -> dict:
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise UnmetError(f"{path}: missing")
-    except tomllib.TOMLDecodeError as e:
-        raise UnmetError(f"{path}: not valid TOML ({e})")
+    return read_toml(path, UnmetError)
 
 
 def load_targets(path=TARGETS) -> list[dict]:

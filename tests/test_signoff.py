@@ -164,28 +164,21 @@ def test_block_sta_clean(block):
     assert all(r["slack"][c][k] >= 0 for c in ("ss", "tt", "ff") for k in ("setup", "hold")), r["slack"]
 
 
-@pytest.mark.parametrize("past", [0.005, -0.005])
-def test_setup_just_past_zero_at_one_corner(block, tmp_path, past):
-    """Setup uncertainty raised so the worst corner's (ss) setup slack lands 5 ps below zero
-    (tt and ff stay positive): STA fails naming ss alone; 5 ps above zero: it passes."""
+@pytest.mark.parametrize("check", ["setup", "hold"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_slack_just_past_zero_at_one_corner(spec, block, tmp_path, check, side):
+    """The setup (hold) uncertainty raised so that the worst corner's setup (hold) slack lands
+    just below zero (5 ps, or half the gap to the next corner where that is less) while the
+    other corners stay positive: STA fails naming that corner and check alone; as far above
+    zero: it passes."""
     s = _block_sta(block)["slack"]
-    worst = min(("ss", "tt", "ff"), key=lambda c: s[c]["setup"])
-    unc = 0.25 + s[worst]["setup"] + past
-    rc, out = _sta(block, tmp_path, f"\nset_clock_uncertainty -setup {unc:.4f} [all_clocks]\n")
-    if past > 0:
-        assert rc != 0 and f"{worst}: setup slack" in out and out.count("setup slack") == 1, out[-1500:]
-    else:
-        assert rc == 0, out[-1500:]
-
-
-@pytest.mark.parametrize("past", [0.005, -0.005])
-def test_hold_just_past_zero_at_one_corner(block, tmp_path, past):
-    s = _block_sta(block)["slack"]
-    worst = min(("ss", "tt", "ff"), key=lambda c: s[c]["hold"])
-    unc = 0.10 + s[worst]["hold"] + past
-    rc, out = _sta(block, tmp_path, f"\nset_clock_uncertainty -hold {unc:.4f} [all_clocks]\n")
-    if past > 0:
-        assert rc != 0 and f"{worst}: hold slack" in out and out.count("hold slack") == 1, out[-1500:]
+    worst, second = sorted(("ss", "tt", "ff"), key=lambda c: s[c][check])[:2]
+    past = min(0.005, (s[second][check] - s[worst][check]) / 2)
+    assert past >= 2e-4, f"{check}: {worst} and {second} slacks too close to single one out: {s}"
+    unc = spec["values"][f"uncertainty_{check}"] + s[worst][check] + side * past
+    rc, out = _sta(block, tmp_path, f"\nset_clock_uncertainty -{check} {unc:.5f} [all_clocks]\n")
+    if side > 0:
+        assert rc != 0 and f"{worst}: {check} slack" in out and out.count(f"{check} slack") == 1, out[-1500:]
     else:
         assert rc == 0, out[-1500:]
 

@@ -7,9 +7,9 @@ Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF (O
 
 | design | cells (std) | cells (all) | core µm² | util % | synth s | floorplan s | place s | cts s | grt s | drt s | finish s | gds s | sta s | signoff s | DRC | LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| prawl_allcells (20 ns) | 421 | 2070 | 39060 | 55.9 | 0.6 | 0.5 | 0.6 | 3.1 | 1.2 | 106.5 | 2.3 | 0.6 | 0.4 | 143.6 | 0 errors | match |
-| gcd (12 ns) | 433 | 1726 | 28580 | 55.0 | 0.4 | 0.2 | 0.6 | 2.7 | 1.0 | 66.1 | 0.7 |  |  |  |  |  |
-| gcd (10 ns) | 502 | 1520 | 28580 | 65.0 | 0.6 | 0.3 | 0.8 | 7.7 | 2.6 | 122.3 |  |  |  |  |  |  |
+| prawl_allcells (20 ns) | 421 | 2070 | 39060 | 55.9 | 0.4 | 0.3 | 0.5 | 3.3 | 1.0 | 124.5 | 2.5 | 0.5 | 0.4 | 170.8 | 0 errors | match |
+| gcd (12 ns) | 433 | 1726 | 28580 | 55.0 | 0.6 | 0.2 | 0.6 | 3.7 | 1.0 | 67.7 | 0.9 |  |  |  |  |  |
+| gcd (10 ns) | 502 | 1520 | 28580 | 65.0 | 0.7 | 0.2 | 0.9 | 5.5 | 1.8 | 89.5 | 0.6 |  |  |  |  |  |
 
 | design | corner | worst setup slack ns | worst hold slack ns |
 |---|---|---|---|
@@ -19,7 +19,10 @@ Slack from OpenSTA on the routed netlist with the per-corner Liberty and SPEF (O
 | gcd (12 ns) | ss | -0.537 | 1.031 |
 | gcd (12 ns) | tt | 3.016 | 0.619 |
 | gcd (12 ns) | ff | 4.939 | 0.402 |
+| gcd (10 ns) | ss | -3.096 | 1.031 |
+| gcd (10 ns) | tt | 0.975 | 0.619 |
+| gcd (10 ns) | ff | 3.154 | 0.402 |
 
 - prawl_allcells (20 ns): die 207.50 x 213.98 µm, 219 TAP, 1430 fillers; DRC rules hit: none; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}
 - gcd (12 ns): die 180.81 x 187.29 µm, 143 TAP, 1150 fillers; DRC rules hit: DRC not run; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}; **stopped at sta**: Error: sta.tcl, 66 sta: ss: setup slack -0.537 ns; 3 max-slew violators (sta.rpt; worst slack -0.06722800433635712 ns)
-- gcd (10 ns): die 180.81 x 187.29 µm, 118 TAP, 900 fillers; DRC rules hit: DRC not run; Liberty {}; **stopped at finish**: error: tap policy broken in /work/main/build/flow/gcd_10ns/results/gcd.def:
+- gcd (10 ns): die 180.81 x 187.29 µm, 121 TAP, 897 fillers; DRC rules hit: DRC not run; Liberty {'ss': 'prawl_ss_3p00V_125C.lib', 'tt': 'prawl_tt_3p30V_27C.lib', 'ff': 'prawl_ff_3p60V_m40C.lib'}; **stopped at sta**: Error: sta.tcl, 66 sta: ss: setup slack -3.096 ns
