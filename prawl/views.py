@@ -54,10 +54,10 @@ def cell_context(name: str, corner: str) -> dict:
     t = template.get()
     try:
         own = own_loads(name)                 # a load index of its own: templates named after the cell
-        index = settings()["timber_loads"] if cell.timber else load_index(name)
+        index = own or (settings()["timber_loads"] if cell.timber else load_index(name))
     except CharError as e:
         raise SystemExit(f"error: {e}")
-    if d.get("loads", index) != index:
+    if d["arcs"] and d.get("loads") != index:       # numbers without a recorded index are refused too
         raise SystemExit(f"error: {name} at {corner} was characterised on loads {d['loads']}, not on its "
                          f"index {index} (template/char.toml): characterise it again")
     width = json.loads((BUILD / "cells" / name / "info.json").read_text())["width"] \
@@ -113,8 +113,8 @@ def cell_context(name: str, corner: str) -> dict:
                 continue
             arcs.append({"pin": a["pin"],
                          "sense": a.get("sense") if a.get("type") not in ("rising_edge", "falling_edge") else None,
-                         "template": "timber_delay_template" if tb else f"delay_template_{name}" if own else "delay_template",
-                         "etemplate": "timber_energy_template" if tb else f"energy_template_{name}" if own else "energy_template",
+                         "template": f"delay_template_{name}" if own else "timber_delay_template" if tb else "delay_template",
+                         "etemplate": f"energy_template_{name}" if own else "timber_energy_template" if tb else "energy_template",
                          "type": a.get("type", "combinational"),
                          "rise": a.get("rise"), "fall": a.get("fall"),
                          # no internal_power where none was measured (TIMBER flag outputs)
@@ -122,7 +122,7 @@ def cell_context(name: str, corner: str) -> dict:
                                       for row in a[e]["energy"] for v in row)})
         outputs.append({"name": o, "function": fn, "arcs": arcs})
     return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use, "timber": bool(tb),
-            "own_loads": own, "max_capacitance": index[-1],
+            "own_loads": own, "own_slews": settings()["timber_slews" if tb else "slews"], "max_capacitance": index[-1],
             "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),
             "seq": seq, "inputs": inputs, "outputs": outputs}
 

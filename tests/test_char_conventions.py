@@ -13,7 +13,7 @@ import pytest
 
 from prawl import func, spice
 from prawl.char import comb
-from prawl.char.bench import CharError, netlist
+from prawl.char.bench import CharError, load_index, netlist
 from prawl.cdl import parse
 from prawl.layout.cell import CELLS
 from prawl.liberty import Lib, kids, nums
@@ -124,7 +124,7 @@ def test_open_latch_d_capacitance_is_in_the_liberty(tmp_path):
 def test_clear_to_q_covers_the_clock_high_state(tmp_path):
     """RESET_B -> Q at the table's largest slew and load with CLK high (slower) and low: the
     Liberty cell_fall is the larger, within 3 %."""
-    slew, load = 3.2, 0.16
+    slew, load = 3.2, load_index("DFFR_1")[-1]
     r = slew / 0.6
     tc = 4.0 + r / 2
     got = {}

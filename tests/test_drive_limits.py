@@ -1,9 +1,10 @@
 """max_capacitance per drive (SPEC.md, Sign-off values), read from the released slow Liberty
-(no simulation): every cell with a load index of its own (template/char.toml [cell_loads]) states
-each output's max_capacitance at the top of that index, and there, at the top input slew, its
-slowest output transition is the top of the slew range (the top load is written to 3 digits,
-rounded down: the transition may fall short by the rounding, never exceed it).  Planted cases
-scale one cell's top column in a copy, each side of the band."""
+(no simulation): every cell with a load index of its own (template/char.toml [cell_loads])
+states each output's max_capacitance at the top of that index, and there, at the top input
+slew, the cell's slowest output transition is the top of the slew range (the top load is
+written to 3 digits, rounded down: the transition may fall short by the rounding, never exceed
+it).  Planted cases scale one cell's top column in a copy, each side of the band, and on a
+cell with several outputs make the fastest output the slowest or the slowest one short."""
 import re
 
 import pytest
@@ -21,7 +22,7 @@ def own_cells():
 
 
 def top_transition(cell, out):
-    """(slowest transition at the top slew and top load, top load, max_capacitance)."""
+    """(slowest transition at the top slew and top load, top load, max_capacitance) of one output."""
     trs = [t for a in cell.arcs if a.pin == out for k, t in a.tables.items() if k.endswith("transition")]
     assert trs, f"{cell.name}/{out}: no transition table"
     tops = {t.index_2[-1] for t in trs}
@@ -35,12 +36,14 @@ def problems(lib) -> list[str]:
     bad = []
     for name in own_cells():
         cell = lib.cells[name]
-        for out in cell.outputs():
-            tr, load, cap = top_transition(cell, out)
+        tops = {out: top_transition(cell, out) for out in cell.outputs()}
+        for out, (_, load, cap) in tops.items():
             if abs(cap - load) > 1e-9:
                 bad.append(f"{name}/{out}: max_capacitance {cap} is not the top of its index {load}")
-            if not BAND[0] <= tr / top_slew <= BAND[1]:
-                bad.append(f"{name}/{out}: transition {tr:.3f} ns at {load} pF, top slew {top_slew} ns")
+        slowest = max(tops, key=lambda o: tops[o][0])
+        tr, load, _ = tops[slowest]
+        if not BAND[0] <= tr / top_slew <= BAND[1]:
+            bad.append(f"{name}/{slowest}: transition {tr:.3f} ns at {load} pF, top slew {top_slew} ns")
     return bad
 
 
@@ -50,17 +53,20 @@ def released():
 
 
 def test_every_own_index_ends_where_the_transition_reaches_the_top(released, tmp_path):
-    p = tmp_path / SS.name
-    p.write_text(released)
-    assert problems(read(p)) == []
-    assert {"CLKBUF_4", "INV_1", "RELAYOR2_1"} <= set(own_cells())
+    lib = read(_write(tmp_path, released))
+    assert problems(lib) == []
+    assert {n for n, c in lib.cells.items() if c.arcs} == set(own_cells()), "a cell with arcs on the shared index"
 
 
-def _scaled_top_column(text, cell, factor):
-    """A copy with the last column of every transition table of `cell` scaled."""
+def _scaled_top_column(text, cell, factor, pin=None):
+    """A copy with the last column of every transition table of `cell` (of its output `pin`
+    only, if given) scaled."""
     s = text.index(f"  cell ({cell}) {{")
     e = text.find("\n  cell (", s + 1)
     e = len(text) if e < 0 else e
+    if pin:
+        s = text.index(f"    pin ({pin}) {{", s, e)
+        e = min(x for x in (text.find("\n    pin (", s + 1), e) if x > 0)
     def scale(m):
         rows = re.findall(r'"([^"]*)"', m.group(2))
         new = []
@@ -78,7 +84,25 @@ def _scaled_top_column(text, cell, factor):
 def test_one_cell_top_off_its_slew_fails_alone(released, tmp_path, factor):
     """CLKBUF_4's transition at its top load 5 % short of the top slew (an index that stops
     early) or 1 % past it (a table read beyond the slew range): that cell alone fails."""
-    p = tmp_path / SS.name
-    p.write_text(_scaled_top_column(released, "CLKBUF_4", factor))
-    bad = problems(read(p))
+    bad = problems(read(_write(tmp_path, _scaled_top_column(released, "CLKBUF_4", factor))))
     assert len(bad) == 1 and bad[0].startswith("CLKBUF_4/X: transition"), bad
+
+
+def test_a_multi_output_cell_is_judged_by_its_slowest_output(released, tmp_path):
+    """TBFF2_1's flags reach the top slew at its top load, its Q (1.0 to 1.3 ns) does not:
+    the cell passes (judged by the slowest output, not the fastest); Q scaled past the top
+    slew becomes the slowest and fails; the slowest flag cut 5 % short fails, Q still below."""
+    lib = read(_write(tmp_path, released))
+    tops = {o: top_transition(lib.cells["TBFF2_1"], o)[0] for o in lib.cells["TBFF2_1"].outputs()}
+    slow, fast = max(tops, key=tops.get), min(tops, key=tops.get)
+    assert fast == "Q" and tops["Q"] < 0.5 * tops[slow], tops
+    over = settings()["slews"][-1] * 1.01 / tops["Q"]
+    for pin, factor, want in (("Q", over, "TBFF2_1/Q: transition"), (slow, 0.95, f"TBFF2_1/{slow}: transition")):
+        bad = problems(read(_write(tmp_path, _scaled_top_column(released, "TBFF2_1", factor, pin))))
+        assert len(bad) == 1 and bad[0].startswith(want), (pin, bad)
+
+
+def _write(tmp_path, text):
+    p = tmp_path / SS.name
+    p.write_text(text)
+    return p

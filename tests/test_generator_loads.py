@@ -211,13 +211,13 @@ def test_generator_top_load_is_where_its_transition_reaches_the_top_slew(libs):
     assert not bad, bad
 
 
-def test_kept_generator_numbers_were_measured_on_the_index():
-    """timber/char records the load index each generator was characterised on: the one the
-    Liberty writes (template/char.toml)."""
+def test_kept_numbers_were_measured_on_the_index():
+    """timber/char records the load index each generator and element was characterised on: the
+    one the Liberty writes (template/char.toml)."""
     _, pairs = group()
     bad = []
     for c in CORNERS:
-        for gen in pairs:
+        for gen in sorted(pairs) + sorted({e for es in pairs.values() for e in es}):
             got = json.loads((ROOT / "timber" / "char" / c / f"{gen}.json").read_text()).get("loads")
             if got != load_index(gen):
                 bad.append((c, gen, got, load_index(gen)))
@@ -225,13 +225,14 @@ def test_kept_generator_numbers_were_measured_on_the_index():
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("measured", ["library", "top 1 % above"])
+@pytest.mark.parametrize("measured", ["library", "top 1 % above", "not recorded"])
 def test_views_refuse_numbers_measured_on_another_index(measured, monkeypatch):
     """prawl.views writes a generator's tables under its index only from numbers recorded as
     measured on that index (needs build/cells for the cell's area)."""
     gen, real = "DCKGEN3C2_1", views.char_data
     index = load_index(gen)
-    other = settings()["loads"] if measured == "library" else index[:-1] + [1.01 * index[-1]]
+    other = {"library": settings()["loads"], "top 1 % above": index[:-1] + [1.01 * index[-1]],
+             "not recorded": None}[measured]
     monkeypatch.setattr(views, "char_data", lambda c, n: {**real(c, n), "loads": other})
     with pytest.raises(SystemExit, match=f"{gen} at tt was characterised on loads"):
         views.cell_context(gen, "tt")

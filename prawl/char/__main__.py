@@ -4,8 +4,8 @@
     python -m prawl.char --top-load --cells A,B [--corners ss]
 
 Then `python -m prawl.views` writes Liberty and Verilog from build/char/.  --top-load measures,
-per combinational cell and corner, the load at which its slowest output transition reaches
-the top of the slew range (the top of a load index of its own: [cell_loads] in
+per cell and corner, the load at which its slowest output transition, at the top of its input
+slews, reaches the top of the slew range (the top of a load index of its own: [cell_loads] in
 template/char.toml), and prints it; no table is written (its decks: build/char/<corner>/<cell>/top_load).
 """
 import argparse
@@ -66,12 +66,15 @@ def characterise(name: str, corner: str) -> dict:
 def top_load_job(job) -> tuple:
     name, corner = job
     cell = func.load(name)
-    if cell.is_seq or cell.timber or not parse(CELLS / name / f"{name}.cdl").devices:
-        return job, f"{name}: --top-load measures combinational cells only"
+    if not parse(CELLS / name / f"{name}.cdl").devices:
+        return job, f"{name}: no devices, no output to load"
+    kind = timber if cell.timber else seq if cell.is_seq else comb
+    start = bench.settings()["timber_loads" if cell.timber else "loads"][-1]
     work = BUILD / "char" / corner / name / "top_load"
     work.mkdir(parents=True, exist_ok=True)
     try:
-        return job, comb.top_load(cell, corner, work)
+        return job, bench.top_load(f"{name} {corner}",
+                                   lambda c, tag: kind.top_transition(cell, corner, c, work, tag), start)
     except CharError as e:
         return job, str(e)
 
@@ -82,19 +85,19 @@ def top_loads(names, corners, processes) -> int:
     with ProcessPoolExecutor(processes) as pool:
         got = dict(pool.map(top_load_job, [(n, c) for n in names for c in corners]))
     bad = [v for v in got.values() if isinstance(v, str)]
-    for v in bad:
-        print(f"error: {v}", file=sys.stderr)
-    if bad:
-        return 1
     top = bench.settings()["slews"][-1]
     for n in names:
+        if any(isinstance(got[(n, c)], str) for c in corners):
+            continue
         for c in corners:
             lo, hi = got[(n, c)]
             print(f"{n} {c}: output transition reaches {top} ns between {lo:.5g} and {hi:.5g} pF")
         lo = min(got[(n, c)][0] for c in corners)
         digits = 2 - math.floor(math.log10(lo))
         print(f"{n}: top load {math.floor(lo * 10 ** digits) / 10 ** digits:.{max(digits, 0)}f} pF")
-    return 0
+    for v in bad:
+        print(f"error: {v}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 def save(name, corner, results) -> dict:

@@ -39,6 +39,29 @@ def load_index(cell: str) -> list[float]:
     return own_loads(cell) or settings()["loads"]
 
 
+def top_load(label: str, transition, start: float) -> tuple[float, float]:
+    """(lo, hi) in pF around the load at which transition(load, tag), a cell's slowest output
+    transition at the top of its input slews, reaches the top of `slews` (SPEC.md: a cell's
+    load range ends there): `start` doubled until reached (top_load_doublings at most), then
+    bisected top_load_steps times.  The transition grows with the load, so lo never exceeds it."""
+    s = settings()
+    top = s["slews"][-1]
+    lo, hi = 0.0, start
+    for k in range(s["top_load_doublings"] + 1):
+        if transition(hi, f"top{k}") >= top:
+            break
+        lo, hi = hi, 2 * hi
+    else:
+        raise CharError(f"{label}: transition below {top} ns up to {lo:.4g} pF")
+    for k in range(s["top_load_steps"]):
+        mid = (lo + hi) / 2
+        if transition(mid, f"bisect{k}") >= top:
+            hi = mid
+        else:
+            lo = mid
+    return lo, hi
+
+
 def netlist(cell: str) -> Path:
     """The Magic-extracted netlist with R and C, written by the build; never older than the
     layout it was extracted from."""

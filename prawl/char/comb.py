@@ -134,39 +134,17 @@ def characterise(cell, corner, workdir):
     return {"arcs": arcs, "pins": pin_caps(cell, corner, workdir), "leakage": states, "loads": grid["loads"]}
 
 
-def worst_transition(cell, corner, slew, load, workdir, tag) -> float:
+def top_transition(cell, corner, load, workdir, tag) -> float:
     """The slowest output transition (ns) of every arc under every sensitising vector, both
-    output edges, at one input slew and load."""
+    output edges, at the top input slew and one load (bench.top_load)."""
+    grid = {"slews": settings()["slews"][-1:], "loads": [load]}
     worst = 0.0
     for pin, out, cases in arc_cases(cell):
         for k, (side, sense) in enumerate(cases):
-            d, _, _ = arc_deck(cell, corner, pin, out, side, sense, {"slews": [slew], "loads": [load]})
+            d, _, _ = arc_deck(cell, corner, pin, out, side, sense, grid)
             res = d.run(workdir, f"{tag}_{pin}_{out}_{k}")
             worst = max(worst, res["0_0r"][1] * 1e9, res["0_0f"][1] * 1e9)
     return worst
-
-
-def top_load(cell, corner, workdir) -> tuple[float, float]:
-    """(lo, hi) in pF around the load at which the cell's slowest output transition, at the
-    top input slew, reaches the top of the slew range (SPEC.md: a cell's load range ends there):
-    the library's top load doubled until reached (top_load_doublings at most), then bisected
-    top_load_steps times.  The transition grows with the load, so lo never exceeds it."""
-    s = settings()
-    top = s["slews"][-1]
-    lo, hi = 0.0, s["loads"][-1]
-    for k in range(s["top_load_doublings"] + 1):
-        if worst_transition(cell, corner, top, hi, workdir, f"top{k}") >= top:
-            break
-        lo, hi = hi, 2 * hi
-    else:
-        raise CharError(f"{cell.name} {corner}: transition below {top} ns up to {lo:.4g} pF")
-    for k in range(s["top_load_steps"]):
-        mid = (lo + hi) / 2
-        if worst_transition(cell, corner, top, mid, workdir, f"bisect{k}") >= top:
-            hi = mid
-        else:
-            lo = mid
-    return lo, hi
 
 
 def _tables(res, tag, vdd, s, ddir):

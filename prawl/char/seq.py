@@ -11,7 +11,7 @@ offset.
 """
 import itertools
 
-from .bench import CharError, Deck, ramp, settings
+from .bench import CharError, Deck, load_index, ramp, settings
 from .comb import CAP_SLEW, _tables, _when, _worst, cycle, settle, worst_cap
 
 DSLEW = 0.1          # ns, slew of the signals that are not being swept
@@ -70,10 +70,15 @@ def then(w: dict, pin: str, points: list) -> dict:
     return w
 
 
-def clock_to_q(S, corner):
-    """Clock -> Q rise and fall tables (clock slew x load) and the clock pin's own energy per
-    edge while Q stays at 1 (lightest load)."""
-    s = settings()
+def grid(S) -> dict:
+    """The tables' slews and loads: the library's slews, the cell's load index."""
+    return {"slews": settings()["slews"], "loads": load_index(S.cell.name)}
+
+
+def clock_to_q(S, corner, s=None, clock_power=True):
+    """Clock -> Q rise and fall tables (clock slew x load: grid s, the cell's by default) and
+    the clock pin's own energy per edge while Q stays at 1 (lightest load)."""
+    s = s or grid(S)
     d = S.deck(corner, s["loads"][0])
     rf = ramp(DSLEW)
     for i, sl in enumerate(s["slews"]):
@@ -93,6 +98,8 @@ def clock_to_q(S, corner):
                 d.measure(f"{i}_{j}{tag}", [d.delay("d", S.clk, "rise", S.q, edge, td=tc - r / 2),
                                             d.slew("s", S.q, edge, td=tc - r / 2),
                                             d.energy("e", tc - r / 2, None)])
+        if not clock_power:
+            continue
         # clock rise then fall with D = Q = 1: the clock pin's own energy
         d.load(S.q, s["loads"][0])
         w, t = prep(S, 1, s["loads"][0])
@@ -109,10 +116,10 @@ def clock_to_q(S, corner):
 CLEAR_STATES = [(0, 1), (0, 0), (1, 1), (1, 0)]     # (clock, data) while the clear falls
 
 
-def clear_to_q(S, corner):
+def clear_to_q(S, corner, s=None):
     """Clear (active low) -> Q fall table, clear slew x load, from Q = 1 at every state of
     clock and data (tag s<k> per CLEAR_STATES): the Liberty table is the worst of them."""
-    s = settings()
+    s = s or grid(S)
     d = S.deck(corner, s["loads"][0])
     rf = ramp(DSLEW)
     for i, sl in enumerate(s["slews"]):
@@ -134,9 +141,9 @@ def clear_to_q(S, corner):
     return d
 
 
-def latch_d_to_q(S, corner):
+def latch_d_to_q(S, corner, s=None):
     """Transparent latch D -> Q tables (D slew x load) with the gate open."""
-    s = settings()
+    s = s or grid(S)
     d = S.deck(corner, s["loads"][0])
     for i, sl in enumerate(s["slews"]):
         r = ramp(sl)
@@ -359,9 +366,26 @@ def parts(cell) -> list[str]:
     return ["tables", "misc"] + tests
 
 
-def run_part(cell, corner, part, workdir) -> dict:
-    s = settings()
+def top_transition(cell, corner, load, workdir, tag) -> float:
+    """The slowest Q transition (ns) of every table's arc, both edges (clear: from every
+    CLEAR_STATES), at the top input slew and one load (bench.top_load)."""
     S = Seq(cell)
+    g = {"slews": settings()["slews"][-1:], "loads": [load]}
+    decks = [(clock_to_q(S, corner, g, clock_power=False), ["0_0r", "0_0f"])]
+    if S.latch:
+        decks.append((latch_d_to_q(S, corner, g), ["0_0r", "0_0f"]))
+    if S.clr:
+        decks.append((clear_to_q(S, corner, g), [f"0_0s{k}" for k in range(len(CLEAR_STATES))]))
+    worst = 0.0
+    for n, (d, keys) in enumerate(decks):
+        res = d.run(workdir, f"{tag}_{n}")
+        worst = max([worst] + [res[k][1] * 1e9 for k in keys])
+    return worst
+
+
+def run_part(cell, corner, part, workdir) -> dict:
+    S = Seq(cell)
+    s = {**settings(), **grid(S)}
     if part == "tables":
         d = clock_to_q(S, corner)
         res = d.run(workdir, "clk_q")
@@ -386,7 +410,7 @@ def run_part(cell, corner, part, workdir) -> dict:
                 raise CharError(f"{cell.name} {corner}: clear -> {S.q} internal energy below 0")
             arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
                          "fall": fall})
-        return {"arcs": arcs, "clock_power": clkpow}
+        return {"arcs": arcs, "clock_power": clkpow, "loads": s["loads"]}
     if part == "misc":
         return {"min_pulse": min_pulse(S, corner, workdir), "leakage": leakage(S, corner, workdir),
                 "pins": pin_caps(S, corner, workdir)}

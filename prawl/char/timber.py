@@ -12,7 +12,7 @@ Arcs' fixture: the element alone on its extracted netlist, CLK at the study's pe
 (timber/params.toml), each DCKj a copy of CLK delayed by j*c/k (c of the variant with the 2 ns
 generator, per corner), select/enable inputs held (level0: no borrowing stage before;
 flag_level: the last interval selected, every error output enabled).  Tables on a 3 x 3 grid
-(timber_slews x timber_loads).
+(timber_slews x the element's own load index, [cell_loads] in template/char.toml).
 Constraints' fixture: the group, that generator's extracted netlist driving the element and
 N - 1 more (see "constraints" below); sweeps that bracket the first failure, as for the plain
 sequentials, on the offset from the tap's own 50 % edge at the element pin; setup passes with
@@ -20,7 +20,7 @@ Q right by the tap + (1 + pushout) x the tap -> Q delay of early data, no error 
 outputs may rise: that is the relay); hold passes when the element keeps the old data (Q, no
 error) although D changed x after the last tap.
 """
-from .bench import CharError, Deck, netlist, ramp, settings
+from .bench import CharError, Deck, netlist, own_loads, ramp, settings
 from .comb import _tables, cycle
 from . import seq
 from ..cdl import parse
@@ -81,14 +81,14 @@ class Element:
         return [(t - r / 2, a), (t + r / 2, b)]
 
 
-def grid():
+def grid(E) -> dict:
+    """The tables' grid: timber_slews x the element's own load index, else timber_loads."""
     s = settings()
-    return {"slews": s["timber_slews"], "loads": s["timber_loads"]}
+    return {"slews": s["timber_slews"], "loads": own_loads(E.cell.name) or s["timber_loads"]}
 
 
-def _points():
-    """(i, j, applied ramp, load) over the TIMBER grid: slews x loads."""
-    g = grid()
+def _points(g):
+    """(i, j, applied ramp, load) over a grid {slews, loads}."""
     for i, sl in enumerate(g["slews"]):
         for j, c in enumerate(g["loads"]):
             yield i, j, ramp(sl), c
@@ -100,11 +100,11 @@ def _first_edges(E):
     return t1, t1 + E.period
 
 
-def clock_to_q(E):
-    g = grid()
+def clock_to_q(E, g=None):
+    g = g or grid(E)
     d = E.deck({E.q: g["loads"][0]})
     rf = ramp(DSLEW)
-    for i, j, r, c in _points():
+    for i, j, r, c in _points(g):
         d.load(E.q, c)
         for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
             t1, t2 = _first_edges(E)
@@ -117,13 +117,13 @@ def clock_to_q(E):
     return d
 
 
-def borrow_to_q(E, pin=None):
+def borrow_to_q(E, pin=None, g=None):
     """Borrowed data, D crossing 50 % at the setup tap's edge: Q measured from the tap (pin =
     the tap; its slew swept) or from D (pin = D, the latch's transparent path; D slew swept)."""
-    g = grid()
+    g = g or grid(E)
     pin = pin or E.setup_tap
     d = E.deck({E.q: g["loads"][0]})
-    for i, j, r, c in _points():
+    for i, j, r, c in _points(g):
         d.load(E.q, c)
         for tag, q0, edge in (("r", 0, "rise"), ("f", 1, "fall")):
             t1, t2 = _first_edges(E)
@@ -138,14 +138,14 @@ def borrow_to_q(E, pin=None):
     return d
 
 
-def clk_to_flags(E):
+def clk_to_flags(E, g=None):
     """Error outputs: data late in the last interval (flag level) sets them at the falling CLK
     edge of that cycle; the next cycle, with no error, clears them at its falling edge."""
-    g = grid()
+    g = g or grid(E)
     d = E.deck({f: g["loads"][0] for f in E.flags})
     taps = [E.tap_t[p] for p in E.taps]
     late = (taps[-2] + taps[-1]) / 2
-    for i, j, r, c in _points():
+    for i, j, r, c in _points(g):
         for f in E.flags:
             d.load(f, c)
         t1, t2 = _first_edges(E)
@@ -164,11 +164,11 @@ def clk_to_flags(E):
     return d
 
 
-def clear_to_q(E):
-    g = grid()
+def clear_to_q(E, g=None):
+    g = g or grid(E)
     d = E.deck({E.q: g["loads"][0]})
     rf = ramp(DSLEW)
-    for i, j, r, c in _points():
+    for i, j, r, c in _points(g):
         d.load(E.q, c)
         t1, _ = _first_edges(E)
         tc = t1 + E.high + max(E.tap_t.values()) + 2.0 + r / 2     # after every tap has fallen
@@ -373,9 +373,27 @@ def parts(cell) -> list[str]:
     return ["tables", "flags", "misc", "setup_rise", "setup_fall", "hold_rise", "hold_fall"]
 
 
+def top_transition(cell, corner, load, workdir, tag) -> float:
+    """The slowest transition (ns) of Q (clock, borrow, clear and, for the latch, D arcs, both
+    edges) and of every flag, at the top of timber_slews and one load on the outputs each deck
+    measures (bench.top_load)."""
+    E = Element(cell, corner)
+    g = {"slews": settings()["timber_slews"][-1:], "loads": [load]}
+    runs = [(clock_to_q(E, g), ["0_0r", "0_0f"], [1]), (borrow_to_q(E, None, g), ["0_0r", "0_0f"], [1]),
+            (clear_to_q(E, g), ["0_0"], [1]),
+            (clk_to_flags(E, g), ["0_0"], [4 * k + m for k in range(len(E.flags)) for m in (1, 3)])]
+    if cell.timber["kind"] == "latch":
+        runs.append((borrow_to_q(E, E.d, g), ["0_0r", "0_0f"], [1]))
+    worst = 0.0
+    for n, (d, keys, cols) in enumerate(runs):
+        res = d.run(workdir, f"{tag}_{n}")
+        worst = max([worst] + [res[k][c] * 1e9 for k in keys for c in cols])
+    return worst
+
+
 def run_part(cell, corner, part, workdir) -> dict:
     E = Element(cell, corner)
-    g = grid()
+    g = grid(E)
     s = {**settings(), **g}
     if part == "tables":
         r1 = clock_to_q(E).run(workdir, "clk_q")
@@ -390,7 +408,7 @@ def run_part(cell, corner, part, workdir) -> dict:
                  "rise": r2r, "fall": r2f},
                 {"pin": E.clr, "out": E.q, "type": "clear", "sense": "positive_unate",
                  "fall": _tables(r3, "", vdd, s, "fall")}]
-        out = {"arcs": arcs, "timber": {"taps_ns": E.tap_t, "c_ns": E.c}}
+        out = {"arcs": arcs, "timber": {"taps_ns": E.tap_t, "c_ns": E.c}, "loads": g["loads"]}
         if cell.timber["kind"] == "latch":        # transparent D -> Q, for the Verilog model
             r4 = borrow_to_q(E, E.d).run(workdir, "d_q")
             rise, fall = both(r4)

@@ -111,7 +111,8 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   6.1-7.0 ns after CLK (`prawl/timber/dckgen.py`): as first drawn it came at 8.1-9.1 ns, under
   2 ns before CLK falls, and the C4 variants then raised no flag late in their checking period
   at 125 C.  The TIMBER element tables use a 3 x 3 grid (slews 0.1/0.4/1.6 ns, loads
-  5/20/80 fF), constraints are scalars, and there is no clock-pin power.
+  5/20 fF and the element's top, 102-103 fF: template/char.toml `[cell_loads]`), constraints are
+  scalars, and there is no clock-pin power.
 - The generators have a load index of their own (template/char.toml `[cell_loads]`, 2-281 fF):
   a generator drives its [group] n = 8 elements (up to 184 fF, 8 x TBFF3_1's DCK1 at ff), and
   its `max_capacitance` is the top of that index, where its transition reaches 3.2 ns at ss
@@ -209,9 +210,11 @@ netgen 1.05 %) with the cases just inside (0.95 x) beside them, and two ports sw
 
 `template/char.toml` holds the ranges: input slews 0.05-3.2 ns (20-80 %), loads 2-160 fF (per
 drive where a cell has a load index of its own, `[cell_loads]`: each output's `max_capacitance`
-is the top of its cell's load index, the load at which its output transition reaches 3.2 ns at
-ss, measured by `python -m prawl.char --top-load`: 0.142 pF for RELAYOR2_1 to 1.52 pF for
-CLKBUF_4; the sequential cells, which --top-load does not measure, keep 0.16 pF),
+is the top of its cell's load index, the load at which the cell's slowest output transition, at
+the top of its input slews, reaches 3.2 ns at ss, measured by `python -m prawl.char --top-load`:
+0.142 pF for RELAYOR2_1 to 1.52 pF for CLKBUF_4, 0.201 pF for DFFR_1 and DLATCH_1, 0.102 to
+0.103 pF for the TIMBER elements, whose error/select flags are their slowest outputs; one index
+per cell, so a TIMBER Q, at 1.0 to 1.3 ns there, is held to its flags' range),
 7 x 7 NLDM tables; constraints on a 2 x 2 slew grid.  Every point is a short ngspice transient
 (Gear integration: with the trapezoidal rule the supply current of the R+C netlists rang for
 ever; `rshunt=1e14`, or TBFF2_1's initial operating point at -40 C fails.  The shunt's value
