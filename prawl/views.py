@@ -151,13 +151,12 @@ def verilog(names: list[str]) -> str:
                 i, j = (0, 0) if cell.timber else (REF_SLEW, REF_LOAD)   # TIMBER grid: 0.1 ns, 5 fF
                 r = a["rise"]["delay"][i][j] if a["rise"] else None
                 f = a["fall"]["delay"][i][j] if a["fall"] else None
-                paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"],
-                              "rise": max(r if r is not None else f, 0.0), "fall": max(f if f is not None else r, 0.0)})
+                rise, fall = path_delays(r, f)
+                paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"], "rise": rise, "fall": fall})
         checks = {}
         for p in ctx["inputs"]:
             for k in p["checks"]:
-                v = max(max(max(row) for row in k[e]) for e in ("rise", "fall") if k[e])
-                checks[k["type"]] = v
+                checks[k["type"]] = check_limit(k)
             checks.update({f"{p['name']}_{k}": v for k, v in p["pulses"].items()})
         tb = None
         if cell.timber:
@@ -175,6 +174,16 @@ def verilog(names: list[str]) -> str:
                       "outputs": cell.outputs, "fun": vfun, "seq": cell.seq, "paths": paths,
                       "checks": checks, "timber": tb})
     return ENV.get_template("cells.v.j2").render(cells=cells, lib=LIB)
+
+
+def path_delays(rise, fall) -> tuple[float, float]:
+    """Specify-path delays (ns): an edge with no table takes the other's; below 0 is 0."""
+    return max(rise if rise is not None else fall, 0.0), max(fall if fall is not None else rise, 0.0)
+
+
+def check_limit(check: dict) -> float:
+    """A timing check's Verilog limit: the greatest entry of its rise and fall tables."""
+    return max(max(max(row) for row in check[e]) for e in ("rise", "fall") if check[e])
 
 
 def _vexpr(e: str) -> str:

@@ -105,6 +105,31 @@ def test_worst_cap_takes_the_largest_in_either_order():
     assert comb.worst_cap([small, large]) == comb.worst_cap([large, small]) == {"rise_cap": 3.0, "fall_cap": 4.0}
 
 
+def test_worst_table_is_the_largest_entry_in_either_order():
+    """An arc's table over its sensitising vectors (and the clear arc's over clock states) is
+    the elementwise greatest: two tables each larger in some entries, in both orders."""
+    a = {"delay": [[1.0, 5.0], [2.0, 2.0]], "transition": [[0.3, 0.1], [0.9, 0.2]]}
+    b = {"delay": [[3.0, 4.0], [1.0, 2.5]], "transition": [[0.2, 0.4], [0.8, 0.7]]}
+    want = {"delay": [[3.0, 5.0], [2.0, 2.5]], "transition": [[0.3, 0.4], [0.9, 0.7]]}
+    assert comb._worst(comb._worst(None, a), b) == comb._worst(comb._worst(None, b), a) == want
+
+
+@pytest.mark.parametrize("where", ["rise first", "fall last"])
+def test_cycle_energy_below_zero_anywhere_is_refused(where):
+    """The output cycle's energy is refused when its least entry is below 0, whether the
+    negative sum sits in the first entry (from the rise table) or the last (from the fall)."""
+    rise = {"energy": [[0.2, 0.3], [0.4, 0.5]]}
+    fall = {"energy": [[0.1, 0.1], [0.1, 0.1]]}
+    if where == "rise first":
+        rise["energy"][0][0] = -0.2
+    else:
+        fall["energy"][1][1] = -0.6
+    with pytest.raises(CharError, match="internal energy of an output cycle below 0 \\(-0.05 pJ\\)"):
+        comb.cycle(rise, fall)
+    r, f = comb.cycle({"energy": [[0.2, 0.3]]}, {"energy": [[-0.1, 0.1]]})
+    assert r["energy"] == f["energy"] == [[0.05, 0.2]]
+
+
 def test_open_latch_d_capacitance_is_in_the_liberty(tmp_path):
     """DLATCH_1's D with the latch open drives Q: its charge over a 0.4 ns edge / VDD is the
     Liberty capacitance (the closed latch's value was 5 x smaller)."""
@@ -151,17 +176,32 @@ def test_leakage_deck_with_a_shunt_is_rejected(tmp_path):
         d.check_leakage([v[0] for v in res.values()])
 
 
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("side", [1, -1])
-def test_shunt_gate_just_past_its_limit(side):
+def test_shunt_gate_just_past_its_limit(side, order):
+    """The least leakage of the deck (first or last of its states, beside one 10 x larger) just
+    above the limit passes, just below it fails."""
     d = comb.leakage_deck(func.load("INV_1"), "ff")
     d.cards.append(".options rshunt=1e16")
     bound, share = d.shunt_bound(), 0.01
-    leak = bound / share * (1 + side * 0.001)      # just above the limit passes, below fails
+    leak = bound / share * (1 + side * 0.001)
+    amps = [leak, 10 * leak][::order]
     if side > 0:
-        d.check_leakage([leak, 10 * leak])
+        d.check_leakage(amps)
     else:
         with pytest.raises(CharError):
-            d.check_leakage([10 * leak, leak])
+            d.check_leakage(amps)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shunt_bound_takes_the_smallest_rshunt(order):
+    """Two rshunt options in either order: the bound is the smaller resistance's (the larger
+    current)."""
+    one = comb.leakage_deck(func.load("INV_1"), "ff")
+    one.cards.append(".options rshunt=1e14")
+    two = comb.leakage_deck(func.load("INV_1"), "ff")
+    two.cards += [".options rshunt=1e16", ".options rshunt=1e14"][::order]
+    assert two.shunt_bound() == pytest.approx(one.shunt_bound()) and one.shunt_bound() > 0
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff"])
@@ -371,3 +411,13 @@ def test_timber_point_judges_each_sample_at_half_vdd(sample, value, ok):
     vals = {"p": 3.3, "q": 3.3, "e": 0.0, sample: value}
     got = timber._point(E, "setup", [22.5e-9, vals["p"], vals["q"], vals["e"]], 22.3, 1, (22.5, 22.5), 1.65)
     assert got == (ok, pytest.approx(0.2))
+
+
+@pytest.mark.parametrize("taps", [(10.0, 10.05), (10.05, 10.0)])
+def test_timber_tap_is_near_the_nearer_quiet_run_in_either_order(taps):
+    """A point's tap is judged against the nearer of the two quiet runs' taps, given in either
+    order: near the first and far from the second passes, near the second too; farther than
+    TAP_TOL from both is refused (a greatest distance would refuse the first two)."""
+    tol = timber.TAP_TOL
+    assert timber._near(10.0 + 0.9 * tol, taps) and timber._near(10.05 - 0.9 * tol, taps)
+    assert not timber._near(10.05 + 1.1 * tol, taps) and not timber._near(10.0 - 1.1 * tol, taps)

@@ -63,6 +63,18 @@ def test_config_from_template_and_liberty(tmp_path):
     assert abs(my / t.row.height - round(my / t.row.height)) < 1e-6
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_repair_buffer_is_the_smallest_in_either_order(order):
+    """The flow's repair buffer is the least-area usable buffer, listed first or last (its name
+    sorts after the larger one's, so neither name order nor a greatest passes)."""
+    def buf(area, dont_use=False):
+        return {"area": area, "dont_use": dont_use, "seq": False, "pins": {"A": ("input", None), "X": ("output", "A")}}
+    cells = {"ABUF_8": buf(80.0), "ZBUF_2": buf(29.0), "BUFX_0": buf(5.0, dont_use=True), "MBUF_4": buf(50.8)}
+    if order:
+        cells = dict(reversed(cells.items()))
+    assert flow.buffer_cell(cells) == ("ZBUF_2", "A", "X")
+
+
 def test_config_refuses_margin_inside_nwell(tmp_path):
     with pytest.raises(flow.FlowError, match="NWell overhang"):
         _config(tmp_path, margin=0.5)
@@ -101,6 +113,15 @@ def test_tap_check(tmp_path, rows_def):
                   "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + long_run +
                   "    - u1 INV_1 + PLACED ( 16320 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
     assert "longer than" in errs(text.replace("DO 43", "DO 29"))
+    # an INV_1 inside BUF_2's span: that overlap alone is named; the row goes on from BUF_2's
+    # end, the greater of the two ends (the later cell's end would make the FILL_4 after it a gap)
+    inside = good.replace("    - f1 FILL_4", "    - u9 INV_1 + PLACED ( 9600 7560 ) N ;\n    - f1 FILL_4")
+    assert flow.check_taps(_write(bad, inside), CASES / "mini.lef") == ["row y=7.56: -2.88 µm empty at x=12.48"]
+
+
+def _write(p, text):
+    p.write_text(text)
+    return p
 
 
 @pytest.mark.parametrize("rules, ok", [({"LU.d": 17, "LU.d1": 23}, True), ({"LU.d1": 1}, True),
@@ -154,6 +175,24 @@ def test_report_names_the_step_a_run_stopped_at(tmp_path):
     (rpt / "sta.ok").write_text("")
     (logs / "sta.time").write_text("1.0\n")
     assert "stopped" not in flow.collect(tmp_path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_report_names_the_earliest_stopped_step_and_its_last_error(tmp_path, order):
+    """Two steps with a log and no time (a rerun over an older stop): the note names the earlier
+    one of STEPS whichever log was written last, and that log's last error line."""
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    for s in flow.STEPS[:3]:
+        (logs / f"{s}.log").write_text("ok\n")
+        (logs / f"{s}.time").write_text("1.0\n")
+    errors = ["Error: first complaint", "Error: CTS-0083 no clock nets"]
+    if order:
+        errors.reverse()
+    for s in (["sta", "cts"] if order else ["cts", "sta"]):
+        (logs / f"{s}.log").write_text("\n".join(errors if s == "cts" else ["Error: later"]) + "\n")
+    r = flow.collect(tmp_path)
+    assert r["stopped"] == "cts" and r["stopped_why"] == errors[-1]
 
 
 # ------------------------------------------------------------------ wire RC of the estimates

@@ -23,3 +23,19 @@ def test_xor_catches_a_kit_cell():
     rows = kitxor.compare({"AS_OURS": kit["sg13g2_nand2_1"]})
     assert ("AS_OURS", "sg13g2_nand2_1") in kitxor.equal(rows)
     print("CAUGHT: kit cell sg13g2_nand2_1 offered as a PRAWL cell -> kit XOR (area 0)")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_closest_pair_is_the_least_xor_in_either_order(monkeypatch, order):
+    """compare sorts by total XOR area and report gives each cell its closest kit cell: made-up
+    areas, the closest kit cell offered first and then last (a greatest would name kit_far)."""
+    kit = {"kit_near": 1.0, "kit_far": 5.0}
+    if order:
+        kit = dict(reversed(kit.items()))
+    monkeypatch.setattr(kitxor, "kit_regions", lambda: kit)
+    monkeypatch.setattr(kitxor, "xor_areas", lambda a, b: {"Activ": abs(a - b), "GatPoly": 0.0, "Metal1": 0.0})
+    rows = kitxor.compare({"OURS_A": 1.5, "OURS_B": 4.0})
+    assert [(o, k) for o, k, _ in rows][0] == ("OURS_A", "kit_near")
+    text = kitxor.report(rows, 2, 2)
+    assert "| OURS_A | kit_near |" in text and "| OURS_B | kit_far |" in text
+    assert "Closest pair: OURS_A vs kit_near" in text

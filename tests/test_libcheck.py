@@ -221,6 +221,18 @@ def test_timber_cells_report_is_current():
         "reports/timber_cells.md is older than libs.ref or reports/timber_power.md (run python -m prawl.timber.cells)"
 
 
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_timber_report_constraint_is_the_larger_edge(monkeypatch, larger):
+    """reports/timber_cells.md's setup and hold: the larger of the rise and fall constraints,
+    each edge the larger in turn (made-up tables)."""
+    from types import SimpleNamespace
+    from prawl.timber import cells
+    vals = {"rise": 0.31, "fall": 0.12} if larger == "rise" else {"rise": 0.12, "fall": 0.31}
+    monkeypatch.setattr(cells, "kids", lambda t, k: [k.split("_")[0]])
+    lib = SimpleNamespace(timing=lambda *a: None, lookup=lambda table, s1, s2: vals[table])
+    assert cells._check(lib, "TBFF2_1", "DCK1", "setup_rising") == 0.31
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_disagreement_is_the_largest_in_either_order(order):
     rows = [check.Row("tt", "A", "delay", "x", 1.0, 1.0, True, 0.2),
@@ -309,3 +321,12 @@ def test_timber_constraint_run_whose_tap_moved_fails(monkeypatch, shift, tmp_pat
     monkeypatch.setattr(B, "group_bench", lambda T: _FakeRun("setup_fall", 0.0, shift))
     with pytest.raises(B.SimFailure, match="quiet run"):
         B.timber_constraint(_tt_lib(), _tt_lib().cells["TBFF2_1"], "setup_fall", "tt", tmp_path, "p", 0.0)
+
+
+@pytest.mark.parametrize("quiet", [(10.0, 10.05), (10.05, 10.0)])
+def test_independent_tap_is_near_the_nearer_quiet_run_in_either_order(quiet):
+    """The independent check's group runs: a tap near either quiet run's (given in either
+    order) agrees, one farther than TAP_AGREE from both does not."""
+    tol = B.TAP_AGREE
+    assert B.near_quiet(10.0 + 0.9 * tol, quiet) and B.near_quiet(10.05 - 0.9 * tol, quiet)
+    assert not B.near_quiet(10.05 + 1.1 * tol, quiet) and not B.near_quiet(10.0 - 1.1 * tol, quiet)

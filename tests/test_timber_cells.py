@@ -114,6 +114,18 @@ def test_judge_catches_a_missing_flag_and_a_late_q():
     assert not judge(var, plan, late, 0.025)[-1].ok
 
 
+def test_level_above_k_minus_1_is_judged_against_the_last_end():
+    """TBFF2_1 (k = 2) at select level 2: the interval end is the last one (level clamped at
+    k - 1 from above; the existing case above holds level 1 of k = 3 from below): data just
+    before it is judged, just after it is beyond."""
+    var = variants()["TBFF2-C2"]
+    b = var.bounds("tt")
+    plan = _plan(var, "tt", 2, [b[-1] - 0.01, b[-1] + 0.01])
+    seen = [Seen(c.value, 0.3, {"SO1": 0, "SO2": 0, "ERR": 0}, 0.3) for c in plan.cycles]
+    v = judge(var, plan, seen, guard_frac=0.025)
+    assert v[-2].rule in ("rule1", "rule2") and v[-1].rule == "beyond", v[-2:]
+
+
 def test_margin_report_covers_every_variant_and_corner():
     """reports/timber_margin.md tabulates, for every variant at every corner, the declared ends,
     c, the recovered margin t against its ideal c/k and the hold bound (with the hold time) that

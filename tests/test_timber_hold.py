@@ -3,6 +3,7 @@ simulation.  Each multi-item verdict has a planted case in which one item fails 
 ones, on each side of the limit and for each term (Q, each flag); each worst value is tested
 on unequal inputs in both orders."""
 import dataclasses
+import re
 import shutil
 
 import pytest
@@ -93,14 +94,52 @@ def test_hold_bound_is_the_latest_over_levels_and_edges(order):
 @pytest.mark.parametrize("order", [0, 1])
 def test_margin_is_the_least_end_over_intervals_and_edges(order):
     v = variants()["TBFF3-C2"]
-    a, b = [1.5, 2.2, 3.3], [1.1, 2.8, 3.9]          # t: min(1.5, 1.1, 1.1) = 1.1 ; min(1.1, 1.4, 1.3)
+    a, b = [1.5, 2.2, 3.3], [1.2, 2.8, 3.9]          # t: min(1.5, 1.1, 1.1) = 1.1 ; min(1.2, 1.4, 1.3) = 1.2
     caps = {"fall": a, "rise": b} if order else {"fall": b, "rise": a}
     deep = {(v.name, "tt", l): x for l, x in enumerate([2.0, 3.0, 4.0])}
     r = windows._result(v, "tt", _brackets(v, {"2fall": 3.5, "2rise": 3.5}, caps), deep, {})
-    assert r["margin"] == pytest.approx(1.1)
-    assert r["margin_edges"][("rise" if order else "fall")] == pytest.approx(1.1)
+    assert r["margin"] == pytest.approx(1.1)          # the edges' least, not their greatest (1.2)
+    a_edge, b_edge = ("fall", "rise") if order else ("rise", "fall")
+    assert r["margin_edges"][a_edge] == pytest.approx(1.1) and r["margin_edges"][b_edge] == pytest.approx(1.2)
     # dq from the worse (earlier) end of each interval: max(qd - cap) over the levels
     assert r["dq"] == windows._up(1.15 * max(q - min(x, y) for q, x, y in zip([2.0, 3.0, 4.0], a, b)))
+
+
+@pytest.mark.parametrize("ends", [[1.0, 2.8, 3.9], [1.9, 2.8, 3.0]])
+def test_dq_is_the_latest_q_after_an_end_in_either_level_order(ends):
+    """dq: the greatest Q-after-end over the levels, the largest at the first level and then at
+    the last (a least would give 0.1 ns)."""
+    v = variants()["TBFF3-C2"]
+    deep = {(v.name, "tt", l): x for l, x in enumerate([2.0, 3.0, 4.0])}
+    r = windows._result(v, "tt", _brackets(v, {"2fall": 3.5, "2rise": 3.5}, {"fall": ends, "rise": ends}), deep, {})
+    assert r["dq"] == windows._up(1.15 * 1.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_latch_margin_is_the_least_of_the_interval_and_c_over_k(order):
+    """The latch: per edge min(end of TB, c / k), then the least edge; brackets per edge
+    unequal in both orders (a greatest would give 1.9 or 1.6); step is the widest bracket."""
+    v = variants()["TBLAT-C2"]
+    tb = {"fall": (1.6, 1.62), "rise": (2.5, 2.51)}
+    c = {"fall": (2.2 * v.k, 2.2 * v.k + 0.05), "rise": (1.9 * v.k, 1.9 * v.k + 0.1)}   # c / k = 2.2 and 1.9
+    if order:
+        tb, c = ({"fall": x["rise"], "rise": x["fall"]} for x in (tb, c))
+    br = {f"{v.name}_tt_tb": tb, f"{v.name}_tt_c": c, f"{v.name}_tt_hold1": {"fall": (3.0, 3.05), "rise": (3.0, 3.02)}}
+    r = windows._result(v, "tt", br, {}, {f"{v.name}_tt": 0.5})
+    first, second = ("rise", "fall") if order else ("fall", "rise")
+    assert r["margin_edges"] == {first: pytest.approx(1.6), second: pytest.approx(1.9)}
+    assert r["margin"] == pytest.approx(1.6)
+    assert r["step"] == pytest.approx(0.1)
+    assert r["windows"][0][0] == pytest.approx(1.6) and r["windows"][1][0] == pytest.approx(1.9 * v.k)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_both_edges_bracket_is_the_lower_one(order):
+    """search.both: the bracket where pred holds on both edges, each edge the lower in turn."""
+    b = {"fall": (1.0, 1.2), "rise": (0.8, 0.9)}
+    if order:
+        b = {"fall": b["rise"], "rise": b["fall"]}
+    assert search.both(b) == (0.8, 0.9)
 
 
 # --- masked data, as the calibration finds it: settled over the second half, or after it -------
@@ -206,3 +245,36 @@ def test_report_states_a_missing_hold_bound():
     v = dataclasses.replace(variants()["TBFF3-C2"], hold_ns={})
     assert report._stated_hold(v, "tt") == "not stated"
     assert report._stated_hold(_var(), "tt") == f"{HOLD:.2f}"
+
+
+@pytest.mark.parametrize("ends", [[3.0, 2.0, 4.0], [2.0, 4.0, 3.0], [2.0, 2.0, 4.0]])
+def test_declared_ends_that_do_not_ascend_are_refused(tmp_path, monkeypatch, ends):
+    """c is the last declared end: a list out of order (the greatest first or in the middle)
+    or with two equal ends is refused, naming the file, variant and corner."""
+    from prawl.timber import params
+    text = params.PARAMS.read_text()
+    name = "TBFF3-C2"
+    p = tmp_path / "params.toml"
+    head, sep, rest = text.partition(f'[variant.{name}]')
+    body, nxt, tail = rest.partition("\n[")
+    body = re.sub(r"(?m)^(b_ns(?:_pex)?\s*=\s*\{\s*tt\s*=\s*)\[[^\]]*\]", rf"\g<1>{ends}", body)
+    assert str(ends) in body
+    p.write_text(head + sep + body + nxt + tail)
+    monkeypatch.setattr(params, "PARAMS", p)
+    with pytest.raises(ValueError, match=rf"params.toml: \[variant.{name}\] declared ends at tt"):
+        params.variants()
+
+
+@pytest.mark.parametrize("vn, want", [("TBFF2-C2", [1, 2]), ("TBFF3-C2", [2]), ("TBLAT-C2", [0])])
+def test_last_tap_levels_are_those_at_or_above_k_minus_1(vn, want):
+    """Levels that select the last tap: clamped at k - 1 from below and above (k = 2: levels 1
+    and 2; k = 3: level 2 only; a greatest would pick the levels at or below k - 1)."""
+    assert windows.last_tap_levels(variants()[vn]) == want
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_narrows_the_same_whatever_order_the_points_came_in(order):
+    ok = {1.0: True, 1.25: True, 1.5: False, 1.75: True, 2.0: False}
+    got = search._narrow([1.0, 2.0, False, False], dict(list(ok.items())[::order]))
+    assert got == [1.25, 1.5, True, True]
+

@@ -206,3 +206,15 @@ def test_sdf_taps_match_the_liberty(shift, ok, tmp_path, monkeypatch):
     else:
         with pytest.raises(tm.ModelError, match="the Liberty gives"):
             tm.tap_sdf(var, "tt", tmp_path)
+
+
+@pytest.mark.parametrize("setup, hold, want", [(0.3, 0.2, (1.7, 2.2)), (-0.4, -0.1, (1.9, 2.4))])
+def test_boundary_pair_is_ordered_whatever_the_constraint_signs(setup, hold, want):
+    """(lo, hi) around the selected tap (2.0 ns) is the lesser then the greater of tap - setup
+    and tap + hold: positive constraints, and negative ones that reverse the pair."""
+    v = variants()["TBFF2-C2"]
+    cons = {"setup": {"rise": setup, "fall": setup}, "hold": {"rise": hold, "fall": hold}}
+    job = {"args": {"level": 0}}
+    got = tm.boundaries(v, job, {"DCK1": 2.0, "DCK2": 4.0}, cons)
+    assert got[0] == {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
+    assert got[1]["rise"] == pytest.approx(want) and got[1]["fall"] == pytest.approx(want)

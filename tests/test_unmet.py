@@ -200,3 +200,36 @@ def test_a_miss_its_target_does_not_name_is_refused():
     unmet.check_misses({"tests/t.py::test_a[1]": {"target": "X.built", "why": "w"}}, MAP)
     with pytest.raises(unmet.UnmetError, match="test_b.*X.built"):
         unmet.check_misses({"tests/t.py::test_b": {"target": "X.built", "why": "w"}}, MAP)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("target_is_max", [True, False])
+def test_figure_takes_the_worst_ratio_in_either_order(order, target_is_max):
+    """A figure over several items (variants, corners) is its worst: the largest against an
+    upper target, the least against a lower one; the worst item first and then last."""
+    ratios = {"A": 1.1, "B": 2.4, "C": 1.7}
+    if order:
+        ratios = dict(reversed(ratios.items()))
+    v, text = unmet._worst(ratios, target_is_max)
+    assert v == (2.4 if target_is_max else 1.1)
+    assert set(text.split(", ")) == {"A 1.10", "B 2.40", "C 1.70"}
+
+
+
+@pytest.mark.parametrize("own, reporter", [(3, 0), (0, 2)])
+def test_forbid_skips_counts_the_greater_deselected_count(own, reporter, capsys):
+    """Deselections counted by the recorder's hook and by the terminal reporter: the run fails
+    on the greater, whichever of the two saw them (a least would see 0 and pass)."""
+    from types import SimpleNamespace
+    from prawl import testrun
+    stats = SimpleNamespace(stats={"deselected": [object()] * reporter})
+    config = SimpleNamespace(
+        getoption=lambda k: {"results": None, "misses": None, "forbid_skips": True}[k],
+        pluginmanager=SimpleNamespace(get_plugin=lambda n: stats),
+        option=SimpleNamespace(keyword="", markexpr="", deselect=None))
+    rec = testrun.Recorder(config)
+    rec.deselected = own
+    session = SimpleNamespace(exitstatus=pytest.ExitCode.OK)
+    rec.pytest_sessionfinish(session)
+    assert session.exitstatus == pytest.ExitCode.TESTS_FAILED
+    assert f"{max(own, reporter)} deselected" in capsys.readouterr().out

@@ -177,3 +177,19 @@ def test_kit_comparison_is_current():
     from prawl import compare
     assert compare.REPORT.read_text() == "\n".join(compare.table()) + "\n", \
         "reports/compare_kit.md is older than libs.ref (run make compare)"
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_verilog_check_limit_is_the_greatest_entry(larger):
+    """$setuphold's limit: the greatest entry over both tables, in rise and then in fall (a
+    least gives -0.05)."""
+    small, big = [[0.1, -0.05], [0.2, 0.3]], [[0.1, 0.7], [0.2, 0.0]]
+    k = {"rise": big, "fall": small} if larger == "rise" else {"rise": small, "fall": big}
+    assert views.check_limit(k) == 0.7
+    assert views.check_limit({"rise": small, "fall": None}) == 0.3
+
+
+@pytest.mark.parametrize("r, f, want", [(-0.2, 0.5, (0.0, 0.5)), (0.5, -0.2, (0.5, 0.0)),
+                                        (None, 0.4, (0.4, 0.4)), (0.3, None, (0.3, 0.3))])
+def test_verilog_path_delays_floor_at_zero_and_fill_a_missing_edge(r, f, want):
+    assert views.path_delays(r, f) == want

@@ -20,10 +20,24 @@ class CharError(RuntimeError):
     pass
 
 
+INDICES = ("slews", "loads", "constraint_slews", "timber_slews", "timber_loads")
+
+
 @lru_cache(maxsize=1)
 def settings():
-    with open(ROOT / "template" / "char.toml", "rb") as f:
-        return tomllib.load(f)
+    return read_settings(ROOT / "template" / "char.toml")
+
+
+def read_settings(path: Path) -> dict:
+    """char.toml; an index that does not ascend is refused (its last entry is the top that
+    max_capacitance, default_max_transition and the top-load search take)."""
+    with open(path, "rb") as f:
+        s = tomllib.load(f)
+    for k in INDICES:
+        v = s.get(k)
+        if not v or any(b <= a for a, b in zip(v, v[1:])):
+            raise CharError(f"{path}: {k} = {v} is not an ascending list")
+    return s
 
 
 def own_loads(cell: str) -> list[float] | None:

@@ -66,9 +66,15 @@ def keys(extracted: bool = EXTRACTED) -> tuple[str, str, str]:
 
 
 def variants(extracted: bool = EXTRACTED) -> dict[str, Variant]:
+    """The variants; declared ends that do not ascend are refused (c is the last of them)."""
     p = load()
     kb, kd, kh = keys(extracted)
-    return {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
-                       {c: list(b) for c, b in v.get(kb, v["b_ns"]).items()},
-                       dict(v.get(kd, v["dq_ns"])), dict(v.get(kh, {})))
-            for n, v in p["variant"].items()}
+    out = {n: Variant(n, v["element"], v["generator"], v["k"], v["tb"],
+                      {c: list(b) for c, b in v.get(kb, v["b_ns"]).items()},
+                      dict(v.get(kd, v["dq_ns"])), dict(v.get(kh, {})))
+           for n, v in p["variant"].items()}
+    for v in out.values():
+        for corner, b in v.b_ns.items():
+            if not b or any(y <= x for x, y in zip(b, b[1:])):
+                raise ValueError(f"{PARAMS}: [variant.{v.name}] declared ends at {corner} {b} do not ascend")
+    return out

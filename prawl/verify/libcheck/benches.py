@@ -668,6 +668,11 @@ TAP_AGREE = 0.02     # ns: a run's tap may lie this far from one of the quiet ru
                      # apart); the offset is read from the run's own tap
 
 
+def near_quiet(at: float, quiet) -> bool:
+    """A run's tap lies within TAP_AGREE of the nearer quiet run's."""
+    return min(abs(at - q) for q in quiet) <= TAP_AGREE
+
+
 def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
     """Setup of D against the setup tap (level 0), hold against the last tap (flag level), named
     by D's edge, in the group (`group_bench`); the offset x counts from the tap's 50 % rise at
@@ -704,7 +709,7 @@ def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
 
     t_tap = run(None)[1]                      # quiet: D at the old value over the tap
     quiet = (t_tap, run(edges[1] + 0.1)[1])   # and at the new value from just after CLK
-    near = lambda at: min(abs(at - q) for q in quiet) <= TAP_AGREE
+    near = lambda at: near_quiet(at, quiet)
     ref = None
     if kind == "setup":
         w, at = run(t_tap if t["kind"] == "latch" else (edges[1] + t_tap) / 2)

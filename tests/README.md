@@ -1,0 +1,203 @@
+# What each check guarantees
+
+SPEC.md "What CI checks", check 8: every check over several corners, ports, clocks or layers has a planted case in which a single item fails while the rest pass, once for each side of the limit and each term of the verdict, just past the limit; and each worst, least or greatest value that is judged, reported or written to Liberty has a test on unequal inputs, in both orders, that fails when min and max change places. The tables below name, for each test function that spec/checks.toml names, each figure, and each such value, the test that does this, or say plainly (none:, partial:) what is missing: they were written by reading the code and the tests, with nothing run, and a row that is not full is a part of check 8 unmet today (CI.single_item_plants and CI.minmax_order stay unmet). tests/test_check_table.py keeps these tables complete.
+
+## Checks
+
+| check | items | verdict terms | limit, each side | one bad item among good ones | names the item |
+|---|---|---|---|---|---|
+| `tests/test_cells.py::test_abutment_array_clean` | every ordered cell pair in R0, MX, MY, R180, dealt over the array sheets | kit DRC markers on the array = 0; placements >= 4 n^2 | 0 markers of run_drc.py --no_density (a spacing below the rule fails); 4 n^2 placements | none: no build/results.json with one bad pair among good ones; a marker inside a child cell is charged to 'inside <cell>', which results.json does not keep | no: rule -> count only, never the pair, orientation or sheet |
+| `tests/test_cells.py::test_all_release1_cells_exist` | the 18 Release 1 cells of SPEC.md | each has cells/<NAME>/cell.toml | set inclusion, no numeric limit | none: no case with one of the 18 cells missing | partly: pytest prints both sets, the missing name is not singled out |
+| `tests/test_cells.py::test_every_cell_clean` | every cell of build/results.json | no build error; DRC markers = 0; kit KLayout LVS; Magic + netgen; port order (TAP, FILL: rails) | 0 markers of the kit deck; KLayout default relative tolerance 1e-6; netgen's tolerance from the kit setup file | partial: `tests/test_lvs_damage.py::test_device_size_damage`, `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` (copies, not this file); missing: a planted results.json row, the build-error term, just inside a DRC rule | yes: name with the error, DRC rules or LVS reasons |
+| `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | none: no LEF copy with one macro off (width, symmetry, a missing rail pin) among good ones | partly: width and pin asserts name the cell; the CLASS/SYMMETRY/SITE assert has no message |
+| `tests/test_char_conventions.py::test_clear_to_q_covers_the_clock_high_state` | DFFR_1 RESET_B -> Q with CLK high and CLK low (tt, top slew, top load) | CLK-high delay > 1.05 x CLK-low; Liberty cell_fall = the larger within 3 % | 5 % and rel 3 % (the test's own) | none: no Liberty copy or bench with one clock state off | partly: the first assert prints both delays, the second only pytest.approx |
+| `tests/test_char_conventions.py::test_energy_equals_a_long_window_bench` | INV_1, BUF_2, CLKBUF_4, MUX2_1 (2 side vectors) x 2 slew-load points x rise and fall power | Liberty rise_power and fall_power = half the cycle energy, largest over the side vectors | rel 2 % either way (the test's own) | none: no Liberty copy with one table entry moved past 2 % | partly: the table name; cell and point only in the node id |
+| `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: the test swaps both edges' values at once; missing: one edge's value off alone, each side, and the push-out term alone | no: bare asserts; the cell only in the node id |
+| `tests/test_char_conventions.py::test_internal_energy_never_negative` | every rise_power and fall_power table of every cell, output and related pin, per corner | least entry >= 0 | 0 (below fails) | none: no Liberty copy with one negative entry among good tables | yes: cell, related pin -> pin, table and its least entry |
+| `tests/test_char_conventions.py::test_inv_leakage_equals_an_unshunted_operating_point` | INV_1 at tt and ff x the states !A and A | Liberty leakage_power = I(VDD) x VDD of the test's own operating point | rel 2 % either way (the test's own) | none: no Liberty copy with one state's leakage off | yes: the when state; the corner in the node id |
+| `tests/test_char_conventions.py::test_leakage_deck_with_a_shunt_is_rejected` | the leakage states of INV_1's ff deck | shunt current bound <= leakage_shunt_share x the least leakage | leakage_shunt_share 0.01 (template/char.toml) | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage 0.1 % each side of bound/share, beside one 10 x larger) | partly: cell, corner, bound and least leakage, not the state |
+| `tests/test_char_conventions.py::test_open_latch_d_capacitance_is_in_the_liberty` | DLATCH_1 D rise and fall capacitance at tt (latch open) | bench charge / VDD = the Liberty capacitance, per edge | rel 5 % either way (the test's own) | none: no Liberty copy with one edge's capacitance off | yes: the edge |
+| `tests/test_check_table.py::test_every_multi_item_check_has_a_single_item_plant` | every row of the Checks and Figures tables | the plant column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's check and its missing part |
+| `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
+| `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
+| `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | partial: `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails`; missing: the total term below C-only | yes: the pair or net with both values; the cell in the node id |
+| `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | none: no block copy with one DRC marker or one LVS defect among good ones (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap at once) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
+| `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | none: no merged GDS with one master missing (`tests/test_flow.py::test_failed_merge_leaves_no_gds` removes every cell GDS) | no: bare asserts |
+| `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; ss setup >= 0; ff hold >= 0; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; Liberty names | slack 0 (SPEC.md Sign-off values); 10 kB (the test's own) | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (one corner, each check, each side, through sta.tcl); missing: a sta.json copy read by this test, a corner missing from sta.rpt, a wrong Liberty name | partly: the corner for ss setup and ff hold; the other asserts are bare |
+| `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | partial: in-test PRAWL_TAP_0 removed (one empty site); `tests/test_flow_config.py::test_tap_check` (one row per term); missing: a run just past 9.6 um (the plant is 11.52 um) and just inside; the filler plant turns every tap | yes: row y, x and run length |
+| `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | each used at least once; >= 150 instances; >= 200 non-fill instances | 1 use per cell; 150 and 200 (the test's own) | partial: `tests/test_flow_config.py::test_row_cells_include_dont_use` (a mini DEF missing 4 cells at once); missing: one unused cell among used ones, the count terms | yes: the unused cells |
+| `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
+| `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | partial: `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (0.5 um, 0.28 um inside), `tests/test_flow_config.py::test_config_refuses_wrong_site`; missing: every other key, a margin just past the overhang, the grid term | partly: pytest shows the compared expression, no message |
+| `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
+| `tests/test_flow_defects.py::test_constants_and_tied_resets_route` | >= 34 tie nets of the ties_fanout design; every step of its run | no bare constant after synthesis; each tie drives one pin; detailed routing ran; the run exits 0 | 1 pin per tie; >= 34 tie nets | none: no netlist with one tie driving two pins, or one bare constant, among good ones | yes: tie net -> pin count |
+| `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` | the late_path design at 11.5 ns | two 'worst slack max' lines in grt.log; exit 0, or STA stops naming a setup slack | slack 0 | n/a: a design-level defect case with one path; its verdict is a pass or a named STA stop | partly: the output tail |
+| `tests/test_inputs.py::test_malformed_template` | 7 sections of template/prawl.toml and their keys; 23 conditions recomputed from [rules] | section present; key present; each condition; valid TOML | 1e-6 slack on each condition (prawl/template.py) | partial: the test plants nmos.active_top +0.07 um (trips nmos.w_max too), a renamed section and garbled TOML; missing: the other 21 conditions alone, the other side, a case just past 1e-6 | yes: every failed condition and the file path |
+| `tests/test_integrity_damage.py::test_lef_pin_shift_caught` | every pin x shape of INV_1 and AOI21_1 | shape on its own net's metal; a net; one net; a Metal1 or Metal2 shape | any area off the metal (exact) | n/a: a plant (one pin's Metal1 rect moved 1 um among the cell's pins; the other pins are not asserted to pass) | yes: cell, pin, layer, rect |
+| `tests/test_integrity_damage.py::test_lvs_damage_caught` | 6 (damage, cell) pairs, each with its original as control | the control matches; the damaged copy does not | kit LVS match | n/a: a plant (only contact, two inputs swapped, an inner wire cut) | yes: the damage and the LVS reason |
+| `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
+| `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | partial: `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones); missing: a pair equal on two layers and not the third, each layer as the odd one | yes: the equal pairs |
+| `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
+| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | partial: `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one entry of 8 kinds, each side), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`; missing: timing_type, just past (1.5 steps is half a tolerance past) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
+| `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | none: no Liberty copy with one entry out of order, for either inequality | yes: cell, arc, table, point and the three values (first 10) |
+| `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
+| `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
+| `tests/test_libcheck.py::test_negated_setup_is_caught` | DFFR_1's setup point negated in a tt copy | the failing rows are exactly DFFR_1 constraint | tolerances.toml constraint | n/a: a plant | partly: list compare |
+| `tests/test_libcheck.py::test_rise_fall_swap_is_caught_where_they_are_close` | CLKBUF_4 rise and fall tables exchanged in an ff copy | some row fails, every failing row is CLKBUF_4 | tolerances.toml delay and transition | n/a: a plant | partly: set compare; a CAUGHT line is printed |
+| `tests/test_libcheck.py::test_sample_covers_every_entry_type_at_every_corner` | 10 entry kinds x 3 corners; TIMBER element and generator arcs in the sample | set inclusion | no numeric limit | none: no sample with one kind, corner or arc dropped | partly: pytest's set repr |
+| `tests/test_libcheck.py::test_scaled_entry_is_caught` | one cell x entry kind scaled x 0.5 and x 2 (11 cases) | some row fails, every failing row is that cell and entry | tolerances.toml | n/a: a plant | yes: the bad rows |
+| `tests/test_libcheck.py::test_ss_cell_in_the_ff_file_is_caught` | INV_1's ss block in the ff file | the failing rows are INV_1 and include delay and transition | tolerances.toml | n/a: a plant | partly: set compare |
+| `tests/test_libcheck.py::test_value_off_by_tolerance_steps` | one entry of 8 kinds set 0.5 or 1.5 tolerance steps off, each side | that entry's row fails beyond 1 step and passes inside | tolerances.toml | n/a: a plant (the other rows are not asserted to pass) | yes: where and value |
+| `tests/test_lvs_damage.py::test_clean_copies_match` | each copied cell x 3 LVS paths | kit KLayout deck; Magic + netgen; port order | KLayout default relative tolerance 1e-6; netgen's from the kit setup file | `tests/test_lvs_damage.py::test_device_size_damage` (one device's W or L, each side, just past and just inside each tolerance, every path's verdict); `tests/test_lvs_damage.py::test_port_swap_damage` (port-order term alone) | yes: path, wanted and got |
+| `tests/test_lvs_damage.py::test_command_bad_input` | 4 bad inputs to python -m prawl.verify.lvs | exit 2 with the cell or file named | no numeric limit | n/a: a garbled-input test | yes: cell or file |
+| `tests/test_lvs_damage.py::test_command_exit_status` | clean and port-swapped NAND2_1 | exit 0 and 1; the verdict lines | no numeric limit | n/a: a plant | yes: exact output lines |
+| `tests/test_lvs_damage.py::test_copies_are_drc_clean` | the GDS copies of the damage cells, in one sheet | kit DRC markers = 0 | 0 markers of the kit deck | none: no copy with one marker among clean cells in this sheet | yes: the first 5 markers |
+| `tests/test_lvs_damage.py::test_device_size_damage` | NAND2_1 and DFFR_1 x W and L x each side x past and inside each tolerance | each LVS path's verdict | KLayout 1e-6; netgen's tolerance from the kit | n/a: a plant (1.05 x and 0.95 x each tolerance, each side) | yes: cell, change, path wanted and got |
+| `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | none: no setup copy with one circuit's or one model's tolerance different | partly: the differing sets for the circuit term only |
+| `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
+| `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
+| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (4 kinds, one side each, 0.01 past), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: period, duty, IO delays, input transition, load, early derate, Liberty names, other side | yes: what, got, SPEC.md's value |
+| `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (one corner, each check and side, via sta.tcl), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` and its capacitance twin; missing: a sta.json copy read by this test | partly: the slack dict; the violator assert has no message |
+| `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
+| `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
+| `tests/test_signoff.py::test_liberty_limits_agree` | per corner: default_max_transition and 8 threshold keys | one entry each, equal to SPEC.md or to the largest characterised slew | rel 1e-9 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_liberty_limit_off_fails` (2 of 9 keys at ss, one side each, far past 1e-9); missing: the other 7 keys, tt and ff, the other side, a missing or doubled entry | yes: key, got, wanted |
+| `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin` | the worst pin's cell output in all three Liberty copies | STA fails on max-capacitance violators 0.1 fF past, passes 0.1 fF inside | the pin's load -/+ 0.1 fF | n/a: a plant (each side; the limit moves at every corner at once) | partly: sta.tcl gives the count and worst slack, not the pin |
+| `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` | the worst slew pin of the block | STA fails on max-slew violators 1 ps past, passes 1 ps inside | the pin's slew -/+ 1 ps | n/a: a plant (each side; a design-wide limit) | partly: sta.tcl gives the count and worst slack, not the pin |
+| `tests/test_signoff.py::test_one_table_value_off_fails_alone` | one of 4 signoff.toml values edited | exactly one problem naming it | rel 1e-9 | n/a: a plant (one side per value, far past 1e-9) | yes: the bad list |
+| `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` | one SDC line of the block run edited | exactly one problem naming it | abs 5e-5 | n/a: a plant (one side per value, 0.01 past) | yes: the bad list |
+| `tests/test_signoff.py::test_run_with_swapped_rc_files_fails` | ss and ff RC rules swapped in rcx.json | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
+| `tests/test_signoff.py::test_run_without_its_constraints_stops` | sta_constraints.sdc removed | FileNotFoundError naming it | no numeric limit | n/a: a garbled-input test | yes: the file |
+| `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` | the worst corner of setup or hold | rc != 0 and only '<corner>: <check> slack' past; rc 0 inside | 5 ps or half the gap to the next corner, each side of 0 | n/a: a plant (one corner, each check, each side) | yes: corner and check |
+| `tests/test_signoff.py::test_spec_gives_every_value` | SPEC.md's corner rows and its 13 sign-off values | ss, tt, ff present; every value found | no numeric limit | partial: `tests/test_signoff.py::test_garbled_spec_stops` (one phrase or one corner row cut: the reader stops); missing: each other value's phrase cut | no: bare asserts |
+| `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | the ss SPEF removed | rc != 0 naming the file | no numeric limit | n/a: a garbled-input test | yes: the SPEF file |
+| `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
+| `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | partial: `tests/test_signoff.py::test_one_table_value_off_fails_alone` (4 of 10 values, one side, far past), `tests/test_signoff.py::test_swapped_rc_pair_fails`; missing: corner rows' models, vdd, temp, liberty, 6 values, other side | yes: file, corner, key, got, SPEC.md's value |
+| `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | none: no bad patch (one non-MTD line among MTD lines) planted | partly: only the 'touched the product' assert has text; the patch in the node id |
+| `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | none: no report copy with one row off | yes: variant, corner and values |
+| `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | none: no product copy with one planted name | yes: file:line and name |
+| `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | none: no case with one patch missing | partly: pytest's list diff |
+| `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | partial: `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (Q, SO1, SO2, X; TBFF3-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`; missing: the ERR flag of TBFF2_1 and TBLAT_1, the inside term | yes: rule, lateness, bound, wanted and got |
+| `tests/test_timber_ci.py::test_planted_fault_is_caught_by_rule2` | 6 faults, one per element and kind, on patched copies | some rule-2 verdict fails | declared b_ns and dq_ns (timber/params.toml) | n/a: a plant | yes: the patch; cycle, wanted and got printed |
+| `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` | 2 levels x 2 edges of search brackets, both orders | hold_bound, hold_worst, hold_taken | no limit: a worst value | n/a: a both-orders test of a worst value (see below) | no: bare asserts |
+| `tests/test_timber_hold.py::test_rule4_limit_each_side` | 2 cycles: at the bound and 1 ps inside | judged as hold at the bound; beyond (not judged) inside | the bound, each side | n/a: a plant | no: bare asserts |
+| `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` | 4 late cycles, one taken | Q, SO1, SO2, X (None) | 1.05 x the bound | n/a: a plant | no: compares the ok list |
+| `tests/test_timber_hold.py::test_rule4_passes_when_nothing_is_taken` | 4 cycles at and 5 % past the bound, each variant | every verdict hold and ok | the bound | n/a: the clean control of the rule-4 plants | no: bare assert |
+| `tests/test_timber_models.py::test_fixture_made_on_this_build` | every cell digest of the fixture | sha256 equal to the built netlist's | exact | `tests/test_timber_models.py::test_stale_digest_names_cell_and_command` (one digest zeroed among good ones) | yes: cell, both digests, refresh command |
+| `tests/test_timber_models.py::test_models_agree` | per corner: fixture jobs x decisive cycles x Q and flags; each tap; digests | model = ngspice per output; tap within 1.5 ps of the SDF; SDF within 2 ps of the Liberty; decisive > 0; no stale digest | decisive margin c/20 (STEP); 1.5 ps; 2 ps (prawl/verify/timbermodel.py) | partial: `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` (one Q at tt), `tests/test_timber_models.py::test_sdf_taps_match_the_liberty` (all taps at once); missing: a flag, ss and ff, one tap alone, the 1.5 ps term | yes: job, cycle, ngspice and model |
+| `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` | one observed Q flipped in one tt job | exactly one disagreement, at that point | exact | n/a: a plant | yes: job and cycle |
+| `tests/test_timber_models.py::test_planted_mux_dck3_disagrees` | the models' template with the S2-only select on DCK3 | every disagreement is the S10S21 job | exact | n/a: a plant | partly: all lines joined |
+| `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
+| `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | none: no view copy with one cell missing | yes: cell and the views it is missing from |
+| `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | none: no committed view edited in a copy | partly: the file, not the line |
+| `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | none: no model, netlist or DC case broken for one cell among good ones | yes: cell, step, model and spice values |
+| `tests/test_views.py::test_kept_numbers_use_the_declared_period` | 3 elements x 3 corners of timber/char | kept c_ns = c of timber/params.toml | exact | none: no kept file with one corner's c off | yes: path and both values |
+| `tests/test_views.py::test_kit_comparison_is_current` | every cell row of reports/compare_kit.md | text equality | exact | none: no report copy with one row off | no: a generic message |
+| `tests/test_views.py::test_openroad_reads_lef` | the released LEF read with the kit tech LEF | exit 0; no ERROR; created N library cells with N = every cell | exact count | n/a: one item only (one file, one count) | partly: the whole output |
+| `tests/test_views.py::test_opensta_reads_liberty` | the Liberty of each corner (one per parametrisation) | exit 0 and no Error; a cell count line (the count itself is not compared) | no numeric limit | none: no Liberty copy that OpenSTA must refuse | yes: the corner in the node id, the output in the message |
+| `tests/test_views.py::test_port_order_is_the_cdl_order` | every cell x the released CDL and the Verilog module | the hand CDL's .subckt order (Verilog without VDD, VSS) | exact order | none: no released view with two ports swapped (`tests/test_lvs_damage.py::test_port_swap_damage` swaps the hand CDL against the layout) | yes: both orders |
+| `tests/test_views.py::test_verilog_compiles_with_specify` | the released Verilog file | iverilog -gspecify exits 0 | exit status | n/a: one item only | partly: iverilog's stderr |
+
+## Figures
+
+| figure | items | worst value taken | one bad item among good ones |
+|---|---|---|---|
+| `ci_wall` | one value: this CI run's wall time (--wall) | none (one item), held against <= 3600 s | n/a: one item only; `tests/test_unmet.py::test_lower_target_each_side` holds it at 3600 and 3601 s |
+| `ff_power` | 'x DFFR_1' of each TBFF variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.5 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+| `latch_power` | 'x DFFR_1' of each TBLAT variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.0 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+| `clk_to_q` | clock-to-Q over DFFR_1's of each TIMBER element at tt (released tt Liberty, 0.1 ns, 10 fF; keyed by element) | max (prawl/unmet.py _worst), against <= 1.25 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+| `ff_area` | area over DFFR_1's of TBFF2_1 and TBFF3_1 (build/results.json) | max, against <= 3.5 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+| `latch_margin` | measured/ideal of each TBLAT variant and corner in reports/timber_margin.md | min, against >= 0.95 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+
+## Worst, least and greatest values
+
+| site | value, and where it goes | takes | both orders |
+|---|---|---|---|
+| `flow/scripts/grt.tcl` | worst setup and hold slack before and after the post-routing repair, to logs/grt.log (reported) | max paths / min paths | none: `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` only counts 'worst slack max' lines; a test would need the logged setup and hold slacks held against sta.json |
+| `flow/scripts/sta.tcl` | least slack per corner and check (setup on max paths, hold on min), worst slew and capacitance pin, to sta.json, the STA gate, flow.md | least slack / worst pin | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (each plant fails only its own check: the max/min mapping); missing: both orders of worst path and pin (OpenSTA orders them) |
+| `prawl/char/__main__.py::top_loads` | top load per cell: the least lower end over the corners, printed, copied by hand into [cell_loads], the Liberty's max_capacitance | min (slowest corner) | `tests/test_drive_limits.py::test_top_load_is_the_slowest_corners_in_either_order` (made-up brackets, ss first and last) |
+| `prawl/char/bench.py::Deck.check_leakage` | least leakage of a deck, for the shunt gate and its message | min | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage first and last, each side of the limit) |
+| `prawl/char/bench.py::Deck.shunt_bound` | smallest rshunt of the deck, giving the largest shunt current for the leakage gate | min | `tests/test_char_conventions.py::test_shunt_bound_takes_the_smallest_rshunt` (two rshunt options, the smaller first and last) |
+| `prawl/char/bench.py::top_load` | target of the top-load search: the last of slews, the top of every cell's load range | last (greatest: char.toml refuses an index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (slews with the greatest first, or the last two swapped: refused) |
+| `prawl/char/comb.py::_worst` | delay, transition and energy tables over sensitising vectors (and the clear arc's clock states), to the Liberty | max per entry | `tests/test_char_conventions.py::test_worst_table_is_the_largest_entry_in_either_order` (two tables each larger in some entries, both orders) |
+| `prawl/char/comb.py::cycle` | least cycle energy entry, for the CharError gate and its message | min | `tests/test_char_conventions.py::test_cycle_energy_below_zero_anywhere_is_refused` (the negative entry first, from rise, or last, from fall) |
+| `prawl/char/comb.py::top_transition` | slowest output transition at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_comb_top_transition_is_the_slowest_arc_and_edge` (made-up decks, the slowest arc first and last) |
+| `prawl/char/comb.py::worst_cap` | pin rise and fall capacitance over the states tried, to the Liberty | max per edge | `tests/test_char_conventions.py::test_worst_cap_takes_the_largest_in_either_order` (edges unequal in opposite directions, both orders) |
+| `prawl/char/seq.py::leakage` | distance of Q to the nearer rail: drops a leakage state (which when rows reach the Liberty) | min | partial: `tests/test_views.py::test_committed_views_equal_regenerated` (a swap drops every state and the views fail, in effect); missing: states near each rail kept and one mid-rail dropped, in both orders |
+| `prawl/char/seq.py::run_part` | least clear-arc energy entry (CharError gate); the clear arc as _worst over the clock states | min / max | partial: the clear arc as for prawl/char/comb.py::_worst (`tests/test_views.py::test_committed_views_equal_regenerated`); missing: the energy gate below 0, both orders |
+| `prawl/char/seq.py::search` | least passing offset, to the Liberty setup, hold, recovery, removal and pulse widths (max(ref, 0.2) only sets stimulus time) | least passing | partial: `tests/test_views.py::test_committed_views_equal_regenerated` (re-characterised, one order), `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` (15 ps each side); missing: a made-up deck, as char/timber.py has |
+| `prawl/char/seq.py::top_transition` | slowest Q transition at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_seq_top_transition_is_the_slowest_arc_and_state` (made-up decks, the slowest in a clear state or in clock -> Q) |
+| `prawl/char/timber.py::_near` | nearest of the two quiet taps, for the CharError gate | min | `tests/test_char_conventions.py::test_timber_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both), `tests/test_char_conventions.py::test_timber_point_tap_near_the_new_state_quiet_run` |
+| `prawl/char/timber.py::search` | least passing measured offset, to the TIMBER setup and hold in the Liberty | least passing | `tests/test_char_conventions.py::test_timber_search_returns_the_least_passing_measured_offset` (limits -0.213, 0.02, 0.31, setup and hold) |
+| `prawl/char/timber.py::top_transition` | slowest transition of Q and every flag at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_timber_top_transition_takes_the_slowest_output` (made-up decks, the first flag or the last flag slowest) |
+| `prawl/flow.py::buffer_cell` | smallest-area usable buffer, to platform.tcl buf_cell | min | `tests/test_flow_config.py::test_repair_buffer_is_the_smallest_in_either_order` (made-up Liberty cells, the smallest first and last, a smaller dont_use one beside) |
+| `prawl/flow.py::check_taps` | right edge of the cells seen so far in a row, for the empty-site errors | max | `tests/test_flow_config.py::test_tap_check` (cells abutting: the later end is greater; a cell inside another: the earlier end is greater, and only the overlap is named) |
+| `prawl/flow.py::collect` | first step with a log and no time, and the last error line of its log, to flow.md | earliest / last | `tests/test_flow_config.py::test_report_names_the_earliest_stopped_step_and_its_last_error` (two stopped steps written in either order; two error lines in either order) |
+| `prawl/flow.py::config` | fillers widest first, to platform.tcl fill_cells | greatest first | partial: `tests/test_flow_config.py::test_config_from_template_and_liberty` ([FILL_4, FILL_1] from the template's [FILL_1, FILL_4]); missing: the other order |
+| `prawl/flow.py::wire_caps` | 10th and 90th percentile of the per-net ratios, to wire_caps.json and flow/parasitics.toml's comment | sorted ascending | `tests/test_flow_config.py::test_wire_caps_ratio_of_sums_per_kind` (nets 1.0 and 3.0 in both orders) |
+| `prawl/sizing.py::Cell.columns` | gate columns: the larger of the N and P finger counts, to reports/sizing.md and the cell width | max | none: no test imports prawl.sizing |
+| `prawl/sizing.py::main` | least FO4 delay, smallest beta within 2 %, largest stack factor, unit size, smallest stage within 3 % of the fastest, worst skew, largest input cap: to reports/sizing.md and the CDL's sizes | min / max | none: no test imports prawl.sizing |
+| `prawl/sizing.py::summarize_arcs` | worst arc delays and slews of a cell, to reports/sizing.md and the sizing choices | max | none: no test imports prawl.sizing |
+| `prawl/templates/liberty.lib.j2` | default_max_transition: the last of slews, in every Liberty | last (greatest: char.toml refuses slews that do not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (slews out of order, each way: refused), `tests/test_signoff.py::test_liberty_limits_agree` (against the greatest of char.toml slews) |
+| `prawl/testrun.py::Recorder.pytest_runtest_logreport` | a test's outcome: the worst of setup, call and teardown, to the results file and the unmet list | max rank | `tests/test_unmet.py::test_plugin_records_every_outcome` (test_fails: a failed call after a passed setup, then a passed teardown after it; test_skips likewise) |
+| `prawl/testrun.py::Recorder.pytest_sessionfinish` | deselected count from two counters, for the forbid-skips gate | max | `tests/test_unmet.py::test_forbid_skips_counts_the_greater_deselected_count` (each counter the greater in turn) |
+| `prawl/timber/bench.py::Deck.window` | ngspice .meas min and max of a node over a window, to every TIMBER level and so every rule verdict | min for lo, max for hi | none: the rule tests build Seen directly; a test would need a deck's measured lo and hi read back, each in turn outside the levels |
+| `prawl/timber/cells.py::_check` | worse of the rise and fall constraint, to reports/timber_cells.md setup and hold | max | `tests/test_libcheck.py::test_timber_report_constraint_is_the_larger_edge` (made-up tables, rise and then fall the larger) |
+| `prawl/timber/cells.py::rows` | first and last tap by name: setup against the first, hold against the last, in reports/timber_cells.md | earliest / latest tap | partial: `tests/test_libcheck.py::test_timber_cells_report_is_current` (a swap changes the report, one order); missing: taps given out of order |
+| `prawl/timber/params.py::Variant.c` | c: the last declared end, for every rule, report and TIMBER check | last (greatest: variants() refuses declared ends that do not ascend) | `tests/test_timber_hold.py::test_declared_ends_that_do_not_ascend_are_refused` (the greatest first, in the middle, two equal: refused) |
+| `prawl/timber/report.py::sweep_margins` | margin t from the sweep grid (least end_j / j) and the latest point taken, to reports/timber_margin.md | min / max | none: a test would need made-up verdicts whose least end and latest taken point come first, then last |
+| `prawl/timber/rules.py::_judge_one` | the interval bound a late cycle is judged against (rule 1, rule 2, beyond) | min (clamp to the last interval) | `tests/test_timber_cells.py::test_judge_catches_a_missing_flag_and_a_late_q` (level 1 of k = 3, below k - 1), `tests/test_timber_cells.py::test_level_above_k_minus_1_is_judged_against_the_last_end` (level 2 of k = 2, above) |
+| `prawl/timber/rules.py::judge_relay` | the bound that decides relay B's expected mismatch | min (clamp) | none: a test would need relay plans at a level below and at or above k - 1 |
+| `prawl/timber/search.py::_narrow` | bracket around the first failure of each calibration search | first failure in ascending lateness | `tests/test_timber_hold.py::test_search_narrows_to_the_first_failure` (a pass after the first failure), `tests/test_timber_hold.py::test_search_narrows_the_same_whatever_order_the_points_came_in` (points in either order) |
+| `prawl/timber/search.py::both` | bracket where the predicate holds on both data edges: latch TB and c windows (declared b_ns), DFFR_1's reference setup | min | `tests/test_timber_hold.py::test_both_edges_bracket_is_the_lower_one` (each edge the lower in turn) |
+| `prawl/timber/windows.py::_check_ends` | dq raised to 15 % above the Q time at the declared end, to timber/params.toml | max | `tests/test_timber_hold.py::test_end_check_raises_the_latch_dq_at_c` (new value below and above the old) |
+| `prawl/timber/windows.py::_q_after` | worst Q time over the points, to dq and dq_end in timber/params.toml | max | none: the tests replace _q_after; a test would need made-up observations whose latest Q comes first, then last |
+| `prawl/timber/windows.py::_result` | hold bound, worst and taken; search step; per-level end over edges; dq; margin per edge and over edges; to timber/params.toml and reports/timber_margin.md | max / min | `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` (levels and edges in both orders), `tests/test_timber_hold.py::test_margin_is_the_least_end_over_intervals_and_edges` (edges' minima unequal, both orders), `tests/test_timber_hold.py::test_dq_is_the_latest_q_after_an_end_in_either_level_order`, `tests/test_timber_hold.py::test_latch_margin_is_the_least_of_the_interval_and_c_over_k` (latch margin, step) |
+| `prawl/timber/windows.py::last_tap_levels` | select levels whose hold is searched (they set the hold bound) | min (clamp) | `tests/test_timber_hold.py::test_last_tap_levels_are_those_at_or_above_k_minus_1` (k = 2, k = 3 and the latch: levels below, at and above k - 1) |
+| `prawl/unmet.py::_worst` | figure value of ff_area, clk_to_q, ff_power, latch_power (max) and latch_margin (min), to the unmet list | max / min by target | `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (worst first and last, each target sense) |
+| `prawl/verify/kitxor.py::compare` | pairs sorted by total XOR area: the closest pair printed and reported | ascending | `tests/test_integrity_kitxor.py::test_closest_pair_is_the_least_xor_in_either_order` (made-up areas, the closest kit cell first and last) |
+| `prawl/verify/kitxor.py::report` | closest kit cell per PRAWL cell (first in the sorted rows), to reports/kit_xor.md | least (relies on compare's sort) | `tests/test_integrity_kitxor.py::test_closest_pair_is_the_least_xor_in_either_order` (each cell's closest kit cell named) |
+| `prawl/verify/libcheck/benches.py::bisect` | least passing x, the independent constraint and pulse width (min and max keep the bracket in the span) | least passing | partial: `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold); missing: a boundary outside the span |
+| `prawl/verify/libcheck/benches.py::clear_q` | worst delay, transition and energy over 4 clock and data states, compared with the Liberty | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees with the Liberty's max where states differ past the tolerance); missing: made-up runs, worst first and last |
+| `prawl/verify/libcheck/benches.py::comb_point` | worst delay, transition and energy over the sensitising vectors, compared with the Liberty | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees with the Liberty's max where vectors differ past the tolerance); missing: made-up runs, worst first and last |
+| `prawl/verify/libcheck/benches.py::edge_measure` | earliest output crossing: edge direction, delay, transition and sense compared with the Liberty | earliest | none: a test would need made-up waves with the output crossing rise first, then fall first |
+| `prawl/verify/libcheck/benches.py::pin_cap` | largest rise and fall charge over the states, compared with the Liberty capacitance | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees where states differ past the tolerance); missing: made-up charges, largest first and last |
+| `prawl/verify/libcheck/benches.py::near_quiet` | whether a run's tap lies within TAP_AGREE of the nearer quiet run's tap, for the SimFailure gate of the TIMBER constraint | min | `tests/test_libcheck.py::test_independent_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both) |
+| `prawl/verify/libcheck/benches.py::timber_constraint` | the TIMBER setup or hold offset measured at bisect's least passing x | least passing | `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold) |
+| `prawl/verify/libcheck/check.py::worst` | largest ratio per entry and corner, to reports/libcheck.md and the CI log | max | `tests/test_libcheck.py::test_worst_disagreement_is_the_largest_in_either_order` |
+| `prawl/verify/timbermodel.py::boundaries` | (lo, hi) per data edge around each tap, deciding which cycles are compared | sorted pair | `tests/test_timber_models.py::test_boundary_pair_is_ordered_whatever_the_constraint_signs` (positive constraints, and negative ones that reverse the pair) |
+| `prawl/verify/timbermodel.py::expected_taps` | first and last index of the generator table: a load or slew outside is refused | least / greatest index | `tests/test_timber_models.py::test_taps_refused_outside_the_table` (just past each end, and just inside) |
+| `prawl/views.py::cell_context` | max_capacitance of every output: the last of the cell's load index, to the Liberty | last (greatest: char.toml refuses a shared or own index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (shared loads and timber_loads, each way), `tests/test_drive_limits.py::test_an_own_index_out_of_order_is_refused` (own index, greatest first, in the middle, doubled), `tests/test_generator_loads.py::test_views_refuse_numbers_measured_on_another_index` |
+| `prawl/views.py::check_limit` | Verilog $setuphold / $recrem limit: the greatest entry of a check's rise and fall tables, in the released Verilog | max | `tests/test_views.py::test_verilog_check_limit_is_the_greatest_entry` (the greatest in rise, then in fall) |
+| `prawl/views.py::path_delays` | Verilog specify rise and fall delays at the reference point; a missing edge takes the other's; floored at 0 | max with 0 | `tests/test_views.py::test_verilog_path_delays_floor_at_zero_and_fill_a_missing_edge` (negative rise then negative fall, each edge missing in turn) |
+
+## Uses of min and max that decide no judged value
+
+| site | why |
+|---|---|
+| `flow/scripts/common.tcl` | lsort of a row's used spans to place taps in the whitespace; no worst value is taken |
+| `flow/scripts/floorplan.tcl` | -min_distance of place_pins: pin spacing, no worst value |
+| `prawl/char/timber.py::clear_to_q` | stimulus time: the clear edge after every tap has fallen |
+| `prawl/compare.py::interp` | keeps a table lookup's segment inside the table; picks no worst among items |
+| `prawl/layout/auto.py::_align` | layout geometry: column count |
+| `prawl/layout/auto.py::_chain` | layout geometry: extra columns of long-L gates |
+| `prawl/layout/auto.py::_load` | routing-cost heuristic of a device order |
+| `prawl/layout/auto.py::tokens` | sort key of device pairs |
+| `prawl/layout/cell.py::wires` | wire rectangle extents |
+| `prawl/layout/extract.py::_with_caps` | hub sub-node where a capacitor is attached in the R+C netlist; the judged totals come from coupling_problems |
+| `prawl/layout/place.py::place` | placement geometry |
+| `prawl/layout/route.py::_astar` | A* routing geometry |
+| `prawl/layout/route.py::_bbox` | routing bounding box |
+| `prawl/layout/route.py::route` | routing congestion penalty cap |
+| `prawl/liberty.py::bilinear` | keeps a table lookup's segment inside the table |
+| `prawl/sizing.py::Cell.fingers` | finger count and WMIN floor of the draft CDL's devices |
+| `prawl/sizing.py::c_buf` | device width floor at WMIN |
+| `prawl/sizing.py::c_mux2` | device width floor at WMIN |
+| `prawl/sizing.py::c_xor2` | device width floor at WMIN |
+| `prawl/spice.py::run_many` | process pool size |
+| `prawl/timber/runner.py::run_all` | process pool size and progress step |
+| `prawl/timber/search.py::run` | pads both edges' point lists to one count; the brackets come from _narrow |
+| `prawl/timber/sweep.py::full_jobs` | sweep ranges and glitch widths of make timber's stimulus |
+| `prawl/timber/sweep.py::rule2_job` | which interval CI's rule-2 lateness points go in; the verdicts come from rules.judge |
+| `prawl/verify/libcheck/benches.py::timber_clear` | stimulus time: the clear edge after every tap has fallen |
+| `prawl/verify/libcheck/check.py::_points` | index length of a scalar table (1) for the sampled point |
+| `prawl/verify/libcheck/sim.py::Waves.integral` | each trapezoid cut to the integration window |
+| `prawl/verify/libcheck/sim.py::Waves.settled` | no caller in prawl/ or tests/ |
