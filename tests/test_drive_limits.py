@@ -92,15 +92,20 @@ def test_one_cell_top_off_its_slew_fails_alone(released, tmp_path, factor):
 def test_a_multi_output_cell_is_judged_by_its_slowest_output(released, tmp_path):
     """TBFF2_1's flags reach the top slew at its top load, its Q (1.0 to 1.3 ns) does not:
     the cell passes (judged by the slowest output, not the fastest); Q scaled past the top
-    slew becomes the slowest and fails; the slowest flag cut 5 % short fails, Q still below."""
+    slew becomes the slowest and fails; every flag cut 5 % short fails, Q still below."""
     lib = read(_write(tmp_path, released))
     tops = {o: top_transition(lib.cells["TBFF2_1"], o)[0] for o in lib.cells["TBFF2_1"].outputs()}
     slow, fast = max(tops, key=tops.get), min(tops, key=tops.get)
     assert fast == "Q" and tops["Q"] < 0.5 * tops[slow], tops
     over = settings()["slews"][-1] * 1.01 / tops["Q"]
-    for pin, factor, want in (("Q", over, "TBFF2_1/Q: transition"), (slow, 0.95, f"TBFF2_1/{slow}: transition")):
-        bad = problems(read(_write(tmp_path, _scaled_top_column(released, "TBFF2_1", factor, pin))))
-        assert len(bad) == 1 and bad[0].startswith(want), (pin, bad)
+    bad = problems(read(_write(tmp_path, _scaled_top_column(released, "TBFF2_1", over, "Q"))))
+    assert len(bad) == 1 and bad[0].startswith("TBFF2_1/Q: transition"), bad
+    short = released
+    for flag in tops:                              # the flags end within 1 % of each other
+        if flag != "Q":
+            short = _scaled_top_column(short, "TBFF2_1", 0.95, flag)
+    bad = problems(read(_write(tmp_path, short)))
+    assert len(bad) == 1 and bad[0].startswith("TBFF2_1/") and not bad[0].startswith("TBFF2_1/Q"), bad
 
 
 def _write(tmp_path, text):
