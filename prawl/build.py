@@ -172,8 +172,8 @@ def main(argv=None):
         rows.append(row)
         ok &= bool(b["ok"] and r.get("drc") == 0 and r.get("lvs_klayout") is not False
                    and r.get("lvs_netgen") and r.get("port_order") is not False)
-    if any(k not in names and k != "PRAWL_ARRAY" for k in results):
-        ok = False                              # a violation that no cell or the array owns
+    unowned = {k: r.get("drc_rules") for k, r in results.items() if k not in names and k != "PRAWL_ARRAY"}
+    ok &= not unowned                           # a violation that no cell or the array owns
     if arr:
         ok &= arr.get("drc") == 0
     elif not a.no_array and not a.cells:
@@ -184,7 +184,7 @@ def main(argv=None):
     summary = table(rows, arr)
     print(summary)
     print(f"wall time: layout {t_layout:.1f} s, total {wall:.1f} s on {a.jobs} jobs")
-    (BUILD / "results.json").write_text(json.dumps({"cells": rows, "array": arr, "wall": wall},
+    (BUILD / "results.json").write_text(json.dumps({"cells": rows, "array": arr, "unowned": unowned, "wall": wall},
                                                    indent=1, default=str))
     if not a.cells and ok:
         write_report(summary)

@@ -67,6 +67,16 @@ def spacing(layout: db.Layout, layer=METAL1, gap=GAP) -> db.Box:
     return bump
 
 
+def lone_strip(layout: db.Layout, layer, width: int, length: int = 2000, gap: int = 3000) -> db.Box:
+    """A strip `width` x `length` dbu on `layer`, alone, `gap` dbu right of the cell's bounding
+    box (beyond every spacing rule of the cell's shapes): a width rule judges it by itself."""
+    top = _top(layout)
+    bb = top.bbox()
+    box = db.Box(bb.right + gap, bb.bottom + gap // 3, bb.right + gap + width, bb.bottom + gap // 3 + length)
+    top.shapes(layout.layer(*layer)).insert(box)
+    return box
+
+
 # --- LVS damages --------------------------------------------------------------------------
 
 def drop_contact(layout: db.Layout, nth: int = 0) -> int:

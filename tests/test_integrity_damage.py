@@ -56,6 +56,38 @@ def test_spacing_cut_caught_by_kit_drc(tmp_path):
     assert not missed, "DAMAGE NOT CAUGHT: " + "; ".join(missed)
 
 
+# --- one layer's width just past its rule, the other layers clean -> kit DRC -------------------
+# (layer, rule, minimum width in dbu: the kit deck's sg13g2_tech_default.json)
+WIDTH = [(damage.METAL1, "M1.a", 160), (damage.ACTIV, "Act.a", 150), (damage.GATPOLY, "Gat.a", 130),
+         ((31, 0), "NW.a", 620), ((14, 0), "pSD.a", 310), ((44, 0), "TGO.f", 860)]
+NAMES = {"M1.a": "Metal1", "Act.a": "Activ", "Gat.a": "GatPoly", "NW.a": "NWell", "pSD.a": "pSD",
+         "TGO.f": "ThickGateOx"}
+
+
+def test_one_layer_just_below_its_width_fails_alone(tmp_path):
+    """INV_1 copies, each with one lone strip 5 nm narrower than its layer's minimum width
+    (Metal1, Activ, GatPoly, NWell, pSD, ThickGateOx) and, as the other side, one at exactly
+    the minimum: in one kit DRC run each narrow copy shows its own rule and no other, the copies
+    at the rule and the original show none."""
+    items = {"INV_1": damage.load(gds("INV_1"))}
+    for layer, rule, w in WIDTH:
+        for side, width in (("below", w - 5), ("at", w)):
+            bad = damage.load(gds("INV_1"))
+            damage.lone_strip(bad, layer, width)
+            items[f"INV_1_{rule.replace('.', '')}_{side}"] = bad
+    run = tmp_path / "width"
+    per = damage.charge(drc.run_items(damage.gallery(items, run / "DAMAGE_GALLERY.gds"), "DAMAGE_GALLERY", run))
+    wrong = {k: v for k, v in per.items() if not k.endswith("_below")}
+    for layer, rule, w in WIDTH:
+        got = per.get(f"INV_1_{rule.replace('.', '')}_below", {})
+        if got == {rule: 1}:
+            caught(f"INV_1 with a {NAMES[rule]} strip {(w - 5) / 1000:.3f} µm wide", "kit DRC run_drc.py",
+                   f"{rule} x1, no other rule; {w / 1000:.3f} µm and the original clean")
+        else:
+            wrong[f"INV_1_{rule.replace('.', '')}_below"] = got
+    assert not wrong, f"copies whose markers are not their own rule alone: {wrong}"
+
+
 # --- LVS damages: only contact removed, inputs swapped, inner node cut -> kit LVS ----------
 
 def _contact(layout, cell):

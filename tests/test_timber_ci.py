@@ -95,14 +95,48 @@ def test_hold_bound_holds(runs, vn, corner):
     the stated hold bound is taken at no level on either edge; 5 % inside it, some level takes
     it (the bound is not set far out)."""
     v = variants(extracted=True)[vn]
-    job = runs[f"ci_hold_{vn}_{corner}"]
-    past = [x for x in job["verdicts"] if x["a"] > v.hold(corner)]
-    inside = [x for x in job["verdicts"] if 0 < x["a"] < v.hold(corner)]
-    assert len(past) == len(inside) == 2 * len(v.levels), "the deck did not judge every level and edge"
-    assert all(x["rule"].endswith(":hold") for x in past)
-    bad = [x for x in past if not x["ok"]]
-    assert not bad, "\n".join(f"{x['rule']} a={x['a']:.3f} ns (bound {v.hold(corner):.2f}): "
-                              f"want {x['want']}, got {x['got']}" for x in bad)
-    assert any(_taken(x) for x in inside), \
-        f"no level takes data at 0.95 x the stated bound {v.hold(corner):.2f} ns: " + \
-        "; ".join(f"{x['rule']} a={x['a']:.3f}: {x['got']}" for x in inside)
+    assert hold_problems(v, corner, runs[f"ci_hold_{vn}_{corner}"]["verdicts"]) == []
+
+
+def hold_problems(v, corner, verdicts) -> list[str]:
+    bound = v.hold(corner)
+    past = [x for x in verdicts if x["a"] > bound]
+    inside = [x for x in verdicts if 0 < x["a"] < bound]
+    if not len(past) == len(inside) == 2 * len(v.levels):
+        return ["the deck did not judge every level and edge"]
+    bad = [f"{x['rule']} a={x['a']:.3f} ns (bound {bound:.2f}): want {x['want']}, got {x['got']}"
+           for x in past if not x["rule"].endswith(":hold") or not x["ok"]]
+    if not any(_taken(x) for x in inside):
+        bad.append(f"no level takes data at 0.95 x the stated bound {bound:.2f} ns: " +
+                   "; ".join(f"{x['rule']} a={x['a']:.3f}: {x['got']}" for x in inside))
+    return bad
+
+
+def _made_up(v, corner, past_taken=None, inside_taken=(0,)):
+    """Verdicts of a hold deck: every level and edge 5 % past and 5 % inside the bound; past
+    points ok unless their index is past_taken, inside points taken at the given indices."""
+    b, out = v.hold(corner), []
+    for n in range(2 * len(v.levels)):
+        value = n % 2
+        took = n == past_taken
+        out.append({"rule": "L:hold", "a": 1.05 * b, "value": value, "ok": not took, "want": "-",
+                    "got": f"Q={value if took else 1 - value} SO1=0"})
+        got = f"Q={value if n in inside_taken else 1 - value} SO1=0"
+        out.append({"rule": "L:rule1", "a": 0.95 * b, "value": value, "ok": True, "want": "-", "got": got})
+    return out
+
+
+@pytest.mark.parametrize("case", ["good", "one past taken", "none inside taken", "a level not judged"])
+def test_hold_verdict_on_made_up_decks(case):
+    """One past point taken among good ones fails naming it; no inside point taken fails (the
+    bound would be set far out); a deck short of a level or edge fails; inside points taken at
+    one level only pass."""
+    v = variants(extracted=True)["TBFF3-C2"]
+    verdicts = {"good": _made_up(v, "tt"), "one past taken": _made_up(v, "tt", past_taken=3),
+                "none inside taken": _made_up(v, "tt", inside_taken=()),
+                "a level not judged": _made_up(v, "tt")[:-2]}[case]
+    bad = hold_problems(v, "tt", verdicts)
+    want = {"good": 0, "one past taken": 1, "none inside taken": 1, "a level not judged": 1}[case]
+    assert len(bad) == want, bad
+    if case == "one past taken":
+        assert bad[0].startswith("L:hold a=") and "got Q=1" in bad[0]

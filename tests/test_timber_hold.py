@@ -38,14 +38,20 @@ def test_rule4_passes_when_nothing_is_taken(vn):
     assert [x.rule for x in verdicts] == ["hold"] * 4 and all(x.ok for x in verdicts)
 
 
-@pytest.mark.parametrize("term", ["Q", "SO1", "SO2", "X"])
+TERMS = [("TBFF3-C2", t) for t in ("Q", "SO1", "SO2", "X")] + [("TBFF2-C2", t) for t in ("SO1", "SO2", "ERR")] \
+    + [("TBLAT-C2", t) for t in ("Q", "ERR")]
+
+
+@pytest.mark.parametrize("vn,term", TERMS, ids=[f"{v}-{t}" for v, t in TERMS])
 @pytest.mark.parametrize("bad", [0, 1, 2, 3])
-def test_rule4_one_taken_item_among_good_ones_fails_alone(term, bad):
-    v = _var("TBFF3-C2")
+def test_rule4_one_taken_item_among_good_ones_fails_alone(vn, term, bad):
+    """Past the hold bound, one cycle of four takes the data (Q flips, or is undecided, or a
+    flag rises): that cycle alone fails, for each output of each element."""
+    v = _var(vn)
     got = [(n % 2, {}) for n in range(4)]
     q, f = got[bad]
     got[bad] = ((1 - q, f) if term == "Q" else (None, f) if term == "X" else (q, {term: 1}))
-    verdicts = _judge(v, [HOLD * 1.05] * 4, got)
+    verdicts = _judge(v, [HOLD * 1.05] * 4, got, level=min(2, v.k - 1))
     assert [x.ok for x in verdicts] == [n != bad for n in range(4)]
 
 
@@ -278,3 +284,32 @@ def test_search_narrows_the_same_whatever_order_the_points_came_in(order):
     got = search._narrow([1.0, 2.0, False, False], dict(list(ok.items())[::order]))
     assert got == [1.25, 1.5, True, True]
 
+
+
+@pytest.mark.parametrize("bad_corner", ["ff", "tt", "ss"])
+@pytest.mark.parametrize("term", ["Q", "SO2"])
+def test_one_temperatures_wrong_observation_fails_alone(bad_corner, term, capsys):
+    """Rule 1 on TBFF3-C2 at -40, 27 and 125 C from made-up observations (late data in the first
+    interval: Q right, SO1 relayed, SO2 low); one temperature's late cycle keeps the old Q, or
+    raises SO2: that job's verdict alone fails, the summary
+    counts one failure and names it, and the rules report shows that corner short by one."""
+    from prawl.timber import report
+    v = _var("TBFF3-C2")
+    jobs = {}
+    for corner in CORNERS:
+        b = v.bounds(corner)
+        cycles = [Cycle("late", 0.5 * b[0], value=1), Cycle("late", 0.5 * b[0], value=0)]
+        seen = [Seen(c.value, None, {"SO1": 1, "SO2": 0}, None) for c in cycles]     # SO1: the relay
+        if corner == bad_corner:
+            seen[1] = Seen(1, None, {"SO1": 1, "SO2": 0}, None) if term == "Q" else Seen(0, None, {"SO1": 1, "SO2": 1}, None)
+        verdicts = judge(v, Plan(v.name, corner, 0, 1, cycles, ["SO1", "SO2"]), seen, 0.025)
+        assert [x.rule for x in verdicts] == ["rule1", "rule1"]
+        jobs[f"rule1_{corner}"] = {"variant": v.name, "corner": corner, "kind": "sweep", "args": {},
+                                   "verdicts": [dataclasses.asdict(x) | {"cycle": n} for n, x in enumerate(verdicts)]}
+    result = {"jobs": jobs, "wall_s": 1.0}
+    assert report.summary(result) == 1
+    out = capsys.readouterr().out
+    assert f"FAIL rule1_{bad_corner} cycle 1" in out and "rule1: 5/6 pass" in out
+    rows = [ln for ln in report.rules_md(result, "made up") if ln.startswith(f"| {v.name} |")]
+    assert sorted(ln.split(" | ")[3] for ln in rows) == ["1/2", "2/2", "2/2"]
+    assert next(ln for ln in rows if ln.split(" | ")[3] == "1/2").split(" | ")[1] == report.TEMP[bad_corner]

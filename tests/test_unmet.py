@@ -63,6 +63,17 @@ def test_a_check_that_did_not_pass_is_listed(outcome):
     assert list(r) == ["X.built"] and outcome in r["X.built"].why
 
 
+@pytest.mark.parametrize("bad", ["tests/t.py::test_a", "tests/t.py::test_c", "tests/t.py::test_d"])
+def test_one_failed_check_of_several_lists_the_id(bad):
+    """An id shown by three tests: the one that failed (first, middle or last) is named, and
+    the other id stays off the list."""
+    mapping = {**MAP, "X.built": {"tests": ["tests/t.py::test_a", "tests/t.py::test_c", "tests/t.py::test_d"]}}
+    results = {**PASS, "tests/t.py::test_c": "passed", "tests/t.py::test_d": "passed"}
+    results.update({n: "failed" for n in results if n == bad or n.startswith(bad + "[")})
+    r = rows(results, mapping)
+    assert list(r) == ["X.built"] and r["X.built"].why.startswith(bad) and "failed" in r["X.built"].why
+
+
 def test_a_check_that_did_not_run_is_listed():
     r = rows({k: v for k, v in PASS.items() if "test_b" not in k})
     assert list(r) == ["X.figure"] and "did not run" in r["X.figure"].why

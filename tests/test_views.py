@@ -2,6 +2,7 @@
 `make char` outputs in build/."""
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -30,10 +31,32 @@ def regenerated():
     return once_per_session("views", lambda out: views.main(["--out", str(out)]))[1]
 
 
+VIEW_FILES = ["lib/" + p.name for p in LIBS.values()] + ["verilog/prawl.v", "lef/prawl.lef", "cdl/prawl.cdl"]
+
+
+def differing(a: Path, b: Path) -> list[str]:
+    """The released view files that differ between two trees (missing on either side: differs)."""
+    return [rel for rel in VIEW_FILES
+            if not ((a / rel).exists() and (b / rel).exists() and (a / rel).read_bytes() == (b / rel).read_bytes())]
+
+
 def test_committed_views_equal_regenerated(regenerated):
-    for rel in ["lib/" + p.name for p in LIBS.values()] + ["verilog/prawl.v", "lef/prawl.lef", "cdl/prawl.cdl"]:
-        assert (regenerated / rel).read_bytes() == (views.OUT / rel).read_bytes(), \
-            f"{rel}: committed view differs from the regenerated one (run make views)"
+    bad = differing(views.OUT, regenerated)
+    assert not bad, f"committed views differ from the regenerated ones (run make views): {', '.join(bad)}"
+
+
+@pytest.mark.parametrize("rel", VIEW_FILES)
+def test_one_changed_view_among_equal_ones_is_named(tmp_path, rel):
+    """A copy of the released views with one file's last byte changed, then that file removed:
+    that file alone differs."""
+    copy = tmp_path / "views"
+    shutil.copytree(views.OUT, copy)
+    p = copy / rel
+    data = p.read_bytes()
+    p.write_bytes(data[:-1] + (b"#" if data[-1:] != b"#" else b"%"))
+    assert differing(views.OUT, copy) == [rel]
+    p.unlink()
+    assert differing(views.OUT, copy) == [rel]
 
 
 def test_regeneration_is_deterministic(regenerated, tmp_path):
@@ -97,12 +120,28 @@ def test_openroad_reads_lef(tmp_path):
 @pytest.mark.parametrize("cell", all_cells())
 def test_cell_in_every_view(cell):
     """Each cell is in the LEF, the three Liberty files, the Verilog and the CDL."""
-    want = {views.OUT / "lef" / "prawl.lef": rf"^MACRO {cell}$",
-            views.OUT / "verilog" / "prawl.v": rf"^module {cell} \(",
-            views.OUT / "cdl" / "prawl.cdl": rf"^\.SUBCKT {cell} "}
-    want.update({lib: rf"^  cell \({cell}\) {{" for lib in LIBS.values()})
-    missing = [p.name for p, rx in want.items() if not re.search(rx, p.read_text(), re.M)]
+    missing = missing_from(cell, views.OUT)
     assert not missing, f"{cell} missing from {', '.join(missing)}"
+
+
+def missing_from(cell: str, out: Path) -> list[str]:
+    """The released view files (under out) that do not hold the cell."""
+    want = {"lef/prawl.lef": rf"^MACRO {cell}$", "verilog/prawl.v": rf"^module {cell} \(",
+            "cdl/prawl.cdl": rf"^\.SUBCKT {cell} "}
+    want.update({f"lib/{lib.name}": rf"^  cell \({cell}\) {{" for lib in LIBS.values()})
+    return [rel for rel, rx in want.items() if not re.search(rx, (out / rel).read_text(), re.M)]
+
+
+@pytest.mark.parametrize("rel", VIEW_FILES)
+def test_a_cell_missing_from_one_view_is_named(tmp_path, rel):
+    """A copy of the released views where one file has lost NAND2_1 (its name changed): that
+    file alone is named, and INV_1 is still found everywhere."""
+    copy = tmp_path / "views"
+    shutil.copytree(views.OUT, copy)
+    p = copy / rel
+    text = re.sub(r"(?<![A-Za-z0-9_])NAND2_1(?![A-Za-z0-9_])", "NAND2_9", p.read_text())
+    p.write_text(text)
+    assert missing_from("NAND2_1", copy) == [rel] and missing_from("INV_1", copy) == []
 
 
 @pytest.mark.parametrize("cell", all_cells())
@@ -110,13 +149,36 @@ def test_port_order_is_the_cdl_order(cell):
     """Every released view that lists ports in order keeps the hand CDL's .subckt order: the
     released CDL, and the Verilog module (without VDD and VSS), which a positional instance
     uses.  (The layout's order is checked by LVS: prawl.verify.lvs.port_order.)"""
+    assert port_order_problems(cell, views.OUT) == []
+
+
+def port_order_problems(cell: str, out: Path) -> list[str]:
     order = subckt_pins((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell)
-    released = subckt_pins((views.OUT / "cdl" / "prawl.cdl").read_text(), cell)
-    m = re.search(rf"^module {cell} \((.*?)\);", (views.OUT / "verilog" / "prawl.v").read_text(), re.M)
-    module = [p.strip() for p in m.group(1).split(",") if p.strip()]
-    assert released == order, f"released CDL {released} vs cells/{cell}/{cell}.cdl {order}"
-    assert module == [p for p in order if p not in ("VDD", "VSS")], \
-        f"Verilog module {module} vs CDL {order}"
+    released = subckt_pins((out / "cdl" / "prawl.cdl").read_text(), cell)
+    m = re.search(rf"^module {cell} \((.*?)\);", (out / "verilog" / "prawl.v").read_text(), re.M)
+    module = [p.strip() for p in m.group(1).split(",") if p.strip()] if m else None
+    bad = [] if released == order else [f"{cell}: released CDL {released} vs cells/{cell}/{cell}.cdl {order}"]
+    if module != [p for p in order if p not in ("VDD", "VSS")]:
+        bad.append(f"{cell}: Verilog module {module} vs CDL {order}")
+    return bad
+
+
+@pytest.mark.parametrize("view", ["cdl", "verilog"])
+def test_two_ports_swapped_in_one_released_view_are_named(tmp_path, view):
+    """A copy of the released views with NAND2_1's A and B swapped in one view's port list: that
+    cell and view alone fail; MUX2_1 still passes."""
+    copy = tmp_path / "views"
+    shutil.copytree(views.OUT, copy)
+    rel, rx = {"cdl": ("cdl/prawl.cdl", r"(?m)^(\.SUBCKT NAND2_1 )(.*)$"),
+               "verilog": ("verilog/prawl.v", r"(?m)^(module NAND2_1 \()(.*)$")}[view]
+    p = copy / rel
+    text, n = re.subn(rx, lambda m: m.group(1) + re.sub(r"\bA\b|\bB\b", lambda x: "B" if x.group(0) == "A" else "A", m.group(2)),
+                      p.read_text(), count=1)
+    assert n == 1
+    p.write_text(text)
+    bad = port_order_problems("NAND2_1", copy)
+    assert len(bad) == 1 and bad[0].startswith({"cdl": "NAND2_1: released CDL", "verilog": "NAND2_1: Verilog module"}[view]), bad
+    assert port_order_problems("MUX2_1", copy) == []
 
 
 def test_verilog_compiles_with_specify(tmp_path):

@@ -6,10 +6,10 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 
 | check | items | verdict terms | limit, each side | one bad item among good ones | names the item |
 |---|---|---|---|---|---|
-| `tests/test_cells.py::test_abutment_array_clean` | every ordered cell pair in R0, MX, MY, R180, dealt over the array sheets | kit DRC markers on the array = 0; placements >= 4 n^2 | 0 markers of run_drc.py --no_density (a spacing below the rule fails); 4 n^2 placements | none: no build/results.json with one bad pair among good ones; a marker inside a child cell is charged to 'inside <cell>', which results.json does not keep | no: rule -> count only, never the pair, orientation or sheet |
-| `tests/test_cells.py::test_all_release1_cells_exist` | the 18 Release 1 cells of SPEC.md | each has cells/<NAME>/cell.toml | set inclusion, no numeric limit | none: no case with one of the 18 cells missing | partly: pytest prints both sets, the missing name is not singled out |
-| `tests/test_cells.py::test_every_cell_clean` | every cell of build/results.json | no build error; DRC markers = 0; kit KLayout LVS; Magic + netgen; port order (TAP, FILL: rails) | 0 markers of the kit deck; KLayout default relative tolerance 1e-6; netgen's tolerance from the kit setup file | partial: `tests/test_lvs_damage.py::test_device_size_damage`, `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` (copies, not this file); missing: a planted results.json row, the build-error term, just inside a DRC rule | yes: name with the error, DRC rules or LVS reasons |
-| `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | none: no LEF copy with one macro off (width, symmetry, a missing rail pin) among good ones | partly: width and pin asserts name the cell; the CLASS/SYMMETRY/SITE assert has no message |
+| `tests/test_cells.py::test_abutment_array_clean` | every ordered cell pair in R0, MX, MY, R180, dealt over the array sheets | kit DRC markers on the array = 0; placements >= 4 n^2 | 0 markers of run_drc.py --no_density (a spacing below the rule fails); 4 n^2 placements | partial: `tests/test_cells.py::test_array_one_term_off_fails_alone` (a results copy: DRC 1, or one placement short of 4 n^2, each alone; the count at 4 n^2 passes); missing: one bad pair among good ones in a real array sheet | no: rule -> count only, never the pair, orientation or sheet |
+| `tests/test_cells.py::test_all_release1_cells_exist` | the 18 Release 1 cells of SPEC.md | each has cells/<NAME>/cell.toml | set inclusion, no numeric limit | `tests/test_cells.py::test_one_release1_cell_missing_is_named` (INV_1, DLATCH_1, FILL_4 each missing alone) | yes: the missing cells |
+| `tests/test_cells.py::test_every_cell_clean` | every cell of build/results.json | no build error; DRC markers = 0; kit KLayout LVS; Magic + netgen; port order (TAP, FILL: rails) | 0 markers of the kit deck; KLayout default relative tolerance 1e-6; netgen's tolerance from the kit setup file | `tests/test_cells.py::test_one_bad_cell_among_clean_ones_is_named` (a results copy with INV_1 or DFFR_1 bad in one term: error, DRC, KLayout LVS, netgen, port order, or a violation no cell owns), `tests/test_integrity_damage.py::test_one_layer_just_below_its_width_fails_alone` (kit DRC: one layer 5 nm below its width rule, at the rule clean, for Metal1, Activ, GatPoly, NWell, pSD, ThickGateOx), `tests/test_lvs_damage.py::test_device_size_damage` | yes: each cell and term |
+| `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | `tests/test_cells.py::test_one_macro_off_among_good_ones_is_named` (NAND2_1 alone: symmetry, class, a rail pin renamed, width 0.1 nm off the site grid) | yes: macro and term |
 | `tests/test_char_conventions.py::test_clear_to_q_covers_the_clock_high_state` | DFFR_1 RESET_B -> Q with CLK high and CLK low (tt, top slew, top load) | CLK-high delay > 1.05 x CLK-low; Liberty cell_fall = the larger within 3 % | 5 % and rel 3 % (the test's own) | none: no Liberty copy or bench with one clock state off | partly: the first assert prints both delays, the second only pytest.approx |
 | `tests/test_char_conventions.py::test_energy_equals_a_long_window_bench` | INV_1, BUF_2, CLKBUF_4, MUX2_1 (2 side vectors) x 2 slew-load points x rise and fall power | Liberty rise_power and fall_power = half the cycle energy, largest over the side vectors | rel 2 % either way (the test's own) | none: no Liberty copy with one table entry moved past 2 % | partly: the table name; cell and point only in the node id |
 | `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: the test swaps both edges' values at once; missing: one edge's value off alone, each side, and the push-out term alone | no: bare asserts; the cell only in the node id |
@@ -75,7 +75,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | none: no report copy with one row off | yes: variant, corner and values |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | none: no product copy with one planted name | yes: file:line and name |
 | `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | none: no case with one patch missing | partly: pytest's list diff |
-| `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | partial: `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (Q, SO1, SO2, X; TBFF3-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`; missing: the ERR flag of TBFF2_1 and TBLAT_1, the inside term | yes: rule, lateness, bound, wanted and got |
+| `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (one cycle of four taken: Q, X, SO1, SO2 of TBFF3-C2, SO1, SO2, ERR of TBFF2-C2, Q, ERR of TBLAT-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`, `tests/test_timber_ci.py::test_hold_verdict_on_made_up_decks` (one past point taken, no inside point taken, a level not judged) | yes: rule, lateness, bound, wanted and got |
 | `tests/test_timber_ci.py::test_planted_fault_is_caught_by_rule2` | 6 faults, one per element and kind, on patched copies | some rule-2 verdict fails | declared b_ns and dq_ns (timber/params.toml) | n/a: a plant | yes: the patch; cycle, wanted and got printed |
 | `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` | 2 levels x 2 edges of search brackets, both orders | hold_bound, hold_worst, hold_taken | no limit: a worst value | n/a: a both-orders test of a worst value (see below) | no: bare asserts |
 | `tests/test_timber_hold.py::test_rule4_limit_each_side` | 2 cycles: at the bound and 1 ps inside | judged as hold at the bound; beyond (not judged) inside | the bound, each side | n/a: a plant | no: bare asserts |
@@ -86,14 +86,14 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` | one observed Q flipped in one tt job | exactly one disagreement, at that point | exact | n/a: a plant | yes: job and cycle |
 | `tests/test_timber_models.py::test_planted_mux_dck3_disagrees` | the models' template with the S2-only select on DCK3 | every disagreement is the S10S21 job | exact | n/a: a plant | partly: all lines joined |
 | `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
-| `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | none: no view copy with one cell missing | yes: cell and the views it is missing from |
-| `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | none: no committed view edited in a copy | partly: the file, not the line |
+| `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | `tests/test_views.py::test_a_cell_missing_from_one_view_is_named` (NAND2_1 renamed in each one of the 6 files; INV_1 found in all) | yes: cell and the views it is missing from |
+| `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | `tests/test_views.py::test_one_changed_view_among_equal_ones_is_named` (each of the 6 files changed by one byte, then removed, the others equal) | yes: every differing file |
 | `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | none: no model, netlist or DC case broken for one cell among good ones | yes: cell, step, model and spice values |
 | `tests/test_views.py::test_kept_numbers_use_the_declared_period` | 3 elements x 3 corners of timber/char | kept c_ns = c of timber/params.toml | exact | none: no kept file with one corner's c off | yes: path and both values |
 | `tests/test_views.py::test_kit_comparison_is_current` | every cell row of reports/compare_kit.md | text equality | exact | none: no report copy with one row off | no: a generic message |
 | `tests/test_views.py::test_openroad_reads_lef` | the released LEF read with the kit tech LEF | exit 0; no ERROR; created N library cells with N = every cell | exact count | n/a: one item only (one file, one count) | partly: the whole output |
 | `tests/test_views.py::test_opensta_reads_liberty` | the Liberty of each corner (one per parametrisation) | exit 0 and no Error; a cell count line (the count itself is not compared) | no numeric limit | none: no Liberty copy that OpenSTA must refuse | yes: the corner in the node id, the output in the message |
-| `tests/test_views.py::test_port_order_is_the_cdl_order` | every cell x the released CDL and the Verilog module | the hand CDL's .subckt order (Verilog without VDD, VSS) | exact order | none: no released view with two ports swapped (`tests/test_lvs_damage.py::test_port_swap_damage` swaps the hand CDL against the layout) | yes: both orders |
+| `tests/test_views.py::test_port_order_is_the_cdl_order` | every cell x the released CDL and the Verilog module | the hand CDL's .subckt order (Verilog without VDD, VSS) | exact order | `tests/test_views.py::test_two_ports_swapped_in_one_released_view_are_named` (NAND2_1 A and B swapped in the released CDL, then the Verilog; MUX2_1 passes) | yes: both orders |
 | `tests/test_views.py::test_verilog_compiles_with_specify` | the released Verilog file | iverilog -gspecify exits 0 | exit status | n/a: one item only | partly: iverilog's stderr |
 
 ## Figures
