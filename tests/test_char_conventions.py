@@ -421,3 +421,53 @@ def test_timber_tap_is_near_the_nearer_quiet_run_in_either_order(taps):
     tol = timber.TAP_TOL
     assert timber._near(10.0 + 0.9 * tol, taps) and timber._near(10.05 - 0.9 * tol, taps)
     assert not timber._near(10.05 + 1.1 * tol, taps) and not timber._near(10.0 - 1.1 * tol, taps)
+
+
+@pytest.mark.parametrize("frac, kept", [(0.0, True), (0.099, True), (0.101, False), (0.5, False),
+                                        (0.899, False), (0.901, True), (1.0, True)])
+def test_leakage_state_kept_only_near_either_rail(frac, kept):
+    """A sequential leakage state is kept when Q lies within 10 % of VDD of the nearer rail:
+    each rail in turn, just inside and just past (a farther-rail distance would keep none)."""
+    from prawl.char import seq
+    assert seq.near_rail(frac * 3.3, 3.3) is kept
+
+
+class _SeqDeck:
+    """A sequential search deck: each point passes iff its x (recorded by the stimulus) is at
+    or beyond the limit; run() gives Q high or low at both sample times."""
+    vdd, coarse, points = 3.3, False, None
+
+    def __init__(self, limit, xs):
+        self.limit, self.xs = limit, xs
+
+    def tran(self, *a):
+        pass
+
+    def measure(self, *a):
+        pass
+
+    def run(self, workdir, tag):
+        if tag.endswith("_ref"):
+            self.xs.clear()
+            return {"ref": [0.5e-9]}
+        out = {f"x{k}": [3.3 if x >= self.limit else 0.0] * 2 for k, x in enumerate(self.xs)}
+        self.xs.clear()
+        return out
+
+
+@pytest.mark.parametrize("limit", [-2.1, 0.137, 3.2])
+def test_seq_search_returns_the_least_passing_offset(monkeypatch, limit):
+    """DFFR_1 setup_rise on made-up points passing at x >= limit, the limit near either end
+    of the span and inside it: the search returns the least passing x within one resolution
+    (a greatest passing x would return the span's top)."""
+    from prawl.char import seq
+    S = seq.Seq(func.load("DFFR_1"))
+    xs = []
+    monkeypatch.setattr(S, "deck", lambda corner, load: _SeqDeck(limit, xs))
+    monkeypatch.setattr(S, "drive", lambda d, w: None)
+    monkeypatch.setattr(seq, "stimulus", lambda S_, test, x, *a: (xs.append(x), ({}, 1.0, 2.0))[1])
+    s = seq.settings()
+    lo, hi = s["sweep_span"]
+    step = (hi - lo) / (s["sweep_points"] - 1) ** s["sweep_stages"]
+    x = seq.search(S, "tt", "setup_rise", 0.1, 0.1, None, "t")
+    assert limit <= x < limit + step + 1e-12

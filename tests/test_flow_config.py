@@ -75,6 +75,14 @@ def test_repair_buffer_is_the_smallest_in_either_order(order):
     assert flow.buffer_cell(cells) == ("ZBUF_2", "A", "X")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_fillers_are_written_widest_first_in_either_template_order(tmp_path, monkeypatch, order):
+    t = template.get()
+    t.tap.tapless = sorted(t.tap.tapless)[::order]
+    monkeypatch.setattr(flow.template, "get", lambda: t)
+    assert _config(tmp_path)["fill_cells"].split() == ["FILL_4", "FILL_1"]
+
+
 def test_config_refuses_margin_inside_nwell(tmp_path):
     with pytest.raises(flow.FlowError, match="NWell overhang"):
         _config(tmp_path, margin=0.5)

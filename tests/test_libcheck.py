@@ -330,3 +330,69 @@ def test_independent_tap_is_near_the_nearer_quiet_run_in_either_order(quiet):
     tol = B.TAP_AGREE
     assert B.near_quiet(10.0 + 0.9 * tol, quiet) and B.near_quiet(10.05 - 0.9 * tol, quiet)
     assert not B.near_quiet(10.05 + 1.1 * tol, quiet) and not B.near_quiet(10.0 - 1.1 * tol, quiet)
+
+
+@pytest.mark.parametrize("pins", [["CLK", "DCK1", "DCK2", "DCK3", "D"], ["DCK3", "D", "DCK2", "CLK", "DCK1"],
+                                  ["DCK10", "DCK2", "DCK1"]])
+def test_timber_report_taps_in_tap_order(pins):
+    """reports/timber_cells.md times setup against the first tap and hold against the last,
+    whatever order the Liberty lists the pins in (and DCK10 after DCK2)."""
+    from prawl.timber import cells
+    taps = cells.tap_pins(pins)
+    assert taps[0] == "DCK1" and taps[-1] == ("DCK10" if "DCK10" in pins else "DCK3")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_independent_worst_is_the_largest_per_column_in_either_order(order):
+    """The independent check's worst over vectors or states (delay, transition, energy, pin
+    charge): each column's largest, which lies in a different row per column, rows in either
+    order (a least would take 0.1, 0.2 and 0.3)."""
+    rows = [(0.4, 0.2, 0.9), (0.1, 0.7, 0.3), (0.6, 0.5, 0.4)][::order]
+    assert B.largest(rows, ("d", "t", "e")) == {"d": 0.6, "t": 0.7, "e": 0.9}
+
+
+@pytest.mark.parametrize("guess", [None, -0.95, 0.0, 0.95])
+@pytest.mark.parametrize("b", [-0.999, -0.4, 0.37, 0.999])
+def test_bisect_finds_the_least_passing_x_near_either_end(b, guess):
+    """The independent bisection on a made-up pass/fail (x >= b passes) in [-1, 1]: the least
+    passing x within RESOLUTION, with the boundary near either end (the bracket's clamps at
+    x_fail and x_pass) and the guess below, at or above it."""
+    x = B.bisect(lambda x: x >= b, 1.0, -1.0, "made up", guess)
+    assert b <= x < b + B.RESOLUTION
+
+
+@pytest.mark.parametrize("b, want", [(-1.5, "x_fail"), (1.5, "fails even at")])
+def test_bisect_outside_its_span(b, want):
+    """Passing already at x_fail returns x_fail (nothing narrower applies); failing at x_pass
+    is an error, with and without a guess."""
+    for guess in (None, 0.0):
+        if want == "x_fail":
+            assert B.bisect(lambda x: x >= b, 1.0, -1.0, "made up", guess) == -1.0
+        else:
+            with pytest.raises(B.SimFailure, match=want):
+                B.bisect(lambda x: x >= b, 1.0, -1.0, "made up", guess)
+
+
+@pytest.mark.parametrize("first", ["rise", "fall"])
+def test_edge_measure_takes_the_earliest_output_edge(first):
+    """The output edge after an input edge is the earliest crossing in either direction: made-up
+    waves with the rise first, then the fall first (a latest would pick the other); an output
+    that never crosses is an error."""
+    from types import SimpleNamespace
+    th = SimpleNamespace(d_in=1.65, d_out=1.65, lo=0.66, hi=2.64, derate=1.0)
+    at = {"rise": 1.3, "fall": 1.8} if first == "rise" else {"rise": 1.8, "fall": 1.3}
+
+    class Waves:
+        def crossing(self, sig, level, d, after):
+            if sig == "A":
+                return 1.0
+            if at.get(d) is None:
+                raise B.SimFailure("no crossing")
+            early = th.lo if d == "rise" else th.hi
+            return at[d] + (0.0 if level == th.d_out else -0.1 if level == early else 0.1)
+
+    od, delay, tr = B.edge_measure(Waves(), th, "A", "rise", "Y", 0.0)
+    assert od == first and delay == pytest.approx(0.3) and tr == pytest.approx(0.2)
+    at.update(rise=None, fall=None)
+    with pytest.raises(B.SimFailure, match="does not move"):
+        B.edge_measure(Waves(), th, "A", "rise", "Y", 0.0)

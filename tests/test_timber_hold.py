@@ -3,6 +3,7 @@ simulation.  Each multi-item verdict has a planted case in which one item fails 
 ones, on each side of the limit and for each term (Q, each flag); each worst value is tested
 on unequal inputs in both orders."""
 import dataclasses
+import math
 import re
 import shutil
 
@@ -313,3 +314,83 @@ def test_one_temperatures_wrong_observation_fails_alone(bad_corner, term, capsys
     rows = [ln for ln in report.rules_md(result, "made up") if ln.startswith(f"| {v.name} |")]
     assert sorted(ln.split(" | ")[3] for ln in rows) == ["1/2", "2/2", "2/2"]
     assert next(ln for ln in rows if ln.split(" | ")[3] == "1/2").split(" | ")[1] == report.TEMP[bad_corner]
+
+
+@pytest.mark.parametrize("relative", [False, True])
+@pytest.mark.parametrize("order", [1, -1])
+def test_q_after_is_the_latest_over_the_points(monkeypatch, order, relative):
+    """The worst Q time of a sweep's points (absolute, or less each point's lateness), the
+    latest first and then last (a least gives 2.1 or 1.6 ns); one point not masked gives nan."""
+    v = variants()["TBFF3-C2"]
+    pts = [1.0, 0.5][::order]
+    q_last = [3.6, 2.1][::order]                    # relative: 2.6 and 1.6
+    cycles = [Cycle("ontime", value=1)] * windows.sc.WARMUP + [Cycle("late", a, value=n % 2) for n, a in enumerate(pts)]
+    plan = Plan(v.name, "tt", 0, 1, cycles, ["SO1", "SO2"])
+    seen = [Seen(1, 0.3, {}, None)] * windows.sc.WARMUP + [Seen(c.value, t, {}, None) for c, t in zip(cycles[-2:], q_last)]
+    monkeypatch.setattr(windows.sc, "sweep", lambda *a: ("deck", plan))
+    monkeypatch.setattr(windows, "run_all", lambda decks, jobs: ["raw"] * len(decks))
+    monkeypatch.setattr(windows, "observe", lambda r, p: list(seen))
+    got = windows._q_after([((v.name, "tt", 0), pts, relative)], 1, "t")
+    assert got[(v.name, "tt", 0)] == pytest.approx(2.6 if relative else 3.6)
+    seen[-1] = Seen(1 - cycles[-1].value, q_last[-1], {}, None)        # one point not masked
+    assert math.isnan(windows._q_after([((v.name, "tt", 0), pts, relative)], 1, "t")[(v.name, "tt", 0)])
+
+
+@pytest.mark.parametrize("ends, t", [([1.2, 2.0, 3.3], 1.0), ([0.9, 2.4, 3.6], 0.9), ([1.5, 2.8, 3.0], 1.0)])
+def test_sweep_margin_is_the_least_end_per_stage_and_the_latest_taken(ends, t):
+    """reports/timber_margin.md's sweep-grid columns from made-up verdicts of TBFF3-C2 at tt:
+    t = least end_j / j with the least at the middle, first and last level; the latest point
+    taken past c, at level 0 in one case and level 2 in another."""
+    from prawl.timber import report
+    v = variants()["TBFF3-C2"]
+    c = v.c("tt")
+    ends, t = [e * c / 4 for e in ends], t * c / 4                          # every end before c
+    late = [c + 0.5, c + 1.0] if t != 0.9 * c / 4 else [c + 1.0, c + 0.5]  # level 0, level 2
+    jobs = {}
+    for level, e in enumerate(ends):
+        pts = [(0.5 * e, 1), (e, 1), (1.05 * e, 0)]                           # (a, Q): masked up to e
+        if level in (0, 2):
+            pts.append((late[level // 2], 1))                                 # past c, taken
+        verdicts = [{"rule": "rule1", "a": a, "value": 1, "ok": True, "cycle": n,
+                     "got": f"Q={q} SO1=0 SO2=0"} for n, (a, q) in enumerate(pts)]
+        jobs[f"j{level}"] = {"variant": v.name, "corner": "tt", "kind": "sweep", "args": {"level": level},
+                             "verdicts": verdicts}
+    got = report.sweep_margins({"jobs": jobs})[(v.name, "tt")]
+    assert got[0] == pytest.approx(t) and got[1] == pytest.approx(c + 1.0)
+
+
+@pytest.mark.parametrize("vn, level, frac", [("TBFF3-C2", 0, 0.5), ("TBFF3-C2", 0, 1.5),
+                                             ("TBFF2-C2", 2, 0.5), ("TBFF2-C2", 2, 1.5)])
+def test_relay_bound_is_the_interval_of_as_level_clamped_at_k_minus_1(vn, level, frac):
+    """Relay B's select level after A's late cycle: A mismatches (and raises its selects) only
+    for data within the interval of A's level, clamped at k - 1.  TBFF3 at level 0 (below
+    k - 1): data in the first interval relays, data in the second does not; TBFF2 at level 2
+    (above k - 1): the last interval's end judges, and both relay to level 2 + 1 (SO1 + SO2)."""
+    from prawl.timber.rules import judge_relay
+    v = variants()[vn]
+    b = v.bounds("tt")
+    a = frac * b[0] if level == 0 else b[0] + 0.5 * (frac - 0.5) * (b[1] - b[0])    # k = 2: both in (b0, b1)
+    cycles = [Cycle("ontime", value=n % 2) for n in range(3)] + [Cycle("late", a, value=1), Cycle("ontime", value=0)]
+    outs = ["SO1", "SO2"] + (["ERR"] if v.element == "TBFF2_1" else [])
+    plan = Plan(v.name, "tt", level, 1, cycles, outs, {"delta": 0.0, "path": 10.0, "connected": True})
+    seen = [Seen(c.value, 0.4, {o: 0 for o in outs}, None) for c in cycles]
+    got = judge_relay(v, plan, seen, seen, 0.025)
+    b_rules = [x.rule for x in got if x.rule.startswith("B(")]
+    want = 1 if (level == 0 and frac < 1) else 2 if level == 2 else 0
+    assert b_rules[4].startswith(f"B(level {want}):"), b_rules
+
+
+@pytest.mark.parametrize("v0", [0, 1])
+def test_deck_window_reads_the_least_and_greatest_level(tmp_path, v0):
+    """A TIMBER deck's window measure on a node that pulses high (v0 = 0) or dips low (v0 = 1):
+    _lo is the least level, _hi the greatest, whichever comes first in time (ngspice run)."""
+    from prawl.spice import corners
+    from prawl.timber.bench import Deck
+    from prawl.timber.runner import _one
+    d = Deck("tt", "window")
+    d.pwl("n", v0, [(1.0, 1 - v0), (3.0, v0)], 0.1)
+    d.m("lvl_end find v(n) at=4.5n")
+    d.window("w", "n", 0.5, 4.0)
+    res = _one((d.text(5.0), tmp_path, "window"))
+    vdd = corners()["tt"]["vdd"]
+    assert res["w_lo"] == pytest.approx(0.0, abs=1e-6) and res["w_hi"] == pytest.approx(vdd, rel=1e-6)

@@ -175,9 +175,15 @@ def cycle(rise: dict, fall: dict) -> tuple[dict, dict]:
     comes back on the opposite edge: alone, a falling output's energy went negative (INV_1 tt
     -0.0105 pJ at 0.05 ns); the cycle's sum, minus C_load VDD^2, is what the cell dissipates."""
     e = [[(a + b) / 2 for a, b in zip(ra, rb)] for ra, rb in zip(rise["energy"], fall["energy"])]
-    if min(min(r) for r in e) < 0:
-        raise CharError(f"internal energy of an output cycle below 0 ({min(min(r) for r in e):.4g} pJ)")
+    nonnegative(e, "internal energy of an output cycle")
     return {**rise, "energy": e}, {**fall, "energy": e}
+
+
+def nonnegative(table, what: str):
+    """Refuse an energy table whose least entry is below 0, naming it."""
+    least = min(min(r) for r in table)
+    if least < 0:
+        raise CharError(f"{what} below 0 ({least:.4g} pJ)")
 
 
 def _worst(a, b):

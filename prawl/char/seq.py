@@ -12,7 +12,7 @@ offset.
 import itertools
 
 from .bench import CharError, Deck, load_index, ramp, settings
-from .comb import CAP_SLEW, _tables, _when, _worst, cycle, settle, worst_cap
+from .comb import CAP_SLEW, _tables, _when, _worst, cycle, nonnegative, settle, worst_cap
 
 DSLEW = 0.1          # ns, slew of the signals that are not being swept
 T0 = 0.3             # ns, first measured edge starts here
@@ -297,7 +297,7 @@ def leakage(S, corner, workdir):
     for k, vec in enumerate(cases):
         volts = dict(zip(inner, res[f"s{k}"]))
         q = volts[S.q]
-        if min(q, d.vdd - q) > 0.1 * d.vdd:
+        if not near_rail(q, d.vdd):
             continue
         when = _when({**vec, S.q: int(q > d.vdd / 2)})
         if when in states:
@@ -309,10 +309,15 @@ def leakage(S, corner, workdir):
         op.op_point("op", ["-i(vvdd)", f"v({S.q.lower()})"])
         i, qop = op.run(workdir, f"leakage_{k}")["op"]
         op.check_leakage([i])
-        if (qop > d.vdd / 2) != (q > d.vdd / 2) or min(qop, d.vdd - qop) > 0.1 * d.vdd:
+        if (qop > d.vdd / 2) != (q > d.vdd / 2) or not near_rail(qop, d.vdd):
             continue
         states[when] = i * d.vdd * 1e12
     return [{"when": w, "value": v} for w, v in sorted(states.items())]
+
+
+def near_rail(v: float, vdd: float) -> bool:
+    """A stored level within 10 % of VDD of the nearer rail (a leakage state is kept)."""
+    return min(v, vdd - v) <= 0.1 * vdd
 
 
 def _node(S, net: str) -> str:
@@ -406,8 +411,7 @@ def run_part(cell, corner, part, workdir) -> dict:
             fall = None
             for k in range(len(CLEAR_STATES)):
                 fall = _worst(fall, _tables(rc, f"s{k}", vdd, s, "fall"))
-            if min(min(r) for r in fall["energy"]) < 0:
-                raise CharError(f"{cell.name} {corner}: clear -> {S.q} internal energy below 0")
+            nonnegative(fall["energy"], f"{cell.name} {corner}: clear -> {S.q} internal energy")
             arcs.append({"pin": S.clr, "out": S.q, "type": "clear", "sense": "positive_unate",
                          "fall": fall})
         return {"arcs": arcs, "clock_power": clkpow, "loads": s["loads"]}

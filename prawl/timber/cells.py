@@ -28,6 +28,12 @@ def _check(lib, cell, related, ttype, slew2=None):
     return max(vals)
 
 
+def tap_pins(pins) -> list[str]:
+    """The delayed-clock pins DCKj in tap order (j ascending): setup against the first, hold
+    against the last."""
+    return sorted((p for p in pins if p.startswith("DCK")), key=lambda p: int(p[3:]))
+
+
 def rows(corner):
     lib = _lib(corner)
     n = load()["group"]["n"]
@@ -38,7 +44,7 @@ def rows(corner):
     out = [("DFFR_1", "-", ref, None)]
     for v in variants().values():
         cell, gen = v.element, v.generator
-        taps = sorted(p["args"][0] for p in kids(lib.cell(cell), "pin") if p["args"][0].startswith("DCK"))
+        taps = tap_pins(p["args"][0] for p in kids(lib.cell(cell), "pin"))
         cap = lambda p: n * lib.cap(cell, p, "rise")
         lat = {p: lib.arc(gen, p, "CLK", "combinational", "rise", SLEW, cap(p))[0] for p in taps}
         first, last = taps[0], taps[-1]

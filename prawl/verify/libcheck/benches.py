@@ -155,10 +155,14 @@ def comb_point(lib, cell, pin, out, slew, load, corner, work: Path, tag, sides=N
             res[od].append((dl, tr))
             e.append(w.energy(t - r / 2, t + W - r / 2))
         res["energy"].append((sum(e) - load * b.vdd ** 2) / 2)
-    return {"cell_rise": max(x[0] for x in res["rise"]), "rise_transition": max(x[1] for x in res["rise"]),
-            "cell_fall": max(x[0] for x in res["fall"]), "fall_transition": max(x[1] for x in res["fall"]),
-            "rise_power": max(res["energy"]), "fall_power": max(res["energy"]),
-            "sense": sense_of(res["pairs"]), "kind": "combinational"}
+    e = [(x, x) for x in res["energy"]]
+    return {**largest(res["rise"], ("cell_rise", "rise_transition")), **largest(res["fall"], ("cell_fall", "fall_transition")),
+            **largest(e, ("rise_power", "fall_power")), "sense": sense_of(res["pairs"]), "kind": "combinational"}
+
+
+def largest(rows, names) -> dict:
+    """{name: the largest value of its column over the rows}: the worst vector or state."""
+    return {n: max(r[i] for r in rows) for i, n in enumerate(names)}
 
 
 def sense_of(pairs) -> str:
@@ -347,8 +351,7 @@ def clear_q(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
             raise SimFailure(f"{cell.name} {corner}: Q rose when {R.clr} fell")
         check_settled(w, R.q, 0, tc + W - 0.01, f"{cell.name} {corner} clear")
         out.append((dl, tr, w.energy(tc - r / 2, tc + W)))
-    return {"cell_fall": max(x[0] for x in out), "fall_transition": max(x[1] for x in out),
-            "fall_power": max(x[2] for x in out), "sense": "positive_unate", "kind": "clear"}
+    return {**largest(out, ("cell_fall", "fall_transition", "fall_power")), "sense": "positive_unate", "kind": "clear"}
 
 
 # --- constraints and pulse widths: own bisection -----------------------------------------------
@@ -517,8 +520,8 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
         src = f"i(vin_{pin})"
         rise.append(abs(w.integral(src, t1 - r / 2, t1 + W - r / 2)) / b.vdd * 1e12)
         fall.append(abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) / b.vdd * 1e12)
-    return {"rise_capacitance": max(rise), "fall_capacitance": max(fall),
-            "capacitance": (max(rise) + max(fall)) / 2}
+    c = largest(list(zip(rise, fall)), ("rise_capacitance", "fall_capacitance"))
+    return {**c, "capacitance": (c["rise_capacitance"] + c["fall_capacitance"]) / 2}
 
 
 # --- TIMBER elements ---------------------------------------------------------------------------

@@ -119,11 +119,11 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/char/bench.py::top_load` | target of the top-load search: the last of slews, the top of every cell's load range | last (greatest: char.toml refuses an index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (slews with the greatest first, or the last two swapped: refused) |
 | `prawl/char/comb.py::_worst` | delay, transition and energy tables over sensitising vectors (and the clear arc's clock states), to the Liberty | max per entry | `tests/test_char_conventions.py::test_worst_table_is_the_largest_entry_in_either_order` (two tables each larger in some entries, both orders) |
 | `prawl/char/comb.py::cycle` | least cycle energy entry, for the CharError gate and its message | min | `tests/test_char_conventions.py::test_cycle_energy_below_zero_anywhere_is_refused` (the negative entry first, from rise, or last, from fall) |
+| `prawl/char/comb.py::nonnegative` | least entry of an energy table (an output cycle's, the clear arc's), for the CharError gate | min | `tests/test_char_conventions.py::test_cycle_energy_below_zero_anywhere_is_refused` (the negative entry first and last) |
 | `prawl/char/comb.py::top_transition` | slowest output transition at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_comb_top_transition_is_the_slowest_arc_and_edge` (made-up decks, the slowest arc first and last) |
 | `prawl/char/comb.py::worst_cap` | pin rise and fall capacitance over the states tried, to the Liberty | max per edge | `tests/test_char_conventions.py::test_worst_cap_takes_the_largest_in_either_order` (edges unequal in opposite directions, both orders) |
-| `prawl/char/seq.py::leakage` | distance of Q to the nearer rail: drops a leakage state (which when rows reach the Liberty) | min | partial: `tests/test_views.py::test_committed_views_equal_regenerated` (a swap drops every state and the views fail, in effect); missing: states near each rail kept and one mid-rail dropped, in both orders |
-| `prawl/char/seq.py::run_part` | least clear-arc energy entry (CharError gate); the clear arc as _worst over the clock states | min / max | partial: the clear arc as for prawl/char/comb.py::_worst (`tests/test_views.py::test_committed_views_equal_regenerated`); missing: the energy gate below 0, both orders |
-| `prawl/char/seq.py::search` | least passing offset, to the Liberty setup, hold, recovery, removal and pulse widths (max(ref, 0.2) only sets stimulus time) | least passing | partial: `tests/test_views.py::test_committed_views_equal_regenerated` (re-characterised, one order), `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` (15 ps each side); missing: a made-up deck, as char/timber.py has |
+| `prawl/char/seq.py::near_rail` | whether a stored Q lies within 10 % of VDD of the nearer rail: which leakage states (when rows) reach the Liberty | min (nearer rail) | `tests/test_char_conventions.py::test_leakage_state_kept_only_near_either_rail` (each rail in turn, just inside and just past) |
+| `prawl/char/seq.py::search` | least passing offset, to the Liberty setup, hold, recovery, removal and pulse widths (max(ref, 0.2) only sets stimulus time) | least passing | `tests/test_char_conventions.py::test_seq_search_returns_the_least_passing_offset` (made-up points, the limit near either end of the span and inside it), `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` |
 | `prawl/char/seq.py::top_transition` | slowest Q transition at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_seq_top_transition_is_the_slowest_arc_and_state` (made-up decks, the slowest in a clear state or in clock -> Q) |
 | `prawl/char/timber.py::_near` | nearest of the two quiet taps, for the CharError gate | min | `tests/test_char_conventions.py::test_timber_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both), `tests/test_char_conventions.py::test_timber_point_tap_near_the_new_state_quiet_run` |
 | `prawl/char/timber.py::search` | least passing measured offset, to the TIMBER setup and hold in the Liberty | least passing | `tests/test_char_conventions.py::test_timber_search_returns_the_least_passing_measured_offset` (limits -0.213, 0.02, 0.31, setup and hold) |
@@ -131,35 +131,33 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/flow.py::buffer_cell` | smallest-area usable buffer, to platform.tcl buf_cell | min | `tests/test_flow_config.py::test_repair_buffer_is_the_smallest_in_either_order` (made-up Liberty cells, the smallest first and last, a smaller dont_use one beside) |
 | `prawl/flow.py::check_taps` | right edge of the cells seen so far in a row, for the empty-site errors | max | `tests/test_flow_config.py::test_tap_check` (cells abutting: the later end is greater; a cell inside another: the earlier end is greater, and only the overlap is named) |
 | `prawl/flow.py::collect` | first step with a log and no time, and the last error line of its log, to flow.md | earliest / last | `tests/test_flow_config.py::test_report_names_the_earliest_stopped_step_and_its_last_error` (two stopped steps written in either order; two error lines in either order) |
-| `prawl/flow.py::config` | fillers widest first, to platform.tcl fill_cells | greatest first | partial: `tests/test_flow_config.py::test_config_from_template_and_liberty` ([FILL_4, FILL_1] from the template's [FILL_1, FILL_4]); missing: the other order |
+| `prawl/flow.py::config` | fillers widest first, to platform.tcl fill_cells | greatest first | `tests/test_flow_config.py::test_fillers_are_written_widest_first_in_either_template_order` (the template listing the fillers either way) |
 | `prawl/flow.py::wire_caps` | 10th and 90th percentile of the per-net ratios, to wire_caps.json and flow/parasitics.toml's comment | sorted ascending | `tests/test_flow_config.py::test_wire_caps_ratio_of_sums_per_kind` (nets 1.0 and 3.0 in both orders) |
-| `prawl/sizing.py::Cell.columns` | gate columns: the larger of the N and P finger counts, to reports/sizing.md and the cell width | max | none: no test imports prawl.sizing |
-| `prawl/sizing.py::main` | least FO4 delay, smallest beta within 2 %, largest stack factor, unit size, smallest stage within 3 % of the fastest, worst skew, largest input cap: to reports/sizing.md and the CDL's sizes | min / max | none: no test imports prawl.sizing |
-| `prawl/sizing.py::summarize_arcs` | worst arc delays and slews of a cell, to reports/sizing.md and the sizing choices | max | none: no test imports prawl.sizing |
+| `prawl/sizing.py::Cell.columns` | gate columns: the larger of the N and P finger counts, to reports/sizing.md and the cell width | max | `tests/test_sizing.py::test_gate_columns_are_the_larger_finger_count` (N wider, then P wider) |
+| `prawl/sizing.py::main` | least FO4 delay, smallest beta within 2 %, largest stack factor, unit size, smallest stage within 3 % of the fastest, worst skew, largest input cap: to reports/sizing.md and the CDL's sizes | min / max | none: main runs the whole sizing study by simulation in one function; its selections (least FO4 delay, beta, stack factor, stage, skew) would need splitting into functions a test can feed, each in both orders |
+| `prawl/sizing.py::summarize_arcs` | worst arc delays and slews of a cell, to reports/sizing.md and the sizing choices | max | `tests/test_sizing.py::test_arc_summary_takes_the_worst_arc` (NAND2 arcs with the larger value in one arc per column, arcs in either order) |
 | `prawl/templates/liberty.lib.j2` | default_max_transition: the last of slews, in every Liberty | last (greatest: char.toml refuses slews that do not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (slews out of order, each way: refused), `tests/test_signoff.py::test_liberty_limits_agree` (against the greatest of char.toml slews) |
 | `prawl/testrun.py::Recorder.pytest_runtest_logreport` | a test's outcome: the worst of setup, call and teardown, to the results file and the unmet list | max rank | `tests/test_unmet.py::test_plugin_records_every_outcome` (test_fails: a failed call after a passed setup, then a passed teardown after it; test_skips likewise) |
 | `prawl/testrun.py::Recorder.pytest_sessionfinish` | deselected count from two counters, for the forbid-skips gate | max | `tests/test_unmet.py::test_forbid_skips_counts_the_greater_deselected_count` (each counter the greater in turn) |
-| `prawl/timber/bench.py::Deck.window` | ngspice .meas min and max of a node over a window, to every TIMBER level and so every rule verdict | min for lo, max for hi | none: the rule tests build Seen directly; a test would need a deck's measured lo and hi read back, each in turn outside the levels |
+| `prawl/timber/bench.py::Deck.window` | ngspice .meas min and max of a node over a window, to every TIMBER level and so every rule verdict | min for lo, max for hi | `tests/test_timber_hold.py::test_deck_window_reads_the_least_and_greatest_level` (ngspice: a node pulsing high, then one dipping low) |
 | `prawl/timber/cells.py::_check` | worse of the rise and fall constraint, to reports/timber_cells.md setup and hold | max | `tests/test_libcheck.py::test_timber_report_constraint_is_the_larger_edge` (made-up tables, rise and then fall the larger) |
-| `prawl/timber/cells.py::rows` | first and last tap by name: setup against the first, hold against the last, in reports/timber_cells.md | earliest / latest tap | partial: `tests/test_libcheck.py::test_timber_cells_report_is_current` (a swap changes the report, one order); missing: taps given out of order |
+| `prawl/timber/cells.py::rows` | first and last tap by name: setup against the first, hold against the last, in reports/timber_cells.md | earliest / latest tap | `tests/test_libcheck.py::test_timber_report_taps_in_tap_order` (pins listed in either order, DCK10 after DCK2), `tests/test_libcheck.py::test_timber_cells_report_is_current` |
 | `prawl/timber/params.py::Variant.c` | c: the last declared end, for every rule, report and TIMBER check | last (greatest: variants() refuses declared ends that do not ascend) | `tests/test_timber_hold.py::test_declared_ends_that_do_not_ascend_are_refused` (the greatest first, in the middle, two equal: refused) |
-| `prawl/timber/report.py::sweep_margins` | margin t from the sweep grid (least end_j / j) and the latest point taken, to reports/timber_margin.md | min / max | none: a test would need made-up verdicts whose least end and latest taken point come first, then last |
+| `prawl/timber/report.py::sweep_margins` | margin t from the sweep grid (least end_j / j) and the latest point taken, to reports/timber_margin.md | min / max | `tests/test_timber_hold.py::test_sweep_margin_is_the_least_end_per_stage_and_the_latest_taken` (made-up verdicts: the least end at the first, middle and last level; the latest taken point at level 0, then level 2) |
 | `prawl/timber/rules.py::_judge_one` | the interval bound a late cycle is judged against (rule 1, rule 2, beyond) | min (clamp to the last interval) | `tests/test_timber_cells.py::test_judge_catches_a_missing_flag_and_a_late_q` (level 1 of k = 3, below k - 1), `tests/test_timber_cells.py::test_level_above_k_minus_1_is_judged_against_the_last_end` (level 2 of k = 2, above) |
-| `prawl/timber/rules.py::judge_relay` | the bound that decides relay B's expected mismatch | min (clamp) | none: a test would need relay plans at a level below and at or above k - 1 |
+| `prawl/timber/rules.py::judge_relay` | the bound that decides relay B's expected mismatch | min (clamp) | `tests/test_timber_hold.py::test_relay_bound_is_the_interval_of_as_level_clamped_at_k_minus_1` (TBFF3 at level 0, below k - 1, data in and past the first interval; TBFF2 at level 2, above) |
 | `prawl/timber/search.py::_narrow` | bracket around the first failure of each calibration search | first failure in ascending lateness | `tests/test_timber_hold.py::test_search_narrows_to_the_first_failure` (a pass after the first failure), `tests/test_timber_hold.py::test_search_narrows_the_same_whatever_order_the_points_came_in` (points in either order) |
 | `prawl/timber/search.py::both` | bracket where the predicate holds on both data edges: latch TB and c windows (declared b_ns), DFFR_1's reference setup | min | `tests/test_timber_hold.py::test_both_edges_bracket_is_the_lower_one` (each edge the lower in turn) |
 | `prawl/timber/windows.py::_check_ends` | dq raised to 15 % above the Q time at the declared end, to timber/params.toml | max | `tests/test_timber_hold.py::test_end_check_raises_the_latch_dq_at_c` (new value below and above the old) |
-| `prawl/timber/windows.py::_q_after` | worst Q time over the points, to dq and dq_end in timber/params.toml | max | none: the tests replace _q_after; a test would need made-up observations whose latest Q comes first, then last |
+| `prawl/timber/windows.py::_q_after` | worst Q time over the points, to dq and dq_end in timber/params.toml | max | `tests/test_timber_hold.py::test_q_after_is_the_latest_over_the_points` (made-up observations, the latest first and last, absolute and less the lateness; one point not masked gives nan) |
 | `prawl/timber/windows.py::_result` | hold bound, worst and taken; search step; per-level end over edges; dq; margin per edge and over edges; to timber/params.toml and reports/timber_margin.md | max / min | `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` (levels and edges in both orders), `tests/test_timber_hold.py::test_margin_is_the_least_end_over_intervals_and_edges` (edges' minima unequal, both orders), `tests/test_timber_hold.py::test_dq_is_the_latest_q_after_an_end_in_either_level_order`, `tests/test_timber_hold.py::test_latch_margin_is_the_least_of_the_interval_and_c_over_k` (latch margin, step) |
 | `prawl/timber/windows.py::last_tap_levels` | select levels whose hold is searched (they set the hold bound) | min (clamp) | `tests/test_timber_hold.py::test_last_tap_levels_are_those_at_or_above_k_minus_1` (k = 2, k = 3 and the latch: levels below, at and above k - 1) |
 | `prawl/unmet.py::_worst` | figure value of ff_area, clk_to_q, ff_power, latch_power (max) and latch_margin (min), to the unmet list | max / min by target | `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (worst first and last, each target sense) |
 | `prawl/verify/kitxor.py::compare` | pairs sorted by total XOR area: the closest pair printed and reported | ascending | `tests/test_integrity_kitxor.py::test_closest_pair_is_the_least_xor_in_either_order` (made-up areas, the closest kit cell first and last) |
 | `prawl/verify/kitxor.py::report` | closest kit cell per PRAWL cell (first in the sorted rows), to reports/kit_xor.md | least (relies on compare's sort) | `tests/test_integrity_kitxor.py::test_closest_pair_is_the_least_xor_in_either_order` (each cell's closest kit cell named) |
-| `prawl/verify/libcheck/benches.py::bisect` | least passing x, the independent constraint and pulse width (min and max keep the bracket in the span) | least passing | partial: `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold); missing: a boundary outside the span |
-| `prawl/verify/libcheck/benches.py::clear_q` | worst delay, transition and energy over 4 clock and data states, compared with the Liberty | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees with the Liberty's max where states differ past the tolerance); missing: made-up runs, worst first and last |
-| `prawl/verify/libcheck/benches.py::comb_point` | worst delay, transition and energy over the sensitising vectors, compared with the Liberty | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees with the Liberty's max where vectors differ past the tolerance); missing: made-up runs, worst first and last |
-| `prawl/verify/libcheck/benches.py::edge_measure` | earliest output crossing: edge direction, delay, transition and sense compared with the Liberty | earliest | none: a test would need made-up waves with the output crossing rise first, then fall first |
-| `prawl/verify/libcheck/benches.py::pin_cap` | largest rise and fall charge over the states, compared with the Liberty capacitance | max | partial: `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` (a min disagrees where states differ past the tolerance); missing: made-up charges, largest first and last |
+| `prawl/verify/libcheck/benches.py::bisect` | least passing x, the independent constraint and pulse width (min and max keep the bracket in the span) | least passing | `tests/test_libcheck.py::test_bisect_finds_the_least_passing_x_near_either_end` (made-up pass/fail, the boundary near either end of the span and inside, guess below, at and above), `tests/test_libcheck.py::test_bisect_outside_its_span` |
+| `prawl/verify/libcheck/benches.py::edge_measure` | earliest output crossing: edge direction, delay, transition and sense compared with the Liberty | earliest | `tests/test_libcheck.py::test_edge_measure_takes_the_earliest_output_edge` (made-up waves, the rise first and then the fall first; no crossing) |
+| `prawl/verify/libcheck/benches.py::largest` | the independent check's worst over vectors and states: delay, transition and energy of comb_point and clear_q, pin_cap's rise and fall charge, compared with the Liberty | max per column | `tests/test_libcheck.py::test_independent_worst_is_the_largest_per_column_in_either_order` (each column's largest in a different row, rows in either order) |
 | `prawl/verify/libcheck/benches.py::near_quiet` | whether a run's tap lies within TAP_AGREE of the nearer quiet run's tap, for the SimFailure gate of the TIMBER constraint | min | `tests/test_libcheck.py::test_independent_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both) |
 | `prawl/verify/libcheck/benches.py::timber_constraint` | the TIMBER setup or hold offset measured at bisect's least passing x | least passing | `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold) |
 | `prawl/verify/libcheck/check.py::worst` | largest ratio per entry and corner, to reports/libcheck.md and the CI log | max | `tests/test_libcheck.py::test_worst_disagreement_is_the_largest_in_either_order` |
