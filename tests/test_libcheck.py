@@ -7,6 +7,7 @@ import pytest
 
 import libdamage as D
 from damage import damage_liberty
+from textdiff import stale_lines
 from prawl import views
 from prawl.verify.libcheck import check
 from prawl.verify.libcheck.__main__ import libraries
@@ -132,17 +133,19 @@ POINTS = [
 ]
 
 
-@pytest.mark.parametrize("steps", [-1.5, -0.5, 0.5, 1.5])
+@pytest.mark.parametrize("steps", [-1.01, -0.99, 0.99, 1.01])
 @pytest.mark.parametrize("entry,cell,corner,where,edit", POINTS, ids=lambda x: x if isinstance(x, str) else "")
 def test_value_off_by_tolerance_steps(sample, entry, cell, corner, where, edit, steps, tmp_path):
-    """A value 1.5 tolerance steps off either side fails; 0.5 steps off still passes."""
+    """One entry of one corner's Liberty just past its tolerance, up or down, fails while every
+    other entry of the sample at that corner passes; just inside it passes."""
     good = row(sample, corner, cell, entry, where)
     t = check.tolerances()[entry]
     value = good.simulated + steps * (t["rel"] * abs(good.simulated) + t["abs"])
     rows = judge(sample, corner, edit(text_of(sample, corner), value), tmp_path)
     r = [x for x in rows if (x.cell, x.entry, x.where) == (cell, entry, where)]
-    assert len(r) == 1 and abs(r[0].liberty - value) < 1e-5 * max(1, abs(value))
+    assert len(r) == 1 and abs(r[0].liberty - value) < 1e-6 * max(1, abs(value))
     assert r[0].ok == (abs(steps) < 1), f"{where}: {value} judged {'ok' if r[0].ok else 'bad'}"
+    assert all(x.ok for x in rows if x is not r[0]), [x for x in rows if not x.ok and x is not r[0]]
 
 
 def test_rise_fall_swap_is_caught_where_they_are_close(sample, tmp_path):
@@ -217,8 +220,9 @@ def test_timber_cells_report_is_current():
     """reports/timber_cells.md is recomputed from the released Liberty and
     reports/timber_power.md and compared as text."""
     from prawl.timber import cells
-    assert (check.ROOT / "reports" / "timber_cells.md").read_text() == cells.report(), \
-        "reports/timber_cells.md is older than libs.ref or reports/timber_power.md (run python -m prawl.timber.cells)"
+    stale = stale_lines((check.ROOT / "reports" / "timber_cells.md").read_text(), cells.report())
+    assert not stale, "reports/timber_cells.md is older than libs.ref or reports/timber_power.md " \
+        "(run python -m prawl.timber.cells):\n" + "\n".join(stale)
 
 
 @pytest.mark.parametrize("larger", ["rise", "fall"])

@@ -13,6 +13,7 @@ from prawl.cdl import subckt_pins
 from prawl.layout.cell import all_cells
 from prawl.testrun import once_per_session
 from prawl.verify import funcsim
+from textdiff import stale_lines
 
 pytestmark = pytest.mark.slow
 LIBS = {c: views.OUT / "lib" / f"{spice.corners()[c]['name']}.lib" for c in ("tt", "ss", "ff")}
@@ -86,14 +87,40 @@ def test_library_lef_older_than_a_cell_stops_naming_it(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_opensta_reads_liberty(corner, tmp_path):
+    assert sta_read_problems(LIBS[corner], tmp_path) == []
+
+
+def sta_read_problems(lib: Path, tmp_path: Path) -> list[str]:
+    """OpenSTA reads the Liberty without an error and finds every cell of the library in it."""
     tcl = tmp_path / "read.tcl"
-    tcl.write_text(f"read_liberty {LIBS[corner]}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    tcl.write_text(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
     p = run(["sta", "-no_init", "-exit", str(tcl)])
     out = p.stdout + p.stderr
-    warnings = [l for l in out.splitlines() if "Warning" in l]
-    print(f"{LIBS[corner].name}: {len(warnings)} warning(s)", *warnings[:10], sep="\n  ")
-    assert p.returncode == 0 and "Error" not in out, out
-    assert "cells 18" in out or "cells " in out
+    warnings = [ln for ln in out.splitlines() if "Warning" in ln]
+    print(f"{lib.name}: {len(warnings)} warning(s)", *warnings[:10], sep="\n  ")
+    bad = [f"{lib.name}: exit {p.returncode}"] if p.returncode else []
+    bad += [f"{lib.name}: {ln}" for ln in out.splitlines() if "Error" in ln]
+    m = re.search(r"^cells (\d+)$", out, re.M)
+    if not m or int(m.group(1)) != len(all_cells()):
+        bad.append(f"{lib.name}: OpenSTA found {m.group(1) if m else 'no'} cells, the library has {len(all_cells())}")
+    return bad
+
+
+@pytest.mark.parametrize("plant", ["syntax", "cell gone"])
+def test_opensta_refuses_a_broken_liberty(tmp_path, plant):
+    """A copy of the tt Liberty with one cell's group left unclosed (a syntax error), or with
+    one cell removed: OpenSTA's read is refused, naming the file."""
+    text = LIBS["tt"].read_text()
+    s = text.index("  cell (NAND2_1) {")
+    e = text.index("\n  cell (", s + 1)
+    bad_text = text[:s] + text[s:e].replace("area :", "area :: ", 1) + text[e:] if plant == "syntax" \
+        else text[:s] + text[e + 1:]
+    p = tmp_path / LIBS["tt"].name
+    p.write_text(bad_text)
+    bad = sta_read_problems(p, tmp_path)
+    assert bad and all(b.startswith(p.name) for b in bad), bad
+    if plant == "cell gone":
+        assert bad == [f"{p.name}: OpenSTA found {len(all_cells()) - 1} cells, the library has {len(all_cells())}"]
 
 
 def test_yosys_maps_a_design(tmp_path):
@@ -225,20 +252,56 @@ def test_kept_numbers_are_from_the_cell_as_built(path):
 def test_kept_numbers_use_the_declared_period(path):
     """An element is characterised with its taps at j*c/k of the study's c (timber/params.toml):
     a recalibration that moves c makes its kept numbers stale too."""
+    assert period_problem(path) is None
+
+
+def period_problem(path: Path) -> str | None:
+    """Why the kept numbers at path (<corner>/<element>.json) are not on the declared c."""
     import json
     from prawl.timber.params import variants
     kept = json.loads(path.read_text())["timber"]["c_ns"]
     c = next(v.c(path.parent.name) for v in variants().values()
              if v.element == path.stem and v.generator.endswith("C2_1"))
-    assert kept == c, f"{path.relative_to(ROOT)}: c = {kept} ns, timber/params.toml now {c} ns (run make timber-char)"
+    return None if kept == c else f"{path.parent.name}/{path.name}: c = {kept} ns, timber/params.toml now {c} ns (run make timber-char)"
+
+
+@pytest.mark.parametrize("delta", [0.01, -0.01])
+def test_one_kept_file_off_its_period_is_named(tmp_path, delta):
+    """Copies of the kept element numbers with TBFF3_1 at ss 10 ps off c, either way: that file
+    alone is named."""
+    import json
+    bad = []
+    for p in [p for p in _kept() if p.stem.startswith("TB")]:
+        q = tmp_path / p.parent.name / p.name
+        q.parent.mkdir(exist_ok=True)
+        d = json.loads(p.read_text())
+        if (p.parent.name, p.stem) == ("ss", "TBFF3_1"):
+            d["timber"]["c_ns"] += delta
+        q.write_text(json.dumps(d))
+        bad += [x for x in [period_problem(q)] if x]
+    assert len(bad) == 1 and bad[0].startswith("ss/TBFF3_1.json"), bad
 
 
 def test_kit_comparison_is_current():
     """reports/compare_kit.md (make compare) reads the released Liberty: it lists every cell with
     the numbers the committed views give now."""
     from prawl import compare
-    assert compare.REPORT.read_text() == "\n".join(compare.table()) + "\n", \
-        "reports/compare_kit.md is older than libs.ref (run make compare)"
+    stale = stale_lines(compare.REPORT.read_text(), "\n".join(compare.table()) + "\n")
+    assert not stale, "reports/compare_kit.md is older than libs.ref (run make compare):\n" + "\n".join(stale)
+
+
+def test_one_stale_report_line_is_named():
+    """A copy of reports/compare_kit.md with one row's number changed, and one with a row gone:
+    the line is named (and only it, while the rest agree)."""
+    from prawl import compare
+    fresh = "\n".join(compare.table()) + "\n"
+    lines = fresh.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("| INV_1 "))
+    cols = lines[k].split("|")
+    cols[3] = " 99.99" + cols[3][cols[3].index(" /"):]                     # INV_1's area
+    changed = lines[:k] + ["|".join(cols)] + lines[k + 1:]
+    assert stale_lines("\n".join(changed) + "\n", fresh) == [f"line {k + 1}: {changed[k]} | {lines[k]}"]
+    assert stale_lines("\n".join(lines[:-1]) + "\n", fresh) == [f"line {len(lines)}: <none> | {lines[-1]}"]
 
 
 @pytest.mark.parametrize("larger", ["rise", "fall"])
@@ -255,3 +318,18 @@ def test_verilog_check_limit_is_the_greatest_entry(larger):
                                         (None, 0.4, (0.4, 0.4)), (0.3, None, (0.3, 0.3))])
 def test_verilog_path_delays_floor_at_zero_and_fill_a_missing_edge(r, f, want):
     assert views.path_delays(r, f) == want
+
+
+@pytest.mark.parametrize("late", ["x", "1"])
+@pytest.mark.parametrize("bad_corner", ["tt", "ss"])
+def test_one_late_output_at_one_corner_is_the_only_difference(late, bad_corner):
+    """A two-output cell's samples at two corners (made up): at one corner one output is late
+    at one step (ngspice still mid-swing, or at the old level); that step at that corner alone
+    differs, the other output and corner agree, and unknown model values are not judged."""
+    want = [{"Q": "0", "QN": "1"}, {"Q": "1", "QN": "0"}, {"Q": "x", "QN": "x"}, {"Q": "0", "QN": "1"}]
+    spice_ok = [{"Q": "0", "QN": "1"}, {"Q": "1", "QN": "0"}, {"Q": "1", "QN": "1"}, {"Q": "0", "QN": "1"}]
+    got = {c: [dict(r) for r in spice_ok] for c in ("tt", "ss")}
+    got[bad_corner][1]["QN"] = late
+    for c in ("tt", "ss"):
+        bad = funcsim.differ(want, got[c], ["Q", "QN"])
+        assert [b[0] for b in bad] == ([1] if c == bad_corner else [])

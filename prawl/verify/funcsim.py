@@ -139,13 +139,19 @@ def check(name: str, corner: str, vfile: Path, work: Path | None = None) -> tupl
     steps = stimulus(cell)
     want = expected(cell, steps, vfile, work)
     got = simulate(cell, steps, corner, work)
-    bad = [(k, w, g) for k, (w, g) in enumerate(zip(want, got))
-           if any(w[o] not in ("x", "z") and w[o] != g[o] for o in cell.outputs)]
+    bad = differ(want, got, cell.outputs)
     known = sum(1 for w in want for o in cell.outputs if w[o] in ("0", "1"))
     if bad:
         k, w, g = bad[0]
         return False, f"{len(bad)} of {len(steps)} samples differ; first at step {k}: model {w} spice {g}"
     return True, f"{len(steps)} samples, {known} known output values agree"
+
+
+def differ(want: list[dict], got: list[dict], outputs) -> list[tuple]:
+    """(step, model, spice) of every sample where a known model output ("0"/"1") is not the
+    level ngspice read (a late or wrong output reads "x" or the other level)."""
+    return [(k, w, g) for k, (w, g) in enumerate(zip(want, got))
+            if any(w[o] not in ("x", "z") and w[o] != g[o] for o in outputs)]
 
 
 def _job(args):

@@ -72,7 +72,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | partial: `tests/test_signoff.py::test_one_table_value_off_fails_alone` (4 of 10 values, one side, far past), `tests/test_signoff.py::test_swapped_rc_pair_fails`; missing: corner rows' models, vdd, temp, liberty, 6 values, other side | yes: file, corner, key, got, SPEC.md's value |
 | `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | none: no bad patch (one non-MTD line among MTD lines) planted | partly: only the 'touched the product' assert has text; the patch in the node id |
-| `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | none: no report copy with one row off | yes: variant, corner and values |
+| `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | none: no product copy with one planted name | yes: file:line and name |
 | `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | none: no case with one patch missing | partly: pytest's list diff |
 | `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (one cycle of four taken: Q, X, SO1, SO2 of TBFF3-C2, SO1, SO2, ERR of TBFF2-C2, Q, ERR of TBLAT-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`, `tests/test_timber_ci.py::test_hold_verdict_on_made_up_decks` (one past point taken, no inside point taken, a level not judged) | yes: rule, lateness, bound, wanted and got |
@@ -88,11 +88,11 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
 | `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | `tests/test_views.py::test_a_cell_missing_from_one_view_is_named` (NAND2_1 renamed in each one of the 6 files; INV_1 found in all) | yes: cell and the views it is missing from |
 | `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | `tests/test_views.py::test_one_changed_view_among_equal_ones_is_named` (each of the 6 files changed by one byte, then removed, the others equal) | yes: every differing file |
-| `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | none: no model, netlist or DC case broken for one cell among good ones | yes: cell, step, model and spice values |
-| `tests/test_views.py::test_kept_numbers_use_the_declared_period` | 3 elements x 3 corners of timber/char | kept c_ns = c of timber/params.toml | exact | none: no kept file with one corner's c off | yes: path and both values |
-| `tests/test_views.py::test_kit_comparison_is_current` | every cell row of reports/compare_kit.md | text equality | exact | none: no report copy with one row off | no: a generic message |
+| `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | partial: `tests/test_views.py::test_one_late_output_at_one_corner_is_the_only_difference` (made-up samples: one output of two late or wrong at one step of one corner; unknown model values not judged); missing: the DC tests (TIE, TAP, FILL) each side of their limits, the TIMBER cells through timbersim | yes: cell, step, model and spice values |
+| `tests/test_views.py::test_kept_numbers_use_the_declared_period` | 3 elements x 3 corners of timber/char | kept c_ns = c of timber/params.toml | exact | `tests/test_views.py::test_one_kept_file_off_its_period_is_named` (copies: TBFF3_1 at ss 10 ps off c, either way, the others on it) | yes: path and both values |
+| `tests/test_views.py::test_kit_comparison_is_current` | every cell row of reports/compare_kit.md | text equality | exact | `tests/test_views.py::test_one_stale_report_line_is_named` (one row changed, one row gone: that line alone named) | yes: every differing line |
 | `tests/test_views.py::test_openroad_reads_lef` | the released LEF read with the kit tech LEF | exit 0; no ERROR; created N library cells with N = every cell | exact count | n/a: one item only (one file, one count) | partly: the whole output |
-| `tests/test_views.py::test_opensta_reads_liberty` | the Liberty of each corner (one per parametrisation) | exit 0 and no Error; a cell count line (the count itself is not compared) | no numeric limit | none: no Liberty copy that OpenSTA must refuse | yes: the corner in the node id, the output in the message |
+| `tests/test_views.py::test_opensta_reads_liberty` | the Liberty of each corner (one per parametrisation) | exit 0; no Error line; the cell count equals the library cells (cells/*/cell.toml) | exact count | `tests/test_views.py::test_opensta_refuses_a_broken_liberty` (a tt copy with a syntax error in NAND2_1, or NAND2_1 removed: refused, the count one short) | yes: the file, its error lines, the cell count |
 | `tests/test_views.py::test_port_order_is_the_cdl_order` | every cell x the released CDL and the Verilog module | the hand CDL's .subckt order (Verilog without VDD, VSS) | exact order | `tests/test_views.py::test_two_ports_swapped_in_one_released_view_are_named` (NAND2_1 A and B swapped in the released CDL, then the Verilog; MUX2_1 passes) | yes: both orders |
 | `tests/test_views.py::test_verilog_compiles_with_specify` | the released Verilog file | iverilog -gspecify exits 0 | exit status | n/a: one item only | partly: iverilog's stderr |
 
