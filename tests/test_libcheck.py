@@ -61,16 +61,37 @@ def test_committed_liberty_agrees_with_the_independent_check(sample):
     assert (len(results), len(arcs)) == (SAMPLE_JOBS, SAMPLE_ARCS)
 
 
+KINDS = {"delay", "transition", "internal_power", "pin_power", "capacitance", "leakage",
+         "constraint", "min_pulse_width", "timing_sense", "timing_type"}
+TIMBER_ARCS = {"CLK->Q", "DCK1->Q", "RESET_B->Q", "CLK->ERR", "CLK->SO1"}
+GEN_ARCS = {"CLK->DCK1", "CLK->DCK3", "EN->DCK2"}
+
+
 def test_sample_covers_every_entry_type_at_every_corner(sample):
-    libs, _, rows = sample
-    kinds = {"delay", "transition", "internal_power", "pin_power", "capacitance", "leakage",
-             "constraint", "min_pulse_width", "timing_sense", "timing_type"}
+    assert coverage_gaps(sample[2]) == []
+
+
+def coverage_gaps(rows) -> list[str]:
+    """Entry kinds missing at a corner, TIMBER element and generator arcs missing from the sample."""
     seen = {(r.entry, r.corner) for r in rows}
-    assert {(k, c) for k in kinds for c in CORNERS} <= seen
-    timber = {r.where.split(" [")[0].split(" ")[-1] for r in rows if r.cell.startswith("TB") and r.entry == "delay"}
-    assert {"CLK->Q", "DCK1->Q", "RESET_B->Q", "CLK->ERR", "CLK->SO1"} <= timber
-    gens = {r.where.split(" [")[0].split(" ")[-1] for r in rows if r.cell.startswith("DCKGEN3") and r.entry == "delay"}
-    assert {"CLK->DCK1", "CLK->DCK3", "EN->DCK2"} <= gens
+    gaps = [f"no {k} at {c}" for k in sorted(KINDS) for c in CORNERS if (k, c) not in seen]
+    arc = lambda r: r.where.split(" [")[0].split(" ")[-1]
+    timber = {arc(r) for r in rows if r.cell.startswith("TB") and r.entry == "delay"}
+    gens = {arc(r) for r in rows if r.cell.startswith("DCKGEN3") and r.entry == "delay"}
+    return gaps + [f"no TIMBER arc {a}" for a in sorted(TIMBER_ARCS - timber)] + \
+        [f"no generator arc {a}" for a in sorted(GEN_ARCS - gens)]
+
+
+@pytest.mark.parametrize("drop", [("leakage", "ss"), ("timing_type", "tt"), ("pin_power", "ff"), "DCK1->Q", "EN->DCK2"])
+def test_a_sample_missing_one_kind_corner_or_arc_is_named(sample, drop):
+    rows = sample[2]
+    if isinstance(drop, tuple):
+        kept = [r for r in rows if (r.entry, r.corner) != drop]
+        want = [f"no {drop[0]} at {drop[1]}"]
+    else:
+        kept = [r for r in rows if not (r.entry == "delay" and r.where.split(" [")[0].split(" ")[-1] == drop)]
+        want = [f"no {'TIMBER' if drop.endswith('Q') else 'generator'} arc {drop}"]
+    assert coverage_gaps(kept) == want
 
 
 def test_corner_order_of_every_delay_entry():
@@ -78,7 +99,12 @@ def test_corner_order_of_every_delay_entry():
     whose input slew is at most 0.8 ns.  Slower inputs at light loads are left out: there the
     gate's switching threshold, not its drive, sets the delay, and it moves with the corner
     (INV_1 cell_rise at 3.2 ns, 2 fF: ss 0.568, tt 0.591, ff 0.606 ns)."""
-    libs = libraries(views.OUT / "lib", CORNERS)
+    bad, n = corner_order(libraries(views.OUT / "lib", CORNERS))
+    print(f"{n} entries in corner order, {len(bad)} not")
+    assert n > 5000 and not bad, bad[:10]
+
+
+def corner_order(libs) -> tuple[list, int]:
     bad, n = [], 0
     for name, cell in libs["tt"].cells.items():
         for k, arc in enumerate(cell.arcs):
@@ -93,8 +119,20 @@ def test_corner_order_of_every_delay_entry():
                         n += 1
                         if not s.values[i][j] > v > f.values[i][j]:
                             bad.append((name, arc.related, arc.pin, t, i, j, s.values[i][j], v, f.values[i][j]))
-    print(f"{n} entries in corner order, {len(bad)} not")
-    assert n > 5000 and not bad, bad[:10]
+    return bad, n
+
+
+@pytest.mark.parametrize("side", ["above ss", "below ff"])
+def test_one_entry_out_of_corner_order_is_named(side):
+    """NAND2_1's cell_fall at one point of the tt Liberty moved just past ss (1.001 x), or just
+    under ff: that entry alone is out of order."""
+    libs = libraries(views.OUT / "lib", CORNERS)
+    k = next(i for i, a in enumerate(libs["tt"].cells["NAND2_1"].arcs) if "cell_fall" in a.tables)
+    tab = libs["tt"].cells["NAND2_1"].arcs[k].tables["cell_fall"]
+    other = libs["ss" if side == "above ss" else "ff"].cells["NAND2_1"].arcs[k].tables["cell_fall"]
+    tab.values[2][3] = other.values[2][3] * (1.001 if side == "above ss" else 0.999)
+    bad, _ = corner_order(libs)
+    assert [(b[0], b[3], b[4], b[5]) for b in bad] == [("NAND2_1", "cell_fall", 2, 3)]
 
 
 # --- damaged copies: each must fail, by the normal comparison ---------------------------------

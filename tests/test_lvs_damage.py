@@ -28,14 +28,15 @@ SWAPS = sorted(patches.CASES.glob("lvs_damage/*.patch"))
 CELLS = sorted(set(SIZE_CELLS) | {patches.target(p).split("/")[1] for p in SWAPS})
 
 
-def netgen_tolerance(model: str = "sg13_hv_nmos") -> dict:
+def netgen_tolerance(model: str = "sg13_hv_nmos", text: str | None = None) -> dict:
     """{'w': .., 'l': ..} of `model` from the kit's netgen setup file (both circuits agree)."""
-    text = lvs.netgen_setup().read_text()
+    text = text if text is not None else lvs.netgen_setup().read_text()
     for block in text.split("set devices {}")[1:]:
         if re.search(rf"^lappend devices {model}$", block, re.M):
             found = {tuple(sorted(re.findall(r"\{(\w+) ([\d.eE+-]+)\}", t)))
                      for t in re.findall(r"property \"-circuit[12] \$dev\" tolerance (.*)$", block, re.M)}
-            assert len(found) == 1, f"{model}: circuit1 and circuit2 tolerances differ: {found}"
+            if len(found) != 1:
+                raise ValueError(f"{model}: circuit1 and circuit2 tolerances differ: {found}")
             return {k: float(v) for k, v in found.pop()}
     raise KeyError(f"{model} not in {lvs.netgen_setup()}")
 
@@ -44,6 +45,27 @@ def test_netgen_tolerance_is_read_from_the_kit():
     tol = netgen_tolerance("sg13_hv_nmos")
     assert tol == netgen_tolerance("sg13_hv_pmos") and set(tol) == {"w", "l"}
     assert all(0 < v < 0.1 for v in tol.values())
+
+
+@pytest.mark.parametrize("plant", ["circuit2 w", "circuit1 l", "nmos gone"])
+def test_a_setup_copy_with_one_tolerance_off_is_refused(plant):
+    """A copy of the kit's netgen setup with one circuit's W or L tolerance of the MOS devices
+    changed, or sg13_hv_nmos dropped from them: the reader refuses, naming the model (the other
+    model still reads where its entry is whole)."""
+    text = lvs.netgen_setup().read_text()
+    mos = text.index("lappend devices sg13_hv_nmos")
+    head, tail = text[:mos], text[mos:]
+    if plant == "circuit2 w":
+        tail = tail.replace('"-circuit2 $dev" tolerance {w 0.01}', '"-circuit2 $dev" tolerance {w 0.02}', 1)
+    elif plant == "circuit1 l":
+        tail = tail.replace('"-circuit1 $dev" tolerance {w 0.01} {l 0.01}', '"-circuit1 $dev" tolerance {w 0.01} {l 0.011}', 1)
+    else:
+        tail = tail.replace("lappend devices sg13_hv_nmos\n", "", 1)
+    assert head + tail != text
+    with pytest.raises((ValueError, KeyError), match="sg13_hv_nmos"):
+        netgen_tolerance("sg13_hv_nmos", head + tail)
+    if plant == "nmos gone":
+        assert netgen_tolerance("sg13_hv_pmos", head + tail) == netgen_tolerance("sg13_hv_pmos")
 
 
 @pytest.mark.parametrize("report, ok, reason", [

@@ -3,6 +3,7 @@ faults' patches (tests/cases/timber_faults), and the rule judge on hand-made obs
 simulation)."""
 import ast
 import re
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -53,8 +54,10 @@ def test_generator_cdl_is_the_recipe():
             f"{name}: run python -m prawl.timber.dckgen"
 
 
-@pytest.mark.parametrize("patch", sorted(patches.CASES.glob("timber_faults/*.patch")),
-                         ids=lambda p: p.stem)
+FAULT_PATCHES = sorted(patches.CASES.glob("timber_faults/*.patch"))
+
+
+@pytest.mark.parametrize("patch", FAULT_PATCHES, ids=lambda p: p.stem)
 def test_fault_patch_changes_only_the_detector(patch, tmp_path):
     """Each planted-fault patch applies to a copy of its cell's hand CDL and changes only
     transition-detector devices (MTD*): set_open cuts them from ESET, tdet_swap exchanges the
@@ -63,33 +66,78 @@ def test_fault_patch_changes_only_the_detector(patch, tmp_path):
     text = netlists.cdl_path(cell).read_text()
     bad = patches.apply(patch, tmp_path).read_text()
     assert netlists.cdl_path(cell).read_text() == text, "the patch touched the product's file"
+    assert patch_problems(text, bad, patch.stem.split("_")[0]) == []
+
+
+def patch_problems(text: str, bad: str, kind: str) -> list[str]:
+    """What a fault patch's copy changes beyond its kind: lines other than MTD devices, set_open
+    lines that still reach ESET, a tdet_swap that is not one exchange with the delayed clock."""
+    if len(bad.splitlines()) != len(text.splitlines()):
+        return ["the patch adds or removes lines"]
     diff = [(a, b) for a, b in zip(text.splitlines(), bad.splitlines()) if a != b]
-    assert len(bad.splitlines()) == len(text.splitlines())
-    assert diff and all(a.startswith("MTD") for a, _ in diff)
-    if patch.stem.startswith("set_open"):
-        assert all("ESET" in a.split()[1:4] and "ESET" not in b.split()[1:4]
-                   and "ESET_OPEN" in b.split()[1:4] for a, b in diff)
+    out = [f"changes a non-detector line: {a.split()[0]}" for a, _ in diff if not a.startswith("MTD")]
+    diff = [(a, b) for a, b in diff if a.startswith("MTD")]
+    if not diff:
+        return out + ["changes no detector device"]
+    if kind == "set":
+        out += [f"{a.split()[0]}: not cut from ESET" for a, b in diff
+                if not ("ESET" in a.split()[1:4] and "ESET" not in b.split()[1:4] and "ESET_OPEN" in b.split()[1:4])]
     else:
         old, new = [a.split()[2] for a, _ in diff], [b.split()[2] for _, b in diff]
-        assert len(diff) == 2 and new == old[::-1] and old[0] != old[1]
-        assert any(g.startswith("DCK") for g in old), "one of the two gates is the delayed clock"
+        if not (len(diff) == 2 and new == old[::-1] and old[0] != old[1] and any(g.startswith("DCK") for g in old)):
+            out.append(f"not one exchange of the delayed clock and the data: {old} -> {new}")
+    return out
+
+
+@pytest.mark.parametrize("patch", FAULT_PATCHES[:1] + FAULT_PATCHES[-1:], ids=lambda p: p.stem)
+def test_a_patch_that_also_touches_another_device_is_named(patch, tmp_path):
+    """The fault copy with one more, non-detector device line changed (its width): that line
+    alone is named."""
+    cell = patches.target(patch).split("/")[1]
+    text = netlists.cdl_path(cell).read_text()
+    bad = patches.apply(patch, tmp_path).read_text().splitlines()
+    k = next(i for i, ln in enumerate(bad) if ln.split() and ln.split()[0].startswith("M") and not ln.startswith("MTD"))
+    name = bad[k].split()[0]
+    bad[k] = re.sub(r"\bW=([0-9.]+)", lambda m: f"W={float(m.group(1)) + 0.01:.2f}", bad[k], flags=re.I)
+    assert patch_problems(text, "\n".join(bad) + "\n", patch.stem.split("_")[0]) == [f"changes a non-detector line: {name}"]
+
+
+FAULT_WORDS = re.compile(r"mutat|(?<!de)fault|damage|plant", re.I)
+
+
+def fault_names(root: Path) -> list[str]:
+    """Every function, class, parameter, name, attribute or --option under root/prawl that
+    speaks of a fault, mutation, damage or plant."""
+    names = {ast.FunctionDef: "name", ast.ClassDef: "name", ast.arg: "arg", ast.Name: "id",
+             ast.Attribute: "attr", ast.alias: "name"}
+    hits = []
+    for f in sorted((root / "prawl").rglob("*.py")):
+        for node in ast.walk(ast.parse(f.read_text())):
+            name = getattr(node, names.get(type(node), ""), None)
+            if isinstance(node, ast.Constant) and isinstance(node.value, str) and node.value.startswith("--"):
+                name = node.value
+            if name and FAULT_WORDS.search(name):
+                hits.append(f"{f.relative_to(root)}:{getattr(node, 'lineno', '?')} {name}")
+    return hits
 
 
 def test_product_holds_no_fault_switch():
     """Planted faults live in tests/ only: no function, class, parameter, name, attribute or
     command-line option of the product (prawl/) speaks of a fault, mutation, damage or plant."""
-    words = re.compile(r"mutat|(?<!de)fault|damage|plant", re.I)
-    hits = []
-    for f in sorted((ROOT / "prawl").rglob("*.py")):
-        for node in ast.walk(ast.parse(f.read_text())):
-            names = {ast.FunctionDef: "name", ast.ClassDef: "name", ast.arg: "arg", ast.Name: "id",
-                     ast.Attribute: "attr", ast.alias: "name"}
-            name = getattr(node, names.get(type(node), ""), None)
-            if isinstance(node, ast.Constant) and isinstance(node.value, str) and node.value.startswith("--"):
-                name = node.value
-            if name and words.search(name):
-                hits.append(f"{f.relative_to(ROOT)}:{getattr(node, 'lineno', '?')} {name}")
+    hits = fault_names(ROOT)
     assert not hits, "fault switch in the product: " + "; ".join(hits)
+
+
+@pytest.mark.parametrize("planted", ["def plant_open(cell):\n    return cell\n",
+                                     "import argparse\nargparse.ArgumentParser().add_argument('--with-fault')\n"])
+def test_one_fault_switch_in_a_product_copy_is_named(tmp_path, planted):
+    """A copy of prawl/ with one file given a fault switch (a function, a command-line option):
+    that file alone is named."""
+    shutil.copytree(ROOT / "prawl", tmp_path / "prawl", ignore=shutil.ignore_patterns("__pycache__"))
+    f = tmp_path / "prawl" / "views.py"
+    f.write_text(f.read_text() + "\n" + planted)
+    hits = fault_names(tmp_path)
+    assert hits and all(h.startswith("prawl/views.py:") for h in hits), hits
 
 
 def _plan(var, corner, level, lat):

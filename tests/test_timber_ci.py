@@ -65,8 +65,22 @@ def test_rule_holds(runs, name, rule):
 
 
 def test_every_element_has_both_faults():
-    assert sorted(_fault(p) for p in FAULTS) == sorted(
-        (f, c) for f in ("set_open", "tdet_swap") for c in ELEMENT)
+    assert fault_gaps(FAULTS) == []
+
+
+def fault_gaps(faults) -> list[str]:
+    """(fault, element) pairs with no patch, or patches of no such pair."""
+    have, want = {_fault(p) for p in faults}, {(f, c) for f in ("set_open", "tdet_swap") for c in ELEMENT}
+    return [f"no {f} patch for {c}" for f, c in sorted(want - have)] + [f"{f} patch for {c}: not a planted fault"
+                                                                        for f, c in sorted(have - want)]
+
+
+@pytest.mark.parametrize("k", [0, 3, -1])
+def test_one_missing_fault_patch_is_named(k):
+    """The fault list with one patch left out (the first, a middle one, the last): that pair alone."""
+    gone = FAULTS[k]
+    fault, cell = _fault(gone)
+    assert fault_gaps([p for p in FAULTS if p != gone]) == [f"no {fault} patch for {cell}"]
 
 
 @pytest.mark.parametrize("patch", FAULTS, ids=[p.stem for p in FAULTS])

@@ -38,21 +38,21 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | partial: `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones); missing: a pair equal on two layers and not the third, each layer as the odd one | yes: the equal pairs |
 | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
 | `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | partial: `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one entry of 8 kinds, each side), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`; missing: timing_type, just past (1.5 steps is half a tolerance past) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
-| `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | none: no Liberty copy with one entry out of order, for either inequality | yes: cell, arc, table, point and the three values (first 10) |
+| `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
 | `tests/test_libcheck.py::test_negated_setup_is_caught` | DFFR_1's setup point negated in a tt copy | the failing rows are exactly DFFR_1 constraint | tolerances.toml constraint | n/a: a plant | partly: list compare |
 | `tests/test_libcheck.py::test_rise_fall_swap_is_caught_where_they_are_close` | CLKBUF_4 rise and fall tables exchanged in an ff copy | some row fails, every failing row is CLKBUF_4 | tolerances.toml delay and transition | n/a: a plant | partly: set compare; a CAUGHT line is printed |
-| `tests/test_libcheck.py::test_sample_covers_every_entry_type_at_every_corner` | 10 entry kinds x 3 corners; TIMBER element and generator arcs in the sample | set inclusion | no numeric limit | none: no sample with one kind, corner or arc dropped | partly: pytest's set repr |
+| `tests/test_libcheck.py::test_sample_covers_every_entry_type_at_every_corner` | 10 entry kinds x 3 corners; TIMBER element and generator arcs in the sample | set inclusion | no numeric limit | `tests/test_libcheck.py::test_a_sample_missing_one_kind_corner_or_arc_is_named` (one kind at one corner, for three kinds and corners; one TIMBER arc; one generator arc) | yes: kind and corner, or arc |
 | `tests/test_libcheck.py::test_scaled_entry_is_caught` | one cell x entry kind scaled x 0.5 and x 2 (11 cases) | some row fails, every failing row is that cell and entry | tolerances.toml | n/a: a plant | yes: the bad rows |
 | `tests/test_libcheck.py::test_ss_cell_in_the_ff_file_is_caught` | INV_1's ss block in the ff file | the failing rows are INV_1 and include delay and transition | tolerances.toml | n/a: a plant | partly: set compare |
 | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` | one entry of 8 kinds set 0.5 or 1.5 tolerance steps off, each side | that entry's row fails beyond 1 step and passes inside | tolerances.toml | n/a: a plant (the other rows are not asserted to pass) | yes: where and value |
 | `tests/test_lvs_damage.py::test_clean_copies_match` | each copied cell x 3 LVS paths | kit KLayout deck; Magic + netgen; port order | KLayout default relative tolerance 1e-6; netgen's from the kit setup file | `tests/test_lvs_damage.py::test_device_size_damage` (one device's W or L, each side, just past and just inside each tolerance, every path's verdict); `tests/test_lvs_damage.py::test_port_swap_damage` (port-order term alone) | yes: path, wanted and got |
 | `tests/test_lvs_damage.py::test_command_bad_input` | 4 bad inputs to python -m prawl.verify.lvs | exit 2 with the cell or file named | no numeric limit | n/a: a garbled-input test | yes: cell or file |
 | `tests/test_lvs_damage.py::test_command_exit_status` | clean and port-swapped NAND2_1 | exit 0 and 1; the verdict lines | no numeric limit | n/a: a plant | yes: exact output lines |
-| `tests/test_lvs_damage.py::test_copies_are_drc_clean` | the GDS copies of the damage cells, in one sheet | kit DRC markers = 0 | 0 markers of the kit deck | none: no copy with one marker among clean cells in this sheet | yes: the first 5 markers |
+| `tests/test_lvs_damage.py::test_copies_are_drc_clean` | the GDS copies of the damage cells, in one sheet | kit DRC markers = 0 | 0 markers of the kit deck | `tests/test_integrity_damage.py::test_one_layer_just_below_its_width_fails_alone` (the same kit DRC over a gallery of copies: one copy bad in one layer among clean ones, each charged by name) | yes: the first 5 markers |
 | `tests/test_lvs_damage.py::test_device_size_damage` | NAND2_1 and DFFR_1 x W and L x each side x past and inside each tolerance | each LVS path's verdict | KLayout 1e-6; netgen's tolerance from the kit | n/a: a plant (1.05 x and 0.95 x each tolerance, each side) | yes: cell, change, path wanted and got |
-| `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | none: no setup copy with one circuit's or one model's tolerance different | partly: the differing sets for the circuit term only |
+| `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | `tests/test_lvs_damage.py::test_a_setup_copy_with_one_tolerance_off_is_refused` (one circuit's W, the other's L, or the NMOS entry dropped, in a setup copy) | partly: the differing sets for the circuit term only |
 | `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
 | `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
 | `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (4 kinds, one side each, 0.01 past), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: period, duty, IO delays, input transition, load, early derate, Liberty names, other side | yes: what, got, SPEC.md's value |
@@ -71,10 +71,10 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | the ss SPEF removed | rc != 0 naming the file | no numeric limit | n/a: a garbled-input test | yes: the SPEF file |
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | partial: `tests/test_signoff.py::test_one_table_value_off_fails_alone` (4 of 10 values, one side, far past), `tests/test_signoff.py::test_swapped_rc_pair_fails`; missing: corner rows' models, vdd, temp, liberty, 6 values, other side | yes: file, corner, key, got, SPEC.md's value |
-| `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | none: no bad patch (one non-MTD line among MTD lines) planted | partly: only the 'touched the product' assert has text; the patch in the node id |
+| `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | `tests/test_timber_cells.py::test_a_patch_that_also_touches_another_device_is_named` (a set_open and a tdet_swap copy with one more, non-detector device changed) | yes: the device line |
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
-| `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | none: no product copy with one planted name | yes: file:line and name |
-| `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | none: no case with one patch missing | partly: pytest's list diff |
+| `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | `tests/test_timber_cells.py::test_one_fault_switch_in_a_product_copy_is_named` (a prawl/ copy with a fault function, then a fault option, in one file) | yes: file:line and name |
+| `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | `tests/test_timber_ci.py::test_one_missing_fault_patch_is_named` (the first, a middle and the last patch left out in turn) | yes: the fault and element |
 | `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (one cycle of four taken: Q, X, SO1, SO2 of TBFF3-C2, SO1, SO2, ERR of TBFF2-C2, Q, ERR of TBLAT-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`, `tests/test_timber_ci.py::test_hold_verdict_on_made_up_decks` (one past point taken, no inside point taken, a level not judged) | yes: rule, lateness, bound, wanted and got |
 | `tests/test_timber_ci.py::test_planted_fault_is_caught_by_rule2` | 6 faults, one per element and kind, on patched copies | some rule-2 verdict fails | declared b_ns and dq_ns (timber/params.toml) | n/a: a plant | yes: the patch; cycle, wanted and got printed |
 | `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` | 2 levels x 2 edges of search brackets, both orders | hold_bound, hold_worst, hold_taken | no limit: a worst value | n/a: a both-orders test of a worst value (see below) | no: bare asserts |
