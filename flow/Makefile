@@ -2,7 +2,7 @@
 # then STA at three corners and the kit DRC and LVS.
 #
 #   make -C flow                      # the every-cell block (designs/prawl_allcells.v)
-#   make -C flow VERILOG_FILES=my.v TOP=mytop CLOCK_PORT=clk [CLOCK_PERIOD=20]
+#   make -C flow VERILOG_FILES=my.v TOP=mytop CLOCK_PORT=clk [CLOCK_PERIOD=20]   (CLOCK_PORT="clk_a clk_b": a clock each)
 #   make -C flow gcd                  # OpenROAD-flow-scripts' gcd, read from $(FLOW_HOME)
 #
 # Every step writes build/flow/<TOP>/logs/<step>.log and <step>.time; a failing step stops the
@@ -98,7 +98,7 @@ check-inputs:
 $(PLATFORM_TCL): $(LEF) $(LIB_TT) $(ROOT)/template/prawl.toml $(ROOT)/template/signoff.toml $(ROOT)/template/corners.toml \
   $(FLOW_DIR)/parasitics.toml
 	$(call step,config,$(PY) -m prawl.flow config --lib $(LIB_TT) --lef $(LEF) --out $@ --margin $(CORE_MARGIN) \
-	  --cts-buf $(CTS_BUF) --clock-port $(CLOCK_PORT) --rcx-dir $(RCX_DIR) --tech-lef $(TECH_LEF) \
+	  --cts-buf $(CTS_BUF) --clock-port "$(CLOCK_PORT)" --rcx-dir $(RCX_DIR) --tech-lef $(TECH_LEF) \
 	  $(if $(CLOCK_PERIOD),--period $(CLOCK_PERIOD)) $(if $(IO_PCT),--io-fraction $(IO_PCT)))
 
 $(R)/1_synth.v: $(PLATFORM_TCL) $(VERILOG_FILES)

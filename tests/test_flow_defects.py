@@ -2,7 +2,10 @@
 (tests/cases/flow_defects): a clock port not called clk, constant outputs and tied resets, a
 high-fanout reset, a path that closes at CTS but not after routing.  Each run must pass cleanly
 or stop naming its step and the reason; none may end with "done" and a broken block."""
+import json
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -62,3 +65,58 @@ def test_late_path_is_repaired_or_stops(tmp_path):
     assert len(re.findall(r"^worst slack max", grt, re.M)) == 2, "no slack before and after the repair"
     out = p.stdout + p.stderr
     assert p.returncode == 0 or ("step 'sta' failed" in out and "setup slack" in out), out[-2000:]
+
+
+def _sta_copy(w, top, tmp_path, extra):
+    """flow/scripts/sta.tcl again on a finished run's results, its constraints plus `extra`."""
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text((Path(__file__).parents[1] / "flow/scripts/constraint.sdc").read_text() + extra)
+    rpt = tmp_path / "reports"
+    rpt.mkdir(exist_ok=True)
+    libs = {k: make("-s", f"print-{k}", timeout=60).stdout.strip() for k in ("LIB_SS", "LIB_TT", "LIB_FF")}
+    env = dict(os.environ, RESULTS=str(w / "results"), REPORTS=str(rpt), TOP=top, SDC=str(sdc),
+               PLATFORM_TCL=str(w / "platform.tcl"), **libs)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                        str(Path(__file__).parents[1] / "flow/scripts/sta.tcl")],
+                       capture_output=True, text=True, env=env, timeout=600)
+    return p.returncode, p.stdout + p.stderr
+
+
+@pytest.fixture(scope="module")
+def two_clocks(tmp_path_factory):
+    w = tmp_path_factory.mktemp("flow") / "two_clocks"
+    p = make("run", f"VERILOG_FILES={CASES / 'two_clocks.v'}", "TOP=two_clocks", f"WORK={w}",
+             "CLOCK_PORT=clk_a clk_b", timeout=3000)
+    return p, w
+
+
+def test_two_clocks_each_timed(two_clocks):
+    """CLOCK_PORT="clk_a clk_b": a clock on each port, each with its own tree, timed at every
+    corner (sta.json gives every clock's worst setup and hold slack), and the block passes."""
+    p, w = two_clocks
+    assert p.returncode == 0, (p.stdout + p.stderr)[-2000:]
+    r = json.loads((w / "reports" / "sta.json").read_text())
+    for c in ("ss", "tt", "ff"):
+        assert set(r["clock_slack"][c]) == {"clk_a", "clk_b"}, r["clock_slack"]
+        assert all(v[k] >= 0 for v in r["clock_slack"][c].values() for k in ("setup", "hold"))
+        assert r["slack"][c]["setup"] == min(v["setup"] for v in r["clock_slack"][c].values())
+
+
+@pytest.mark.parametrize("clock", ["clk_a", "clk_b"])
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_one_clock_of_two_just_past_zero_is_named(two_clocks, tmp_path, clock, check):
+    """One clock's uncertainty raised so that its worst slack at the worst corner lands 5 ps
+    below zero, the other clock untouched: STA fails naming that clock, corner and check alone;
+    the same 5 ps above zero passes."""
+    p, w = two_clocks
+    r = json.loads((w / "reports" / "sta.json").read_text())["clock_slack"]
+    corner = min(("ss", "tt", "ff"), key=lambda c: r[c][clock][check])
+    base = float(re.search(rf"set prawl\(uncertainty_{check}\) \{{([^}}]+)\}}", (w / "platform.tcl").read_text()).group(1))
+    for side in (1, -1):
+        unc = base + r[corner][clock][check] + side * 0.005
+        rc, out = _sta_copy(w, "two_clocks", tmp_path, f"\nset_clock_uncertainty -{check} {unc:.5f} [get_clocks {clock}]\n")
+        if side > 0:
+            named = re.findall(rf"(\w+): {check} slack [-0-9.]+ ns \(clock (\w+)\)", out)
+            assert rc != 0 and (corner, clock) in named and all(k == clock for _, k in named), out[-1500:]
+        else:
+            assert rc == 0, out[-1500:]

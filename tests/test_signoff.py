@@ -159,9 +159,41 @@ def _block_sta(block):
 
 
 def test_block_sta_clean(block):
-    r = _block_sta(block)
-    assert r["max_slew_violators"] == 0 and r["max_capacitance_violators"] == 0
-    assert all(r["slack"][c][k] >= 0 for c in ("ss", "tt", "ff") for k in ("setup", "hold")), r["slack"]
+    assert sta_problems(_block_sta(block)) == []
+
+
+def sta_problems(r: dict) -> list[str]:
+    """Every term of sta.json that is not clean: a violator count, a corner's setup or hold
+    slack, a clock's at a corner, a corner or clock with no slack at all."""
+    bad = [f"{n} {k}" for k in ("max_slew_violators", "max_capacitance_violators") if (n := r[k])]
+    for c in ("ss", "tt", "ff"):
+        for k in ("setup", "hold"):
+            v = r["slack"].get(c, {}).get(k)
+            if v is None or v < 0:
+                bad.append(f"{c} {k} slack {v}")
+        clocks = r.get("clock_slack", {}).get(c) or {"<none>": {}}
+        bad += [f"{c} {k} slack {v.get(k)} (clock {clk})" for clk, v in clocks.items()
+                for k in ("setup", "hold") if v.get(k) is None or v[k] < 0]
+    return bad
+
+
+@pytest.mark.parametrize("term", ["ss setup", "ff hold", "tt hold", "clock", "slew", "cap"])
+def test_one_sta_term_off_in_a_report_copy_is_named(block, term):
+    """A copy of the block's sta.json with one term just past its limit (one corner's setup or
+    hold slack at -1 ps, its clock's too, or one violator): that term alone is named."""
+    r = json.loads(json.dumps(_block_sta(block)))
+    if term in ("slew", "cap"):
+        key = f"max_{'slew' if term == 'slew' else 'capacitance'}_violators"
+        r[key] = 1
+        want = [f"1 {key}"]
+    elif term == "clock":
+        r["clock_slack"]["ss"]["clk"]["setup"] = -0.001
+        want = ["ss setup slack -0.001 (clock clk)"]
+    else:
+        c, k = term.split()
+        r["slack"][c][k] = r["clock_slack"][c]["clk"][k] = -0.001
+        want = [f"{c} {k} slack -0.001", f"{c} {k} slack -0.001 (clock clk)"]
+    assert sta_problems(r) == want
 
 
 @pytest.mark.parametrize("check", ["setup", "hold"])

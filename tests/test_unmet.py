@@ -244,3 +244,56 @@ def test_forbid_skips_counts_the_greater_deselected_count(own, reporter, capsys)
     rec.pytest_sessionfinish(session)
     assert session.exitstatus == pytest.ExitCode.TESTS_FAILED
     assert f"{max(own, reporter)} deselected" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------ figures over several items
+def _figure_env(tmp_path, monkeypatch, name, values):
+    """A made-up report or build giving figure `name` one item per value (other corners and
+    elements beside them that the figure must not read)."""
+    rep = tmp_path / "reports"
+    rep.mkdir(exist_ok=True)
+    monkeypatch.setattr(unmet, "ROOT", tmp_path)
+    if name in ("ff_power", "latch_power"):
+        prefix = "TBFF" if name == "ff_power" else "TBLAT"
+        rows = [f"| {prefix}{k}-C2 | tt | 1 | {v} | - | - |" for k, v in enumerate(values)]
+        rows += [f"| {prefix}9-C2 | ss | 1 | 9.99 | - | - |", "| DFFR_1 | tt | 1 | 1.00 | - | - |"]
+        (rep / "timber_cells.md").write_text("| element | corner | extracted | x DFFR_1 | schematic | x DFFR_1 |\n"
+                                             "|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n")
+    elif name == "latch_margin":
+        rows = [f"| TBLAT-C{k} | 27 C (tt, 3.3 V) | {v} |" for k, v in enumerate(values)]
+        rows += ["| TBFF2-C2 | 27 C (tt, 3.3 V) | 0.10 |"]
+        (rep / "timber_margin.md").write_text("| variant | corner | measured/ideal |\n|---|---|---|\n" + "\n".join(rows) + "\n")
+    elif name == "ff_area":
+        cells = [{"name": "DFFR_1", "area": 10.0}, {"name": "INV_1", "area": 99.0}]
+        cells += [{"name": f"TBFF{k}_1", "area": 10.0 * v} for k, v in enumerate(values)]
+        monkeypatch.setattr(unmet, "BUILD", tmp_path)
+        (tmp_path / "results.json").write_text(json.dumps({"cells": cells}))
+    else:                                               # clk_to_q: rows of the tt Liberty
+        from prawl.timber import cells
+        ref = {"cq": 0.4}
+        rows = [("DFFR_1", "-", ref, None)] + [(f"TB{k}", "G", {"cq": 0.4 * v}, ref) for k, v in enumerate(values)]
+        monkeypatch.setattr(cells, "rows", lambda corner: rows)
+
+
+FIGURES = {"ff_power": ("F.timber_ff_power", 2.5), "latch_power": ("F.timber_latch_power", 2.0),
+           "clk_to_q": ("F.timber_clk_to_q", 1.25), "ff_area": ("F.timber_ff_area", 3.5),
+           "latch_margin": ("F.timber_latch_margin", 0.95)}
+
+
+@pytest.mark.parametrize("where", [0, 1, 2])
+@pytest.mark.parametrize("past", [True, False])
+@pytest.mark.parametrize("name", list(FIGURES))
+def test_figure_over_several_items_fails_on_one_just_past(tmp_path, monkeypatch, name, past, where):
+    """Three items, two well inside the target and one just past it (or exactly at it), in
+    each position: the figure is that item's value and is unmet only when past."""
+    tid, limit = FIGURES[name]
+    upper = name != "latch_margin"
+    good = limit * (0.9 if upper else 1.1)
+    edge = round(limit + (0.01 if past else 0) * (1 if upper else -1), 2)
+    values = [good, good * (0.95 if upper else 1.05)]
+    values.insert(where, edge)
+    _figure_env(tmp_path, monkeypatch, name, [f"{v:.2f}" if name in ("ff_power", "latch_power", "latch_margin") else v
+                                               for v in values])
+    target = next(t["target"] for t in unmet.load_targets() if t["id"] == tid)
+    f = unmet.measure(unmet.figure_functions()[name])
+    assert f.value == pytest.approx(edge) and unmet.meets(f.value, target) is not past, (f, target)

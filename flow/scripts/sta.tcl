@@ -1,7 +1,7 @@
 # OpenSTA sign-off: the routed netlist at three corners, each with its Liberty and its SPEF.
-# Setup and hold at every corner; the run fails (after writing its reports) on negative setup
-# or hold slack at any corner, a corner with no constrained path, or any max-slew or
-# max-capacitance violator (SPEC.md "Sign-off values").
+# Setup and hold at every corner and for every clock; the run fails (after writing its
+# reports) on negative setup or hold slack at any corner for any clock (named), a clock with
+# no constrained path, or any max-slew or max-capacitance violator (SPEC.md "Sign-off values").
 # Environment: LIB_SS, LIB_TT, LIB_FF, RESULTS, REPORTS, TOP, SDC (+ what the SDC reads)
 set r $::env(RESULTS)
 set top $::env(TOP)
@@ -19,23 +19,48 @@ set rpt $::env(REPORTS)/sta.rpt
 close [open $rpt w]
 set json {}
 set bad {}
+set per [dict create]
 foreach c {ss tt ff} {
     report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 3 >> $rpt
     report_checks -corner $c -path_delay min -fields {slew cap input_pins} -digits 3 >> $rpt
     set s [list]
     foreach {key kind} {setup max hold min} {
-        set p [find_timing_paths -corner $c -path_delay $kind -sort_by_slack -group_path_count 1]
-        if {[llength $p] == 0} {
+        # the worst path of each path group; per capturing clock the least slack of them
+        set worst [dict create]
+        foreach p [find_timing_paths -corner $c -path_delay $kind -sort_by_slack -group_path_count 1] {
+            set clk [get_full_name [get_property $p endpoint_clock]]
+            set sl [get_property $p slack]
+            if {![dict exists $worst $clk] || $sl < [dict get $worst $clk]} { dict set worst $clk $sl }
+        }
+        foreach clk [lmap k [all_clocks] {get_full_name $k}] {
+            if {![dict exists $worst $clk]} {
+                lappend bad "$c: no constrained $key path to clock $clk (is the clock on a port of the design?)"
+                continue
+            }
+            set sl [dict get $worst $clk]
+            dict set per $c $clk $key [format %.4f $sl]
+            if {$sl < 0} { lappend bad "$c: $key slack [format %.3f $sl] ns (clock $clk)" }
+        }
+        if {[dict size $worst] == 0} {
             lappend s "\"$key\": null"
-            lappend bad "$c: no constrained $key path (is the clock on a port of the design?)"
+            if {[llength [all_clocks]] == 0} { lappend bad "$c: no constrained $key path (is the clock on a port of the design?)" }
             continue
         }
-        set slack [get_property [lindex $p 0] slack]
-        lappend s "\"$key\": [format %.4f $slack]"
-        if {$slack < 0} { lappend bad "$c: $key slack [format %.3f $slack] ns" }
+        lappend s "\"$key\": [format %.4f [tcl::mathfunc::min {*}[dict values $worst]]]"
     }
     lappend json "\"$c\": \{[join $s {, }]\}"
     puts "$c: [join $s {, }]"
+}
+# per corner and clock: {"setup": .., "hold": ..}
+set clocks [list]
+foreach c {ss tt ff} {
+    set cl [list]
+    if {[dict exists $per $c]} {
+        dict for {clk v} [dict get $per $c] {
+            lappend cl "\"$clk\": \{[join [lmap {k x} $v {string cat "\"$k\": " $x}] {, }]\}"
+        }
+    }
+    lappend clocks "\"$c\": \{[join $cl {, }]\}"
 }
 report_check_types -max_slew -max_capacitance -violators >> $rpt
 set nslew [sta::max_slew_violation_count]
@@ -49,7 +74,8 @@ if {$ncap > 0 || [sta::max_capacitance_check_slack] < 0} {
     lappend bad "[expr {max($ncap, 1)}] max-capacitance violators (sta.rpt; worst slack [sta::max_capacitance_check_slack] pF)"
 }
 set f [open $::env(REPORTS)/sta.json w]
-puts $f "\{\"slack\": \{[join $json {, }]\}, \"max_slew_violators\": $nslew, \"max_capacitance_violators\": $ncap,"
+puts $f "\{\"slack\": \{[join $json {, }]\}, \"clock_slack\": \{[join $clocks {, }]\},"
+puts $f " \"max_slew_violators\": $nslew, \"max_capacitance_violators\": $ncap,"
 # the worst pin of each design rule: its name, cell, slack and the limit there
 foreach {rule flag} {max_slew -max_slew max_capacitance -max_capacitance} {
     sta::redirect_string_begin

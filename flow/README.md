@@ -58,8 +58,10 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
    tap policy on the DEF, and for the every-cell block that every row cell is in it.
 8. `gds` — KLayout merge of the DEF with the cell GDS, kit layer map (`scripts/merge_gds.py`).
 9. `sta` — OpenSTA, `define_corners ss tt ff`, each corner with its Liberty and SPEF; writes the
-   constraints it held (`reports/sta_constraints.sdc`) and `reports/sta.json`, and **fails** on
-   negative setup or hold slack at any corner, a corner with no constrained path, and any
+   constraints it held (`reports/sta_constraints.sdc`) and `reports/sta.json` (the worst setup
+   and hold slack per corner, and per corner and clock), and **fails** on negative setup or hold
+   slack at any corner for any clock (the message names corner, check and clock), a clock with
+   no constrained path, and any
    max-slew or max-capacitance violator (also a worst slack below zero that OpenSTA's violator
    count takes as zero: it treats a capacitance within 1 fF of its limit as met).
 10. `signoff` — kit `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` on the merged GDS
@@ -67,7 +69,8 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
 
 **Default constraints** (SPEC.md "Sign-off values"), each named once in `template/signoff.toml`:
 clock period 20 ns, 50 % duty, uncertainty 0.25 ns setup / 0.10 ns hold, input and output delay
-20 % of the period, input transition 0.2 ns on every input, 10 fF on every output, derates 0.95
+20 % of the period (against the first clock; `CLOCK_PORT="clk_a clk_b"` puts a clock, named
+after its port, on each, all at that period with their edges aligned), input transition 0.2 ns on every input, 10 fF on every output, derates 0.95
 early / 1.05 late on cell and net delays at every corner, `set_max_transition 1.6` on the design.
 `tests/test_signoff.py` reads the spec's table and list from `../shared/SPEC.md` and compares
 them with `template/corners.toml`, `template/signoff.toml`, the every-cell block's

@@ -56,7 +56,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
 | `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
 | `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (4 kinds, one side each, 0.01 past), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: period, duty, IO delays, input transition, load, early derate, Liberty names, other side | yes: what, got, SPEC.md's value |
-| `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (one corner, each check and side, via sta.tcl), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` and its capacitance twin; missing: a sta.json copy read by this test | partly: the slack dict; the violator assert has no message |
+| `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (a sta.json copy: one corner's setup or hold, one clock, one violator count), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (through sta.tcl, each check and side), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin`, `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin`, `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (each clock of two, setup and hold, each side) | yes: corner, check and clock, or the violator count |
 | `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
 | `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_liberty_limits_agree` | per corner: default_max_transition and 8 threshold keys | one entry each, equal to SPEC.md or to the largest characterised slew | rel 1e-9 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_liberty_limit_off_fails` (2 of 9 keys at ss, one side each, far past 1e-9); missing: the other 7 keys, tt and ff, the other side, a missing or doubled entry | yes: key, got, wanted |
@@ -101,18 +101,18 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | figure | items | worst value taken | one bad item among good ones |
 |---|---|---|---|
 | `ci_wall` | one value: this CI run's wall time (--wall) | none (one item), held against <= 3600 s | n/a: one item only; `tests/test_unmet.py::test_lower_target_each_side` holds it at 3600 and 3601 s |
-| `ff_power` | 'x DFFR_1' of each TBFF variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.5 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
-| `latch_power` | 'x DFFR_1' of each TBLAT variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.0 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
-| `clk_to_q` | clock-to-Q over DFFR_1's of each TIMBER element at tt (released tt Liberty, 0.1 ns, 10 fF; keyed by element) | max (prawl/unmet.py _worst), against <= 1.25 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
-| `ff_area` | area over DFFR_1's of TBFF2_1 and TBFF3_1 (build/results.json) | max, against <= 3.5 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
-| `latch_margin` | measured/ideal of each TBLAT variant and corner in reports/timber_margin.md | min, against >= 0.95 | partial: `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` (the worst of several items, each order and sense); missing: the figure read from its report or build with one item past the target among good ones |
+| `ff_power` | 'x DFFR_1' of each TBFF variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.5 | `tests/test_unmet.py::test_figure_over_several_items_fails_on_one_just_past` (a made-up report or build: three items, one just past the target or at it, in each position), `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` |
+| `latch_power` | 'x DFFR_1' of each TBLAT variant, extracted rows at tt of reports/timber_cells.md | max, against <= 2.0 | `tests/test_unmet.py::test_figure_over_several_items_fails_on_one_just_past` (a made-up report or build: three items, one just past the target or at it, in each position), `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` |
+| `clk_to_q` | clock-to-Q over DFFR_1's of each TIMBER element at tt (released tt Liberty, 0.1 ns, 10 fF; keyed by element) | max (prawl/unmet.py _worst), against <= 1.25 | `tests/test_unmet.py::test_figure_over_several_items_fails_on_one_just_past` (a made-up report or build: three items, one just past the target or at it, in each position), `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` |
+| `ff_area` | area over DFFR_1's of TBFF2_1 and TBFF3_1 (build/results.json) | max, against <= 3.5 | `tests/test_unmet.py::test_figure_over_several_items_fails_on_one_just_past` (a made-up report or build: three items, one just past the target or at it, in each position), `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` |
+| `latch_margin` | measured/ideal of each TBLAT variant and corner in reports/timber_margin.md | min, against >= 0.95 | `tests/test_unmet.py::test_figure_over_several_items_fails_on_one_just_past` (a made-up report or build: three items, one just past the target or at it, in each position), `tests/test_unmet.py::test_figure_takes_the_worst_ratio_in_either_order` |
 
 ## Worst, least and greatest values
 
 | site | value, and where it goes | takes | both orders |
 |---|---|---|---|
 | `flow/scripts/grt.tcl` | worst setup and hold slack before and after the post-routing repair, to logs/grt.log (reported) | max paths / min paths | none: `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` only counts 'worst slack max' lines; a test would need the logged setup and hold slacks held against sta.json |
-| `flow/scripts/sta.tcl` | least slack per corner and check (setup on max paths, hold on min), worst slew and capacitance pin, to sta.json, the STA gate, flow.md | least slack / worst pin | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (each plant fails only its own check: the max/min mapping); missing: both orders of worst path and pin (OpenSTA orders them) |
+| `flow/scripts/sta.tcl` | least slack per corner and check (setup on max paths, hold on min), worst slew and capacitance pin, to sta.json, the STA gate, flow.md | least slack / worst pin | partial: `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (the per-clock least slack, each clock of two the failing one), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (each plant fails only its own check: the max/min mapping); missing: both orders of the worst pin of a design rule (OpenSTA lists it first) |
 | `prawl/char/__main__.py::top_loads` | top load per cell: the least lower end over the corners, printed, copied by hand into [cell_loads], the Liberty's max_capacitance | min (slowest corner) | `tests/test_drive_limits.py::test_top_load_is_the_slowest_corners_in_either_order` (made-up brackets, ss first and last) |
 | `prawl/char/bench.py::Deck.check_leakage` | least leakage of a deck, for the shunt gate and its message | min | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage first and last, each side of the limit) |
 | `prawl/char/bench.py::Deck.shunt_bound` | smallest rshunt of the deck, giving the largest shunt current for the leakage gate | min | `tests/test_char_conventions.py::test_shunt_bound_takes_the_smallest_rshunt` (two rshunt options, the smaller first and last) |
