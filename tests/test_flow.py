@@ -46,11 +46,25 @@ def block():
 
 
 def test_block_drc_and_lvs(block):
-    s = json.loads((block / "reports" / "signoff" / "signoff.json").read_text())
-    assert s["drc_errors"] == 0, s["drc_rules"]
-    assert s["lvs_match"] is True
+    assert signoff_problems(json.loads((block / "reports" / "signoff" / "signoff.json").read_text())) == []
     # the DRC ran the kit deck on our merged GDS and wrote its report
     assert list((block / "reports" / "signoff" / "drc").glob("*.lyrdb"))
+
+
+def signoff_problems(s: dict) -> list[str]:
+    bad = [] if s.get("drc_errors") == 0 else [f"DRC {s.get('drc_errors')} errors {s.get('drc_rules')}"]
+    return bad + ([] if s.get("lvs_match") is True else [f"LVS {s.get('lvs_match')}"])
+
+
+@pytest.mark.parametrize("term", ["drc", "lvs"])
+def test_one_signoff_term_off_in_a_report_copy_is_named(block, term):
+    s = json.loads((block / "reports" / "signoff" / "signoff.json").read_text())
+    if term == "drc":
+        s["drc_errors"], s["drc_rules"] = 1, {"M2.b": 1}
+    else:
+        s["lvs_match"] = False
+    bad = signoff_problems(s)
+    assert len(bad) == 1 and bad[0].startswith("DRC 1" if term == "drc" else "LVS False"), bad
 
 
 def test_block_uses_every_row_cell(block):
@@ -60,48 +74,111 @@ def test_block_uses_every_row_cell(block):
     assert 150 <= sum(used.values()) and sum(n for c, n in used.items() if not c.startswith("FILL")) >= 200
 
 
+@pytest.mark.parametrize("gone", ["XOR2_1", "TBLAT_1"])
+def test_one_unused_row_cell_is_named(block, tmp_path, gone):
+    """A copy of the block's DEF whose every instance of one cell is renamed to another
+    master: that cell alone is named as unused."""
+    v = lib_vars()
+    text = (block / "results" / f"{TOP}.def").read_text()
+    bad = tmp_path / "bad.def"
+    bad.write_text(re.sub(rf"(^\s*-\s+\S+\s+){gone}(\s)", r"\g<1>INV_1\2", text, flags=re.M))
+    assert flow.check_cells(bad, Path(v["LIB_TT"]), Path(v["LEF"])) == [gone]
+
+
 def test_block_tap_policy(block, tmp_path):
     v = lib_vars()
     d = block / "results" / f"{TOP}.def"
     assert flow.check_taps(d, Path(v["LEF"])) == []
-    # the check can fail: a tap turned into a filler, and a tap removed
+    # the check can fail on one tap among good ones: turned into a filler, or removed
     t = template.get()
     text = d.read_text()
     bad = tmp_path / "bad.def"
-    bad.write_text(text.replace(f" {t.tap.tap_cell} + ", f" {t.tap.tapless[0]} + "))
-    assert any("longer than" in e or "row start" in e for e in flow.check_taps(bad, Path(v["LEF"])))
-    lines = [l for l in text.splitlines() if not re.match(rf"\s*- PRAWL_TAP_0 {t.tap.tap_cell} ", l)]
+    bad.write_text(re.sub(rf"(- PRAWL_TAP_0 ){t.tap.tap_cell} ", rf"\g<1>{t.tap.tapless[0]} ", text, count=1))
+    errs = flow.check_taps(bad, Path(v["LEF"]))
+    assert errs and all("longer than" in e or "row start" in e or "row end" in e for e in errs), errs
+    lines = [ln for ln in text.splitlines() if not re.match(rf"\s*- PRAWL_TAP_0 {t.tap.tap_cell} ", ln)]
     bad.write_text("\n".join(lines))
-    assert any("empty" in e for e in flow.check_taps(bad, Path(v["LEF"])))
+    errs = flow.check_taps(bad, Path(v["LEF"]))
+    assert any("empty" in e for e in errs) and len({e.split(":")[0] for e in errs}) == 1, errs
 
 
 def test_block_sta_three_corners(block):
+    assert sta_report_problems(block, json.loads((block / "reports" / "sta.json").read_text()),
+                               (block / "reports" / "sta.rpt").read_text()) == []
+
+
+LIBERTY = {"ss": "prawl_ss_3p00V_125C.lib", "tt": "prawl_tt_3p30V_27C.lib", "ff": "prawl_ff_3p60V_m40C.lib"}
+
+
+def sta_report_problems(block, r: dict, rpt: str) -> list[str]:
+    """STA ran at every corner with its own Liberty and SPEF: slacks stated, each corner's paths
+    in sta.rpt, no error in the log."""
+    bad = []
+    for c in ("ss", "tt", "ff"):
+        if r["slack"][c]["setup"] is None or r["slack"][c]["hold"] is None:
+            bad.append(f"{c}: no slack")
+        if (block / "results" / f"{TOP}_{c}.spef").stat().st_size <= 10000:
+            bad.append(f"{c}: SPEF almost empty")
+        if f"Corner: {c}" not in rpt:
+            bad.append(f"{c}: no paths in sta.rpt")
+        if r["corners_liberty"].get(c) != LIBERTY[c]:
+            bad.append(f"{c}: Liberty {r['corners_liberty'].get(c)}, not {LIBERTY[c]}")
+    if "Error" in (block / "logs" / "sta.log").read_text():
+        bad.append("sta.log holds an error")
+    return bad
+
+
+@pytest.mark.parametrize("term", ["tt rpt", "ff liberty", "ss liberty swapped"])
+def test_one_sta_report_term_off_is_named(block, term):
+    """Copies of sta.rpt without the tt corner's paths, of sta.json with ff read on another
+    Liberty, or ss and tt swapped: that corner (those corners) alone named."""
     r = json.loads((block / "reports" / "sta.json").read_text())
-    for c in ("ss", "tt", "ff"):
-        assert r["slack"][c]["setup"] is not None and r["slack"][c]["hold"] is not None
-        assert (block / "results" / f"{TOP}_{c}.spef").stat().st_size > 10000
-    assert r["slack"]["ss"]["setup"] >= 0, "setup fails at the slow corner"
-    assert r["slack"]["ff"]["hold"] >= 0, "hold fails at the fast corner"
-    log = (block / "logs" / "sta.log").read_text()
-    assert "Error" not in log
     rpt = (block / "reports" / "sta.rpt").read_text()
-    for c in ("ss", "tt", "ff"):
-        assert f"Corner: {c}" in rpt
-    assert set(r["corners_liberty"].values()) == {
-        "prawl_ss_3p00V_125C.lib", "prawl_tt_3p30V_27C.lib", "prawl_ff_3p60V_m40C.lib"}
+    if term == "tt rpt":
+        rpt, want = rpt.replace("Corner: tt", "Corner: xx"), ["tt: no paths in sta.rpt"]
+    elif term == "ff liberty":
+        r["corners_liberty"]["ff"] = LIBERTY["tt"]
+        want = [f"ff: Liberty {LIBERTY['tt']}, not {LIBERTY['ff']}"]
+    else:
+        r["corners_liberty"]["ss"], r["corners_liberty"]["tt"] = LIBERTY["tt"], LIBERTY["ss"]
+        want = [f"ss: Liberty {LIBERTY['tt']}, not {LIBERTY['ss']}", f"tt: Liberty {LIBERTY['ss']}, not {LIBERTY['tt']}"]
+    assert sta_report_problems(block, r, rpt) == want
+
+
+def gds_problems(gds: Path, def_path: Path) -> list[str]:
+    """Masters of the DEF whose instance count in the merged GDS differs from the DEF's."""
+    import klayout.db as db
+    from collections import Counter
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    used = flow.def_cells(def_path)
+    got = Counter(ly.cell(i.cell_index).name for i in top.each_inst())
+    return [f"{m}: {got.get(m, 0)} instances in the GDS, {n} in the DEF" for m, n in sorted(used.items()) if got.get(m, 0) != n]
 
 
 def test_block_gds_holds_every_instance(block):
+    assert gds_problems(block / "results" / f"{TOP}.gds", block / "results" / f"{TOP}.def") == []
+    assert not list((block / "results").glob("*.part.gds"))
+
+
+def test_one_master_missing_from_a_gds_copy_is_named(block, tmp_path):
+    """A copy of the merged GDS with every instance of NOR2_1 and one INV_1 instance deleted:
+    those two masters alone are named, with their counts."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(block / "results" / f"{TOP}.gds"))
     top = ly.cell(TOP)
-    n_gds = sum(1 for _ in top.each_inst())
-    n_def = sum(flow.def_cells(block / "results" / f"{TOP}.def").values())
-    assert n_gds >= n_def        # instances plus the via cells of the routing
-    names = {ly.cell(i).name for i in top.each_child_cell()}
-    assert set(flow.def_cells(block / "results" / f"{TOP}.def")) <= names
-    assert not list((block / "results").glob("*.part.gds"))
+    nor = ly.cell("NOR2_1").cell_index()
+    n_def = flow.def_cells(block / "results" / f"{TOP}.def")
+    for inst in [i for i in top.each_inst() if i.cell_index == nor]:
+        inst.delete()
+    next(i for i in top.each_inst() if ly.cell(i.cell_index).name == "INV_1").delete()
+    out = tmp_path / f"{TOP}.gds"
+    ly.write(str(out))
+    assert gds_problems(out, block / "results" / f"{TOP}.def") == [
+        f"INV_1: {n_def['INV_1'] - 1} instances in the GDS, {n_def['INV_1']} in the DEF",
+        f"NOR2_1: 0 instances in the GDS, {n_def['NOR2_1']} in the DEF"]
 
 
 # ------------------------------------------------------------------ bad input

@@ -121,6 +121,15 @@ def test_tap_check(tmp_path, rows_def):
                   "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + long_run +
                   "    - u1 INV_1 + PLACED ( 16320 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
     assert "longer than" in errs(text.replace("DO 43", "DO 29"))
+    # just at max_tap_distance (5 FILL_4, 9.6 µm) passes; one site more (a FILL_1) fails
+    at = "".join(f"    - g{i} FILL_4 + PLACED ( {4800 + 1920 * i} 7560 ) N ;\n" for i in range(5))
+    for extra, ok in (("", True), ("    - g9 FILL_1 + PLACED ( 14400 7560 ) N ;\n", False)):
+        x1 = 14400 + (480 if extra else 0)
+        run = re.sub(r"COMPONENTS 8 ;.*END COMPONENTS",
+                     "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + at + extra +
+                     f"    - u1 INV_1 + PLACED ( {x1} 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
+        e = errs(run.replace("DO 43", f"DO {(x1 + 1920 - 4320) // 480}"))
+        assert (e == "") is ok and (ok or "longer than" in e), e
     # an INV_1 inside BUF_2's span: that overlap alone is named; the row goes on from BUF_2's
     # end, the greater of the two ends (the later cell's end would make the FILL_4 after it a gap)
     inside = good.replace("    - f1 FILL_4", "    - u9 INV_1 + PLACED ( 9600 7560 ) N ;\n    - f1 FILL_4")

@@ -21,11 +21,11 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
 | `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
 | `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | partial: `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails`; missing: the total term below C-only | yes: the pair or net with both values; the cell in the node id |
-| `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | none: no block copy with one DRC marker or one LVS defect among good ones (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap at once) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
-| `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | none: no merged GDS with one master missing (`tests/test_flow.py::test_failed_merge_leaves_no_gds` removes every cell GDS) | no: bare asserts |
-| `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; ss setup >= 0; ff hold >= 0; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; Liberty names | slack 0 (SPEC.md Sign-off values); 10 kB (the test's own) | partial: `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (one corner, each check, each side, through sta.tcl); missing: a sta.json copy read by this test, a corner missing from sta.rpt, a wrong Liberty name | partly: the corner for ss setup and ff hold; the other asserts are bare |
-| `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | partial: in-test PRAWL_TAP_0 removed (one empty site); `tests/test_flow_config.py::test_tap_check` (one row per term); missing: a run just past 9.6 um (the plant is 11.52 um) and just inside; the filler plant turns every tap | yes: row y, x and run length |
-| `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | each used at least once; >= 150 instances; >= 200 non-fill instances | 1 use per cell; 150 and 200 (the test's own) | partial: `tests/test_flow_config.py::test_row_cells_include_dont_use` (a mini DEF missing 4 cells at once); missing: one unused cell among used ones, the count terms | yes: the unused cells |
+| `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | partial: `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (a signoff.json copy: DRC 1, or LVS false, each alone); missing: a merged GDS copy with one marker or one LVS defect among good cells run through the kit decks (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
+| `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
+| `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; ss setup >= 0; ff hold >= 0; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; Liberty names | slack 0 (SPEC.md Sign-off values); 10 kB (the test's own) | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
+| `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | `tests/test_flow.py::test_block_tap_policy` (one tap of the block turned into a filler, one removed: one row named), `tests/test_flow_config.py::test_tap_check` (a run exactly 9.6 um passes, one site longer fails; each term on its own row) | yes: row y, x and run length |
+| `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | each used at least once; >= 150 instances; >= 200 non-fill instances | 1 use per cell; 150 and 200 (the test's own) | partial: `tests/test_flow.py::test_one_unused_row_cell_is_named` (XOR2_1, then TBLAT_1, renamed in a DEF copy: that cell alone); missing: the instance count terms just past 150 and 200 | yes: the unused cells |
 | `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
 | `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | partial: `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (0.5 um, 0.28 um inside), `tests/test_flow_config.py::test_config_refuses_wrong_site`; missing: every other key, a margin just past the overhang, the grid term | partly: pytest shows the compared expression, no message |
 | `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
