@@ -23,7 +23,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | partial: `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails`; missing: the total term below C-only | yes: the pair or net with both values; the cell in the node id |
 | `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | partial: `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (a signoff.json copy: DRC 1, or LVS false, each alone); missing: a merged GDS copy with one marker or one LVS defect among good cells run through the kit decks (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
 | `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
-| `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; ss setup >= 0; ff hold >= 0; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; Liberty names | slack 0 (SPEC.md Sign-off values); 10 kB (the test's own) | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
+| `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; each corner on its own Liberty (the slack signs: test_block_sta_clean) | 10 kB (the test's own); exact names | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
 | `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | `tests/test_flow.py::test_block_tap_policy` (one tap of the block turned into a filler, one removed: one row named), `tests/test_flow_config.py::test_tap_check` (a run exactly 9.6 um passes, one site longer fails; each term on its own row) | yes: row y, x and run length |
 | `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | each used at least once; >= 150 instances; >= 200 non-fill instances | 1 use per cell; 150 and 200 (the test's own) | partial: `tests/test_flow.py::test_one_unused_row_cell_is_named` (XOR2_1, then TBLAT_1, renamed in a DEF copy: that cell alone); missing: the instance count terms just past 150 and 200 | yes: the unused cells |
 | `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
