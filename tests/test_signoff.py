@@ -52,22 +52,48 @@ def test_swapped_rc_pair_fails(spec):
     assert len(bad) == 2 and "[ss] rcx" in bad[0] and "[ff] rcx" in bad[1], bad
 
 
-@pytest.mark.parametrize("section,key,value", [("derate", "late", 1.04), ("derate", "early", 0.96),
-                                               ("clock", "uncertainty_setup_ns", 0.24),
-                                               ("limits", "max_transition_ns", 1.7)])
-def test_one_table_value_off_fails_alone(spec, section, key, value):
+SIGNOFF_KEYS = [("clock", "period_ns"), ("clock", "duty"), ("clock", "uncertainty_setup_ns"),
+                ("clock", "uncertainty_hold_ns"), ("io", "delay_fraction"), ("io", "input_transition_ns"),
+                ("io", "output_load_ff"), ("derate", "early"), ("derate", "late"), ("limits", "max_transition_ns")]
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("section,key", SIGNOFF_KEYS)
+def test_one_table_value_off_fails_alone(spec, section, key, side):
+    """Each value of signoff.toml 1e-6 of itself off (past the 1e-9 of its reading), up and
+    down, the others as the spec says: that value alone fails."""
     signoff = _toml("signoff.toml")
-    signoff[section][key] = value
+    signoff[section][key] *= 1 + side * 1e-6
     bad = sv.tables(spec, _toml("corners.toml"), signoff)
-    assert len(bad) == 1 and str(value) in bad[0], bad
+    assert len(bad) == 1 and bad[0].startswith("signoff.toml "), bad
 
 
-@pytest.mark.parametrize("cut", ["clock uncertainty 0.25 ns setup, 0.10 ns hold;", "| tt | `mos_tt` |"])
+@pytest.mark.parametrize("corner,key,value", [("ss", "vdd", 3.0 * (1 + 1e-6)), ("tt", "vdd", 3.3 * (1 - 1e-6)),
+                                              ("ff", "temp", -39.999), ("tt", "lib", "mos_ss"),
+                                              ("ss", "name", "prawl_ss_3p00V_150C"), ("tt", "rcx", "max")])
+def test_one_corner_value_off_fails_alone(spec, corner, key, value):
+    """One corner's models, VDD, temperature, Liberty or RC rules off in corners.toml: that
+    corner and key alone fail."""
+    corners = _toml("corners.toml")
+    corners[corner][key] = value
+    bad = sv.tables(spec, corners, _toml("signoff.toml"))
+    assert len(bad) == 1 and bad[0].startswith(f"corners.toml [{corner}] "), bad
+
+
+@pytest.mark.parametrize("cut", ["| tt | `mos_tt` |", "| ss | `mos_ss` |", "| ff | `mos_ff` |"] + list(sv.PHRASES))
 def test_garbled_spec_stops(tmp_path, cut):
+    """SPEC.md with one corner row, or the number of one value's phrase, cut: the reader stops
+    naming the file."""
     text = SPEC.read_text()
-    assert cut in text
+    if cut in sv.PHRASES:
+        m = re.search(cut, text)
+        assert m, cut
+        bad = text[:m.start(1)] + "x" + text[m.end(1):]
+    else:
+        assert cut in text
+        bad = text.replace(cut, "", 1)
     copy = tmp_path / "SPEC.md"
-    copy.write_text(text.replace(cut, "", 1))
+    copy.write_text(bad)
     with pytest.raises(ValueError, match=str(copy)):
         sv.spec(copy)
 
@@ -98,8 +124,15 @@ def test_run_with_swapped_rc_files_fails(spec, block, tmp_path):
     ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0400", "late derate 1.04"),
     ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0500\nset_timing_derate -late -cell_delay 1.0400",
      "late derate 1.04"),
+    ("set_timing_derate -early 0.9500", "set_timing_derate -early 0.9501", "early derate 0.9501"),
     ("set_clock_uncertainty -setup 0.2500 clk\n", "", "no setup uncertainty"),
+    ("set_clock_uncertainty -setup 0.2500 clk", "set_clock_uncertainty -setup 0.2499 clk", "setup uncertainty 0.2499"),
     ("set_clock_uncertainty -hold 0.1000 clk", "set_clock_uncertainty -hold 0.1100 clk", "hold uncertainty 0.11"),
+    ("create_clock -name clk -period 20.0000", "create_clock -name clk -period 20.0001", "clock period 20.0001"),
+    ("set_input_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {load}]",
+     "set_input_delay 4.0001 -clock [get_clocks {clk}] -add_delay [get_ports {load}]", "input delay 4.0001"),
+    ("set_output_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]",
+     "set_output_delay 3.9999 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]", "output delay 3.9999"),
     ("set_max_transition 1.6000", "set_max_transition 1.6100", "max transition 1.61")])
 def test_run_with_one_constraint_off_fails_alone(spec, block, tmp_path, old, new, word):
     r = _copy_reports(block, tmp_path)
@@ -129,13 +162,24 @@ def test_liberty_limits_agree(spec, corner):
     assert sv.liberty_limits(spec, _libs()[corner].read_text(), slews) == []
 
 
-@pytest.mark.parametrize("old,new", [("default_max_transition : 3.2;", "default_max_transition : 1.6;"),
-                                     ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 70;")])
-def test_liberty_limit_off_fails(spec, old, new):
-    text = _libs()["ss"].read_text()
-    assert old in text
-    bad = sv.liberty_limits(spec, text.replace(old, new, 1), _toml("char.toml")["slews"])
-    assert len(bad) == 1, bad
+LIMIT_KEYS = ["default_max_transition"] + [f"{k}_threshold_pct_{e}" for k in ("input", "output") for e in ("rise", "fall")] \
+    + [f"slew_{k}_threshold_pct_{e}" for k in ("lower", "upper") for e in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("edit", ["up", "down", "missing", "doubled"])
+@pytest.mark.parametrize("key", LIMIT_KEYS)
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
+def test_liberty_limit_off_fails(spec, corner, key, edit):
+    """One header limit of one corner's Liberty 1e-6 of itself off (up, down), missing or
+    stated twice: that key alone fails."""
+    text = _libs()[corner].read_text()
+    m = re.search(rf"^(\s*{key}\s*:\s*)([-\d.]+)(\s*;)\n", text, re.M)
+    assert m, key
+    v = float(m.group(2))
+    line = {"up": f"{m.group(1)}{v * (1 + 1e-6):.9g}{m.group(3)}\n", "down": f"{m.group(1)}{v * (1 - 1e-6):.9g}{m.group(3)}\n",
+            "missing": "", "doubled": m.group(0) * 2}[edit]
+    bad = sv.liberty_limits(spec, text[:m.start()] + line + text[m.end():], _toml("char.toml")["slews"])
+    assert len(bad) == 1 and bad[0].startswith(f"{key}: "), bad
 
 
 # ------------------------------------------------------------------ STA fails on violations

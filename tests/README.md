@@ -55,11 +55,11 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | `tests/test_lvs_damage.py::test_a_setup_copy_with_one_tolerance_off_is_refused` (one circuit's W, the other's L, or the NMOS entry dropped, in a setup copy) | partly: the differing sets for the circuit term only |
 | `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
 | `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
-| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (4 kinds, one side each, 0.01 past), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: period, duty, IO delays, input transition, load, early derate, Liberty names, other side | yes: what, got, SPEC.md's value |
+| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (period, setup and hold uncertainty, one input and one output delay, early and late derate, max transition, 1e-4 past, one side each; a missing uncertainty), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: duty, input transition and output load, the other side of each, one corner's Liberty name | yes: what, got, SPEC.md's value |
 | `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (a sta.json copy: one corner's setup or hold, one clock, one violator count), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (through sta.tcl, each check and side), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin`, `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin`, `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (each clock of two, setup and hold, each side) | yes: corner, check and clock, or the violator count |
 | `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
 | `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
-| `tests/test_signoff.py::test_liberty_limits_agree` | per corner: default_max_transition and 8 threshold keys | one entry each, equal to SPEC.md or to the largest characterised slew | rel 1e-9 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_liberty_limit_off_fails` (2 of 9 keys at ss, one side each, far past 1e-9); missing: the other 7 keys, tt and ff, the other side, a missing or doubled entry | yes: key, got, wanted |
+| `tests/test_signoff.py::test_liberty_limits_agree` | per corner: default_max_transition and 8 threshold keys | one entry each, equal to SPEC.md or to the largest characterised slew | rel 1e-9 (tests/signoff_values.py) | `tests/test_signoff.py::test_liberty_limit_off_fails` (each of the 9 header limits at each corner 1e-6 off up and down, missing, doubled) | yes: key, got, wanted |
 | `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin` | the worst pin's cell output in all three Liberty copies | STA fails on max-capacitance violators 0.1 fF past, passes 0.1 fF inside | the pin's load -/+ 0.1 fF | n/a: a plant (each side; the limit moves at every corner at once) | partly: sta.tcl gives the count and worst slack, not the pin |
 | `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` | the worst slew pin of the block | STA fails on max-slew violators 1 ps past, passes 1 ps inside | the pin's slew -/+ 1 ps | n/a: a plant (each side; a design-wide limit) | partly: sta.tcl gives the count and worst slack, not the pin |
 | `tests/test_signoff.py::test_one_table_value_off_fails_alone` | one of 4 signoff.toml values edited | exactly one problem naming it | rel 1e-9 | n/a: a plant (one side per value, far past 1e-9) | yes: the bad list |
@@ -67,10 +67,10 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_run_with_swapped_rc_files_fails` | ss and ff RC rules swapped in rcx.json | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_run_without_its_constraints_stops` | sta_constraints.sdc removed | FileNotFoundError naming it | no numeric limit | n/a: a garbled-input test | yes: the file |
 | `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` | the worst corner of setup or hold | rc != 0 and only '<corner>: <check> slack' past; rc 0 inside | 5 ps or half the gap to the next corner, each side of 0 | n/a: a plant (one corner, each check, each side) | yes: corner and check |
-| `tests/test_signoff.py::test_spec_gives_every_value` | SPEC.md's corner rows and its 13 sign-off values | ss, tt, ff present; every value found | no numeric limit | partial: `tests/test_signoff.py::test_garbled_spec_stops` (one phrase or one corner row cut: the reader stops); missing: each other value's phrase cut | no: bare asserts |
+| `tests/test_signoff.py::test_spec_gives_every_value` | SPEC.md's corner rows and its 13 sign-off values | ss, tt, ff present; every value found | no numeric limit | `tests/test_signoff.py::test_garbled_spec_stops` (each corner row cut; each value phrase with its number garbled) | no: bare asserts |
 | `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | the ss SPEF removed | rc != 0 naming the file | no numeric limit | n/a: a garbled-input test | yes: the SPEF file |
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
-| `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | partial: `tests/test_signoff.py::test_one_table_value_off_fails_alone` (4 of 10 values, one side, far past), `tests/test_signoff.py::test_swapped_rc_pair_fails`; missing: corner rows' models, vdd, temp, liberty, 6 values, other side | yes: file, corner, key, got, SPEC.md's value |
+| `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | `tests/test_signoff.py::test_one_table_value_off_fails_alone` (each of the 10 values of signoff.toml 1e-6 off, up and down), `tests/test_signoff.py::test_one_corner_value_off_fails_alone` (one corner's VDD, temperature, models, Liberty or RC rules), `tests/test_signoff.py::test_swapped_rc_pair_fails` | yes: file, corner, key, got, SPEC.md's value |
 | `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | `tests/test_timber_cells.py::test_a_patch_that_also_touches_another_device_is_named` (a set_open and a tdet_swap copy with one more, non-detector device changed) | yes: the device line |
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | `tests/test_timber_cells.py::test_one_fault_switch_in_a_product_copy_is_named` (a prawl/ copy with a fault function, then a fault option, in one file) | yes: file:line and name |
