@@ -9,8 +9,11 @@ netlist are shared with the characteriser):
 - internal energy is integrated until the supply has settled, is never negative, and does not
   differs from a bench that integrates far past settling.
 """
+import re
+
 import pytest
 
+import libdamage as D
 from prawl import func, spice
 from prawl.char import comb
 from prawl.char.bench import CharError, load_index, netlist
@@ -130,19 +133,42 @@ def test_cycle_energy_below_zero_anywhere_is_refused(where):
     assert r["energy"] == f["energy"] == [[0.05, 0.2]]
 
 
-def test_open_latch_d_capacitance_is_in_the_liberty(tmp_path):
-    """DLATCH_1's D with the latch open drives Q: its charge over a 0.4 ns edge / VDD is the
-    Liberty capacitance (the closed latch's value was 5 x smaller)."""
+@pytest.fixture(scope="module")
+def d_open_caps(tmp_path_factory):
+    """DLATCH_1's D capacitance (pF) per edge with the latch open: its charge over a 0.4 ns
+    edge / VDD (the bench's own)."""
     vdd = spice.corners()["tt"]["vdd"]
     r, t1, t2 = 0.4 / 0.6, 1.0, 4.0
     waves = {"GATE": [(0, 1)], "D": [(0, 0)] + edge(t1, 0, 1, r) + edge(t2, 1, 0, r)}
     meas = [f".meas tran qr integ i(vin_d) from={t1 - r / 2}n to={t2 - r / 2}n",
             f".meas tran qf integ i(vin_d) from={t2 - r / 2}n to=7n"]
-    q = simulate("DLATCH_1", "tt", waves, {"Q": 0.002}, 7.0, meas, tmp_path, "d_open")
-    lib = LIBS["tt"]
-    for e, key in (("rise", "qr"), ("fall", "qf")):
-        bench = abs(q[key]) / vdd * 1e12
-        assert bench == pytest.approx(lib.cap("DLATCH_1", "D", e), rel=0.05), e
+    q = simulate("DLATCH_1", "tt", waves, {"Q": 0.002}, 7.0, meas, tmp_path_factory.mktemp("dcap"), "d_open")
+    return {e: abs(q[k]) / vdd * 1e12 for e, k in (("rise", "qr"), ("fall", "qf"))}
+
+
+def d_cap_problems(bench: dict, lib) -> list[str]:
+    return [f"DLATCH_1 D {e}_capacitance: Liberty {lib.cap('DLATCH_1', 'D', e):.4g}, bench {v:.4g} pF"
+            for e, v in bench.items() if lib.cap("DLATCH_1", "D", e) != pytest.approx(v, rel=0.05)]
+
+
+def test_open_latch_d_capacitance_is_in_the_liberty(d_open_caps):
+    """DLATCH_1's D with the latch open drives Q: its charge over a 0.4 ns edge / VDD is the
+    Liberty capacitance (the closed latch's value was 5 x smaller)."""
+    assert d_cap_problems(d_open_caps, LIBS["tt"]) == []
+
+
+@pytest.mark.parametrize("factor", [1.051, 0.949, 1.049])
+@pytest.mark.parametrize("e", ["rise", "fall"])
+def test_one_d_capacitance_edge_off_is_named(d_open_caps, tmp_path, e, factor):
+    """The tt Liberty with DLATCH_1's D rise or fall capacitance 5.1 % off the bench, up or
+    down: that edge alone is named; 4.9 % passes."""
+    text = (OUT / "lib" / f"{spice.corners()['tt']['name']}.lib").read_text()
+    s, end = D.cell_span(text, "DLATCH_1")
+    p0, p1 = D.group_span(text, s, end, r"^\s*pin \(D\)")
+    grp = re.sub(rf"(^\s*{e}_capacitance\s*:\s*)[-\d.eE+]+;", lambda m: f"{m.group(1)}{d_open_caps[e] * factor:.6g};",
+                 text[p0:p1], count=1, flags=re.M)
+    bad = d_cap_problems(d_open_caps, _lib_copy(tmp_path, "tt", text[:p0] + grp + text[p1:]))
+    assert bad == ([] if factor == 1.049 else [bad[0]]) and (not bad or bad[0].startswith(f"DLATCH_1 D {e}_")), bad
 
 
 # --- the clear arc: every clock state -----------------------------------------------------
@@ -204,21 +230,56 @@ def test_shunt_bound_takes_the_smallest_rshunt(order):
     assert two.shunt_bound() == pytest.approx(one.shunt_bound()) and one.shunt_bound() > 0
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_inv_leakage_equals_an_unshunted_operating_point(corner, tmp_path):
-    vdd = spice.corners()[corner]["vdd"]
-    lib = LIBS[corner]
+@pytest.fixture(scope="module")
+def inv_leakage(tmp_path_factory):
+    """INV_1's leakage power (pW) per state from an operating point without a shunt, tt and ff."""
+    work, out = tmp_path_factory.mktemp("leak"), {}
     pins = " ".join(p.lower() for p in parse(CELLS / "INV_1" / "INV_1.cdl").pins)
-    for a, when in ((0, "!A"), (1, "A")):
-        lines = [spice.corner_header(corner), f".include {netlist('INV_1')}", f"vvdd vdd 0 {vdd}",
-                 "vvss vss 0 0", f"va a 0 {a * vdd}", f"x0 {pins} INV_1",
-                 ".control", "op", "print -i(vvdd)", ".endc", ".end"]
-        spice.run("* leak\n" + "\n".join(lines) + "\n", tmp_path, f"op{a}")
-        log = (tmp_path / f"op{a}.log").read_text()
-        amps = float(log.split("-i(vvdd) =")[1].split()[0])
+    for corner in ("tt", "ff"):
+        vdd = spice.corners()[corner]["vdd"]
+        for a, when in ((0, "!A"), (1, "A")):
+            lines = [spice.corner_header(corner), f".include {netlist('INV_1')}", f"vvdd vdd 0 {vdd}",
+                     "vvss vss 0 0", f"va a 0 {a * vdd}", f"x0 {pins} INV_1",
+                     ".control", "op", "print -i(vvdd)", ".endc", ".end"]
+            spice.run("* leak\n" + "\n".join(lines) + "\n", work, f"op{corner}{a}")
+            amps = float((work / f"op{corner}{a}.log").read_text().split("-i(vvdd) =")[1].split()[0])
+            out.setdefault(corner, {})[when] = amps * vdd * 1e12
+    return out
+
+
+def leakage_problems(bench: dict, lib) -> list[str]:
+    """States whose Liberty leakage is not the operating point's within 2 %."""
+    bad = []
+    for when, pw in bench.items():
         value = next(float(k["attrs"]["value"]) for k in kids(lib.cell("INV_1"), "leakage_power")
                      if k["attrs"]["when"] == when)
-        assert value == pytest.approx(amps * vdd * 1e12, rel=0.02), when
+        if value != pytest.approx(pw, rel=0.02):
+            bad.append(f"INV_1 when {when}: Liberty {value:.4g} pW, operating point {pw:.4g} pW")
+    return bad
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_inv_leakage_equals_an_unshunted_operating_point(inv_leakage, corner):
+    assert leakage_problems(inv_leakage[corner], LIBS[corner]) == []
+
+
+def _lib_copy(tmp_path, corner, text):
+    p = tmp_path / f"{corner}.lib"
+    p.write_text(text)
+    return Lib(p)
+
+
+@pytest.mark.parametrize("factor", [1.021, 0.979, 1.019, 0.981])
+@pytest.mark.parametrize("when", ["!A", "A"])
+def test_one_leakage_state_off_is_named(inv_leakage, tmp_path, when, factor):
+    """The ff Liberty with one INV_1 state's leakage 2.1 % off the operating point, up or down:
+    that state alone is named; 1.9 % off passes."""
+    text = (OUT / "lib" / f"{spice.corners()['ff']['name']}.lib").read_text()
+    states = [k["attrs"]["when"] for k in kids(LIBS["ff"].cell("INV_1"), "leakage_power")]
+    lib = _lib_copy(tmp_path, "ff", D.set_attr(text, "INV_1", r"^\s*value", inv_leakage["ff"][when] * factor,
+                                               nth=states.index(when)))
+    bad = leakage_problems(inv_leakage["ff"], lib)
+    assert bad == ([] if abs(factor - 1) < 0.02 else [bad[0]]) and (not bad or bad[0].startswith(f"INV_1 when {when}:")), bad
 
 
 # --- internal power -----------------------------------------------------------------------
@@ -238,11 +299,23 @@ def energy_tables(lib):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_internal_energy_never_negative(corner):
-    tables = list(energy_tables(LIBS[corner]))
-    assert len(tables) > 50
-    bad = [f"{cell} {rel}->{pin} {name} {min(min(r) for r in rows)}"
-           for cell, pin, rel, name, rows, _, _ in tables if min(min(r) for r in rows) < 0]
-    assert not bad, bad
+    assert len(list(energy_tables(LIBS[corner]))) > 50
+    assert negative_energy(LIBS[corner]) == []
+
+
+def negative_energy(lib) -> list[str]:
+    return [f"{cell} {rel}->{pin} {name} {min(min(r) for r in rows)}"
+            for cell, pin, rel, name, rows, _, _ in energy_tables(lib) if min(min(r) for r in rows) < 0]
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (6, 6)])
+def test_one_negative_energy_entry_is_named(tmp_path, i, j):
+    """The ss Liberty with one entry of NAND2_1's first rise_power table (first or last point)
+    at -1e-6 pJ, every other entry as released: that table alone is named."""
+    text = (OUT / "lib" / f"{spice.corners()['ss']['name']}.lib").read_text()
+    lib = _lib_copy(tmp_path, "ss", D.set_point(text, "NAND2_1", r"^\s*rise_power \(", i, j, -1e-6))
+    bad = negative_energy(lib)
+    assert len(bad) == 1 and bad[0].startswith("NAND2_1 ") and "rise_power" in bad[0], bad
 
 
 # (cell, input, output, the other inputs' vectors under which the output follows the input)

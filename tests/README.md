@@ -13,10 +13,10 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_char_conventions.py::test_clear_to_q_covers_the_clock_high_state` | DFFR_1 RESET_B -> Q with CLK high and CLK low (tt, top slew, top load) | CLK-high delay > 1.05 x CLK-low; Liberty cell_fall = the larger within 3 % | 5 % and rel 3 % (the test's own) | none: no Liberty copy or bench with one clock state off | partly: the first assert prints both delays, the second only pytest.approx |
 | `tests/test_char_conventions.py::test_energy_equals_a_long_window_bench` | INV_1, BUF_2, CLKBUF_4, MUX2_1 (2 side vectors) x 2 slew-load points x rise and fall power | Liberty rise_power and fall_power = half the cycle energy, largest over the side vectors | rel 2 % either way (the test's own) | none: no Liberty copy with one table entry moved past 2 % | partly: the table name; cell and point only in the node id |
 | `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: the test swaps both edges' values at once; missing: one edge's value off alone, each side, and the push-out term alone | no: bare asserts; the cell only in the node id |
-| `tests/test_char_conventions.py::test_internal_energy_never_negative` | every rise_power and fall_power table of every cell, output and related pin, per corner | least entry >= 0 | 0 (below fails) | none: no Liberty copy with one negative entry among good tables | yes: cell, related pin -> pin, table and its least entry |
-| `tests/test_char_conventions.py::test_inv_leakage_equals_an_unshunted_operating_point` | INV_1 at tt and ff x the states !A and A | Liberty leakage_power = I(VDD) x VDD of the test's own operating point | rel 2 % either way (the test's own) | none: no Liberty copy with one state's leakage off | yes: the when state; the corner in the node id |
+| `tests/test_char_conventions.py::test_internal_energy_never_negative` | every rise_power and fall_power table of every cell, output and related pin, per corner | least entry >= 0 | 0 (below fails) | `tests/test_char_conventions.py::test_one_negative_energy_entry_is_named` (one entry of one table at -1e-6 pJ, first or last point) | yes: the state, edge or table |
+| `tests/test_char_conventions.py::test_inv_leakage_equals_an_unshunted_operating_point` | INV_1 at tt and ff x the states !A and A | Liberty leakage_power = I(VDD) x VDD of the test's own operating point | rel 2 % either way (the test's own) | `tests/test_char_conventions.py::test_one_leakage_state_off_is_named` (the ff Liberty with one state 2.1 % off, up and down; 1.9 % passes) | yes: the state, edge or table |
 | `tests/test_char_conventions.py::test_leakage_deck_with_a_shunt_is_rejected` | the leakage states of INV_1's ff deck | shunt current bound <= leakage_shunt_share x the least leakage | leakage_shunt_share 0.01 (template/char.toml) | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage 0.1 % each side of bound/share, beside one 10 x larger) | partly: cell, corner, bound and least leakage, not the state |
-| `tests/test_char_conventions.py::test_open_latch_d_capacitance_is_in_the_liberty` | DLATCH_1 D rise and fall capacitance at tt (latch open) | bench charge / VDD = the Liberty capacitance, per edge | rel 5 % either way (the test's own) | none: no Liberty copy with one edge's capacitance off | yes: the edge |
+| `tests/test_char_conventions.py::test_open_latch_d_capacitance_is_in_the_liberty` | DLATCH_1 D rise and fall capacitance at tt (latch open) | bench charge / VDD = the Liberty capacitance, per edge | rel 5 % either way (the test's own) | `tests/test_char_conventions.py::test_one_d_capacitance_edge_off_is_named` (one edge 5.1 % off, up and down; 4.9 % passes) | yes: the state, edge or table |
 | `tests/test_check_table.py::test_every_multi_item_check_has_a_single_item_plant` | every row of the Checks and Figures tables | the plant column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's check and its missing part |
 | `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
 | `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
