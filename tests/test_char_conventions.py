@@ -92,6 +92,16 @@ def hold_value(cell, d_edge, lib=LIBS["tt"]):
     return lib.lookup(kids(lib.timing(cell, "D", clock, ttype), f"{d_edge}_constraint")[0], SLEW, SLEW)
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_one_hold_edge_off_fails_alone(tmp_path, side):
+    """DFFR_1's rise hold value moved 2.5 x MARGIN later or earlier than the Liberty's (the
+    bench then passes before it, or fails after it), the fall value as released: the rise edge
+    alone disagrees."""
+    rise, fall = hold_value("DFFR_1", "rise"), hold_value("DFFR_1", "fall")
+    assert not hold_agrees("DFFR_1", "rise", rise + side * 2.5 * MARGIN, tmp_path)
+    assert hold_agrees("DFFR_1", "fall", fall, tmp_path)
+
+
 @pytest.mark.parametrize("cell", ["DFFR_1", "DLATCH_1"])
 def test_hold_is_named_by_the_data_edge(cell, tmp_path):
     """rise_constraint holds for D rising, fall_constraint for D falling; the other
@@ -172,23 +182,53 @@ def test_one_d_capacitance_edge_off_is_named(d_open_caps, tmp_path, e, factor):
 
 
 # --- the clear arc: every clock state -----------------------------------------------------
-def test_clear_to_q_covers_the_clock_high_state(tmp_path):
-    """RESET_B -> Q at the table's largest slew and load with CLK high (slower) and low: the
-    Liberty cell_fall is the larger, within 3 %."""
+@pytest.fixture(scope="module")
+def clear_delays(tmp_path_factory):
+    """DFFR_1 RESET_B -> Q (ns) at the table's largest slew and load, CLK low (0) and high (1)."""
     slew, load = 3.2, load_index("DFFR_1")[-1]
     r = slew / 0.6
     tc = 4.0 + r / 2
-    got = {}
+    work, got = tmp_path_factory.mktemp("clear"), {}
     for clk in (0, 1):
         waves = {"RESET_B": [(0, 0)] + edge(0.5, 0, 1) + edge(tc, 1, 0, r),
                  "D": [(0, 1)], "CLK": [(0, 0)] + edge(1.0, 0, 1) + ([] if clk else edge(2.0, 1, 0))}
-        meas = [f".meas tran d trig v(reset_b) val={{half}} fall=1 targ v(q) val={{half}} fall=1"]
-        got[clk] = simulate("DFFR_1", "tt", waves, {"Q": load}, tc + 15, meas, tmp_path, f"clr{clk}")["d"] * 1e9
-    lib = LIBS["tt"]
-    t = lib.timing("DFFR_1", "Q", "RESET_B", "clear")
-    table = lib.lookup(kids(t, "cell_fall")[0], slew, load)
-    assert got[1] > got[0] * 1.05, f"CLK high no slower than low: {got}"
-    assert table == pytest.approx(max(got.values()), rel=0.03)
+        meas = [".meas tran d trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1"]
+        got[clk] = simulate("DFFR_1", "tt", waves, {"Q": load}, tc + 15, meas, work, f"clr{clk}")["d"] * 1e9
+    return got
+
+
+def clear_problems(got: dict, lib) -> list[str]:
+    """The Liberty's cell_fall at (3.2 ns, top load) is the slower clock state's delay within
+    3 %, and CLK high is the slower one by more than 5 %."""
+    table = lib.lookup(kids(lib.timing("DFFR_1", "Q", "RESET_B", "clear"), "cell_fall")[0], 3.2, load_index("DFFR_1")[-1])
+    bad = [] if got[1] > got[0] * 1.05 else [f"CLK high no slower than low: {got}"]
+    if table != pytest.approx(max(got.values()), rel=0.03):
+        bad.append(f"cell_fall {table:.4g} ns, slower state {max(got.values()):.4g} ns")
+    return bad
+
+
+def test_clear_to_q_covers_the_clock_high_state(clear_delays):
+    """RESET_B -> Q at the table's largest slew and load with CLK high (slower) and low: the
+    Liberty cell_fall is the larger, within 3 %."""
+    assert clear_problems(clear_delays, LIBS["tt"]) == []
+
+
+@pytest.mark.parametrize("case", ["table 3.1 % up", "table 3.1 % down", "table 2.9 % up", "table at CLK low",
+                                  "states equal"])
+def test_one_clear_term_off_is_named(clear_delays, tmp_path, case):
+    """The table entry moved 3.1 % off the slower state (each way) or to the faster state's
+    delay, or the two states made equal: that term alone fails; 2.9 % passes."""
+    got = dict(clear_delays)
+    text = (OUT / "lib" / f"{spice.corners()['tt']['name']}.lib").read_text()
+    value = {"table 3.1 % up": 1.031 * got[1], "table 3.1 % down": 0.969 * got[1], "table 2.9 % up": 1.029 * got[1],
+             "table at CLK low": got[0]}.get(case)
+    if value is not None:
+        text = D.set_point(text, "DFFR_1", r"^\s*cell_fall \(", 6, 6, value, nth=1)      # the clear arc's
+    else:
+        got[0] = got[1]
+    bad = clear_problems(got, _lib_copy(tmp_path, "tt", text))
+    want = [] if case == "table 2.9 % up" else ["CLK high"] if case == "states equal" else ["cell_fall"]
+    assert [b.split(" ")[0] + (" high" if b.startswith("CLK") else "") for b in bad] == want, bad
 
 
 # --- leakage: no shunt --------------------------------------------------------------------
@@ -323,28 +363,59 @@ ENERGY_ARCS = [("INV_1", "A", "Y", [{}]), ("BUF_2", "A", "X", [{}]), ("CLKBUF_4"
                ("MUX2_1", "A0", "X", [{"S": 0, "A1": 0}, {"S": 0, "A1": 1}])]
 
 
+@pytest.fixture(scope="module")
+def energy_bench(tmp_path_factory):
+    """(cell, pin, out, slew, load) -> the bench's half cycle energy (pJ): the input up and
+    25 ns later down, the energy from VDD over about 25 ns after each edge (far past settling),
+    the cycle's sum minus C_load VDD^2, the largest over the side vectors, halved; memoised."""
+    work, memo = tmp_path_factory.mktemp("energy"), {}
+    vdd = spice.corners()["tt"]["vdd"]
+
+    def run(cell, pin, out, sides, slew, load):
+        key = (cell, pin, out, slew, load)
+        if key not in memo:
+            r = slew / 0.6
+            t1 = 1.0 + r / 2                 # edge centres; each window starts 0.5 ns before its edge
+            t2, w1, w2 = t1 + 25, 0.5, t1 + 25 - r / 2 - 0.5
+            cycles = []
+            for k, side in enumerate(sides):
+                waves = {pin: [(0, 0)] + edge(t1, 0, 1, r) + edge(t2, 1, 0, r), **{p: [(0, v)] for p, v in side.items()}}
+                meas = [f".meas tran e1 integ i(vvdd) from={w1}n to={w2}n",
+                        f".meas tran e2 integ i(vvdd) from={w2}n to={w2 + 25}n"]
+                q = simulate(cell, "tt", waves, {out: load}, w2 + 25.1, meas, work, f"energy_{cell}_{slew}_{load}_{k}")
+                cycles.append(-(q["e1"] + q["e2"]) * vdd * 1e12 - load * vdd ** 2)
+            memo[key] = max(cycles) / 2
+        return memo[key]
+    return run
+
+
+def energy_problems(lib, cell, pin, out, slew, load, half) -> list[str]:
+    ip = [g for g in kids(lib.pin(cell, out), "internal_power") if g["attrs"].get("related_pin") == pin][0]
+    got = {n: lib.lookup(kids(ip, n)[0], slew, load) for n in ("rise_power", "fall_power")}
+    return [f"{cell} {pin}->{out} {n} at {slew} ns, {load} pF: {v:.4g} pJ, bench {half:.4g}"
+            for n, v in got.items() if v != pytest.approx(half, rel=0.02)]
+
+
 @pytest.mark.parametrize("cell,pin,out,sides", ENERGY_ARCS, ids=[a[0] for a in ENERGY_ARCS])
 @pytest.mark.parametrize("slew,load", [(0.05, 0.16), (3.2, 0.002)])
-def test_energy_equals_a_long_window_bench(cell, pin, out, sides, slew, load, tmp_path):
-    """The input up and 25 ns later down: the energy from VDD over about 25 ns after each edge
-    (far past settling), the cycle's sum minus C_load VDD^2, halved, is the Liberty rise and
-    fall power (the largest over the side vectors) within 2 %.  An integration stopped at 98 %
-    of the rail missed 2 % of C_load VDD^2 (INV_1 tt at 160 fF: 0.015 against 0.019 pJ)."""
-    vdd = spice.corners()["tt"]["vdd"]
-    r = slew / 0.6
-    t1 = 1.0 + r / 2                     # edge centres; each window starts 0.5 ns before its edge
-    t2, w1, w2 = t1 + 25, 0.5, t1 + 25 - r / 2 - 0.5
-    cycles = []
-    for k, side in enumerate(sides):
-        waves = {pin: [(0, 0)] + edge(t1, 0, 1, r) + edge(t2, 1, 0, r), **{p: [(0, v)] for p, v in side.items()}}
-        meas = [f".meas tran e1 integ i(vvdd) from={w1}n to={w2}n",
-                f".meas tran e2 integ i(vvdd) from={w2}n to={w2 + 25}n"]
-        q = simulate(cell, "tt", waves, {out: load}, w2 + 25.1, meas, tmp_path, f"energy{k}")
-        cycles.append(-(q["e1"] + q["e2"]) * vdd * 1e12 - load * vdd ** 2)
-    lib = LIBS["tt"]
-    ip = [g for g in kids(lib.pin(cell, out), "internal_power") if g["attrs"].get("related_pin") == pin][0]
-    for name in ("rise_power", "fall_power"):
-        assert lib.lookup(kids(ip, name)[0], slew, load) == pytest.approx(max(cycles) / 2, rel=0.02), name
+def test_energy_equals_a_long_window_bench(energy_bench, cell, pin, out, sides, slew, load):
+    """The Liberty rise and fall power is the bench's (the largest over the side vectors)
+    within 2 %.  An integration stopped at 98 % of the rail missed 2 % of C_load VDD^2 (INV_1
+    tt at 160 fF: 0.015 against 0.019 pJ)."""
+    half = energy_bench(cell, pin, out, sides, slew, load)
+    assert energy_problems(LIBS["tt"], cell, pin, out, slew, load, half) == []
+
+
+@pytest.mark.parametrize("factor", [1.021, 0.979, 1.019])
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_one_energy_entry_off_is_named(energy_bench, tmp_path, name, factor):
+    """The tt Liberty with INV_1's rise_power or fall_power at (3.2 ns, 2 fF) 2.1 % off the
+    bench, up or down: that table alone is named; 1.9 % passes."""
+    half = energy_bench("INV_1", "A", "Y", [{}], 3.2, 0.002)
+    text = (OUT / "lib" / f"{spice.corners()['tt']['name']}.lib").read_text()
+    lib = _lib_copy(tmp_path, "tt", D.set_point(text, "INV_1", rf"^\s*{name} \(", 6, 0, half * factor))
+    bad = energy_problems(lib, "INV_1", "A", "Y", 3.2, 0.002, half)
+    assert bad == ([] if factor == 1.019 else [bad[0]]) and (not bad or f" {name} " in bad[0]), bad
 
 
 # --- TIMBER constraints: the element in its group (char/timber.py) ------------------------------
