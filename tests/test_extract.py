@@ -108,8 +108,10 @@ def test_a_capacitor_added_or_dropped_fails():
     assert coupling_problems({k: v for k, v in REF.items() if k != ("A", "C")}, REF)
 
 
-def test_a_total_alone_past_the_tolerance_fails():
-    """Every pair of A just inside its own tolerance, all the same way: no pair is named, A's
-    total is."""
-    near = {k: v * (1 + 0.99 * (CAP_REL + CAP_ABS / v)) if "A" in k else v for k, v in REF.items()}
-    assert [p.split(" fF")[0] for p in coupling_problems(near, REF)] == ["total C of A 3.0013"]
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_total_alone_past_the_tolerance_fails(side):
+    """Every pair of A just inside its own tolerance, all the same way (above, then below the
+    C-only values): no pair is named, A's total alone is."""
+    near = {k: v * (1 + side * 0.99 * (CAP_REL + CAP_ABS / v)) if "A" in k else v for k, v in REF.items()}
+    bad = coupling_problems(near, REF)
+    assert len(bad) == 1 and bad[0].startswith("total C of A "), bad

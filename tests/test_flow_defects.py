@@ -45,12 +45,41 @@ def test_constants_and_tied_resets_route(tmp_path):
     164 fF: within the 1.52 pF of its drive, beyond the 0.16 pF every cell once stated)."""
     p, w = run(tmp_path, "ties_fanout")
     synth = (w / "results" / "1_synth.v").read_text()
-    assert not re.search(r"\d+'[bh][01]", synth)
-    loads = _tie_loads(synth)
-    assert len(loads) >= 34 and set(loads.values()) == {1}, loads
+    assert tie_problems(synth) == []
+    assert len(_tie_loads(synth)) >= 34
     out = p.stdout + p.stderr
     assert (w / "logs" / "drt.time").exists(), out[-2000:]
     assert p.returncode == 0, out[-2000:]
+
+
+def tie_problems(netlist: str) -> list[str]:
+    """Bare constants left in a synthesised netlist, and tie nets driving other than one pin."""
+    bad = [f"bare constant {m.group(0)}" for m in re.finditer(r"\d+'[bh][01]", netlist)]
+    return bad + [f"tie net {n} drives {k} pins" for n, k in sorted(_tie_loads(netlist).items()) if k != 1]
+
+
+NETLIST = """module m (a, y0, y1, y2);
+  input a; output y0, y1, y2;
+  TIEHI t0 (.L_HI(one_0));
+  TIEHI t1 (.L_HI(one_1));
+  TIELO t2 (.L_LO(zero_0));
+  BUF_2 b0 (.A(one_0), .X(y0));
+  BUF_2 b1 (.A(one_1), .X(y1));
+  NAND2_1 n0 (.A(a), .B(zero_0), .Y(y2));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("plant", ["good", "one tie on two pins", "one bare constant"])
+def test_one_shared_tie_or_bare_constant_is_named(plant):
+    """A made-up synthesised netlist whose ties each drive one pin: clean; one tie net given a
+    second pin, or one pin given a bare 1'b0: that alone is named."""
+    extra = {"good": "", "one tie on two pins": "  BUF_2 b9 (.A(one_1), .X(y9));\n",
+             "one bare constant": "  BUF_2 b9 (.A(1'b0), .X(y9));\n"}[plant]
+    bad = tie_problems(NETLIST.replace("endmodule", extra + "endmodule"))
+    want = {"good": [], "one tie on two pins": ["tie net one_1 drives 2 pins"],
+            "one bare constant": ["bare constant 1'b0"]}[plant]
+    assert bad == want, bad
 
 
 def test_late_path_is_repaired_or_stops(tmp_path):

@@ -39,3 +39,12 @@ def test_closest_pair_is_the_least_xor_in_either_order(monkeypatch, order):
     text = kitxor.report(rows, 2, 2)
     assert "| OURS_A | kit_near |" in text and "| OURS_B | kit_far |" in text
     assert "Closest pair: OURS_A vs kit_near" in text
+
+
+@pytest.mark.parametrize("odd", ["Activ", "GatPoly", "Metal1"])
+def test_a_pair_equal_on_two_layers_is_not_equal(odd):
+    """Made-up XOR areas: a pair differing only on one layer (each layer in turn, by 1e-6 µm²)
+    is no equal pair; among such pairs, the one equal on all three is the only one named."""
+    rows = [("OURS", "kit_a", {"Activ": 0.0, "GatPoly": 0.0, "Metal1": 0.0, odd: 1e-6}),
+            ("OURS", "kit_b", {"Activ": 0.0, "GatPoly": 0.0, "Metal1": 0.0})]
+    assert kitxor.equal(rows) == [("OURS", "kit_b")]

@@ -20,7 +20,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_check_table.py::test_every_multi_item_check_has_a_single_item_plant` | every row of the Checks and Figures tables | the plant column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's check and its missing part |
 | `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
 | `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
-| `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | partial: `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails`; missing: the total term below C-only | yes: the pair or net with both values; the cell in the node id |
+| `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails` (the total term alone, above and below), `tests/test_extract.py::test_a_coupling_moved_to_the_substrate_fails` | yes: the pair or net with both values; the cell in the node id |
 | `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | partial: `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (a signoff.json copy: DRC 1, or LVS false, each alone); missing: a merged GDS copy with one marker or one LVS defect among good cells run through the kit decks (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
 | `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
 | `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; each corner on its own Liberty (the slack signs: test_block_sta_clean) | 10 kB (the test's own); exact names | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
@@ -29,13 +29,13 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
 | `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | partial: `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (0.5 um, 0.28 um inside), `tests/test_flow_config.py::test_config_refuses_wrong_site`; missing: every other key, a margin just past the overhang, the grid term | partly: pytest shows the compared expression, no message |
 | `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
-| `tests/test_flow_defects.py::test_constants_and_tied_resets_route` | >= 34 tie nets of the ties_fanout design; every step of its run | no bare constant after synthesis; each tie drives one pin; detailed routing ran; the run exits 0 | 1 pin per tie; >= 34 tie nets | none: no netlist with one tie driving two pins, or one bare constant, among good ones | yes: tie net -> pin count |
+| `tests/test_flow_defects.py::test_constants_and_tied_resets_route` | >= 34 tie nets of the ties_fanout design; every step of its run | no bare constant after synthesis; each tie drives one pin; detailed routing ran; the run exits 0 | 1 pin per tie; >= 34 tie nets | `tests/test_flow_defects.py::test_one_shared_tie_or_bare_constant_is_named` (a made-up netlist: one tie net given a second pin, or one bare constant, the rest clean) | yes: tie net -> pin count |
 | `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` | the late_path design at 11.5 ns | two 'worst slack max' lines in grt.log; exit 0, or STA stops naming a setup slack | slack 0 | n/a: a design-level defect case with one path; its verdict is a pass or a named STA stop | partly: the output tail |
 | `tests/test_inputs.py::test_malformed_template` | 7 sections of template/prawl.toml and their keys; 23 conditions recomputed from [rules] | section present; key present; each condition; valid TOML | 1e-6 slack on each condition (prawl/template.py) | partial: the test plants nmos.active_top +0.07 um (trips nmos.w_max too), a renamed section and garbled TOML; missing: the other 21 conditions alone, the other side, a case just past 1e-6 | yes: every failed condition and the file path |
 | `tests/test_integrity_damage.py::test_lef_pin_shift_caught` | every pin x shape of INV_1 and AOI21_1 | shape on its own net's metal; a net; one net; a Metal1 or Metal2 shape | any area off the metal (exact) | n/a: a plant (one pin's Metal1 rect moved 1 um among the cell's pins; the other pins are not asserted to pass) | yes: cell, pin, layer, rect |
 | `tests/test_integrity_damage.py::test_lvs_damage_caught` | 6 (damage, cell) pairs, each with its original as control | the control matches; the damaged copy does not | kit LVS match | n/a: a plant (only contact, two inputs swapped, an inner wire cut) | yes: the damage and the LVS reason |
 | `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
-| `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | partial: `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones); missing: a pair equal on two layers and not the third, each layer as the odd one | yes: the equal pairs |
+| `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones, kit GDS), `tests/test_integrity_kitxor.py::test_a_pair_equal_on_two_layers_is_not_equal` (made-up areas: each layer in turn the only one differing) | yes: the equal pairs |
 | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
 | `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | partial: `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one entry of 8 kinds, each side), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`; missing: timing_type, just past (1.5 steps is half a tolerance past) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
