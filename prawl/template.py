@@ -56,47 +56,51 @@ def load(path: Path = PATH) -> SimpleNamespace:
     return t
 
 
-def _check(t, path):
-    """Recompute the stack from the rules; any mismatch is an error in the table."""
-    r, row, ring, n, p = t.rules, t.row, t.ring, t.nmos, t.pmos
-    eps = 1e-6
-    errs = []
+EPS = 1e-6      # µm: how far a relation of the table may miss (the table is written to 0.01)
 
-    def need(cond, msg):
-        if not cond:
-            errs.append(msg)
 
-    need(abs(row.tracks * row.m1_pitch - row.height) < eps, "row.height != tracks x m1_pitch")
+def relations(t) -> list[tuple[str, str, float]]:
+    """(name, kind, value) of every relation the table keeps with the kit rules it quotes: kind
+    "eq" holds when |value| < EPS, "ge" when value >= -EPS (value = left - right)."""
+    r, row, ring, n, p, rt = t.rules, t.row, t.ring, t.nmos, t.pmos, t.route
     half = ring.width / 2
-    need(ring.width >= r.cnt_size + 2 * r.cnt_act_enc - eps, "ring.width cannot hold a tie Cont")
-    need(ring.width + 2 * r.tgo_act >= r.tgo_width - eps, "ring.width: ThickGateOx over a ring side below TGO.f")
-    need(ring.nwell_overhang >= half + r.nw_hv - eps, "ring.nwell_overhang vs NW.e1")
-    need(half + r.act_space + r.cnt_act_enc + r.cnt_size / 2 <= row.site_width + ring.edge_shift + eps,
-         "ring.edge_shift too small for Act.b next to a ring side")
-    gy_n = n.gate_track * row.m1_pitch
-    gy_p = p.gate_track * row.m1_pitch
-    need(abs(n.active_top - (gy_n - r.cnt_size / 2 - r.cnt_gat_act)) < eps, "nmos.active_top vs Cnt.e")
-    need(n.active_bottom_min >= half + r.psd_gate_hv + r.psd_ptap_enc - eps, "nmos.active_bottom_min vs pSD.j1")
-    need(ring.p_inner[0] >= gy_n + r.cnt_size / 2 + r.cnt_gat_enc + r.gat_space_act - eps, "ring.p_inner vs Gat.d")
-    need(ring.nwell_y >= ring.p_inner[1] + r.nw_hv - eps, "ring.nwell_y vs NW.f1")
-    need(ring.nwell_y <= ring.n_inner[0] - r.nw_hv + eps, "ring.nwell_y vs NW.e1")
-    need(ring.n_inner[1] <= gy_p - r.cnt_size / 2 - r.cnt_gat_enc - r.gat_space_act + eps, "ring.n_inner vs Gat.d")
-    need(abs(p.active_bottom - (gy_p + r.cnt_size / 2 + r.cnt_gat_act)) < eps, "pmos.active_bottom vs Cnt.e")
-    need(p.active_top_max <= row.height - half - r.psd_gate_hv - 0.03 + eps, "pmos.active_top_max vs pSD.i1/pSD.d1")
-    need(abs(n.w_max - (n.active_top - n.active_bottom_min)) < eps, "nmos.w_max")
-    need(abs(p.w_max - (p.active_top_max - p.active_bottom)) < eps, "pmos.w_max")
-    need(ring.p_inner[1] - ring.p_inner[0] >= ring.width - eps, "p_inner narrower than ring.width")
-    need(ring.n_inner[1] - ring.n_inner[0] >= ring.width - eps, "n_inner narrower than ring.width")
-    need(row.rail_width <= 2 * (row.m1_pitch - r.m1_width / 2 - r.m1_space) + eps, "rail blocks track 1")
-    rt = t.route
-    need(row.m1_pitch - rt.via_pad_m3[1] >= r.m3_space - eps, "Metal3 pads on adjacent tracks vs M3.b")
-    need(rt.m2_stack_patch[0] * rt.m2_stack_patch[1] >= r.m2_area - eps, "m2_stack_patch below M2.d")
-    need(2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 >= r.m2_space - eps,
-         "m2_stack_patch too close to Metal2 two tracks away")
-    need(2 * row.m1_pitch - rt.m2_stack_patch[1] >= r.m2_space - eps,
-         "m2_stack_patches two tracks apart closer than M2.b")
-    need(row.site_width - rt.m2_stack_patch[0] >= r.m2_space - eps,
-         "m2_stack_patches on neighbouring columns closer than M2.b")
+    gy_n, gy_p = n.gate_track * row.m1_pitch, p.gate_track * row.m1_pitch
+    return [
+        ("row.height != tracks x m1_pitch", "eq", row.tracks * row.m1_pitch - row.height),
+        ("ring.width cannot hold a tie Cont", "ge", ring.width - (r.cnt_size + 2 * r.cnt_act_enc)),
+        ("ring.width: ThickGateOx over a ring side below TGO.f", "ge", ring.width + 2 * r.tgo_act - r.tgo_width),
+        ("ring.nwell_overhang vs NW.e1", "ge", ring.nwell_overhang - (half + r.nw_hv)),
+        ("ring.edge_shift too small for Act.b next to a ring side", "ge",
+         row.site_width + ring.edge_shift - (half + r.act_space + r.cnt_act_enc + r.cnt_size / 2)),
+        ("nmos.active_top vs Cnt.e", "eq", n.active_top - (gy_n - r.cnt_size / 2 - r.cnt_gat_act)),
+        ("nmos.active_bottom_min vs pSD.j1", "ge", n.active_bottom_min - (half + r.psd_gate_hv + r.psd_ptap_enc)),
+        ("ring.p_inner vs Gat.d", "ge", ring.p_inner[0] - (gy_n + r.cnt_size / 2 + r.cnt_gat_enc + r.gat_space_act)),
+        ("ring.nwell_y vs NW.f1", "ge", ring.nwell_y - (ring.p_inner[1] + r.nw_hv)),
+        ("ring.nwell_y vs NW.e1", "ge", ring.n_inner[0] - r.nw_hv - ring.nwell_y),
+        ("ring.n_inner vs Gat.d", "ge", gy_p - r.cnt_size / 2 - r.cnt_gat_enc - r.gat_space_act - ring.n_inner[1]),
+        ("pmos.active_bottom vs Cnt.e", "eq", p.active_bottom - (gy_p + r.cnt_size / 2 + r.cnt_gat_act)),
+        ("pmos.active_top_max vs pSD.i1/pSD.d1", "ge", row.height - half - r.psd_gate_hv - 0.03 - p.active_top_max),
+        ("nmos.w_max", "eq", n.w_max - (n.active_top - n.active_bottom_min)),
+        ("pmos.w_max", "eq", p.w_max - (p.active_top_max - p.active_bottom)),
+        ("p_inner narrower than ring.width", "ge", ring.p_inner[1] - ring.p_inner[0] - ring.width),
+        ("n_inner narrower than ring.width", "ge", ring.n_inner[1] - ring.n_inner[0] - ring.width),
+        ("rail blocks track 1", "ge", 2 * (row.m1_pitch - r.m1_width / 2 - r.m1_space) - row.rail_width),
+        ("Metal3 pads on adjacent tracks vs M3.b", "ge", row.m1_pitch - rt.via_pad_m3[1] - r.m3_space),
+        ("m2_stack_patch below M2.d", "ge", rt.m2_stack_patch[0] * rt.m2_stack_patch[1] - r.m2_area),
+        ("m2_stack_patch too close to Metal2 two tracks away", "ge",
+         2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 - r.m2_space),
+        ("m2_stack_patches two tracks apart closer than M2.b", "ge", 2 * row.m1_pitch - rt.m2_stack_patch[1] - r.m2_space),
+        ("m2_stack_patches on neighbouring columns closer than M2.b", "ge", row.site_width - rt.m2_stack_patch[0] - r.m2_space),
+    ]
+
+
+def holds(kind: str, value: float) -> bool:
+    return abs(value) < EPS if kind == "eq" else value >= -EPS
+
+
+def _check(t, path):
+    """Recompute the stack from the rules; any relation missed is an error in the table."""
+    errs = [name for name, kind, value in relations(t) if not holds(kind, value)]
     if errs:
         raise TemplateError(f"{path}: inconsistent with the kit rules it quotes: " + "; ".join(errs))
 

@@ -1,7 +1,9 @@
 """Bad input stops the build with the file and the problem named (issue: Release 1 foundation)."""
+import copy
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -91,3 +93,66 @@ def test_setup_problem_stops_the_build_untouched(case, words, tmp_path):
     out = p.stdout + p.stderr
     assert p.returncode != 0 and words in out and "Traceback" not in out, out[-2000:]
     assert _untouched() == before, f"a build stopped for '{case}' touched files"
+
+
+# --- each relation of the row template, just past its limit, on a copy of the table ---------------
+def _leaves(raw):
+    """(section, key, index or None) of every number in the table."""
+    for sec, d in raw.items():
+        for k, v in d.items():
+            if isinstance(v, (int, float)) and not isinstance(v, bool):
+                yield sec, k, None
+            elif isinstance(v, list):
+                yield from ((sec, k, i) for i, x in enumerate(v) if isinstance(x, (int, float)))
+
+
+def _moved(raw, leaf, delta):
+    out = copy.deepcopy(raw)
+    sec, k, i = leaf
+    if i is None:
+        out[sec][k] += delta
+    else:
+        out[sec][k][i] += delta
+    return out
+
+
+def _failing(raw) -> list[str]:
+    try:
+        template._check(template._ns(raw), "copy")
+    except template.TemplateError as e:
+        return str(e).split("quotes: ", 1)[1].split("; ")
+    return []
+
+
+RAW = tomllib.loads((ROOT / "template" / "prawl.toml").read_text())
+NAMES = [n for n, _, _ in template.relations(template._ns(RAW))]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_each_relation_fails_just_past_its_limit(name):
+    """Each relation the row template keeps with the kit rules: one number of a copy of the
+    table moved (by bisection) to the first value at which the relation misses EPS fails it,
+    on each side of an equality, and the last value before that passes.  The number moved is
+    the one feeding the fewest relations; where it feeds this one alone, it alone fails."""
+    base = {n: v for n, _, v in template.relations(template._ns(RAW))}
+    kind = next(k for n, k, _ in template.relations(template._ns(RAW)) if n == name)
+    def value(raw, n=name):
+        return next(v for m, _, v in template.relations(template._ns(raw)) if m == n)
+    feeds = {}
+    for leaf in _leaves(RAW):
+        moved = {n: v for n, _, v in template.relations(template._ns(_moved(RAW, leaf, 1e-3)))}
+        feeds[leaf] = {n for n in base if abs(moved[n] - base[n]) > 1e-9}
+    leaf = min((lf for lf in feeds if name in feeds[lf]), key=lambda lf: (len(feeds[lf]), lf))
+    slope = (value(_moved(RAW, leaf, 1e-3)) - base[name]) / 1e-3
+    # the limits the value may not cross: -EPS for ge; -EPS and +EPS for eq
+    for limit in ([-template.EPS] if kind == "ge" else [-template.EPS, template.EPS]):
+        lo, hi = 0.0, (limit - base[name]) / slope * 1.5          # bracket the crossing
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            ok = template.holds(kind, value(_moved(RAW, leaf, mid)))
+            lo, hi = (mid, hi) if ok else (lo, mid)
+        assert abs(value(_moved(RAW, leaf, hi)) - limit) < 1e-9
+        past = _failing(_moved(RAW, leaf, hi))
+        assert name in past and name not in _failing(_moved(RAW, leaf, lo)), (leaf, past)
+        if feeds[leaf] == {name}:
+            assert past == [name], (leaf, past)
