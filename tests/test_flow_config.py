@@ -83,9 +83,17 @@ def test_fillers_are_written_widest_first_in_either_template_order(tmp_path, mon
     assert _config(tmp_path)["fill_cells"].split() == ["FILL_4", "FILL_1"]
 
 
-def test_config_refuses_margin_inside_nwell(tmp_path):
-    with pytest.raises(flow.FlowError, match="NWell overhang"):
-        _config(tmp_path, margin=0.5)
+@pytest.mark.parametrize("margin, ok", [(0.5, False), (0.779999, False), (0.78, True)])
+def test_config_refuses_margin_inside_nwell(tmp_path, margin, ok):
+    """The core margin just inside the NWell overhang (0.78 µm) is refused; at it, the core
+    corner snaps up to the site and row grid."""
+    if ok:
+        v = _config(tmp_path, margin=margin)
+        t = template.get()
+        assert (float(v["core_margin_x"]), float(v["core_margin_y"])) == (2 * t.row.site_width, t.row.height)
+    else:
+        with pytest.raises(flow.FlowError, match="NWell overhang"):
+            _config(tmp_path, margin=margin)
 
 
 def test_config_refuses_wrong_site(tmp_path):
