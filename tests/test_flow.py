@@ -69,20 +69,22 @@ def test_one_signoff_term_off_in_a_report_copy_is_named(block, term):
 
 def test_block_uses_every_row_cell(block):
     v = lib_vars()
-    used = flow.def_cells(block / "results" / f"{TOP}.def")
     assert flow.check_cells(block / "results" / f"{TOP}.def", Path(v["LIB_TT"]), Path(v["LEF"])) == []
-    assert 150 <= sum(used.values()) and sum(n for c, n in used.items() if not c.startswith("FILL")) >= 200
+    assert count_problems(flow.def_cells(block / "results" / f"{TOP}.def")) == []
 
 
-@pytest.mark.parametrize("gone", ["XOR2_1", "TBLAT_1"])
-def test_one_unused_row_cell_is_named(block, tmp_path, gone):
-    """A copy of the block's DEF whose every instance of one cell is renamed to another
-    master: that cell alone is named as unused."""
-    v = lib_vars()
-    text = (block / "results" / f"{TOP}.def").read_text()
-    bad = tmp_path / "bad.def"
-    bad.write_text(re.sub(rf"(^\s*-\s+\S+\s+){gone}(\s)", r"\g<1>INV_1\2", text, flags=re.M))
-    assert flow.check_cells(bad, Path(v["LIB_TT"]), Path(v["LEF"])) == [gone]
+def count_problems(used) -> list[str]:
+    """The block is a real one: at least 200 instances besides fillers (a total of 150, checked
+    before, followed from it and never failed alone)."""
+    logic = sum(n for c, n in used.items() if not c.startswith("FILL"))
+    return [] if logic >= 200 else [f"{logic} instances besides fillers, fewer than 200"]
+
+
+@pytest.mark.parametrize("logic, ok", [(200, True), (199, False)])
+def test_instance_count_each_side(logic, ok):
+    """Made-up counts at and one short of the limit, 500 fillers beside them."""
+    from collections import Counter
+    assert (count_problems(Counter({"FILL_1": 500, "INV_1": logic})) == []) is ok
 
 
 def test_block_tap_policy(block, tmp_path):

@@ -133,6 +133,10 @@ def test_run_with_swapped_rc_files_fails(spec, block, tmp_path):
      "set_input_delay 4.0001 -clock [get_clocks {clk}] -add_delay [get_ports {load}]", "input delay 4.0001"),
     ("set_output_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]",
      "set_output_delay 3.9999 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]", "output delay 3.9999"),
+    ("set_input_transition 0.2000 [get_ports {din_0_}]", "set_input_transition 0.2001 [get_ports {din_0_}]",
+     "input transition 0.2001"),
+    ("set_load -pin_load 0.0100 [get_ports {chain_q}]", "set_load -pin_load 0.0099 [get_ports {chain_q}]",
+     "output load pF 0.0099"),
     ("set_max_transition 1.6000", "set_max_transition 1.6100", "max transition 1.61")])
 def test_run_with_one_constraint_off_fails_alone(spec, block, tmp_path, old, new, word):
     r = _copy_reports(block, tmp_path)
@@ -141,6 +145,16 @@ def test_run_with_one_constraint_off_fails_alone(spec, block, tmp_path, old, new
     (r / "sta_constraints.sdc").write_text(sdc.replace(old, new, 1))
     bad = sv.used(spec, r)
     assert len(bad) == 1 and word in bad[0], bad
+
+
+@pytest.mark.parametrize("corner", ["ss", "tt", "ff"])
+def test_run_with_one_corner_on_another_liberty_fails_alone(spec, block, tmp_path, corner):
+    r = _copy_reports(block, tmp_path)
+    sta = json.loads((r / "sta.json").read_text())
+    sta["corners_liberty"][corner] = "prawl_ss_3p00V_150C.lib"
+    (r / "sta.json").write_text(json.dumps(sta))
+    bad = sv.used(spec, r)
+    assert bad == [f"sta.json: corner {corner} read prawl_ss_3p00V_150C.lib, SPEC.md {spec['corners'][corner]['liberty']}"], bad
 
 
 def test_run_without_its_constraints_stops(spec, block, tmp_path):

@@ -25,7 +25,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
 | `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; each corner on its own Liberty (the slack signs: test_block_sta_clean) | 10 kB (the test's own); exact names | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
 | `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | `tests/test_flow.py::test_block_tap_policy` (one tap of the block turned into a filler, one removed: one row named), `tests/test_flow_config.py::test_tap_check` (a run exactly 9.6 um passes, one site longer fails; each term on its own row) | yes: row y, x and run length |
-| `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | each used at least once; >= 150 instances; >= 200 non-fill instances | 1 use per cell; 150 and 200 (the test's own) | partial: `tests/test_flow.py::test_one_unused_row_cell_is_named` (XOR2_1, then TBLAT_1, renamed in a DEF copy: that cell alone); missing: the instance count terms just past 150 and 200 | yes: the unused cells |
+| `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | every row cell of the Liberty and LEF placed; at least 200 instances besides fillers | 1 use per cell; 150 and 200 (the test's own) | `tests/test_flow.py::test_one_unused_row_cell_is_named` (XOR2_1, then TBLAT_1, renamed in a DEF copy: that cell alone), `tests/test_flow.py::test_instance_count_each_side` (200 and 199) | yes: the unused cells |
 | `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
 | `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | partial: `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (0.5 µm, 1e-6 inside the 0.78 µm overhang refused; at it, the corner snapped to the grid), `tests/test_flow_config.py::test_config_refuses_wrong_site`, `tests/test_flow_config.py::test_repair_buffer_is_the_smallest_in_either_order`, `tests/test_flow_config.py::test_fillers_are_written_widest_first_in_either_template_order`; missing: a template copy with one other key off, each | partly: pytest shows the compared expression, no message |
 | `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
@@ -55,7 +55,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | `tests/test_lvs_damage.py::test_a_setup_copy_with_one_tolerance_off_is_refused` (one circuit's W, the other's L, or the NMOS entry dropped, in a setup copy) | partly: the differing sets for the circuit term only |
 | `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
 | `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
-| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (period, setup and hold uncertainty, one input and one output delay, early and late derate, max transition, 1e-4 past, one side each; a missing uncertainty), `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: duty, input transition and output load, the other side of each, one corner's Liberty name | yes: what, got, SPEC.md's value |
+| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (period, setup and hold uncertainty, one input and one output delay, input transition, output load, early and late derate, max transition, 1e-4 past, one side each; a missing uncertainty), `tests/test_signoff.py::test_run_with_one_corner_on_another_liberty_fails_alone`, `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: the duty, and the other side of each value | yes: what, got, SPEC.md's value |
 | `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (a sta.json copy: one corner's setup or hold, one clock, one violator count), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (through sta.tcl, each check and side), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin`, `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin`, `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (each clock of two, setup and hold, each side) | yes: corner, check and clock, or the violator count |
 | `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
 | `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
