@@ -45,7 +45,7 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 35 min on 6 processes, then the latch variants again with `--variants`, 6.5 min on 8; sweep 23 min on 6: the runs that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s), each generator job 2-9 min; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
@@ -323,8 +323,8 @@ name order take tt, ss, ff in turn (the plain flip-flop and latch at every corne
 type each has at the interior point, a TIMBER element one constraint test (setup_rise,
 hold_fall, setup_fall in turn) and the capacitance of D and of its first tap (2-core stage:
 442 s in a clean-clone `taskset -c 0,1 bash .ci/run`, whose whole run took 1972 s);
-damaged copies of the Liberty (each entry type x 0.5 and x 2, a value 1.5 tolerance steps off
-either side, rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
+damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
+its tolerance either side (1.01 steps; 0.99 steps passes, and every other entry still does), rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
 cell at every corner into reports/libcheck.md (3708 entries; six disagree, all leakage of
 TBFF3_1 and TBLAT_1 at ff with CLK and D low: on the extracted netlist no operating point
@@ -398,7 +398,7 @@ tests/test_timber_ci.py::test_hold_bound_holds).
 | `libs.ref/prawl/` | released views (committed, regenerated and compared in CI) |
 | `reports/` | generated reports (each names the command that regenerates it) |
 | `spec/` | `targets.toml` (copy of the spec's targets), `checks.toml` (target id -> check) |
-| `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere |
+| `tests/` | pytest; `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere; `tests/README.md` "What each check guarantees": per check its items, terms, limits and the test planting one bad item among good ones, per worst/least/greatest value its both-orders test (kept whole by `tests/test_check_table.py`) |
 
 Outputs go to `build/` (never committed).  A test run writes its shared runs (the routed
 block, the TIMBER CI subset, the regenerated views) once per session into
