@@ -87,6 +87,17 @@ def test_instance_count_each_side(logic, ok):
     assert (count_problems(Counter({"FILL_1": 500, "INV_1": logic})) == []) is ok
 
 
+@pytest.mark.parametrize("gone", ["XOR2_1", "TBLAT_1"])
+def test_one_unused_row_cell_is_named(block, tmp_path, gone):
+    """A copy of the block's DEF whose every instance of one cell is renamed to another
+    master: that cell alone is named as unused."""
+    v = lib_vars()
+    text = (block / "results" / f"{TOP}.def").read_text()
+    bad = tmp_path / "bad.def"
+    bad.write_text(re.sub(rf"(^\s*-\s+\S+\s+){gone}(\s)", r"\g<1>INV_1\2", text, flags=re.M))
+    assert flow.check_cells(bad, Path(v["LIB_TT"]), Path(v["LEF"])) == [gone]
+
+
 def test_block_tap_policy(block, tmp_path):
     v = lib_vars()
     d = block / "results" / f"{TOP}.def"
