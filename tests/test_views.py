@@ -333,3 +333,36 @@ def test_one_late_output_at_one_corner_is_the_only_difference(late, bad_corner):
     for c in ("tt", "ss"):
         bad = funcsim.differ(want, got[c], ["Q", "QN"])
         assert [b[0] for b in bad] == ([1] if c == bad_corner else [])
+
+
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("side", [1, -1])
+def test_tie_dc_verdict_each_side(high, side):
+    """TIEHI / TIELO under 10 µA: 1 mV on the rail side of 90 % (10 %) of VDD holds, 1 mV past
+    it fails, at each corner's VDD."""
+    for c in ("tt", "ss"):
+        vdd = spice.corners()[c]["vdd"]
+        limit = (0.9 if high else 0.1) * vdd
+        v = limit + side * 1e-3 * (1 if high else -1)
+        assert funcsim.tie_holds(v, vdd, high) is (side > 0)
+
+
+@pytest.mark.parametrize("i, ok", [(0.999e-9, True), (-0.999e-9, True), (1.001e-9, False), (-1.001e-9, False)])
+def test_no_logic_dc_verdict_each_side(i, ok):
+    """TAP and FILL: a supply current just under 1 nA (either sign) passes, just over fails."""
+    assert funcsim.quiet(i) is ok
+
+
+@pytest.mark.parametrize("who", ["model", "ngspice"])
+@pytest.mark.parametrize("pin", ["Q", "ERR"])
+def test_one_timber_observation_off_is_named(who, pin):
+    """Made-up TIMBER cycles (Q and a flag intended per cycle): one pin of one cycle off in the
+    model or in ngspice (late: still x, or the old level) is the only disagreement named."""
+    from prawl.verify import timbersim
+    cyc = [{"want": {"Q": 1, "ERR": 0}}, {"want": {"Q": 0, "ERR": 1}}, {"want": {"Q": 1, "ERR": 0}}]
+    model = [{k: str(v) for k, v in c["want"].items()} for c in cyc]
+    spice = [dict(r) for r in model]
+    assert timbersim.disagreements(cyc, model, spice) == []
+    (model if who == "model" else spice)[1][pin] = "x"
+    bad = timbersim.disagreements(cyc, model, spice)
+    assert len(bad) == 1 and bad[0].startswith(f"cycle 1 {pin}:"), bad

@@ -120,11 +120,20 @@ def dc_test(cell, corner, work: Path) -> tuple[bool, str]:
         d.cards.append(f"iload {o.lower()} 0 dc {'10u' if high else '-10u'}")
         d.op_point("op", [f"v({o.lower()})"])
         v = d.run(work, f"dc_{corner}")["op"][0]
-        ok = v > 0.9 * d.vdd if high else v < 0.1 * d.vdd
-        return ok, f"{o} = {v:.3f} V with 10 µA load"
+        return tie_holds(v, d.vdd, high), f"{o} = {v:.3f} V with 10 µA load"
     d.op_point("op", ["-i(vvdd)"])
     i = d.run(work, f"dc_{corner}")["op"][0]
-    return abs(i) < 1e-9, f"I(VDD) = {i * 1e12:.3f} pA"
+    return quiet(i), f"I(VDD) = {i * 1e12:.3f} pA"
+
+
+def quiet(i: float) -> bool:
+    """A cell without logic (TAP, FILL) draws under 1 nA from VDD, either sign."""
+    return abs(i) < 1e-9
+
+
+def tie_holds(v: float, vdd: float, high: bool) -> bool:
+    """A tie output under its 10 µA load stays within 10 % of VDD of its rail."""
+    return v > 0.9 * vdd if high else v < 0.1 * vdd
 
 
 def check(name: str, corner: str, vfile: Path, work: Path | None = None) -> tuple[bool, str]:

@@ -146,12 +146,15 @@ def check(cell, corner: str, vfile: Path, work: Path) -> tuple[bool, str]:
     E = Element(cell, corner)
     cyc = cycles(E)
     model, spice = icarus(E, cyc, vfile, work), ngspice(E, cyc, work)
-    bad = []
-    for k, (c, m, s) in enumerate(zip(cyc, model, spice)):
-        for pin, want in c["want"].items():
-            if not (m.get(pin) == s.get(pin) == str(want)):
-                bad.append(f"cycle {k} {pin}: intended {want}, model {m.get(pin)}, ngspice {s.get(pin)}")
+    bad = disagreements(cyc, model, spice)
     if bad:
         return False, f"{len(bad)} disagreements; " + "; ".join(bad[:3])
     n = sum(len(c["want"]) for c in cyc)
     return True, f"{len(cyc)} cycles, {n} intended values: model and ngspice agree"
+
+
+def disagreements(cyc, model, spice) -> list[str]:
+    """Every cycle and pin where the model, ngspice and the intended value are not all equal."""
+    return [f"cycle {k} {pin}: intended {want}, model {m.get(pin)}, ngspice {s.get(pin)}"
+            for k, (c, m, s) in enumerate(zip(cyc, model, spice)) for pin, want in c["want"].items()
+            if not (m.get(pin) == s.get(pin) == str(want))]

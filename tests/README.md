@@ -88,7 +88,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
 | `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | `tests/test_views.py::test_a_cell_missing_from_one_view_is_named` (NAND2_1 renamed in each one of the 6 files; INV_1 found in all) | yes: cell and the views it is missing from |
 | `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | `tests/test_views.py::test_one_changed_view_among_equal_ones_is_named` (each of the 6 files changed by one byte, then removed, the others equal) | yes: every differing file |
-| `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | partial: `tests/test_views.py::test_one_late_output_at_one_corner_is_the_only_difference` (made-up samples: one output of two late or wrong at one step of one corner; unknown model values not judged); missing: the DC tests (TIE, TAP, FILL) each side of their limits, the TIMBER cells through timbersim | yes: cell, step, model and spice values |
+| `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | `tests/test_views.py::test_one_late_output_at_one_corner_is_the_only_difference` (made-up samples: one output of two late or wrong at one step of one corner; unknown model values not judged), `tests/test_views.py::test_one_timber_observation_off_is_named` (TIMBER: Q or a flag of one cycle off in the model or in ngspice), `tests/test_views.py::test_tie_dc_verdict_each_side`, `tests/test_views.py::test_no_logic_dc_verdict_each_side` (the DC limits 1 mV or 1 pA each side) | yes: cell, step, model and spice values |
 | `tests/test_views.py::test_kept_numbers_use_the_declared_period` | 3 elements x 3 corners of timber/char | kept c_ns = c of timber/params.toml | exact | `tests/test_views.py::test_one_kept_file_off_its_period_is_named` (copies: TBFF3_1 at ss 10 ps off c, either way, the others on it) | yes: path and both values |
 | `tests/test_views.py::test_kit_comparison_is_current` | every cell row of reports/compare_kit.md | text equality | exact | `tests/test_views.py::test_one_stale_report_line_is_named` (one row changed, one row gone: that line alone named) | yes: every differing line |
 | `tests/test_views.py::test_openroad_reads_lef` | the released LEF read with the kit tech LEF | exit 0; no ERROR; created N library cells with N = every cell | exact count | n/a: one item only (one file, one count) | partly: the whole output |
