@@ -92,10 +92,13 @@ def _decisive_cycle(job: dict, work) -> int:
                 and tm.parse_got(job["cycles"][i]["got"])["Q"] is not None)
 
 
-def test_one_flipped_observation_fails_on_that_point(fixture, models, tmp_path):
-    """One observed Q flipped in one job (the first whose taps the Liberty covers), every other
-    observation as made: the check fails on that point and no other."""
-    fx = json.loads(json.dumps(_at(fixture, "tt")))
+@pytest.mark.parametrize("term", ["Q", "flag"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_flipped_observation_fails_on_that_point(fixture, models, tmp_path, corner, term):
+    """One observed Q, or one error/select flag, flipped in one job of one corner (the first
+    whose taps the Liberty covers), every other observation as made: the check fails on that
+    point and no other."""
+    fx = json.loads(json.dumps(_at(fixture, corner)))
     for name in sorted(fx["jobs"]):
         try:
             n = _decisive_cycle(fx["jobs"][name], tmp_path / "sdf")
@@ -104,7 +107,8 @@ def test_one_flipped_observation_fails_on_that_point(fixture, models, tmp_path):
             continue
     job = fx["jobs"][name]
     got = tm.parse_got(job["cycles"][n]["got"])
-    got["Q"] = 1 - got["Q"]
+    pin = "Q" if term == "Q" else sorted(k for k in got if k != "Q")[0]
+    got[pin] = 1 - got[pin]
     job["cycles"][n]["got"] = tm.fmt(got)
     ok, lines = _check(fx, models, tmp_path)
     bad = _disagreements(lines)
@@ -218,3 +222,30 @@ def test_boundary_pair_is_ordered_whatever_the_constraint_signs(setup, hold, wan
     got = tm.boundaries(v, job, {"DCK1": 2.0, "DCK2": 4.0}, cons)
     assert got[0] == {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
     assert got[1]["rise"] == pytest.approx(want) and got[1]["fall"] == pytest.approx(want)
+
+
+@pytest.mark.parametrize("tap", ["DCK1", "DCK3"])
+def test_one_tap_off_the_liberty_is_named(tap, tmp_path, monkeypatch):
+    """One tap's expected delay 3 ps off, the other as the Liberty gives: the check stops
+    naming that tap."""
+    real = tm.expected_taps
+
+    def moved(lib, var, n):
+        return {t: {e: v + (0.003 if t == tap else 0.0) for e, v in d.items()} for t, d in real(lib, var, n).items()}
+    monkeypatch.setattr(tm, "expected_taps", moved)
+    with pytest.raises(tm.ModelError, match=rf"{tap}\b") as e:
+        tm.tap_sdf(variants(True)["TBLAT-C2"], "tt", tmp_path)
+    other = "DCK3" if tap == "DCK1" else "DCK1"
+    assert other not in str(e.value), str(e.value)
+
+
+@pytest.mark.parametrize("rise, ok", [(1.0014, True), (0.9986, True), (1.0016, False), (0.9984, False), (None, False)])
+def test_annotated_tap_each_side_of_1_5_ps(rise, ok):
+    """A tap rising in Icarus 1.4 ps from the SDF's delay (either way) passes, 1.6 ps fails, no
+    rise fails; the other tap on time beside it."""
+    from prawl.timber.scenarios import edge
+    var = variants(True)["TBLAT-C2"]
+    waves = {"DCK1": [(0.0, "0")] + ([(edge(1) + rise, "1")] if rise is not None else []),
+             "DCK3": [(0.0, "0"), (edge(1) + 2.0, "1")]}
+    bad = tm.annotated(waves, {"DCK1": 1.0, "DCK3": 2.0}, {"args": {}}, var)
+    assert (bad == []) is ok and all(b.startswith("DCK1 ") for b in bad), bad

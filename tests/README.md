@@ -82,7 +82,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` | 4 late cycles, one taken | Q, SO1, SO2, X (None) | 1.05 x the bound | n/a: a plant | no: compares the ok list |
 | `tests/test_timber_hold.py::test_rule4_passes_when_nothing_is_taken` | 4 cycles at and 5 % past the bound, each variant | every verdict hold and ok | the bound | n/a: the clean control of the rule-4 plants | no: bare assert |
 | `tests/test_timber_models.py::test_fixture_made_on_this_build` | every cell digest of the fixture | sha256 equal to the built netlist's | exact | `tests/test_timber_models.py::test_stale_digest_names_cell_and_command` (one digest zeroed among good ones) | yes: cell, both digests, refresh command |
-| `tests/test_timber_models.py::test_models_agree` | per corner: fixture jobs x decisive cycles x Q and flags; each tap; digests | model = ngspice per output; tap within 1.5 ps of the SDF; SDF within 2 ps of the Liberty; decisive > 0; no stale digest | decisive margin c/20 (STEP); 1.5 ps; 2 ps (prawl/verify/timbermodel.py) | partial: `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` (one Q at tt), `tests/test_timber_models.py::test_sdf_taps_match_the_liberty` (all taps at once); missing: a flag, ss and ff, one tap alone, the 1.5 ps term | yes: job, cycle, ngspice and model |
+| `tests/test_timber_models.py::test_models_agree` | per corner: fixture jobs x decisive cycles x Q and flags; each tap; digests | model = ngspice per output; tap within 1.5 ps of the SDF; SDF within 2 ps of the Liberty; decisive > 0; no stale digest | decisive margin c/20 (STEP); 1.5 ps; 2 ps (prawl/verify/timbermodel.py) | `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` (one Q or one flag flipped in one job at each corner), `tests/test_timber_models.py::test_one_tap_off_the_liberty_is_named` (DCK1, then DCK3, 3 ps off alone), `tests/test_timber_models.py::test_sdf_taps_match_the_liberty` (1 ps passes, 3 ps fails, each way), `tests/test_timber_models.py::test_annotated_tap_each_side_of_1_5_ps`, `tests/test_timber_models.py::test_stale_digest_names_cell_and_command` | yes: job, cycle, ngspice and model |
 | `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` | one observed Q flipped in one tt job | exactly one disagreement, at that point | exact | n/a: a plant | yes: job and cycle |
 | `tests/test_timber_models.py::test_planted_mux_dck3_disagrees` | the models' template with the S2-only select on DCK3 | every disagreement is the S10S21 job | exact | n/a: a plant | partly: all lines joined |
 | `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
