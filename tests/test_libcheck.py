@@ -206,6 +206,16 @@ def test_flipped_timing_sense_is_caught(sample, tmp_path):
     assert [(x.cell, x.entry) for x in bad] == [("NAND2_1", "timing_sense")]
 
 
+def test_changed_timing_type_is_caught(sample, tmp_path):
+    """DFFR_1's clear arc stated as a preset in the tt copy: that cell's timing_type alone."""
+    text = text_of(sample, "tt")
+    s, e = D.cell_span(text, "DFFR_1")
+    cell, n = re.subn(r"timing_type : clear;", "timing_type : preset;", text[s:e], count=1)
+    assert n == 1
+    bad = [x for x in judge(sample, "tt", text[:s] + cell + text[e:], tmp_path) if not x.ok]
+    assert [(x.cell, x.entry) for x in bad] == [("DFFR_1", "timing_type")], [(x.cell, x.entry, x.where) for x in bad]
+
+
 def test_ss_cell_in_the_ff_file_is_caught(sample, tmp_path):
     text = D.replace_cell(text_of(sample, "ff"), text_of(sample, "ss"), "INV_1")
     bad = [x for x in judge(sample, "ff", text, tmp_path) if not x.ok]

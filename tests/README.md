@@ -55,7 +55,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_lvs_damage.py::test_netgen_tolerance_is_read_from_the_kit` | nmos and pmos x W and L x circuit1 and circuit2 lines of the kit netgen setup | one tolerance set per model, both circuits agree; nmos equal to pmos; 0 < v < 0.1 | 0 < v < 0.1 (the test's own) | `tests/test_lvs_damage.py::test_a_setup_copy_with_one_tolerance_off_is_refused` (one circuit's W, the other's L, or the NMOS entry dropped, in a setup copy) | partly: the differing sets for the circuit term only |
 | `tests/test_lvs_damage.py::test_netgen_verdict_has_every_term` | 5 netgen reports of NAND2_1 | clean; property error; pin lists; no match; no final result | netgen's report | n/a: a plant per term | yes: the verdict |
 | `tests/test_lvs_damage.py::test_port_swap_damage` | the port-swap patches | port order mismatches, the other paths match | exact order | n/a: a plant | yes: patch, path wanted and got |
-| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | partial: `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (period, setup and hold uncertainty, one input and one output delay, input transition, output load, early and late derate, max transition, 1e-4 past, one side each; a missing uncertainty), `tests/test_signoff.py::test_run_with_one_corner_on_another_liberty_fails_alone`, `tests/test_signoff.py::test_run_with_swapped_rc_files_fails`; missing: the duty, and the other side of each value | yes: what, got, SPEC.md's value |
+| `tests/test_signoff.py::test_block_run_used_spec_values` | 11 constraint kinds (every matching SDC line) and ss, tt, ff RC rules and Liberty | each present and equal to SPEC.md; one clock | abs 5e-5 (tests/signoff_values.py) | `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` (period, duty, setup and hold uncertainty, one input and one output delay, input transition, output load, early and late derate, max transition: each 1e-4 past on each side; a missing uncertainty), `tests/test_signoff.py::test_run_with_one_corner_on_another_liberty_fails_alone`, `tests/test_signoff.py::test_run_with_swapped_rc_files_fails` | yes: what, got, SPEC.md's value |
 | `tests/test_signoff.py::test_block_sta_clean` | ss, tt, ff x setup and hold slack; max-slew and max-capacitance violators | slack >= 0; violators = 0 | 0 (SPEC.md Sign-off values) | `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (a sta.json copy: one corner's setup or hold, one clock, one violator count), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (through sta.tcl, each check and side), `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin`, `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin`, `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (each clock of two, setup and hold, each side) | yes: corner, check and clock, or the violator count |
 | `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
 | `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
