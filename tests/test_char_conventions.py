@@ -93,13 +93,14 @@ def hold_value(cell, d_edge, lib=LIBS["tt"]):
 
 
 @pytest.mark.parametrize("side", [1, -1])
-def test_one_hold_edge_off_fails_alone(tmp_path, side):
-    """DFFR_1's rise hold value moved 2.5 x MARGIN later or earlier than the Liberty's (the
+@pytest.mark.parametrize("cell", ["DFFR_1", "DLATCH_1"])
+def test_one_hold_edge_off_fails_alone(tmp_path, cell, side):
+    """One cell's rise hold value moved 2.5 x MARGIN later or earlier than the Liberty's (the
     bench then passes before it, or fails after it), the fall value as released: the rise edge
     alone disagrees."""
-    rise, fall = hold_value("DFFR_1", "rise"), hold_value("DFFR_1", "fall")
-    assert not hold_agrees("DFFR_1", "rise", rise + side * 2.5 * MARGIN, tmp_path)
-    assert hold_agrees("DFFR_1", "fall", fall, tmp_path)
+    rise, fall = hold_value(cell, "rise"), hold_value(cell, "fall")
+    assert not hold_agrees(cell, "rise", rise + side * 2.5 * MARGIN, tmp_path)
+    assert hold_agrees(cell, "fall", fall, tmp_path)
 
 
 @pytest.mark.parametrize("cell", ["DFFR_1", "DLATCH_1"])

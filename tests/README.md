@@ -12,7 +12,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | `tests/test_cells.py::test_one_macro_off_among_good_ones_is_named` (NAND2_1 alone: symmetry, class, a rail pin renamed, width 0.1 nm off the site grid) | yes: macro and term |
 | `tests/test_char_conventions.py::test_clear_to_q_covers_the_clock_high_state` | DFFR_1 RESET_B -> Q with CLK high and CLK low (tt, top slew, top load) | CLK-high delay > 1.05 x CLK-low; Liberty cell_fall = the larger within 3 % | 5 % and rel 3 % (the test's own) | `tests/test_char_conventions.py::test_one_clear_term_off_is_named` (the table 3.1 % off each way or at the faster state; the states made equal; 2.9 % passes) | yes: the term or table |
 | `tests/test_char_conventions.py::test_energy_equals_a_long_window_bench` | INV_1, BUF_2, CLKBUF_4, MUX2_1 (2 side vectors) x 2 slew-load points x rise and fall power | Liberty rise_power and fall_power = half the cycle energy, largest over the side vectors | rel 2 % either way (the test's own) | `tests/test_char_conventions.py::test_one_energy_entry_off_is_named` (INV_1 rise or fall power at one point 2.1 % off each way; 1.9 % passes) | yes: the term or table |
-| `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: `tests/test_char_conventions.py::test_one_hold_edge_off_fails_alone` (DFFR_1 rise 2.5 x MARGIN off each way, fall as released); missing: the latch, and the push-out term alone | no: bare asserts; the cell only in the node id |
+| `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: `tests/test_char_conventions.py::test_one_hold_edge_off_fails_alone` (DFFR_1 and DLATCH_1: the rise value 2.5 x MARGIN off each way, fall as released); missing: the push-out term alone (a bench whose Q is right but more than 10 % late) | no: bare asserts; the cell only in the node id |
 | `tests/test_char_conventions.py::test_internal_energy_never_negative` | every rise_power and fall_power table of every cell, output and related pin, per corner | least entry >= 0 | 0 (below fails) | `tests/test_char_conventions.py::test_one_negative_energy_entry_is_named` (one entry of one table at -1e-6 pJ, first or last point) | yes: the state, edge or table |
 | `tests/test_char_conventions.py::test_inv_leakage_equals_an_unshunted_operating_point` | INV_1 at tt and ff x the states !A and A | Liberty leakage_power = I(VDD) x VDD of the test's own operating point | rel 2 % either way (the test's own) | `tests/test_char_conventions.py::test_one_leakage_state_off_is_named` (the ff Liberty with one state 2.1 % off, up and down; 1.9 % passes) | yes: the state, edge or table |
 | `tests/test_char_conventions.py::test_leakage_deck_with_a_shunt_is_rejected` | the leakage states of INV_1's ff deck | shunt current bound <= leakage_shunt_share x the least leakage | leakage_shunt_share 0.01 (template/char.toml) | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage 0.1 % each side of bound/share, beside one 10 x larger) | partly: cell, corner, bound and least leakage, not the state |
