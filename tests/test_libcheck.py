@@ -9,6 +9,7 @@ import libdamage as D
 from damage import damage_liberty
 from textdiff import stale_lines
 from prawl import views
+from prawl.testrun import once_per_session
 from prawl.verify.libcheck import check
 from prawl.verify.libcheck.__main__ import libraries
 from prawl.verify.libcheck.read import read
@@ -21,8 +22,12 @@ SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 198, 69
 
 @pytest.fixture(scope="module")
 def sample():
+    """The sample's benches, simulated once per session (its cache, build/libcheck, is shared:
+    pytest-xdist workers each running the benches at once wrote over one another's waves)
+    and then read from that cache by every worker."""
     libs = libraries(views.OUT / "lib", CORNERS)
     jobs = check.select(libs, [], full=False)
+    once_per_session("libcheck_sample", lambda folder: len(check.simulate(jobs, libs, progress=lambda s: None)))
     results = check.simulate(jobs, libs, progress=lambda s: None)
     rows = [r for c in CORNERS for r in check.compare(libs[c], c, results)]
     return libs, results, rows
@@ -207,13 +212,14 @@ def test_flipped_timing_sense_is_caught(sample, tmp_path):
 
 
 def test_changed_timing_type_is_caught(sample, tmp_path):
-    """DFFR_1's clear arc stated as a preset in the tt copy: that cell's timing_type alone."""
+    """DFFR_1's clear arc stated as a preset in the tt copy: that cell's clear bench finds no
+    such arc, the only row that fails."""
     text = text_of(sample, "tt")
     s, e = D.cell_span(text, "DFFR_1")
     cell, n = re.subn(r"timing_type : clear;", "timing_type : preset;", text[s:e], count=1)
     assert n == 1
     bad = [x for x in judge(sample, "tt", text[:s] + cell + text[e:], tmp_path) if not x.ok]
-    assert [(x.cell, x.entry) for x in bad] == [("DFFR_1", "timing_type")], [(x.cell, x.entry, x.where) for x in bad]
+    assert [(x.cell, x.entry) for x in bad] == [("DFFR_1", "clear")], [(x.cell, x.entry, x.where) for x in bad]
 
 
 def test_ss_cell_in_the_ff_file_is_caught(sample, tmp_path):
