@@ -37,7 +37,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
 | `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones, kit GDS), `tests/test_integrity_kitxor.py::test_a_pair_equal_on_two_layers_is_not_equal` (made-up areas: each layer in turn the only one differing) | yes: the equal pairs |
 | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
-| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one entry of 9 kinds at one corner, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
+| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one of 9 entries over 8 kinds at one corner, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
