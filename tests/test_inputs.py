@@ -1,6 +1,7 @@
 """Bad input stops the build with the file and the problem named (issue: Release 1 foundation)."""
 import copy
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -156,3 +157,20 @@ def test_each_relation_fails_just_past_its_limit(name):
         assert name in past and name not in _failing(_moved(RAW, leaf, lo)), (leaf, past)
         if feeds[leaf] == {name}:
             assert past == [name], (leaf, past)
+
+
+@pytest.mark.parametrize("sect,key", [(s, k) for s, ks in template.REQUIRED.items() for k in ks])
+def test_each_missing_key_is_named(tmp_path, sect, key):
+    """A copy of the row template without one required key: the load stops naming the section,
+    the key and the file."""
+    src = (ROOT / "template" / "prawl.toml").read_text()
+    head, sep, rest = src.partition(f"[{sect}]\n")
+    assert sep, sect
+    body, nxt, tail = rest.partition("\n[")
+    body, n = re.subn(rf"(?m)^{key}\s*=.*(\n(?=\s+[^\[\s]).*)*\n?", "", body, count=1)
+    assert n == 1, (sect, key)
+    bad = tmp_path / "prawl.toml"
+    bad.write_text(head + sep + body + nxt + tail)
+    with pytest.raises(template.TemplateError, match=rf"\[{sect}\] {key} is missing") as e:
+        template.load(bad)
+    assert str(bad) in str(e.value)
