@@ -159,6 +159,59 @@ def test_each_relation_fails_just_past_its_limit(name):
             assert past == [name], (leaf, past)
 
 
+def _null_direction(rows: list[list[float]], target: list[float]) -> list[float] | None:
+    """A vector d with rows . d = 0 and target . d = 1, by Gaussian elimination (None if the
+    target lies in the rows' span)."""
+    m = [list(r) for r in rows] + [list(target)]
+    n, piv, r = len(m[0]), [], 0
+    for c in range(n):
+        k = max(range(r, len(m) - 1), key=lambda i: abs(m[i][c]), default=None)
+        if k is None or abs(m[k][c]) < 1e-9:
+            continue
+        m[r], m[k] = m[k], m[r]
+        for i in range(len(m)):
+            if i != r and abs(m[i][c]) > 0:
+                f = m[i][c] / m[r][c]
+                m[i] = [a - f * b for a, b in zip(m[i], m[r])]
+        piv.append(c)
+        r += 1
+    free = [c for c in range(n) if c not in piv and abs(m[-1][c]) > 1e-9]
+    if not free:
+        return None
+    d = [0.0] * n
+    d[free[0]] = 1.0                      # the other free columns 0; pivots follow from the rows
+    for i, c in enumerate(piv):
+        d[c] = -m[i][free[0]] / m[i][c]
+    t = sum(a * b for a, b in zip(target, d))
+    return [x / t for x in d]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_each_relation_fails_alone_just_past_its_limit(name):
+    """Each relation alone: the numbers of a copy of the table moved together along a direction
+    that leaves every other relation's value as it is (from the relations' slopes), to the
+    first value at which this relation misses EPS; the last value before that passes."""
+    leaves = list(_leaves(RAW))
+    rel = lambda raw: {n: v for n, _, v in template.relations(template._ns(raw))}
+    base = rel(RAW)
+    slopes = [{n: (v - base[n]) / 1e-3 for n, v in rel(_moved(RAW, lf, 1e-3)).items()} for lf in leaves]
+    d = _null_direction([[sl[n] for sl in slopes] for n in NAMES if n != name], [sl[name] for sl in slopes])
+    assert d is not None, f"{name} is a sum of other relations"
+    def along(t):
+        raw = RAW
+        for lf, x in zip(leaves, d):
+            if x:
+                raw = _moved(raw, lf, t * x)
+        return raw
+    kind = next(k for n, k, _ in template.relations(template._ns(RAW)) if n == name)
+    for limit in ([-template.EPS] if kind == "ge" else [-template.EPS, template.EPS]):
+        lo, hi = 0.0, (limit - base[name]) * 1.5
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if template.holds(kind, rel(along(mid))[name]) else (lo, mid)
+        assert _failing(along(hi)) == [name] and _failing(along(lo)) == [], (name, _failing(along(hi)))
+
+
 @pytest.mark.parametrize("sect,key", [(s, k) for s, ks in template.REQUIRED.items() for k in ks])
 def test_each_missing_key_is_named(tmp_path, sect, key):
     """A copy of the row template without one required key: the load stops naming the section,
