@@ -45,22 +45,51 @@ def _config(tmp_path, margin=4.0):
 
 
 def test_config_from_template_and_liberty(tmp_path):
-    t = template.get()
-    v = _config(tmp_path)
-    assert v["site"] == t.row.site_name
-    assert float(v["row_height"]) == t.row.height and float(v["site_width"]) == t.row.site_width
-    assert float(v["m1_pitch"]) == t.row.m1_pitch and float(v["rail_width"]) == t.row.rail_width
-    assert v["tap_cell"] == t.tap.tap_cell and float(v["tap_distance"]) == t.tap.max_tap_distance
-    assert v["fill_cells"].split() == ["FILL_4", "FILL_1"]          # widest first
-    assert (v["tiehi_cell"], v["tiehi_port"], v["tielo_cell"], v["tielo_port"]) == ("TIEHI", "L_HI", "TIELO", "L_LO")
-    assert (v["buf_cell"], v["buf_in"], v["buf_out"]) == ("BUF_2", "A", "X")   # not the dont_use BUFX_0
-    assert v["dont_use"].split() == ["BUFX_0"]
-    assert set(v["no_synth"].split()) == {"BUFX_0", "TAP", "FILL_1", "FILL_4", "TIEHI", "TIELO"}
+    assert config_problems(_config(tmp_path), template.get()) == []
+
+
+def config_problems(v: dict, t) -> list[str]:
+    """Every platform.tcl key that is not what the template and the Liberty (mini.lib) say."""
+    want = {"site": t.row.site_name, "row_height": t.row.height, "site_width": t.row.site_width,
+            "m1_pitch": t.row.m1_pitch, "rail_width": t.row.rail_width, "tap_cell": t.tap.tap_cell,
+            "tap_distance": t.tap.max_tap_distance, "fill_cells": "FILL_4 FILL_1",      # widest first
+            "tiehi_cell": "TIEHI", "tiehi_port": "L_HI", "tielo_cell": "TIELO", "tielo_port": "L_LO",
+            "buf_cell": "BUF_2", "buf_in": "A", "buf_out": "X",                        # not the dont_use BUFX_0
+            "dont_use": "BUFX_0", "no_synth": "BUFX_0 FILL_1 FILL_4 TAP TIEHI TIELO"}
+    bad = []
+    for k, w in want.items():
+        got = v.get(k)
+        same = got is not None and (abs(float(got) - w) < 1e-9 if isinstance(w, float) else
+                                    (sorted(got.split()) == sorted(w.split()) if k == "no_synth" else got == w))
+        if not same:
+            bad.append(f"{k}: {got}, want {w}")
     # the core corner is on the Metal2 grid (x) and a row boundary (y), at least the NWell overhang in
-    mx, my = float(v["core_margin_x"]), float(v["core_margin_y"])
-    assert mx >= t.ring.nwell_overhang and my >= t.ring.nwell_overhang
-    assert abs(mx / t.row.site_width - round(mx / t.row.site_width)) < 1e-6
-    assert abs(my / t.row.height - round(my / t.row.height)) < 1e-6
+    for k, grid in (("core_margin_x", t.row.site_width), ("core_margin_y", t.row.height)):
+        m = float(v.get(k, "nan"))
+        if not (m >= t.ring.nwell_overhang and abs(m / grid - round(m / grid)) < 1e-6):
+            bad.append(f"{k}: {m} inside the NWell overhang or off the grid {grid}")
+    return bad
+
+
+KEYS = ["site", "row_height", "site_width", "m1_pitch", "rail_width", "tap_cell", "tap_distance", "fill_cells",
+        "tiehi_cell", "tiehi_port", "tielo_cell", "tielo_port", "buf_cell", "buf_in", "buf_out", "dont_use",
+        "no_synth", "core_margin_x", "core_margin_y"]
+
+
+@pytest.mark.parametrize("key", KEYS)
+def test_one_config_key_off_is_named(tmp_path, key):
+    """A copy of the written platform values with one key off (a number 1e-6 off, or 0.01 off
+    the grid; a name changed; a list reordered or short): that key alone is named."""
+    v = _config(tmp_path)
+    x = v[key]
+    try:
+        f = float(x)
+        v[key] = str(f + (0.01 if key.startswith("core_margin") else 1e-6))
+    except ValueError:
+        v[key] = " ".join(reversed(x.split())) if key == "fill_cells" else \
+            " ".join(x.split()[1:]) if key == "no_synth" else x + "X"
+    bad = config_problems(v, template.get())
+    assert len(bad) == 1 and bad[0].startswith(f"{key}: "), bad
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -27,7 +27,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | `tests/test_flow.py::test_block_tap_policy` (one tap of the block turned into a filler, one removed: one row named), `tests/test_flow_config.py::test_tap_check` (a run exactly 9.6 um passes, one site longer fails; each term on its own row) | yes: row y, x and run length |
 | `tests/test_flow.py::test_block_uses_every_row_cell` | every LEF macro the Liberty has | every row cell of the Liberty and LEF placed; at least 200 instances besides fillers | 1 use per cell; 150 and 200 (the test's own) | `tests/test_flow.py::test_one_unused_row_cell_is_named` (XOR2_1, then TBLAT_1, renamed in a DEF copy: that cell alone), `tests/test_flow.py::test_instance_count_each_side` (200 and 199) | yes: the unused cells |
 | `tests/test_flow.py::test_block_without_taps_fails_kit_latchup` | every kit DRC rule on the block with every TAP turned into a filler | LU.d or LU.d1 fires; no other rule fires | LU.* > 0; every other rule 0 | `tests/test_flow_config.py::test_notap_verdict` (no LU marker, LU at 0, LU.d1 alone at 1, one other rule at 1 beside LU) | partly: the flow prints the rule -> count dict; the test shows the output tail |
-| `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | partial: `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (0.5 µm, 1e-6 inside the 0.78 µm overhang refused; at it, the corner snapped to the grid), `tests/test_flow_config.py::test_config_refuses_wrong_site`, `tests/test_flow_config.py::test_repair_buffer_is_the_smallest_in_either_order`, `tests/test_flow_config.py::test_fillers_are_written_widest_first_in_either_template_order`; missing: a template copy with one other key off, each | partly: pytest shows the compared expression, no message |
+| `tests/test_flow_config.py::test_config_from_template_and_liberty` | platform.tcl keys: site, row height, site width, M1 pitch, rail, tap cell and distance, fillers, ties, buffer, dont_use, no_synth, core margins | equal to template/prawl.toml and the mini Liberty's roles; margins >= the NWell overhang and on the site and row grid | exact; >= nwell_overhang; grid to 1e-6 | `tests/test_flow_config.py::test_one_config_key_off_is_named` (each of 19 written keys off alone), `tests/test_flow_config.py::test_config_refuses_margin_inside_nwell` (1e-6 inside the 0.78 µm overhang refused; at it, snapped to the grid), `tests/test_flow_config.py::test_config_refuses_wrong_site`, `tests/test_flow_config.py::test_repair_buffer_is_the_smallest_in_either_order`, `tests/test_flow_config.py::test_fillers_are_written_widest_first_in_either_template_order` | yes: the key, its value and the wanted one |
 | `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
 | `tests/test_flow_defects.py::test_constants_and_tied_resets_route` | >= 34 tie nets of the ties_fanout design; every step of its run | no bare constant after synthesis; each tie drives one pin; detailed routing ran; the run exits 0 | 1 pin per tie; >= 34 tie nets | `tests/test_flow_defects.py::test_one_shared_tie_or_bare_constant_is_named` (a made-up netlist: one tie net given a second pin, or one bare constant, the rest clean) | yes: tie net -> pin count |
 | `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` | the late_path design at 11.5 ns | two 'worst slack max' lines in grt.log; exit 0, or STA stops naming a setup slack | slack 0 | n/a: a design-level defect case with one path; its verdict is a pass or a named STA stop | partly: the output tail |
