@@ -81,9 +81,22 @@ def hold_agrees(cell, d_edge, value, work):
     more than 10 % later than with D far away: the Liberty header's criterion)."""
     ok_far, ref = hold_point(cell, d_edge, 2.0, work, f"{cell}_{d_edge}_ref")
     def passes(x, tag):
-        ok, cq = hold_point(cell, d_edge, x, work, f"{cell}_{d_edge}_{tag}")
-        return ok and (ref is None or cq <= 1.1 * ref)
+        return hold_passes(*hold_point(cell, d_edge, x, work, f"{cell}_{d_edge}_{tag}"), ref)
     return ok_far and passes(value + MARGIN, "after") and not passes(value - MARGIN, "before")
+
+
+def hold_passes(kept: bool, cq, ref) -> bool:
+    """A hold point passes when the old value is kept and (a flip-flop) clock-to-Q is at most
+    10 % later than with D far away (the Liberty header's criterion)."""
+    return kept and (ref is None or cq <= 1.1 * ref)
+
+
+@pytest.mark.parametrize("kept, cq, ok", [(True, 1.1 * 0.999, True), (True, 1.1 * 1.001, False),
+                                          (False, 1.0, False), (True, None, True)])
+def test_hold_point_terms_each_side(kept, cq, ok):
+    """The push-out term alone just inside and just past 10 % (Q kept), the kept term alone, and
+    the latch (no clock-to-Q reference) on the kept term only."""
+    assert hold_passes(kept, cq, None if cq is None else 1.0) is ok
 
 
 def hold_value(cell, d_edge, lib=LIBS["tt"]):

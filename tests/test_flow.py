@@ -56,6 +56,33 @@ def signoff_problems(s: dict) -> list[str]:
     return bad + ([] if s.get("lvs_match") is True else [f"LVS {s.get('lvs_match')}"])
 
 
+def test_one_marker_and_one_lvs_defect_in_block_copies(block, tmp_path):
+    """The kit decks on copies of the routed block: the merged GDS with one lone Metal1 strip
+    5 nm narrower than M1.a beside the die gives that one marker and nothing else; the block's
+    CDL with one INV_1 instance's input and output exchanged fails the kit LVS of the unchanged
+    GDS."""
+    import klayout.db as db
+    from prawl.verify import drc, lvs
+    ly = db.Layout()
+    ly.read(str(block / "results" / f"{TOP}.gds"))
+    top = ly.cell(TOP)
+    bb = top.bbox()
+    top.shapes(ly.layer(8, 0)).insert(db.Box(bb.right + 3000, bb.bottom + 3000, bb.right + 3155, bb.bottom + 5000))
+    gds = tmp_path / f"{TOP}.gds"
+    ly.write(str(gds))
+    items = drc.run_items(gds, TOP, tmp_path / "drc")
+    assert [i[0] for i in items] == ["M1.a"], items[:5]
+    cdl = (block / "results" / f"{TOP}.cdl").read_text()
+    line = next(ln for ln in cdl.splitlines() if ln.startswith("X") and ln.endswith(" INV_1"))
+    f = line.split()
+    bad = tmp_path / f"{TOP}.cdl"
+    bad.write_text(cdl.replace(line + "\n", " ".join([f[0], f[2], f[1]] + f[3:]) + "\n", 1))
+    v = lvs.klayout(block / "results" / f"{TOP}.gds", bad, TOP, tmp_path / "lvs")
+    assert v.ok is False, v
+    print(f"CAUGHT: one M1.a strip in a copy of the block GDS -> kit DRC (M1.a x1); {f[0]} Y/A exchanged "
+          f"in a copy of its CDL -> kit LVS ({v.reason})")
+
+
 @pytest.mark.parametrize("term", ["drc", "lvs"])
 def test_one_signoff_term_off_in_a_report_copy_is_named(block, term):
     s = json.loads((block / "reports" / "signoff" / "signoff.json").read_text())

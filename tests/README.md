@@ -12,7 +12,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | `tests/test_cells.py::test_one_macro_off_among_good_ones_is_named` (NAND2_1 alone: symmetry, class, a rail pin renamed, width 0.1 nm off the site grid) | yes: macro and term |
 | `tests/test_char_conventions.py::test_clear_to_q_covers_the_clock_high_state` | DFFR_1 RESET_B -> Q with CLK high and CLK low (tt, top slew, top load) | CLK-high delay > 1.05 x CLK-low; Liberty cell_fall = the larger within 3 % | 5 % and rel 3 % (the test's own) | `tests/test_char_conventions.py::test_one_clear_term_off_is_named` (the table 3.1 % off each way or at the faster state; the states made equal; 2.9 % passes) | yes: the term or table |
 | `tests/test_char_conventions.py::test_energy_equals_a_long_window_bench` | INV_1, BUF_2, CLKBUF_4, MUX2_1 (2 side vectors) x 2 slew-load points x rise and fall power | Liberty rise_power and fall_power = half the cycle energy, largest over the side vectors | rel 2 % either way (the test's own) | `tests/test_char_conventions.py::test_one_energy_entry_off_is_named` (INV_1 rise or fall power at one point 2.1 % off each way; 1.9 % passes) | yes: the term or table |
-| `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | partial: `tests/test_char_conventions.py::test_one_hold_edge_off_fails_alone` (DFFR_1 and DLATCH_1: the rise value 2.5 x MARGIN off each way, fall as released); missing: the push-out term alone (a bench whose Q is right but more than 10 % late) | no: bare asserts; the cell only in the node id |
+| `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` | DFFR_1 and DLATCH_1 x rise and fall hold constraint at (0.1, 0.1) ns | the bench passes 15 ps after the Liberty value and fails 15 ps before it (old Q kept, clock-to-Q <= 1.1 x the far-data one); the swapped edges fail | +/-15 ps around the Liberty value (the test's MARGIN); 10 % push-out (Liberty header) | `tests/test_char_conventions.py::test_one_hold_edge_off_fails_alone` (DFFR_1 and DLATCH_1: the rise value 2.5 x MARGIN off each way, fall as released), `tests/test_char_conventions.py::test_hold_point_terms_each_side` (the push-out term 0.1 % inside and past 10 %, the kept term alone) | no: bare asserts; the cell only in the node id |
 | `tests/test_char_conventions.py::test_internal_energy_never_negative` | every rise_power and fall_power table of every cell, output and related pin, per corner | least entry >= 0 | 0 (below fails) | `tests/test_char_conventions.py::test_one_negative_energy_entry_is_named` (one entry of one table at -1e-6 pJ, first or last point) | yes: the state, edge or table |
 | `tests/test_char_conventions.py::test_inv_leakage_equals_an_unshunted_operating_point` | INV_1 at tt and ff x the states !A and A | Liberty leakage_power = I(VDD) x VDD of the test's own operating point | rel 2 % either way (the test's own) | `tests/test_char_conventions.py::test_one_leakage_state_off_is_named` (the ff Liberty with one state 2.1 % off, up and down; 1.9 % passes) | yes: the state, edge or table |
 | `tests/test_char_conventions.py::test_leakage_deck_with_a_shunt_is_rejected` | the leakage states of INV_1's ff deck | shunt current bound <= leakage_shunt_share x the least leakage | leakage_shunt_share 0.01 (template/char.toml) | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage 0.1 % each side of bound/share, beside one 10 x larger) | partly: cell, corner, bound and least leakage, not the state |
@@ -21,7 +21,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
 | `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
 | `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails` (the total term alone, above and below), `tests/test_extract.py::test_a_coupling_moved_to_the_substrate_fails` | yes: the pair or net with both values; the cell in the node id |
-| `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | partial: `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (a signoff.json copy: DRC 1, or LVS false, each alone); missing: a merged GDS copy with one marker or one LVS defect among good cells run through the kit decks (`tests/test_flow.py::test_block_without_taps_fails_kit_latchup` turns every tap) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
+| `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | `tests/test_flow.py::test_one_marker_and_one_lvs_defect_in_block_copies` (the kit decks: one M1.a strip 5 nm narrow in a GDS copy gives that marker alone; one INV_1 instance's Y and A exchanged in a CDL copy fails LVS), `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (each term of signoff.json alone) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
 | `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
 | `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; each corner on its own Liberty (the slack signs: test_block_sta_clean) | 10 kB (the test's own); exact names | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
 | `tests/test_flow.py::test_block_tap_policy` | every row x every run of tapless cells; every site | empty site; tapless cell at the row start; run reaching the row end; run longer than max_tap_distance | max_tap_distance 9.6 um (template/prawl.toml [tap]), longer fails | `tests/test_flow.py::test_block_tap_policy` (one tap of the block turned into a filler, one removed: one row named), `tests/test_flow_config.py::test_tap_check` (a run exactly 9.6 um passes, one site longer fails; each term on its own row) | yes: row y, x and run length |
