@@ -70,8 +70,9 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
 **Default constraints** (SPEC.md "Sign-off values"), each named once in `template/signoff.toml`:
 clock period 20 ns, 50 % duty, uncertainty 0.25 ns setup / 0.10 ns hold, input and output delay
 20 % of the period (against the first clock; `CLOCK_PORT="clk_a clk_b"` puts a clock, named
-after its port, on each, all at that period with their edges aligned), input transition 0.2 ns on every input, 10 fF on every output, derates 0.95
-early / 1.05 late on cell and net delays at every corner, `set_max_transition 1.6` on the design.
+after its port, on each, all at that period with their edges aligned), input transition 0.2 ns
+on every input, 10 fF on every output, derates 0.95 early / 1.05 late on cell and net delays at
+every corner, `set_max_transition 1.6` on the design.
 `tests/test_signoff.py` reads the spec's table and list from `../shared/SPEC.md` and compares
 them with `template/corners.toml`, `template/signoff.toml`, the every-cell block's
 `sta_constraints.sdc`, `rcx.json` and Liberty per corner, and the Liberty limits.
