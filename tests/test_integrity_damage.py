@@ -88,6 +88,31 @@ def test_one_layer_just_below_its_width_fails_alone(tmp_path):
     assert not wrong, f"copies whose markers are not their own rule alone: {wrong}"
 
 
+# --- a cell clean alone but not beside its neighbours -> the abutment array ---------------------
+def test_a_cell_bad_only_when_abutted_fails_the_array_alone(tmp_path):
+    """FILL_4 given a Metal1 strip 50 nm inside each side edge (clean alone: far from its rails):
+    abutted, two strips face each other 0.10 µm apart, below M1.b.  The build's sheets of
+    INV_1, FILL_4 and TAP (each cell alone, and their abutment array in four orientations) in
+    one kit DRC each: the cells' sheet is clean, the array's shows M1.b and nothing else."""
+    from prawl import build
+    from prawl.layout import array
+    bad = damage.load(gds("FILL_4"))
+    top = damage._top(bad)
+    w = round(array.cell_width(gds("FILL_4"), "FILL_4") * 1000)      # the abutment pitch (prBoundary), dbu
+    for x0 in (50, w - 210):
+        top.shapes(bad.layer(*damage.METAL1)).insert(damage.db.Box(x0, 3000, x0 + 160, 4000))
+    fill = damage.save(bad, tmp_path / "FILL_4.gds")
+    gds_of = lambda n: fill if n == "FILL_4" else gds(n)
+    found = {}
+    for name, placements, _ in build.sheets(["INV_1", "FILL_4", "TAP"], True, 1, gds_of=gds_of):
+        path = array.place(placements, gds_of, name, tmp_path / name / f"{name}.gds")
+        found[name] = Counter(i[0] for i in drc.run_items(path, name, tmp_path / name))
+    assert found["PRAWL_CELLS"] == Counter(), found
+    assert set(found["PRAWL_ARRAY_0"]) == {"M1.b"}, found
+    caught("FILL_4 with Metal1 strips 50 nm inside its edges", "kit DRC of the abutment array",
+           f"M1.b x{found['PRAWL_ARRAY_0']['M1.b']}; the cells alone clean")
+
+
 # --- LVS damages: only contact removed, inputs swapped, inner node cut -> kit LVS ----------
 
 def _contact(layout, cell):

@@ -6,7 +6,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 
 | check | items | verdict terms | limit, each side | one bad item among good ones | names the item |
 |---|---|---|---|---|---|
-| `tests/test_cells.py::test_abutment_array_clean` | every ordered cell pair in R0, MX, MY, R180, dealt over the array sheets | kit DRC markers on the array = 0; placements >= 4 n^2 | 0 markers of run_drc.py --no_density (a spacing below the rule fails); 4 n^2 placements | partial: `tests/test_cells.py::test_array_one_term_off_fails_alone` (a results copy: DRC 1, or one placement short of 4 n^2, each alone; the count at 4 n^2 passes); missing: one bad pair among good ones in a real array sheet | no: rule -> count only, never the pair, orientation or sheet |
+| `tests/test_cells.py::test_abutment_array_clean` | every ordered cell pair in R0, MX, MY, R180, dealt over the array sheets | kit DRC markers on the array = 0; placements >= 4 n^2 | 0 markers of run_drc.py --no_density (a spacing below the rule fails); 4 n^2 placements | `tests/test_integrity_damage.py::test_a_cell_bad_only_when_abutted_fails_the_array_alone` (the build's sheets with FILL_4 clean alone but 0.10 µm from its neighbour's Metal1 when abutted: the array sheet shows M1.b alone, the cells' sheet nothing), `tests/test_cells.py::test_array_one_term_off_fails_alone` (a results copy: DRC 1, or one placement short of 4 n^2) | no: rule -> count only, never the pair, orientation or sheet |
 | `tests/test_cells.py::test_all_release1_cells_exist` | the 18 Release 1 cells of SPEC.md | each has cells/<NAME>/cell.toml | set inclusion, no numeric limit | `tests/test_cells.py::test_one_release1_cell_missing_is_named` (INV_1, DLATCH_1, FILL_4 each missing alone) | yes: the missing cells |
 | `tests/test_cells.py::test_every_cell_clean` | every cell of build/results.json | no build error; DRC markers = 0; kit KLayout LVS; Magic + netgen; port order (TAP, FILL: rails) | 0 markers of the kit deck; KLayout default relative tolerance 1e-6; netgen's tolerance from the kit setup file | `tests/test_cells.py::test_one_bad_cell_among_clean_ones_is_named` (a results copy with INV_1 or DFFR_1 bad in one term: error, DRC, KLayout LVS, netgen, port order, or a violation no cell owns), `tests/test_integrity_damage.py::test_one_layer_just_below_its_width_fails_alone` (kit DRC: one layer 5 nm below its width rule, at the rule clean, for Metal1, Activ, GatPoly, NWell, pSD, ThickGateOx), `tests/test_lvs_damage.py::test_device_size_damage` | yes: each cell and term |
 | `tests/test_cells.py::test_lef_has_site_symmetry_and_pins` | the SITE and every MACRO of build/prawl.lef | SITE name and size; CLASS CORE, SYMMETRY X Y, SITE; width on the site grid; PIN VDD and VSS; no GatPoly or Activ | template/prawl.toml [row] site_name, site_width, height; width a multiple of site_width to 1e-6 | `tests/test_cells.py::test_one_macro_off_among_good_ones_is_named` (NAND2_1 alone: symmetry, class, a rail pin renamed, width 0.1 nm off the site grid) | yes: macro and term |
