@@ -399,6 +399,42 @@ def parse_cdl(text):
 
 
 # -------------------------------------------------------------------------------------- main
+# --- the study's choices ------------------------------------------------------------------------
+def slower(d: dict, *keys) -> float:
+    """The greatest of d's values at keys (every value without keys): the worse edge or corner."""
+    return max(d[k] for k in keys) if keys else max(d.values())
+
+
+def smallest_within(values: dict, frac: float):
+    """The least key whose value is within frac of the least value (frac 0: the first argmin)."""
+    best = min(values.values())
+    return min(k for k, v in values.items() if v <= (1 + frac) * best)
+
+
+def stack_factor(per_corner: dict) -> float:
+    """A stack's width factor: the worse (greater) corner's, rounded to the nearest 0.05."""
+    return round(slower(per_corner) * 20) / 20
+
+
+def unit_fit(kn: float, kp: float, beta: float) -> float:
+    """The largest INV_1 Wn whose stacked NMOS (kn Wn) and PMOS (kp beta Wn) fit one finger."""
+    return min(NMAX / kn, PMAX / (kp * beta))
+
+
+def mismatch(tt: dict, ss: dict) -> tuple[float, float]:
+    """(delay skew, slew mismatch) of a clock buffer: the worse of the two corners each."""
+    return (slower({c: abs(d["tplh"] - d["tphl"]) for c, d in (("tt", tt), ("ss", ss))}),
+            slower({c: abs(d["slew_r"] - d["slew_f"]) for c, d in (("tt", tt), ("ss", ss))}))
+
+
+def clock_choice(ck: dict, frac: float):
+    """Among configurations {key: (mismatch, delay)} within frac of the fastest, the least
+    mismatch (then the faster)."""
+    fastest = min(v[1] for v in ck.values())
+    cand = {k: v for k, v in ck.items() if v[1] <= (1 + frac) * fastest}
+    return min(cand, key=lambda k: (cand[k][0], cand[k][1]))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m prawl.sizing", description=__doc__.split("\n")[0])
     ap.add_argument("--draft", action="store_true",
@@ -416,12 +452,12 @@ def main(argv=None):
            for c in CORNERS}
     diff = {c: [(res[f"beta_{c}_{b}"]["tplh"] - res[f"beta_{c}_{b}"]["tphl"]) * 1e12 for b in betas]
             for c in CORNERS}
-    i_opt = min(range(len(betas)), key=lambda i: avg["tt"][i])
+    i_opt = smallest_within(dict(enumerate(avg["tt"])), 0.0)
     beta_bal = interp_cross(betas, diff["tt"], 0.0)
     # logic beta: the smallest beta within 2 % of the minimum average delay (PMOS is the costly
     # device: stacks of two in NOR/AOI/OAI must fit in one 2.14 um finger)
     best = avg["tt"][i_opt]
-    beta = min(b for b, a in zip(betas, avg["tt"]) if a <= 1.02 * best)
+    beta = smallest_within(dict(zip(betas, avg["tt"])), 0.02)
     R += ["## 1. Wp/Wn of the inverter (FO4 chain, stage 3 measured, Wn = 1.0 um, L min)", "",
           "| Wp/Wn | tt tpLH ps | tt tpHL ps | tt avg ps | ss tpLH ps | ss tpHL ps | ss avg ps |",
           "|---|---|---|---|---|---|---|"]
@@ -487,7 +523,7 @@ def main(argv=None):
     for v in variants:
         if None in kf[v].values():
             raise SystemExit(f"{v}: factor outside the sweep {kf[v]}")
-    kk = {v: round(max(kf[v].values()) * 20) / 20 for v in variants}
+    kk = {v: stack_factor(kf[v]) for v in variants}
     kn, kp, kqp, kqn = kk["nstack"], kk["pstack"], kk["ppar"], kk["npar"]
     R += ["## 3. Series stacks and parallel devices: equal drive to the inverter", "",
           "Drive is measured as output resistance: the worst-arc delay difference between a load "
@@ -514,7 +550,7 @@ def main(argv=None):
           "(NAND2/OAI21 PMOS, NOR2/AOI21 NMOS; in AOI21/OAI21 the 2-high stacks use kn/kp).", ""]
 
     # 4. unit size -----------------------------------------------------------------------
-    wn_fit = min(NMAX / kn, PMAX / (kp * beta))
+    wn_fit = unit_fit(kn, kp, beta)
     Wn = math.floor(wn_fit * 20) / 20
     Wp = r2(beta * Wn)
     R += ["## 4. INV_1 unit size", "",
@@ -556,12 +592,11 @@ def main(argv=None):
     bw = {}
     for s1 in s1s:
         st, ss_ = (sm(c_buf("BUFS", Wn, Wp, s1, 2), f"buf_{c}_{s1}", c) for c in CORNERS)
-        bw[s1] = max(st["tslh"], st["tshl"])
+        bw[s1] = slower(st, "tslh", "tshl")
         R.append(f"| {s1} | {st['tslh']:.1f} | {st['tshl']:.1f} | {ss_['tslh']:.1f} | {ss_['tshl']:.1f} "
                  f"| {st['cin']['A']:.2f} |")
     # smallest first stage within 3 % of the fastest (input cap is the load seen by the driver)
-    bmin = min(bw.values())
-    s1_buf = min(s for s in s1s if bw[s] <= 1.03 * bmin)
+    s1_buf = smallest_within(bw, 0.03)
     R += ["", f"Chosen: first stage **{s1_buf} x INV_1** (smallest within 3 % of the fastest).", "",
           "### CLKBUF_4 (output stage 4 x unit Wn, load 16 x INV_1; both stages at the clock ratio)", "",
           "Input edges from a balanced inverter (unit Wn at the equal-delay ratio, as a clock "
@@ -573,15 +608,12 @@ def main(argv=None):
     for cb in cbetas:
         for s1 in (1.0, 1.5, 2.0):
             st, ss_ = (sm(c_buf("CKS", Wn, Wp, s1, 4, beta=cb), f"ck_{c}_{cb}_{s1}", c) for c in CORNERS)
-            skew = max(abs(st["tplh"] - st["tphl"]), abs(ss_["tplh"] - ss_["tphl"]))
-            smis = max(abs(st["slew_r"] - st["slew_f"]), abs(ss_["slew_r"] - ss_["slew_f"]))
-            ck[(cb, s1)] = (max(skew, smis), max(st["tslh"], st["tshl"]))
+            skew, smis = mismatch(st, ss_)
+            ck[(cb, s1)] = (slower({"skew": skew, "slew": smis}), slower(st, "tslh", "tshl"))
             R.append(f"| {cb:.2f} | {s1} | {st['tplh']:.1f} / {st['tphl']:.1f} | "
                      f"{ss_['tplh']:.1f} / {ss_['tphl']:.1f} | {skew:.1f} | "
                      f"{st['slew_r']:.0f} / {st['slew_f']:.0f} | {smis:.1f} | {ck[(cb, s1)][1]:.1f} | {st['cin']['A']:.2f} |")
-    fastest = min(v[1] for v in ck.values())
-    cand = {k: v for k, v in ck.items() if v[1] <= 1.05 * fastest}
-    cb_ck, s1_ck = min(cand, key=lambda k: (cand[k][0], cand[k][1]))
+    cb_ck, s1_ck = clock_choice(ck, 0.05)
     R += ["", f"Chosen: **Wp/Wn = {cb_ck:.2f}, first stage {s1_ck} x unit Wn** (least rise/fall "
           "mismatch, max of delay skew and 10-90 slew difference over tt and ss, among the "
           "configurations within 5 % of the fastest).", ""]
@@ -594,10 +626,10 @@ def main(argv=None):
         wv = {}
         for s in inner:
             st, ss_ = (sm(mk(s), f"{nm}_{c}_{s}", c) for c in CORNERS)
-            wv[s] = max(st["tslh"], st["tshl"])
-            R.append(f"| {s} | {wv[s]:.1f} | {max(ss_['tslh'], ss_['tshl']):.1f} | "
-                     f"{max(st['cin'].values()):.2f} | {mk(s).columns()} |")
-        pick[nm] = min(s for s in inner if wv[s] <= 1.03 * min(wv.values()))
+            wv[s] = slower(st, "tslh", "tshl")
+            R.append(f"| {s} | {wv[s]:.1f} | {slower(ss_, 'tslh', 'tshl'):.1f} | "
+                     f"{slower(st['cin']):.2f} | {mk(s).columns()} |")
+        pick[nm] = smallest_within(wv, 0.03)
         R += ["", f"Chosen scale **{pick[nm]}** (smallest within 3 % of the fastest).", ""]
 
     # 6. the library ---------------------------------------------------------------------
@@ -726,7 +758,7 @@ def main(argv=None):
         if fc.kind != "comb":
             continue
         s = summarize_arcs(fc, res[f"lib_{c.name}_tt"], "tt")
-        w = max(s["tplh"], s["tphl"])
+        w = slower(s, "tplh", "tphl")
         base = base or w
         R.append(f"- {c.name}: {w:.1f} ps ({w/base:.2f} x INV_1) into {4*c.drive} x INV_1")
     R.append("")

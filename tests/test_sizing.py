@@ -32,3 +32,44 @@ def test_gate_columns_are_the_larger_finger_count(want):
     f = cell.fingers()
     n, p = sum(d.kind == "n" for d in f), sum(d.kind == "p" for d in f)
     assert (n > p) == (want == "n") and cell.columns() == max(n, p) and n != p
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_within_takes_the_least_key_near_the_least_value(order):
+    """The smallest stage (or beta) within 3 % of the fastest, keys in either order: the
+    fastest is 2.0 (key 3), 2.05 (key 1.5) is within 3 %, 2.07 (key 1) is not; frac 0 gives
+    the fastest's key (a greatest would give 3 and 3.5)."""
+    items = [(1.0, 2.07), (1.5, 2.05), (3.0, 2.0), (3.5, 2.3)][::order]
+    values = dict(items)
+    assert sizing.smallest_within(values, 0.03) == 1.5
+    assert sizing.smallest_within(values, 0.0) == 3.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slower_and_stack_factor_take_the_worse_corner(order):
+    per = dict([("tt", 1.61), ("ss", 1.87)][::order])
+    assert sizing.slower(per) == 1.87 and sizing.stack_factor(per) == 1.85
+    assert sizing.slower({"tslh": 40.0, "tshl": 55.0, "x": 99.0}, *["tslh", "tshl"][::order]) == 55.0
+
+
+def test_clock_mismatch_is_the_worse_corner_each():
+    """Skew and slew mismatch each the worse corner's: the skew worse in tt, the slew mismatch
+    worse in ss, the corners given in either order."""
+    tt = {"tplh": 100.0, "tphl": 110.0, "slew_r": 50.0, "slew_f": 52.0}
+    ss = {"tplh": 150.0, "tphl": 154.0, "slew_r": 70.0, "slew_f": 77.0}
+    assert sizing.mismatch(tt, ss) == sizing.mismatch(ss, tt) == (10.0, 7.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clock_choice_is_the_least_mismatch_near_the_fastest(order):
+    """Configurations (mismatch, delay): the fastest 100, 104 within 5 %, 106 not; the least
+    mismatch among the first two wins (not the fastest, not the overall least mismatch)."""
+    ck = dict([("a", (5.0, 100.0)), ("b", (2.0, 104.0)), ("c", (0.5, 106.0))][::order])
+    assert sizing.clock_choice(ck, 0.05) == "b"
+
+
+@pytest.mark.parametrize("kn, kp, beta, want", [(2.0, 1.0, 1.5, 0.65), (1.2, 1.6, 1.5, 2.14 / 2.4)])
+def test_unit_fit_is_the_tighter_of_the_two_stacks(kn, kp, beta, want):
+    """The NMOS stack binds in one case, the PMOS stack in the other (a greatest would take
+    the looser)."""
+    assert sizing.unit_fit(kn, kp, beta) == pytest.approx(want)

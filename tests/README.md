@@ -134,7 +134,12 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/flow.py::config` | fillers widest first, to platform.tcl fill_cells | greatest first | `tests/test_flow_config.py::test_fillers_are_written_widest_first_in_either_template_order` (the template listing the fillers either way) |
 | `prawl/flow.py::wire_caps` | 10th and 90th percentile of the per-net ratios, to wire_caps.json and flow/parasitics.toml's comment | sorted ascending | `tests/test_flow_config.py::test_wire_caps_ratio_of_sums_per_kind` (nets 1.0 and 3.0 in both orders) |
 | `prawl/sizing.py::Cell.columns` | gate columns: the larger of the N and P finger counts, to reports/sizing.md and the cell width | max | `tests/test_sizing.py::test_gate_columns_are_the_larger_finger_count` (N wider, then P wider) |
-| `prawl/sizing.py::main` | least FO4 delay, smallest beta within 2 %, largest stack factor, unit size, smallest stage within 3 % of the fastest, worst skew, largest input cap: to reports/sizing.md and the CDL's sizes | min / max | none: main runs the whole sizing study by simulation in one function; its selections (least FO4 delay, beta, stack factor, stage, skew) would need splitting into functions a test can feed, each in both orders |
+| `prawl/sizing.py::clock_choice` | the clock buffer's ratio and first stage: least mismatch among those within 5 % of the fastest, to reports/sizing.md and CLKBUF_4's sizes | min / min | `tests/test_sizing.py::test_clock_choice_is_the_least_mismatch_near_the_fastest` (configurations in either order) |
+| `prawl/sizing.py::mismatch` | a clock buffer's delay skew and slew mismatch, the worse corner each | max | `tests/test_sizing.py::test_clock_mismatch_is_the_worse_corner_each` (one worse in tt, the other in ss, corners either way) |
+| `prawl/sizing.py::slower` | the worse edge, corner or pin of a sizing measurement, to reports/sizing.md and the choices | max | `tests/test_sizing.py::test_slower_and_stack_factor_take_the_worse_corner` (either order) |
+| `prawl/sizing.py::smallest_within` | the beta, buffer first stage and MUX2/XOR2 inner scale chosen (least key within 2-3 % of the fastest), and the FO4 optimum | min | `tests/test_sizing.py::test_smallest_within_takes_the_least_key_near_the_least_value` (keys in either order; frac 0 and 3 %) |
+| `prawl/sizing.py::stack_factor` | a stack's width factor, the worse corner's, rounded to 0.05, to the CDL's sizes | max | `tests/test_sizing.py::test_slower_and_stack_factor_take_the_worse_corner` (the worse corner first and last) |
+| `prawl/sizing.py::unit_fit` | INV_1's Wn: the tighter of the NMOS and PMOS stack limits | min | `tests/test_sizing.py::test_unit_fit_is_the_tighter_of_the_two_stacks` (each stack binding in turn) |
 | `prawl/sizing.py::summarize_arcs` | worst arc delays and slews of a cell, to reports/sizing.md and the sizing choices | max | `tests/test_sizing.py::test_arc_summary_takes_the_worst_arc` (NAND2 arcs with the larger value in one arc per column, arcs in either order) |
 | `prawl/templates/liberty.lib.j2` | default_max_transition: the last of slews, in every Liberty | last (greatest: char.toml refuses slews that do not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (slews out of order, each way: refused), `tests/test_signoff.py::test_liberty_limits_agree` (against the greatest of char.toml slews) |
 | `prawl/testrun.py::Recorder.pytest_runtest_logreport` | a test's outcome: the worst of setup, call and teardown, to the results file and the unmet list | max rank | `tests/test_unmet.py::test_plugin_records_every_outcome` (test_fails: a failed call after a passed setup, then a passed teardown after it; test_skips likewise) |
