@@ -298,7 +298,20 @@ def test_max_transition_just_past_the_worst_pin(block, tmp_path, side):
     w = _block_sta(block)["max_slew"]
     slew = w["limit"] - w["slack"]
     rc, out = _sta(block, tmp_path, f"\nset_max_transition {slew - side * 1e-3:.5f} [current_design]\n")
-    assert (rc != 0 and "max-slew violators" in out) if side > 0 else rc == 0, out[-1500:]
+    assert (rc != 0 and "max-slew violators" in out and f" at {w['pin']} " in out) if side > 0 else rc == 0, out[-1500:]
+
+
+def test_named_slew_pin_is_the_least_slack_of_the_violators(block, tmp_path):
+    """The design's max transition 0.6 ns below the worst pin's slew, so that several pins
+    violate: STA names a pin whose slack is the least of all the violators sta.rpt lists (it
+    takes OpenSTA's own worst, not the first or last of another order)."""
+    w = _block_sta(block)["max_slew"]
+    rc, out = _sta(block, tmp_path, f"\nset_max_transition {w['limit'] - w['slack'] - 0.6:.4f} [current_design]\n")
+    m = re.search(r"max-slew violators \(sta.rpt; worst slack (\S+) ns at (\S+) ", out)
+    assert rc != 0 and m, out[-1500:]
+    rpt = (tmp_path / "reports" / "sta.rpt").read_text()
+    viol = {p: float(sl) for p, sl in re.findall(r"^(\S+)\s+[\d.]+\s+[\d.]+\s+(-[\d.]+) \(VIOLATED\)", rpt, re.M)}
+    assert len(viol) >= 2 and viol[m.group(2)] == min(viol.values()), (m.group(2), viol)
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -319,7 +332,7 @@ def test_max_capacitance_just_past_the_worst_pin(block, tmp_path, side):
         libs[c] = tmp_path / path.name
         libs[c].write_text(text[:p0] + grp + text[p1:])
     rc, out = _sta(block, tmp_path, libs=libs)
-    assert (rc != 0 and "max-capacitance violators" in out) if side > 0 else rc == 0, out[-1500:]
+    assert (rc != 0 and "max-capacitance violators" in out and f" at {w['pin']} " in out) if side > 0 else rc == 0, out[-1500:]
 
 
 def test_sta_without_a_corner_spef_fails(block, tmp_path):

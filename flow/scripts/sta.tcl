@@ -65,27 +65,30 @@ foreach c {ss tt ff} {
 report_check_types -max_slew -max_capacitance -violators >> $rpt
 set nslew [sta::max_slew_violation_count]
 set ncap [sta::max_capacitance_violation_count]
+# the worst pin of each design rule (report_check_types without -violators gives OpenSTA's one
+# worst pin): its name and cell
+foreach {rule flag} {max_slew -max_slew max_capacitance -max_capacitance} {
+    sta::redirect_string_begin
+    report_check_types $flag
+    set pin($rule) [lindex [lindex [regexp -inline -line {^-+\n(\S+)} [sta::redirect_string_end]] 1] 0]
+    set cell($rule) ""      ;# a port, or no pin at all
+    if {$pin($rule) ne "" && [llength [get_pins -quiet $pin($rule)]]} {
+        set cell($rule) [get_property [get_cells -of_objects [get_pins $pin($rule)]] ref_name]
+    }
+}
 # also the worst pin's own slack: the violator counts take a capacitance within 1 fF of its
 # limit (OpenSTA's fuzzy zero, 1e-15 in SI units) as met (measured: -0.1 fF, no violator)
 if {$nslew > 0 || [sta::max_slew_check_slack] < 0} {
-    lappend bad "[expr {max($nslew, 1)}] max-slew violators (sta.rpt; worst slack [sta::max_slew_check_slack] ns)"
+    lappend bad "[expr {max($nslew, 1)}] max-slew violators (sta.rpt; worst slack [sta::max_slew_check_slack] ns at $pin(max_slew) $cell(max_slew))"
 }
 if {$ncap > 0 || [sta::max_capacitance_check_slack] < 0} {
-    lappend bad "[expr {max($ncap, 1)}] max-capacitance violators (sta.rpt; worst slack [sta::max_capacitance_check_slack] pF)"
+    lappend bad "[expr {max($ncap, 1)}] max-capacitance violators (sta.rpt; worst slack [sta::max_capacitance_check_slack] pF at $pin(max_capacitance) $cell(max_capacitance))"
 }
 set f [open $::env(REPORTS)/sta.json w]
 puts $f "\{\"slack\": \{[join $json {, }]\}, \"clock_slack\": \{[join $clocks {, }]\},"
 puts $f " \"max_slew_violators\": $nslew, \"max_capacitance_violators\": $ncap,"
-# the worst pin of each design rule: its name, cell, slack and the limit there
-foreach {rule flag} {max_slew -max_slew max_capacitance -max_capacitance} {
-    sta::redirect_string_begin
-    report_check_types $flag
-    set pin [lindex [lindex [regexp -inline -line {^-+\n(\S+)} [sta::redirect_string_end]] 1] 0]
-    set cell ""      ;# a port, or no pin at all
-    if {$pin ne "" && [llength [get_pins -quiet $pin]]} {
-        set cell [get_property [get_cells -of_objects [get_pins $pin]] ref_name]
-    }
-    puts $f " \"$rule\": \{\"pin\": \"$pin\", \"cell\": \"$cell\", \"slack\": [sta::${rule}_check_slack], \"limit\": [sta::${rule}_check_limit]\},"
+foreach rule {max_slew max_capacitance} {
+    puts $f " \"$rule\": \{\"pin\": \"$pin($rule)\", \"cell\": \"$cell($rule)\", \"slack\": [sta::${rule}_check_slack], \"limit\": [sta::${rule}_check_limit]\},"
 }
 puts $f " \"corners_liberty\": \{\"ss\": \"[file tail $::env(LIB_SS)]\", \"tt\": \"[file tail $::env(LIB_TT)]\", \"ff\": \"[file tail $::env(LIB_FF)]\"\}\}"
 close $f

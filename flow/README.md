@@ -61,9 +61,9 @@ Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its relea
    constraints it held (`reports/sta_constraints.sdc`) and `reports/sta.json` (the worst setup
    and hold slack per corner, and per corner and clock), and **fails** on negative setup or hold
    slack at any corner for any clock (the message names corner, check and clock), a clock with
-   no constrained path, and any
-   max-slew or max-capacitance violator (also a worst slack below zero that OpenSTA's violator
-   count takes as zero: it treats a capacitance within 1 fF of its limit as met).
+   no constrained path, and any max-slew or max-capacitance violator, naming the worst pin and
+   its cell (also a worst slack below zero that OpenSTA's violator count takes as zero: it
+   treats a capacitance within 1 fF of its limit as met).
 10. `signoff` — kit `run_drc.py --no_density` and `run_lvs.py --run_mode=deep` on the merged GDS
     (the project's runners in `prawl/verify`).
 

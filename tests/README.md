@@ -1,6 +1,6 @@
 # What each check guarantees
 
-SPEC.md "What CI checks", check 8: every check over several corners, ports, clocks or layers has a planted case in which a single item fails while the rest pass, once for each side of the limit and each term of the verdict, just past the limit; and each worst, least or greatest value that is judged, reported or written to Liberty has a test on unequal inputs, in both orders, that fails when min and max change places. The tables below name, for each test function that spec/checks.toml names, each figure, and each such value, the test that does this, or say plainly (none:, partial:) what is missing: they were written by reading the code and the tests, with nothing run, and a row that is not full is a part of check 8 unmet today (CI.single_item_plants and CI.minmax_order stay unmet). tests/test_check_table.py keeps these tables complete.
+SPEC.md "What CI checks", check 8: every check over several corners, ports, clocks or layers has a planted case in which a single item fails while the rest pass, once for each side of the limit and each term of the verdict, just past the limit; and each worst, least or greatest value that is judged, reported or written to Liberty has a test on unequal inputs, in both orders, that fails when min and max change places. The tables below name, for each test function that spec/checks.toml names, each figure, and each such value, the test that does this, or say plainly (none:, partial:) what is missing; a row that is not full keeps CI.single_item_plants or CI.minmax_order on the unmet list. tests/test_check_table.py keeps the tables whole: a row for every named test and figure and for every function of prawl/ that calls min() or max(), and every test it names a test function.
 
 ## Checks
 
@@ -60,8 +60,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_garbled_spec_stops` | SPEC.md with one phrase or one corner row cut | ValueError naming the file | no numeric limit | n/a: a garbled-input test | yes: the path |
 | `tests/test_signoff.py::test_liberty_limit_off_fails` | one of 2 keys edited in the ss Liberty | exactly one problem | rel 1e-9 | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_liberty_limits_agree` | per corner: default_max_transition and 8 threshold keys | one entry each, equal to SPEC.md or to the largest characterised slew | rel 1e-9 (tests/signoff_values.py) | `tests/test_signoff.py::test_liberty_limit_off_fails` (each of the 9 header limits at each corner 1e-6 off up and down, missing, doubled) | yes: key, got, wanted |
-| `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin` | the worst pin's cell output in all three Liberty copies | STA fails on max-capacitance violators 0.1 fF past, passes 0.1 fF inside | the pin's load -/+ 0.1 fF | n/a: a plant (each side; the limit moves at every corner at once) | partly: sta.tcl gives the count and worst slack, not the pin |
-| `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` | the worst slew pin of the block | STA fails on max-slew violators 1 ps past, passes 1 ps inside | the pin's slew -/+ 1 ps | n/a: a plant (each side; a design-wide limit) | partly: sta.tcl gives the count and worst slack, not the pin |
+| `tests/test_signoff.py::test_max_capacitance_just_past_the_worst_pin` | the worst pin's cell output in all three Liberty copies | STA fails on max-capacitance violators 0.1 fF past, passes 0.1 fF inside | the pin's load -/+ 0.1 fF | n/a: a plant (each side; the limit moves at every corner at once) | yes: the count, worst slack, pin and cell |
+| `tests/test_signoff.py::test_max_transition_just_past_the_worst_pin` | the worst slew pin of the block | STA fails on max-slew violators 1 ps past, passes 1 ps inside | the pin's slew -/+ 1 ps | n/a: a plant (each side; a design-wide limit) | yes: the count, worst slack, pin and cell |
 | `tests/test_signoff.py::test_one_table_value_off_fails_alone` | one of 4 signoff.toml values edited | exactly one problem naming it | rel 1e-9 | n/a: a plant (one side per value, far past 1e-9) | yes: the bad list |
 | `tests/test_signoff.py::test_run_with_one_constraint_off_fails_alone` | one SDC line of the block run edited | exactly one problem naming it | abs 5e-5 | n/a: a plant (one side per value, 0.01 past) | yes: the bad list |
 | `tests/test_signoff.py::test_run_with_swapped_rc_files_fails` | ss and ff RC rules swapped in rcx.json | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
@@ -111,8 +111,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 
 | site | value, and where it goes | takes | both orders |
 |---|---|---|---|
-| `flow/scripts/grt.tcl` | worst setup and hold slack before and after the post-routing repair, to logs/grt.log (reported) | max paths / min paths | none: `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` only counts 'worst slack max' lines; a test would need the logged setup and hold slacks held against sta.json |
-| `flow/scripts/sta.tcl` | least slack per corner and check (setup on max paths, hold on min), worst slew and capacitance pin, to sta.json, the STA gate, flow.md | least slack / worst pin | partial: `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (the per-clock least slack, each clock of two the failing one), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (each plant fails only its own check: the max/min mapping); missing: both orders of the worst pin of a design rule (OpenSTA lists it first) |
+| `flow/scripts/sta.tcl` | least slack per corner and check (setup on max paths, hold on min), worst slew and capacitance pin, to sta.json, the STA gate, flow.md | least slack / worst pin | `tests/test_flow_defects.py::test_one_clock_of_two_just_past_zero_is_named` (the per-clock least slack, each clock of two the failing one), `tests/test_signoff.py::test_slack_just_past_zero_at_one_corner` (each plant fails only its own check: the max/min path mapping), `tests/test_signoff.py::test_named_slew_pin_is_the_least_slack_of_the_violators` (the named pin's slack the least of every violator listed) |
 | `prawl/char/__main__.py::top_loads` | top load per cell: the least lower end over the corners, printed, copied by hand into [cell_loads], the Liberty's max_capacitance | min (slowest corner) | `tests/test_drive_limits.py::test_top_load_is_the_slowest_corners_in_either_order` (made-up brackets, ss first and last) |
 | `prawl/char/bench.py::Deck.check_leakage` | least leakage of a deck, for the shunt gate and its message | min | `tests/test_char_conventions.py::test_shunt_gate_just_past_its_limit` (the least leakage first and last, each side of the limit) |
 | `prawl/char/bench.py::Deck.shunt_bound` | smallest rshunt of the deck, giving the largest shunt current for the leakage gate | min | `tests/test_char_conventions.py::test_shunt_bound_takes_the_smallest_rshunt` (two rshunt options, the smaller first and last) |
@@ -176,6 +175,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 
 | site | why |
 |---|---|
+| `flow/scripts/grt.tcl` | OpenROAD's report_worst_slack -max (setup) and -min (hold) before and after the post-routing repair, printed to logs/grt.log to read; no gate, report or Liberty takes them (the sign-off slacks are sta.tcl's) |
 | `flow/scripts/common.tcl` | lsort of a row's used spans to place taps in the whitespace; no worst value is taken |
 | `flow/scripts/floorplan.tcl` | -min_distance of place_pins: pin spacing, no worst value |
 | `prawl/char/timber.py::clear_to_q` | stimulus time: the clear edge after every tap has fallen |
