@@ -119,39 +119,25 @@ def test_run_with_swapped_rc_files_fails(spec, block, tmp_path):
     assert len(bad) == 2 and "corner ss" in bad[0] and "corner ff" in bad[1], bad
 
 
-@pytest.mark.parametrize("old,new,word", [
-    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0400", "late derate 1.04"),
+# (the SDC line up to its value, the value, the rest of the line, the check's name for it)
+SDC_VALUES = [("set_timing_derate -late ", 1.05, "", "late derate"),
+              ("set_timing_derate -early ", 0.95, "", "early derate"),
+              ("set_clock_uncertainty -setup ", 0.25, " clk", "setup uncertainty"),
+              ("set_clock_uncertainty -hold ", 0.1, " clk", "hold uncertainty"),
+              ("create_clock -name clk -period ", 20.0, " [get_ports", "clock period"),
+              ("set_input_delay ", 4.0, " -clock [get_clocks {clk}] -add_delay [get_ports {load}]", "input delay"),
+              ("set_output_delay ", 4.0, " -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]", "output delay"),
+              ("set_input_transition ", 0.2, " [get_ports {din_0_}]", "input transition"),
+              ("set_load -pin_load ", 0.01, " [get_ports {chain_q}]", "output load pF"),
+              ("set_max_transition ", 1.6, "", "max transition")]
+ONE_VALUE_OFF = [(f"{h}{v:.4f}{t}", f"{h}{v + d:.4f}{t}", f"{what} {float(f'{v + d:.4f}')}")
+                 for h, v, t, what in SDC_VALUES for d in (1e-4, -1e-4)]
+
+
+@pytest.mark.parametrize("old,new,word", ONE_VALUE_OFF + [
     ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0500\nset_timing_derate -late -cell_delay 1.0400",
      "late derate 1.04"),
-    ("set_timing_derate -early 0.9500", "set_timing_derate -early 0.9501", "early derate 0.9501"),
     ("set_clock_uncertainty -setup 0.2500 clk\n", "", "no setup uncertainty"),
-    ("set_clock_uncertainty -setup 0.2500 clk", "set_clock_uncertainty -setup 0.2499 clk", "setup uncertainty 0.2499"),
-    ("set_clock_uncertainty -hold 0.1000 clk", "set_clock_uncertainty -hold 0.1100 clk", "hold uncertainty 0.11"),
-    ("create_clock -name clk -period 20.0000", "create_clock -name clk -period 20.0001", "clock period 20.0001"),
-    ("set_input_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {load}]",
-     "set_input_delay 4.0001 -clock [get_clocks {clk}] -add_delay [get_ports {load}]", "input delay 4.0001"),
-    ("set_output_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]",
-     "set_output_delay 3.9999 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]", "output delay 3.9999"),
-    ("set_input_transition 0.2000 [get_ports {din_0_}]", "set_input_transition 0.2001 [get_ports {din_0_}]",
-     "input transition 0.2001"),
-    ("set_load -pin_load 0.0100 [get_ports {chain_q}]", "set_load -pin_load 0.0099 [get_ports {chain_q}]",
-     "output load pF 0.0099"),
-    ("set_max_transition 1.6000", "set_max_transition 1.6100", "max transition 1.61"),
-    # the other side of each value
-    ("set_timing_derate -late 1.0500", "set_timing_derate -late 1.0501", "late derate 1.0501"),
-    ("set_timing_derate -early 0.9500", "set_timing_derate -early 0.9499", "early derate 0.9499"),
-    ("set_clock_uncertainty -setup 0.2500 clk", "set_clock_uncertainty -setup 0.2501 clk", "setup uncertainty 0.2501"),
-    ("set_clock_uncertainty -hold 0.1000 clk", "set_clock_uncertainty -hold 0.0999 clk", "hold uncertainty 0.0999"),
-    ("create_clock -name clk -period 20.0000", "create_clock -name clk -period 19.9999", "clock period 19.9999"),
-    ("set_input_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {load}]",
-     "set_input_delay 3.9999 -clock [get_clocks {clk}] -add_delay [get_ports {load}]", "input delay 3.9999"),
-    ("set_output_delay 4.0000 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]",
-     "set_output_delay 4.0001 -clock [get_clocks {clk}] -add_delay [get_ports {chain_q}]", "output delay 4.0001"),
-    ("set_input_transition 0.2000 [get_ports {din_0_}]", "set_input_transition 0.1999 [get_ports {din_0_}]",
-     "input transition 0.1999"),
-    ("set_load -pin_load 0.0100 [get_ports {chain_q}]", "set_load -pin_load 0.0101 [get_ports {chain_q}]",
-     "output load pF 0.0101"),
-    ("set_max_transition 1.6000", "set_max_transition 1.5999", "max transition 1.5999"),
     ("create_clock -name clk -period 20.0000 [get_ports {clk}]",
      "create_clock -name clk -period 20.0000 -waveform {0.0000 10.0020} [get_ports {clk}]", "duty % 50.01"),
     ("create_clock -name clk -period 20.0000 [get_ports {clk}]",
