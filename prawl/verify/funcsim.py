@@ -4,9 +4,11 @@ in Icarus, on the same stimulus.  Cells without logic get a stated DC test inste
     python -m prawl.verify.funcsim [--corners tt,ss] [CELL ...]
 
 Combinational cells: every input vector in Gray-code order, held 5 ns, outputs sampled at the
-end.  Sequential cells: a clocked stimulus (reset at the start and in the middle for a cell
-with a clear) of pseudo-random data, outputs sampled just before each clock edge.  Expected
-values come from the generated Verilog library run in Icarus, not from a second table.
+end.  Sequential cells: one input changes per step (clock, data or clear), held half that; the
+outputs are sampled at the end of every step, so a data change with the clock at either level,
+both clock edges, and the clear asserted and released at either clock level are each judged
+(`sequence`); a fixed-seed random walk of single changes follows.  Expected values come from
+the generated Verilog library run in Icarus, not from a second table.
 TIEHI/TIELO: output within 10 % of its rail while sourcing/sinking 10 µA; TAP/FILL: less than
 1 nA from VDD to VSS (no DC path beyond leakage).
 """
@@ -16,11 +18,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import BUILD, func, spice
-from ..cdl import parse
-from ..char.bench import Deck, netlist
+from .. import BUILD, func
+from ..char.bench import Deck
 from ..env import tool
-from ..layout.cell import CELLS, all_cells
+from ..layout.cell import all_cells
 from ..views import OUT
 
 PERIOD = 5.0        # ns per vector / clock period (a cell's [verify] period_ns overrides it)
@@ -28,43 +29,71 @@ EDGE = 0.1          # ns input ramps
 
 
 def stimulus(cell) -> list[dict]:
-    """Input values per period."""
-    if not cell.is_seq:
-        n = len(cell.inputs)
-        gray = [i ^ (i >> 1) for i in range(2 ** n)]
-        return [{p: (g >> k) & 1 for k, p in enumerate(cell.inputs)} for g in gray + gray[:1]]
-    rnd = random.Random(7)
-    q = cell.seq
+    """Input values per step."""
+    if cell.is_seq:
+        return sequence(cell.seq, cell.inputs)
+    n = len(cell.inputs)
+    gray = [i ^ (i >> 1) for i in range(2 ** n)]
+    return [{p: (g >> k) & 1 for k, p in enumerate(cell.inputs)} for g in gray + gray[:1]]
+
+
+RANDOM_STEPS = 16   # single changes of the random walk that ends a sequential stimulus
+
+
+def sequence(seq: dict, inputs: list[str]) -> list[dict]:
+    """Steps of a sequential cell, one input changed per step: for each stored value b, D moves
+    to !b with the clock low, the clock rises, D moves back and forth with it high, falls, D
+    moves with it low; then (a cell with a clear) the clear asserted with the clock low and with
+    it high, the clock moved while cleared, released at that level, the next edges; then the
+    random walk."""
+    clk, d, clr = seq["clock"], seq["data"], seq.get("clear")
+    v = {p: 0 for p in inputs} | ({clr: 1} if clr else {})
     steps = []
-    for k in range(24):
-        v = {p: 0 for p in cell.inputs}
-        v[q["data"]] = rnd.randint(0, 1)
-        if q.get("clear"):
-            v[q["clear"]] = 0 if k in (0, 1, 12) else 1
-        steps.append(v)
+
+    def to(pin, val):
+        v[pin] = val
+        steps.append(dict(v))
+
+    def load(b):                      # D = b taken by a rising-edge flip-flop and an open-high latch
+        to(d, b), to(clk, 1), to(clk, 0)
+
+    if clr:
+        to(clr, 0), to(clr, 1)
+    for b in (0, 1):
+        load(b)
+        to(d, 1 - b), to(clk, 1)
+        to(d, b), to(d, 1 - b), to(d, b)
+        to(clk, 0), to(d, 1 - b)
+    for level in (0, 1) if clr else ():
+        load(1), to(clk, level)
+        to(clr, 0), to(clk, 1 - level), to(clk, level), to(clr, 1)
+        to(clk, 0), to(clk, 1), to(clk, 0)
+    rnd = random.Random(7)
+    pins = [clk, d] + ([clr] if clr else [])
+    for _ in range(RANDOM_STEPS):
+        p = rnd.choice(pins)
+        to(p, 1 - v[p])
     return steps
+
+
+def step_ns(cell) -> float:
+    """How long each step is held: the period (a cell's [verify] period_ns overrides it), half
+    of it for a sequential cell (one input changes per step)."""
+    period = cell.verify.get("period_ns", PERIOD)
+    return period / 2 if cell.is_seq else period
 
 
 def expected(cell, steps, vfile: Path, work: Path) -> list[dict]:
     """Outputs sampled from the Verilog model in Icarus, one dict per step."""
-    q = cell.seq
-    PERIOD = cell.verify.get("period_ns", globals()["PERIOD"])
+    hold = step_ns(cell)
     lines = ["`timescale 1ns/1ps", "module tb;"]
     lines += [f"  reg {p};" for p in cell.inputs] + [f"  wire {o};" for o in cell.outputs]
     conn = ", ".join(f".{p}({p})" for p in cell.outputs + cell.inputs)
     lines.append(f"  {cell.name} dut ({conn});")
     lines.append("  initial begin")
-    for k, v in enumerate(steps):
-        for p, val in v.items():
-            if q and p == q["clock"]:
-                continue
-            lines.append(f"    {p} = {val};")
-        if q:
-            # clock low for the first half, high (ff: rising edge / latch: open) for the second
-            lines.append(f"    {q['clock']} = 0; #{PERIOD / 2};")
-            lines.append(f"    {q['clock']} = 1; #{PERIOD / 2 - 0.2};")
-        else:
-            lines.append(f"    #{PERIOD - 0.2};")
+    for v in steps:
+        lines += [f"    {p} = {val};" for p, val in v.items()]
+        lines.append(f"    #{hold - 0.2:.4f};")
         lines.append('    $display("S ' + " ".join(f"%b" for _ in cell.outputs) + '", '
                      + ", ".join(cell.outputs) + ");")
         lines.append("    #0.2;")
@@ -77,26 +106,23 @@ def expected(cell, steps, vfile: Path, work: Path) -> list[dict]:
         if p.returncode != 0:
             raise RuntimeError(f"{cell.name}: {' '.join(cmd[:1])} failed: {p.stderr or p.stdout}")
     vals = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("S ")]
+    if len(vals) != len(steps):
+        raise RuntimeError(f"{cell.name}: Icarus printed {len(vals)} samples of {len(steps)}")
     return [dict(zip(cell.outputs, v)) for v in vals]
 
 
-def simulate(cell, steps, corner, work: Path) -> list[dict]:
+def simulate(cell, steps, corner, work: Path, netlist: Path | None = None) -> list[dict]:
     """ngspice on the extracted netlist; 'x' where an output sits between 20 % and 80 %."""
-    q = cell.seq
-    PERIOD = cell.verify.get("period_ns", globals()["PERIOD"])
-    d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: 0.005 for o in cell.outputs})
-    waves = {p: [] for p in cell.inputs}
-    for k, v in enumerate(steps):
-        t = k * PERIOD
-        for p in cell.inputs:
-            if q and p == q["clock"]:
-                waves[p] += [(t, 0), (t + PERIOD / 2, 0), (t + PERIOD / 2 + EDGE, 1), (t + PERIOD - EDGE, 1)]
-            else:
-                waves[p] += [(t + EDGE, v[p]), (t + PERIOD, v[p])]
-    for p, w in waves.items():
-        d.pwl(p, w if w[0][0] == 0 else [(0, w[0][1])] + w)
-    d.tran(len(steps) * PERIOD)
-    meas = [f"o{k}_{j} find v({o.lower()}) at={(k + 1) * PERIOD - 0.2:.4f}e-9"
+    hold = step_ns(cell)
+    d = Deck(cell.name, corner, {p: "pwl" for p in cell.inputs}, {o: 0.005 for o in cell.outputs},
+             netlist=netlist)
+    for p in cell.inputs:
+        wave = [(0, steps[0][p])]
+        for k, v in enumerate(steps):
+            wave += [(k * hold + EDGE, v[p]), ((k + 1) * hold, v[p])]
+        d.pwl(p, wave)
+    d.tran(len(steps) * hold)
+    meas = [f"o{k}_{j} find v({o.lower()}) at={(k + 1) * hold - 0.2:.4f}e-9"
             for k in range(len(steps)) for j, o in enumerate(cell.outputs)]
     d.measure("s", meas)
     vals = d.run(work, f"func_{corner}")["s"]
@@ -136,7 +162,10 @@ def tie_holds(v: float, vdd: float, high: bool) -> bool:
     return v > 0.9 * vdd if high else v < 0.1 * vdd
 
 
-def check(name: str, corner: str, vfile: Path, work: Path | None = None) -> tuple[bool, str]:
+def check(name: str, corner: str, vfile: Path, work: Path | None = None,
+          netlist: Path | None = None) -> tuple[bool, str]:
+    """(passed, message) of one cell at one corner; netlist: another file holding the cell's
+    subcircuit in place of the built extracted one (sequential cells)."""
     cell = func.load(name)
     work = Path(work or BUILD / "funcsim" / corner / name)
     work.mkdir(parents=True, exist_ok=True)
@@ -147,7 +176,7 @@ def check(name: str, corner: str, vfile: Path, work: Path | None = None) -> tupl
         return dc_test(cell, corner, work)
     steps = stimulus(cell)
     want = expected(cell, steps, vfile, work)
-    got = simulate(cell, steps, corner, work)
+    got = simulate(cell, steps, corner, work, netlist)
     bad = differ(want, got, cell.outputs)
     known = sum(1 for w in want for o in cell.outputs if w[o] in ("0", "1"))
     if bad:

@@ -150,6 +150,21 @@ Views for users, laid out like the kit's `libs.ref/<lib>`:
 `sg13g2_tech.lef`), `libs.ref/prawl/verilog/prawl.v` (functional models with `specify`;
 `iverilog -gspecify` applies the delays), `libs.ref/prawl/cdl/prawl.cdl`.
 
+Functional proof (`make funcsim`, `prawl/verify/funcsim.py`; CI: tests/test_views.py at tt and
+ss): the extracted netlist in ngspice and the Verilog model in Icarus on one stimulus, every
+output compared at every sample.  Combinational cells: every input vector.  DFFR_1 and
+DLATCH_1: one input changes per 2.5 ns step and the output is sampled at the end of each, so
+D moves with the clock low and with it high, both clock edges are judged, and the clear is
+asserted and released with the clock low and with it high (then 16 random single changes; 60
+samples for DFFR_1, 36 for DLATCH_1).  Stand-ins with the cell's ports must fail it at tt and
+ss (tests/test_funcsim_standins.py): case c-01 (DFFR_1 as Q = D AND RESET_B with no clock,
+DLATCH_1 as two inverters) and the built cell behind a wrong wrapper (DFFR_1 on the falling
+edge, with a synchronous clear or none; DLATCH_1 open while GATE is low, at tt); the built cell
+behind the same wrapper unchanged passes.  Before this stimulus, D moved only right after the
+clock fell and Q was sampled only at the end of the high phase, where a flip-flop, a latch and
+a wire all give Q = D: the c-01 stand-ins, the synchronous clear and the open-low latch passed.
+The TIMBER elements have their own stimulus (`prawl/verify/timbersim.py`, above).
+
 ## Row template and layout
 
 `template/prawl.toml` is the one table every generator reads; each value names the kit rule

@@ -31,6 +31,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_flow_defects.py::test_clock_port_not_found_stops` | the clock port of the clock_ck design | the flow stops at floorplan naming the port | no numeric limit | n/a: a garbled-input design (the clock port is called ck) | yes: the port |
 | `tests/test_flow_defects.py::test_constants_and_tied_resets_route` | >= 34 tie nets of the ties_fanout design; every step of its run | no bare constant after synthesis; each tie drives one pin; detailed routing ran; the run exits 0 | 1 pin per tie; >= 34 tie nets | `tests/test_flow_defects.py::test_one_shared_tie_or_bare_constant_is_named` (a made-up netlist: one tie net given a second pin, or one bare constant, the rest clean) | yes: tie net -> pin count |
 | `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` | the late_path design at 11.5 ns | two 'worst slack max' lines in grt.log; exit 0, or STA stops naming a setup slack | slack 0 | n/a: a design-level defect case with one path; its verdict is a pass or a named STA stop | partly: the output tail |
+| `tests/test_funcsim_standins.py::test_case_c01_stand_in_fails` | case c-01: DFFR_1 and DLATCH_1 stand-ins x tt and ss | the functional proof fails each | any sample of the stand-in off the model fails the proof (0.8 and 0.2 VDD) | n/a: a plant per cell and corner (each parametrisation one stand-in); `tests/test_funcsim_standins.py::test_built_cell_behind_a_stand_in_name_passes` is its control | yes: cell, corner, the proof's message |
+| `tests/test_funcsim_standins.py::test_wrong_sequential_stand_in_fails` | tests/cases/funcsim_standins: DFFR_1 on the falling edge, with a synchronous clear, with no clear; DLATCH_1 open while GATE is low (tt) | the functional proof fails each | as above | n/a: a plant per stand-in; `tests/test_funcsim_standins.py::test_built_cell_behind_a_stand_in_name_passes` is its control | yes: the stand-in and the proof's message |
 | `tests/test_inputs.py::test_malformed_template` | 7 sections of template/prawl.toml and their keys; 23 conditions recomputed from [rules] | section present; key present; each condition; valid TOML | 1e-6 slack on each condition (prawl/template.py) | `tests/test_inputs.py::test_each_relation_fails_alone_just_past_its_limit` (each of the 23 relations alone: the table moved along a direction that keeps every other relation, to the first failing value and the last passing one, each side of an equality), `tests/test_inputs.py::test_each_relation_fails_just_past_its_limit` (one number moved), `tests/test_inputs.py::test_each_missing_key_is_named` | yes: file and relation or key |
 | `tests/test_integrity_damage.py::test_lef_pin_shift_caught` | every pin x shape of INV_1 and AOI21_1 | shape on its own net's metal; a net; one net; a Metal1 or Metal2 shape | any area off the metal (exact) | n/a: a plant (one pin's Metal1 rect moved 1 um among the cell's pins; the other pins are not asserted to pass) | yes: cell, pin, layer, rect |
 | `tests/test_integrity_damage.py::test_lvs_damage_caught` | 6 (damage, cell) pairs, each with its original as control | the control matches; the damaged copy does not | kit LVS match | n/a: a plant (only contact, two inputs swapped, an inner wire cut) | yes: the damage and the LVS reason |
