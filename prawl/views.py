@@ -16,6 +16,7 @@ from pathlib import Path
 import jinja2
 
 from . import BUILD, ROOT, func, spice, template
+from .char import kept
 from .char.bench import CharError, load_index, own_loads, settings
 from .layout.cell import CELLS, all_cells
 
@@ -45,7 +46,11 @@ def char_data(corner: str, name: str) -> dict:
         p = ROOT / "timber" / "char" / corner / f"{name}.json"
     if not p.exists():
         raise SystemExit(f"error: no characterisation of {name} at {corner} ({p}); run make char")
-    return json.loads(p.read_text())
+    d = json.loads(p.read_text())
+    bad = kept.edited(d) if func.load(name).kept else []
+    if bad:
+        raise SystemExit(f"error: {p}: {', '.join(bad)} not as make timber-char wrote them (prawl/char/kept.py)")
+    return d
 
 
 def cell_context(name: str, corner: str) -> dict:

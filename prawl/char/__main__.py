@@ -19,7 +19,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from .. import BUILD, ROOT, func
 from ..cdl import parse
 from ..layout.cell import CELLS, all_cells
-from . import bench, comb, seq, timber
+from . import bench, comb, kept, seq, timber
 from .bench import CharError
 
 DEFAULT_CORNERS = ["tt", "ss", "ff"]
@@ -164,6 +164,7 @@ def main(argv=None):
                 if func.load(name).timber:      # an element: its constraints are measured in
                     gen = timber.Element(func.load(name), corner).gen          # its generator's group
                     data["generator_sha256"] = bench.netlist_digest(gen)
+                data[kept.DIGESTS] = kept.digests(data)
                 dst.write_text(json.dumps(data, sort_keys=True) + "\n")
                 print(f"kept {dst}")
 

@@ -45,7 +45,7 @@ Other targets:
 | `make timber-calibrate` | measure the TIMBER interval windows, rewrite `timber/params.toml` (about 39 min on 3 processes) |
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 35 min on 6 processes, then the latch variants again with `--variants`, 6.5 min on 8; sweep 23 min on 6: the runs that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
-| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently (below), and fails when a kept file is older than the netlist or the c it was measured with |
+| `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently, every entry's digest and every table, capacitance and leakage entry's consistency (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
@@ -332,6 +332,35 @@ far inside a factor of 2 and inside the ss-to-ff spread of its entry (a delay mo
 2 x, a capacitance and an energy about 20-40 %), so a min-for-max file fails, and
 rise and fall tables are told apart wherever they differ by more than the tolerance
 (tests/test_libcheck.py swaps CLKBUF_4's, within 10 % of each other).
+
+The kept numbers (`timber/char/`, `make timber-char`: the TIMBER elements and generators,
+which CI does not characterise again; the views are written from them, so the committed and the
+regenerated views agree whatever they hold) are held by two more checks in every CI run
+(tests/test_kept_numbers.py):
+- digests (`prawl/char/kept.py`): each kept file carries the sha256 of every entry (each arc,
+  constraint, pin, the leakage states, the load index, the TIMBER fixture) as the
+  characterisation wrote it; an entry changed afterwards is named and `make views` refuses the
+  file.  Case c-03 (TBFF2_1 tt D hold fall 0.18327 -> 0.091636 ns, then `make views`) fails
+  there, naming `constraint hold_fall`; so does every entry of every kept file x 0.5 or x 2.
+  The digests of the files kept before them were stamped from the files as committed.
+- consistency without simulation (`prawl/verify/libcheck/consistency.py`, `python -m
+  prawl.verify.libcheck.consistency`): in the released Liberty at every corner each point of a
+  delay, transition or internal power table against the additive prediction from the other
+  rows and columns, each pin capacitance against the median of the corners, each leakage state
+  against the multiplicative prediction from the other states and corners, and
+  cell_leakage_power against their mean; within a factor 1.43 (tolerances.toml [consistency]),
+  where the released files' entries lie within 1.10 (tables), 1.05 (capacitance) and 1.29
+  (leakage).  Each of the 19503 non-zero table points, 261 pin capacitances and 84 leakage states
+  alone x 0.5 or x 2, at every corner, fails it.
+
+What does not hold: a constraint (a scalar: nothing predicts it) that the characterisation
+itself measured wrong, written with a matching digest, is caught only where the sample below
+simulates it (one of the 36 TIMBER constraints per element and run) or by `make
+libcheck-full`; simulating all 36 in the group takes about 225 CPU-s each (9 runs of about 20 s
+at the 2 ps resolution), over 2 CPU-hours, which a 2-core CI run of 60 minutes cannot hold.
+And seven kept constraints are so small that x 0.5 (all seven) or x 2 (two) stays within the
+independent check's 5 % + 12 ps: TBLAT_1 setup_rise at tt (-0.012 ns), ss and ff (-0.006 ns),
+TBLAT_1 hold_fall at ff (0.025 ns), TBFF3_1 setup_fall at ff (-0.013 ns).
 
 CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: the cells in
 name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry

@@ -49,6 +49,13 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_libcheck.py::test_scaled_entry_is_caught` | one cell x entry kind scaled x 0.5 and x 2 (11 cases) | some row fails, every failing row is that cell and entry | tolerances.toml | n/a: a plant | yes: the bad rows |
 | `tests/test_libcheck.py::test_ss_cell_in_the_ff_file_is_caught` | INV_1's ss block in the ff file | the failing rows are INV_1 and include delay and transition | tolerances.toml | n/a: a plant | partly: set compare |
 | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` | one entry of 8 kinds set 0.5 or 1.5 tolerance steps off, each side | that entry's row fails beyond 1 step and passes inside | tolerances.toml | n/a: a plant (the other rows are not asserted to pass) | yes: where and value |
+| `tests/test_kept_numbers.py::test_case_c03_is_named_and_refused_by_the_view_writer` | case c-03 on a copy: the kept TBFF2_1 tt D hold fall x 0.5 | the entry is named; the view writer refuses the file | exact digest | n/a: a plant (case c-03) | yes: file and entry |
+| `tests/test_kept_numbers.py::test_each_kept_entry_scaled_is_named` | every entry of every kept file, its first and last non-zero number | that entry alone is named | exact digest | n/a: a plant per entry and number, x 0.5 and x 2 | yes: the entry |
+| `tests/test_kept_numbers.py::test_every_capacitance_and_leakage_scaled_is_named` | 3 corners x 7 kept cells x every pin capacitance attribute and leakage state | the entry is named | as test_kept_liberty_entries_agree_with_their_neighbours | n/a: a plant per entry, x 0.5 and x 2, through the capacitance and leakage checks of its cell | yes: corner, cell, entry |
+| `tests/test_kept_numbers.py::test_every_table_point_scaled_is_named` | 3 corners x 7 kept cells x every non-zero point of every delay, transition and internal power table (> 30000 plants) | the point disagrees with its prediction (read from the released table: a point's prediction never reads the point) | as test_kept_liberty_entries_agree_with_their_neighbours | n/a: a plant per point, x 0.5 and x 2 | yes: corner, cell, arc, table, point |
+| `tests/test_kept_numbers.py::test_kept_files_are_as_characterised` | every kept file (7 cells x 3 corners) x every entry: arcs, constraints, pins, leakage, load index, TIMBER fixture | sha256 of the entry equals the one make timber-char wrote (prawl/char/kept.py) | exact | `tests/test_kept_numbers.py::test_each_kept_entry_scaled_is_named` (each entry's first and last number x 0.5 and x 2 alone: that entry alone named), `tests/test_kept_numbers.py::test_a_kept_file_without_digests_is_refused` | yes: file and entry |
+| `tests/test_kept_numbers.py::test_kept_liberty_entries_agree_with_their_neighbours` | 3 corners x 7 kept cells (TIMBER elements and generators) x every table point (delay, transition, internal power), pin capacitance, leakage state, cell_leakage_power | the entry against its prediction from the other entries (prawl/verify/libcheck/consistency.py); every kind present at every corner and cell | rel 0.3 x max(abs(v), abs(p)) + the kind's abs (tolerances.toml [consistency]); cell_leakage_power the mean within 1e-4 + 0.005 pW | `tests/test_kept_numbers.py::test_every_table_point_scaled_is_named`, `tests/test_kept_numbers.py::test_one_table_point_scaled_in_a_copy_fails_alone`, `tests/test_kept_numbers.py::test_every_capacitance_and_leakage_scaled_is_named` (each entry alone x 0.5 and x 2), `tests/test_kept_numbers.py::test_cell_leakage_power_off_the_mean_is_named` (just past each side), `tests/test_kept_numbers.py::test_agreement_limit_each_side` (1e-9 inside and past each side, each kind), `tests/test_kept_numbers.py::test_missing_or_garbled_input_fails` | yes: corner, cell, entry, value and prediction |
+| `tests/test_kept_numbers.py::test_one_table_point_scaled_in_a_copy_fails_alone` | TBFF2_1 CLK->Q cell_fall [2,2] and DCKGEN3C4_1 CLK->DCK3 rise_transition [0,0] at each corner, on Liberty copies | the whole check names that point; every other miss lies in its table | as test_kept_liberty_entries_agree_with_their_neighbours | n/a: a plant, x 0.5 and x 2 | yes: corner, cell, arc, table, point |
 | `tests/test_lvs_damage.py::test_clean_copies_match` | each copied cell x 3 LVS paths | kit KLayout deck; Magic + netgen; port order | KLayout default relative tolerance 1e-6; netgen's from the kit setup file | `tests/test_lvs_damage.py::test_device_size_damage` (one device's W or L, each side, just past and just inside each tolerance, every path's verdict); `tests/test_lvs_damage.py::test_port_swap_damage` (port-order term alone) | yes: path, wanted and got |
 | `tests/test_lvs_damage.py::test_command_bad_input` | 4 bad inputs to python -m prawl.verify.lvs | exit 2 with the cell or file named | no numeric limit | n/a: a garbled-input test | yes: cell or file |
 | `tests/test_lvs_damage.py::test_command_exit_status` | clean and port-swapped NAND2_1 | exit 0 and 1; the verdict lines | no numeric limit | n/a: a plant | yes: exact output lines |
@@ -167,6 +174,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/verify/libcheck/benches.py::near_quiet` | whether a run's tap lies within TAP_AGREE of the nearer quiet run's tap, for the SimFailure gate of the TIMBER constraint | min | `tests/test_libcheck.py::test_independent_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both) |
 | `prawl/verify/libcheck/benches.py::timber_constraint` | the TIMBER setup or hold offset measured at bisect's least passing x | least passing | `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold) |
 | `prawl/verify/libcheck/check.py::worst` | largest ratio per entry and corner, to reports/libcheck.md and the CI log | max | `tests/test_libcheck.py::test_worst_disagreement_is_the_largest_in_either_order` |
+| `prawl/verify/libcheck/consistency.py::Entry.share` | how far a kept entry lies from its prediction, as a share of the larger; `worst` reports the largest per kind (`python -m prawl.verify.libcheck.consistency`, the figures in tolerances.toml) | max of value and prediction; the largest share | `tests/test_kept_numbers.py::test_worst_is_the_largest_share_in_either_order` (two entries in either order; value and prediction swapped) |
+| `prawl/verify/libcheck/consistency.py::agrees` | the tolerance's base, the larger of a kept entry and its prediction, for the consistency verdict | max | `tests/test_kept_numbers.py::test_agreement_limit_each_side` (value and prediction in either order, each side of the limit) |
 | `prawl/verify/timbermodel.py::boundaries` | (lo, hi) per data edge around each tap, deciding which cycles are compared | sorted pair | `tests/test_timber_models.py::test_boundary_pair_is_ordered_whatever_the_constraint_signs` (positive constraints, and negative ones that reverse the pair) |
 | `prawl/verify/timbermodel.py::expected_taps` | first and last index of the generator table: a load or slew outside is refused | least / greatest index | `tests/test_timber_models.py::test_taps_refused_outside_the_table` (just past each end, and just inside) |
 | `prawl/views.py::cell_context` | max_capacitance of every output: the last of the cell's load index, to the Liberty | last (greatest: char.toml refuses a shared or own index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (shared loads and timber_loads, each way), `tests/test_drive_limits.py::test_an_own_index_out_of_order_is_refused` (own index, greatest first, in the middle, doubled), `tests/test_generator_loads.py::test_views_refuse_numbers_measured_on_another_index` |
