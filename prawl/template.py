@@ -33,7 +33,7 @@ REQUIRED = {
     "route": ["cont_pad", "via_pad_m1", "via_pad_m2", "via_cut_drawn", "first_track",
               "last_track", "cost_m1", "cost_m2", "cost_m2h", "cost_via", "via_pad_m3",
               "m2_stack_patch", "cost_m3", "cost_via2"],
-    "tap": ["tapless", "tap_cell", "max_tap_distance", "compartment_max"],
+    "tap": ["tapless", "tap_cell", "max_tap_distance", "kit_max_run", "kit_max_end_run", "compartment_max"],
 }
 
 
@@ -62,7 +62,7 @@ EPS = 1e-6      # µm: how far a relation of the table may miss (the table is wr
 def relations(t) -> list[tuple[str, str, float]]:
     """(name, kind, value) of every relation the table keeps with the kit rules it quotes: kind
     "eq" holds when |value| < EPS, "ge" when value >= -EPS (value = left - right)."""
-    r, row, ring, n, p, rt = t.rules, t.row, t.ring, t.nmos, t.pmos, t.route
+    r, row, ring, n, p, rt, tap = t.rules, t.row, t.ring, t.nmos, t.pmos, t.route, t.tap
     half = ring.width / 2
     gy_n, gy_p = n.gate_track * row.m1_pitch, p.gate_track * row.m1_pitch
     return [
@@ -91,6 +91,9 @@ def relations(t) -> list[tuple[str, str, float]]:
          2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 - r.m2_space),
         ("m2_stack_patches two tracks apart closer than M2.b", "ge", 2 * row.m1_pitch - rt.m2_stack_patch[1] - r.m2_space),
         ("m2_stack_patches on neighbouring columns closer than M2.b", "ge", row.site_width - rt.m2_stack_patch[0] - r.m2_space),
+        ("tap.max_tap_distance longer than kit_max_run", "ge", tap.kit_max_run - tap.max_tap_distance),
+        ("tap.kit_max_run beyond two tie reaches (LU.d1)", "ge", 2 * r.lu_tie_reach - tap.kit_max_run),
+        ("tap.kit_max_end_run beyond one tie reach (LU.d1)", "ge", r.lu_tie_reach - tap.kit_max_end_run),
     ]
 
 

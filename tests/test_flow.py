@@ -221,6 +221,47 @@ def test_one_master_missing_from_a_gds_copy_is_named(block, tmp_path):
         f"NOR2_1: 0 instances in the GDS, {n_def['NOR2_1']} in the DEF"]
 
 
+NOTE = ROOT / "reports" / "flow.md"
+NAME = "prawl_allcells (20 ns)"
+
+
+def test_flow_report_is_this_run(block):
+    """reports/flow.md's every-cell block: its cells, area, utilisation, DRC, LVS, slacks, die,
+    TAP and filler counts are the ones this run gives (the step times are wall seconds)."""
+    fresh = flow.note([(NAME, flow.collect(block))], "make -C flow note")
+    assert flow.figures(NOTE.read_text(), NAME) == flow.figures(fresh, NAME)
+
+
+@pytest.mark.parametrize("plant", ["setup 1 ps", "hold 1 ps", "TAP count", "fillers", "std cells",
+                                   "LVS", "slack row gone", "step time"])
+def test_one_flow_report_figure_off_is_named(plant):
+    """A copy of the report with one figure of the block changed: only that line differs (a
+    step time changes nothing; a slack row gone is refused)."""
+    text = NOTE.read_text()
+    want = flow.figures(text, NAME)
+    row = next(l for l in text.splitlines() if l.startswith(f"| {NAME} | ") and l.count("|") > 8)
+    ss, line = want[1], want[4]
+    cells = row.split("|")
+    edits = {"setup 1 ps": (ss, ss.replace(f"| {ss.split('|')[3].strip()} |", f"| {float(ss.split('|')[3]) + 0.001:.3f} |")),
+             "hold 1 ps": (ss, ss[:ss.rindex("| ", 0, -2)] + f"| {float(ss.split('|')[4]) - 0.001:.3f} |"),
+             "TAP count": (line, re.sub(r"(\d+) TAP", lambda m: f"{int(m.group(1)) + 1} TAP", line)),
+             "fillers": (line, re.sub(r"(\d+) fillers", lambda m: f"{int(m.group(1)) - 1} fillers", line)),
+             "std cells": (row, "|".join(cells[:2] + [f" {int(cells[2]) + 1} "] + cells[3:])),
+             "LVS": (row, row.replace("| match |", "| MISMATCH |")),
+             "slack row gone": (ss, ""),
+             "step time": (row, "|".join(cells[:6] + [" 999.9 "] + cells[7:]))}
+    old, new = edits[plant]
+    assert new != old
+    changed = text.replace(old + "\n", new + "\n" if new else "", 1)
+    if plant == "slack row gone":
+        with pytest.raises(ValueError, match="2 slack rows"):
+            flow.figures(changed, NAME)
+        return
+    got = flow.figures(changed, NAME)
+    diff = [k for k, (a, b) in enumerate(zip(want, got)) if a != b]
+    assert diff == ([] if plant == "step time" else [{row: 0, ss: 1, line: 4}[old]]), (plant, diff)
+
+
 # ------------------------------------------------------------------ bad input
 def _stopped(p, step, work):
     out = p.stdout + p.stderr

@@ -171,9 +171,22 @@ The TIMBER elements have their own stimulus (`prawl/verify/timbersim.py`, above)
 behind it.  Row: 18 Metal1 tracks = 7.56 µm, site 0.48 µm (the Metal2 pitch), Metal1 rails
 0.30 µm.  Every cell has a p+ tie ring (VSS) around its NMOS and an n+ tie ring (VDD) around its
 PMOS; the vertical ring sides sit on the cell edges so neighbours share them, and cells abut
-in R0, MX, MY and R180.  Tap policy: every logic cell carries tie Cont on its rings and on
-Metal1 fingers at both edges; FILL_1/FILL_4 carry none and must lie within 9.6 µm of a TAP or
-logic cell (LU.d1, 6 µm along the tie Activ from a Cont).
+in R0, MX, MY and R180.
+
+Tap policy (template/prawl.toml [tap]): every logic cell and TAP carries tie Cont on its rings
+and on Metal1 fingers at both edges; FILL_1 and FILL_4 carry none.  A run of fillers is legal
+when it is at most 10.56 µm (22 sites) long between two cells that carry ties, and at most
+4.80 µm (10 sites) from such a cell to a row end.  These are the longest runs the kit DRC
+(LU.d, LU.d1: tie Activ within 6 µm of a tie Cont) passes in every arrangement of FILL_4 and
+FILL_1 (reports/tap_rule.md, `python -m prawl.verify.taprule`: SWEEP_FIGURES); one site longer, the
+arrangements with the FILL_4s far from the tie are marked.  Runs of FILL_1 alone pass longer (24
+sites between two TAPs, 12 at a row end: measured, not counted on).  A filler's distance to a
+TAP is not the rule: TAP + 6 FILL_4 + TAP, every filler within 5.76 µm of a TAP, fails.  The
+flow keeps inside the rule: a TAP wherever a run would pass 9.6 µm (20 sites), never a filler
+at a row end (`prawl/flow.py` check_taps, on every routed block).  CI shows the rule with the
+kit DRC (tests/test_tap_rule.py): case c-02 (TAP and FILL_4 rows, with the case's verdicts)
+and rows at each limit and one site past it, between TAPs and between logic cells, at either
+row end, in R0 and MX.
 
 The one generator (`prawl/layout/`): a cell is its hand CDL (`cells/<NAME>/<NAME>.cdl`) plus
 a placement recipe (`cells/<NAME>/cell.toml`: two rows of column tokens, written by hand or by

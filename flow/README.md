@@ -14,6 +14,10 @@ make -C flow notap-drc                                  # the block without taps
 Needs the library built (`make` at the top: `build/cells/*/*.gds`) and its released views in
 `libs.ref/prawl/` (LEF, CDL, three Liberty files); `LIB_DIR=...` points elsewhere.  Results go to
 `build/flow/<TOP>/` (`results/`, `reports/`, `logs/`); `reports/summary.json` holds the numbers.
+`../reports/flow.md` names the commit its runs were made at; CI routes the every-cell block in
+every run and fails when the report's figures for it (cells, area, DRC, LVS, slacks, TAP and
+filler counts; not the step times, wall seconds) differ from its own run
+(tests/test_flow.py::test_flow_report_is_this_run).  The gcd rows are not remade in CI.
 
 | variable | default | meaning |
 |---|---|---|

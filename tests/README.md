@@ -21,6 +21,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_check_table.py::test_every_value_site_is_tested_in_both_orders` | every row of the Worst, least and greatest values table | the test column begins none: or partial: | any such row fails | n/a: a verdict over this file's rows; the gate itself is test_tables_are_complete | yes: each row's site and its missing part |
 | `tests/test_check_table.py::test_tables_are_complete` | the four tables; the test functions spec/checks.toml names; its figures; every function of prawl/ that calls min() or max() | a row per named test and figure, no extra or doubled row, a known state in the test columns, every named test a test function, a row per min/max function | exact | `tests/test_check_table.py::test_a_check_without_its_row_fails`, `tests/test_check_table.py::test_a_min_max_function_without_its_row_fails`, `tests/test_check_table.py::test_a_named_test_that_does_not_exist_fails`, `tests/test_check_table.py::test_a_check_named_twice_or_not_in_checks_fails`, `tests/test_check_table.py::test_garbled_table_fails` | yes: the row, test or site |
 | `tests/test_extract.py::test_every_cell_keeps_its_couplings` | every cell x every net pair (couplings and to supplies) and every net's total | R+C against C-only per pair; per net total | CAP_REL 1e-4 x C-only + CAP_ABS 1e-5 fF (prawl/layout/extract.py), either way | `tests/test_extract.py::test_one_pair_just_past_the_tolerance_fails` (each pair, each side, 1.01 x and 0.99 x), `tests/test_extract.py::test_a_total_alone_past_the_tolerance_fails` (the total term alone, above and below), `tests/test_extract.py::test_a_coupling_moved_to_the_substrate_fails` | yes: the pair or net with both values; the cell in the node id |
+| `tests/test_flow.py::test_flow_report_is_this_run` | reports/flow.md's every-cell block: its cells-table row (step times aside), three slack rows, summary line | each equals the line this run's figures give (prawl/flow.py note, figures) | exact text | `tests/test_flow.py::test_one_flow_report_figure_off_is_named` (a report copy: setup or hold slack 1 ps off, TAP or filler count one off, std cells one more, LVS MISMATCH: that line alone differs; a step time changed: none; a slack row gone: refused) | yes: the differing lines |
 | `tests/test_flow.py::test_block_drc_and_lvs` | every kit DRC rule over the routed every-cell block; the block's LVS | drc_errors = 0; lvs_match; a .lyrdb written | 0 markers of the kit deck; LVS match | `tests/test_flow.py::test_one_marker_and_one_lvs_defect_in_block_copies` (the kit decks: one M1.a strip 5 nm narrow in a GDS copy gives that marker alone; one INV_1 instance's Y and A exchanged in a CDL copy fails LVS), `tests/test_flow.py::test_one_signoff_term_off_in_a_report_copy_is_named` (each term of signoff.json alone) | partly: rule -> count; positions only in signoff.json; the LVS assert gives no reason |
 | `tests/test_flow.py::test_block_gds_holds_every_instance` | DEF instances and masters against the merged GDS | GDS instances >= DEF instances; DEF masters within the GDS cells; no *.part.gds | counts and set inclusion, no numeric tolerance | `tests/test_flow.py::test_one_master_missing_from_a_gds_copy_is_named` (a GDS copy without NOR2_1 and one INV_1 short: those two named with their counts) | yes: master and counts |
 | `tests/test_flow.py::test_block_sta_three_corners` | ss, tt, ff x setup and hold slack; the SPEF and Liberty of each corner | every slack present; SPEF > 10 kB; no Error in sta.log; each corner in sta.rpt; each corner on its own Liberty (the slack signs: test_block_sta_clean) | 10 kB (the test's own); exact names | `tests/test_flow.py::test_one_sta_report_term_off_is_named` (tt missing from sta.rpt; ff on the tt Liberty; ss and tt swapped), `tests/test_signoff.py::test_one_sta_term_off_in_a_report_copy_is_named` (the slacks), `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | yes: corner and term |
@@ -33,7 +34,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_flow_defects.py::test_late_path_is_repaired_or_stops` | the late_path design at 11.5 ns | two 'worst slack max' lines in grt.log; exit 0, or STA stops naming a setup slack | slack 0 | n/a: a design-level defect case with one path; its verdict is a pass or a named STA stop | partly: the output tail |
 | `tests/test_funcsim_standins.py::test_case_c01_stand_in_fails` | case c-01: DFFR_1 and DLATCH_1 stand-ins x tt and ss | the functional proof fails each | any sample of the stand-in off the model fails the proof (0.8 and 0.2 VDD) | n/a: a plant per cell and corner (each parametrisation one stand-in); `tests/test_funcsim_standins.py::test_built_cell_behind_a_stand_in_name_passes` is its control | yes: cell, corner, the proof's message |
 | `tests/test_funcsim_standins.py::test_wrong_sequential_stand_in_fails` | tests/cases/funcsim_standins: DFFR_1 on the falling edge, with a synchronous clear, with no clear; DLATCH_1 open while GATE is low (tt) | the functional proof fails each | as above | n/a: a plant per stand-in; `tests/test_funcsim_standins.py::test_built_cell_behind_a_stand_in_name_passes` is its control | yes: the stand-in and the proof's message |
-| `tests/test_inputs.py::test_malformed_template` | 7 sections of template/prawl.toml and their keys; 23 conditions recomputed from [rules] | section present; key present; each condition; valid TOML | 1e-6 slack on each condition (prawl/template.py) | `tests/test_inputs.py::test_each_relation_fails_alone_just_past_its_limit` (each of the 23 relations alone: the table moved along a direction that keeps every other relation, to the first failing value and the last passing one, each side of an equality), `tests/test_inputs.py::test_each_relation_fails_just_past_its_limit` (one number moved), `tests/test_inputs.py::test_each_missing_key_is_named` | yes: file and relation or key |
+| `tests/test_inputs.py::test_malformed_template` | 7 sections of template/prawl.toml and their keys; 26 conditions recomputed from [rules] and [tap] | section present; key present; each condition; valid TOML | 1e-6 slack on each condition (prawl/template.py) | `tests/test_inputs.py::test_each_relation_fails_alone_just_past_its_limit` (each of the 26 relations alone: the table moved along a direction that keeps every other relation, to the first failing value and the last passing one, each side of an equality), `tests/test_inputs.py::test_each_relation_fails_just_past_its_limit` (one number moved), `tests/test_inputs.py::test_each_missing_key_is_named` | yes: file and relation or key |
 | `tests/test_integrity_damage.py::test_lef_pin_shift_caught` | every pin x shape of INV_1 and AOI21_1 | shape on its own net's metal; a net; one net; a Metal1 or Metal2 shape | any area off the metal (exact) | n/a: a plant (one pin's Metal1 rect moved 1 um among the cell's pins; the other pins are not asserted to pass) | yes: cell, pin, layer, rect |
 | `tests/test_integrity_damage.py::test_lvs_damage_caught` | 6 (damage, cell) pairs, each with its original as control | the control matches; the damaged copy does not | kit LVS match | n/a: a plant (only contact, two inputs swapped, an inner wire cut) | yes: the damage and the LVS reason |
 | `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
@@ -80,6 +81,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_sta_without_a_corner_spef_fails` | the ss SPEF removed | rc != 0 naming the file | no numeric limit | n/a: a garbled-input test | yes: the SPEF file |
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | `tests/test_signoff.py::test_one_table_value_off_fails_alone` (each of the 10 values of signoff.toml 1e-6 off, up and down), `tests/test_signoff.py::test_one_corner_value_off_fails_alone` (one corner's VDD, temperature, models, Liberty or RC rules), `tests/test_signoff.py::test_swapped_rc_pair_fails` | yes: file, corner, key, got, SPEC.md's value |
+| `tests/test_tap_rule.py::test_case_c02_rows_as_the_case_states` | the 7 rows of case c-02 (read from its README) | the tap rule's verdict equals the case's | exact | n/a: the case's own rows, 2 legal and 5 illegal | yes: row and cells |
+| `tests/test_tap_rule.py::test_kit_drc_agrees_with_the_tap_rule` | case c-02's 7 rows and 15 rows at each limit and one site past it (between TAPs, between logic cells, at either row end, R0 and MX), one kit DRC run | per row: LU.d or LU.d1 marked exactly when the rule says illegal; no other rule; no marker outside a row | kit_max_run 10.56 µm and kit_max_end_run 4.80 µm (template/prawl.toml [tap]): 22 and 10 sites legal, 23 and 11 illegal | `tests/test_tap_rule.py::test_a_kit_verdict_off_the_rule_is_named` (made-up verdicts: a legal row marked, an illegal row clean, another rule, a marker outside), `tests/test_tap_rule.py::test_rule_limits_each_side` (at each limit and one FILL_1 past it, each kind) | yes: row, the rule's verdict and the markers |
 | `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | `tests/test_timber_cells.py::test_a_patch_that_also_touches_another_device_is_named` (a set_open and a tdet_swap copy with one more, non-detector device changed) | yes: the device line |
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | `tests/test_timber_cells.py::test_one_fault_switch_in_a_product_copy_is_named` (a prawl/ copy with a fault function, then a fault option, in one file) | yes: file:line and name |
