@@ -18,14 +18,16 @@ import jinja2
 from . import BUILD, ROOT, func, spice, template
 from .char import kept
 from .char.bench import CharError, load_index, own_loads, settings
+from .liberty import bilinear
 from .layout.cell import CELLS, all_cells
 
 LIB = "prawl"
 OUT = ROOT / "libs.ref" / LIB
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "prawl" / "templates"),
                          keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
-# reference point for Verilog specify delays and the comparison report: 0.1 ns, 10 fF
-REF_SLEW, REF_LOAD = 1, 2
+# reference point of the Verilog specify delays: input slew (ns) and load (pF), bilinear in
+# each arc's tables on the cell's own indices (reports/compare_kit.md takes the same point)
+REF_SLEW, REF_LOAD = 0.1, 0.01
 
 
 def num(v: float) -> str:
@@ -127,7 +129,8 @@ def cell_context(name: str, corner: str) -> dict:
                                       for row in a[e]["energy"] for v in row)})
         outputs.append({"name": o, "function": fn, "arcs": arcs})
     return {"name": name, "area": area, "kind": kind, "dont_use": cell.dont_use, "timber": bool(tb),
-            "own_loads": own, "own_slews": settings()["timber_slews" if tb else "slews"], "max_capacitance": index[-1],
+            "own_loads": own, "own_slews": settings()["timber_slews" if tb else "slews"], "loads": index,
+            "max_capacitance": index[-1],
             "leakage": leak, "leakage_avg": sum(s["value"] for s in leak) / len(leak),
             "seq": seq, "inputs": inputs, "outputs": outputs}
 
@@ -153,11 +156,15 @@ def verilog(names: list[str]) -> str:
         paths = []
         for o in ctx["outputs"]:
             for a in o["arcs"]:
-                i, j = (0, 0) if cell.timber else (REF_SLEW, REF_LOAD)   # TIMBER grid: 0.1 ns, 5 fF
-                r = a["rise"]["delay"][i][j] if a["rise"] else None
-                f = a["fall"]["delay"][i][j] if a["fall"] else None
+                r, f = (at_ref(a[e]["delay"], ctx) if a[e] else None for e in ("rise", "fall"))
                 rise, fall = path_delays(r, f)
-                paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"], "rise": rise, "fall": fall})
+                paths.append({"pin": a["pin"], "out": o["name"], "type": a["type"], "rise": rise, "fall": fall,
+                              "why": ""})
+                if cell.timber and a["type"] == "rising_edge" and a["pin"] != cell.timber["clock"] \
+                        and cell.timber["kind"] == "ff":     # the master follows the selected tap
+                    paths += [paths[-1] | {"pin": q, "why": f"repeats {a['pin']} => {o['name']} (a relayed "
+                                           "borrow: not in the Liberty)"}
+                              for q in sorted(p for p in cell.inputs if p.startswith("DCK")) if q != a["pin"]]
         checks = {}
         for p in ctx["inputs"]:
             for k in p["checks"]:
@@ -172,13 +179,20 @@ def verilog(names: list[str]) -> str:
             setup = next(k for p in ctx["inputs"] for k in p["checks"] if k["type"] == "setup_rising")
             tb["setup"] = {e: setup[e][0][0] for e in ("rise", "fall")}
             dq = char_data("tt", n)["timber"].get("d_q")
-            if dq:                           # the latch's transparent path
+            if dq:                           # the latch's transparent path: measured, not in the Liberty
                 paths.append({"pin": tb["data"], "out": tb["output"], "type": "combinational",
-                              "rise": dq["rise"]["delay"][0][0], "fall": dq["fall"]["delay"][0][0]})
+                              "rise": at_ref(dq["rise"]["delay"], ctx), "fall": at_ref(dq["fall"]["delay"], ctx),
+                              "why": "the open latch's D -> Q, measured by make timber-char (timber/char "
+                                     "d_q) but not in the Liberty, which times the latch on CLK"})
         cells.append({"name": n, "desc": cell.description, "inputs": cell.inputs,
                       "outputs": cell.outputs, "fun": vfun, "seq": cell.seq, "paths": paths,
                       "checks": checks, "timber": tb})
     return ENV.get_template("cells.v.j2").render(cells=cells, lib=LIB)
+
+
+def at_ref(table, ctx) -> float:
+    """A table of the cell at the specify point REF_SLEW, REF_LOAD, on its own indices."""
+    return bilinear(ctx["own_slews"], ctx["loads"], table, REF_SLEW, REF_LOAD)
 
 
 def path_delays(rise, fall) -> tuple[float, float]:

@@ -148,7 +148,11 @@ Views for users, laid out like the kit's `libs.ref/<lib>`:
 `libs.ref/prawl/lib/prawl_{tt_3p30V_27C,ss_3p00V_125C,ff_3p60V_m40C}.lib`,
 `libs.ref/prawl/lef/prawl.lef` (with the site `PRAWLSite`, use it with the kit's
 `sg13g2_tech.lef`), `libs.ref/prawl/verilog/prawl.v` (functional models with `specify`;
-`iverilog -gspecify` applies the delays), `libs.ref/prawl/cdl/prawl.cdl`.
+`iverilog -gspecify` applies the delays: each path the tt Liberty arc at 0.1 ns and 10 fF,
+bilinear on the cell's own indices; its header lists the four TIMBER paths with no Liberty arc,
+DCK2/DCK3 => Q repeating DCK1 => Q and TBLAT_1's D => Q from its kept d_q;
+tests/test_verilog_delays.py checks every path; the TIMBER elements' were at 5 fF before),
+`libs.ref/prawl/cdl/prawl.cdl`.
 
 Functional proof (`make funcsim`, `prawl/verify/funcsim.py`; CI: tests/test_views.py at tt and
 ss): the extracted netlist in ngspice and the Verilog model in Icarus on one stimulus, every

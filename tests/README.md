@@ -98,6 +98,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_models.py::test_one_flipped_observation_fails_on_that_point` | one observed Q flipped in one tt job | exactly one disagreement, at that point | exact | n/a: a plant | yes: job and cycle |
 | `tests/test_timber_models.py::test_planted_mux_dck3_disagrees` | the models' template with the S2-only select on DCK3 | every disagreement is the S10S21 job | exact | n/a: a plant | partly: all lines joined |
 | `tests/test_timber_models.py::test_planted_taps_at_10ff_disagree` | the model module with taps at 10 fF | some disagreement | exact | n/a: a plant | partly: all lines joined |
+| `tests/test_verilog_delays.py::test_every_specify_path_is_its_liberty_arc_at_the_stated_point` | every specify path of the released prawl.v (65) | rise and fall = the tt Liberty arc's cell_rise / cell_fall at 0.1 ns and 10 fF, linear between the loads around it (a missing edge takes the other's, below 0 is 0); a path without an arc is one the header lists, with the value it says (the DCK1 arc repeated; TBLAT_1's kept d_q) | 1e-4 relative + 1e-6 ns (prawl.v prints 5 digits) | `tests/test_verilog_delays.py::test_one_path_off_is_named` (a copy: TBFF2_1 CLK => Q at 5 fF, one INV_1 value 2e-4 off, TBLAT_1's D => Q unlisted: that path alone named) | yes: the path and both values |
 | `tests/test_views.py::test_cell_in_every_view` | every cell x LEF, 3 Liberty files, Verilog, CDL | the cell's header is in each view | regex present | `tests/test_views.py::test_a_cell_missing_from_one_view_is_named` (NAND2_1 renamed in each one of the 6 files; INV_1 found in all) | yes: cell and the views it is missing from |
 | `tests/test_views.py::test_committed_views_equal_regenerated` | 3 Liberty files, Verilog, LEF, CDL | byte equality | exact | `tests/test_views.py::test_one_changed_view_among_equal_ones_is_named` (each of the 6 files changed by one byte, then removed, the others equal) | yes: every differing file |
 | `tests/test_views.py::test_functional_proof` | every cell x tt and ss; per cell every sample x output (TIMBER: cycles x Q and flags); TIE, TAP, FILL DC tests | ngspice level equals the model per known output; TIE output at 10 uA; supply current of TAP and FILL | 0.8 and 0.2 VDD; 0.9 and 0.1 VDD at 10 uA; 1 nA (prawl/verify/funcsim.py) | `tests/test_views.py::test_one_late_output_at_one_corner_is_the_only_difference` (made-up samples: one output of two late or wrong at one step of one corner; unknown model values not judged), `tests/test_views.py::test_one_timber_observation_off_is_named` (TIMBER: Q or a flag of one cycle off in the model or in ngspice), `tests/test_views.py::test_tie_dc_verdict_each_side`, `tests/test_views.py::test_no_logic_dc_verdict_each_side` (the DC limits 1 mV or 1 pA each side) | yes: cell, step, model and spice values |
