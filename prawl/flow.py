@@ -275,7 +275,8 @@ def def_placement(def_path: Path):
 
 def check_taps(def_path: Path, lef: Path) -> list[str]:
     """Tap policy (template [tap]) on a finished block: every run of tapless cells lies between
-    two cells that carry ties (never at a row end) and is at most max_tap_distance long; no
+    two cells that carry ties (never at a row end), is at most max_tap_distance long and keeps
+    the tap rule (template.tap_run_legal: longer than kit_max_run, its fillers together); no
     site is left empty."""
     t = template.get()
     tapless = set(t.tap.tapless)
@@ -288,11 +289,12 @@ def check_taps(def_path: Path, lef: Path) -> list[str]:
     errs = []
     for y, x0, x1 in rows:
         cells = sorted(by_row.get(y, []))
-        pos, run_start = x0, None
+        pos, run_start, run = x0, None, []
         for xa, xb, master, name in cells + [(x1, x1, None, None)]:
             if xa != pos:
                 errs.append(f"row y={y / dbu}: {(xa - pos) / dbu} µm empty at x={pos / dbu}")
             if master in tapless:
+                run.append(master)
                 if run_start is None:
                     run_start = xa
                     if xa == x0:
@@ -304,7 +306,10 @@ def check_taps(def_path: Path, lef: Path) -> list[str]:
                     if xa - run_start > dmax:
                         errs.append(f"row y={y / dbu}: tapless run {run_start / dbu}..{xa / dbu} µm is longer "
                                     f"than {t.tap.max_tap_distance} µm")
-                run_start = None
+                    elif not template.tap_run_legal(t, run, (xa - run_start) / dbu, master is None):
+                        errs.append(f"row y={y / dbu}: tapless run {run_start / dbu}..{xa / dbu} µm breaks the "
+                                    f"tap rule (its fillers not together: {' '.join(run)})")
+                run_start, run = None, []
             pos = max(pos, xb)
     return errs
 

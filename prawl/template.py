@@ -33,7 +33,8 @@ REQUIRED = {
     "route": ["cont_pad", "via_pad_m1", "via_pad_m2", "via_cut_drawn", "first_track",
               "last_track", "cost_m1", "cost_m2", "cost_m2h", "cost_via", "via_pad_m3",
               "m2_stack_patch", "cost_m3", "cost_via2"],
-    "tap": ["tapless", "tap_cell", "max_tap_distance", "kit_max_run", "kit_max_end_run", "compartment_max"],
+    "tap": ["tapless", "tap_cell", "max_tap_distance", "kit_max_run", "kit_max_end_run", "kit_max_sorted_run",
+            "kit_max_sorted_end_run", "compartment_max"],
 }
 
 
@@ -91,10 +92,24 @@ def relations(t) -> list[tuple[str, str, float]]:
          2 * row.m1_pitch - rt.m2_stack_patch[1] / 2 - rt.via_pad_m2[1] / 2 - r.m2_space),
         ("m2_stack_patches two tracks apart closer than M2.b", "ge", 2 * row.m1_pitch - rt.m2_stack_patch[1] - r.m2_space),
         ("m2_stack_patches on neighbouring columns closer than M2.b", "ge", row.site_width - rt.m2_stack_patch[0] - r.m2_space),
-        ("tap.max_tap_distance longer than kit_max_run", "ge", tap.kit_max_run - tap.max_tap_distance),
-        ("tap.kit_max_run beyond two tie reaches (LU.d1)", "ge", 2 * r.lu_tie_reach - tap.kit_max_run),
-        ("tap.kit_max_end_run beyond one tie reach (LU.d1)", "ge", r.lu_tie_reach - tap.kit_max_end_run),
+        ("tap.max_tap_distance longer than kit_max_sorted_run", "ge", tap.kit_max_sorted_run - tap.max_tap_distance),
+        ("tap.kit_max_sorted_run shorter than kit_max_run", "ge", tap.kit_max_sorted_run - tap.kit_max_run),
+        ("tap.kit_max_sorted_end_run shorter than kit_max_end_run", "ge", tap.kit_max_sorted_end_run - tap.kit_max_end_run),
+        ("tap.kit_max_sorted_run beyond two tie reaches (LU.d)", "ge", 2 * r.lu_tie_reach - tap.kit_max_sorted_run),
+        ("tap.kit_max_sorted_end_run beyond one tie reach (LU.d)", "ge", r.lu_tie_reach - tap.kit_max_sorted_end_run),
     ]
+
+
+def tap_run_legal(t, masters: list[str], length: float, at_end: bool) -> bool:
+    """The tap rule ([tap]) for one run of tapless cells (masters left to right, `length` µm)
+    between two cells that carry ties, or (at_end) from one to a row end: any arrangement up to
+    kit_max_run (kit_max_end_run); a run whose widest fillers lie together at one end of it (a
+    gap filled widest first) up to kit_max_sorted_run (kit_max_sorted_end_run)."""
+    tap = t.tap
+    if length <= (tap.kit_max_end_run if at_end else tap.kit_max_run) + EPS:
+        return True
+    kinds = [m for k, m in enumerate(masters) if k == 0 or m != masters[k - 1]]
+    return len(kinds) <= 2 and length <= (tap.kit_max_sorted_end_run if at_end else tap.kit_max_sorted_run) + EPS
 
 
 def holds(kind: str, value: float) -> bool:

@@ -167,6 +167,19 @@ def test_tap_check(tmp_path, rows_def):
                      f"    - u1 INV_1 + PLACED ( {x1} 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
         e = errs(run.replace("DO 43", f"DO {(x1 + 1920 - 4320) // 480}"))
         assert (e == "") is ok and (ok or "longer than" in e), e
+    # 9.6 µm of fillers not together (FILL_4 FILL_1 FILL_1 FILL_4 FILL_4 FILL_1 FILL_1 FILL_4: the
+    # kit DRC marks it, reports/tap_rule.md) breaks the tap rule; the same fillers together pass
+    for order, ok in ((["FILL_4", "FILL_1", "FILL_1", "FILL_4", "FILL_4", "FILL_1", "FILL_1", "FILL_4"], False),
+                      (["FILL_4"] * 4 + ["FILL_1"] * 4, True)):
+        comps, x = "", 4800
+        for i, m in enumerate(order):
+            comps += f"    - g{i} {m} + PLACED ( {x} 7560 ) N ;\n"
+            x += 1920 if m == "FILL_4" else 480
+        run = re.sub(r"COMPONENTS 8 ;.*END COMPONENTS",
+                     "COMPONENTS 8 ;\n    - t0 TAP + FIXED ( 4320 7560 ) N ;\n" + comps +
+                     f"    - u1 INV_1 + PLACED ( {x} 7560 ) N ;\nEND COMPONENTS", good, flags=re.S)
+        e = errs(run.replace("DO 43", f"DO {(x + 1920 - 4320) // 480}"))
+        assert (e == "") is ok and (ok or "breaks the tap rule" in e), e
     # an INV_1 inside BUF_2's span: that overlap alone is named; the row goes on from BUF_2's
     # end, the greater of the two ends (the later cell's end would make the FILL_4 after it a gap)
     inside = good.replace("    - f1 FILL_4", "    - u9 INV_1 + PLACED ( 9600 7560 ) N ;\n    - f1 FILL_4")

@@ -34,22 +34,30 @@ def case_rows() -> dict:
     return out
 
 
-EDGE = {   # label -> (row, orientation): just inside (legal) and one site past (illegal)
-    "TAP 5F4 2F1 TAP (22 sites)": (["TAP"] + F(5, 2) + ["TAP"], "R0"),
-    "TAP 5F4 3F1 TAP (23)": (["TAP"] + F(5, 3) + ["TAP"], "R0"),
-    "INV_1 5F4 2F1 INV_1 (22)": (["INV_1"] + F(5, 2) + ["INV_1"], "R0"),
-    "INV_1 5F4 3F1 INV_1 (23)": (["INV_1"] + F(5, 3) + ["INV_1"], "R0"),
-    "TAP 2F1 2F4 |end (10)": (["TAP"] + F(2, 2, "FILL_1"), "R0"),
-    "TAP 3F1 2F4 |end (11)": (["TAP"] + F(2, 3, "FILL_1"), "R0"),
-    "NAND2_1 2F1 2F4 |end (10)": (["NAND2_1"] + F(2, 2, "FILL_1"), "R0"),
-    "INV_1 3F1 2F4 |end (11)": (["INV_1"] + F(2, 3, "FILL_1"), "R0"),
-    "start| 2F4 2F1 TAP (10)": (F(2, 2) + ["TAP"], "R0"),
-    "start| 2F4 3F1 TAP (11)": (F(2, 3) + ["TAP"], "R0"),
-    "start| 2F4 2F1 DFFR_1 (10)": (F(2, 2) + ["DFFR_1"], "R0"),
-    "start| 2F4 3F1 INV_1 (11)": (F(2, 3) + ["INV_1"], "R0"),
-    "MX TAP 5F4 2F1 TAP (22)": (["TAP"] + F(5, 2) + ["TAP"], "MX"),
-    "MX TAP 2F1 2F4 |end (10)": (["TAP"] + F(2, 2, "FILL_1"), "MX"),
-    "MX TAP 3F1 2F4 |end (11)": (["TAP"] + F(2, 3, "FILL_1"), "MX"),
+MIXED20 = ["FILL_4", "FILL_1", "FILL_1", "FILL_4", "FILL_4", "FILL_1", "FILL_1", "FILL_4"]
+MIXED10 = ["FILL_4", "FILL_1", "FILL_1", "FILL_4"]
+EDGE = {   # label -> (row, orientation): at each limit (legal) and one site past it (marked)
+    "TAP mixed 19 sites TAP": (["TAP"] + MIXED20[:-1] + ["FILL_1"] * 3 + ["TAP"], "R0"),
+    "TAP mixed 20 TAP": (["TAP"] + MIXED20 + ["TAP"], "R0"),
+    "TAP 5F4 2F1 TAP (22, together)": (["TAP"] + F(5, 2) + ["TAP"], "R0"),
+    "TAP 5F4 3F1 TAP (23, together)": (["TAP"] + F(5, 3) + ["TAP"], "R0"),
+    "INV_1 5F4 2F1 INV_1 (22, together)": (["INV_1"] + F(5, 2) + ["INV_1"], "R0"),
+    "INV_1 5F4 3F1 INV_1 (23, together)": (["INV_1"] + F(5, 3) + ["INV_1"], "R0"),
+    "TAP mixed 9 |end": (["TAP", "FILL_1", "FILL_4", "FILL_1", "FILL_1", "FILL_1", "FILL_1"], "R0"),
+    "TAP mixed 10 |end": (["TAP"] + MIXED10, "R0"),
+    "start| mixed 10 TAP": (MIXED10 + ["TAP"], "R0"),
+    "TAP 2F1 2F4 |end (10, together)": (["TAP"] + F(2, 2, "FILL_1"), "R0"),
+    "TAP 3F1 2F4 |end (11, together)": (["TAP"] + F(2, 3, "FILL_1"), "R0"),
+    "NAND2_1 2F1 2F4 |end (10, together)": (["NAND2_1"] + F(2, 2, "FILL_1"), "R0"),
+    "INV_1 3F1 2F4 |end (11, together)": (["INV_1"] + F(2, 3, "FILL_1"), "R0"),
+    "start| 2F4 2F1 TAP (10, together)": (F(2, 2) + ["TAP"], "R0"),
+    "start| 2F4 3F1 TAP (11, together)": (F(2, 3) + ["TAP"], "R0"),
+    "start| 2F4 2F1 DFFR_1 (10, together)": (F(2, 2) + ["DFFR_1"], "R0"),
+    "start| 2F4 3F1 INV_1 (11, together)": (F(2, 3) + ["INV_1"], "R0"),
+    "MX TAP 5F4 2F1 TAP (22, together)": (["TAP"] + F(5, 2) + ["TAP"], "MX"),
+    "MX TAP mixed 20 TAP": (["TAP"] + MIXED20 + ["TAP"], "MX"),
+    "MX TAP 2F1 2F4 |end (10, together)": (["TAP"] + F(2, 2, "FILL_1"), "MX"),
+    "MX TAP 3F1 2F4 |end (11, together)": (["TAP"] + F(2, 3, "FILL_1"), "MX"),
 }
 
 
@@ -73,24 +81,31 @@ def test_kit_drc_agrees_with_the_tap_rule(kit):
     for label, (row, clean) in case_rows().items():
         assert (not found[label]) is clean, (label, found[label])
     assert T.disagreements(rows, found) == []
-    assert sum(T.legal(r) for r in rows.values()) == 10 and sum(not T.legal(r) for r in rows.values()) == 12
+    assert sum(T.legal(r) for r in rows.values()) == 12 and sum(not T.legal(r) for r in rows.values()) == 16
 
 
 def test_rule_limits_each_side():
-    """The rule alone, by widths: at each limit legal, one FILL_1 more illegal, between two tied
-    cells and at either row end; a row of fillers alone never."""
+    """The rule alone (template.tap_run_legal through taprule.legal): at each of its four limits
+    legal, one FILL_1 more illegal, between two tied cells and at either row end, fillers mixed
+    and together; a row of fillers alone never."""
     t = template.get()
-    between = round(t.tap.kit_max_run / t.row.site_width)
-    end = round(t.tap.kit_max_end_run / t.row.site_width)
-    assert (between, end) == (22, 10)
-    for n, ok in ((between, True), (between + 1, False)):
-        assert T.legal(["TAP"] + ["FILL_1"] * n + ["INV_1"]) is ok
-    for n, ok in ((end, True), (end + 1, False)):
-        assert T.legal(["TAP"] + ["FILL_1"] * n) is ok
-        assert T.legal(["FILL_1"] * n + ["TAP"]) is ok
-        assert T.legal(["FILL_1"] * n + ["TAP"] + ["FILL_1"] * 2) is ok
+    sites = {k: round(getattr(t.tap, k) / t.row.site_width) for k in
+             ("kit_max_run", "kit_max_end_run", "kit_max_sorted_run", "kit_max_sorted_end_run")}
+    assert sites == {"kit_max_run": 19, "kit_max_end_run": 9, "kit_max_sorted_run": 22, "kit_max_sorted_end_run": 10}
+    mixed = lambda n: ["FILL_1", "FILL_4"] + ["FILL_1"] * (n - 5)          # F1 F4 F1...: not together
+    together = lambda n: ["FILL_4"] + ["FILL_1"] * (n - 4)
+    for n, ok in ((19, True), (20, False)):
+        assert T.legal(["TAP"] + mixed(n) + ["INV_1"]) is ok
+    for n, ok in ((22, True), (23, False)):
+        assert T.legal(["TAP"] + together(n) + ["INV_1"]) is ok
+    for n, ok in ((9, True), (10, False)):
+        assert T.legal(["TAP"] + mixed(n)) is ok and T.legal(mixed(n) + ["TAP"]) is ok
+    for n, ok in ((10, True), (11, False)):
+        assert T.legal(["TAP"] + together(n)) is ok and T.legal(together(n) + ["TAP"]) is ok
+        assert T.legal(together(n) + ["TAP"] + ["FILL_1"] * 2) is ok
     assert not T.legal(["FILL_1"] * 3)
-    assert T.runs(["FILL_1", "TAP", "FILL_4", "INV_1", "FILL_1", "FILL_1"]) == [(0.48, True), (1.92, False), (0.96, True)]
+    assert T.runs(["FILL_1", "TAP", "FILL_4", "INV_1", "FILL_1", "FILL_1"]) == \
+        [(["FILL_1"], 0.48, True), (["FILL_4"], 1.92, False), (["FILL_1", "FILL_1"], 0.96, True)]
 
 
 def test_a_kit_verdict_off_the_rule_is_named():
@@ -106,10 +121,18 @@ def test_a_kit_verdict_off_the_rule_is_named():
 
 
 def test_sweep_verdict_needs_a_marked_row_past_each_limit():
-    rows = {"in": ["TAP"] + F(5, 2) + ["TAP"], "past": ["TAP"] + F(5, 3) + ["TAP"],
-            "end in": ["TAP"] + F(2, 2), "end past": ["TAP"] + F(2, 3, "FILL_1")}
-    good = {"in": {}, "past": {"LU.d": 1}, "end in": {}, "end past": {"LU.d1": 1}}
+    """Made-up sweep verdicts: all as the rule wants; then each past-limit row clean in turn
+    (that limit named), a legal row marked, another rule."""
+    rows = {"any in": ["TAP"] + MIXED20[:-1] + ["FILL_1"] * 3 + ["TAP"], "any past": ["TAP"] + MIXED20 + ["TAP"],
+            "sorted in": ["TAP"] + F(5, 2) + ["TAP"], "sorted past": ["TAP"] + F(5, 3) + ["TAP"],
+            "end any in": ["TAP", "FILL_1", "FILL_4", "FILL_1", "FILL_1", "FILL_1", "FILL_1"],
+            "end any past": ["TAP"] + MIXED10, "end sorted in": ["TAP"] + F(2, 2, "FILL_1"),
+            "end sorted past": ["TAP"] + F(2, 3, "FILL_1")}
+    good = {k: ({"LU.d": 1} if "past" in k else {}) for k in rows}
     assert T.sweep_verdict(rows, good) == []
-    assert len(T.sweep_verdict(rows, good | {"past": {}})) == 1
-    assert len(T.sweep_verdict(rows, good | {"end past": {}})) == 1
-    assert len(T.sweep_verdict(rows, good | {"in": {"LU.d": 1}})) == 1
+    for k, kind in (("any past", "any between"), ("sorted past", "sorted between"),
+                    ("end any past", "any end"), ("end sorted past", "sorted end")):
+        assert [b.split(" limit")[0] for b in T.sweep_verdict(rows, good | {k: {}})] == \
+            [f"no arrangement one site past the {kind}"], k
+    assert [b.split(":")[0] for b in T.sweep_verdict(rows, good | {"sorted in": {"LU.d1": 1}})] == ["sorted in"]
+    assert [b.split(":")[0] for b in T.sweep_verdict(rows, good | {"any in": {"M1.b": 1}})] == ["any in", "any in"]

@@ -1,13 +1,16 @@
-"""The tap rule (template/prawl.toml [tap]) against the kit DRC: rows of built cells abutted in
-one orientation, each row alone, checked by the kit's run_drc.py; a row's kit verdict (LU.d or
-LU.d1 marked: illegal; nothing: legal; any other rule: an error) must be the one the rule gives.
+"""The tap rule (template/prawl.toml [tap], template.tap_run_legal) against the kit DRC: rows of
+built cells abutted, each row alone, checked by the kit's run_drc.py (LU.d or LU.d1 marked: the
+kit calls the row illegal; nothing: legal; any other rule: an error).  Every row the rule calls
+legal must pass.  The rule is the longest run every arrangement of its kind passes, so the kit
+also passes some longer runs (FILL_1 alone: 24 sites between two TAPs, 12 to a row end); CI's
+rows (tests/test_tap_rule.py) are case c-02's and arrangements at and one site past each limit
+that the kit marks, and there the two verdicts must be equal.
 
-    python -m prawl.verify.taprule [--run-dir DIR]
+    python -m prawl.verify.taprule [--run-dir DIR] [--report FILE]
 
-checks every arrangement of FILL_4 and FILL_1 (i) between two TAPs at the longest legal run
-and one site longer, (ii) from a TAP to the row end and from the row start to a TAP at the
-longest legal run and one site longer, and writes reports/tap_rule.md (minutes: outside CI;
-tests/test_tap_rule.py runs case c-02 and the worst arrangements found here).
+checks every arrangement of FILL_4 and FILL_1 from one site to one site past the rule's limits,
+between two TAPs and at either row end, and writes reports/tap_rule.md (about half an hour on
+one core: outside CI; tests/test_tap_rule.py runs case c-02 and rows at and past each limit).
 """
 import argparse
 import sys
@@ -30,36 +33,33 @@ def width(name: str) -> float:
     return array.cell_width(_gds(name), name)
 
 
-def runs(row: list[str]) -> list[tuple[float, bool]]:
-    """(length µm, touches a row end) of every run of tapless cells in a row, left to right."""
+def runs(row: list[str]) -> list[tuple[list[str], float, bool]]:
+    """(masters, length µm, touches a row end) of every run of tapless cells in a row."""
     tapless = set(template.get().tap.tapless)
-    out, length, start = [], 0.0, True
-    for k, name in enumerate(row):
+    out, run, start = [], [], True
+    for name in row + [None]:
         if name in tapless:
-            length += width(name)
+            run.append(name)
             continue
-        if length:
-            out.append((round(length, 6), start))
-        length, start = 0.0, False
-    if length:
-        out.append((round(length, 6), True))
+        if run:
+            out.append((run, round(sum(width(n) for n in run), 6), start or name is None))
+        run, start = [], False
     return out
 
 
-def the_run(row: list[str]) -> tuple[float, bool]:
+def the_run(row: list[str]) -> tuple[list[str], float, bool]:
     """The one run of tapless cells of a sweep row."""
     (run,) = runs(row)
     return run
 
 
 def legal(row: list[str]) -> bool:
-    """The tap rule: every run of tapless cells is at most kit_max_run long between two cells
-    that carry ties, at most kit_max_end_run from one to the row end; a row of tapless cells
+    """The tap rule (template.tap_run_legal) on every run of the row; a row of tapless cells
     alone is never legal."""
-    t = template.get().tap
-    if all(n in t.tapless for n in row):
+    t = template.get()
+    if all(n in t.tap.tapless for n in row):
         return False
-    return all(length <= (t.kit_max_end_run if end else t.kit_max_run) + 1e-6 for length, end in runs(row))
+    return all(template.tap_run_legal(t, m, length, end) for m, length, end in runs(row))
 
 
 def kit_verdicts(rows: dict, run_dir: Path, orient: dict | None = None) -> dict:
@@ -103,33 +103,47 @@ def arrangements(sites: int) -> list[list[str]]:
     return out
 
 
+def sorted_run(masters: list[str]) -> bool:
+    """The run's fillers of each kind lie together (at most one change of master)."""
+    return sum(a != b for a, b in zip(masters, masters[1:])) <= 1
+
+
 def sweep_rows() -> dict:
+    """Every arrangement of FILL_4 and FILL_1 from one site to one site past the sorted limits:
+    between two TAPs, from a TAP to the row end, from the row start to a TAP."""
     t = template.get()
-    site = t.row.site_width
-    between = round(t.tap.kit_max_run / site + 1e-6)
-    end = round(t.tap.kit_max_end_run / site + 1e-6)
+    sites = lambda um: round(um / t.row.site_width)
     tap, rows = t.tap.tap_cell, {}
-    for n in (between, between + 1):
+    for n in range(1, sites(t.tap.kit_max_sorted_run) + 2):
         for r in arrangements(n):
             rows[f"{tap} {' '.join(r)} {tap}"] = [tap] + r + [tap]
-    for n in (end, end + 1):
+    for n in range(1, sites(t.tap.kit_max_sorted_end_run) + 2):
         for r in arrangements(n):
             rows[f"{tap} {' '.join(r)} |end"] = [tap] + r
             rows[f"start| {' '.join(r)} {tap}"] = r + [tap]
     return rows
 
 
+def limit_class(row: list[str]) -> str:
+    masters, _, end = the_run(row)
+    return f"{'sorted' if sorted_run(masters) else 'any'} {'end' if end else 'between'}"
+
+
 def sweep_verdict(rows: dict, found: dict) -> list[str]:
-    """What the sweep must show: every row the rule calls legal passes the kit DRC; at one site
-    past each limit some arrangement is marked (else the limit is not the longest); no marker
-    of any other rule or outside the rows."""
-    bad = [f"{label}: {rules}" for label, rules in found.items() if set(rules) - set(LATCHUP)]
+    """What the sweep must show: every row the rule calls legal passes the kit DRC; one site past
+    each of the four limits some arrangement of its kind is marked (else the limit is not the
+    longest); no marker of any other rule or outside the rows."""
+    t = template.get()
+    bad = [f"{label}: {rules}" for label, rules in found.items() if set(rules) - set(LATCHUP) or label not in rows]
     bad += [f"{label}: the rule says legal, the kit DRC marks {found[label]}"
             for label, row in rows.items() if legal(row) and found[label]]
-    for end in (False, True):
-        past = [l for l, row in rows.items() if not legal(row) and the_run(row)[1] == end]
-        if not any(found[l] for l in past):
-            bad.append(f"no arrangement one site past the {'row-end' if end else 'between'} limit is marked")
+    limits = {"any between": t.tap.kit_max_run, "any end": t.tap.kit_max_end_run,
+              "sorted between": t.tap.kit_max_sorted_run, "sorted end": t.tap.kit_max_sorted_end_run}
+    for kind, um in limits.items():
+        past = [l for l, row in rows.items() if abs(the_run(row)[1] - um - t.row.site_width) < 1e-6
+                and (limit_class(row) == kind or kind.startswith("any"))]
+        if not any(found.get(l) for l in past):
+            bad.append(f"no arrangement one site past the {kind} limit ({um} µm) is marked")
     return bad
 
 
@@ -145,8 +159,9 @@ def main(argv=None) -> int:
     t = template.get().tap
     groups = {}
     for label, row in rows.items():
-        length, end = the_run(row)
-        key = (f"{length:.2f} µm {'to a row end' if end else 'between two TAPs'}", legal(row))
+        masters, length, end = the_run(row)
+        key = (f"{length:.2f} µm {'to a row end' if end else 'between two TAPs'}, "
+               f"{'FILL_4s together' if sorted_run(masters) else 'mixed'}", legal(row))
         g = groups.setdefault(key, [0, 0, ""])
         g[0] += 1
         if found[label]:
@@ -154,15 +169,16 @@ def main(argv=None) -> int:
             g[2] = g[2] or label
     lines = ["# Tap rule against the kit DRC", "",
              f"Generated by `python -m prawl.verify.taprule` ({time.time() - t0:.0f} s): every arrangement of "
-             f"FILL_4 and FILL_1 at the rule's limits (template/prawl.toml [tap]: kit_max_run = {t.kit_max_run} µm "
-             f"between two cells that carry ties, kit_max_end_run = {t.kit_max_end_run} µm to a row end) and one "
-             "site longer, between two TAPs, from a TAP to the row end and from the row start to a TAP, R0, each "
-             "row alone, kit `run_drc.py --no_density`.", "",
+             f"FILL_4 and FILL_1 from one site to one site past the rule's longest limits (template/prawl.toml [tap]: "
+             f"kit_max_run {t.kit_max_run} and kit_max_sorted_run {t.kit_max_sorted_run} µm between two cells that "
+             f"carry ties, kit_max_end_run {t.kit_max_end_run} and kit_max_sorted_end_run {t.kit_max_sorted_end_run} µm "
+             "to a row end; sorted: the FILL_4s together at one end of the run), between two TAPs, from a TAP to the "
+             "row end and from the row start to a TAP, R0, each row alone, kit `run_drc.py --no_density`.", "",
              "| run | rule | arrangements | marked LU.d/LU.d1 | first marked |", "|---|---|---|---|---|"]
     for (what, ok), (n, marked, first) in groups.items():
         lines.append(f"| {what} | {'legal' if ok else 'illegal'} | {n} | {marked} | {first or '-'} |")
-    lines += ["", "Verdict: " + ("every legal row passes, and one site past each limit some arrangement is "
-                                 "marked." if not bad else "FAILED")]
+    lines += ["", "Verdict: " + ("every row the rule calls legal passes, and one site past each limit some "
+                                 "arrangement of its kind is marked." if not bad else "FAILED")]
     lines += [f"- {b}" for b in bad]
     Path(a.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -177,20 +177,27 @@ behind it.  Row: 18 Metal1 tracks = 7.56 µm, site 0.48 µm (the Metal2 pitch), 
 PMOS; the vertical ring sides sit on the cell edges so neighbours share them, and cells abut
 in R0, MX, MY and R180.
 
-Tap policy (template/prawl.toml [tap]): every logic cell and TAP carries tie Cont on its rings
-and on Metal1 fingers at both edges; FILL_1 and FILL_4 carry none.  A run of fillers is legal
-when it is at most 10.56 µm (22 sites) long between two cells that carry ties, and at most
-4.80 µm (10 sites) from such a cell to a row end.  These are the longest runs the kit DRC
-(LU.d, LU.d1: tie Activ within 6 µm of a tie Cont) passes in every arrangement of FILL_4 and
-FILL_1 (reports/tap_rule.md, `python -m prawl.verify.taprule`: SWEEP_FIGURES); one site longer, the
-arrangements with the FILL_4s far from the tie are marked.  Runs of FILL_1 alone pass longer (24
-sites between two TAPs, 12 at a row end: measured, not counted on).  A filler's distance to a
-TAP is not the rule: TAP + 6 FILL_4 + TAP, every filler within 5.76 µm of a TAP, fails.  The
-flow keeps inside the rule: a TAP wherever a run would pass 9.6 µm (20 sites), never a filler
-at a row end (`prawl/flow.py` check_taps, on every routed block).  CI shows the rule with the
-kit DRC (tests/test_tap_rule.py): case c-02 (TAP and FILL_4 rows, with the case's verdicts)
-and rows at each limit and one site past it, between TAPs and between logic cells, at either
-row end, in R0 and MX.
+Tap policy (template/prawl.toml [tap], `template.tap_run_legal`): every logic cell and TAP
+carries tie Cont on its rings and on Metal1 fingers at both edges; FILL_1 and FILL_4 carry none.
+A run of fillers between two cells that carry ties is legal up to 9.12 µm (19 sites) in any
+arrangement, and up to 10.56 µm (22 sites) when its FILL_4s lie together at one end of it (a
+gap filled widest first, as the flow fills); a run from such a cell to a row
+end, up to 4.32 µm (9 sites) in any arrangement and 4.80 µm (10 sites) with its FILL_4s
+together.  Each limit is the longest run that the kit DRC (LU.d, LU.d1: tie Activ within 6 µm
+of a tie Cont) passes in every arrangement of its kind, and one site longer it marks some
+(reports/tap_rule.md, `python -m prawl.verify.taprule`: every arrangement of FILL_4 and FILL_1
+from one site to one site past the longer limits, between two TAPs and at either row end).  The
+kit marks only the tie Activ its 6 µm reach cuts, so its verdict depends on the arrangement:
+TAP FILL_4 FILL_1 FILL_1 FILL_4 FILL_4 FILL_1 FILL_1 FILL_4 TAP (9.60 µm) is marked while TAP +
+5 FILL_4 + TAP (9.60 µm) and runs of FILL_1 alone up to 24 sites between two TAPs (12 to a row
+end) pass; the rule does not count on the latter.  A filler's distance to a TAP is not the rule
+(the sentence this replaces said within 9.6 µm of a TAP or logic cell): TAP + 3 FILL_4 at a row
+end, every filler within 5.76 µm of the TAP, is marked.  The flow keeps inside the rule: a TAP
+wherever a run would pass 9.6 µm (20 sites), gaps filled widest first, never a filler at a row
+end (`prawl/flow.py` check_taps on every routed block, which also applies the rule).  CI shows
+the rule with the kit DRC (tests/test_tap_rule.py): case c-02 (TAP and FILL_4 rows, with the
+case's verdicts) and rows at each limit and one site past it, between TAPs and between logic
+cells, at either row end, in R0 and MX.
 
 The one generator (`prawl/layout/`): a cell is its hand CDL (`cells/<NAME>/<NAME>.cdl`) plus
 a placement recipe (`cells/<NAME>/cell.toml`: two rows of column tokens, written by hand or by

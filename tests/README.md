@@ -82,7 +82,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | `tests/test_signoff.py::test_one_table_value_off_fails_alone` (each of the 10 values of signoff.toml 1e-6 off, up and down), `tests/test_signoff.py::test_one_corner_value_off_fails_alone` (one corner's VDD, temperature, models, Liberty or RC rules), `tests/test_signoff.py::test_swapped_rc_pair_fails` | yes: file, corner, key, got, SPEC.md's value |
 | `tests/test_tap_rule.py::test_case_c02_rows_as_the_case_states` | the 7 rows of case c-02 (read from its README) | the tap rule's verdict equals the case's | exact | n/a: the case's own rows, 2 legal and 5 illegal | yes: row and cells |
-| `tests/test_tap_rule.py::test_kit_drc_agrees_with_the_tap_rule` | case c-02's 7 rows and 15 rows at each limit and one site past it (between TAPs, between logic cells, at either row end, R0 and MX), one kit DRC run | per row: LU.d or LU.d1 marked exactly when the rule says illegal; no other rule; no marker outside a row | kit_max_run 10.56 µm and kit_max_end_run 4.80 µm (template/prawl.toml [tap]): 22 and 10 sites legal, 23 and 11 illegal | `tests/test_tap_rule.py::test_a_kit_verdict_off_the_rule_is_named` (made-up verdicts: a legal row marked, an illegal row clean, another rule, a marker outside), `tests/test_tap_rule.py::test_rule_limits_each_side` (at each limit and one FILL_1 past it, each kind) | yes: row, the rule's verdict and the markers |
+| `tests/test_tap_rule.py::test_kit_drc_agrees_with_the_tap_rule` | case c-02's 7 rows and 21 rows at each limit and one site past it (mixed and together, between TAPs, between logic cells, at either row end, R0 and MX), one kit DRC run | per row: LU.d or LU.d1 marked exactly when the rule says illegal; no other rule; no marker outside a row | template/prawl.toml [tap]: kit_max_run 9.12, kit_max_sorted_run 10.56, kit_max_end_run 4.32, kit_max_sorted_end_run 4.80 µm (19, 22, 9, 10 sites legal; one site more illegal) | `tests/test_tap_rule.py::test_a_kit_verdict_off_the_rule_is_named` (made-up verdicts: a legal row marked, an illegal row clean, another rule, a marker outside), `tests/test_tap_rule.py::test_rule_limits_each_side` (at each of the four limits and one FILL_1 past it), `tests/test_tap_rule.py::test_sweep_verdict_needs_a_marked_row_past_each_limit` | yes: row, the rule's verdict and the markers |
 | `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | `tests/test_timber_cells.py::test_a_patch_that_also_touches_another_device_is_named` (a set_open and a tdet_swap copy with one more, non-detector device changed) | yes: the device line |
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | `tests/test_timber_cells.py::test_one_fault_switch_in_a_product_copy_is_named` (a prawl/ copy with a fault function, then a fault option, in one file) | yes: file:line and name |
