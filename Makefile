@@ -9,7 +9,7 @@ export OMP_NUM_THREADS := 1
 # run a command and print its wall time
 stage = t0=$$(date +%s); $(2) || exit 1; echo "== stage $(1): $$(( $$(date +%s) - t0 )) s"
 
-.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted libcheck-full test unmet clean
+.PHONY: all setup cells char views compare funcsim timber timber-calibrate timber-char timber-extracted libcheck-full tap-rule test unmet clean
 
 all: cells
 
@@ -40,6 +40,11 @@ KEPT := TBLAT_1,TBFF2_1,TBFF3_1,DCKGEN2C2_1,DCKGEN2C4_1,DCKGEN3C2_1,DCKGEN3C4_1
 # Independent Liberty check of every cell at every corner (tests/test_libcheck.py runs CI's sample)
 libcheck-full: cells
 	$(PY) -m prawl.verify.libcheck --full --jobs $(JOBS) --report reports/libcheck.md
+
+# The tap rule (template/prawl.toml [tap]) against the kit DRC: every arrangement of FILL_4 and
+# FILL_1 up to one site past its limits -> reports/tap_rule.md (tests/test_tap_rule.py runs CI's rows)
+tap-rule: cells
+	$(PY) -m prawl.verify.taprule
 
 timber-char: cells
 	$(PY) -m prawl.char --cells $(KEPT) --keep --jobs $(JOBS)

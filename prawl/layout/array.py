@@ -89,10 +89,10 @@ def place(placements, gds_of, top: str, out: Path):
     topc = layout.create_cell(top)
     cache = {}
     for name, x, y, orient in placements:
-        if name not in cache:
-            cache[name] = _load(layout, gds_of(name), name)
-        c = cache[name]
-        w = _width(c, layout)
+        if name not in cache:                # its width once: after an insert into the top cell,
+            c = _load(layout, gds_of(name), name)          # a bounding box query updates the
+            cache[name] = c, _width(c, layout)             # whole layout (quadratic in placements)
+        c, w = cache[name]
         # DCplxTrans(mag, rot, mirror about the x-axis, dx, dy); MY = R180 after MX
         tr = {"R0": db.DCplxTrans(1, 0, False, x, y),
               "MX": db.DCplxTrans(1, 0, True, x, y + H),

@@ -6,7 +6,7 @@ also passes some longer runs (FILL_1 alone: 24 sites between two TAPs, 12 to a r
 rows (tests/test_tap_rule.py) are case c-02's and arrangements at and one site past each limit
 that the kit marks, and there the two verdicts must be equal.
 
-    python -m prawl.verify.taprule [--run-dir DIR] [--report FILE]
+    python -m prawl.verify.taprule [--run-dir DIR] [--report FILE]      (make tap-rule)
 
 checks every arrangement of FILL_4 and FILL_1 from one site to one site past the rule's limits,
 between two TAPs and at either row end, and writes reports/tap_rule.md (about half an hour on

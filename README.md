@@ -46,6 +46,7 @@ Other targets:
 | `make timber-extracted` | the same calibration and benches on the extracted cells; `reports/timber_{rules,margin,power}.md` (calibration 35 min on 6 processes, then the latch variants again with `--variants`, 6.5 min on 8; sweep 23 min on 6: the runs that made the committed reports) |
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently, every entry's digest and every table, capacitance and leakage entry's consistency (below), and fails when a kept file is older than the netlist or the c it was measured with |
+| `make tap-rule` | the tap rule against the kit DRC: every arrangement of FILL_4 and FILL_1 up to one site past its limits, `reports/tap_rule.md` (CI runs case c-02 and rows at and past each limit: tests/test_tap_rule.py) |
 | `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
