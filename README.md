@@ -190,8 +190,8 @@ of a tie Cont) passes in every arrangement of its kind, and one site longer it m
 from one site to one site past the longer limits, between two TAPs and at either row end).  The
 kit marks only the tie Activ its 6 µm reach cuts, so its verdict depends on the arrangement:
 TAP FILL_4 FILL_1 FILL_1 FILL_4 FILL_4 FILL_1 FILL_1 FILL_4 TAP (9.60 µm) is marked while TAP +
-5 FILL_4 + TAP (9.60 µm) and runs of FILL_1 alone up to 24 sites between two TAPs (12 to a row
-end) pass; the rule does not count on the latter.  A filler's distance to a TAP is not the rule
+5 FILL_4 + TAP (9.60 µm) and runs of FILL_1 alone of 24 sites between two TAPs (the longest
+tried) and 12 to a row end (13 are marked) pass; the rule does not count on the latter.  A filler's distance to a TAP is not the rule
 (the sentence this replaces said within 9.6 µm of a TAP or logic cell): TAP + 3 FILL_4 at a row
 end, every filler within 5.76 µm of the TAP, is marked.  The flow keeps inside the rule: a TAP
 wherever a run would pass 9.6 µm (20 sites), gaps filled widest first, never a filler at a row
@@ -384,8 +384,9 @@ simulates it (one of the 36 TIMBER constraints per element and run) or by `make
 libcheck-full`; simulating all 36 in the group takes about 225 CPU-s each (9 runs of about 20 s
 at the 2 ps resolution), over 2 CPU-hours, which a 2-core CI run of 60 minutes cannot hold.
 And seven kept constraints are so small that x 0.5 (all seven) or x 2 (two) stays within the
-independent check's 5 % + 12 ps: TBLAT_1 setup_rise at tt (-0.012 ns), ss and ff (-0.006 ns),
-TBLAT_1 hold_fall at ff (0.025 ns), TBFF3_1 setup_fall at ff (-0.013 ns).
+independent check's 5 % + 12 ps: TBLAT_1 setup_rise at tt (-0.012 ns, x 2 too), ss (-0.024
+ns) and ff (-0.006 ns, x 2 too), TBLAT_1 hold_fall at ff (0.025 ns), TBFF3_1 setup_fall at ff
+(-0.013 ns).
 
 CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: the cells in
 name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry
