@@ -392,7 +392,8 @@ CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: t
 name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry
 type each has at the interior point, a TIMBER element one constraint test (setup_rise,
 hold_fall, setup_fall in turn) and the capacitance of D and of its first tap (2-core stage:
-504 s in a clean-clone `taskset -c 0,1 bash .ci/run`, whose whole run took 2390 s);
+504 s in a clean-clone `taskset -c 0,1 bash .ci/run`, whose whole run took 2390 s; on the
+slower host of 2026-12-18, 985 s of 5054 s, every stage about twice its earlier time);
 damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
 its tolerance either side (1.01 steps; 0.99 steps passes, and every other entry still does), rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
