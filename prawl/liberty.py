@@ -55,8 +55,14 @@ class Lib:
     def pin(self, cell, pin):
         return kids(self.cell(cell), "pin", pin)[0]
 
-    def cap(self, cell, pin, edge):
-        a = self.pin(cell, pin)["attrs"]
+    def cap(self, cell, pin, edge, end=None):
+        """A pin's capacitance for one edge; end "least" or "greatest" reads the pin's range
+        where it states one (OpenSTA: early and late paths), else the single value."""
+        p = self.pin(cell, pin)
+        rng = kids(p, f"{edge}_capacitance_range")
+        if end and rng:
+            return float(rng[0]["args"][{"least": 0, "greatest": 1}[end]])
+        a = p["attrs"]
         return float(a.get(f"{edge}_capacitance", a["capacitance"]))
 
     def timing(self, cell, pin, related, ttype=None):

@@ -79,8 +79,11 @@ def cell_context(name: str, corner: str) -> dict:
     inputs = []
     for p in cell.inputs:
         c = pins.get(p, {"rise_cap": 0.0, "fall_cap": 0.0})
+        ranged = "rise_cap_min" in c          # a range (TIMBER elements): capacitance is its top
         entry = {"name": p, "rise_cap": c["rise_cap"], "fall_cap": c["fall_cap"],
-                 "cap": (c["rise_cap"] + c["fall_cap"]) / 2,
+                 "cap": max(c["rise_cap"], c["fall_cap"]) if ranged else (c["rise_cap"] + c["fall_cap"]) / 2,
+                 "range": {"rise": (c["rise_cap_min"], c["rise_cap"]),
+                           "fall": (c["fall_cap_min"], c["fall_cap"])} if ranged else None,
                  "clock": bool(seq and p == seq["clock"]) or bool(tb and p.startswith("DCK")),
                  "pulses": {}, "power": None, "checks": []}
         if tb:

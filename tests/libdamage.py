@@ -61,6 +61,10 @@ def scale(text: str, cell: str, entry: str, factor: float) -> str:
     out = text[s:e]
     out = re.sub(attrs + r"(-?[\d.eE+-]+)", lambda m: m.group(0)[:-len(m.group(m.lastindex))]
                  + f"{float(m.group(m.lastindex)) * factor:.6g}", out, flags=re.M)
+    if entry == "capacitance":                 # and both ends of a range
+        out = re.sub(r"^(\s*(?:rise|fall)_capacitance_range \()([^)]*)\)",
+                     lambda m: m.group(1) + ", ".join(f"{float(v) * factor:.6g}" for v in m.group(2).split(","))
+                     + ")", out, flags=re.M)
     return text[:s] + out + text[e:]
 
 
@@ -113,6 +117,15 @@ def set_attr(text: str, cell: str, pattern: str, value: float, nth: int = 0) -> 
     s, e = cell_span(text, cell)
     m = list(re.finditer(pattern + r"\s*:\s*(-?[\d.eE+-]+);", text[s:e], re.M))[nth]
     a, b = s + m.start(m.lastindex), s + m.end(m.lastindex)
+    return text[:a] + f"{value:.6g}" + text[b:]
+
+
+def set_range_end(text: str, cell: str, pin: str, edge: str, end: int, value: float) -> str:
+    """Set one end (0 least, 1 greatest) of a pin's `<edge>_capacitance_range (a, b);`."""
+    s, e = cell_span(text, cell)
+    p = text.index(f"pin ({pin})", s, e)
+    m = re.compile(rf"{edge}_capacitance_range \(([^,]+), ([^)]+)\)").search(text, p, e)
+    a, b = m.span(end + 1)
     return text[:a] + f"{value:.6g}" + text[b:]
 
 

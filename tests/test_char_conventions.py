@@ -132,6 +132,14 @@ def test_worst_cap_takes_the_largest_in_either_order():
     assert comb.worst_cap([small, large]) == comb.worst_cap([large, small]) == {"rise_cap": 3.0, "fall_cap": 4.0}
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_cap_range_takes_least_and_greatest_in_either_order(order):
+    """A TIMBER pin's range over its states and measures (made up): per edge the least and
+    the greatest lie in different states, which come in either order."""
+    caps = [(1.0, 4.0), (3.0, 0.5), (2.0, 2.0)][::order]
+    assert comb.cap_range(caps) == {"rise_cap": 3.0, "fall_cap": 4.0, "rise_cap_min": 1.0, "fall_cap_min": 0.5}
+
+
 def test_worst_table_is_the_largest_entry_in_either_order():
     """An arc's table over its sensitising vectors (and the clear arc's over clock states) is
     the elementwise greatest: two tables each larger in some entries, in both orders."""

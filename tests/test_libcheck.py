@@ -17,7 +17,7 @@ from prawl.verify.libcheck.read import read
 pytestmark = pytest.mark.slow
 CORNERS = ("tt", "ss", "ff")
 # the sample (check.select): 26 cells, and these benches and compared entries
-SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 198, 69
+SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 195, 69
 
 
 @pytest.fixture(scope="module")
@@ -144,7 +144,8 @@ def test_one_entry_out_of_corner_order_is_named(side):
 SCALED = [("delay", "INV_1", "ff"), ("transition", "INV_1", "ff"), ("internal_power", "NAND2_1", "tt"),
           ("pin_power", "DFFR_1", "tt"), ("capacitance", "INV_1", "ff"), ("leakage", "NAND2_1", "tt"),
           ("constraint", "DFFR_1", "tt"), ("min_pulse_width", "DFFR_1", "tt"),
-          ("delay", "TBFF2_1", "ff"), ("internal_power", "TBLAT_1", "ss"), ("constraint", "TBFF3_1", "tt")]
+          ("delay", "TBFF2_1", "ff"), ("internal_power", "TBLAT_1", "ss"), ("constraint", "TBFF3_1", "tt"),
+          ("capacitance", "TBFF3_1", "tt"), ("capacitance", "TBFF2_1", "ff")]
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])
@@ -173,6 +174,11 @@ POINTS = [
      lambda t, v: D.set_attr(t, "DFFR_1", r"^\s*min_pulse_width_low", v)),
     ("constraint", "TBFF3_1", "tt", "D hold_rising fall_constraint vs DCK3 [0,0]",
      lambda t, v: D.set_point(t, "TBFF3_1", r"^\s*fall_constraint \(", 0, 0, v, nth=1)),
+    # a TIMBER tap's range: the greatest (late paths: the last tap's hold) and the least (early)
+    ("capacitance", "TBFF3_1", "tt", "DCK3 rise_capacitance_range greatest",
+     lambda t, v: D.set_range_end(t, "TBFF3_1", "DCK3", "rise", 1, v)),
+    ("capacitance", "TBFF2_1", "ff", "DCK1 fall_capacitance_range least",
+     lambda t, v: D.set_range_end(t, "TBFF2_1", "DCK1", "fall", 0, v)),
 ]
 
 
@@ -307,13 +313,16 @@ def _tt_lib():
 
 
 @pytest.mark.parametrize("name", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
-def test_timber_constraint_bench_is_the_group(name):
+@pytest.mark.parametrize("check", ["level0", "flag_level"])
+def test_timber_constraint_bench_is_the_group(name, check):
     """The checker's constraint bench: the variant's 2 ns generator (EN high) on the element's
     CLK and taps, and the group's other N - 1 elements as one m= instance (D low, selects at
-    level 0, outputs open); no tap is driven by a source."""
+    the check's level: setup level 0, hold the flag level, outputs open); no tap is driven by
+    a source."""
     T = B.Timber(_tt_lib().cells[name], "tt")
-    b = B.group_bench(T)
-    T.drive([1.0, 21.0], T.t["level0"], ideal_taps=False).on(b)
+    level = T.t[check]
+    b = B.group_bench(T, level)
+    T.drive([1.0, 21.0], level, ideal_taps=False).on(b)
     lines = b._head()
     gpath, gname, gports = B.subckt(T.gen)
     assert T.gen.endswith("C2_1") and f".include {gpath}" in lines
@@ -323,6 +332,7 @@ def test_timber_constraint_bench_is_the_group(name):
     rest = next(ln.split() for ln in lines if ln.startswith("xrest "))
     conn = dict(zip(B.subckt(name)[2], rest[1:-2]))
     assert rest[-1] == f"m={B.params_and_variant(name)[0]['group']['n'] - 1}" and conn[T.t["data"]] == "VSS"
+    assert all(conn[p] == ("VDD" if v else "VSS") for p, v in level.items())
     assert all(conn[q] == q for q in T.taps) and all(conn[o] == f"rest_{o}" for o in T.cell.outputs())
 
 
@@ -407,6 +417,16 @@ def test_independent_worst_is_the_largest_per_column_in_either_order(order):
     order (a least would take 0.1, 0.2 and 0.3)."""
     rows = [(0.4, 0.2, 0.9), (0.1, 0.7, 0.3), (0.6, 0.5, 0.4)][::order]
     assert B.largest(rows, ("d", "t", "e")) == {"d": 0.6, "t": 0.7, "e": 0.9}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_independent_capacitance_range_in_either_order(order):
+    """A TIMBER pin's measures over its states (made up): per edge the least and the greatest
+    lie in different states, capacitance is the greater edge's greatest, states in either
+    order (min for max gives a range upside down and capacitance 1.0 or 2.0)."""
+    rise, fall = [3.0, 1.0, 2.0][::order], [2.0, 4.0, 0.5][::order]
+    assert B.ranged(rise, fall) == {"rise_capacitance": 3.0, "fall_capacitance": 4.0, "capacitance": 4.0,
+                                    "rise_capacitance_range": (1.0, 3.0), "fall_capacitance_range": (0.5, 4.0)}
 
 
 @pytest.mark.parametrize("guess", [None, -0.95, 0.0, 0.95])

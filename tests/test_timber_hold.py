@@ -394,3 +394,11 @@ def test_deck_window_reads_the_least_and_greatest_level(tmp_path, v0):
     res = _one((d.text(5.0), tmp_path, "window"))
     vdd = corners()["tt"]["vdd"]
     assert res["w_lo"] == pytest.approx(0.0, abs=1e-6) and res["w_hi"] == pytest.approx(vdd, rel=1e-6)
+
+
+def test_ci_hold_decks_put_the_group_at_the_last_level():
+    """Each CI hold deck (rule 4 on the extracted cells) has the rest of the group at the
+    element's last select level, where the last tap clocks every selected master."""
+    from prawl.timber import sweep
+    got = {j.variant: j.args["load_level"] for j in sweep.hold_jobs(["tt"])}
+    assert got == {"TBFF3-C2": 2, "TBFF2-C2": 2, "TBLAT-C2": 0}     # S1 S2 = 1 1: TBFF2_1 on DCK2 too

@@ -138,16 +138,16 @@ def test_taps_refused_outside_the_table(tmp_path):
     end) is refused with the cell, pin, load and range named."""
     var = variants(True)["TBFF2-C2"]
     lib = Lib(tm.liberty("tt"))
-    cap = max(lib.cap(var.element, "DCK1", e) for e in ("rise", "fall"))
+    cap = max(lib.cap(var.element, "DCK1", e, "greatest") for e in ("rise", "fall"))
     t = lib.timing(var.generator, "DCK1", "CLK")
     loads = tm._index(lib, tm.kids(t, "cell_rise")[0])[1]
     lo, hi = loads[0], loads[-1]
     inside = int(hi // cap)
-    assert tm.expected_taps(lib, var, inside)["DCK1"]["rise"] > 0
+    assert tm.expected_taps(lib, var, inside, "greatest")["DCK1"]["rise"] > 0
     for n in (inside + 1, 0):
         with pytest.raises(tm.ModelError, match=rf"{var.generator} pin DCK\d .*load .* outside the "
                                                 rf"table's range {lo:g}\.\.{hi:g}"):
-            tm.expected_taps(lib, var, n)
+            tm.expected_taps(lib, var, n, "greatest")
 
 
 def _sample(models, tmp_path, cell, setup_rise, setup_fall, rise_at, fall_at):
@@ -201,8 +201,8 @@ def test_sdf_taps_match_the_liberty(shift, ok, tmp_path, monkeypatch):
     2 ps: the lookup moved by 1 ps passes, by 3 ps (either way) fails."""
     real = tm.expected_taps
 
-    def moved(lib, var, n):
-        return {t: {e: v + shift for e, v in d.items()} for t, d in real(lib, var, n).items()}
+    def moved(lib, var, n, end):
+        return {t: {e: v + shift for e, v in d.items()} for t, d in real(lib, var, n, end).items()}
     monkeypatch.setattr(tm, "expected_taps", moved)
     var = variants(True)["TBLAT-C2"]
     if ok:
@@ -219,8 +219,21 @@ def test_boundary_pair_is_ordered_whatever_the_constraint_signs(setup, hold, wan
     v = variants()["TBFF2-C2"]
     cons = {"setup": {"rise": setup, "fall": setup}, "hold": {"rise": hold, "fall": hold}}
     job = {"args": {"level": 0}}
-    got = tm.boundaries(v, job, {"DCK1": 2.0, "DCK2": 4.0}, cons)
+    got = tm.boundaries(v, job, {"DCK1": (2.0, 2.0, 2.0), "DCK2": (4.0, 4.0, 4.0)}, cons)
     assert got[0] == {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
+    assert got[1]["rise"] == pytest.approx(want) and got[1]["fall"] == pytest.approx(want)
+
+
+@pytest.mark.parametrize("setup, hold, want", [(0.3, 0.2, (1.5, 2.5)), (-0.4, -0.1, (1.7, 2.7)),
+                                                (0.1, 0.3, (1.7, 2.6))])
+def test_boundary_spans_the_tap_range(setup, hold, want):
+    """A tap known only between its early and late time (1.8 .. 2.3 ns, typ 2.0): the boundary
+    runs from the early tap's lesser to the late tap's greater of tap - setup and tap + hold,
+    whichever of the two terms is the lesser (min and max exchanged would give a window that
+    misses one end)."""
+    v = variants()["TBFF2-C2"]
+    cons = {"setup": {"rise": setup, "fall": setup}, "hold": {"rise": hold, "fall": hold}}
+    got = tm.boundaries(v, {"args": {"level": 0}}, {"DCK1": (1.8, 2.0, 2.3), "DCK2": (4.0, 4.0, 4.0)}, cons)
     assert got[1]["rise"] == pytest.approx(want) and got[1]["fall"] == pytest.approx(want)
 
 
@@ -230,8 +243,8 @@ def test_one_tap_off_the_liberty_is_named(tap, tmp_path, monkeypatch):
     naming that tap."""
     real = tm.expected_taps
 
-    def moved(lib, var, n):
-        return {t: {e: v + (0.003 if t == tap else 0.0) for e, v in d.items()} for t, d in real(lib, var, n).items()}
+    def moved(lib, var, n, end):
+        return {t: {e: v + (0.003 if t == tap else 0.0) for e, v in d.items()} for t, d in real(lib, var, n, end).items()}
     monkeypatch.setattr(tm, "expected_taps", moved)
     with pytest.raises(tm.ModelError, match=rf"{tap}\b") as e:
         tm.tap_sdf(variants(True)["TBLAT-C2"], "tt", tmp_path)
@@ -247,5 +260,5 @@ def test_annotated_tap_each_side_of_1_5_ps(rise, ok):
     var = variants(True)["TBLAT-C2"]
     waves = {"DCK1": [(0.0, "0")] + ([(edge(1) + rise, "1")] if rise is not None else []),
              "DCK3": [(0.0, "0"), (edge(1) + 2.0, "1")]}
-    bad = tm.annotated(waves, {"DCK1": 1.0, "DCK3": 2.0}, {"args": {}}, var)
+    bad = tm.annotated(waves, {"DCK1": (0.5, 1.0, 1.5), "DCK3": (1.5, 2.0, 2.5)}, {"args": {}}, var)
     assert (bad == []) is ok and all(b.startswith("DCK1 ") for b in bad), bad

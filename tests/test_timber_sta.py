@@ -31,11 +31,12 @@ SLEW_IN = 0.1       # pipe.sdc: set_input_transition
 
 def hand(lib: Lib, period: float, edge: str) -> dict:
     """Slacks for data of the given edge at r2/D ('rise' or 'fall'), as the model defines them."""
-    # clock: ideal input edge, generator taps loaded by the element's pins
-    lat1, _ = lib.arc("DCKGEN2C2_1", "DCK1", "CLK", "combinational", "rise", SLEW_IN,
-                      lib.cap("TBFF2_1", "DCK1", "rise"))
-    lat2, _ = lib.arc("DCKGEN2C2_1", "DCK2", "CLK", "combinational", "rise", SLEW_IN,
-                      lib.cap("TBFF2_1", "DCK2", "rise"))
+    # clock: ideal input edge, generator taps loaded by the element's pins: the capture of a
+    # setup check is early (the least of each tap's range), of a hold check and a launch late
+    tap = lambda pin, end: lib.arc("DCKGEN2C2_1", pin, "CLK", "combinational", "rise", SLEW_IN,
+                                   lib.cap("TBFF2_1", pin, "rise", end))
+    lat1, _ = tap("DCK1", "least")
+    lat2, _ = tap("DCK2", "greatest")
     # r1 -> 12 x BUF_2 -> r2/D
     t, s = lib.arc("DFFR_1", "Q", "CLK", "rising_edge", edge, SLEW_IN, lib.cap("BUF_2", "A", edge))
     for i in range(NA):
@@ -49,11 +50,10 @@ def hand(lib: Lib, period: float, edge: str) -> dict:
     out = {"r2_setup": period + lat1 - setup - t, "r2_hold": t - lat2 - hold, "arrival_r2": t,
            "lat1": lat1, "lat2": lat2}
     # r2 launched at DCK1 (borrowed data) -> 4 x BUF_2 -> r3/D
-    dck1_slew = lib.arc("DCKGEN2C2_1", "DCK1", "CLK", "combinational", "rise", SLEW_IN,
-                        lib.cap("TBFF2_1", "DCK1", "rise"))[1]
+    late1, dck1_slew = tap("DCK1", "greatest")
     qload = lib.cap("BUF_2", "A", edge)
     t3, s = lib.arc("TBFF2_1", "Q", "DCK1", "rising_edge", edge, dck1_slew, qload)
-    t3 += lat1
+    t3 += late1
     s = max(s, lib.arc("TBFF2_1", "Q", "CLK", "rising_edge", edge, SLEW_IN, qload)[1])   # STA keeps
     # the worst slew a pin sees over all its arcs
     for i in range(NB):

@@ -1,6 +1,7 @@
 """Characterise the library: every cell at every corner, in parallel, into build/char/.
 
     python -m prawl.char [--corners tt,ss,ff] [--cells A,B] [--jobs N] [--keep]
+    python -m prawl.char --cells A,B --parts P,Q --keep   (kept cells: those parts again)
     python -m prawl.char --top-load --cells A,B [--corners ss]
 
 Then `python -m prawl.views` writes Liberty and Verilog from build/char/.  --top-load measures,
@@ -109,6 +110,25 @@ def save(name, corner, results) -> dict:
     return data
 
 
+def merge_kept(name, corner, results):
+    """The kept file of one cell with the entries of some parts characterised again (build/char
+    gets the merged file, --keep then stamps it): refused when a kept entry was edited."""
+    old = json.loads((TIMBER_CHAR / corner / f"{name}.json").read_text())
+    bad = kept.edited(old)
+    if bad:
+        raise CharError(f"{name} {corner}: kept entries edited: {', '.join(bad)}")
+    new = seq.assemble([r["data"] for r in results])
+    got = {(a["pin"], a["out"]) for a in new.get("arcs", [])}
+    old["arcs"] = [a for a in old.get("arcs", []) if (a["pin"], a["out"]) not in got] + new.get("arcs", [])
+    for k in ("constraints", "pins"):
+        old.setdefault(k, {}).update(new.get(k, {}))
+    old.update({k: v for k, v in new.items() if k not in ("arcs", "constraints", "pins")})
+    for k in (kept.DIGESTS, "netlist_sha256", "generator_sha256"):
+        old.pop(k, None)
+    old.update(cell=name, corner=corner, seconds=round(sum(r["seconds"] for r in results), 1))
+    (BUILD / "char" / corner / f"{name}.json").write_text(json.dumps(old, indent=1))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS))
@@ -116,6 +136,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("PRAWL_JOBS", 0)) or os.cpu_count())
     ap.add_argument("--keep", action="store_true",
                     help="copy the results of cells with char = \"kept\" into timber/char/ (committed)")
+    ap.add_argument("--parts", default="",
+                    help="with --keep: characterise only these parts of kept cells; their entries replace "
+                         "the kept file's, whose other entries must be as the characterisation wrote them")
     ap.add_argument("--top-load", action="store_true",
                     help="measure the load at which each cell's output transition reaches the top slew and print it (no table is written)")
     a = ap.parse_args(argv)
@@ -130,6 +153,11 @@ def main(argv=None):
         sys.exit(top_loads(names, corners, a.jobs))
     # longest first: sequential pieces, then by transistor count
     jobs = [j for n in names for c in corners for j in jobs_for(n, c)]
+    parts = [p for p in a.parts.split(",") if p]
+    if parts:
+        if not a.keep or not all(func.load(n).kept for n in names):
+            sys.exit("error: --parts re-characterises parts of kept cells: give --keep and kept cells only")
+        jobs = [j for j in jobs if j[2] in parts]
     jobs.sort(key=lambda j: (j[2] == "all", -len(parse(CELLS / j[0] / f"{j[0]}.cdl").devices)))
     t0 = time.time()
     print(f"characterising {len(names)} cells x {len(corners)} corners ({len(jobs)} jobs) "
@@ -147,7 +175,9 @@ def main(argv=None):
             print(f"  [{k}/{len(jobs)}] {name} {corner} {part}: {r['seconds']} s", flush=True)
             done.setdefault((name, corner), []).append(r)
     for (name, corner), rs in done.items():
-        if len(rs) == len(jobs_for(name, corner)):
+        if parts:
+            merge_kept(name, corner, rs)
+        elif len(rs) == len(jobs_for(name, corner)):
             save(name, corner, rs)
     runs = sum(1 for c in corners for n in names for _ in (BUILD / "char" / c / n).rglob("*.sp"))
     print(f"wall time {time.time() - t0:.0f} s, {runs} ngspice decks")

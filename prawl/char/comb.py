@@ -78,6 +78,14 @@ def worst_cap(caps: list[tuple[float, float]]) -> dict:
     return {"rise_cap": max(c[0] for c in caps), "fall_cap": max(c[1] for c in caps)}
 
 
+def cap_range(caps: list[tuple[float, float]]) -> dict:
+    """A pin's capacitance range per edge: the greatest (rise_cap, fall_cap: what the Liberty's
+    capacitance states and late paths see) and the least (rise_cap_min, fall_cap_min: early
+    paths) over the states and measures tried."""
+    return {**worst_cap(caps), "rise_cap_min": min(c[0] for c in caps),
+            "fall_cap_min": min(c[1] for c in caps)}
+
+
 def pin_caps(cell, corner, workdir) -> dict:
     out = {}
     for pin in cell.inputs:

@@ -12,7 +12,7 @@ offset.
 import itertools
 
 from .bench import CharError, Deck, load_index, ramp, settings
-from .comb import CAP_SLEW, _tables, _when, _worst, cycle, nonnegative, settle, worst_cap
+from .comb import CAP_SLEW, _tables, _when, _worst, cycle, nonnegative, settle, worst_cap, cap_range
 
 DSLEW = 0.1          # ns, slew of the signals that are not being swept
 T0 = 0.3             # ns, first measured edge starts here
@@ -28,6 +28,12 @@ class Seq:
     # D levels while the clear is applied, in the capacitance benches: an element that stores
     # more than Q (a TIMBER master) remembers them
     d_clear_levels = (1,)
+    # pin capacitance as a range (least, greatest) over the states tried, not the greatest alone
+    ranged_caps = False
+
+    def cap_vectors(self):
+        """States of the other inputs in the pin-capacitance benches."""
+        return self.cell.vectors()
 
     def deck(self, corner, load):
         src = {p: "pwl" for p in self.cell.inputs}
@@ -334,18 +340,20 @@ def to_vector(S, w: dict, vec: dict, t1: float) -> dict:
     return w
 
 
-def pin_caps(S, corner, workdir):
+def pin_caps(S, corner, workdir, pins=None):
     """Input capacitance (pF) per pin: charge into the pin over a CAP_SLEW edge / VDD, rising
     and then falling, from every stored Q and every vector of the other inputs; the Liberty
-    value is the largest (an open latch's D drives Q: several times its closed value)."""
+    value is the largest (an open latch's D drives Q: several times its closed value).  With
+    S.ranged_caps also the charge to the edge's 50 % crossing / (VDD / 2) (what a driver's delay
+    to 50 % sees), and the range: the least and the greatest of both over the states."""
     caps = {}
     load = settings()["loads"][0]
     r = ramp(CAP_SLEW)
     wait = settle(CAP_SLEW, load)
-    for pin in S.cell.inputs:
+    for pin in pins or S.cell.inputs:
         d = S.deck(corner, load)
         k = 0
-        for vec in S.cell.vectors():
+        for vec in S.cap_vectors():
             if vec.get(pin, 0):
                 continue
             for q0, d_clear in itertools.product((0, 1), S.d_clear_levels):
@@ -356,11 +364,14 @@ def pin_caps(S, corner, workdir):
                 S.drive(d, then(w, pin, S.edge(t2, r, 0, 1) + S.edge(t3, r, 1, 0)))
                 d.tran(t3 + r / 2 + wait)
                 d.measure(f"s{k}", [d.charge("qr", pin, t2 - r / 2, t3 - r / 2),
-                                    d.charge("qf", pin, t3 - r / 2, None)])
+                                    d.charge("qf", pin, t3 - r / 2, None),
+                                    d.charge("hr", pin, t2 - r / 2, t2),
+                                    d.charge("hf", pin, t3 - r / 2, t3)])
                 k += 1
         res = d.run(workdir, f"cap_{pin}")
-        caps[pin] = worst_cap([(abs(res[f"s{i}"][0]) / d.vdd * 1e12, abs(res[f"s{i}"][1]) / d.vdd * 1e12)
-                               for i in range(k)])
+        full = [(abs(res[f"s{i}"][0]) / d.vdd * 1e12, abs(res[f"s{i}"][1]) / d.vdd * 1e12) for i in range(k)]
+        half = [(abs(res[f"s{i}"][2]) / d.vdd * 2e12, abs(res[f"s{i}"][3]) / d.vdd * 2e12) for i in range(k)]
+        caps[pin] = cap_range(full + half) if S.ranged_caps else worst_cap(full)
     return caps
 
 
@@ -431,6 +442,8 @@ def assemble(fragments: list[dict]) -> dict:
                 out["constraints"].update(v)
             elif k == "arcs":
                 out.setdefault("arcs", []).extend(v)
+            elif k == "pins":
+                out.setdefault("pins", {}).update(v)
             else:
                 out[k] = v
     return out

@@ -14,12 +14,16 @@ generator, per corner), select/enable inputs held (level0: no borrowing stage be
 flag_level: the last interval selected, every error output enabled).  Tables on a 3 x 3 grid
 (timber_slews x the element's own load index, [cell_loads] in template/char.toml).
 Constraints' fixture: the group, that generator's extracted netlist driving the element and
-N - 1 more (see "constraints" below); sweeps that bracket the first failure, as for the plain
+N - 1 more, all at the check's select level (see "constraints" below); sweeps that bracket the first failure, as for the plain
 sequentials, on the offset from the tap's own 50 % edge at the element pin; setup passes with
 Q right by the tap + (1 + pushout) x the tap -> Q delay of early data, no error flag (select
 outputs may rise: that is the relay); hold passes when the element keeps the old data (Q, no
 error) although D changed x after the last tap.
+Pin capacitances (_Quiet): a range per edge over every state of the other inputs, so that
+STA loads a generator's tap with the least on early paths and the greatest on late ones.
 """
+import itertools
+
 from .bench import CharError, Deck, netlist, own_loads, ramp, settings
 from .comb import _tables, cycle
 from . import seq
@@ -199,14 +203,16 @@ def clear_to_q(E, g=None):
 TAP_TOL = 0.02       # ns: a point's tap further than this from both quiet runs' is an error
 
 
-def _group_deck(E) -> Deck:
-    """The element's deck without tap sources, plus the generator and the m = N - 1 load."""
+def _group_deck(E, level: dict) -> Deck:
+    """The element's deck without tap sources, plus the generator and the m = N - 1 load, the
+    whole group at the check's select level (a tap that clocks the selected masters of the
+    whole group is the slowest: TBFF2_1's DCK2 at level 1)."""
     src = {p: "pwl" for p in E.cell.inputs if p not in E.taps}
     d = Deck(E.cell.name, E.corner, src, {E.q: settings()["timber_loads"][0], **{f: 0.002 for f in E.flags}})
     d.coarse = d.group = True
     gen = parse(CELLS / E.gen / f"{E.gen}.cdl").pins
     gnet = {"CLK": E.clk.lower(), "EN": "vdd"}
-    lnet = {E.d: "vss", **{p: "vdd" if v else "vss" for p, v in E.level0.items()},
+    lnet = {E.d: "vss", **{p: "vdd" if v else "vss" for p, v in level.items()},
             **{o: f"ld_{o.lower()}" for o in E.cell.outputs}}
     d.cards = [f".include {netlist(E.gen)}",
                f"xgen {' '.join(gnet.get(p, p.lower()) for p in gen)} {E.gen}",
@@ -250,7 +256,7 @@ def group_taps(E, test, workdir) -> tuple[float, float]:
     old value over it (the new one comes after CLK falls) and at the new value (from CLK + 0.1)."""
     kind, tap, q0, level = _kind(E, test)
     t1, t2 = _first_edges(E)
-    d = _group_deck(E)
+    d = _group_deck(E, level)
     for k, td in enumerate((t2 + E.high + 1.0, t2 + 0.1)):
         E.drive(d, [t1, t2], _data(E, kind, q0, t1, td), level, taps=False)
         d.tran(t2 + 3 * E.c)
@@ -269,7 +275,7 @@ def group_ref(E, test, taps, workdir) -> float:
     t1, t2 = _first_edges(E)
     tap_at = taps[0]
     td = tap_at if E.cell.timber["kind"] == "latch" else (t2 + tap_at) / 2
-    d = _group_deck(E)
+    d = _group_deck(E, level)
     E.drive(d, [t1, t2], _data(E, "setup", q0, t1, td), level, taps=False)
     d.tran(t2 + E.high - 0.2)
     th = d.v(settings()["delay_threshold"])
@@ -288,7 +294,7 @@ def _constraint_deck(E, test, tds, ref):
     before the next rising edge."""
     kind, tap, q0, level = _kind(E, test)
     t1, t2 = _first_edges(E)
-    d = _group_deck(E)
+    d = _group_deck(E, level)
     tq, tflag = t2 + E.high - 0.3, t2 + E.period - 0.3
     q = E.q.lower()
     for k, td in enumerate(tds):
@@ -343,19 +349,32 @@ def search(E, test, workdir, span):
 
 
 class _Quiet(seq.Seq):
-    """The element as seq.py's leakage and pin-capacitance benches see it: every tap held low
-    (generator disabled: a plain master-slave flip-flop) and the selects at level 0.  Its
-    second master keeps the D it saw while the clear was applied: both levels are tried
-    (the independent check found TBFF2_1's S1 capacitance at ff 5 % above the one level's)."""
+    """The element as seq.py's leakage bench sees it: every tap held low (generator disabled:
+    a plain master-slave flip-flop) and the selects at level 0.  Its pin capacitances are a
+    range over every vector of the other inputs (taps, selects, CLK, D; the clear inactive)
+    and stored Q: a tap draws several times more where it clocks the selected master (TBFF2_1's
+    DCK2 at level 1) than where it is deselected, and the generator's delay to the group sees
+    the sum.  Its second master keeps the D it saw while the clear was applied: both levels
+    are tried (the independent check found TBFF2_1's S1 capacitance at ff 5 % above the one
+    level's)."""
     d_clear_levels = (1, 0)
+    ranged_caps = True
     class _Cell:
         def __init__(self, cell):
             self.name, self.inputs, self.outputs = cell.name, cell.inputs, cell.outputs
             self.clk, self.d = cell.timber["clock"], cell.timber["data"]
+            self.others = [p for p in cell.inputs if p != cell.timber["clear"]]
 
         def vectors(self):
             for dv in (0, 1):
                 yield {self.clk: 0, self.d: dv}
+
+        def every_vector(self):
+            for levels in itertools.product((0, 1), repeat=len(self.others)):
+                yield dict(zip(self.others, levels))
+
+    def cap_vectors(self):
+        return self.cell.every_vector()
 
     def __init__(self, cell):
         t = cell.timber
@@ -370,7 +389,10 @@ class _Quiet(seq.Seq):
 
 
 def parts(cell) -> list[str]:
-    return ["tables", "flags", "misc", "setup_rise", "setup_fall", "hold_rise", "hold_fall"]
+    """Independent pieces (run in parallel): each pin's capacitance is one (every vector of the
+    other inputs: minutes each)."""
+    return (["tables", "flags", "leakage"] + [f"cap_{p}" for p in cell.inputs]
+            + ["setup_rise", "setup_fall", "hold_rise", "hold_fall"])
 
 
 def top_transition(cell, corner, load, workdir, tag) -> float:
@@ -425,9 +447,10 @@ def run_part(cell, corner, part, workdir) -> dict:
                          "rise": {"delay": tab(0), "transition": tab(1), "energy": zero},
                          "fall": {"delay": tab(2), "transition": tab(3), "energy": zero}})
         return {"arcs": arcs}
-    if part == "misc":
-        Q = _Quiet(cell)
-        return {"leakage": seq.leakage(Q, corner, workdir), "pins": seq.pin_caps(Q, corner, workdir)}
+    if part == "leakage":
+        return {"leakage": seq.leakage(_Quiet(cell), corner, workdir)}
+    if part.startswith("cap_"):
+        return {"pins": seq.pin_caps(_Quiet(cell), corner, workdir, [part[4:]])}
     span = (-0.5, 0.5) if part.startswith("setup") else (-0.3, 0.3)   # x the tap's time
     x = search(E, part, workdir, span)
     return {"constraints": {part: [[x]]}}

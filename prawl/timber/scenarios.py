@@ -138,17 +138,19 @@ def _cycle_measures(d: Deck, prefix, ncyc, outputs, cycles, tag=""):
 
 
 def sweep(var: Variant, corner: str, level: int, lateness: list[float], en: int = 1,
-          **deck_opts) -> tuple[str, Plan]:
-    """Late-data sweep: two on-time cycles, one cycle per lateness (ns), one on-time cycle."""
+          load_level: int = 0, **deck_opts) -> tuple[str, Plan]:
+    """Late-data sweep: two on-time cycles, one cycle per lateness (ns), one on-time cycle;
+    the rest of the group at load_level (the hold searches: the element's own level, so the
+    tap that clocks the selected masters carries all of them)."""
     cycles = _warmup() + [Cycle("late", a) for a in lateness] + [Cycle("ontime")]
-    return _deck(var, corner, level, en, cycles, deck_opts)
+    return _deck(var, corner, level, en, cycles, deck_opts, load_level)
 
 
 def glitch(var: Variant, corner: str, glitches: list[tuple[float, float]],
            **deck_opts) -> tuple[str, Plan]:
     """Glitches (start, width in ns after the edge) on correct on-time data."""
     cycles = _warmup() + [Cycle("glitch", a, w) for a, w in glitches] + [Cycle("ontime")]
-    return _deck(var, corner, 0, 1, cycles, deck_opts)
+    return _deck(var, corner, 0, 1, cycles, deck_opts, 0)
 
 
 def reference(corner: str, lateness: list[float], cell: str = "DFFR_1", **deck_opts):
@@ -163,11 +165,11 @@ def reference(corner: str, lateness: list[float], cell: str = "DFFR_1", **deck_o
     return d.text(stop, 0.5), Plan(cell, corner, 0, 0, cycles, [])
 
 
-def _deck(var, corner, level, en, cycles, deck_opts):
-    d = Deck(corner, f"{var.name} {corner} level {level} en {en}", **deck_opts)
+def _deck(var, corner, level, en, cycles, deck_opts, load_level):
+    d = Deck(corner, f"{var.name} {corner} level {level} en {en} group level {load_level}", **deck_opts)
     stop = _common(d, len(cycles))
     d.pwl("d", 0, _data_events(cycles), SLEW)
-    group(d, var, {"": ("d", level, en)})
+    group(d, var, {"": ("d", level, en)}, load_level=load_level)
     outs = element_outputs(var.element)
     _cycle_measures(d, "", len(cycles), outs, cycles)
     for j in range(var.k):
@@ -177,14 +179,15 @@ def _deck(var, corner, level, en, cycles, deck_opts):
     return d.text(stop, 0.5), plan
 
 
-def levels(var: Variant, corner: str, lateness: list[float], **deck_opts) -> tuple[str, Plan]:
+def levels(var: Variant, corner: str, lateness: list[float], load_level: int = 0,
+           **deck_opts) -> tuple[str, Plan]:
     """One element at every select level on the same late data (D shared, outputs on
-    l<level>_*), the rest of the group as the load: one deck judges every level."""
+    l<level>_*), the rest of the group as the load at load_level: one deck judges every level."""
     cycles = _warmup() + [Cycle("late", a) for a in lateness] + [Cycle("ontime")]
-    d = Deck(corner, f"{var.name} {corner} levels {var.levels}", **deck_opts)
+    d = Deck(corner, f"{var.name} {corner} levels {var.levels} group level {load_level}", **deck_opts)
     stop = _common(d, len(cycles))
     d.pwl("d", 0, _data_events(cycles), SLEW)
-    group(d, var, {f"l{lv}_": ("d", lv, 1) for lv in var.levels})
+    group(d, var, {f"l{lv}_": ("d", lv, 1) for lv in var.levels}, load_level=load_level)
     outs = element_outputs(var.element)
     for lv in var.levels:
         _cycle_measures(d, f"l{lv}_", len(cycles), outs, cycles, tag=f"l{lv}_")

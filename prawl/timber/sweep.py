@@ -127,7 +127,8 @@ def rule2_job(vn: str, corner: str = "ss") -> Job:
 
 def hold_jobs(corners=CORNERS) -> list[Job]:
     """Rule 4 on the extracted cells: each element (with its 2 ns generator) at every select
-    level at once, the generator driving the whole group, data 5 % past the stated hold bound
+    level at once, the generator driving the whole group, the rest of it at the last level
+    (the last tap then clocks every selected master: slowest), data 5 % past the stated hold bound
     (never taken at any level) and 5 % inside it (taken at the level that sets the bound), each
     on falling and rising data."""
     from ..char.bench import netlist
@@ -138,7 +139,8 @@ def hold_jobs(corners=CORNERS) -> list[Job]:
         for corner in corners:
             h = v.hold(corner)
             jobs.append(Job(f"ci_hold_{vn}_{corner}", "levels", vn, corner,
-                            {"lateness": [1.05 * h, 1.05 * h, 0.95 * h, 0.95 * h]},
+                            {"lateness": [1.05 * h, 1.05 * h, 0.95 * h, 0.95 * h],
+                             "load_level": max(v.levels)},
                             override=over, extracted=True))
     return jobs
 

@@ -18,8 +18,9 @@ still fail it: TBFF3-C4 at ss, level 2, with the group load, before its generato
 Recovered margin t (TIMBER paper Sec. 4, c = k t): the least end_j / j over the intervals j
 (latch: end of TB and c / k), on the worse data edge.
 Hold bound: the latest lateness of data still taken (Q changes or a flag rises) at the select
-levels that follow the last tap, on either edge; the stated bound is the first lateness found
-not taken past it.  Rule 4 (rules.py) then holds every level to it: the full sweep's points
+levels that follow the last tap, on either edge, with the whole group at that level (every
+element's selected master on the last tap: its slowest edge); the stated bound is the first
+lateness found not taken past it.  Rule 4 (rules.py) then holds every level to it: the full sweep's points
 past it and CI's points 5 % past it must not be taken.
 """
 import math
@@ -97,7 +98,7 @@ def windows(names=None, corners=CORNERS, jobs: int = 4, rounds: int = 2) -> dict
         for corner in corners:
             c, tag = v.c(corner), f"{vn}_{corner}"
             for level in last_tap_levels(v):
-                ss.append(search.Search(f"{tag}_hold{level}", _mk(v, corner, level), _taken,
+                ss.append(search.Search(f"{tag}_hold{level}", _mk(v, corner, level, level), _taken,
                                         c - 0.1, 1.45 * c))
             if v.latch:
                 dq[tag] = _up(DQ_MARGIN * deep[(vn, corner, 0)])
@@ -125,8 +126,8 @@ def last_tap_levels(v) -> list[int]:
     return [l for l in v.levels if min(l, v.k - 1) == v.k - 1] if not v.latch else [0]
 
 
-def _mk(v, corner, level):
-    return lambda pts: sc.sweep(v, corner, level, pts)
+def _mk(v, corner, level, load_level=0):
+    return lambda pts: sc.sweep(v, corner, level, pts, load_level=load_level)
 
 
 def _result(v, corner, br, deep, dq) -> dict:

@@ -15,11 +15,14 @@ Q and the flags as prawl.timber.rules.observe does, and compares at every decisi
 Decisive (`decisive`): every D edge of the cycle lies farther than one sweep step (c/20) from
 every boundary the Liberty implies for the job's element, select code, EN and edge sense: the
 rising CLK edge (the flip-flop's M0, the latch with EN = 0) and, per tap that closes a latch on D
-(the flip-flop's selected tap, the latch's DCK1 and DCK3), tap - setup .. tap + hold.  The
-other cycles are counted as excluded.  Jobs of other kinds (relay, levels, power) are not used.
+(the flip-flop's selected tap, the latch's DCK1 and DCK3), tap - setup .. tap + hold with the
+tap anywhere between its early and late time.  The other cycles are counted as excluded.  Jobs
+of other kinds (relay, levels, power) are not used.
 Taps: OpenSTA writes an SDF for the generator and its N elements from the corner's Liberty
-(the load is the N elements' tap pin capacitance), and Icarus annotates the generator's
-CLK -> DCKj IOPATHs from it; a load or slew outside the generator table's index is refused.
+(the load is the N elements' tap pin capacitance: the least of each pin's range for the early
+delay, the greatest for the late one), and Icarus annotates the generator's CLK -> DCKj IOPATHs
+from it (the typical value OpenSTA writes, their mean); a load or slew outside the generator
+table's index is refused.
 The elements' setup against the tap (their sampling point) is set per corner from the Liberty
 (Icarus ignores SDF timing checks).  The element models keep their tt delays (the bench's 0.06 ns
 clock and 2 fF flag loads lie outside the TIMBER tables' grid).
@@ -78,17 +81,19 @@ def element_pins(cell: str) -> tuple[list, list]:
     return c.inputs, c.outputs
 
 
-def tap_loads(lib: Lib, var, n: int) -> dict:
-    """tap -> {rise, fall}: the n elements' pin capacitance on each tap they use (pF)."""
+def tap_loads(lib: Lib, var, n: int, end: str) -> dict:
+    """tap -> {rise, fall}: the n elements' pin capacitance on each tap they use (pF), the
+    least or the greatest of each pin's range (end)."""
     taps = [p for p in element_pins(var.element)[0] if p.startswith("DCK")]
-    return {t: {e: n * lib.cap(var.element, t, e) for e in ("rise", "fall")} for t in taps}
+    return {t: {e: n * lib.cap(var.element, t, e, end) for e in ("rise", "fall")} for t in taps}
 
 
-def expected_taps(lib: Lib, var, n: int) -> dict:
-    """tap -> {rise, fall} delay from the generator's CLK -> tap tables at the group's load,
-    refusing a slew or load outside the table's index (never extrapolated)."""
+def expected_taps(lib: Lib, var, n: int, end: str) -> dict:
+    """tap -> {rise, fall} delay from the generator's CLK -> tap tables at the group's load
+    (the least or the greatest of the pins' ranges: OpenSTA's early and late delays), refusing
+    a slew or load outside the table's index (never extrapolated)."""
     slew, out = bench_slew(lib), {}
-    for tap, load in tap_loads(lib, var, n).items():
+    for tap, load in tap_loads(lib, var, n, end).items():
         t = lib.timing(var.generator, tap, "CLK")
         out[tap] = {}
         for e in ("rise", "fall"):
@@ -119,11 +124,14 @@ def group_netlist(var, n: int) -> str:
 
 def tap_sdf(var, corner: str, work: Path) -> tuple[Path, dict]:
     """OpenSTA's SDF of the group at the corner, reduced to the generator's CLK -> tap IOPATHs
-    the elements use; returns it and the rise delay per tap (checked against the Liberty)."""
+    the elements use; returns it and per tap the rise delays (min, typ, max): min and max
+    checked against the Liberty at the least and the greatest of the taps' capacitance ranges,
+    typ (their mean) the one Icarus annotates."""
     from ..timber.scenarios import N_GROUP
     libp = liberty(corner)
     lib = Lib(libp)
-    want = expected_taps(lib, var, N_GROUP)
+    ends = {"min": expected_taps(lib, var, N_GROUP, "least"), "max": expected_taps(lib, var, N_GROUP, "greatest")}
+    want = ends["max"]
     work.mkdir(parents=True, exist_ok=True)
     (work / "group.v").write_text(group_netlist(var, N_GROUP))
     (work / "sta.tcl").write_text(
@@ -140,16 +148,17 @@ def tap_sdf(var, corner: str, work: Path) -> tuple[Path, dict]:
     if not m:
         raise ModelError(f"{sdf}: no CELL for the generator instance gen")
     paths, taps = [], {}
+    num = r"([-\d.]+)"
     for line in m.group(1).splitlines():
-        io = re.match(r"\s*\(IOPATH CLK (DCK\d) \(([-\d.]+):[-\d.]+:[-\d.]+\) \(([-\d.]+):", line)
+        io = re.match(rf"\s*\(IOPATH CLK (DCK\d) \({num}:{num}:{num}\) \({num}:{num}:{num}\)", line)
         if io and io.group(1) in want:
-            tap, r, f = io.group(1), float(io.group(2)), float(io.group(3))
-            for e, v in (("rise", r), ("fall", f)):
-                if abs(v - want[tap][e]) > 0.002:
-                    raise ModelError(f"{sdf}: CLK -> {tap} {e} {v} ns, the Liberty gives "
-                                     f"{want[tap][e]:.4f} ns at the group's load")
+            tap, (r0, r1, r2, f0, f1, f2) = io.group(1), (float(x) for x in io.groups()[1:])
+            for end, e, v in (("min", "rise", r0), ("max", "rise", r2), ("min", "fall", f0), ("max", "fall", f2)):
+                if abs(v - ends[end][tap][e]) > 0.002:
+                    raise ModelError(f"{sdf}: CLK -> {tap} {e} {end} {v} ns, the Liberty gives "
+                                     f"{ends[end][tap][e]:.4f} ns at the group's load")
             paths.append(line.strip())
-            taps[tap] = r
+            taps[tap] = (r0, r1, r2)
     if sorted(taps) != sorted(want):
         raise ModelError(f"{sdf}: IOPATHs for {sorted(taps)}, the elements use {sorted(want)}")
     out = work / "taps.sdf"
@@ -175,14 +184,16 @@ def boundaries(var, job: dict, taps: dict, cons: dict) -> list[dict]:
     """Where the Liberty says the outcome of a data edge changes, per edge sense, ns after the
     edge: {rise: (lo, hi), fall: (lo, hi)} for the CLK edge (M0; the latch with EN = 0) and for
     each tap that closes a latch on D (the flip-flop's selected tap; the latch's DCK1 and DCK3),
-    from tap - setup to tap + hold."""
+    from tap - setup to tap + hold, the tap anywhere from its early to its late time (taps:
+    (min, typ, max) rise delays: the group's state is not known to the Liberty)."""
     en = job["args"].get("en", 1)
     out = [] if var.latch and en else [{"rise": (0.0, 0.0), "fall": (0.0, 0.0)}]
     if not en and not var.latch:
         return out
     for tap in (["DCK1", "DCK3"] if var.latch else [selected_tap(var, select_code(job))]):
-        t = taps[tap]
-        out.append({e: tuple(sorted((t - cons["setup"][e], t + cons["hold"][e]))) for e in ("rise", "fall")})
+        lo, _, hi = taps[tap]
+        out.append({e: (lo + min(-cons["setup"][e], cons["hold"][e]), hi + max(-cons["setup"][e], cons["hold"][e]))
+                    for e in ("rise", "fall")})
     return out
 
 
@@ -308,7 +319,7 @@ def annotated(waves: dict, taps: dict, job: dict, var) -> list[str]:
     out = []
     for tap, d in sorted(taps.items()):
         rise = next((t - edge(1) for t, v in waves.get(tap, []) if v == "1" and t > edge(1)), None)
-        want = None if (not var.latch and not job["args"].get("en", 1)) else d
+        want = None if (not var.latch and not job["args"].get("en", 1)) else d[1]
         if (rise is None) != (want is None) or (want is not None and abs(rise - want) > 0.0015):
             out.append(f"{tap} rose {rise} ns after the edge in Icarus, the SDF says {want}")
     return out

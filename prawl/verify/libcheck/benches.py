@@ -17,6 +17,8 @@ from .sim import GROUP_SHUNT, Bench, SimFailure, Waves, final_state, subckt
 
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
+CAP_STEP = 0.05      # ns, largest step of the TIMBER capacitance transient (ngspice's own
+                     # timepoints are integrated: TBFF2_1 DCK2 at tt within 0.3 % of 0.01 ns, 2.5 against 6 min)
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
 # the operating point of a leakage state, tried in turn until one converges and keeps Q (the
 # TIMBER elements at -40 C have nodes with no DC path): as it is, then with a shunt on every
@@ -481,29 +483,21 @@ def pulse(lib, cell, kind, corner, work, tag, guess=None) -> float:
 # --- input capacitance -------------------------------------------------------------------------
 def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
     """Charge from the pin's source over a CAP_SLEW rising and then falling edge / VDD, under
-    every vector of the other inputs (and every stored Q of a sequential cell; a TIMBER
-    element quiet: taps low, selects at level 0, clock low), outputs at the lightest load; the
-    largest per edge, pF."""
+    every vector of the other inputs (and every stored Q of a sequential cell), outputs at the
+    lightest load; the largest per edge, pF.  A TIMBER element: `timber_pin_cap`."""
+    if timber(cell.name):
+        return timber_pin_cap(lib, cell, pin, corner, work, tag)
     th = Thresholds(lib)
     r = th.ramp(CAP_SLEW)
     W = window(r, 0.002)
-    t = timber(cell.name)
     others = [p for p in cell.inputs() if p != pin]
-    if t:
-        base = {p: v for p, v in quiet_levels(cell).items() if p != pin}
-        vecs = [{**base, t["data"]: dv} for dv in (0, 1)] if pin != t["data"] else [base]
-    else:
-        vecs = [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
+    vecs = [dict(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others))]
     R = Roles(cell) if cell.seq else None
-    qs = (0, 1) if R else (None,)
-    # a TIMBER element keeps a history Q does not show: D is also held at the other level
-    # while the clear is applied (TBFF2_1's S1 at tt: 5 % more)
-    histories = ("none", "reset") if t else ("none",)
     rise, fall = [], []
     k = 0
-    for vec, q, hist in itertools.product(vecs, qs, histories):
+    for vec, q in itertools.product(vecs, (0, 1) if R else (None,)):
         if R:
-            dr, t0 = R.start(q, 1.0, 1 - q if hist == "reset" else None)
+            dr, t0 = R.start(q, 1.0)
             for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
                 dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
             dr.edge(pin, t0 + 0.15, FAST, 0)                       # the pin low before its edges
@@ -522,6 +516,62 @@ def pin_cap(lib, cell, pin, corner, work, tag) -> dict:
         fall.append(abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) / b.vdd * 1e12)
     c = largest(list(zip(rise, fall)), ("rise_capacitance", "fall_capacitance"))
     return {**c, "capacitance": (c["rise_capacitance"] + c["fall_capacitance"]) / 2}
+
+
+def timber_pin_cap(lib, cell, pin, corner, work, tag) -> dict:
+    """A TIMBER element's pin: every vector of the other inputs (taps, selects, CLK, D; the
+    clear inactive) from every stored Q, D held at either level while the clear is applied
+    (a second master remembers it), as segments of one transient, each started by the clear.
+    Per state and edge the whole charge / VDD and the charge to the edge's 50 % crossing /
+    (VDD / 2); the range per edge is the least and the greatest of these, and capacitance the
+    greatest (the Liberty header's convention for a pin with a range), pF."""
+    th, R, t = Thresholds(lib), Roles(cell), timber(cell.name)
+    r = th.ramp(CAP_SLEW)
+    W = window(r, 0.002)
+    base = {**quiet_levels(cell), pin: 0}
+    others = [p for p in cell.inputs() if p not in (pin, t["clear"])]
+    dr, s, starts = Drive(base), 0.0, []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        vec = dict(zip(others, bits))
+        for q, d0 in itertools.product((0, 1), (0, 1)):
+            for p in sorted(others, key=lambda p: p != R.clk):     # to the quiet levels, clock first
+                dr.edge(p, s + (0.2 if p == R.clk else 0.4), FAST, base[p])
+            dr.edge(R.d, s + 0.6, FAST, d0)                       # D while the clear holds
+            dr.edge(R.clr, s + 0.8, FAST, 0)
+            dr.edge(R.clr, s + 1.1, FAST, 1)
+            dr.edge(R.d, s + 1.35, FAST, q)
+            t0 = s + 1.8
+            if q:                                                 # store 1: one clock pulse
+                dr.edge(R.clk, t0, FAST, 1)
+                dr.edge(R.clk, t0 + 1.0, FAST, 0)
+                t0 += 2.0
+            for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
+                dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
+            t1 = t0 + 1.5 + r / 2
+            dr.edge(pin, t1, r, 1)
+            dr.edge(pin, t1 + W, r, 0)
+            starts.append(t1)
+            s = t1 + 2 * W
+    b = Bench(cell.name, corner, loads={o: 0.002 for o in cell.outputs()})
+    dr.on(b)
+    w = b.transient(s, work, tag, [pin], step=CAP_STEP)
+    src, q_v = f"i(vin_{pin})", 1e12 / b.vdd
+    rise, fall = [], []
+    for t1 in starts:
+        rise += [abs(w.integral(src, t1 - r / 2, t1 + W - r / 2)) * q_v,
+                 abs(w.integral(src, t1 - r / 2, t1)) * 2 * q_v]
+        fall += [abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) * q_v,
+                 abs(w.integral(src, t1 + W - r / 2, t1 + W)) * 2 * q_v]
+    return ranged(rise, fall)
+
+
+def ranged(rise: list, fall: list) -> dict:
+    """A pin's capacitances from every state's measures, per edge: the greatest (capacitance:
+    the greater edge's) and the range (least, greatest)."""
+    c = largest(list(zip(rise, fall)), ("rise_capacitance", "fall_capacitance"))
+    return {**c, "capacitance": max(c.values()),
+            "rise_capacitance_range": (min(rise), c["rise_capacitance"]),
+            "fall_capacitance_range": (min(fall), c["fall_capacitance"])}
 
 
 # --- TIMBER elements ---------------------------------------------------------------------------
@@ -649,16 +699,17 @@ def timber_clear(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
             "sense": "positive_unate", "kind": "clear"}
 
 
-def group_bench(T) -> Bench:
+def group_bench(T, level: dict) -> Bench:
     """The element (xdut) in its group: its variant's generator (EN high) drives the taps of
     the element and of the group's other n - 1 elements, one m= instance sharing CLK, the taps
-    and the clear, D low, selects at level 0, outputs open.  Q at 5 fF, flags at 2 fF."""
+    and the clear, D low, selects at `level` (the check's: a tap clocking every selected
+    master is slowest), outputs open.  Q at 5 fF, flags at 2 fF."""
     t = T.t
     b = Bench(T.cell.name, T.corner, loads={t["output"]: 0.005, **{f: 0.002 for f in t["flags"]}},
               shunt=GROUP_SHUNT)
     gpath, gname, gports = subckt(T.gen)
     _, ename, eports = subckt(T.cell.name)
-    rest = {t["data"]: "VSS", **{p: "VDD" if v else "VSS" for p, v in t["level0"].items()},
+    rest = {t["data"]: "VSS", **{p: "VDD" if v else "VSS" for p, v in level.items()},
             **{o: f"rest_{o}" for o in T.cell.outputs()}}
     b.cards = [f".include {gpath}",
                f"xgen {' '.join({'CLK': t['clock'], 'EN': 'VDD'}.get(p, p) for p in gports)} {gname}",
@@ -704,7 +755,7 @@ def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
             dr.edge(t["data"], edges[0] + 0.75 * T.period, r, 1 - new)
         if d_at is not None:
             dr.edge(t["data"], d_at, r, new)
-        b = group_bench(T)
+        b = group_bench(T, level)
         dr.on(b)
         n[0] += 1
         w = b.transient(tflag + 0.1, work, f"{tag}_{n[0]}", [tap, t["output"], t["error"]], PASS_FAIL_STEP)

@@ -268,10 +268,17 @@ def compare(lib: Library, corner: str, results: dict) -> list[Row]:
                    sum(got) / len(got) if len(got) == len(res) else "not every state simulated", tol)
         elif job.bench == "cap":
             pin = job.args[0]
+            attrs = cell.pins[pin].attrs
             for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if name in cell.pins[pin].attrs:
+                if name in attrs:
                     _judge(rows, corner, cell.name, "capacitance", f"{pin} {name}",
-                           float(cell.pins[pin].attrs[name]), res[name], tol)
+                           float(attrs[name]), res[name], tol)
+            for name in ("rise_capacitance_range", "fall_capacitance_range"):
+                if name in attrs or name in res:       # either side without the other: a miss
+                    got = attrs.get(name, ("not in the Liberty",) * 2)
+                    want = res.get(name, ("no range measured",) * 2)
+                    for end, g, w in zip(("least", "greatest"), got, want):
+                        _judge(rows, corner, cell.name, "capacitance", f"{pin} {name} {end}", g, w, tol)
         elif job.bench == "element_power":
             continue                                      # a report's figure: compare_reports
         else:
@@ -312,7 +319,7 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
     holds a third of the cells, but the plain flip-flop and latch are checked at every corner
     (they alone have pin power, pulse widths, recovery and removal); a TIMBER element keeps
     one constraint test (setup_rise, hold_fall, setup_fall, hold_rise in turn) and the
-    capacitance of D and of its first tap (each takes minutes)."""
+    capacitance of the tap that test is against (every state of the other inputs: minutes)."""
     corners = list(libs)
     names = sorted(set.union(*(set(l.cells) for l in libs.values())))
     for n in cells:
@@ -327,11 +334,11 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
             if name not in libs[c].cells:
                 raise LibertyError(f"{libs[c].path}: no cell {name}")
             t = B.timber(name)
+            test = ("setup_rise", "hold_fall", "setup_fall", "hold_rise")[k % 4]
             for job in plan(libs[c], c, [name], full):
-                if not full and job.bench == "timber_constraint" and \
-                        job.args[0] != ("setup_rise", "hold_fall", "setup_fall", "hold_rise")[k % 4]:
+                if not full and job.bench == "timber_constraint" and job.args[0] != test:
                     continue
-                if not full and t and job.bench == "cap" and job.args[0] not in (t["data"], t["setup_tap"]):
+                if not full and t and job.bench == "cap" and job.args[0] != t[f"{test.split('_')[0]}_tap"]:
                     continue
                 jobs.append(job)
     return jobs

@@ -68,6 +68,15 @@ def _s(x) -> str:
     return str(x).strip().strip('"')
 
 
+def _value(x):
+    """A pin attribute: a number, a complex attribute's numbers (a capacitance range), else text."""
+    if isinstance(x, (int, float)):
+        return float(x)
+    if isinstance(x, list) and all(isinstance(v, (int, float)) for v in x):
+        return tuple(float(v) for v in x)
+    return _s(x)
+
+
 def _table(g, templates, where: str) -> Table:
     name = _s(g.args[0]) if g.args else "scalar"
     if name != "scalar" and name not in templates:      # never an empty index in its place
@@ -106,8 +115,7 @@ def read(path) -> Library:
                        **{a.name: _s(a.value) for a in g.attributes}}
         for p in c.get_groups("pin"):
             pname = _s(p.args[0])
-            attrs = {a.name: (_s(a.value) if isinstance(a.value, str) or not isinstance(a.value, (int, float))
-                              else float(a.value)) for a in p.attributes}
+            attrs = {a.name: _value(a.value) for a in p.attributes}
             pin = Pin(pname, attrs.get("direction", ""), attrs)
             for t in p.get_groups("timing"):
                 tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}") for g in t.groups}

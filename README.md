@@ -90,14 +90,25 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   and hold_rising against the last tap (the end of the checking period c): short paths must be
   longer than c + hold.  Both are measured in the group, per data edge: the variant's 2 ns
   generator drives the element and [group] n - 1 more (one `m=` instance) from an ideal CLK,
-  and the offset counts from the tap's 50 % crossing at the element pin in the same run.  Setup
+  the whole group at the check's select level (setup level 0; hold the flag level, where the
+  last tap clocks every selected master), and the offset counts from the tap's 50 % crossing
+  at the element pin in the same run.  Setup
   has a push-out criterion, as the plain flip-flops: the new data must be on Q by the tap +
   1.1 x Q's delay from the tap for data that arrives well before it (flip-flops: halfway between
   CLK and the tap; the latch: at the tap), with no error flag.
 - CLK -> SO1/SO2/ERR (falling_edge): the select/error outputs change on the falling CLK edge.
 - The tap times, and so c, come from the generator's CLK -> DCKj arcs: time with propagated
   clocks (`set_propagated_clock [all_clocks]`), so the delayed-clock nets carry the generator's
-  delay.  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
+  delay at the sum of the group's tap capacitances.  A tap's load depends on the element's
+  state: where it clocks the selected master (TBFF2_1's DCK2 at select level 1) it draws
+  several times its deselected charge (TODO_CAPS).  So every pin of a TIMBER element states a
+  range (`rise/fall_capacitance_range (least, greatest)` over every state of the other inputs,
+  below), which OpenSTA applies per path: the least on early paths (a setup check's capture
+  tap), the greatest on late ones (a hold check's capture tap, a launch); `capacitance` and
+  `rise/fall_capacitance` state the greatest for tools that read one value.  Case c-07
+  (tests/test_tap_loads.py: eight TBFF2_1 at level 1, a short path into one) is a hold
+  violation at every row, as the extracted group takes that data a cycle early; with the
+  deselected values stated before, OpenSTA passed it by 0.19-0.89 ns.  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
   (tests/cases/timber_sta) against a hand computation from the Liberty tables, and a short
   path into a TBFF2_1 whose generator drives a full group (hold.v, hold.sdc: 3.150 ns at tt,
   after DCK2 + the hold once measured with ideal taps, before DCK2 + the group's): OpenSTA
@@ -293,8 +304,15 @@ Worst states (each table or value is the largest over the states tried):
 - combinational arcs: every vector of the other inputs under which the output follows the pin;
 - pin capacitance (charge over a 0.4 ns edge / VDD, rising and falling, outputs at 2 fF):
   every vector of the other inputs, and for sequential cells each stored Q (DLATCH_1's D
-  with the latch open: 9.3 fF against 1.9 fF closed); TIMBER elements also with D at either
-  level while the clear is applied (their second master keeps it: TBFF2_1's S1 at ff 5 % more);
+  with the latch open: 9.3 fF against 1.9 fF closed); TIMBER elements: every vector of the
+  other inputs (taps, selects, CLK, D; the clear inactive), each stored Q and D at either
+  level while the clear is applied (their second master keeps it: TBFF2_1's S1 at ff 5 %
+  more), and a range: the least and the greatest over those states of the whole charge / VDD
+  and the charge to the edge's 50 % crossing / (VDD / 2) (what a driver's delay to 50 %
+  sees); the other cells state the greatest alone, which OpenSTA applies to early paths too:
+  a driver's early delay into such a pin is computed at its heaviest state (DLATCH_1's D:
+  9.3 fF where 1.9 fF may be all it draws), optimistic for a hold check by that difference's
+  share of the delay (not measured);
 - DFFR_1 RESET_B -> Q: CLK low or high, D 0 or 1 (CLK high clears about 20 % slower);
 - clock -> Q, D -> Q of the open latch: one state (the other inputs are the function's).
 
@@ -329,8 +347,11 @@ must also not move on the closing edge or on D while closed; the TIMBER flags no
 falling edge); internal_power (half the energy from VDD over the output's up-and-down cycle
 minus C_load VDD^2; TIMBER Q arcs over the clock's high phase); clock pin power; pin
 capacitance (charge from the pin's source over a 0.4 ns edge / VDD, worst over every vector of
-the other inputs and stored Q; TIMBER elements quiet, also with D held opposite during the
-clear, which their second master remembers); leakage per `when` state and cell_leakage_power
+the other inputs and stored Q; a TIMBER element's range over every vector of the other inputs,
+the clear inactive, each stored Q and D at either level during the clear, which its second
+master remembers, as segments of one transient, each state's whole charge / VDD and its
+charge to the edge's 50 % crossing / (VDD / 2), least and greatest; until this check tried
+every state it agreed with the deselected 1.7 fF of TBFF2_1's DCK2); leakage per `when` state and cell_leakage_power
 (operating point; a stored state is reached by a transient and every net of it seeds the
 point, which must keep Q; where it does not converge or keep Q without one, a shunt of
 1e18-1e16 ohm per node that can pass < 1 % of the leakage); setup, hold,
@@ -391,7 +412,8 @@ ns) and ff (-0.006 ns, x 2 too), TBLAT_1 hold_fall at ff (0.025 ns), TBFF3_1 set
 CI (`make test`, stage libcheck, then tests/test_libcheck.py) checks a sample: the cells in
 name order take tt, ss, ff in turn (the plain flip-flop and latch at every corner), every entry
 type each has at the interior point, a TIMBER element one constraint test (setup_rise,
-hold_fall, setup_fall in turn) and the capacitance of D and of its first tap (2-core stage:
+hold_fall, setup_fall in turn) and the capacitance range of that test's tap (TBFF2_1 DCK1 at ff,
+TBFF3_1 DCK3 at tt, TBLAT_1 DCK1 at ss; its other pins only in `make libcheck-full`) (2-core stage:
 504 s in a clean-clone `taskset -c 0,1 bash .ci/run`, whose whole run took 2390 s; on the
 slower host of 2026-12-18, 985 s of 5054 s, every stage about twice its earlier time);
 damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
@@ -444,13 +466,17 @@ data, deep in each interval and at each declared end on both edges; the latch's 
 follows a flagged cycle, as in the sweep, where its Q came 0.1 ns later than after a quiet
 one), and the hold bound (`hold_ns_pex`):
 the first lateness found not taken past the latest data still taken (Q changed or a flag
-raised) at the select levels whose master follows the last tap, on either data edge.
+raised) at the select levels whose master follows the last tap, on either data edge, with the
+whole group at that level (the last tap then clocks every element's selected master: its
+slowest edge; with the rest of the group at level 0 TBFF2-C2's bound at tt was 3.22 ns, and
+data at 3.40-3.60 ns was still taken in a group at level 1, case c-07).
 reports/timber_margin.md gives each with the search that measured it, and the recovered margin
 t = the least end_j / j over the intervals (TIMBER paper, Sec. 4: c = k t; the latch: the end of
 its borrowing interval and c/3) on the worse data edge, beside the ideal c/k.  Rule 4: no data
 later than the stated hold bound is taken at any select level; the full sweep judges every
-point past it, and CI runs, per element (TBFF3-C2, TBFF2-C2, TBLAT-C2) and corner, one deck on
-the extracted cells with one instance per select level, data 5 % past the bound on both edges
+point past it (the rest of the group at level 0), and CI runs, per element (TBFF3-C2,
+TBFF2-C2, TBLAT-C2) and corner, one deck on the extracted cells with one instance per select
+level and the rest of the group at the last level, data 5 % past the bound on both edges
 (must not be taken at any level) and 5 % inside it (some level must take it:
 tests/test_timber_ci.py::test_hold_bound_holds).
 

@@ -40,7 +40,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
 | `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones, kit GDS), `tests/test_integrity_kitxor.py::test_a_pair_equal_on_two_layers_is_not_equal` (made-up areas: each layer in turn the only one differing) | yes: the equal pairs |
 | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
-| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 198 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one of 9 entries over 8 kinds at one corner, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
+| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 195 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one of 11 entries over 8 kinds at one corner, TIMBER tap range ends among them, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
@@ -82,6 +82,11 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | `tests/test_signoff.py::test_one_table_value_off_fails_alone` (each of the 10 values of signoff.toml 1e-6 off, up and down), `tests/test_signoff.py::test_one_corner_value_off_fails_alone` (one corner's VDD, temperature, models, Liberty or RC rules), `tests/test_signoff.py::test_swapped_rc_pair_fails` | yes: file, corner, key, got, SPEC.md's value |
 | `tests/test_tap_rule.py::test_case_c02_rows_as_the_case_states` | the 7 rows of case c-02 (read from its README) | the tap rule's verdict equals the case's | exact | n/a: the case's own rows, 2 legal and 5 illegal | yes: row and cells |
+| `tests/test_tap_loads.py::test_case_c07_short_path_is_a_hold_violation` | case c-07's 4 rows (tt 3.40, 3.60; ss 5.60, 6.00 ns) | OpenSTA's hold slack at e0/D with the released Liberty < 0 | 0 ns, each row on its own | n/a: the case's own rows; `tests/test_tap_loads.py::test_case_c07_sta_fails_without_its_liberty` (no Liberty: no slack, a failure) | yes: corner and arrival |
+| `tests/test_tap_loads.py::test_case_c07_sta_fails_without_its_liberty` | OpenSTA on case c-07 with a missing Liberty | no slack line is a failure, never a pass | exact | n/a: a plant | yes: the OpenSTA output |
+| `tests/test_tap_loads.py::test_case_c07_tap_capacitance_not_below_the_selected_charge` | 3 corners x 3 taps (TBFF2_1 DCK2 at level 1, TBFF3_1 DCK2 at level 1, DCK3 at level 2) x rise and fall x 3 stated values (capacitance, edge capacitance, range's greatest) | stated >= charge / VDD drawn in the case's state (ngspice on the extracted cell) | the charge, below only | `tests/test_tap_loads.py::test_case_c07_capacitance_just_below_the_charge_fails` (one tap's edge values at 0.99 x its ss charge, each edge, the rest as released: only that tap and edge named) | yes: cell, tap, value, charge, edge |
+| `tests/test_tap_loads.py::test_case_c07_selected_charge_is_the_heavy_one` | the case's 3 states at tt | each draws > 15 fF (a bench that lost the select measures 1.7-6.4 fF) | 15 fF, below only | n/a: guards the bench of the test above | partly: the assert shows the charges |
+| `tests/test_tap_loads.py::test_case_c07_capacitance_just_below_the_charge_fails` | a copy of the ss Liberty with TBFF2_1 DCK2's rise or fall values at 0.99 x the charge | exactly that tap and edge named | 0.99 x | n/a: a plant | yes: cell, tap, edge |
 | `tests/test_tap_rule.py::test_kit_drc_agrees_with_the_tap_rule` | case c-02's 7 rows and 21 rows at each limit and one site past it (mixed and together, between TAPs, between logic cells, at either row end, R0 and MX), one kit DRC run | per row: LU.d or LU.d1 marked exactly when the rule says illegal; no other rule; no marker outside a row | template/prawl.toml [tap]: kit_max_run 9.12, kit_max_sorted_run 10.56, kit_max_end_run 4.32, kit_max_sorted_end_run 4.80 µm (19, 22, 9, 10 sites legal; one site more illegal) | `tests/test_tap_rule.py::test_a_kit_verdict_off_the_rule_is_named` (made-up verdicts: a legal row marked, an illegal row clean, another rule, a marker outside), `tests/test_tap_rule.py::test_rule_limits_each_side` (at each of the four limits and one FILL_1 past it), `tests/test_tap_rule.py::test_sweep_verdict_needs_a_marked_row_past_each_limit` | yes: row, the rule's verdict and the markers |
 | `tests/test_timber_cells.py::test_fault_patch_changes_only_the_detector` | 6 fault patches x their changed lines | product file untouched; same line count; only MTD* lines; set_open: ESET -> ESET_OPEN; tdet_swap: two gates exchanged, one a DCK | no numeric limit | `tests/test_timber_cells.py::test_a_patch_that_also_touches_another_device_is_named` (a set_open and a tdet_swap copy with one more, non-detector device changed) | yes: the device line |
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
@@ -133,6 +138,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/char/comb.py::cycle` | least cycle energy entry, for the CharError gate and its message | min | `tests/test_char_conventions.py::test_cycle_energy_below_zero_anywhere_is_refused` (the negative entry first, from rise, or last, from fall) |
 | `prawl/char/comb.py::nonnegative` | least entry of an energy table (an output cycle's, the clear arc's), for the CharError gate | min | `tests/test_char_conventions.py::test_cycle_energy_below_zero_anywhere_is_refused` (the negative entry first and last) |
 | `prawl/char/comb.py::top_transition` | slowest output transition at the top slew, for --top-load and so max_capacitance | max | `tests/test_drive_limits.py::test_comb_top_transition_is_the_slowest_arc_and_edge` (made-up decks, the slowest arc first and last) |
+| `prawl/char/comb.py::cap_range` | a TIMBER pin's capacitance range per edge over every state and both measures, to the Liberty's rise/fall_capacitance_range (least: early paths) and its capacitance values (greatest: late paths) | min and max per edge | `tests/test_char_conventions.py::test_cap_range_takes_least_and_greatest_in_either_order` (least and greatest in different states, both orders) |
 | `prawl/char/comb.py::worst_cap` | pin rise and fall capacitance over the states tried, to the Liberty | max per edge | `tests/test_char_conventions.py::test_worst_cap_takes_the_largest_in_either_order` (edges unequal in opposite directions, both orders) |
 | `prawl/char/seq.py::near_rail` | whether a stored Q lies within 10 % of VDD of the nearer rail: which leakage states (when rows) reach the Liberty | min (nearer rail) | `tests/test_char_conventions.py::test_leakage_state_kept_only_near_either_rail` (each rail in turn, just inside and just past) |
 | `prawl/char/seq.py::search` | least passing offset, to the Liberty setup, hold, recovery, removal and pulse widths (max(ref, 0.2) only sets stimulus time) | least passing | `tests/test_char_conventions.py::test_seq_search_returns_the_least_passing_offset` (made-up points, the limit near either end of the span and inside it), `tests/test_char_conventions.py::test_hold_is_named_by_the_data_edge` |
@@ -175,12 +181,13 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/verify/libcheck/benches.py::bisect` | least passing x, the independent constraint and pulse width (min and max keep the bracket in the span) | least passing | `tests/test_libcheck.py::test_bisect_finds_the_least_passing_x_near_either_end` (made-up pass/fail, the boundary near either end of the span and inside, guess below, at and above), `tests/test_libcheck.py::test_bisect_outside_its_span` |
 | `prawl/verify/libcheck/benches.py::edge_measure` | earliest output crossing: edge direction, delay, transition and sense compared with the Liberty | earliest | `tests/test_libcheck.py::test_edge_measure_takes_the_earliest_output_edge` (made-up waves, the rise first and then the fall first; no crossing) |
 | `prawl/verify/libcheck/benches.py::largest` | the independent check's worst over vectors and states: delay, transition and energy of comb_point and clear_q, pin_cap's rise and fall charge, compared with the Liberty | max per column | `tests/test_libcheck.py::test_independent_worst_is_the_largest_per_column_in_either_order` (each column's largest in a different row, rows in either order) |
+| `prawl/verify/libcheck/benches.py::ranged` | the independent check's TIMBER pin capacitance range per edge and its greatest, compared with the Liberty's range ends and capacitance values | min and max per edge; the greater edge | `tests/test_libcheck.py::test_independent_capacitance_range_in_either_order` (least and greatest in different states, both orders) |
 | `prawl/verify/libcheck/benches.py::near_quiet` | whether a run's tap lies within TAP_AGREE of the nearer quiet run's tap, for the SimFailure gate of the TIMBER constraint | min | `tests/test_libcheck.py::test_independent_tap_is_near_the_nearer_quiet_run_in_either_order` (quiet taps in either order, near each, far from both) |
 | `prawl/verify/libcheck/benches.py::timber_constraint` | the TIMBER setup or hold offset measured at bisect's least passing x | least passing | `tests/test_libcheck.py::test_timber_constraint_returns_the_offset_from_the_runs_own_tap` (guess below, near and above the limit, setup and hold) |
 | `prawl/verify/libcheck/check.py::worst` | largest ratio per entry and corner, to reports/libcheck.md and the CI log | max | `tests/test_libcheck.py::test_worst_disagreement_is_the_largest_in_either_order` |
 | `prawl/verify/libcheck/consistency.py::Entry.share` | how far a kept entry lies from its prediction, as a share of the larger; `worst` reports the largest per kind (`python -m prawl.verify.libcheck.consistency`, the figures in tolerances.toml) | max of value and prediction; the largest share | `tests/test_kept_numbers.py::test_worst_is_the_largest_share_in_either_order` (two entries in either order; value and prediction swapped) |
 | `prawl/verify/libcheck/consistency.py::agrees` | the tolerance's base, the larger of a kept entry and its prediction, for the consistency verdict | max | `tests/test_kept_numbers.py::test_agreement_limit_each_side` (value and prediction in either order, each side of the limit) |
-| `prawl/verify/timbermodel.py::boundaries` | (lo, hi) per data edge around each tap, deciding which cycles are compared | sorted pair | `tests/test_timber_models.py::test_boundary_pair_is_ordered_whatever_the_constraint_signs` (positive constraints, and negative ones that reverse the pair) |
+| `prawl/verify/timbermodel.py::boundaries` | (lo, hi) per data edge around each tap, the tap anywhere from its early to its late time, deciding which cycles are compared | early tap + the lesser, late tap + the greater of -setup and hold | `tests/test_timber_models.py::test_boundary_pair_is_ordered_whatever_the_constraint_signs` (positive constraints, and negative ones that reverse the pair), `tests/test_timber_models.py::test_boundary_spans_the_tap_range` (a tap range, with either term the lesser) |
 | `prawl/verify/timbermodel.py::expected_taps` | first and last index of the generator table: a load or slew outside is refused | least / greatest index | `tests/test_timber_models.py::test_taps_refused_outside_the_table` (just past each end, and just inside) |
 | `prawl/views.py::cell_context` | max_capacitance of every output: the last of the cell's load index, to the Liberty | last (greatest: char.toml refuses a shared or own index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (shared loads and timber_loads, each way), `tests/test_drive_limits.py::test_an_own_index_out_of_order_is_refused` (own index, greatest first, in the middle, doubled), `tests/test_generator_loads.py::test_views_refuse_numbers_measured_on_another_index` |
 | `prawl/views.py::check_limit` | Verilog $setuphold / $recrem limit: the greatest entry of a check's rise and fall tables, in the released Verilog | max | `tests/test_views.py::test_verilog_check_limit_is_the_greatest_entry` (the greatest in rise, then in fall) |
@@ -190,9 +197,9 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 
 | site | why |
 |---|---|
-| `flow/scripts/grt.tcl` | OpenROAD's report_worst_slack -max (setup) and -min (hold) before and after the post-routing repair, printed to logs/grt.log to read; no gate, report or Liberty takes them (the sign-off slacks are sta.tcl's) |
 | `flow/scripts/common.tcl` | lsort of a row's used spans to place taps in the whitespace; no worst value is taken |
 | `flow/scripts/floorplan.tcl` | -min_distance of place_pins: pin spacing, no worst value |
+| `flow/scripts/grt.tcl` | OpenROAD's report_worst_slack -max (setup) and -min (hold) before and after the post-routing repair, printed to logs/grt.log to read; no gate, report or Liberty takes them (the sign-off slacks are sta.tcl's) |
 | `prawl/char/timber.py::clear_to_q` | stimulus time: the clear edge after every tap has fallen |
 | `prawl/compare.py::interp` | keeps a table lookup's segment inside the table; picks no worst among items |
 | `prawl/layout/auto.py::_align` | layout geometry: column count |
@@ -214,6 +221,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/timber/runner.py::run_all` | process pool size and progress step |
 | `prawl/timber/search.py::run` | pads both edges' point lists to one count; the brackets come from _narrow |
 | `prawl/timber/sweep.py::full_jobs` | sweep ranges and glitch widths of make timber's stimulus |
+| `prawl/timber/sweep.py::hold_jobs` | max(v.levels) picks the stimulus, not a value: the CI hold decks' group at the element's last select level (a variant's levels are the ascending thermometer codes of S1 S2: 0, 1, 2 for the flip-flops); `tests/test_timber_hold.py::test_ci_hold_decks_put_the_group_at_the_last_level` checks the level each deck gets |
 | `prawl/timber/sweep.py::rule2_job` | which interval CI's rule-2 lateness points go in; the verdicts come from rules.judge |
 | `prawl/verify/libcheck/benches.py::timber_clear` | stimulus time: the clear edge after every tap has fallen |
 | `prawl/verify/libcheck/check.py::_points` | index length of a scalar table (1) for the sampled point |
