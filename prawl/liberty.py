@@ -43,9 +43,20 @@ def nums(s):
     return [float(x) for x in re.split(r"[,\s]+", s.strip('" ')) if x]
 
 
+# the units this reader's users take the numbers in (it converts nothing): a file stating
+# another unit is refused, naming the line
+UNITS = {"time_unit": ["1ns"], "leakage_power_unit": ["1pW"], "voltage_unit": ["1V"],
+         "capacitive_load_unit": ["1", "pf"]}
+
+
 class Lib:
     def __init__(self, path):
         self.root = parse(Path(path).read_text())
+        for k, want in UNITS.items():
+            got = [self.root["attrs"][k]] if k in self.root["attrs"] else \
+                next((g["args"] for g in kids(self.root, k)), None)
+            if [x.lower() for x in got or []] != [x.lower() for x in want]:
+                raise ValueError(f"{path}: {k} {got}, this reader takes {want} (it converts no unit)")
         self.templates = {k["args"][0]: k for k in self.root["kids"]
                           if k["name"] in ("lu_table_template", "power_lut_template")}
 

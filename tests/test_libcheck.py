@@ -9,15 +9,16 @@ import libdamage as D
 from damage import damage_liberty
 from textdiff import stale_lines
 from prawl import views
+from prawl.liberty import Lib
 from prawl.testrun import once_per_session
 from prawl.verify.libcheck import check
 from prawl.verify.libcheck.__main__ import libraries
-from prawl.verify.libcheck.read import read
+from prawl.verify.libcheck.read import LibertyError, read
 
 pytestmark = pytest.mark.slow
 CORNERS = ("tt", "ss", "ff")
 # the sample (check.select): 26 cells, and these benches and compared entries
-SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 195, 69
+SAMPLE_CELLS, SAMPLE_JOBS, SAMPLE_ARCS = 26, 210, 69
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +68,7 @@ def test_committed_liberty_agrees_with_the_independent_check(sample):
 
 
 KINDS = {"delay", "transition", "internal_power", "pin_power", "capacitance", "leakage",
-         "constraint", "min_pulse_width", "timing_sense", "timing_type"}
+         "constraint", "min_pulse_width", "timing_sense", "timing_type", "function"}
 TIMBER_ARCS = {"CLK->Q", "DCK1->Q", "RESET_B->Q", "CLK->ERR", "CLK->SO1"}
 GEN_ARCS = {"CLK->DCK1", "CLK->DCK3", "EN->DCK2"}
 
@@ -239,6 +240,105 @@ def test_negated_setup_is_caught(sample, tmp_path):
                        -row(sample, "tt", "DFFR_1", "constraint", "D setup_rising fall_constraint vs CLK [0,0]").liberty)
     bad = [x for x in judge(sample, "tt", text, tmp_path) if not x.ok]
     assert [(x.cell, x.entry) for x in bad] == [("DFFR_1", "constraint")]
+
+
+def in_group(text: str, cell: str, old: str, new: str) -> str:
+    """One line of a cell's ff/latch group replaced (the cell's own, no other's)."""
+    s, e = D.cell_span(text, cell)
+    body = text[s:e]
+    assert body.count(old) == 1, f"{cell}: {old!r} not once in the cell"
+    return text[:s] + body.replace(old, new) + text[e:]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ["DFFR_1", "TBFF2_1"])
+def test_case_c05_clear_polarity_is_caught(sample, cell, corner, tmp_path):
+    """Case c-05: the corner's Liberty with one cell's clear written without its "!": that
+    cell's group check fails naming the clear, every other entry passes."""
+    text = in_group(text_of(sample, corner), cell, 'clear : "!RESET_B";', 'clear : "RESET_B";')
+    bad = [x for x in judge(sample, corner, text, tmp_path) if not x.ok]
+    assert [(x.cell, x.entry) for x in bad] == [(cell, "function")], bad
+    assert "clear RESET_B" in bad[0].where and "differ" in bad[0].liberty, bad[0]
+
+
+# (cell, corner, line of its group, the damaged line): edge, data, enable, output and the group gone
+GROUP_DAMAGES = [("DFFR_1", "ss", 'clocked_on : "CLK";', 'clocked_on : "!CLK";'),
+                 ("TBFF3_1", "ff", 'next_state : "D";', 'next_state : "!D";'),
+                 ("DLATCH_1", "tt", 'enable : "GATE";', 'enable : "!GATE";'),
+                 ("DLATCH_1", "ss", 'data_in : "D";', 'data_in : "!D";'),
+                 ("TBLAT_1", "tt", 'function : "IQ";', 'function : "IQN";'),
+                 ("TBFF2_1", "ss", 'clear : "!RESET_B";', 'clear : "!D";'),
+                 ("DFFR_1", "tt", 'ff (IQ, IQN) {', 'ff_gone (IQ, IQN) {')]
+
+
+@pytest.mark.parametrize("cell,corner,old,new", GROUP_DAMAGES, ids=lambda x: str(x))
+def test_group_damage_is_caught(sample, cell, corner, old, new, tmp_path):
+    """Other lines of a group changed (and a group removed): that cell's group check fails,
+    every other entry passes."""
+    text = in_group(text_of(sample, corner), cell, old, new)
+    bad = [x for x in judge(sample, corner, text, tmp_path) if not x.ok]
+    assert bad and {x.cell for x in bad} == {cell} and "function" in {x.entry for x in bad}, bad
+
+
+# case c-06: one unit line of the header changed, the numbers as released
+UNIT_LINES = {"leak": ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";', {"leakage"}),
+              "time": ('time_unit : "1ns";', 'time_unit : "1ps";',
+                       {"delay", "transition", "constraint", "min_pulse_width"}),
+              "cap": ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);",
+                      {"capacitance", "internal_power", "pin_power"})}
+
+
+def unit_copy(text: str, old: str, new: str) -> str:
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("copy", list(UNIT_LINES))
+def test_case_c06_unit_line_is_caught(sample, copy, corner, tmp_path):
+    """Case c-06: a copy of the corner's Liberty with one unit line changed fails, every failing
+    entry of that line's kinds and naming the line (energy is in capacitance x voltage^2)."""
+    old, new, kinds = UNIT_LINES[copy]
+    bad = [x for x in judge(sample, corner, unit_copy(text_of(sample, corner), old, new), tmp_path) if not x.ok]
+    line = new.split(" : ")[0].split(" (")[0]
+    assert bad and all(x.entry in kinds and line in x.where for x in bad), bad[:5]
+    assert {x.entry for x in bad} >= kinds - {"pin_power", "min_pulse_width"}, {x.entry for x in bad}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("copy", list(UNIT_LINES))
+def test_case_c06_simple_reader_refuses_the_copy(copy, corner, tmp_path):
+    """prawl.liberty (the tests', reports' and model check's reader, which converts nothing)
+    refuses each case c-06 copy naming the line, and reads the released file."""
+    old, new, _ = UNIT_LINES[copy]
+    src = views.OUT / "lib" / next(p.name for p in (views.OUT / "lib").glob(f"prawl_{corner}_*.lib"))
+    Lib(src)
+    p = tmp_path / src.name
+    p.write_text(unit_copy(src.read_text(), old, new))
+    with pytest.raises(ValueError, match=new.split(" ")[0]):
+        Lib(p)
+
+
+def test_same_unit_written_otherwise_passes(sample, tmp_path):
+    """time_unit "1000ps" is 1 ns: the numbers are read converted and every entry agrees (the
+    check reads units, it does not refuse spellings)."""
+    rows = judge(sample, "tt", unit_copy(text_of(sample, "tt"), 'time_unit : "1ns";', 'time_unit : "1000ps";'), tmp_path)
+    assert rows and all(x.ok for x in rows)
+
+
+@pytest.mark.parametrize("line,garbled", [('time_unit : "1ns";', 'time_unit : "1 nano";'),
+                                          ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1pV";'),
+                                          ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,pz);"),
+                                          ('voltage_unit : "1V";', 'voltage_unit : "1W";')])
+def test_missing_or_unread_unit_line_stops_the_reading(sample, line, garbled, tmp_path):
+    """A unit line removed, or one this check cannot read, is an error naming it, never read
+    as the checker's own unit."""
+    name = line.split(" ")[0]
+    for new in ("", garbled):
+        p = tmp_path / "u.lib"
+        p.write_text(unit_copy(text_of(sample, "tt"), line, new))
+        with pytest.raises(LibertyError, match=name):
+            read(p)
 
 
 def test_halved_liberty_delay_is_caught(sample, tmp_path):

@@ -2,6 +2,9 @@
 times its deselected charge, and OpenSTA times the generator's CLK -> DCKj arc at the sum of the
 group's tap capacitances (the greatest of each pin's range on late paths, the least on early).
 
+Case c-04 (../shared/cases/c-04): the same group at select level 0 and a falling D that arrives
+after the capturing CLK edge, later than the extracted group takes it; OpenSTA must call each
+row's setup VIOLATED (the early tap: the least of each DCK1's range).
 Case c-07 (../shared/cases/c-07): DCKGEN2C2_1 driving eight TBFF2_1, all at select level 1, and a
 short path into e0/D launched by the same CLK edge.  On the extracted group that data is taken in
 the current cycle; OpenSTA with the released Liberty must call each row's hold VIOLATED.  And the
@@ -22,7 +25,8 @@ from prawl.verify.libcheck.read import read
 from prawl.verify.libcheck.sim import Bench
 from prawl.views import OUT
 
-C07 = ROOT.parent / "shared" / "cases" / "c-07"
+CASES = ROOT.parent / "shared" / "cases"
+C04, C07 = CASES / "c-04", CASES / "c-07"
 LIBS = {c: OUT / "lib" / f for c, f in (("tt", "prawl_tt_3p30V_27C.lib"), ("ss", "prawl_ss_3p00V_125C.lib"),
                                         ("ff", "prawl_ff_3p60V_m40C.lib"))}
 # case c-07's rows: (corner, rising D ns after CLK); each must be VIOLATED
@@ -33,33 +37,46 @@ C07_STATES = [("TBFF2_1", "DCK2", {"CLK": 1, "D": 0, "S1": 1, "S2": 0}),
               ("TBFF3_1", "DCK3", {"CLK": 1, "D": 0, "S1": 1, "S2": 1})]
 
 
-def case_file(name: str) -> Path:
-    p = C07 / name
-    assert p.is_file(), f"case c-07 is missing: {p} (../shared must lie beside the clone)"
+# case c-04's rows: (corner, falling D ns after the capturing CLK edge); each must be VIOLATED
+C04_ROWS = [("tt", 1.95), ("tt", 2.00), ("ss", 3.12), ("ss", 3.30)]
+# (case, its .sdc, the variable it sets, the check's report line)
+RUNS = {"c-04": (C04, "late_fall.sdc", "LATENESS", "report_checks -path_delay max -fall_to [get_pins e0/D]"),
+        "c-07": (C07, "short_rise.sdc", "ARRIVAL", "report_checks -path_delay min -rise_to [get_pins e0/D]")}
+
+
+def case_file(folder: Path, name: str) -> Path:
+    p = folder / name
+    assert p.is_file(), f"case {folder.name} is missing: {p} (../shared must lie beside the clone)"
     return p
 
 
-def sta_slack(lib: Path, corner_row_arrival: float, tmp_path: Path) -> float:
-    """OpenSTA's hold slack at e0/D for case c-07's lines (its README) at one arrival."""
-    tcl = tmp_path / "c07.tcl"
-    tcl.write_text("\n".join([f"read_liberty {lib}", f"read_verilog {case_file('group_tbff2_c2.v')}",
-                              "link_design grp", f"set ARRIVAL {corner_row_arrival}",
-                              f"read_sdc {case_file('short_rise.sdc')}",
-                              "report_checks -path_delay min -rise_to [get_pins e0/D] -digits 4"]) + "\n")
+def sta_slack(case: str, lib: Path, value: float, tmp_path: Path) -> float:
+    """OpenSTA's slack at e0/D for a case's lines (its README) at one lateness or arrival."""
+    folder, sdc, var, report = RUNS[case]
+    tcl = tmp_path / f"{case}.tcl"
+    tcl.write_text("\n".join([f"read_liberty {lib}", f"read_verilog {case_file(folder, 'group_tbff2_c2.v')}",
+                              "link_design grp", f"set {var} {value}", f"read_sdc {case_file(folder, sdc)}",
+                              f"{report} -digits 4"]) + "\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
     m = re.search(r"^\s*([-0-9.]+)\s+slack \((MET|VIOLATED)\)", p.stdout, re.M)
-    assert p.returncode == 0 and m, f"OpenSTA gave no slack for case c-07:\n{p.stdout}{p.stderr}"
+    assert p.returncode == 0 and m, f"OpenSTA gave no slack for case {case}:\n{p.stdout}{p.stderr}"
     return float(m.group(1))
+
+
+@pytest.mark.parametrize("corner,lateness", C04_ROWS)
+def test_case_c04_late_fall_is_a_setup_violation(corner, lateness, tmp_path):
+    assert sta_slack("c-04", LIBS[corner], lateness, tmp_path) <= 0
 
 
 @pytest.mark.parametrize("corner,arrival", C07_ROWS)
 def test_case_c07_short_path_is_a_hold_violation(corner, arrival, tmp_path):
-    assert sta_slack(LIBS[corner], arrival, tmp_path) < 0
+    assert sta_slack("c-07", LIBS[corner], arrival, tmp_path) < 0
 
 
-def test_case_c07_sta_fails_without_its_liberty(tmp_path):
+@pytest.mark.parametrize("case", list(RUNS))
+def test_case_sta_fails_without_its_liberty(case, tmp_path):
     with pytest.raises(AssertionError, match="no slack"):
-        sta_slack(tmp_path / "missing.lib", 3.40, tmp_path)
+        sta_slack(case, tmp_path / "missing.lib", 2.0, tmp_path)
 
 
 def drawn(cell: str, tap: str, others: dict, corner: str, work: Path) -> dict:

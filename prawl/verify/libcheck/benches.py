@@ -17,8 +17,9 @@ from .sim import GROUP_SHUNT, Bench, SimFailure, Waves, final_state, subckt
 
 FAST = 0.1           # ns, slew of every edge that is not the one under test
 CAP_SLEW = 0.4       # ns, input edge of the capacitance benches (the middle of the slew index)
-CAP_STEP = 0.05      # ns, largest step of the TIMBER capacitance transient (ngspice's own
-                     # timepoints are integrated: TBFF2_1 DCK2 at tt within 0.3 % of 0.01 ns, 2.5 against 6 min)
+CAP_STEP = 0.05      # ns, largest step of the long transients (TIMBER capacitance, the group
+                     # check), whose charges are integrated over ngspice's own timepoints and
+                     # levels read settled: TBFF2_1 DCK2 at tt within 0.3 % of 0.01 ns, 2.5 against 6 min
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
 # the operating point of a leakage state, tried in turn until one converges and keeps Q (the
 # TIMBER elements at -40 C have nodes with no DC path): as it is, then with a shunt on every
@@ -286,6 +287,58 @@ class Roles:
             dr.edge(self.clk, 0.8 + wait, FAST, 0)
             return dr, 1.8 + wait
         return dr, 1.0
+
+
+# --- the ff / latch group against the cell --------------------------------------------------
+def definition(name: str) -> dict:
+    """The cell's own roles (cells/<name>/cell.toml [sequential] or [timber]: clock, data,
+    clear), never the Liberty's group, which the group check judges."""
+    with open(ROOT / "cells" / name / "cell.toml", "rb") as f:
+        d = tomllib.load(f)
+    return d.get("timber") or d.get("sequential") or {}
+
+
+def function_plan(cell: Cell, corner: str) -> dict:
+    """Stimulus of the group check: per cycle, in slots of their own, D then the clear in the
+    clock's high phase, the falling edge, D then the clear in the low phase, the rising edge;
+    16 cycles take every combination of those four levels.  TIMBER elements: the study's
+    clock, ideal taps at j*c/k, selects at level 0, high-phase changes past c + 2 ns (data
+    later than the checking period is the next cycle's); other cells a 10 ns clock.  Q is
+    sampled 0.2 ns before every change.  {"init", "events": [(t, pin, 0|1)], "samples": [t]}."""
+    r = definition(cell.name)
+    clk, d, clr = r["clock"], r["data"], r.get("clear")
+    if timber(cell.name):
+        T = Timber(cell, corner)
+        period, hi = T.period, T.c + 2.0
+    else:
+        period, hi = 10.0, 2.0
+    half = period / 2
+    init = {**quiet_levels(cell), clk: 0, d: 0, **({clr: 1} if clr else {})}
+    events, e = [], 1.0
+    for d_hi, r_hi, d_lo, r_lo in itertools.product((1, 0), repeat=4):
+        events.append((e, clk, 1))
+        events += [(e + hi, d, d_hi)] + ([(e + (hi + half) / 2, clr, r_hi)] if clr else [])
+        events.append((e + half, clk, 0))
+        events += [(e + half + 0.3 * half, d, d_lo)] + ([(e + half + 0.6 * half, clr, r_lo)] if clr else [])
+        if timber(cell.name):
+            events += [(e + dt, q, lv) for q, dt in T.taps.items() for lv, dt in ((1, dt), (0, dt + half))]
+        e += period
+    events.sort()
+    changes = sorted({t for t, p, _ in events if p in (clk, d, clr)})
+    return {"init": init, "events": events, "samples": [t - 0.2 for t in changes[1:]] + [e - 0.2]}
+
+
+def group_function(lib, cell, corner, work, tag) -> dict:
+    """ngspice on the extracted cell under `function_plan`: each output's level at each sample
+    (a fraction of VDD)."""
+    plan = function_plan(cell, corner)
+    dr = Drive(plan["init"])
+    for t, p, v in plan["events"]:
+        dr.edge(p, t, FAST, v)
+    b = Bench(cell.name, corner, loads={o: 0.005 for o in cell.outputs()})
+    dr.on(b)
+    w = b.transient(plan["samples"][-1] + 0.1, work, tag, cell.outputs(), step=CAP_STEP)
+    return {o: [w.at(o, t) for t in plan["samples"]] for o in cell.outputs()}
 
 
 @widening

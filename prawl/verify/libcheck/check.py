@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ... import BUILD, ROOT
 from . import benches as B
-from .read import Library, LibertyError, read
+from .read import Library, LibertyError, evaluate, read
 
 HERE = Path(__file__).parent
 WORK = BUILD / "libcheck"
@@ -74,6 +74,8 @@ def plan(lib: Library, corner: str, cells: list[str], full: bool) -> list[Job]:
         t = B.timber(name)
         if c.leakage or "cell_leakage_power" in c.attrs:
             jobs.append(Job(corner, name, "leakage", ()))
+        if c.seq or B.definition(name):             # the ff/latch group against the cell
+            jobs.append(Job(corner, name, "group", ()))
         for pin in c.inputs():
             if "capacitance" in c.pins[pin].attrs:
                 jobs.append(Job(corner, name, "cap", (pin,)))
@@ -126,6 +128,7 @@ def run_job(job: Job, lib_path: str) -> dict:
          "timber_constraint": lambda: {"value": B.timber_constraint(lib, cell, a[0], job.corner, work, "p", guess)},
          "pulse": lambda: {"value": B.pulse(lib, cell, a[0], job.corner, work, "p", guess)},
          "element_power": lambda: {"value": B.element_power(lib, cell, job.corner, work, "p")},
+         "group": lambda: B.group_function(lib, cell, job.corner, work, "p"),
          }[job.bench]
     try:
         res = f()
@@ -281,10 +284,89 @@ def compare(lib: Library, corner: str, results: dict) -> list[Row]:
                         _judge(rows, corner, cell.name, "capacitance", f"{pin} {name} {end}", g, w, tol)
         elif job.bench == "element_power":
             continue                                      # a report's figure: compare_reports
+        elif job.bench == "group":
+            for out, where, got in group_rows(cell, corner, res):
+                _judge(rows, corner, cell.name, "function", f"{out} {where}", got, "agrees", tol)
         else:
             where, value = single_entry(cell, job)
             _judge(rows, corner, cell.name, "min_pulse_width" if job.bench == "pulse" else "constraint",
                    where, value, res["value"], tol)
+    return named_units(lib, rows)
+
+
+UNIT_OF = {"delay": "time", "transition": "time", "constraint": "time", "min_pulse_width": "time",
+           "capacitance": "capacitance", "leakage": "leakage", "internal_power": "energy", "pin_power": "energy"}
+
+
+def named_units(lib: Library, rows: list[Row]) -> list[Row]:
+    """Each row of a kind whose unit line is not the checker's own unit names that line (the
+    values are compared converted: a line that disagrees with its numbers fails them all)."""
+    for r in rows:
+        kind = UNIT_OF.get(r.entry)
+        if kind and abs(lib.units[kind] - 1) > 1e-9:
+            r.where += f" [{lib.units['lines'][kind]}]"
+    return rows
+
+
+def group_model(cell, plan: dict) -> dict:
+    """Each output's level at each sample as the Liberty's ff or latch group and the output's
+    function say (no simulation): ff, state := next_state on each rising edge of clocked_on;
+    latch, state := data_in while enable holds; then clear (state 0) and preset (1), both:
+    clear_preset_var1; None where nothing has set the state yet."""
+    s, v = cell.seq, dict(plan["init"])
+    names = s.get("args") or ["IQ", "IQN"]
+    state, out = None, {o: [] for o in cell.outputs() if _uses_state(cell, o, names)}
+    events, k = plan["events"], 0
+    for ts in plan["samples"]:
+        while k < len(events) and events[k][0] <= ts:
+            _, p, lv = events[k]
+            old, v = v, {**v, p: lv}
+            if s.get("kind") == "ff" and not evaluate(s["clocked_on"], old) and evaluate(s["clocked_on"], v):
+                state = evaluate(s["next_state"], old)
+            if s.get("kind") == "latch" and evaluate(s["enable"], v):
+                state = evaluate(s["data_in"], v)
+            c, pr = (evaluate(s[x], v) if s.get(x) else 0 for x in ("clear", "preset"))
+            if c or pr:
+                state = {"L": 0, "H": 1}.get(s.get("clear_preset_var1")) if c and pr else int(not c)
+            k += 1
+        for o in out:
+            f = cell.pins[o].attrs["function"]
+            out[o].append(None if state is None else
+                          evaluate(f, {**v, names[0]: state, names[-1]: 1 - state}))
+    return out
+
+
+def _uses_state(cell, out: str, names) -> bool:
+    f = cell.pins[out].attrs.get("function", "")
+    return any(n in f.replace("!", " ").replace("(", " ").replace(")", " ").split() for n in names)
+
+
+def group_rows(cell, corner: str, res: dict) -> list[tuple]:
+    """(output, where, verdict) of the group check: the model's level against ngspice's at
+    every sample the model decides; a level within 10 % of VDD of a rail reads 0 or 1, any
+    other a disagreement.  A cell with no sequential group, or no output it decides, fails."""
+    if not cell.seq:
+        return [("-", "ff/latch group", "the Liberty states no ff or latch group for a sequential cell")]
+    plan = B.function_plan(cell, corner)
+    model = group_model(cell, plan)
+    if not model:
+        return [("-", "ff/latch group", "no output's function reads the group's state")]
+    rows = []
+    g = cell.seq
+    desc = " ".join(f"{k} {g[k]}" for k in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset") if k in g)
+    for o, want in model.items():
+        got = [None if 0.1 < x < 0.9 else int(x >= 0.9) for x in res[o]]
+        pairs = [(i, m, g_) for i, (m, g_) in enumerate(zip(want, got)) if m is not None]
+        bad = [(i, m, g_) for i, m, g_ in pairs if m != g_]
+        where = f"{g.get('kind')} group ({desc}) against ngspice, {len(pairs)} samples"
+        if len(pairs) < len(want) // 2:
+            rows.append((o, where, f"only {len(pairs)} of {len(want)} samples decided by the group"))
+        elif bad:
+            i, m, g_ = bad[0]
+            rows.append((o, where, f"{len(bad)} differ, the first at {plan['samples'][i]:.2f} ns: "
+                                   f"the Liberty's {o}={m}, ngspice {'X' if g_ is None else g_}"))
+        else:
+            rows.append((o, where, "agrees"))
     return rows
 
 
@@ -319,7 +401,8 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
     holds a third of the cells, but the plain flip-flop and latch are checked at every corner
     (they alone have pin power, pulse widths, recovery and removal); a TIMBER element keeps
     one constraint test (setup_rise, hold_fall, setup_fall, hold_rise in turn) and the
-    capacitance of the tap that test is against (every state of the other inputs: minutes)."""
+    capacitance of the tap that test is against (every state of the other inputs: minutes);
+    the ff/latch group check runs for every sequential cell at every corner."""
     corners = list(libs)
     names = sorted(set.union(*(set(l.cells) for l in libs.values())))
     for n in cells:
@@ -330,12 +413,15 @@ def select(libs: dict, cells: list[str], full: bool) -> list[Job]:
         if cells and name not in cells:
             continue
         plain_seq = any(l.cells[name].seq for l in libs.values() if name in l.cells) and not B.timber(name)
-        for c in (corners if full or plain_seq else [corners[k % len(corners)]]):
+        group_everywhere = not full and not plain_seq and B.definition(name)   # the group check is cheap
+        for c in (corners if full or plain_seq or group_everywhere else [corners[k % len(corners)]]):
             if name not in libs[c].cells:
                 raise LibertyError(f"{libs[c].path}: no cell {name}")
             t = B.timber(name)
             test = ("setup_rise", "hold_fall", "setup_fall", "hold_rise")[k % 4]
             for job in plan(libs[c], c, [name], full):
+                if group_everywhere and c != corners[k % len(corners)] and job.bench != "group":
+                    continue
                 if not full and job.bench == "timber_constraint" and job.args[0] != test:
                     continue
                 if not full and t and job.bench == "cap" and job.args[0] != t[f"{test.split('_')[0]}_tap"]:

@@ -1,8 +1,11 @@
 """The checker's own reading of a Liberty file (liberty-parser), into plain data.
 
 Nothing here comes from prawl.char or prawl.views: functions are parsed from the Liberty's
-`function` strings, table indices from its templates, thresholds from its header.
+`function` strings, table indices from its templates, thresholds and units from its header
+(every number is read into ns, pF, pW and pJ: a unit line that disagrees with the numbers
+makes every figure of its kind that many times off).
 """
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -62,6 +65,7 @@ class Library:
     path: Path
     header: dict
     cells: dict
+    units: dict = field(default_factory=dict)   # kind -> factor to the checker's unit, and "lines"
 
 
 def _s(x) -> str:
@@ -77,16 +81,70 @@ def _value(x):
     return _s(x)
 
 
-def _table(g, templates, where: str) -> Table:
+# --- units: the file's unit lines, every number read into the checker's ns, pF, pW, pJ ------
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+OWN = {"time": 1e-9, "capacitance": 1e-12, "leakage": 1e-12, "energy": 1e-12}   # s, F, W, J
+
+
+def _quantity(text: str, base: str, line: str) -> float:
+    """'10ps' with base 's' -> 1e-11; anything else named unreadable."""
+    m = re.fullmatch(rf"\s*([0-9.]+)\s*([fpnumk]?)(?i:{base})\s*", _s(text))
+    if not m:
+        raise LibertyError(f"{line} {_s(text)!r}: not a unit of {base} this check reads")
+    return float(m.group(1)) * PREFIX[m.group(2)]
+
+
+def units(header: dict) -> dict:
+    """Factor from the file's unit to the checker's, per kind, and the unit lines' text; a unit
+    line missing or unreadable is an error (its numbers' unit is then unknown).  Energy (the
+    internal_power tables) is in capacitive_load_unit x voltage_unit^2."""
+    need = ("time_unit", "capacitive_load_unit", "leakage_power_unit", "voltage_unit")
+    missing = [k for k in need if k not in header]
+    if missing:
+        raise LibertyError(f"no {', '.join(missing)} in the header: the unit of its numbers is unknown")
+    cl = header["capacitive_load_unit"]
+    if not (isinstance(cl, list) and len(cl) == 2):
+        raise LibertyError(f"capacitive_load_unit {cl!r}: not (number, unit)")
+    cap = float(cl[0]) * _quantity(f"1{cl[1]}", "f", "capacitive_load_unit")
+    v = _quantity(header["voltage_unit"], "v", "voltage_unit")
+    si = {"time": _quantity(header["time_unit"], "s", "time_unit"), "capacitance": cap,
+          "leakage": _quantity(header["leakage_power_unit"], "w", "leakage_power_unit"), "energy": cap * v * v}
+    text = {"time": f'time_unit "{_s(header["time_unit"])}"', "capacitance": f"capacitive_load_unit ({cl[0]},{cl[1]})",
+            "leakage": f'leakage_power_unit "{_s(header["leakage_power_unit"])}"',
+            "energy": f"capacitive_load_unit ({cl[0]},{cl[1]}) x voltage_unit \"{_s(header['voltage_unit'])}\"^2"}
+    return {k: si[k] / OWN[k] for k in si} | {"lines": text}
+
+
+# template variable -> the kind of its index
+VARIABLES = {"input_net_transition": "time", "input_transition_time": "time", "related_pin_transition": "time",
+             "constrained_pin_transition": "time", "total_output_net_capacitance": "capacitance"}
+# pin attribute -> kind
+PIN_UNITS = {"capacitance": "capacitance", "rise_capacitance": "capacitance", "fall_capacitance": "capacitance",
+             "max_capacitance": "capacitance", "rise_capacitance_range": "capacitance",
+             "fall_capacitance_range": "capacitance", "min_pulse_width_high": "time",
+             "min_pulse_width_low": "time", "max_transition": "time"}
+
+
+def _scaled(v, f):
+    return tuple(x * f for x in v) if isinstance(v, tuple) else v * f if isinstance(v, float) else v
+
+
+def _table(g, templates, where: str, u: dict, kind: str) -> Table:
+    """A table with its values in `kind` and its indices in their variables' kinds, each in the
+    checker's units."""
     name = _s(g.args[0]) if g.args else "scalar"
     if name != "scalar" and name not in templates:      # never an empty index in its place
         raise LibertyError(f"{where}: {g.group_name} uses template {name}, which the file does not define")
     tmpl = templates.get(name, {})
-    vals = [[float(v) for v in row] for row in g.get_array("values")]
+    vals = [[float(v) * u[kind] for v in row] for row in g.get_array("values")]
     idx = {}
     for k in ("index_1", "index_2"):
         own = g[k] if k in [a.name for a in g.attributes] else None
-        idx[k] = [float(v) for v in g.get_array(k)[0]] if own is not None else tmpl.get(k, [])
+        raw = [float(v) for v in g.get_array(k)[0]] if own is not None else tmpl.get(k, [])
+        var = tmpl.get(f"variable_{k[-1]}")
+        if raw and var not in VARIABLES:
+            raise LibertyError(f"{where}: {g.group_name} {k} of variable {var!r}: unit unknown to this check")
+        idx[k] = [x * u[VARIABLES[var]] for x in raw] if raw else []
     return Table(idx["index_1"], idx["index_2"], vals)
 
 
@@ -99,15 +157,21 @@ def read(path) -> Library:
     templates = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for g in lib.get_groups(kind):
-            templates[_s(g.args[0])] = {k: [float(v) for v in g.get_array(k)[0]]
-                                        for k in ("index_1", "index_2") if k in [a.name for a in g.attributes]}
+            names = [a.name for a in g.attributes]
+            templates[_s(g.args[0])] = {**{k: [float(v) for v in g.get_array(k)[0]]
+                                           for k in ("index_1", "index_2") if k in names},
+                                        **{k: _s(g[k]) for k in ("variable_1", "variable_2") if k in names}}
     header = {a.name: a.value for a in lib.attributes}
+    try:
+        u = units(header)
+    except LibertyError as e:
+        raise LibertyError(f"{path}: {e}")
     cells = {}
     for c in lib.get_groups("cell"):
         name = _s(c.args[0])
         pins, arcs, leak = {}, [], []
         for lp in c.get_groups("leakage_power"):
-            leak.append((_s(lp["when"]), float(lp["value"])))
+            leak.append((_s(lp["when"]), float(lp["value"]) * u["leakage"]))
         seq = {}
         for kind in ("ff", "latch"):
             for g in c.get_groups(kind):
@@ -115,14 +179,15 @@ def read(path) -> Library:
                        **{a.name: _s(a.value) for a in g.attributes}}
         for p in c.get_groups("pin"):
             pname = _s(p.args[0])
-            attrs = {a.name: _value(a.value) for a in p.attributes}
+            attrs = {a.name: _scaled(_value(a.value), u[PIN_UNITS[a.name]]) if a.name in PIN_UNITS
+                     else _value(a.value) for a in p.attributes}
             pin = Pin(pname, attrs.get("direction", ""), attrs)
             for t in p.get_groups("timing"):
-                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}") for g in t.groups}
+                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}", u, "time") for g in t.groups}
                 arcs.append(Arc(pname, _s(t["related_pin"]), _s(t["timing_type"] or "combinational"),
                                 _s(t["timing_sense"]) if t["timing_sense"] is not None else None, tables))
             for ip in p.get_groups("internal_power"):
-                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}") for g in ip.groups}
+                tables = {g.group_name: _table(g, templates, f"{path}: {name}/{pname}", u, "energy") for g in ip.groups}
                 rel = ip["related_pin"]
                 if rel is None:
                     pin.pin_power = tables
@@ -134,8 +199,11 @@ def read(path) -> Library:
                 else:
                     raise LibertyError(f"{path}: {name}/{pname}: internal_power from {_s(rel)} has no timing arc")
             pins[pname] = pin
-        cells[name] = Cell(name, {a.name: a.value for a in c.attributes}, pins, arcs, leak, seq)
-    return Library(path, header, cells)
+        attrs = {a.name: a.value for a in c.attributes}
+        if "cell_leakage_power" in attrs:
+            attrs["cell_leakage_power"] = float(attrs["cell_leakage_power"]) * u["leakage"]
+        cells[name] = Cell(name, attrs, pins, arcs, leak, seq)
+    return Library(path, header, cells, u)
 
 
 # --- Liberty boolean expressions ----------------------------------------------------------

@@ -340,7 +340,14 @@ its own deck writer (the extracted subcircuit instantiated by its own port line)
 measurement (waves written by ngspice's `wrdata`, crossings, transitions and charges measured
 in Python; transients with the characteriser's `rshunt`, see above, operating points without),
 bisection, and its own reading of the Liberty (liberty-parser: functions, `when`
-states, thresholds and table indices come from the file).  Per cell and corner it checks every
+states, thresholds, table indices and units come from the file: time_unit,
+capacitive_load_unit, leakage_power_unit and voltage_unit are read and every number converted
+into the checker's ns, pF, pW and pJ (internal power: capacitance x voltage^2), a unit line
+missing or unreadable stops it, and each compared row of a kind whose line is not the
+checker's unit names that line; case c-06, a copy with "1nW", "1ps" or (1,ff), fails every
+entry of that kind at each corner naming the line, "1000ps" passes; before, no check read a
+unit line).  prawl/liberty.py, the reader of the tests, the TIMBER reports and the model
+check, converts nothing and refuses a file whose units are not 1ns, (1,pf), 1pW and 1V.  Per cell and corner it checks every
 entry type the cell has: cell_rise/cell_fall and the transitions of every arc, with the arc's
 timing_type and timing_sense taken from which input edge moved which output edge (a clock arc
 must also not move on the closing edge or on D while closed; the TIMBER flags not before the
@@ -351,7 +358,19 @@ the other inputs and stored Q; a TIMBER element's range over every vector of the
 the clear inactive, each stored Q and D at either level during the clear, which its second
 master remembers, as segments of one transient, each state's whole charge / VDD and its
 charge to the edge's 50 % crossing / (VDD / 2), least and greatest; until this check tried
-every state it agreed with the deselected 1.7 fF of TBFF2_1's DCK2); leakage per `when` state and cell_leakage_power
+every state it agreed with the deselected 1.7 fF of TBFF2_1's DCK2); the ff or latch group
+(clocked_on, next_state, enable, data_in, clear, preset, and the output's function of its
+state) of every sequential cell at every corner: a fixed stimulus from the cell's own roles
+(cells/<NAME>/cell.toml, never the group it judges: 16 cycles, D and the clear changed in
+slots of their own in the clock's high and low phase, every combination; the TIMBER elements
+at level 0 with ideal taps and their high-phase changes past c + 2 ns) on the extracted cell,
+and the group read as a state machine on the same stimulus must give ngspice's Q at every
+sample it decides (96 samples for a flip-flop, 64 for DLATCH_1); case c-05
+(DFFR_1's or TBFF2_1's `clear : "RESET_B"`, at each corner) fails it naming the cell's
+group and clear, as do a falling clocked_on, an inverted next_state, data_in or enable, an
+output function of IQN, a clear on D and a missing group (tests/test_libcheck.py; before
+this check the clear's "!" was stripped unread, and a Liberty with it dropped passed CI while
+synthesis inverted the every-cell block's reset); leakage per `when` state and cell_leakage_power
 (operating point; a stored state is reached by a transient and every net of it seeds the
 point, which must keep Q; where it does not converge or keep Q without one, a shunt of
 1e18-1e16 ohm per node that can pass < 1 % of the leakage); setup, hold,

@@ -40,7 +40,13 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_integrity_damage.py::test_spacing_cut_caught_by_kit_drc` | 4 damaged copies beside their 2 originals in one gallery | the damaged copy has the rule, the original none | kit deck; Metal1 or Activ grown to 0.10 um of a neighbour | n/a: a plant (below the rule only; no copy just inside the rule) | yes: cell, layer, position, counts |
 | `tests/test_integrity_kitxor.py::test_no_cell_equals_a_kit_cell` | every built cell x every kit cell x Activ, GatPoly, Metal1 | a pair is equal when its XOR area is 0 on all three layers | exactly 0 um^2 per layer | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` (one equal pair among unequal ones, kit GDS), `tests/test_integrity_kitxor.py::test_a_pair_equal_on_two_layers_is_not_equal` (made-up areas: each layer in turn the only one differing) | yes: the equal pairs |
 | `tests/test_integrity_kitxor.py::test_xor_catches_a_kit_cell` | one kit cell offered as PRAWL's x every kit cell | the pair with sg13g2_nand2_1 is equal | 0 um^2 | n/a: a plant | partly: pytest shows the list |
-| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 195 benches, 69 arcs | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense and timing_type exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one of 11 entries over 8 kinds at one corner, TIMBER tap range ends among them, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
+| `tests/test_libcheck.py::test_committed_liberty_agrees_with_the_independent_check` | 3 corners x 26 cells (each at one corner; DFFR_1, DLATCH_1 at every corner) x their entries: 210 benches, 69 arcs (and the ff/latch group of every sequential cell at every corner) | per entry abs(liberty - simulated) <= rel x abs(simulated) + abs (delay, transition, internal and pin power, capacitance, leakage, constraint, pulse width); timing_sense, timing_type and the group's Q at every sample exact | prawl/verify/libcheck/tolerances.toml, either way (delay 2 % + 3 ps ... constraint 5 % + 12 ps) | `tests/test_libcheck.py::test_value_off_by_tolerance_steps` (one of 11 entries over 8 kinds at one corner, TIMBER tap range ends among them, 1.01 steps off each way fails, 0.99 passes, every other entry passing), `tests/test_libcheck.py::test_flipped_timing_sense_is_caught`, `tests/test_libcheck.py::test_changed_timing_type_is_caught` (the clear arc typed as a preset: no such arc) | partly: no assert message; the DISAGREE lines name corner, cell, entry and point |
+| `tests/test_libcheck.py::test_case_c05_clear_polarity_is_caught` | case c-05: each corner's Liberty with DFFR_1's, or TBFF2_1's, clear written without "!" | the cell's group read as a state machine gives ngspice's Q at every sample it decides | exact | n/a: the case's copies, one cell each, every other entry of the corner passing | yes: cell, group with its clear, first differing sample |
+| `tests/test_libcheck.py::test_group_damage_is_caught` | 7 other group damages (falling clocked_on, inverted next_state, data_in, enable, output function IQN, clear on D, group removed), one cell at one corner each | as above | exact | n/a: plants, one cell each | yes: cell and group |
+| `tests/test_libcheck.py::test_case_c06_unit_line_is_caught` | case c-06: each corner's Liberty with leakage_power_unit "1nW", time_unit "1ps" or capacitive_load_unit (1,ff) | the converted entries of that line's kinds against the simulations | the kind's tolerance (factor 1000 off) | n/a: the case's copies, one line each; `tests/test_libcheck.py::test_same_unit_written_otherwise_passes` ("1000ps": every entry agrees) | yes: every failing row names the line |
+| `tests/test_libcheck.py::test_same_unit_written_otherwise_passes` | the tt Liberty with time_unit "1000ps" | every entry agrees after conversion | the tolerances | n/a: the other side of the unit check | yes: rows |
+| `tests/test_libcheck.py::test_missing_or_unread_unit_line_stops_the_reading` | time, leakage, capacitance and voltage unit lines, each removed or garbled | the reading stops naming the line | exact | n/a: garbled inputs | yes: the line |
+| `tests/test_libcheck.py::test_case_c06_simple_reader_refuses_the_copy` | case c-06's 3 copies at each corner, and the released files | prawl.liberty refuses a unit other than 1ns, (1,pf), 1pW, 1V naming the line; reads the released | exact | n/a: the case's copies | yes: the line |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
@@ -82,8 +88,9 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_signoff.py::test_swapped_rc_pair_fails` | ss and ff rcx swapped in corners.toml | exactly those 2 problems | exact names | n/a: a plant | yes: the bad list |
 | `tests/test_signoff.py::test_tables_agree_with_spec` | SPEC.md corner rows x models, vdd, temp, liberty, rcx; 10 signoff.toml values | equal to SPEC.md | rel 1e-9 for numbers, exact for names | `tests/test_signoff.py::test_one_table_value_off_fails_alone` (each of the 10 values of signoff.toml 1e-6 off, up and down), `tests/test_signoff.py::test_one_corner_value_off_fails_alone` (one corner's VDD, temperature, models, Liberty or RC rules), `tests/test_signoff.py::test_swapped_rc_pair_fails` | yes: file, corner, key, got, SPEC.md's value |
 | `tests/test_tap_rule.py::test_case_c02_rows_as_the_case_states` | the 7 rows of case c-02 (read from its README) | the tap rule's verdict equals the case's | exact | n/a: the case's own rows, 2 legal and 5 illegal | yes: row and cells |
-| `tests/test_tap_loads.py::test_case_c07_short_path_is_a_hold_violation` | case c-07's 4 rows (tt 3.40, 3.60; ss 5.60, 6.00 ns) | OpenSTA's hold slack at e0/D with the released Liberty < 0 | 0 ns, each row on its own | n/a: the case's own rows; `tests/test_tap_loads.py::test_case_c07_sta_fails_without_its_liberty` (no Liberty: no slack, a failure) | yes: corner and arrival |
-| `tests/test_tap_loads.py::test_case_c07_sta_fails_without_its_liberty` | OpenSTA on case c-07 with a missing Liberty | no slack line is a failure, never a pass | exact | n/a: a plant | yes: the OpenSTA output |
+| `tests/test_tap_loads.py::test_case_c04_late_fall_is_a_setup_violation` | case c-04's 4 rows (tt 1.95, 2.00; ss 3.12, 3.30 ns) | OpenSTA's setup slack at e0/D with the released Liberty <= 0 | 0 ns, each row on its own | n/a: the case's own rows; `tests/test_tap_loads.py::test_case_sta_fails_without_its_liberty` (no Liberty: no slack, a failure) | yes: corner and lateness |
+| `tests/test_tap_loads.py::test_case_c07_short_path_is_a_hold_violation` | case c-07's 4 rows (tt 3.40, 3.60; ss 5.60, 6.00 ns) | OpenSTA's hold slack at e0/D with the released Liberty < 0 | 0 ns, each row on its own | n/a: the case's own rows; `tests/test_tap_loads.py::test_case_sta_fails_without_its_liberty` (no Liberty: no slack, a failure) | yes: corner and arrival |
+| `tests/test_tap_loads.py::test_case_sta_fails_without_its_liberty` | OpenSTA on case c-04 and on c-07 with a missing Liberty | no slack line is a failure, never a pass | exact | n/a: a plant | yes: the OpenSTA output |
 | `tests/test_tap_loads.py::test_case_c07_tap_capacitance_not_below_the_selected_charge` | 3 corners x 3 taps (TBFF2_1 DCK2 at level 1, TBFF3_1 DCK2 at level 1, DCK3 at level 2) x rise and fall x 3 stated values (capacitance, edge capacitance, range's greatest) | stated >= charge / VDD drawn in the case's state (ngspice on the extracted cell) | the charge, below only | `tests/test_tap_loads.py::test_case_c07_capacitance_just_below_the_charge_fails` (one tap's edge values at 0.99 x its ss charge, each edge, the rest as released: only that tap and edge named) | yes: cell, tap, value, charge, edge |
 | `tests/test_tap_loads.py::test_case_c07_selected_charge_is_the_heavy_one` | the case's 3 states at tt | each draws > 15 fF (a bench that lost the select measures 1.7-6.4 fF) | 15 fF, below only | n/a: guards the bench of the test above | partly: the assert shows the charges |
 | `tests/test_tap_loads.py::test_case_c07_capacitance_just_below_the_charge_fails` | a copy of the ss Liberty with TBFF2_1 DCK2's rise or fall values at 0.99 x the charge | exactly that tap and edge named | 0.99 x | n/a: a plant | yes: cell, tap, edge |
