@@ -207,16 +207,8 @@ def test_one_d_capacitance_edge_off_is_named(d_open_caps, tmp_path, e, factor):
 @pytest.fixture(scope="module")
 def clear_delays(tmp_path_factory):
     """DFFR_1 RESET_B -> Q (ns) at the table's largest slew and load, CLK low (0) and high (1)."""
-    slew, load = 3.2, load_index("DFFR_1")[-1]
-    r = slew / 0.6
-    tc = 4.0 + r / 2
-    work, got = tmp_path_factory.mktemp("clear"), {}
-    for clk in (0, 1):
-        waves = {"RESET_B": [(0, 0)] + edge(0.5, 0, 1) + edge(tc, 1, 0, r),
-                 "D": [(0, 1)], "CLK": [(0, 0)] + edge(1.0, 0, 1) + ([] if clk else edge(2.0, 1, 0))}
-        meas = [".meas tran d trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1"]
-        got[clk] = simulate("DFFR_1", "tt", waves, {"Q": load}, tc + 15, meas, work, f"clr{clk}")["d"] * 1e9
-    return got
+    work = tmp_path_factory.mktemp("clear")
+    return {clk: clear_delay("tt", 3.2, load_index("DFFR_1")[-1], clk, work) for clk in (0, 1)}
 
 
 def clear_problems(got: dict, lib) -> list[str]:
@@ -233,6 +225,29 @@ def test_clear_to_q_covers_the_clock_high_state(clear_delays):
     """RESET_B -> Q at the table's largest slew and load with CLK high (slower) and low: the
     Liberty cell_fall is the larger, within 3 %."""
     assert clear_problems(clear_delays, LIBS["tt"]) == []
+
+
+def clear_delay(corner, slew, load, clk, work) -> float:
+    """DFFR_1 RESET_B -> Q (ns), Q = 1 and D = 1 stored, CLK held low (0) or high (1)."""
+    r = slew / 0.6
+    tc = 4.0 + r / 2
+    waves = {"RESET_B": [(0, 0)] + edge(0.5, 0, 1) + edge(tc, 1, 0, r),
+             "D": [(0, 1)], "CLK": [(0, 0)] + edge(1.0, 0, 1) + ([] if clk else edge(2.0, 1, 0))}
+    meas = [".meas tran d trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1"]
+    return simulate("DFFR_1", corner, waves, {"Q": load}, tc + 15, meas, work, f"clr{corner}{slew}{clk}")["d"] * 1e9
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_slower_clear_state_depends_on_slew_and_load(corner, tmp_path):
+    """README (worst states): CLK high clears slower at the table's largest slew and load
+    (12-19 %), not at 0.1 ns / 10 fF (0-5 % faster); `pytest -s` prints the percentages."""
+    pct = {}
+    for slew, load in ((0.1, 0.01), (3.2, load_index("DFFR_1")[-1])):
+        lo, hi = (clear_delay(corner, slew, load, clk, tmp_path) for clk in (0, 1))
+        pct[slew] = (hi / lo - 1) * 100
+    print(f"DFFR_1 {corner} RESET_B -> Q, CLK high against low: " +
+          ", ".join(f"{s} ns: {p:+.1f} %" for s, p in pct.items()))
+    assert 12 <= pct[3.2] <= 19 and -5 <= pct[0.1] <= 0, pct
 
 
 @pytest.mark.parametrize("case", ["table 3.1 % up", "table 3.1 % down", "table 2.9 % up", "table at CLK low",

@@ -166,7 +166,7 @@ def test_every_capacitance_and_leakage_scaled_is_named(libs, cells):
     for corner in check.CORNERS:
         for name in cells:
             c = libs[corner].cells[name]
-            plants = [("pin", p, a) for p in c.pins for a in C.CAPS if a in c.pins[p].attrs] + \
+            plants = [("pin", p, a) for p in c.pins for a in C.CAPS if C.cap_value(c.pins[p].attrs, a) is not None] + \
                      [("leak", k, None) for k in range(len(c.leakage))]
             for kind, key, attr in plants:
                 for f in (0.5, 2.0):
@@ -175,7 +175,11 @@ def test_every_capacitance_and_leakage_scaled_is_named(libs, cells):
                     d[corner].cells = {**libs[corner].cells, name: copy.deepcopy(c)}
                     dc = d[corner].cells[name]
                     if kind == "pin":
-                        dc.pins[key].attrs[attr] = float(dc.pins[key].attrs[attr]) * f
+                        name_, _, end = attr.partition(" ")
+                        v = dc.pins[key].attrs[name_]
+                        at = {"least": 0, "greatest": 1}.get(end)
+                        dc.pins[key].attrs[name_] = (tuple(x * f if k == at else x for k, x in enumerate(v))
+                                                     if end else v * f)
                         where = f"{key} {attr}"
                     else:
                         s, v = dc.leakage[key]

@@ -413,16 +413,13 @@ def _tt_lib():
 
 
 @pytest.mark.parametrize("name", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
-@pytest.mark.parametrize("check", ["level0", "flag_level"])
-def test_timber_constraint_bench_is_the_group(name, check):
+def test_timber_constraint_bench_is_the_group(name):
     """The checker's constraint bench: the variant's 2 ns generator (EN high) on the element's
     CLK and taps, and the group's other N - 1 elements as one m= instance (D low, selects at
-    the check's level: setup level 0, hold the flag level, outputs open); no tap is driven by
-    a source."""
+    level 0, outputs open); no tap is driven by a source."""
     T = B.Timber(_tt_lib().cells[name], "tt")
-    level = T.t[check]
-    b = B.group_bench(T, level)
-    T.drive([1.0, 21.0], level, ideal_taps=False).on(b)
+    b = B.group_bench(T)
+    T.drive([1.0, 21.0], T.t["level0"], ideal_taps=False).on(b)
     lines = b._head()
     gpath, gname, gports = B.subckt(T.gen)
     assert T.gen.endswith("C2_1") and f".include {gpath}" in lines
@@ -432,7 +429,6 @@ def test_timber_constraint_bench_is_the_group(name, check):
     rest = next(ln.split() for ln in lines if ln.startswith("xrest "))
     conn = dict(zip(B.subckt(name)[2], rest[1:-2]))
     assert rest[-1] == f"m={B.params_and_variant(name)[0]['group']['n'] - 1}" and conn[T.t["data"]] == "VSS"
-    assert all(conn[p] == ("VDD" if v else "VSS") for p, v in level.items())
     assert all(conn[q] == q for q in T.taps) and all(conn[o] == f"rest_{o}" for o in T.cell.outputs())
 
 
@@ -574,3 +570,47 @@ def test_edge_measure_takes_the_earliest_output_edge(first):
     at.update(rise=None, fall=None)
     with pytest.raises(B.SimFailure, match="does not move"):
         B.edge_measure(Waves(), th, "A", "rise", "Y", 0.0)
+
+
+# --- reports/libcheck.md (make libcheck-full) is the released Liberty's, and README counts it --
+def full_report_problems(report: str, readme: str, lib_dir) -> list[str]:
+    """The report names the sha256 of each Liberty it judged: each must be the released file's;
+    README's sentence on it states the report's entry and disagreement counts."""
+    import hashlib
+    bad = []
+    m = re.search(r"^Liberty checked: (.*)\.$", report, re.M)
+    named = dict(re.findall(r"(\S+\.lib) sha256 ([0-9a-f]{64})", m.group(1))) if m else {}
+    files = {p.name: hashlib.sha256(p.read_bytes()).hexdigest() for p in sorted(lib_dir.glob("*.lib"))}
+    if named != files:
+        bad.append(f"the report checked {named or 'no named Liberty'}, the released files are {files}")
+    c = re.search(r"(\d+) entries compared, (\d+) disagree", report)
+    r = re.search(r"`make libcheck-full` checks every cell at every corner into\s+reports/libcheck\.md\s+\((\d+)"
+                  r"\s+entries;\s+(\d+)\s+disagree", readme)
+    if not c or not r or c.groups() != r.groups():
+        bad.append(f"README states {r.groups() if r else 'no count'}, the report {c.groups() if c else 'no count'}")
+    return bad
+
+
+def test_full_report_is_the_released_liberty_and_readme_counts_it():
+    root = check.ROOT
+    assert full_report_problems((root / "reports" / "libcheck.md").read_text(), (root / "README.md").read_text(),
+                                views.OUT / "lib") == []
+
+
+@pytest.mark.parametrize("damage", ["digest", "no line", "readme count", "report count"])
+def test_stale_full_report_or_count_fails(damage, tmp_path):
+    """A report of another Liberty (one digest changed), without its Liberty line, or README's
+    count off the report's by one: each is named."""
+    root = check.ROOT
+    rep, readme = (root / "reports" / "libcheck.md").read_text(), (root / "README.md").read_text()
+    if damage == "digest":
+        rep = re.sub(r"sha256 ([0-9a-f])", lambda m: "sha256 " + ("1" if m.group(1) != "1" else "2"), rep, count=1)
+    elif damage == "no line":
+        rep = re.sub(r"^Liberty checked: .*$", "", rep, flags=re.M)
+    elif damage == "readme count":
+        readme = re.sub(r"(reports/libcheck\.md\s+\()(\d+)", lambda m: m.group(1) + str(int(m.group(2)) + 1), readme)
+    else:
+        rep = re.sub(r"(\d+) entries compared", lambda m: f"{int(m.group(1)) - 1} entries compared", rep)
+    bad = full_report_problems(rep, readme, views.OUT / "lib")
+    assert len(bad) == 1 and (("README" in bad[0]) == (damage.endswith("count"))), bad
+

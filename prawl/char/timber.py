@@ -14,7 +14,7 @@ generator, per corner), select/enable inputs held (level0: no borrowing stage be
 flag_level: the last interval selected, every error output enabled).  Tables on a 3 x 3 grid
 (timber_slews x the element's own load index, [cell_loads] in template/char.toml).
 Constraints' fixture: the group, that generator's extracted netlist driving the element and
-N - 1 more, all at the check's select level (see "constraints" below); sweeps that bracket the first failure, as for the plain
+N - 1 more at level 0 (see "constraints" below); sweeps that bracket the first failure, as for the plain
 sequentials, on the offset from the tap's own 50 % edge at the element pin; setup passes with
 Q right by the tap + (1 + pushout) x the tap -> Q delay of early data, no error flag (select
 outputs may rise: that is the relay); hold passes when the element keeps the old data (Q, no
@@ -203,16 +203,17 @@ def clear_to_q(E, g=None):
 TAP_TOL = 0.02       # ns: a point's tap further than this from both quiet runs' is an error
 
 
-def _group_deck(E, level: dict) -> Deck:
-    """The element's deck without tap sources, plus the generator and the m = N - 1 load, the
-    whole group at the check's select level (a tap that clocks the selected masters of the
-    whole group is the slowest: TBFF2_1's DCK2 at level 1)."""
+def _group_deck(E) -> Deck:
+    """The element's deck without tap sources, plus the generator and the m = N - 1 load at
+    level 0.  (With the load at the flag level, where the last tap clocks every selected
+    master, TBFF3_1's DCK3 at tt moved 20.4 ps with D's edge near it, past TAP_TOL: that
+    fixture is not used; STA times the tap itself at the group's greatest capacitance.)"""
     src = {p: "pwl" for p in E.cell.inputs if p not in E.taps}
     d = Deck(E.cell.name, E.corner, src, {E.q: settings()["timber_loads"][0], **{f: 0.002 for f in E.flags}})
     d.coarse = d.group = True
     gen = parse(CELLS / E.gen / f"{E.gen}.cdl").pins
     gnet = {"CLK": E.clk.lower(), "EN": "vdd"}
-    lnet = {E.d: "vss", **{p: "vdd" if v else "vss" for p, v in level.items()},
+    lnet = {E.d: "vss", **{p: "vdd" if v else "vss" for p, v in E.level0.items()},
             **{o: f"ld_{o.lower()}" for o in E.cell.outputs}}
     d.cards = [f".include {netlist(E.gen)}",
                f"xgen {' '.join(gnet.get(p, p.lower()) for p in gen)} {E.gen}",
@@ -256,7 +257,7 @@ def group_taps(E, test, workdir) -> tuple[float, float]:
     old value over it (the new one comes after CLK falls) and at the new value (from CLK + 0.1)."""
     kind, tap, q0, level = _kind(E, test)
     t1, t2 = _first_edges(E)
-    d = _group_deck(E, level)
+    d = _group_deck(E)
     for k, td in enumerate((t2 + E.high + 1.0, t2 + 0.1)):
         E.drive(d, [t1, t2], _data(E, kind, q0, t1, td), level, taps=False)
         d.tran(t2 + 3 * E.c)
@@ -275,7 +276,7 @@ def group_ref(E, test, taps, workdir) -> float:
     t1, t2 = _first_edges(E)
     tap_at = taps[0]
     td = tap_at if E.cell.timber["kind"] == "latch" else (t2 + tap_at) / 2
-    d = _group_deck(E, level)
+    d = _group_deck(E)
     E.drive(d, [t1, t2], _data(E, "setup", q0, t1, td), level, taps=False)
     d.tran(t2 + E.high - 0.2)
     th = d.v(settings()["delay_threshold"])
@@ -294,7 +295,7 @@ def _constraint_deck(E, test, tds, ref):
     before the next rising edge."""
     kind, tap, q0, level = _kind(E, test)
     t1, t2 = _first_edges(E)
-    d = _group_deck(E, level)
+    d = _group_deck(E)
     tq, tflag = t2 + E.high - 0.3, t2 + E.period - 0.3
     q = E.q.lower()
     for k, td in enumerate(tds):

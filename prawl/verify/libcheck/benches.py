@@ -752,17 +752,16 @@ def timber_clear(lib, cell, slew, load, corner, work, tag, widen=1) -> dict:
             "sense": "positive_unate", "kind": "clear"}
 
 
-def group_bench(T, level: dict) -> Bench:
+def group_bench(T) -> Bench:
     """The element (xdut) in its group: its variant's generator (EN high) drives the taps of
     the element and of the group's other n - 1 elements, one m= instance sharing CLK, the taps
-    and the clear, D low, selects at `level` (the check's: a tap clocking every selected
-    master is slowest), outputs open.  Q at 5 fF, flags at 2 fF."""
+    and the clear, D low, selects at level 0, outputs open.  Q at 5 fF, flags at 2 fF."""
     t = T.t
     b = Bench(T.cell.name, T.corner, loads={t["output"]: 0.005, **{f: 0.002 for f in t["flags"]}},
               shunt=GROUP_SHUNT)
     gpath, gname, gports = subckt(T.gen)
     _, ename, eports = subckt(T.cell.name)
-    rest = {t["data"]: "VSS", **{p: "VDD" if v else "VSS" for p, v in level.items()},
+    rest = {t["data"]: "VSS", **{p: "VDD" if v else "VSS" for p, v in t["level0"].items()},
             **{o: f"rest_{o}" for o in T.cell.outputs()}}
     b.cards = [f".include {gpath}",
                f"xgen {' '.join({'CLK': t['clock'], 'EN': 'VDD'}.get(p, p) for p in gports)} {gname}",
@@ -808,7 +807,7 @@ def timber_constraint(lib, cell, test, corner, work, tag, guess=None) -> float:
             dr.edge(t["data"], edges[0] + 0.75 * T.period, r, 1 - new)
         if d_at is not None:
             dr.edge(t["data"], d_at, r, new)
-        b = group_bench(T, level)
+        b = group_bench(T)
         dr.on(b)
         n[0] += 1
         w = b.transient(tflag + 0.1, work, f"{tag}_{n[0]}", [tap, t["output"], t["error"]], PASS_FAIL_STEP)

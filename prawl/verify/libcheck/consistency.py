@@ -5,7 +5,7 @@ entries predict, so one entry x 2 or x 0.5 is named wherever it lies.
 
 - timing and power tables (2-D): point [i][j] against the median of the additive predictions
   v[i][k] + v[l][j] - v[l][k] over every other row l and column k (never the point itself);
-- pin capacitance (capacitance, rise_, fall_capacitance): each corner against the median of
+- pin capacitance (capacitance, rise_, fall_capacitance, each end of a range): each corner against the median of
   the corners;
 - leakage states: state s at corner c against the median of the multiplicative predictions
   v[s][c'] v[s'][c] / v[s'][c'] over the other states and corners; cell_leakage_power against
@@ -25,7 +25,8 @@ from .read import LibertyError
 
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
         "fall_transition": "transition", "rise_power": "internal_power", "fall_power": "internal_power"}
-CAPS = ("capacitance", "rise_capacitance", "fall_capacitance")
+CAPS = ("capacitance", "rise_capacitance", "fall_capacitance") + tuple(
+    f"{e}_capacitance_range {end}" for e in ("rise", "fall") for end in ("least", "greatest"))
 
 
 @dataclass
@@ -95,18 +96,25 @@ def tables(libs: dict, cells: list[str]) -> list[Entry]:
     return out
 
 
+def cap_value(attrs: dict, item: str):
+    """A pin's capacitance item: an attribute, or one end of a range ('<attr> least|greatest')."""
+    attr, _, end = item.partition(" ")
+    v = attrs.get(attr)
+    return v if v is None or not end else v[0 if end == "least" else 1]
+
+
 def caps(libs: dict, cells: list[str]) -> list[Entry]:
     tol, out = check.tolerances(), []
     for name in cells:
         for pin in libs[next(iter(libs))].cells[name].pins:
-            for attr in CAPS:
-                got = {c: lib.cells[name].pins[pin].attrs.get(attr) for c, lib in libs.items()}
+            for item in CAPS:
+                got = {c: cap_value(lib.cells[name].pins[pin].attrs, item) for c, lib in libs.items()}
                 if all(g is None for g in got.values()):
                     continue
                 if any(g is None for g in got.values()):
-                    raise LibertyError(f"{name} {pin} {attr}: missing at {[c for c, g in got.items() if g is None]}")
+                    raise LibertyError(f"{name} {pin} {item}: missing at {[c for c, g in got.items() if g is None]}")
                 m = statistics.median(float(g) for g in got.values())
-                out += [Entry(c, name, "capacitance", f"{pin} {attr}", float(g), m,
+                out += [Entry(c, name, "capacitance", f"{pin} {item}", float(g), m,
                               agrees(float(g), m, *_limits("capacitance", tol))) for c, g in got.items()]
     return out
 

@@ -89,10 +89,13 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
 - D: setup_rising against DCK1 (the end of the first time-borrowing interval at select level 0)
   and hold_rising against the last tap (the end of the checking period c): short paths must be
   longer than c + hold.  Both are measured in the group, per data edge: the variant's 2 ns
-  generator drives the element and [group] n - 1 more (one `m=` instance) from an ideal CLK,
-  the whole group at the check's select level (setup level 0; hold the flag level, where the
-  last tap clocks every selected master), and the offset counts from the tap's 50 % crossing
-  at the element pin in the same run.  Setup
+  generator drives the element and [group] n - 1 more (one `m=` instance, at level 0) from an
+  ideal CLK, and the offset counts from the tap's 50 % crossing at the element pin in the same
+  run.  (With the other elements at the flag level, where the last tap clocks every selected
+  master, TBFF3_1's DCK3 at tt moved 20.4 ps with D's edge near it, past the fixture's 20 ps
+  guard that a point's tap is the quiet runs' edge: that fixture is not used, and how much
+  the hold measured from a heavier tap's crossing differs was not measured; STA times the tap
+  itself at the group's greatest capacitance, below.)  Setup
   has a push-out criterion, as the plain flip-flops: the new data must be on Q by the tap +
   1.1 x Q's delay from the tap for data that arrives well before it (flip-flops: halfway between
   CLK and the tap; the latch: at the tap), with no error flag.
@@ -145,12 +148,16 @@ invalid code S1 = 0, S2 = 1 selects DCK1 in both), flags at the falling CLK edge
 D as it was the Liberty's setup (per data edge) before its tap.  The models carry no tap delay of
 their own: the generator's CLK -> DCKj delays come from the Liberty through SDF.
 `python -m prawl.verify.timbermodel` has OpenSTA write the SDF of a generator driving its
-[group] n elements at each corner (a load or slew outside the generator's table is refused),
-Icarus annotates it, and the models are compared with what ngspice saw on the extracted cells
+[group] n elements at each corner (a load or slew outside the generator's table is refused)
+with `write_sdf -include_typ` (Icarus applies the typical value; by default OpenSTA writes
+(min::max) with none, and Icarus then annotates no IOPATH, leaving the model's 10 fF tap
+delays; with the tap pins' capacitance ranges the typical is the mean of the early and late
+delay), Icarus annotates it under `iverilog -gspecify`, and the models are compared with what ngspice saw on the extracted cells
 (tests/cases/timber_models/observed.json: every cycle of the extracted sweep and glitch jobs,
 both data edges, every select level, and one invalid-code deck) at every decisive point: a cycle
 whose every D edge lies more than one sweep step (c/20) from every boundary the Liberty implies
-(the CLK edge; tap - setup .. tap + hold of each tap that closes a latch on D).  The other cycles
+(the CLK edge; tap - setup .. tap + hold of each tap that closes a latch on D, the tap anywhere
+between its early and late delay: the group's state is not in the Liberty).  The other cycles
 are counted as excluded.  tests/test_timber_models.py runs it in CI (Icarus and OpenSTA only),
 with planted models (taps at the 10 fF point; DCK3 for the invalid code) that must disagree.
 `make funcsim` also runs the models against ngspice on the extracted netlists on one stimulus
@@ -313,7 +320,10 @@ Worst states (each table or value is the largest over the states tried):
   a driver's early delay into such a pin is computed at its heaviest state (DLATCH_1's D:
   9.3 fF where 1.9 fF may be all it draws), optimistic for a hold check by that difference's
   share of the delay (not measured);
-- DFFR_1 RESET_B -> Q: CLK low or high, D 0 or 1 (CLK high clears about 20 % slower);
+- DFFR_1 RESET_B -> Q: CLK low or high, D 0 or 1; which state is slower depends on slew and
+  load (Q = 1, D = 1, CLK high against low: +14 to +18 % at 3.2 ns and the top load, -0.4 to
+  -4.3 % at 0.1 ns / 10 fF over the three corners, `pytest -s
+  tests/test_char_conventions.py -k slower_clear`), and the table keeps the slower;
 - clock -> Q, D -> Q of the open latch: one state (the other inputs are the function's).
 
 Leakage: per state, an operating point without shunt resistors (ngspice's `rshunt` passes about

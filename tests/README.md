@@ -47,6 +47,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_libcheck.py::test_same_unit_written_otherwise_passes` | the tt Liberty with time_unit "1000ps" | every entry agrees after conversion | the tolerances | n/a: the other side of the unit check | yes: rows |
 | `tests/test_libcheck.py::test_missing_or_unread_unit_line_stops_the_reading` | time, leakage, capacitance and voltage unit lines, each removed or garbled | the reading stops naming the line | exact | n/a: garbled inputs | yes: the line |
 | `tests/test_libcheck.py::test_case_c06_simple_reader_refuses_the_copy` | case c-06's 3 copies at each corner, and the released files | prawl.liberty refuses a unit other than 1ns, (1,pf), 1pW, 1V naming the line; reads the released | exact | n/a: the case's copies | yes: the line |
+| `tests/test_libcheck.py::test_full_report_is_the_released_liberty_and_readme_counts_it` | reports/libcheck.md's Liberty line (3 files) and counts; README's sentence on it | each named sha256 is the released file's; README's entry and disagreement counts are the report's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (one digest changed, the line removed, README's count or the report's off by one: each named alone) | yes: the digests or counts |
+| `tests/test_libcheck.py::test_stale_full_report_or_count_fails` | 4 damaged copies of the report or README | exactly one problem, of the damaged term | exact | n/a: plants | yes: the term |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
