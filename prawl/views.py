@@ -55,6 +55,16 @@ def char_data(corner: str, name: str) -> dict:
     return d
 
 
+def pin_capacitance(c: dict) -> dict:
+    """A pin's Liberty capacitances from its characterised ones: capacitance the mean of rise
+    and fall; with a range (TIMBER elements) the greater edge's greatest, and the range."""
+    ranged = "rise_cap_min" in c
+    return {"rise_cap": c["rise_cap"], "fall_cap": c["fall_cap"],
+            "cap": max(c["rise_cap"], c["fall_cap"]) if ranged else (c["rise_cap"] + c["fall_cap"]) / 2,
+            "range": {"rise": (c["rise_cap_min"], c["rise_cap"]),
+                      "fall": (c["fall_cap_min"], c["fall_cap"])} if ranged else None}
+
+
 def cell_context(name: str, corner: str) -> dict:
     cell = func.load(name)
     d = char_data(corner, name)
@@ -78,12 +88,7 @@ def cell_context(name: str, corner: str) -> dict:
     pins = d.get("pins", {})
     inputs = []
     for p in cell.inputs:
-        c = pins.get(p, {"rise_cap": 0.0, "fall_cap": 0.0})
-        ranged = "rise_cap_min" in c          # a range (TIMBER elements): capacitance is its top
-        entry = {"name": p, "rise_cap": c["rise_cap"], "fall_cap": c["fall_cap"],
-                 "cap": max(c["rise_cap"], c["fall_cap"]) if ranged else (c["rise_cap"] + c["fall_cap"]) / 2,
-                 "range": {"rise": (c["rise_cap_min"], c["rise_cap"]),
-                           "fall": (c["fall_cap_min"], c["fall_cap"])} if ranged else None,
+        entry = {"name": p, **pin_capacitance(pins.get(p, {"rise_cap": 0.0, "fall_cap": 0.0})),
                  "clock": bool(seq and p == seq["clock"]) or bool(tb and p.startswith("DCK")),
                  "pulses": {}, "power": None, "checks": []}
         if tb:

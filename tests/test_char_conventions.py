@@ -140,6 +140,16 @@ def test_cap_range_takes_least_and_greatest_in_either_order(order):
     assert comb.cap_range(caps) == {"rise_cap": 3.0, "fall_cap": 4.0, "rise_cap_min": 1.0, "fall_cap_min": 0.5}
 
 
+@pytest.mark.parametrize("rise,fall", [(3.0, 4.0), (4.0, 3.0)])
+def test_ranged_pin_states_the_greater_edge(rise, fall):
+    """A ranged pin's Liberty capacitance is the greater edge's greatest, whichever edge that is;
+    an unranged pin's the mean."""
+    from prawl.views import pin_capacitance
+    got = pin_capacitance({"rise_cap": rise, "fall_cap": fall, "rise_cap_min": 1.0, "fall_cap_min": 0.5})
+    assert got["cap"] == 4.0 and got["range"] == {"rise": (1.0, rise), "fall": (0.5, fall)}
+    assert pin_capacitance({"rise_cap": rise, "fall_cap": fall})["cap"] == 3.5
+
+
 def test_worst_table_is_the_largest_entry_in_either_order():
     """An arc's table over its sensitising vectors (and the clear arc's over clock states) is
     the elementwise greatest: two tables each larger in some entries, in both orders."""

@@ -43,9 +43,10 @@ def _cell(lib, name):
 
 
 def pin_cap(lib, element: str, pin: str) -> float:
-    """The largest capacitance the Liberty gives pin (capacitance, rise or fall)."""
+    """The largest capacitance the Liberty gives pin (capacitance, rise or fall, a range's top)."""
     attrs = _cell(lib, element).pins[pin].attrs
-    caps = [float(attrs[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance") if k in attrs]
+    caps = [float(attrs[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance") if k in attrs] + \
+        [attrs[k][1] for k in ("rise_capacitance_range", "fall_capacitance_range") if k in attrs]
     if not caps:
         raise LibertyError(f"{lib.path}: {element}/{pin} has no capacitance")
     return max(caps)

@@ -10,6 +10,7 @@ Liberty entries, which CI does not characterise again.
 """
 import copy
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -241,3 +242,38 @@ def test_missing_or_garbled_input_fails(libs, cells, tmp_path):
         C.leakage_prediction({("A", "tt"): 1.0, ("A", "ss"): 2.0}, "A", "tt")
     with pytest.raises(LibertyError):
         C.main([str(tmp_path)])
+
+
+def too_small(kept: list[tuple], tol: dict) -> tuple[int, int]:
+    """How many kept constraints x 0.5, and how many x 2, stay within the independent check's
+    constraint tolerance: (corner, cell, test, value) items."""
+    within = lambda v, f: abs(f * v - v) <= tol["rel"] * abs(v) + tol["abs"]
+    return sum(within(v, 0.5) for *_, v in kept), sum(within(v, 2.0) for *_, v in kept)
+
+
+def readme_small_count(text: str) -> tuple[int, int]:
+    m = re.search(r"And (\d+) kept constraints are so small that x 0\.5 \(all (\d+)\) or x 2 \((\d+) of them\)", text)
+    assert m and m.group(1) == m.group(2), "README: no count of the small kept constraints"
+    return int(m.group(1)), int(m.group(3))
+
+
+def kept_constraints() -> list[tuple]:
+    out = []
+    for f in sorted((ROOT / "timber" / "char").glob("*/TB*.json")):
+        d = json.loads(f.read_text())
+        out += [(d["corner"], d["cell"], k, v[0][0]) for k, v in d["constraints"].items()]
+    return out
+
+
+def test_readme_counts_the_small_kept_constraints():
+    assert readme_small_count((ROOT / "README.md").read_text()) == too_small(kept_constraints(), check.tolerances()["constraint"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_small_constraint_count_at_the_tolerance_edge(order):
+    """Made-up constraints each side of 5 % + 12 ps for x 0.5 (|v| / 2 = 0.05 |v| + 0.012: |v|
+    = 0.02667 ns) and for x 2 (|v| = 0.05 |v| + 0.012: 0.01263 ns), in either order."""
+    tol = {"rel": 0.05, "abs": 0.012}
+    vals = [0.0266, -0.0268, 0.0126, -0.0127, 0.5][::order]
+    assert too_small([("tt", "X", "t", v) for v in vals], tol) == (3, 1)
+

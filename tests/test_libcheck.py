@@ -591,10 +591,19 @@ def full_report_problems(report: str, readme: str, lib_dir) -> list[str]:
     return bad
 
 
-def test_full_report_is_the_released_liberty_and_readme_counts_it():
+def _full_report_problems(kind: str) -> list[str]:
     root = check.ROOT
-    assert full_report_problems((root / "reports" / "libcheck.md").read_text(), (root / "README.md").read_text(),
-                                views.OUT / "lib") == []
+    bad = full_report_problems((root / "reports" / "libcheck.md").read_text(), (root / "README.md").read_text(),
+                               views.OUT / "lib")
+    return [b for b in bad if b.startswith("README") == (kind == "count")]
+
+
+def test_full_report_is_the_released_liberty():
+    assert _full_report_problems("liberty") == []
+
+
+def test_readme_counts_the_full_report():
+    assert _full_report_problems("count") == []
 
 
 @pytest.mark.parametrize("damage", ["digest", "no line", "readme count", "report count"])

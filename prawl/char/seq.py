@@ -30,6 +30,10 @@ class Seq:
     d_clear_levels = (1,)
     # pin capacitance as a range (least, greatest) over the states tried, not the greatest alone
     ranged_caps = False
+    # ns from the vector's clock edge to the measured pin's edge in the capacitance benches:
+    # TBFF2_1's DCK2 at ss, S1 = 1, CLK = 1, drew 18.78 fF 0.6 ns after CLK, 20.20 at 1.33 ns,
+    # 20.23 at 2 ns, 20.24 at 4 ns (the element's clock nodes still moving)
+    vector_settle = 2.0
 
     def cap_vectors(self):
         """States of the other inputs in the pin-capacitance benches."""
@@ -359,7 +363,7 @@ def pin_caps(S, corner, workdir, pins=None):
             for q0, d_clear in itertools.product((0, 1), S.d_clear_levels):
                 w, t = prep(S, q0, load, d_clear)
                 w = to_vector(S, w, {**vec, pin: 0}, t + 0.3)
-                t2 = t + 1.5 + r / 2
+                t2 = t + 0.9 + S.vector_settle + r / 2       # the vector's clock edge at t + 0.9
                 t3 = t2 + r + wait
                 S.drive(d, then(w, pin, S.edge(t2, r, 0, 1) + S.edge(t3, r, 1, 0)))
                 d.tran(t3 + r / 2 + wait)

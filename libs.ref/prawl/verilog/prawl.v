@@ -8,9 +8,13 @@
 //   TBFF3_1 DCK3 => Q: repeats DCK1 => Q (a relayed borrow: not in the Liberty)
 //   TBLAT_1 D => Q: the open latch's D -> Q, measured by make timber-char (timber/char d_q) but not in the Liberty, which times the latch on CLK
 // The DCKGEN taps (CLK -> DCKj) here are that 10 fF point, far below a group's load: annotate
-// an SDF written by OpenSTA for the generator and its group at the corner (the TIMBER elements'
-// setup against the tap is a parameter, SETUP_RISE/SETUP_FALL, tt here: set the corner's); see
-// prawl/verify/timbermodel.py, which checks these models against ngspice that way.
+// an SDF written by OpenSTA for the generator and its group at the corner, with a typical value
+// (`write_sdf -include_typ`: by default OpenSTA writes (min::max) triples, whose empty typical
+// Icarus does not apply, leaving these 10 fF delays; with the tap pins' capacitance ranges the
+// typical is the mean of the early and late delay), and `$sdf_annotate` under iverilog
+// -gspecify (the TIMBER elements' setup against the tap is a parameter, SETUP_RISE/SETUP_FALL,
+// tt here: set the corner's); see prawl/verify/timbermodel.py, which checks these models
+// against ngspice that way.
 `timescale 1ns/1ps
 
 // AOI21_1: AND-OR-invert: Y = !(A1 & A2 | B1)

@@ -21,6 +21,9 @@ CAP_STEP = 0.05      # ns, largest step of the long transients (TIMBER capacitan
                      # check), whose charges are integrated over ngspice's own timepoints and
                      # levels read settled: TBFF2_1 DCK2 at tt within 0.3 % of 0.01 ns, 2.5 against 6 min
 SETTLED_I = 1e-7     # A: a window ends with the supply current below this (tail < 1e-3 pJ)
+TIMBER_SETTLE = 2.0  # ns from a TIMBER state's clock edge to the measured pin's edge: its clock
+                     # nodes move for over 1 ns at ss (TBFF2_1's DCK2, S1 = 1, CLK = 1, drew
+                     # 18.78 fF 0.6 ns after CLK and 20.23 fF 2 ns after, characteriser's bench)
 # the operating point of a leakage state, tried in turn until one converges and keeps Q (the
 # TIMBER elements at -40 C have nodes with no DC path): as it is, then with a shunt on every
 # node, the weakest first, each checked to pass < 1 % of the leakage.  (extra .options, ohm)
@@ -600,7 +603,7 @@ def timber_pin_cap(lib, cell, pin, corner, work, tag) -> dict:
                 t0 += 2.0
             for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
                 dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
-            t1 = t0 + 1.5 + r / 2
+            t1 = t0 + 0.6 + TIMBER_SETTLE + r / 2
             dr.edge(pin, t1, r, 1)
             dr.edge(pin, t1 + W, r, 0)
             starts.append(t1)

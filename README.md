@@ -47,7 +47,7 @@ Other targets:
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently, every entry's digest and every table, capacitance and leakage entry's consistency (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make tap-rule` | the tap rule against the kit DRC: every arrangement of FILL_4 and FILL_1 up to one site past its limits, `reports/tap_rule.md` (CI runs case c-02 and rows at and past each limit: tests/test_tap_rule.py) |
-| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 15 min on 6 processes |
+| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 25 min on 6 processes before the TIMBER pins' every-state capacitance benches, which add about 4 CPU-hours (estimated from 2.5-6 min per pin and corner) |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
@@ -66,7 +66,7 @@ Other targets:
 | TAP, FILL_1, FILL_4 | tie cell; tapless fillers |
 | TBFF2_1, TBFF3_1 | TIMBER flip-flops, k = 2 (TB, TB) and k = 3 (TB, ED, ED) intervals (Q SO1 SO2 [ERR] CLK D DCK1..DCKk S1 S2 RESET_B) |
 | TBLAT_1 | TIMBER latch, continuous borrowing (Q ERR CLK D DCK1 DCK3 EN RESET_B) |
-| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k, held low when EN = 0; C2/C4 name the c at tt: on the extracted cells with a group of 8 elements on the taps, c at tt is 2.84-3.57 ns (C2) and 3.85-4.36 ns (C4), on the hand CDL (no junction capacitance) 2.00-2.41 and 2.88-3.12 ns (`timber/params.toml` b_ns_pex and b_ns, from `make timber-extracted` and the calibration of the hand CDL) |
+| DCKGEN2C2_1, DCKGEN2C4_1, DCKGEN3C2_1, DCKGEN3C4_1 | delayed-clock generators, one per group of TIMBER elements: DCKj = CLK delayed by about j*c/k, held low when EN = 0; C2/C4 name the c at tt: on the extracted cells with a group of 8 elements on the taps, c at tt is 2.84-3.54 ns (C2) and 3.85-4.46 ns (C4), on the hand CDL (no junction capacitance) 2.00-2.41 and 2.88-3.12 ns (`timber/params.toml` b_ns_pex and b_ns, from `make timber-extracted` and the calibration of the hand CDL) |
 | RELAYOR2_1 | Y = A \| B, minimum size: ORs the select outputs of fan-in TIMBER elements |
 
 The TIMBER family is `dont_use` (synthesis never maps registers onto it): instantiate it.  The
@@ -108,10 +108,16 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   range (`rise/fall_capacitance_range (least, greatest)` over every state of the other inputs,
   below), which OpenSTA applies per path: the least on early paths (a setup check's capture
   tap), the greatest on late ones (a hold check's capture tap, a launch); `capacitance` and
-  `rise/fall_capacitance` state the greatest for tools that read one value.  Case c-07
-  (tests/test_tap_loads.py: eight TBFF2_1 at level 1, a short path into one) is a hold
-  violation at every row, as the extracted group takes that data a cycle early; with the
-  deselected values stated before, OpenSTA passed it by 0.19-0.89 ns.  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
+  `rise/fall_capacitance` state the greatest for tools that read one value.  Both cases of
+  tests/test_tap_loads.py put DCKGEN2C2_1 before eight TBFF2_1: case c-07 (all at level 1, a
+  short path into one, which the extracted group takes a cycle early) is a hold violation at
+  every row, which the deselected DCK2 stated before passed by 0.19-0.89 ns (DCK2 at 2.870 ns
+  at tt, TODO_C07); case c-04 (level 0, a falling D after the capturing edge, which the
+  extracted group loses) is a setup violation at every row, which the static DCK1 charge stated
+  before (the group's DCK1 reaches 50 % earlier than 8 x it predicts) passed by 0.07-0.25 ns
+  (DCK1 at 1.886 ns at tt, TODO_C04).  The price: a setup check against DCK1 assumes the
+  lightest group, where DCK1 comes earliest, and a hold check against the last tap the heaviest.
+  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
   (tests/cases/timber_sta) against a hand computation from the Liberty tables, and a short
   path into a TBFF2_1 whose generator drives a full group (hold.v, hold.sdc: 3.150 ns at tt,
   after DCK2 + the hold once measured with ideal taps, before DCK2 + the group's): OpenSTA
@@ -433,8 +439,8 @@ itself measured wrong, written with a matching digest, is caught only where the 
 simulates it (one of the 36 TIMBER constraints per element and run) or by `make
 libcheck-full`; simulating all 36 in the group takes about 225 CPU-s each (9 runs of about 20 s
 at the 2 ps resolution), over 2 CPU-hours, which a 2-core CI run of 60 minutes cannot hold.
-And seven kept constraints are so small that x 0.5 (all seven) or x 2 (two) stays within the
-independent check's 5 % + 12 ps: TBLAT_1 setup_rise at tt (-0.012 ns, x 2 too), ss (-0.024
+And 5 kept constraints are so small that x 0.5 (all 5) or x 2 (2 of them) stays within the
+independent check's 5 % + 12 ps (tests/test_kept_numbers.py recounts them): TBLAT_1 setup_rise at tt (-0.012 ns, x 2 too), ss (-0.024
 ns) and ff (-0.006 ns, x 2 too), TBLAT_1 hold_fall at ff (0.025 ns), TBFF3_1 setup_fall at ff
 (-0.013 ns).
 
@@ -448,10 +454,17 @@ slower host of 2026-12-18, 985 s of 5054 s, every stage about twice its earlier 
 damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
 its tolerance either side (1.01 steps; 0.99 steps passes, and every other entry still does), rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
-cell at every corner into reports/libcheck.md (3708 entries; six disagree, all leakage of
-TBFF3_1 and TBLAT_1 at ff with CLK and D low: on the extracted netlist no operating point
-holds Q = 0, and the one with Q = 1 draws 3.8-5.0 nW against the Liberty's 43-75 pW from the
-hand CDL; a node with no DC path at -40 C, open).  Other reports: reports/compare_kit.md is
+cell at every corner into reports/libcheck.md (3708 entries; 7 disagree: six leakage entries of
+TBFF3_1 and TBLAT_1 at ff with CLK and D low, where on the extracted netlist no operating point
+holds Q = 0 and the one with Q = 1 draws 3.8-5.0 nW against the Liberty's 43-75 pW from the
+hand CDL, a node with no DC path at -40 C, open; and reports/timber_power.md's TBLAT-C2
+element power at ff, 93.82 against 79.14 µW).  That report judged the Liberty released before
+the TIMBER pin capacitance ranges, the group and the unit checks (its Liberty column differs
+from the released files', e.g. TBLAT_1 rise_power CLK->Q [2,2] at tt 0.70563 against 0.70518
+pJ); it was not made again on the released files (about an hour on 8 cores with every TIMBER
+pin over every state), so it names no Liberty; a run now writes the sha256 of each file it
+judged, and tests/test_libcheck.py holds them to the released files (a listed miss until the
+run) and README's counts to the report's.  Other reports: reports/compare_kit.md is
 recomputed from the released Liberty and compared as text (tests/test_views.py);
 reports/timber_cells.md is recomputed from the released Liberty and reports/timber_power.md
 and compared as text (tests/test_libcheck.py); timber_power.md's element power is re-simulated
@@ -497,8 +510,9 @@ one), and the hold bound (`hold_ns_pex`):
 the first lateness found not taken past the latest data still taken (Q changed or a flag
 raised) at the select levels whose master follows the last tap, on either data edge, with the
 whole group at that level (the last tap then clocks every element's selected master: its
-slowest edge; with the rest of the group at level 0 TBFF2-C2's bound at tt was 3.22 ns, and
-data at 3.40-3.60 ns was still taken in a group at level 1, case c-07).
+slowest edge: TBFF2-C2's bound at tt is 3.90 ns, 3.22 with the rest of the group at level 0,
+where data at 3.40-3.60 ns was still taken in a group at level 1, case c-07; TBFF3-C2 4.42
+against 3.67; the latch, whose bound is set at level 0, 3.79 against 3.77).
 reports/timber_margin.md gives each with the search that measured it, and the recovered margin
 t = the least end_j / j over the intervals (TIMBER paper, Sec. 4: c = k t; the latch: the end of
 its borrowing interval and c/3) on the worse data edge, beside the ideal c/k.  Rule 4: no data

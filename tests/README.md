@@ -47,7 +47,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_libcheck.py::test_same_unit_written_otherwise_passes` | the tt Liberty with time_unit "1000ps" | every entry agrees after conversion | the tolerances | n/a: the other side of the unit check | yes: rows |
 | `tests/test_libcheck.py::test_missing_or_unread_unit_line_stops_the_reading` | time, leakage, capacitance and voltage unit lines, each removed or garbled | the reading stops naming the line | exact | n/a: garbled inputs | yes: the line |
 | `tests/test_libcheck.py::test_case_c06_simple_reader_refuses_the_copy` | case c-06's 3 copies at each corner, and the released files | prawl.liberty refuses a unit other than 1ns, (1,pf), 1pW, 1V naming the line; reads the released | exact | n/a: the case's copies | yes: the line |
-| `tests/test_libcheck.py::test_full_report_is_the_released_liberty_and_readme_counts_it` | reports/libcheck.md's Liberty line (3 files) and counts; README's sentence on it | each named sha256 is the released file's; README's entry and disagreement counts are the report's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (one digest changed, the line removed, README's count or the report's off by one: each named alone) | yes: the digests or counts |
+| `tests/test_libcheck.py::test_full_report_is_the_released_liberty` | reports/libcheck.md's Liberty line (3 files) | each named sha256 is the released file's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (one digest changed, the line removed, README's count or the report's off by one: each named alone) | yes: the digests or counts |
+| `tests/test_libcheck.py::test_readme_counts_the_full_report` | README's sentence on reports/libcheck.md | its entry and disagreement counts are the report's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (README's count or the report's off by one) | yes: both counts |
 | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` | 4 damaged copies of the report or README | exactly one problem, of the damaged term | exact | n/a: plants | yes: the term |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
@@ -199,6 +200,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/verify/timbermodel.py::boundaries` | (lo, hi) per data edge around each tap, the tap anywhere from its early to its late time, deciding which cycles are compared | early tap + the lesser, late tap + the greater of -setup and hold | `tests/test_timber_models.py::test_boundary_pair_is_ordered_whatever_the_constraint_signs` (positive constraints, and negative ones that reverse the pair), `tests/test_timber_models.py::test_boundary_spans_the_tap_range` (a tap range, with either term the lesser) |
 | `prawl/verify/timbermodel.py::expected_taps` | first and last index of the generator table: a load or slew outside is refused | least / greatest index | `tests/test_timber_models.py::test_taps_refused_outside_the_table` (just past each end, and just inside) |
 | `prawl/views.py::cell_context` | max_capacitance of every output: the last of the cell's load index, to the Liberty | last (greatest: char.toml refuses a shared or own index that does not ascend) | `tests/test_drive_limits.py::test_an_index_out_of_order_is_refused` (shared loads and timber_loads, each way), `tests/test_drive_limits.py::test_an_own_index_out_of_order_is_refused` (own index, greatest first, in the middle, doubled), `tests/test_generator_loads.py::test_views_refuse_numbers_measured_on_another_index` |
+| `prawl/views.py::pin_capacitance` | a ranged (TIMBER) pin's Liberty capacitance: the greater of its rise and fall greatest | max | `tests/test_char_conventions.py::test_ranged_pin_states_the_greater_edge` (rise the greater, then fall) |
 | `prawl/views.py::check_limit` | Verilog $setuphold / $recrem limit: the greatest entry of a check's rise and fall tables, in the released Verilog | max | `tests/test_views.py::test_verilog_check_limit_is_the_greatest_entry` (the greatest in rise, then in fall) |
 | `prawl/views.py::path_delays` | Verilog specify rise and fall delays at the reference point; a missing edge takes the other's; floored at 0 | max with 0 | `tests/test_views.py::test_verilog_path_delays_floor_at_zero_and_fill_a_missing_edge` (negative rise then negative fall, each edge missing in turn) |
 
