@@ -256,41 +256,47 @@ def test_one_index_just_below_its_group_load_fails_alone(libs, gen, corner, tmp_
     tops[corner][gen] *= 0.99 / 1.01
     bad = uncovered(write(planted(tops), tmp_path), n, pairs)
     load, element = max(tap_loads(libs[corner], n, gen, pairs[gen]).values())
-    assert [(c, g, e) for c, g, _, _, _, e in bad] == [(corner, gen, element)], bad
+    # every tap within 1 % of the heaviest fails (TBFF3_1's DCK2 and DCK3 draw within 0.1 %)
+    assert {(c, g, e) for c, g, _, _, _, e in bad} == {(corner, gen, element)}, bad
     assert bad[0][3] == pytest.approx(0.99 * load, rel=1e-5)
     print(f"CAUGHT: {corner} {gen} {bad[0][2]} index top {bad[0][3]:.4g} pF < {load:.4g} pF")
 
 
 def test_one_table_short_of_the_group_load_fails(libs, tmp_path):
     """DCKGEN3C2_1 at ff with only its energy template 1 % below the group load (its delay
-    template 1 % above): every table of a tap must reach the load, so its DCK1 fails alone."""
+    template 1 % above): every table of a tap must reach the load, so the taps whose load lies
+    above that top fail, at that generator and corner alone."""
     n, pairs = group()
     texts = planted(tops_at(1.01, libs))
-    load = max(tap_loads(libs["ff"], n, "DCKGEN3C2_1", pairs["DCKGEN3C2_1"]).values())[0]
+    loads = tap_loads(libs["ff"], n, "DCKGEN3C2_1", pairs["DCKGEN3C2_1"])
+    load = max(loads.values())[0]
+    over = sorted(tap for tap, (l, _) in loads.items() if l > 0.99 * load)
     name = next(x for x in templates_of(texts["ff"], "DCKGEN3C2_1") if "energy" in x)
     m = re.search(r"^  power_lut_template \(" + name + r"\) \{.*?^  \}\n", texts["ff"], re.M | re.S)
     texts["ff"] = texts["ff"][:m.start()] + with_top(m.group(0), 0.99 * load) + texts["ff"][m.end():]
     bad = uncovered(write(texts, tmp_path), n, pairs)
-    assert [(c, g, t) for c, g, t, *_ in bad] == [("ff", "DCKGEN3C2_1", "DCK1")], bad
+    assert over and sorted((c, g, t) for c, g, t, *_ in bad) == [("ff", "DCKGEN3C2_1", t) for t in over], bad
 
 
 @pytest.mark.parametrize("edge", ["rise_capacitance", "fall_capacitance"])
 def test_group_load_takes_the_larger_of_rise_and_fall(libs, edge, tmp_path):
-    """TBFF3_1's DCK1 at tt with one edge's capacitance 2 % above what the tops (1 % above the
-    group load) cover and the other halved, in both orders: both DCKGEN3 generators fail."""
+    """TBFF3_1's heaviest tap at tt with one edge's capacitance 2 % above what the tops (1 %
+    above the group load) cover and the other halved, in both orders: both DCKGEN3 generators
+    fail at that tap."""
     n, pairs = group()
     texts = planted(tops_at(1.01, libs))
-    big = 1.02 * pin_cap(libs["tt"], "TBFF3_1", "DCK1")
+    tap = max(("DCK1", "DCK2", "DCK3"), key=lambda q: pin_cap(libs["tt"], "TBFF3_1", q))
+    big = 1.02 * pin_cap(libs["tt"], "TBFF3_1", tap)
     other = {"rise_capacitance": "fall_capacitance", "fall_capacitance": "rise_capacitance"}[edge]
     s, e = D.cell_span(texts["tt"], "TBFF3_1")
-    p0, p1 = D.group_span(texts["tt"], s, e, r"^\s*pin \(DCK1\)")
+    p0, p1 = D.group_span(texts["tt"], s, e, rf"^\s*pin \({tap}\)")
     pin = texts["tt"][p0:p1]
     half = float(re.search(rf"{other} : ([^;]+);", pin).group(1)) / 2
     pin = re.sub(rf"{edge} : [^;]+;", f"{edge} : {big:.6g};", pin)
     pin = re.sub(rf"{other} : [^;]+;", f"{other} : {half:.6g};", pin)
     texts["tt"] = texts["tt"][:p0] + pin + texts["tt"][p1:]
     bad = uncovered(write(texts, tmp_path), n, pairs)
-    assert sorted((c, g, t) for c, g, t, *_ in bad) == [("tt", "DCKGEN3C2_1", "DCK1"), ("tt", "DCKGEN3C4_1", "DCK1")]
+    assert sorted((c, g, t) for c, g, t, *_ in bad) == [("tt", "DCKGEN3C2_1", tap), ("tt", "DCKGEN3C4_1", tap)]
 
 
 def test_removed_generator_template_fails_with_its_name(libs, tmp_path):

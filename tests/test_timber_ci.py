@@ -105,21 +105,23 @@ def _taken(v) -> bool:
 
 @pytest.mark.parametrize("vn,corner", HOLD, ids=[f"{vn}-{c}" for vn, c in HOLD])
 def test_hold_bound_holds(runs, vn, corner):
-    """Extracted element at every select level, generator at the group's load: data 5 % past
-    the stated hold bound is taken at no level on either edge; 5 % inside it, some level takes
-    it (the bound is not set far out)."""
+    """Extracted element at every select level, and at the last level with the whole group
+    there, generator at the group's load: data 5 % past the stated hold bound is taken at no
+    level on either edge; 5 % inside it, some level takes it (the bound is not set far out)."""
     v = variants(extracted=True)[vn]
-    assert hold_problems(v, corner, runs[f"ci_hold_{vn}_{corner}"]["verdicts"]) == []
+    verdicts = runs[f"ci_hold_{vn}_{corner}"]["verdicts"] + runs[f"ci_holdtop_{vn}_{corner}"]["verdicts"]
+    assert hold_problems(v, corner, verdicts) == []
 
 
 def hold_problems(v, corner, verdicts) -> list[str]:
+    """verdicts: the every-level deck's and the last level's (whole group there) together."""
     bound = v.hold(corner)
     past = [x for x in verdicts if x["a"] > bound]
     inside = [x for x in verdicts if 0 < x["a"] < bound]
-    if not len(past) == len(inside) == 2 * len(v.levels):
-        return ["the deck did not judge every level and edge"]
+    if not len(past) == len(inside) == 2 * (len(v.levels) + 1):
+        return ["the decks did not judge every level and edge"]
     bad = [f"{x['rule']} a={x['a']:.3f} ns (bound {bound:.2f}): want {x['want']}, got {x['got']}"
-           for x in past if not x["rule"].endswith(":hold") or not x["ok"]]
+           for x in past if x["rule"].split(":")[-1] != "hold" or not x["ok"]]
     if not any(_taken(x) for x in inside):
         bad.append(f"no level takes data at 0.95 x the stated bound {bound:.2f} ns: " +
                    "; ".join(f"{x['rule']} a={x['a']:.3f}: {x['got']}" for x in inside))
@@ -130,7 +132,7 @@ def _made_up(v, corner, past_taken=None, inside_taken=(0,)):
     """Verdicts of a hold deck: every level and edge 5 % past and 5 % inside the bound; past
     points ok unless their index is past_taken, inside points taken at the given indices."""
     b, out = v.hold(corner), []
-    for n in range(2 * len(v.levels)):
+    for n in range(2 * (len(v.levels) + 1)):
         value = n % 2
         took = n == past_taken
         out.append({"rule": "L:hold", "a": 1.05 * b, "value": value, "ok": not took, "want": "-",

@@ -400,5 +400,9 @@ def test_ci_hold_decks_put_the_group_at_the_last_level():
     """Each CI hold deck (rule 4 on the extracted cells) has the rest of the group at the
     element's last select level, where the last tap clocks every selected master."""
     from prawl.timber import sweep
-    got = {j.variant: j.args["load_level"] for j in sweep.hold_jobs(["tt"])}
-    assert got == {"TBFF3-C2": 2, "TBFF2-C2": 2, "TBLAT-C2": 0}     # S1 S2 = 1 1: TBFF2_1 on DCK2 too
+    jobs = sweep.hold_jobs(["tt"])
+    got = {(j.variant, j.kind): (j.args["load_level"], j.args.get("level")) for j in jobs}
+    # TBFF2_1's last level S1 S2 = 1 1 also has its master on DCK2
+    assert got == {("TBFF3-C2", "levels"): (2, None), ("TBFF2-C2", "levels"): (2, None),
+                   ("TBLAT-C2", "levels"): (0, None), ("TBFF3-C2", "sweep"): (2, 2),
+                   ("TBFF2-C2", "sweep"): (2, 2), ("TBLAT-C2", "sweep"): (0, 0)}

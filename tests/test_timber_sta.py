@@ -5,6 +5,9 @@
   setup at r2: T + (CLK->DCK1 of the generator) - setup(D vs DCK1) - arrival at D
   hold at r2:  arrival at D - (CLK->DCK2 of the generator) - hold(D vs DCK2)       (c inside)
   r2 -> r3:    launched at DCK1 (borrowed data) -> T + 0 - setup(r3) - arrival at r3/D
+(the taps and r2/D loaded by the TIMBER pins' capacitance ranges as OpenSTA applies them: the
+least on early paths, the setup check's DCK1 and the hold check's data, the greatest on late
+ones, the hold check's DCK2, the launch at DCK1 and the setup check's data)
 The period is chosen so that r1 -> r2 takes longer than T: a plain flip-flop would fail there.
 A second case (hold.v, hold.sdc: the generator driving a group of N TBFF2_1) puts a short path
 between the hold stated with ideal taps and the Liberty's (the generator's real taps at the
@@ -37,17 +40,21 @@ def hand(lib: Lib, period: float, edge: str) -> dict:
                                    lib.cap("TBFF2_1", pin, "rise", end))
     lat1, _ = tap("DCK1", "least")
     lat2, _ = tap("DCK2", "greatest")
-    # r1 -> 12 x BUF_2 -> r2/D
-    t, s = lib.arc("DFFR_1", "Q", "CLK", "rising_edge", edge, SLEW_IN, lib.cap("BUF_2", "A", edge))
-    for i in range(NA):
-        load = lib.cap("BUF_2" if i < NA - 1 else "TBFF2_1", "A" if i < NA - 1 else "D", edge)
-        d, s = lib.arc("BUF_2", "X", "A", "combinational", edge, s, load)
-        t += d
+    # r1 -> 12 x BUF_2 -> r2/D, the last buffer loaded by D's range: late (setup) its greatest,
+    # early (hold) its least
+    def arrival(end):
+        t, s = lib.arc("DFFR_1", "Q", "CLK", "rising_edge", edge, SLEW_IN, lib.cap("BUF_2", "A", edge))
+        for i in range(NA):
+            load = lib.cap("BUF_2", "A", edge) if i < NA - 1 else lib.cap("TBFF2_1", "D", edge, end)
+            d, s = lib.arc("BUF_2", "X", "A", "combinational", edge, s, load)
+            t += d
+        return t
+    t, t_early = arrival("greatest"), arrival("least")
     d_tb = lib.timing("TBFF2_1", "D", "DCK1", "setup_rising")
     setup = lib.lookup(_kids(d_tb, f"{edge}_constraint")[0])
     h_tb = lib.timing("TBFF2_1", "D", "DCK2", "hold_rising")
     hold = lib.lookup(_kids(h_tb, f"{edge}_constraint")[0])
-    out = {"r2_setup": period + lat1 - setup - t, "r2_hold": t - lat2 - hold, "arrival_r2": t,
+    out = {"r2_setup": period + lat1 - setup - t, "r2_hold": t_early - lat2 - hold, "arrival_r2": t,
            "lat1": lat1, "lat2": lat2}
     # r2 launched at DCK1 (borrowed data) -> 4 x BUF_2 -> r3/D
     late1, dck1_slew = tap("DCK1", "greatest")
@@ -142,17 +149,20 @@ def hold_sta(tmp_path: Path) -> str:
 
 
 def test_short_path_inside_the_group_hold_is_a_violation(lib, tmp_path):
-    """din -> r/D arrives between DCK2 + the ideal-tap hold (which passed it) and DCK2 + the
-    Liberty's hold: OpenSTA reports a hold violation equal to the hand computation (DCK2 from
-    the generator's arc at the group's load: N x the DCK2 pin capacitance)."""
+    """din -> r/D arrives after DCK2 + the ideal-tap hold with DCK2 at the deselected load (the
+    model before both the group's hold and the tap capacitance ranges: it passed the path) and
+    before DCK2 + the Liberty's hold: OpenSTA reports a hold violation equal to the hand
+    computation (DCK2, a hold check's capture, from the generator's arc at the group's late
+    load: N x the greatest of DCK2's range)."""
     a = hold_arrival()
-    lat2, _ = lib.arc("DCKGEN2C2_1", "DCK2", "CLK", "combinational", "rise", SLEW_IN,
-                      N_GROUP * lib.cap("TBFF2_1", "DCK2", "rise"))
+    tap = lambda end: lib.arc("DCKGEN2C2_1", "DCK2", "CLK", "combinational", "rise", SLEW_IN,
+                              N_GROUP * lib.cap("TBFF2_1", "DCK2", "rise", end))[0]
+    lat2 = tap("greatest")
     hold = lib.lookup(_kids(lib.timing("TBFF2_1", "D", "DCK2", "hold_rising"), "rise_constraint")[0])
     got = _reports(hold_sta(tmp_path))
     assert len(got) == 1 and got[0][0] == "rise", got
     assert got[0][1] == pytest.approx(a - lat2 - hold, abs=2e-3)
-    assert a - lat2 - OLD_HOLD_RISE > 0, "the path must pass the ideal-tap hold"
+    assert a - tap("least") - OLD_HOLD_RISE > 0, "the path must pass the model before the group's hold"
     assert got[0][1] < 0, f"OpenSTA passes a path {a - lat2:.3f} ns after DCK2 (Liberty hold {hold:.3f} ns)"
 
 

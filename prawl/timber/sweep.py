@@ -126,22 +126,24 @@ def rule2_job(vn: str, corner: str = "ss") -> Job:
 
 
 def hold_jobs(corners=CORNERS) -> list[Job]:
-    """Rule 4 on the extracted cells: each element (with its 2 ns generator) at every select
-    level at once, the generator driving the whole group, the rest of it at the last level
-    (the last tap then clocks every selected master: slowest), data 5 % past the stated hold bound
-    (never taken at any level) and 5 % inside it (taken at the level that sets the bound), each
-    on falling and rising data."""
+    """Rule 4 on the extracted cells, data 5 % past the stated hold bound (never taken) and 5 %
+    inside it (taken where the bound is set), each on falling and rising data, the generator
+    driving the whole group: each element (with its 2 ns generator) at every select level at
+    once, the rest of the group at the last level (ci_hold_*), and the element at the last
+    level with the whole group there (ci_holdtop_*: the calibration's fixture, where the last
+    tap clocks every element's selected master and comes latest)."""
     from ..char.bench import netlist
     jobs = []
     for vn in RULE2_CI:
         v = variants(True)[vn]
         over = {cell: str(netlist(cell)) for cell in (v.element, v.generator)}
         for corner in corners:
-            h = v.hold(corner)
+            h, top = v.hold(corner), max(v.levels)
+            late = [1.05 * h, 1.05 * h, 0.95 * h, 0.95 * h]
             jobs.append(Job(f"ci_hold_{vn}_{corner}", "levels", vn, corner,
-                            {"lateness": [1.05 * h, 1.05 * h, 0.95 * h, 0.95 * h],
-                             "load_level": max(v.levels)},
-                            override=over, extracted=True))
+                            {"lateness": late, "load_level": top}, override=over, extracted=True))
+            jobs.append(Job(f"ci_holdtop_{vn}_{corner}", "sweep", vn, corner,
+                            {"level": top, "lateness": late, "load_level": top}, override=over, extracted=True))
     return jobs
 
 

@@ -104,7 +104,10 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   clocks (`set_propagated_clock [all_clocks]`), so the delayed-clock nets carry the generator's
   delay at the sum of the group's tap capacitances.  A tap's load depends on the element's
   state: where it clocks the selected master (TBFF2_1's DCK2 at select level 1) it draws
-  several times its deselected charge (TODO_CAPS).  So every pin of a TIMBER element states a
+  several times its deselected charge (at tt, over every state of the other inputs:
+  TBFF2_1's DCK1 1.77-21.59 fF and DCK2 1.62-21.25 fF, TBFF3_1's DCK2 1.94-27.12 and DCK3
+  1.69-27.13 fF, rising edges; the Liberty stated 1.67 fF for TBFF2_1's DCK2, its deselected
+  value, until the session of 2026-12-18).  So every pin of a TIMBER element states a
   range (`rise/fall_capacitance_range (least, greatest)` over every state of the other inputs,
   below), which OpenSTA applies per path: the least on early paths (a setup check's capture
   tap), the greatest on late ones (a hold check's capture tap, a launch); `capacitance` and
@@ -112,11 +115,15 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   tests/test_tap_loads.py put DCKGEN2C2_1 before eight TBFF2_1: case c-07 (all at level 1, a
   short path into one, which the extracted group takes a cycle early) is a hold violation at
   every row, which the deselected DCK2 stated before passed by 0.19-0.89 ns (DCK2 at 2.870 ns
-  at tt, TODO_C07); case c-04 (level 0, a falling D after the capturing edge, which the
+  at tt; now 3.659 ns, the rows fail by 0.31-0.71 ns); case c-04 (level 0, a falling D after the capturing edge, which the
   extracted group loses) is a setup violation at every row, which the static DCK1 charge stated
   before (the group's DCK1 reaches 50 % earlier than 8 x it predicts) passed by 0.07-0.25 ns
-  (DCK1 at 1.886 ns at tt, TODO_C04).  The price: a setup check against DCK1 assumes the
-  lightest group, where DCK1 comes earliest, and a hold check against the last tap the heaviest.
+  (DCK1 at 1.886 ns at tt; now 1.193 ns, the rows fail by 0.54-0.99 ns: OpenSTA
+  with the case's lines, one run per row).  The price: a setup check against DCK1 assumes the
+  lightest group, where DCK1 comes earliest (0.69 ns before the all-selected group's arc at tt:
+  less borrowing than a group at level 0 gives), and a hold check against the last tap the
+  heaviest (DCK2 3.659 ns after CLK at tt, from 8 x its greatest: the static charge, above the
+  effective load of a switching group).
   tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
   (tests/cases/timber_sta) against a hand computation from the Liberty tables, and a short
   path into a TBFF2_1 whose generator drives a full group (hold.v, hold.sdc: 3.150 ns at tt,
@@ -135,7 +142,7 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   5/20 fF and the element's top, 102-103 fF: template/char.toml `[cell_loads]`), constraints are
   scalars, and there is no clock-pin power.
 - The generators have a load index of their own (template/char.toml `[cell_loads]`, 2-281 fF):
-  a generator drives its [group] n = 8 elements (up to 184 fF, 8 x TBFF3_1's DCK1 at ff), and
+  a generator drives its [group] n = 8 elements (up to 221 fF, 8 x the greatest of TBFF3_1's DCK3 at ff), and
   its `max_capacitance` is the top of that index, where its transition reaches 3.2 ns at ss
   (tests/test_generator_loads.py checks the cover against the released pin capacitances).
 
@@ -518,8 +525,10 @@ t = the least end_j / j over the intervals (TIMBER paper, Sec. 4: c = k t; the l
 its borrowing interval and c/3) on the worse data edge, beside the ideal c/k.  Rule 4: no data
 later than the stated hold bound is taken at any select level; the full sweep judges every
 point past it (the rest of the group at level 0), and CI runs, per element (TBFF3-C2,
-TBFF2-C2, TBLAT-C2) and corner, one deck on the extracted cells with one instance per select
-level and the rest of the group at the last level, data 5 % past the bound on both edges
+TBFF2-C2, TBLAT-C2) and corner, two decks on the extracted cells, one with an instance per
+select level and the rest of the group at the last level, one at the last level with the
+whole group there (the calibration's fixture: with only 6 of 8 elements on TBFF3_1's DCK3,
+the first deck took no data at 0.95 x the bound), data 5 % past the bound on both edges
 (must not be taken at any level) and 5 % inside it (some level must take it:
 tests/test_timber_ci.py::test_hold_bound_holds).
 
