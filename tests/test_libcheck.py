@@ -12,6 +12,7 @@ from prawl import views
 from prawl.liberty import Lib
 from prawl.testrun import once_per_session
 from prawl.verify.libcheck import check
+from prawl.verify.libcheck import __main__ as libcheck_main
 from prawl.verify.libcheck.__main__ import libraries
 from prawl.verify.libcheck.read import LibertyError, read
 
@@ -584,8 +585,8 @@ def full_report_problems(report: str, readme: str, lib_dir) -> list[str]:
     if named != files:
         bad.append(f"the report checked {named or 'no named Liberty'}, the released files are {files}")
     c = re.search(r"(\d+) entries compared, (\d+) disagree", report)
-    r = re.search(r"`make libcheck-full` checks every cell at every corner into\s+reports/libcheck\.md\s+\((\d+)"
-                  r"\s+entries;\s+(\d+)\s+disagree", readme)
+    r = re.search(r"`make\s+libcheck-full`\s+checks\s+every\s+cell\s+at\s+every\s+corner\s+into\s+reports/libcheck\.md"
+                  r"\s+\((\d+)\s+entries;\s+(\d+)\s+disagree", readme)
     if not c or not r or c.groups() != r.groups():
         bad.append(f"README states {r.groups() if r else 'no count'}, the report {c.groups() if c else 'no count'}")
     return bad
@@ -608,10 +609,16 @@ def test_readme_counts_the_full_report():
 
 @pytest.mark.parametrize("damage", ["digest", "no line", "readme count", "report count"])
 def test_stale_full_report_or_count_fails(damage, tmp_path):
-    """A report of another Liberty (one digest changed), without its Liberty line, or README's
-    count off the report's by one: each is named."""
+    """From the committed report given the released files' Liberty line (so it passes): one
+    digest changed, the line removed, README's count or the report's off by one: each named
+    alone."""
+    from types import SimpleNamespace
     root = check.ROOT
     rep, readme = (root / "reports" / "libcheck.md").read_text(), (root / "README.md").read_text()
+    files = [SimpleNamespace(path=p) for p in sorted((views.OUT / "lib").glob("*.lib"))]
+    rep = re.sub(r"^Liberty checked: .*\n", "", rep, flags=re.M)      # a report of the released files
+    rep = rep.replace("\n\n", "\n\n" + libcheck_main.checked(dict(enumerate(files))) + "\n\n", 1)
+    assert full_report_problems(rep, readme, views.OUT / "lib") == []
     if damage == "digest":
         rep = re.sub(r"sha256 ([0-9a-f])", lambda m: "sha256 " + ("1" if m.group(1) != "1" else "2"), rep, count=1)
     elif damage == "no line":

@@ -45,14 +45,16 @@ def rows(corner):
     for v in variants().values():
         cell, gen = v.element, v.generator
         taps = tap_pins(p["args"][0] for p in kids(lib.cell(cell), "pin"))
-        cap = lambda p: n * lib.cap(cell, p, "rise")
-        lat = {p: lib.arc(gen, p, "CLK", "combinational", "rise", SLEW, cap(p))[0] for p in taps}
+        # the taps as STA times them: early (setup's capture) at the least of the pins' ranges,
+        # late (hold's capture, the borrowed launch) at the greatest
+        lat = lambda p, end: lib.arc(gen, p, "CLK", "combinational", "rise", SLEW,
+                                     n * lib.cap(cell, p, "rise", end))[0]
         first, last = taps[0], taps[-1]
         su = _check(lib, cell, first, "setup_rising")
         ho = _check(lib, cell, last, "hold_rising")
         row = {"area": float(lib.cell(cell)["attrs"]["area"]), "cq": _cq(lib, cell),
-               "bq": lat[first] + _cq(lib, cell, first), "setup": -(lat[first] - su),
-               "hold": lat[last] + ho, "leak": float(lib.cell(cell)["attrs"]["cell_leakage_power"])
+               "bq": lat(first, "greatest") + _cq(lib, cell, first), "setup": -(lat(first, "least") - su),
+               "hold": lat(last, "greatest") + ho, "leak": float(lib.cell(cell)["attrs"]["cell_leakage_power"])
                + float(lib.cell(gen)["attrs"]["cell_leakage_power"]) / n}
         out.append((cell, gen, row, ref))
     return out
@@ -79,9 +81,11 @@ def report() -> str:
          "(libs.ref/prawl/lib, extracted cells) and reports/timber_power.md (`make timber-extracted`).", "",
          f"Reference point: input slew {SLEW} ns, load {LOAD * 1000:.0f} fF (TIMBER tables: "
          "interpolated on their 3 x 3 grid); clock-to-Q = mean of rise and fall. TIMBER "
-         f"elements with their generator loaded by a group of {load()['group']['n']}: borrowed "
-         "clock-to-Q = generator CLK->DCK1 + DCK1->Q (data masked in the first interval reaches Q "
-         "then); setup = latest data arrival after the rising CLK edge that is still taken "
+         f"elements with their generator loaded by a group of {load()['group']['n']}, as OpenSTA "
+         "times the taps (the greatest of each tap pin's capacitance range on late paths, the "
+         "least on early ones): borrowed "
+         "clock-to-Q = generator CLK->DCK1 (late) + DCK1->Q (data masked in the first interval reaches Q "
+         "then); setup (against DCK1, early) = latest data arrival after the rising CLK edge that is still taken "
          "without error, written as a setup time (negative: borrowing); hold = how long after the "
          "rising CLK edge D must hold (the end of the checking period c plus the hold against "
          "the last tap). Leakage: cell leakage power, plus the generator's share (1/N) for TIMBER.",

@@ -246,52 +246,61 @@ def compare(lib: Library, corner: str, results: dict) -> list[Row]:
         if cell is None or "error" in res:
             rows.append(Row(corner, job.cell, job.bench, job.key, None, res.get("error", "no cell"), False, float("inf")))
             continue
-        if job.bench == "flags":
-            for arc in cell.arcs:
-                if arc.kind == "falling_edge":
-                    _arc_rows(rows, corner, cell, arc, res[arc.pin], job.point, tol, f"{arc.related}->{arc.pin}")
-        elif job.bench in ("comb", "latch_dq", "seq", "clear", "timber_clear", "timber_q"):
-            arc = _arc(cell, job)
-            if arc is None:
-                rows.append(Row(corner, job.cell, job.bench, job.key, None, "no such arc", False, float("inf")))
-                continue
-            _arc_rows(rows, corner, cell, arc, res, job.point, tol, f"{arc.related}->{arc.pin}")
-            if job.bench == "seq":
-                clk = B.Roles(cell).clk
-                for edge in ("rise", "fall"):
-                    table = cell.pins[clk].pin_power.get(f"{edge}_power")
-                    if table is not None:
-                        _judge(rows, corner, cell.name, "pin_power", f"{clk} {edge}_power [{job.point[0]}]",
-                               table.at(job.point[0]), res[f"pin_{edge}_power"], tol)
-        elif job.bench == "leakage":
-            for cond, value in cell.leakage:
-                _judge(rows, corner, cell.name, "leakage", f"when {cond}", value, res[cond], tol)
-            got = [v for v in res.values() if not isinstance(v, str)]
-            _judge(rows, corner, cell.name, "leakage", "cell_leakage_power", float(cell.attrs["cell_leakage_power"]),
-                   sum(got) / len(got) if len(got) == len(res) else "not every state simulated", tol)
-        elif job.bench == "cap":
-            pin = job.args[0]
-            attrs = cell.pins[pin].attrs
-            for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if name in attrs:
-                    _judge(rows, corner, cell.name, "capacitance", f"{pin} {name}",
-                           float(attrs[name]), res[name], tol)
-            for name in ("rise_capacitance_range", "fall_capacitance_range"):
-                if name in attrs or name in res:       # either side without the other: a miss
-                    got = attrs.get(name, ("not in the Liberty",) * 2)
-                    want = res.get(name, ("no range measured",) * 2)
-                    for end, g, w in zip(("least", "greatest"), got, want):
-                        _judge(rows, corner, cell.name, "capacitance", f"{pin} {name} {end}", g, w, tol)
-        elif job.bench == "element_power":
-            continue                                      # a report's figure: compare_reports
-        elif job.bench == "group":
-            for out, where, got in group_rows(cell, corner, res):
-                _judge(rows, corner, cell.name, "function", f"{out} {where}", got, "agrees", tol)
-        else:
-            where, value = single_entry(cell, job)
-            _judge(rows, corner, cell.name, "min_pulse_width" if job.bench == "pulse" else "constraint",
-                   where, value, res["value"], tol)
+        try:
+            _compare_job(rows, corner, cell, job, res, tol)
+        except (KeyError, IndexError, ValueError, LibertyError) as x:    # the file lacks what the entry needs
+            rows.append(Row(corner, job.cell, job.bench, job.key, None,
+                            f"not comparable: {type(x).__name__} {x}", False, float("inf")))
     return named_units(lib, rows)
+
+
+def _compare_job(rows, corner, cell, job, res, tol):
+    """The rows of one job (compare)."""
+    if job.bench == "flags":
+        for arc in cell.arcs:
+            if arc.kind == "falling_edge":
+                _arc_rows(rows, corner, cell, arc, res[arc.pin], job.point, tol, f"{arc.related}->{arc.pin}")
+    elif job.bench in ("comb", "latch_dq", "seq", "clear", "timber_clear", "timber_q"):
+        arc = _arc(cell, job)
+        if arc is None:
+            rows.append(Row(corner, job.cell, job.bench, job.key, None, "no such arc", False, float("inf")))
+            return
+        _arc_rows(rows, corner, cell, arc, res, job.point, tol, f"{arc.related}->{arc.pin}")
+        if job.bench == "seq":
+            clk = B.Roles(cell).clk
+            for edge in ("rise", "fall"):
+                table = cell.pins[clk].pin_power.get(f"{edge}_power")
+                if table is not None:
+                    _judge(rows, corner, cell.name, "pin_power", f"{clk} {edge}_power [{job.point[0]}]",
+                           table.at(job.point[0]), res[f"pin_{edge}_power"], tol)
+    elif job.bench == "leakage":
+        for cond, value in cell.leakage:
+            _judge(rows, corner, cell.name, "leakage", f"when {cond}", value, res[cond], tol)
+        got = [v for v in res.values() if not isinstance(v, str)]
+        _judge(rows, corner, cell.name, "leakage", "cell_leakage_power", float(cell.attrs["cell_leakage_power"]),
+               sum(got) / len(got) if len(got) == len(res) else "not every state simulated", tol)
+    elif job.bench == "cap":
+        pin = job.args[0]
+        attrs = cell.pins[pin].attrs
+        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if name in attrs:
+                _judge(rows, corner, cell.name, "capacitance", f"{pin} {name}",
+                       float(attrs[name]), res[name], tol)
+        for name in ("rise_capacitance_range", "fall_capacitance_range"):
+            if name in attrs or name in res:       # either side without the other: a miss
+                got = attrs.get(name, ("not in the Liberty",) * 2)
+                want = res.get(name, ("no range measured",) * 2)
+                for end, g, w in zip(("least", "greatest"), got, want):
+                    _judge(rows, corner, cell.name, "capacitance", f"{pin} {name} {end}", g, w, tol)
+    elif job.bench == "element_power":
+        return                                        # a report's figure: compare_reports
+    elif job.bench == "group":
+        for out, where, got in group_rows(cell, corner, res):
+            _judge(rows, corner, cell.name, "function", f"{out} {where}", got, "agrees", tol)
+    else:
+        where, value = single_entry(cell, job)
+        _judge(rows, corner, cell.name, "min_pulse_width" if job.bench == "pulse" else "constraint",
+               where, value, res["value"], tol)
 
 
 UNIT_OF = {"delay": "time", "transition": "time", "constraint": "time", "min_pulse_width": "time",
