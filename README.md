@@ -112,24 +112,23 @@ Each TIMBER element is an `ff()` on CLK with these arcs and checks (prawl/char/t
   below), which OpenSTA applies per path: the least on early paths (a setup check's capture
   tap), the greatest on late ones (a hold check's capture tap, a launch); `capacitance` and
   `rise/fall_capacitance` state the greatest for tools that read one value.  Both cases of
-  tests/test_tap_loads.py put DCKGEN2C2_1 before eight TBFF2_1: case c-07 (all at level 1, a
-  short path into one, which the extracted group takes a cycle early) is a hold violation at
-  every row, which the deselected DCK2 stated before passed by 0.19-0.89 ns (DCK2 at 2.870 ns
-  at tt; now 3.659 ns, the rows fail by 0.31-0.71 ns); case c-04 (level 0, a falling D after the capturing edge, which the
-  extracted group loses) is a setup violation at every row, which the static DCK1 charge stated
-  before (the group's DCK1 reaches 50 % earlier than 8 x it predicts) passed by 0.07-0.25 ns
-  (DCK1 at 1.886 ns at tt; now 1.193 ns, the rows fail by 0.54-0.99 ns: OpenSTA
-  with the case's lines, one run per row).  The price: a setup check against DCK1 assumes the
-  lightest group, where DCK1 comes earliest (0.69 ns before the all-selected group's arc at tt:
-  less borrowing than a group at level 0 gives), and a hold check against the last tap the
-  heaviest (DCK2 3.659 ns after CLK at tt, from 8 x its greatest: the static charge, above the
-  effective load of a switching group).
-  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
+  tests/test_tap_loads.py put DCKGEN2C2_1 before eight TBFF2_1 (OpenSTA with each case's
+  lines, one run per row): case c-07 (all at level 1, a short path into one, which by the case
+  the extracted group takes a cycle early) is a hold violation at every row, which the
+  deselected DCK2 stated before passed by 0.19-0.89 ns (DCK2 at 2.870 ns at tt; now 3.659 ns,
+  the rows fail by 0.31-0.71 ns); case c-04 (level 0, a falling D after the capturing edge,
+  which by the case the extracted group loses) is a setup violation at every row, which the
+  single DCK1 value stated before (its charge in the selected state) passed by 0.07-0.25 ns
+  (DCK1 at 1.886 ns at tt; now 1.193 ns, the rows fail by 0.54-0.99 ns).  The price: a setup
+  check against DCK1 assumes the lightest group, where DCK1 comes earliest (0.69 ns before the
+  all-selected group's arc at tt: less borrowing than a group at level 0 gives), and a hold
+  check against the last tap the heaviest (DCK2 3.659 ns after CLK at tt, at 8 x its
+  greatest).  tests/test_timber_sta.py checks OpenSTA's slacks on a three-register pipeline
   (tests/cases/timber_sta) against a hand computation from the Liberty tables, and a short
   path into a TBFF2_1 whose generator drives a full group (hold.v, hold.sdc: 3.150 ns at tt,
-  after DCK2 + the hold once measured with ideal taps, before DCK2 + the group's): OpenSTA
-  flags it, and on the extracted cells at the last select level that data is taken one cycle
-  early (0.2 ns later it is not).
+  after DCK2 at the deselected load + the hold once measured with ideal taps, before DCK2 +
+  the group's hold): OpenSTA flags it, and on the extracted cells at the last select level
+  that data is taken one cycle early (0.2 ns later it is not).
 - A relayed borrow (select level 1 or 2: the master follows DCK2/DCK3) is not in the Liberty; it is
   verified by simulation (Verilog model and ngspice, `make funcsim`).
 - Keep CLK high well past c: with CLK high for only c + 2 ns, the extracted TBFF2_1 at ss did
@@ -457,7 +456,9 @@ type each has at the interior point, a TIMBER element one constraint test (setup
 hold_fall, setup_fall in turn) and the capacitance range of that test's tap (TBFF2_1 DCK1 at ff,
 TBFF3_1 DCK3 at tt, TBLAT_1 DCK1 at ss; its other pins only in `make libcheck-full`) (2-core stage:
 504 s in a clean-clone `taskset -c 0,1 bash .ci/run`, whose whole run took 2390 s; on the
-slower host of 2026-12-18, 985 s of 5054 s, every stage about twice its earlier time);
+slower host of 2026-12-18, 985 s of 5054 s, every stage about twice its earlier time; with the
+every-state TIMBER capacitance benches and the group checks, 332 s of a 1087 s clean-clone
+run on 8 cores, the 2-core time not measured again);
 damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
 its tolerance either side (1.01 steps; 0.99 steps passes, and every other entry still does), rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every

@@ -102,7 +102,7 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_timber_cells.py::test_margin_report_covers_every_variant_and_corner` | 6 variants x 3 corners of reports/timber_margin.md | one row; margin > 0; hold bound > hold time >= 0; declared ends; c and hold bound equal timber/params.toml; ideal = c/k; measured/ideal = margin/ideal | exact; abs 6e-4; abs 6e-3 (report rounding) | `tests/test_timber_cells.py::test_one_margin_row_off_is_named` (TBFF2-C2 at ss alone: its row gone, c, hold bound, a declared end 0.01 off, margin 0) | yes: variant, corner and term |
 | `tests/test_timber_cells.py::test_product_holds_no_fault_switch` | every def, class, arg, name, attribute, import alias and --option of prawl/**/*.py | none matches mutat, fault (not default), damage, plant | regex | `tests/test_timber_cells.py::test_one_fault_switch_in_a_product_copy_is_named` (a prawl/ copy with a fault function, then a fault option, in one file) | yes: file:line and name |
 | `tests/test_timber_ci.py::test_every_element_has_both_faults` | 3 elements x 2 faults of tests/cases/timber_faults | set equality | no numeric limit | `tests/test_timber_ci.py::test_one_missing_fault_patch_is_named` (the first, a middle and the last patch left out in turn) | yes: the fault and element |
-| `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x levels verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (one cycle of four taken: Q, X, SO1, SO2 of TBFF3-C2, SO1, SO2, ERR of TBFF2-C2, Q, ERR of TBLAT-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`, `tests/test_timber_ci.py::test_hold_verdict_on_made_up_decks` (one past point taken, no inside point taken, a level not judged) | yes: rule, lateness, bound, wanted and got |
+| `tests/test_timber_ci.py::test_hold_bound_holds` | 3 variants x 3 corners; in each every select level (the rest of the group at the last level), and the last level with the whole group there, x falling and rising data at 1.05 and 0.95 x the stated bound | past: Q keeps the old value and every flag 0; inside: some level takes the data; 2 x (levels + 1) verdicts each | 1.05 x and 0.95 x hold_ns_pex (timber/params.toml) | `tests/test_timber_hold.py::test_rule4_one_taken_item_among_good_ones_fails_alone` (one cycle of four taken: Q, X, SO1, SO2 of TBFF3-C2, SO1, SO2, ERR of TBFF2-C2, Q, ERR of TBLAT-C2), `tests/test_timber_hold.py::test_rule4_limit_each_side`, `tests/test_timber_ci.py::test_hold_verdict_on_made_up_decks` (one past point taken, no inside point taken, a level not judged) | yes: rule, lateness, bound, wanted and got |
 | `tests/test_timber_ci.py::test_planted_fault_is_caught_by_rule2` | 6 faults, one per element and kind, on patched copies | some rule-2 verdict fails | declared b_ns and dq_ns (timber/params.toml) | n/a: a plant | yes: the patch; cycle, wanted and got printed |
 | `tests/test_timber_hold.py::test_hold_bound_is_the_latest_over_levels_and_edges` | 2 levels x 2 edges of search brackets, both orders | hold_bound, hold_worst, hold_taken | no limit: a worst value | n/a: a both-orders test of a worst value (see below) | no: bare asserts |
 | `tests/test_timber_hold.py::test_rule4_limit_each_side` | 2 cycles: at the bound and 1 ps inside | judged as hold at the bound; beyond (not judged) inside | the bound, each side | n/a: a plant | no: bare asserts |
