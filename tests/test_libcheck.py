@@ -573,6 +573,20 @@ def test_edge_measure_takes_the_earliest_output_edge(first):
         B.edge_measure(Waves(), th, "A", "rise", "Y", 0.0)
 
 
+@pytest.mark.parametrize("t1,t2", [(0.0, 3.0), (0.5, 2.25), (1.0, 2.0), (-1.0, 9.0), (2.6, 2.9), (3.0, 4.0)])
+def test_wave_integral_and_value_between_any_ends(t1, t2):
+    """Waves.integral and Waves.at (they bisect for the bounding samples) against the closed
+    form on a made-up sampled current y = t (ns) on uneven samples: window ends off samples, on
+    them, beyond the wave and between two samples; at() inside, before and after."""
+    from prawl.verify.libcheck.sim import Waves
+    t = [0.0, 0.5, 1.0, 1.75, 2.5, 3.0]
+    w = Waves(t, {"i(v)": list(t), "v(n)": [3.3 * x / 3.0 for x in t]}, 3.3)
+    a, b = max(t1, 0.0), min(t2, 3.0)
+    want = max(b * b - a * a, 0.0) / 2 * 1e-9
+    assert w.integral("i(v)", t1, t2) == pytest.approx(want, rel=1e-12, abs=1e-24)
+    assert w.at("n", (t1 + t2) / 2) == pytest.approx(min(max((t1 + t2) / 2, 0.0), 3.0) / 3.0)
+
+
 # --- reports/libcheck.md (make libcheck-full) is the released Liberty's, and README counts it --
 def full_report_problems(report: str, readme: str, lib_dir) -> list[str]:
     """The report names the sha256 of each Liberty it judged: each must be the released file's;

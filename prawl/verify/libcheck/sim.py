@@ -5,6 +5,7 @@ every input with a PWL wave of its own, loads outputs, and either runs one trans
 waves come back through `wrdata` (delays, transitions and charges are then measured here, in
 Python, on the sampled waves) or one operating point per input vector (leakage).
 """
+import bisect
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -156,18 +157,17 @@ class Waves:
 
     def at(self, node: str, t: float) -> float:
         """v(node) at t (ns), as a fraction of VDD."""
-        y = self.v[f"v({node})"]
-        for k in range(1, len(self.t)):
-            if self.t[k] >= t:
-                a = (t - self.t[k - 1]) / (self.t[k] - self.t[k - 1])
-                return (y[k - 1] + a * (y[k] - y[k - 1])) / self.vdd
-        return y[-1] / self.vdd
+        y, k = self.v[f"v({node})"], max(bisect.bisect_left(self.t, t), 1)
+        if k == len(self.t):
+            return y[-1] / self.vdd
+        a = (t - self.t[k - 1]) / (self.t[k] - self.t[k - 1])
+        return (y[k - 1] + a * (y[k] - y[k - 1])) / self.vdd
 
     def integral(self, vec: str, t1: float, t2: float) -> float:
         """Trapezoid integral of a current over [t1, t2] ns, in coulombs."""
         t, y = self.t, self.v[vec]
-        tot = 0.0
-        for k in range(1, len(t)):
+        tot = 0.0      # only the samples that bound [t1, t2] (found by bisection)
+        for k in range(max(bisect.bisect_right(t, t1), 1), min(bisect.bisect_left(t, t2) + 1, len(t))):
             a, b = max(t[k - 1], t1), min(t[k], t2)
             if b <= a:
                 continue
