@@ -236,5 +236,6 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `prawl/timber/sweep.py::rule2_job` | which interval CI's rule-2 lateness points go in; the verdicts come from rules.judge |
 | `prawl/verify/libcheck/benches.py::timber_clear` | stimulus time: the clear edge after every tap has fallen |
 | `prawl/verify/libcheck/check.py::_points` | index length of a scalar table (1) for the sampled point |
+| `prawl/verify/libcheck/sim.py::Waves.at` | index of the sample that bounds t from above, kept at 1 or more; picks no worst among items |
 | `prawl/verify/libcheck/sim.py::Waves.integral` | each trapezoid cut to the integration window |
 | `prawl/verify/libcheck/sim.py::Waves.settled` | no caller in prawl/ or tests/ |
