@@ -433,6 +433,25 @@ def test_timber_constraint_bench_is_the_group(name):
     assert all(conn[q] == q for q in T.taps) and all(conn[o] == f"rest_{o}" for o in T.cell.outputs())
 
 
+def _level_before(points, t):
+    """The level a PWL wave holds just before t."""
+    return [v for tp, v in points if tp < t][-1]
+
+
+@pytest.mark.parametrize("name", ["TBFF2_1", "TBFF3_1", "TBLAT_1"])
+def test_timber_cap_bench_raises_every_pin_from_low_in_every_state(name):
+    """Each state's measured edge of every pin (D and the clear too, which also set the state
+    up) starts from 0 and reaches 1: an edge to the level already held draws no charge, and
+    read as the least capacitance it is zero."""
+    cell = _tt_lib().cells[name]
+    r, W = 0.5, 3.0
+    for pin in cell.inputs():
+        dr, starts, _ = B.timber_cap_drive(cell, pin, r, W)
+        pts = dr.w[pin]
+        assert [_level_before(pts, t1 - r / 2) for t1 in starts] == [0] * len(starts), pin
+        assert all((t1 + r / 2, 1) in pts and (t1 + W + r / 2, 0) in pts for t1 in starts), pin
+
+
 class _FakeRun:
     """A bench whose element passes iff D's tested edge lies >= limit from its own tap (setup:
     before it, hold: after it); the tap comes `shift` ns later in a run with a D edge within 2 ns
@@ -619,6 +638,29 @@ def test_full_report_is_the_released_liberty():
 
 def test_readme_counts_the_full_report():
     assert _full_report_problems("count") == []
+
+
+def full_report_disagreements(report: str) -> int:
+    """The count of disagreeing entries reports/libcheck.md states (no count line: an error)."""
+    c = re.search(r"(\d+) entries compared, (\d+) disagree", report)
+    if not c:
+        raise ValueError("reports/libcheck.md states no 'N entries compared, M disagree' line")
+    return int(c.group(2))
+
+
+def test_full_report_has_no_disagreement():
+    assert full_report_disagreements((check.ROOT / "reports" / "libcheck.md").read_text()) == 0
+
+
+@pytest.mark.parametrize("count", ["0", "1", "none"])
+def test_full_report_disagreement_count_is_read(count):
+    """0 passes, 1 is counted, a report without the line is refused."""
+    rep = "78 cell x corner pairs, 3975 entries compared, %s disagree." % count
+    if count == "none":
+        with pytest.raises(ValueError):
+            full_report_disagreements(rep.replace("disagree", "differ"))
+    else:
+        assert full_report_disagreements(rep) == int(count)
 
 
 @pytest.mark.parametrize("damage", ["digest", "no line", "readme count", "report count"])

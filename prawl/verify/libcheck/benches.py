@@ -581,9 +581,27 @@ def timber_pin_cap(lib, cell, pin, corner, work, tag) -> dict:
     Per state and edge the whole charge / VDD and the charge to the edge's 50 % crossing /
     (VDD / 2); the range per edge is the least and the greatest of these, and capacitance the
     greatest (the Liberty header's convention for a pin with a range), pF."""
-    th, R, t = Thresholds(lib), Roles(cell), timber(cell.name)
-    r = th.ramp(CAP_SLEW)
+    r = Thresholds(lib).ramp(CAP_SLEW)
     W = window(r, 0.002)
+    dr, starts, end = timber_cap_drive(cell, pin, r, W)
+    b = Bench(cell.name, corner, loads={o: 0.002 for o in cell.outputs()})
+    dr.on(b)
+    w = b.transient(end, work, tag, [pin], step=CAP_STEP)
+    src, q_v = f"i(vin_{pin})", 1e12 / b.vdd
+    rise, fall = [], []
+    for t1 in starts:
+        rise += [abs(w.integral(src, t1 - r / 2, t1 + W - r / 2)) * q_v,
+                 abs(w.integral(src, t1 - r / 2, t1)) * 2 * q_v]
+        fall += [abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) * q_v,
+                 abs(w.integral(src, t1 + W - r / 2, t1 + W)) * 2 * q_v]
+    return ranged(rise, fall)
+
+
+def timber_cap_drive(cell, pin, r, W) -> tuple:
+    """The waves of timber_pin_cap: (Drive, the 50 % time of each state's rising edge of the
+    pin, the end).  The pin goes low before each state's vector (D and the clear are also
+    driven to set the state up, and an edge to the level already held draws nothing)."""
+    R, t = Roles(cell), timber(cell.name)
     base = {**quiet_levels(cell), pin: 0}
     others = [p for p in cell.inputs() if p not in (pin, t["clear"])]
     dr, s, starts = Drive(base), 0.0, []
@@ -601,6 +619,7 @@ def timber_pin_cap(lib, cell, pin, corner, work, tag) -> dict:
                 dr.edge(R.clk, t0, FAST, 1)
                 dr.edge(R.clk, t0 + 1.0, FAST, 0)
                 t0 += 2.0
+            dr.edge(pin, t0 + 0.15, FAST, 0)                      # the pin low before its edges
             for p, v in sorted(vec.items(), key=lambda pv: pv[0] == R.clk):   # clock last
                 dr.edge(p, t0 + (0.6 if p == R.clk else 0.3), FAST, v)
             t1 = t0 + 0.6 + TIMBER_SETTLE + r / 2
@@ -608,17 +627,7 @@ def timber_pin_cap(lib, cell, pin, corner, work, tag) -> dict:
             dr.edge(pin, t1 + W, r, 0)
             starts.append(t1)
             s = t1 + 2 * W
-    b = Bench(cell.name, corner, loads={o: 0.002 for o in cell.outputs()})
-    dr.on(b)
-    w = b.transient(s, work, tag, [pin], step=CAP_STEP)
-    src, q_v = f"i(vin_{pin})", 1e12 / b.vdd
-    rise, fall = [], []
-    for t1 in starts:
-        rise += [abs(w.integral(src, t1 - r / 2, t1 + W - r / 2)) * q_v,
-                 abs(w.integral(src, t1 - r / 2, t1)) * 2 * q_v]
-        fall += [abs(w.integral(src, t1 + W - r / 2, t1 + 2 * W)) * q_v,
-                 abs(w.integral(src, t1 + W - r / 2, t1 + W)) * 2 * q_v]
-    return ranged(rise, fall)
+    return dr, starts, s
 
 
 def ranged(rise: list, fall: list) -> dict:

@@ -47,7 +47,7 @@ Other targets:
 | `python -m prawl.timber --rewrite` | rewrite the TIMBER reports from the last saved full run, no simulation (`PRAWL_TIMBER_NETLIST=extracted` for the extracted ones: their schematic columns come from the last `make timber-calibrate` and `make timber`) |
 | `make timber-char` | Liberty numbers of the TIMBER elements and generators into `timber/char/` (then `make views`); the elements 29 min on 8 processes (1732 s; with DFFR_1 and DLATCH_1 on their own load indices, 1814 s), each generator job 2-9 min; CI checks a sample of them independently, every entry's digest and every table, capacitance and leakage entry's consistency (below), and fails when a kept file is older than the netlist or the c it was measured with |
 | `make tap-rule` | the tap rule against the kit DRC: every arrangement of FILL_4 and FILL_1 up to one site past its limits, `reports/tap_rule.md` (CI runs case c-02 and rows at and past each limit: tests/test_tap_rule.py) |
-| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 25 min on 6 processes before the TIMBER pins' every-state capacitance benches, which add about 4 CPU-hours (estimated from 2.5-6 min per pin and corner) |
+| `make libcheck-full` | the independent Liberty check of every cell at every corner, `reports/libcheck.md` (CI checks a sample); 7317 s on 8 processes (2026-12-20, a clean-clone CI run beside it for its first 70 minutes) |
 | `python -m prawl.timber.cells` | `reports/timber_cells.md`: area, clock-to-Q, setup/hold, leakage, power of each element beside DFFR_1 |
 | `make -C flow ...` | place and route a design on PRAWL rows (see `flow/README.md`) |
 | `make unmet` | the unmet list from the last `make test` (`reports/unmet.md`) |
@@ -462,17 +462,24 @@ run on 8 cores, the 2-core time not measured again);
 damaged copies of the Liberty (each entry type x 0.5 and x 2, one value of one corner just past
 its tolerance either side (1.01 steps; 0.99 steps passes, and every other entry still does), rise and fall swapped, timing_sense flipped, the ss cell in the ff file, a setup
 negated, a delay halved) must fail by the same comparison.  `make libcheck-full` checks every
-cell at every corner into reports/libcheck.md (3708 entries; 7 disagree: six leakage entries of
-TBFF3_1 and TBLAT_1 at ff with CLK and D low, where on the extracted netlist no operating point
-holds Q = 0 and the one with Q = 1 draws 3.8-5.0 nW against the Liberty's 43-75 pW from the
-hand CDL, a node with no DC path at -40 C, open; and reports/timber_power.md's TBLAT-C2
-element power at ff, 93.82 against 79.14 µW).  That report judged the Liberty released before
-the TIMBER pin capacitance ranges, the group and the unit checks (its Liberty column differs
-from the released files', e.g. TBLAT_1 rise_power CLK->Q [2,2] at tt 0.70563 against 0.70518
-pJ); it was not made again on the released files (about an hour on 8 cores with every TIMBER
-pin over every state), so it names no Liberty; a run now writes the sha256 of each file it
-judged, and tests/test_libcheck.py holds them to the released files (a listed miss until the
-run) and README's counts to the report's.  Other reports: reports/compare_kit.md is
+cell at every corner into reports/libcheck.md (3975 entries; 127 disagree; the run of
+2026-12-20 on the released files, 7317 s on 8 processes, its Liberty line names each file's
+sha256, and tests/test_libcheck.py holds them to the released files and README's counts to
+the report's).  What disagrees, each a listed miss (tests/test_libcheck.py
+test_full_report_has_no_disagreement): 36 TIMBER pin capacitances (D's least rise, and the
+clear's rise, of the three elements at each corner) that the checker read as near zero: its
+bench raised D and the clear from the level the state's set-up had left them at, an edge
+that draws nothing; the bench now lowers the pin first (tests/test_libcheck.py
+test_timber_cap_bench_raises_every_pin_from_low_in_every_state), and the full run was not
+made again (about 2 h on 8 cores).  84 TIMBER pin capacitances, where the characteriser's
+and the checker's benches differ by 2.9-6.6 %, past 2 % + 0.1 fF, each the greatest over the states:
+S1 of TBFF2_1 and TBFF3_1 and D of TBFF3_1 at every corner and of TBFF2_1 and TBLAT_1 at ff
+(the Liberty higher), RESET_B's fall of TBFF2_1 and TBFF3_1 and TBLAT_1 CLK's fall at every
+corner (the checker higher), and TBFF2_1 S2 at tt (2.16 fF in the Liberty, 1.16 fF
+simulated); the cause is not found.  Six leakage entries of TBFF3_1 and TBLAT_1 at ff with CLK and D low, where on
+the extracted netlist no operating point holds Q = 0 and the one with Q = 1 draws 3.8-5.0 nW
+against the Liberty's 43-75 pW from the hand CDL, a node with no DC path at -40 C, open; and
+reports/timber_power.md's TBLAT-C2 element power at ff, 93.82 against 79.14 µW.  Other reports: reports/compare_kit.md is
 recomputed from the released Liberty and compared as text (tests/test_views.py);
 reports/timber_cells.md is recomputed from the released Liberty and reports/timber_power.md
 and compared as text (tests/test_libcheck.py); timber_power.md's element power is re-simulated

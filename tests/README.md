@@ -50,6 +50,8 @@ SPEC.md "What CI checks", check 8: every check over several corners, ports, cloc
 | `tests/test_libcheck.py::test_full_report_is_the_released_liberty` | reports/libcheck.md's Liberty line (3 files) | each named sha256 is the released file's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (one digest changed, the line removed, README's count or the report's off by one: each named alone) | yes: the digests or counts |
 | `tests/test_libcheck.py::test_readme_counts_the_full_report` | README's sentence on reports/libcheck.md | its entry and disagreement counts are the report's | exact | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` (README's count or the report's off by one) | yes: both counts |
 | `tests/test_libcheck.py::test_stale_full_report_or_count_fails` | 4 damaged copies of the report or README | exactly one problem, of the damaged term | exact | n/a: plants | yes: the term |
+| `tests/test_libcheck.py::test_full_report_has_no_disagreement` | reports/libcheck.md's count line | 0 entries disagree | exact | `tests/test_libcheck.py::test_full_report_disagreement_count_is_read` (a line stating 0 passes, 1 is counted, no line is refused) | yes: the count |
+| `tests/test_libcheck.py::test_full_report_disagreement_count_is_read` | 3 made-up count lines | 0 and 1 read as stated; no line refused | exact | n/a: plants | yes: the count |
 | `tests/test_libcheck.py::test_corner_order_of_every_delay_entry` | every delay and transition entry of every cell whose input slew is <= 0.8 ns | ss > tt and tt > ff per entry (strict) | strict order; the 0.8 ns slew cut (the test's own) | `tests/test_libcheck.py::test_one_entry_out_of_corner_order_is_named` (NAND2_1 cell_fall at one tt point just above ss, then just below ff) | yes: cell, arc, table and point |
 | `tests/test_libcheck.py::test_flipped_timing_sense_is_caught` | NAND2_1's timing_sense flipped in a tt copy | the failing rows are exactly NAND2_1 timing_sense | exact | n/a: a plant | partly: list compare; a CAUGHT line is printed |
 | `tests/test_libcheck.py::test_halved_liberty_delay_is_caught` | one arc's delay halved (INV_1 ff, NAND2_1 tt) | the failing rows are exactly that cell's delay | tolerances.toml delay | n/a: a plant | yes: the bad rows |
