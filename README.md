@@ -476,7 +476,16 @@ and the checker's benches differ by 2.9-6.6 %, past 2 % + 0.1 fF, each the great
 S1 of TBFF2_1 and TBFF3_1 and D of TBFF3_1 at every corner and of TBFF2_1 and TBLAT_1 at ff
 (the Liberty higher), RESET_B's fall of TBFF2_1 and TBFF3_1 and TBLAT_1 CLK's fall at every
 corner (the checker higher), and TBFF2_1 S2 at tt (2.16 fF in the Liberty, 1.16 fF
-simulated); the cause is not found.  Six leakage entries of TBFF3_1 and TBLAT_1 at ff with CLK and D low, where on
+simulated).  Measured on TBFF2_1 at tt (per-state runs of both benches, 2026-12-20): the
+characteriser's greatest S1 and S2 come from the states with D high while the clear is applied
+and Q = 0 (S1 25.19 fF, S2 2.16 fF), each its own transient started from an operating point
+solved with the clear active and D high; over every other state its greatest is S1 24.25 fF,
+S2 1.08 fF, the checker's over all its states 24.27 and 1.16 fF, and the checker, which reaches that state through a clear pulse
+inside one transient (0.3 ns, and 3 ns tried), never draws the higher value (at ss its first two
+states, from its own operating point, draw S2 1.90 fF).  Which of the two a cell holds after a
+real reset is not settled.  With the mended bench TBFF2_1 at tt reads D's least rise 6.446 fF
+(Liberty 6.414) and RESET_B 15.83/15.76 fF rise/fall (Liberty 15.81/15.78): the RESET_B rows'
+fall disagreement was the same bench fault; the other elements and corners were not re-run.  Six leakage entries of TBFF3_1 and TBLAT_1 at ff with CLK and D low, where on
 the extracted netlist no operating point holds Q = 0 and the one with Q = 1 draws 3.8-5.0 nW
 against the Liberty's 43-75 pW from the hand CDL, a node with no DC path at -40 C, open; and
 reports/timber_power.md's TBLAT-C2 element power at ff, 93.82 against 79.14 µW.  Other reports: reports/compare_kit.md is
